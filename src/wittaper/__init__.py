@@ -1,0 +1,3 @@
+# wittaper
+
+__version__ = "0.1.0"

@@ -1,0 +1,377 @@
+# Amplifier description
+
+import dataclasses
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+
+GATE_BIAS_RESISTANCE_MIN = 15000.0
+DAMPER_RESISTANCE = (10.0, 30.0)
+SPIRAL_WIDTH = (2.0, 30.0)
+SPIRAL_SPACING = (2.0, 20.0)
+SPIRAL_DIAMETER = (15.0, 400.0)
+SPIRAL_TURNS = (1, 4)
+GRID = 0.005
+
+
+class DescriptionError(ValueError):
+    """A description value that the kit or the amplifier cannot take; names the field."""
+
+
+def _fail(where, message):
+    raise DescriptionError(f"{where}: {message}")
+
+
+def _on_grid(where, value):
+    if abs(value / GRID - round(value / GRID)) > 1e-6:
+        _fail(where, f"{value} um is off the {GRID} um grid")
+
+
+def _within(where, value, low, high, unit="um"):
+    if not (low <= value <= high):
+        _fail(where, f"{value:g} {unit} is outside {low:g} to {high:g} {unit}")
+
+
+@dataclass(frozen=True)
+class Device:
+    """Common-source sg13_lv_nmos; the common-gate device is twice as wide with the same fingers."""
+
+    width: float
+    finger: float
+    length: float = kit.MOS_LENGTH_MIN
+
+    @property
+    def fingers(self):
+        return round(self.width / self.finger)
+
+    @property
+    def cascode_width(self):
+        return 2 * self.width
+
+    @property
+    def cascode_fingers(self):
+        return 2 * self.fingers
+
+    def check(self, where):
+        _within(f"{where}.length", self.length, kit.MOS_LENGTH_MIN, kit.MOS_LENGTH_MAX)
+        _within(f"{where}.finger", self.finger, kit.MOS_FINGER_MIN, kit.MOS_FINGER_MAX)
+        _on_grid(f"{where}.length", self.length)
+        _on_grid(f"{where}.finger", self.finger)
+        if self.width < self.finger:
+            _fail(f"{where}.width", f"{self.width:g} um is less than one finger of {self.finger:g} um")
+        if abs(self.width / self.finger - self.fingers) > 1e-6:
+            _fail(f"{where}.width", f"{self.width:g} um is not a whole number of {self.finger:g} um fingers")
+        if self.cascode_fingers > kit.MOS_FINGERS_MAX:
+            _fail(f"{where}.width", f"the common-gate device would need {self.cascode_fingers} fingers, "
+                  f"more than {kit.MOS_FINGERS_MAX}")
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """cap_cmim, width and length of the MIM plate."""
+
+    width: float
+    length: float
+
+    @property
+    def area(self):
+        return self.width * self.length
+
+    @property
+    def capacitance_ff(self):
+        return kit.MIM_DENSITY_FF_UM2 * self.area
+
+    def check(self, where):
+        for name in ("width", "length"):
+            value = getattr(self, name)
+            _within(f"{where}.{name}", value, kit.MIM_SIDE_MIN, kit.MIM_AREA_MAX / kit.MIM_SIDE_MIN)
+            _on_grid(f"{where}.{name}", value)
+        if self.area > kit.MIM_AREA_MAX:
+            _fail(where, f"{self.area:g} um2 of MIM is more than the {kit.MIM_AREA_MAX:g} um2 of one device")
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """Straight rppd or rhigh."""
+
+    kind: str
+    width: float
+    length: float
+
+    @property
+    def resistance(self):
+        return kit.resistance(self.kind, self.width, self.length)
+
+    def check(self, where):
+        if self.kind not in kit.RESISTOR_LIMITS:
+            _fail(f"{where}.kind", f"'{self.kind}' is not one of {', '.join(kit.RESISTOR_LIMITS)}")
+        limits = kit.RESISTOR_LIMITS[self.kind]
+        _within(f"{where}.width", self.width, limits["width_min"], kit.RESISTOR_SIZE_MAX)
+        _within(f"{where}.length", self.length, limits["length_min"], kit.RESISTOR_SIZE_MAX)
+        _on_grid(f"{where}.width", self.width)
+        _on_grid(f"{where}.length", self.length)
+
+
+@dataclass(frozen=True)
+class Spiral:
+    """Octagonal TopMetal2 spiral, one ring a turn."""
+
+    turns: int
+    width: float
+    spacing: float
+    diameter: float
+
+    def check(self, where):
+        if not isinstance(self.turns, int) or isinstance(self.turns, bool):
+            _fail(f"{where}.turns", f"{self.turns!r} is not a whole number of turns")
+        _within(f"{where}.turns", self.turns, *SPIRAL_TURNS, unit="turns")
+        _within(f"{where}.width", self.width, *SPIRAL_WIDTH)
+        _within(f"{where}.spacing", self.spacing, *SPIRAL_SPACING)
+        _within(f"{where}.diameter", self.diameter, *SPIRAL_DIAMETER)
+        for name in ("width", "spacing", "diameter"):
+            _on_grid(f"{where}.{name}", getattr(self, name))
+        hole = self.diameter - 2 * self.turns * self.width - 2 * (self.turns - 1) * self.spacing
+        if hole < self.diameter / 4:
+            _fail(f"{where}.diameter", f"{self.diameter:g} um leaves a hole of {hole:g} um for "
+                  f"{self.turns} turns, less than a quarter of the diameter")
+
+
+@dataclass(frozen=True)
+class Segment:
+    """One line segment beside a gain cell."""
+
+    spiral: Spiral
+
+    def check(self, where):
+        self.spiral.check(f"{where}.spiral")
+
+
+@dataclass(frozen=True)
+class GainCell:
+    """The active part of a unit cell: cascode, coupling, gate bias and common-gate network."""
+
+    name: str
+    device: Device
+    coupling: Capacitor
+    bias_resistor: Resistor
+    bypass: Capacitor
+    damper: Resistor
+
+    def capacitors(self):
+        return (self.coupling, self.bypass)
+
+    def check(self, where):
+        if not self.name.isidentifier():
+            _fail(f"{where}.name", f"'{self.name}' is not a cell name")
+        self.device.check(f"{where}.device")
+        self.coupling.check(f"{where}.coupling")
+        self.bias_resistor.check(f"{where}.bias_resistor")
+        self.bypass.check(f"{where}.bypass")
+        self.damper.check(f"{where}.damper")
+        if self.bias_resistor.resistance < GATE_BIAS_RESISTANCE_MIN:
+            _fail(f"{where}.bias_resistor", f"{self.bias_resistor.resistance:.0f} ohm is less than "
+                  f"{GATE_BIAS_RESISTANCE_MIN:.0f} ohm")
+        low, high = DAMPER_RESISTANCE
+        if not (low <= self.damper.resistance <= high):
+            _fail(f"{where}.damper", f"{self.damper.resistance:.1f} ohm is outside {low:g} to {high:g} ohm")
+        if self.damper.kind != "rppd":
+            _fail(f"{where}.damper.kind", "the damper must be rppd")
+
+
+@dataclass(frozen=True)
+class UnitCell:
+    gain: GainCell
+    gate_left: Segment
+    gate_right: Segment
+    drain_left: Segment
+    drain_right: Segment
+
+    def check(self, where):
+        self.gain.check(f"{where}.gain")
+        for name in ("gate_left", "gate_right", "drain_left", "drain_right"):
+            getattr(self, name).check(f"{where}.{name}")
+
+
+@dataclass(frozen=True)
+class Termination:
+    gate: Resistor
+    drain: Resistor
+
+    def check(self, where):
+        self.gate.check(f"{where}.gate")
+        self.drain.check(f"{where}.drain")
+
+
+@dataclass(frozen=True)
+class Bias:
+    replica: Device
+    filter: Capacitor
+    gate_voltage: float = 0.7
+    drain_voltage: float = 1.2
+    reference_current_ua: float = 100.0
+
+    def capacitors(self):
+        return (self.filter,)
+
+    def check(self, where):
+        self.replica.check(f"{where}.replica")
+        self.filter.check(f"{where}.filter")
+        _within(f"{where}.gate_voltage", self.gate_voltage, 0.3, 1.0, unit="V")
+        _within(f"{where}.drain_voltage", self.drain_voltage, 0.6, kit.MOS_VDS_MAX, unit="V")
+        _within(f"{where}.reference_current_ua", self.reference_current_ua, 1.0, 1000.0, unit="uA")
+
+
+@dataclass(frozen=True)
+class Amplifier:
+    name: str
+    cells: tuple
+    termination: Termination
+    bias: Bias
+    decoupling: tuple = ()
+    port_impedance: float = 50.0
+    kit: str = kit.NAME
+
+    def capacitors(self):
+        found = list(self.decoupling) + list(self.bias.capacitors())
+        for cell in self.cells:
+            found.extend(cell.gain.capacitors())
+        return found
+
+    def check(self, where="amplifier"):
+        if self.kit != kit.NAME:
+            _fail(f"{where}.kit", f"'{self.kit}' is not a kit that wittaper supports ({kit.NAME})")
+        if not self.name.isidentifier():
+            _fail(f"{where}.name", f"'{self.name}' is not a cell name")
+        if not self.cells:
+            _fail(f"{where}.cell", "an amplifier needs at least one unit cell")
+        for index, cell in enumerate(self.cells):
+            cell.check(f"{where}.cell[{index}]")
+        self.termination.check(f"{where}.termination")
+        self.bias.check(f"{where}.bias")
+        for index, capacitor in enumerate(self.decoupling):
+            capacitor.check(f"{where}.decoupling[{index}]")
+        _within(f"{where}.port_impedance", self.port_impedance, 1.0, 1000.0, unit="ohm")
+        check_mim_total(self.capacitors(), where)
+
+
+def check_mim_total(capacitors, where):
+    total = sum(capacitor.area for capacitor in capacitors)
+    if total > kit.MIM_TOTAL_AREA_MAX:
+        _fail(where, f"{total:g} um2 of MIM in all is more than {kit.MIM_TOTAL_AREA_MAX:g} um2")
+
+
+# Reading from TOML
+
+def _build(cls, data, where):
+    """Build a frozen dataclass from a table, naming any missing, unknown or mistyped field."""
+    if not isinstance(data, dict):
+        _fail(where, f"expected a table, found {type(data).__name__}")
+    fields = {item.name: item for item in dataclasses.fields(cls)}
+    unknown = sorted(set(data) - set(fields))
+    if unknown:
+        _fail(f"{where}.{unknown[0]}", "unknown field")
+    values = {}
+    for name, item in fields.items():
+        here = f"{where}.{name}"
+        if name not in data:
+            if item.default is dataclasses.MISSING and item.default_factory is dataclasses.MISSING:
+                _fail(here, "missing field")
+            continue
+        values[name] = _convert(item.type, data[name], here)
+    return cls(**values)
+
+
+_NESTED = {"Device": Device, "Capacitor": Capacitor, "Resistor": Resistor, "Spiral": Spiral,
+           "Segment": Segment, "GainCell": GainCell, "Termination": Termination, "Bias": Bias}
+
+
+def _convert(kind, value, where):
+    kind = kind if isinstance(kind, str) else kind.__name__
+    if kind in _NESTED:
+        return _build(_NESTED[kind], value, where)
+    if kind == "float":
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            _fail(where, f"{value!r} is not a number")
+        return float(value)
+    if kind == "int":
+        if isinstance(value, bool) or not isinstance(value, int):
+            _fail(where, f"{value!r} is not a whole number")
+        return value
+    if kind == "str":
+        if not isinstance(value, str):
+            _fail(where, f"{value!r} is not a string")
+        return value
+    raise TypeError(f"no reader for {kind} at {where}")
+
+
+def _load(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except FileNotFoundError:
+        raise DescriptionError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DescriptionError(f"{path}: not TOML ({error})") from None
+
+
+def read_amplifier(path):
+    """Read and check an amplifier description."""
+    data = _load(path)
+    where = Path(path).stem
+    known = {"name", "kit", "cell", "termination", "bias", "decoupling", "port_impedance"}
+    unknown = sorted(set(data) - known)
+    if unknown:
+        _fail(f"{where}.{unknown[0]}", "unknown field")
+    for name in ("name", "cell", "termination", "bias"):
+        if name not in data:
+            _fail(f"{where}.{name}", "missing field")
+    cells = data["cell"]
+    if not isinstance(cells, list):
+        _fail(f"{where}.cell", "expected an array of tables ([[cell]])")
+    unit_cells = tuple(_build(UnitCell, cell, f"{where}.cell[{index}]") for index, cell in enumerate(cells))
+    decoupling = data.get("decoupling", [])
+    if not isinstance(decoupling, list):
+        _fail(f"{where}.decoupling", "expected an array of tables")
+    amplifier = Amplifier(
+        name=_convert("str", data["name"], f"{where}.name"),
+        kit=_convert("str", data.get("kit", kit.NAME), f"{where}.kit"),
+        cells=unit_cells,
+        termination=_build(Termination, data["termination"], f"{where}.termination"),
+        bias=_build(Bias, data["bias"], f"{where}.bias"),
+        decoupling=tuple(_build(Capacitor, item, f"{where}.decoupling[{index}]")
+                         for index, item in enumerate(decoupling)),
+        port_impedance=_convert("float", data.get("port_impedance", 50.0), f"{where}.port_impedance"),
+    )
+    amplifier.check(where)
+    return amplifier
+
+
+def read_gain_cells(path):
+    """Read and check a set of stand-alone gain cells ([[gain_cell]] tables)."""
+    data = _load(path)
+    where = Path(path).stem
+    unknown = sorted(set(data) - {"kit", "gain_cell"})
+    if unknown:
+        _fail(f"{where}.{unknown[0]}", "unknown field")
+    name = data.get("kit", kit.NAME)
+    if name != kit.NAME:
+        _fail(f"{where}.kit", f"'{name}' is not a kit that wittaper supports ({kit.NAME})")
+    cells = data.get("gain_cell")
+    if not isinstance(cells, list) or not cells:
+        _fail(f"{where}.gain_cell", "missing field ([[gain_cell]] tables)")
+    built = []
+    for index, cell in enumerate(cells):
+        here = f"{where}.gain_cell[{index}]"
+        gain = _build(GainCell, cell, here)
+        gain.check(here)
+        built.append(gain)
+    names = [cell.name for cell in built]
+    for name in names:
+        if names.count(name) > 1:
+            _fail(f"{where}.gain_cell", f"the name '{name}' is used twice")
+    check_mim_total([capacitor for cell in built for capacitor in cell.capacitors()], where)
+    return tuple(built)
