@@ -55,7 +55,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0
-    except (description.DescriptionError, RuntimeError) as error:
+    except (ValueError, RuntimeError) as error:
         print(f"wittaper {arguments.command}: {error}", file=sys.stderr)
         return 2
 

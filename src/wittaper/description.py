@@ -172,11 +172,11 @@ class GainCell:
         self.bypass.check(f"{where}.bypass")
         self.damper.check(f"{where}.damper")
         if self.bias_resistor.resistance < GATE_BIAS_RESISTANCE_MIN:
-            _fail(f"{where}.bias_resistor", f"{self.bias_resistor.resistance:.0f} ohm is less than "
+            _fail(f"{where}.bias_resistor", f"{self.bias_resistor.resistance:.1f} ohm is less than "
                   f"{GATE_BIAS_RESISTANCE_MIN:.0f} ohm")
         low, high = DAMPER_RESISTANCE
         if not (low <= self.damper.resistance <= high):
-            _fail(f"{where}.damper", f"{self.damper.resistance:.1f} ohm is outside {low:g} to {high:g} ohm")
+            _fail(f"{where}.damper", f"{self.damper.resistance:.3f} ohm is outside {low:g} to {high:g} ohm")
         if self.damper.kind != "rppd":
             _fail(f"{where}.damper.kind", "the damper must be rppd")
 
@@ -260,7 +260,7 @@ class Amplifier:
 def check_mim_total(capacitors, where):
     total = sum(capacitor.area for capacitor in capacitors)
     if total > kit.MIM_TOTAL_AREA_MAX:
-        _fail(where, f"{total:g} um2 of MIM in all is more than {kit.MIM_TOTAL_AREA_MAX:g} um2")
+        _fail(where, f"{total:.3f} um2 of MIM in all is more than {kit.MIM_TOTAL_AREA_MAX:g} um2")
 
 
 # Reading from TOML
@@ -316,6 +316,8 @@ def _load(path):
         raise DescriptionError(f"{path}: no such file") from None
     except tomllib.TOMLDecodeError as error:
         raise DescriptionError(f"{path}: not TOML ({error})") from None
+    except OSError as error:
+        raise DescriptionError(f"{path}: cannot be read ({error.strerror})") from None
 
 
 def read_amplifier(path):
@@ -370,8 +372,8 @@ def read_gain_cells(path):
         gain.check(here)
         built.append(gain)
     names = [cell.name for cell in built]
-    for name in names:
-        if names.count(name) > 1:
-            _fail(f"{where}.gain_cell", f"the name '{name}' is used twice")
+    for index, name in enumerate(names):
+        if name in names[:index]:
+            _fail(f"{where}.gain_cell[{index}].name", f"the name '{name}' is used twice")
     check_mim_total([capacitor for cell in built for capacitor in cell.capacitors()], where)
     return tuple(built)

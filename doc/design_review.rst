@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. Each row below gives a case that failed under the plan, its severity, the fix now in the plan, and the test or run that covers it. Where that test is not built yet, the row names the part that will build it. signoff/pending lists every part that is not built.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A series coupling capacitor at RFIN large enough for 0.1 GHz puts about 0.6 pF of bottom plate across the 50 ohm input, so S11 is -7.4 dB at 5 GHz.
+     - high
+     - Each gain cell holds its own 1 pF coupling capacitor and 15 kohm bias resistor. The gate line sits at 0 V, RFIN is DC-coupled and the gate termination returns to VSS.
+     - Both elements are in every gain cell and are checked by signoff lvs on cascode_w20 and cascode_w60. The input_match row and the model test with bottom-plate capacitance are not built yet (amplifier top cell, cell-by-cell model).
+   * - Two 100 pF capacitors in series with the termination give S11 of -9.0 dB at 0.1 GHz at fast_cold, and the search sees only typical passives.
+     - high
+     - The capacitors are removed by the fix above. The model and the search evaluate each corner with its own MIM and rppd values.
+     - Not built yet: the model agreement test at fast_cold and slow_hot (cell-by-cell model) and input_match at fast_cold (amplifier top cell).
+   * - The kit's LVS deck reads a spiral drawn as one winding with one underpass with the wrong turns and a diameter 31 to 91% high.
+     - high
+     - Spirals are drawn in the kit's topology, one TopMetal2 ring per turn, and the schematic writes w, s, d and nr_r by the deck's definitions.
+     - Not built yet: signoff lvs of the test spirals (spiral cell).
+   * - A unilateral fit gives S12 = 0, so K is infinite and the maximum available gain undefined.
+     - high
+     - A drain-to-gate capacitance is fitted per unit width.
+     - Not built yet: the scalable-fit test (extractor).
+   * - The node between the cascode devices puts a pole at 30 to 60 GHz, and a gm with delay alone overstates S21 by up to 4 dB at 40 GHz.
+     - high
+     - gm carries the internal pole, fitted per unit width, in the fit and in the model.
+     - Not built yet: the scalable-fit test (extractor) and the model agreement test (cell-by-cell model).
+   * - With the local bypass capacitor directly on the common-gate gate, its wiring leaves the gate inductive near 40 GHz, and a wide cell shows negative drain conductance.
+     - high
+     - 10 to 30 ohm of rppd sits in series between the bypass capacitor and the common-gate gate. The description refuses a damper outside that range.
+     - tests/test_description.py (damper just past each limit), tests/test_gain_cell_stability.py at fast_cold, signoff lvs of both gain cells. The stability row is not built yet (amplifier top cell).
+   * - Two 100 pF arrays and a 100 pF VDD array exceed the kit's total MIM area of 174,800 um2.
+     - high
+     - Reading a description checks each MIM device against 5,625 um2 and all MIM against 174,800 um2.
+     - tests/test_description.py (cases just past each limit) and signoff drc on each cell.
+   * - The VDD bond wire and its decoupling resonate near 0.5 GHz in series with the drain termination and put a 1.35 dB bump into S21.
+     - medium
+     - At least 60 pF of VDD decoupling, damped by a second array behind a few ohms of rppd, carried in the model. The sp bench uses 20 points a decade or more.
+     - Not built yet: output_match, gain_ripple and group_delay_spread rows (amplifier top cell, sp bench).
+   * - A via missing inside a spiral passes LVS, one via missing from a tap array leaves the net connected, and at one turn every turns exponent gives the same inductance.
+     - medium
+     - drain_via_removed omits every via of one drain tap outside any IND marking. The inductance test uses three and four turns. crossover_via_removed is caught by the project's own continuity check.
+     - cs_width_halved is caught by signoff lvs (signoff faults). The other three faults are not built yet (spiral cell, amplifier top cell).
+   * - The CI budget left out the per-width extraction and the project's own parasitic extraction.
+     - medium
+     - The budget holds every step and sums to 50 minutes on 2 cores.
+     - .ci/run prints its wall time and the time of each signoff run.
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification. Each was run with the shortest simulation that would show it, or is left for the part that will build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The signed-off netlist carries no inductance in the common-gate bypass loop, so a cell whose damper is too small for its wiring would pass the stability row and oscillate. The case holds for the plan: with the damper shorted, cascode_w60 at fast_cold shows a drain conductance of -1.4 mS with 50 pH of loop inductance and -0.32 mS with 200 pH.
+     - high
+     - With its 20 ohm damper the cell keeps a positive drain conductance from 0.25 GHz to 60 GHz for loop inductances of 50 pH to 1 nH. The loop drawn in cascode_w60 runs about 120 um, which at about 1 pH/um is near 0.1 nH. That is an estimate from the drawn length, not an extraction. No ideal inductor is put into the signed-off netlists.
+     - tests/test_gain_cell_stability.py, both gain cells at fast_cold, with the shorted damper as the control that must go negative. The search's check with drawn loop inductance is not built yet (search).
+   * - The search varies the finger width, but parameters fitted against total width alone give two trials of equal width the same gain, with about 1 dB of error on the gain row.
+     - high
+     - The extractor must extract at several finger widths, fit Rg against finger width and count, put the geometry into its cache key, and be judged at one geometry not used for fitting.
+     - Not built yet: the scalable-fit test (extractor). The rule is written into its row of signoff/pending.
+   * - The oscillator's delay would be predicted from cascode parameters, while its stages are plain differential pairs, so drain and Miller capacitances are wrong by different amounts across the control range.
+     - medium
+     - The extractor must also extract a plain sg13_lv_nmos at the same widths, with its gate-drain capacitance, and the oscillator's delays must come from that set.
+     - Not built yet: the frequency_prediction row (ring oscillator). The rule is written into its row of signoff/pending.

@@ -1,0 +1,278 @@
+# Description tests
+
+import json
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from wittaper import kit
+from wittaper.description import DescriptionError, read_amplifier, read_gain_cells
+
+CASES = Path(__file__).parent / "cases" / "description"
+GAIN_CELLS = CASES / "gain_cells_good.toml"
+AMPLIFIER = CASES / "amplifier_good.toml"
+DESIGN = Path(__file__).parents[1] / "designs" / "gain_cells.toml"
+READERS = {GAIN_CELLS.name: read_gain_cells, AMPLIFIER.name: read_amplifier}
+REMOVE = object()
+STEP = 0.005
+
+DEVICE = "gain_cell[0].device"
+SPIRAL = "cell[0].gate_left.spiral"
+FAR_SPIRAL = "cell[1].drain_right.spiral"
+GATE_END = "termination.gate"
+
+
+# Rewrite a base file
+
+def _keys(path):
+    return [int(part) if part.isdigit() else part for part in re.findall(r"[^.\[\]]+", path)]
+
+
+def _toml(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, dict):
+        return "{ " + ", ".join(f"{key} = {_toml(item)}" for key, item in value.items()) + " }"
+    return "[" + ", ".join(_toml(item) for item in value) + "]"
+
+
+def variant(folder, base, changes):
+    """Write base to folder under its own name, with each dotted path set to its value or removed."""
+    data = tomllib.loads(base.read_text())
+    for path, value in changes.items():
+        *parents, last = _keys(path)
+        table = data
+        for key in parents:
+            table = table[key]
+        if value is REMOVE:
+            del table[last]
+        else:
+            table[last] = value
+    target = folder / base.name
+    target.write_text("".join(f"{key} = {_toml(value)}\n" for key, value in data.items()))
+    return target
+
+
+def read(path):
+    return READERS[path.name](path)
+
+
+def expect_failure(path, field, reader=None):
+    with pytest.raises(DescriptionError) as caught:
+        (reader or READERS[path.name])(path)
+    message = str(caught.value)
+    assert message.startswith(f"{field}: "), message
+    return message
+
+
+# Fill the MIM
+
+def plate(width, length):
+    return {"width": width, "length": length}
+
+
+def amplifier_decoupling(last_length):
+    """Bring the amplifier to 174,800 um2 of MIM when last_length is 87 um: 8,804 um2 in the base
+    file, 29 full plates and one 33 x 87 um plate."""
+    return [plate(60.0, 60.0)] + [plate(75.0, 75.0)] * 29 + [plate(33.0, last_length)]
+
+
+def full_gain_cells(count):
+    cell = tomllib.loads(GAIN_CELLS.read_text())["gain_cell"][0]
+    return [{**cell, "name": f"cascode_{index}", "coupling": plate(75.0, 75.0), "bypass": plate(75.0, 75.0)}
+            for index in range(count)]
+
+
+# Check each limit just inside and just past
+
+def limit(base, key, inside, past, error=None, also=None, id=None):
+    return pytest.param(base, key, inside, past, key if error is None else error, also or {}, id=id)
+
+
+LIMITS = [
+    # Device
+    limit(GAIN_CELLS, f"{DEVICE}.finger", kit.MOS_FINGER_MIN, kit.MOS_FINGER_MIN - STEP,
+          also={f"{DEVICE}.width": 20 * kit.MOS_FINGER_MIN}, id="finger-min"),
+    limit(GAIN_CELLS, f"{DEVICE}.finger", kit.MOS_FINGER_MAX, kit.MOS_FINGER_MAX + STEP,
+          also={f"{DEVICE}.width": 2 * kit.MOS_FINGER_MAX}, id="finger-max"),
+    limit(GAIN_CELLS, f"{DEVICE}.width", kit.MOS_FINGERS_MAX / 2, kit.MOS_FINGERS_MAX / 2 + 1.0,
+          also={f"{DEVICE}.finger": 1.0}, id="cascode-fingers-max"),
+    limit(GAIN_CELLS, f"{DEVICE}.length", kit.MOS_LENGTH_MIN, kit.MOS_LENGTH_MIN - STEP, id="length-min"),
+    limit(GAIN_CELLS, f"{DEVICE}.length", kit.MOS_LENGTH_MAX, kit.MOS_LENGTH_MAX + STEP, id="length-max"),
+    limit(GAIN_CELLS, f"{DEVICE}.width", 25.0, 25.0 + STEP, id="whole-fingers"),
+    limit(GAIN_CELLS, f"{DEVICE}.width", 5.0, 5.0 - STEP, id="one-finger"),
+
+    # One MIM device
+    limit(GAIN_CELLS, "gain_cell[0].coupling", plate(75.0, 75.0), plate(75.0, 75.0 + STEP), id="mim-coupling"),
+    limit(GAIN_CELLS, "gain_cell[1].bypass", plate(75.0, 75.0), plate(75.0 + STEP, 75.0), id="mim-bypass"),
+    limit(AMPLIFIER, "bias.filter", plate(75.0, 75.0), plate(75.0, 75.0 + STEP), id="mim-filter"),
+    limit(AMPLIFIER, "decoupling[0]", plate(75.0, 75.0), plate(75.0, 75.0 + STEP), id="mim-decoupling"),
+    limit(AMPLIFIER, "cell[1].gain.coupling", plate(75.0, 75.0), plate(75.0, 75.0 + STEP),
+          id="mim-amplifier-coupling"),
+
+    # All MIM together
+    limit(AMPLIFIER, "decoupling", amplifier_decoupling(87.0), amplifier_decoupling(87.0 + STEP),
+          error="", id="mim-total-amplifier"),
+    limit(GAIN_CELLS, "gain_cell", full_gain_cells(15), full_gain_cells(16), error="", id="mim-total-gain-cells"),
+
+    # Resistor size
+    limit(AMPLIFIER, f"{GATE_END}.width", 0.5, 0.5 - STEP, id="rppd-width-min"),
+    limit(AMPLIFIER, f"{GATE_END}.length", 0.5, 0.5 - STEP, id="rppd-length-min"),
+    limit(AMPLIFIER, f"{GATE_END}.width", 0.5, 0.5 - STEP,
+          also={f"{GATE_END}.kind": "rhigh", f"{GATE_END}.length": 1.0}, id="rhigh-width-min"),
+    limit(AMPLIFIER, f"{GATE_END}.length", 0.96, 0.96 - STEP, also={f"{GATE_END}.kind": "rhigh"},
+          id="rhigh-length-min"),
+    limit(GAIN_CELLS, "gain_cell[0].bias_resistor.width", 0.5, 0.5 - STEP,
+          also={"gain_cell[0].bias_resistor.kind": "rppd", "gain_cell[0].bias_resistor.length": 30.0},
+          id="rppd-width-min-bias"),
+
+    # Bias resistor at 15 kohm and damper at 10 and 30 ohm, from kit.resistance
+    limit(GAIN_CELLS, "gain_cell[0].bias_resistor.length", 4.97, 4.965, error="gain_cell[0].bias_resistor",
+          id="bias-resistor-min"),
+    limit(GAIN_CELLS, "gain_cell[0].damper.width", 19.99, 20.0, error="gain_cell[0].damper", id="damper-min"),
+    limit(GAIN_CELLS, "gain_cell[1].damper.length", 0.885, 0.89, error="gain_cell[1].damper", id="damper-max"),
+
+    # Spiral
+    limit(AMPLIFIER, f"{SPIRAL}.turns", 4, 5, id="turns-max"),
+    limit(AMPLIFIER, f"{SPIRAL}.turns", 1, 0, id="turns-min"),
+    limit(AMPLIFIER, f"{SPIRAL}.width", 2.0, 2.0 - STEP, id="spiral-width-min"),
+    limit(AMPLIFIER, f"{SPIRAL}.width", 30.0, 30.0 + STEP, also={f"{SPIRAL}.diameter": 400.0},
+          id="spiral-width-max"),
+    limit(AMPLIFIER, f"{SPIRAL}.spacing", 2.0, 2.0 - STEP, id="spiral-spacing-min"),
+    limit(AMPLIFIER, f"{SPIRAL}.spacing", 20.0, 20.0 + STEP, id="spiral-spacing-max"),
+    limit(AMPLIFIER, f"{FAR_SPIRAL}.diameter", 15.0, 15.0 - STEP,
+          also={f"{FAR_SPIRAL}.turns": 1, f"{FAR_SPIRAL}.width": 2.0}, id="spiral-diameter-min"),
+    limit(AMPLIFIER, f"{FAR_SPIRAL}.diameter", 400.0, 400.0 + STEP, id="spiral-diameter-max"),
+    limit(AMPLIFIER, f"{FAR_SPIRAL}.diameter", 40.0, 40.0 - STEP, id="spiral-hole"),
+]
+
+
+@pytest.mark.parametrize("base, key, inside, past, error, also", LIMITS)
+def test_just_inside_limit_reads(tmp_path, base, key, inside, past, error, also):
+    read(variant(tmp_path, base, {**also, key: inside}))
+
+
+@pytest.mark.parametrize("base, key, inside, past, error, also", LIMITS)
+def test_just_past_limit_fails(tmp_path, base, key, inside, past, error, also):
+    path = variant(tmp_path, base, {**also, key: past})
+    expect_failure(path, f"{base.stem}.{error}" if error else base.stem)
+
+
+# Check values that fail outright
+
+def fault(base, changes, error, id):
+    return pytest.param(base, changes, error, id=id)
+
+
+FAULTS = [
+    # Off the 5 nm grid
+    fault(GAIN_CELLS, {f"{DEVICE}.finger": 5.0025}, f"{DEVICE}.finger", id="grid-finger"),
+    fault(GAIN_CELLS, {f"{DEVICE}.length": 0.1325}, f"{DEVICE}.length", id="grid-length"),
+    fault(GAIN_CELLS, {"gain_cell[0].coupling.width": 26.0025}, "gain_cell[0].coupling.width", id="grid-mim"),
+    fault(GAIN_CELLS, {"gain_cell[0].bias_resistor.length": 6.0025}, "gain_cell[0].bias_resistor.length",
+          id="grid-resistor"),
+    fault(AMPLIFIER, {f"{GATE_END}.width": 4.0025}, f"{GATE_END}.width", id="grid-termination"),
+    fault(AMPLIFIER, {"bias.replica.finger": 5.0025}, "bias.replica.finger", id="grid-replica"),
+    fault(AMPLIFIER, {f"{SPIRAL}.width": 6.0025}, f"{SPIRAL}.width", id="grid-spiral-width"),
+    fault(AMPLIFIER, {f"{SPIRAL}.spacing": 3.0025}, f"{SPIRAL}.spacing", id="grid-spiral-spacing"),
+    fault(AMPLIFIER, {f"{FAR_SPIRAL}.diameter": 90.0025}, f"{FAR_SPIRAL}.diameter", id="grid-spiral-diameter"),
+
+    # Missing fields
+    fault(GAIN_CELLS, {"gain_cell[0].damper": REMOVE}, "gain_cell[0].damper", id="missing-damper"),
+    fault(GAIN_CELLS, {f"{DEVICE}.finger": REMOVE}, f"{DEVICE}.finger", id="missing-finger"),
+    fault(GAIN_CELLS, {"gain_cell": REMOVE}, "gain_cell", id="missing-gain-cells"),
+    fault(AMPLIFIER, {"bias": REMOVE}, "bias", id="missing-bias"),
+    fault(AMPLIFIER, {"cell[1].drain_left": REMOVE}, "cell[1].drain_left", id="missing-segment"),
+    fault(AMPLIFIER, {f"{SPIRAL}.turns": REMOVE}, f"{SPIRAL}.turns", id="missing-turns"),
+
+    # Unknown fields
+    fault(GAIN_CELLS, {f"{DEVICE}.gate": 1.0}, f"{DEVICE}.gate", id="unknown-device-field"),
+    fault(GAIN_CELLS, {"supply": 1.2}, "supply", id="unknown-top-field"),
+    fault(AMPLIFIER, {"cell[0].gain.inductor": 1.0}, "cell[0].gain.inductor", id="unknown-gain-field"),
+    fault(AMPLIFIER, {"stages": 2}, "stages", id="unknown-amplifier-field"),
+
+    # Wrong types
+    fault(GAIN_CELLS, {f"{DEVICE}.width": "20"}, f"{DEVICE}.width", id="string-for-number"),
+    fault(GAIN_CELLS, {f"{DEVICE}.finger": True}, f"{DEVICE}.finger", id="bool-for-number"),
+    fault(GAIN_CELLS, {f"{DEVICE}.finger": float("nan")}, f"{DEVICE}.finger", id="nan-for-number"),
+    fault(GAIN_CELLS, {"gain_cell[0].name": 20}, "gain_cell[0].name", id="number-for-name"),
+    fault(GAIN_CELLS, {"gain_cell[0].coupling": 676.0}, "gain_cell[0].coupling", id="number-for-table"),
+    fault(AMPLIFIER, {f"{SPIRAL}.turns": 2.0}, f"{SPIRAL}.turns", id="float-for-turns"),
+    fault(AMPLIFIER, {f"{SPIRAL}.turns": True}, f"{SPIRAL}.turns", id="bool-for-turns"),
+    fault(AMPLIFIER, {"port_impedance": "50"}, "port_impedance", id="string-for-impedance"),
+
+    # Other values
+    fault(GAIN_CELLS, {"kit": "nokit"}, "kit", id="kit-gain-cells"),
+    fault(AMPLIFIER, {"kit": "nokit"}, "kit", id="kit-amplifier"),
+    fault(GAIN_CELLS, {"gain_cell[0].bias_resistor.kind": "rsil"}, "gain_cell[0].bias_resistor.kind",
+          id="resistor-kind"),
+    fault(GAIN_CELLS, {"gain_cell[0].name": "cascode w20"}, "gain_cell[0].name", id="cell-name"),
+    fault(AMPLIFIER, {"cell": []}, "cell", id="no-cells"),
+]
+
+
+@pytest.mark.parametrize("base, changes, error", FAULTS)
+def test_fault_names_field(tmp_path, base, changes, error):
+    expect_failure(variant(tmp_path, base, changes), f"{base.stem}.{error}")
+
+
+# Read the good files
+
+def test_gain_cells_good_reads():
+    cells = read_gain_cells(GAIN_CELLS)
+
+    assert [cell.name for cell in cells] == ["cascode_w20", "cascode_w60"]
+    assert cells[0].device.fingers == 4
+    assert cells[1].device.cascode_fingers == 12
+    assert cells[0].device.length == kit.MOS_LENGTH_MIN
+
+
+def test_amplifier_good_reads():
+    amplifier = read_amplifier(AMPLIFIER)
+
+    assert amplifier.name == "dist_amp_n2"
+    assert len(amplifier.cells) == 2
+    assert all(cell.drain_right.spiral.turns == 2 for cell in amplifier.cells)
+    assert amplifier.termination.gate.resistance == pytest.approx(50.0, abs=0.5)
+    assert len(amplifier.decoupling) == 1
+    assert len(amplifier.capacitors()) == 6
+
+
+def test_design_gain_cells_read():
+    assert len(read_gain_cells(DESIGN)) == 2
+
+
+def test_rewritten_base_reads_the_same(tmp_path):
+    assert read_gain_cells(variant(tmp_path, GAIN_CELLS, {})) == read_gain_cells(GAIN_CELLS)
+    assert read_amplifier(variant(tmp_path, AMPLIFIER, {})) == read_amplifier(AMPLIFIER)
+
+
+def test_mim_fill_reaches_the_kit_total(tmp_path):
+    path = variant(tmp_path, AMPLIFIER, {"decoupling": amplifier_decoupling(87.0)})
+    total = sum(capacitor.area for capacitor in read_amplifier(path).capacitors())
+    assert total == kit.MIM_TOTAL_AREA_MAX
+
+
+# Reject whole files
+
+def test_duplicate_gain_cell_names(tmp_path):
+    path = variant(tmp_path, GAIN_CELLS, {"gain_cell[1].name": "cascode_w20"})
+    message = expect_failure(path, "gain_cells_good.gain_cell[1].name")
+    assert "'cascode_w20'" in message
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text("[[gain_cell]\nname = cascode_w20\n")
+    assert "not TOML" in expect_failure(path, str(path), read_gain_cells)
+
+
+def test_missing_file(tmp_path):
+    path = tmp_path / "absent.toml"
+    assert "no such file" in expect_failure(path, str(path), read_amplifier)

@@ -1,0 +1,53 @@
+# wittaper
+
+wittaper sizes, generates and signs off cascode distributed amplifiers on the IHP SG13G2 PDK. You describe an amplifier of N unit cells in a TOML file, and wittaper writes its ngspice netlists and its layout, drawn with klayout.db, and hands them to `signoff`.
+
+This release builds the cascode gain cell, the active part of one unit cell, and signs it off at two widths. The line segments, the bias cell, the amplifier top cell, the model, the search and the ring oscillator are not built yet. signoff/pending lists everything that is not met.
+
+## Setting up
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and Python 3.11 with the `klayout` module. Sign-off needs the `signoff` command, which must be on your PATH. Only a run whose last line is `SIGNOFF PASS` is signed off.
+
+Two commands set up and check the project:
+
+    make amplifier
+    make check
+
+`make amplifier` installs the package and its dependencies into `.venv` and generates every view that exists so far, printing what it built. `make check` installs, runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending.
+
+## Gain cell
+
+Each gain cell contains a cascode of two sg13_lv_nmos devices (L = 0.13 um, rfmode=1). The common-gate device is twice as wide as the common-source device and is drawn with the same finger width. The cell also contains its gate coupling capacitor, its gate bias resistor and the common-gate network.
+
+| port | purpose |
+| --- | --- |
+| G | gate-line node, on the bottom plate (Metal5) of the coupling capacitor |
+| D | drain of the common-gate device, to the drain line |
+| VGB | gate bias from the replica bias cell, through the bias resistor |
+| VDD | common-gate gate, and the damper of its bypass capacitor |
+| VSS | ground and substrate ties |
+
+| element | device | typical value |
+| --- | --- | --- |
+| coupling capacitor, gate line to common-source gate | cap_cmim | about 1 pF |
+| bias resistor, VGB to common-source gate | rhigh | 15 kohm or more |
+| damper, common-gate gate to bypass capacitor | rppd | 10 to 30 ohm |
+| bypass capacitor, damper to VSS | cap_cmim | about 1 pF |
+
+The common-gate gate sits on VDD, and its bypass capacitor returns through the damper, which damps the resonance of the capacitor with its wiring. A description is checked against the PDK's limits when it is read (finger width and count, length, resistor sizes, each MIM device at most 5,625 um2 and all MIM together at most 174,800 um2), and an error names the field.
+
+The gain cells signed off on every landing are in designs/gain_cells.toml. `wittaper generate` writes their netlists to build/netlists and their GDS to build/gds, and the committed copies in netlists/ must equal the built ones.
+
+## Headroom
+
+`wittaper headroom designs/gain_cells.toml` runs the operating point of each gain cell at the three corners of the specification, with the common-source current density held at its typical-corner value at 0.7 V, as the replica bias holds it. It prints VDS and VDS - VDSAT of both devices and fails if either margin is below 50 mV.
+
+## Sign-off
+
+signoff/dist_amp.toml configures `signoff` for the amplifier and its cells, and includes the locked specification in signoff/dist_amp.limits.toml. signoff/ring_vco.toml does the same for the ring oscillator. signoff/pending holds every row of the specification, cell, view and planted fault that is not met or not built yet.
+
+Planted faults are patches in tests/faults/ that signoff applies to a copy of the project. Each one must make a check fail.
+
+| fault | caught by |
+| --- | --- |
+| cs_width_halved | signoff lvs |
