@@ -1,10 +1,12 @@
 # wittaper
 
 VENV := .venv
-PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
-RUN := PYTHONPATH=src $(PYTHON)
+VENV_PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/dist_amp.toml signoff/ring_vco.toml
 CELLS := designs/gain_cells.toml
+
+# Views build with plain python3 where there is no venv, as in signoff's fault copies
+ANY_PYTHON = $$(test -x $(VENV_PYTHON) && echo $(VENV_PYTHON) || echo python3)
 
 .PHONY: amplifier check install views test signoff pending
 
@@ -14,15 +16,15 @@ install: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[test]"
+	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 	touch $@
 
 views:
-	$(RUN) -m wittaper generate $(CELLS)
+	PYTHONPATH=src $(ANY_PYTHON) -m wittaper generate $(CELLS)
 
 test: install views
-	$(RUN) -m pytest -q
-	$(RUN) -m wittaper headroom $(CELLS)
+	PYTHONPATH=src $(VENV_PYTHON) -m pytest -q
+	PYTHONPATH=src $(VENV_PYTHON) -m wittaper headroom $(CELLS)
 
 signoff: views
 	@status=0; for config in $(CONFIGS); do \
