@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import description
+from . import corners, description
 
 
 def generate(arguments):
@@ -31,7 +31,7 @@ def headroom(arguments):
     for gain in cells:
         if arguments.cell and gain.name not in arguments.cell:
             continue
-        report = check.run(gain, Path(arguments.out) / "headroom" / gain.name)
+        report = check.run(gain, Path(arguments.out) / "headroom" / gain.name, limits=arguments.corners)
         print(report.table())
         failed |= not report.passed
     return 1 if failed else 0
@@ -49,6 +49,7 @@ def main(argv=None):
     command = commands.add_parser("headroom", help="operating-point headroom of each gain cell at every corner")
     command.add_argument("design")
     command.add_argument("--cell", action="append")
+    command.add_argument("--corners", default=str(corners.LIMITS), help="limits file whose corners are run")
     command.add_argument("--out", default="build")
     command.set_defaults(run=headroom)
 

@@ -72,14 +72,15 @@ class HeadroomReport:
         return all(device.margin >= MARGIN_MIN for point in self.points for device in point.devices().values())
 
     def table(self):
+        width = max([len("corner")] + [len(point.corner) for point in self.points])
         lines = [f"{self.cell}: W = {self.width:g} um, {self.density * 1e6:.2f} uA/um held from "
                  f"{TYPICAL_CORNER} at VGB = {self.gate_voltage:g} V",
-                 f"{'corner':<10} {'VDD':>6} {'VGB':>6} {'Id':>7} {'CS VDS':>7} {'CS VDS-VDSAT':>13} "
+                 f"{'corner':<{width}} {'VDD':>6} {'VGB':>6} {'Id':>7} {'CS VDS':>7} {'CS VDS-VDSAT':>13} "
                  f"{'CG VDS':>7} {'CG VDS-VDSAT':>13}",
-                 f"{'':<10} {'V':>6} {'V':>6} {'mA':>7} {'V':>7} {'mV':>13} {'V':>7} {'mV':>13}"]
+                 f"{'':<{width}} {'V':>6} {'V':>6} {'mA':>7} {'V':>7} {'mV':>13} {'V':>7} {'mV':>13}"]
         for point in self.points:
             source, gate = point.common_source, point.common_gate
-            lines.append(f"{point.corner:<10} {point.vdd:6.3f} {point.vgb:6.3f} {source.current * 1e3:7.3f} "
+            lines.append(f"{point.corner:<{width}} {point.vdd:6.3f} {point.vgb:6.3f} {source.current * 1e3:7.3f} "
                          f"{source.vds:7.3f} {source.margin * 1e3:13.1f} "
                          f"{gate.vds:7.3f} {gate.margin * 1e3:13.1f}")
         if not self.points:
