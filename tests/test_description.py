@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from wittaper import kit
+from wittaper import kit, spiral
 from wittaper.description import DescriptionError, read_amplifier, read_gain_cells
 
 CASES = Path(__file__).parent / "cases" / "description"
@@ -139,17 +139,20 @@ LIMITS = [
     limit(GAIN_CELLS, "gain_cell[1].damper.length", 0.885, 0.89, error="gain_cell[1].damper", id="damper-max"),
 
     # Spiral
-    limit(AMPLIFIER, f"{SPIRAL}.turns", 4, 5, id="turns-max"),
+    limit(AMPLIFIER, f"{SPIRAL}.turns", 4, 5, also={f"{SPIRAL}.diameter": 300.0}, id="turns-max"),
     limit(AMPLIFIER, f"{SPIRAL}.turns", 1, 0, id="turns-min"),
     limit(AMPLIFIER, f"{SPIRAL}.width", 2.0, 2.0 - STEP, id="spiral-width-min"),
-    limit(AMPLIFIER, f"{SPIRAL}.width", 30.0, 30.0 + STEP, also={f"{SPIRAL}.diameter": 400.0},
+    limit(AMPLIFIER, f"{SPIRAL}.width", 10.0, 10.0 + STEP, also={f"{SPIRAL}.diameter": 300.0},
           id="spiral-width-max"),
     limit(AMPLIFIER, f"{SPIRAL}.spacing", 2.0, 2.0 - STEP, id="spiral-spacing-min"),
-    limit(AMPLIFIER, f"{SPIRAL}.spacing", 20.0, 20.0 + STEP, id="spiral-spacing-max"),
-    limit(AMPLIFIER, f"{FAR_SPIRAL}.diameter", 15.0, 15.0 - STEP,
-          also={f"{FAR_SPIRAL}.turns": 1, f"{FAR_SPIRAL}.width": 2.0}, id="spiral-diameter-min"),
-    limit(AMPLIFIER, f"{FAR_SPIRAL}.diameter", 400.0, 400.0 + STEP, id="spiral-diameter-max"),
-    limit(AMPLIFIER, f"{FAR_SPIRAL}.diameter", 40.0, 40.0 - STEP, id="spiral-hole"),
+    limit(AMPLIFIER, f"{SPIRAL}.spacing", 10.0, 10.0 + STEP, also={f"{SPIRAL}.diameter": 300.0},
+          id="spiral-spacing-max"),
+    limit(AMPLIFIER, f"{FAR_SPIRAL}.diameter", 20.0, 20.0 - STEP,
+          also={f"{FAR_SPIRAL}.turns": 1, f"{FAR_SPIRAL}.width": 2.0, f"{FAR_SPIRAL}.spacing": 2.0},
+          id="spiral-diameter-min"),
+    limit(AMPLIFIER, f"{FAR_SPIRAL}.diameter", 300.0, 300.0 + STEP, id="spiral-diameter-max"),
+    limit(AMPLIFIER, f"{FAR_SPIRAL}.diameter", spiral.least_diameter(2, 6.0, 3.0),
+          spiral.least_diameter(2, 6.0, 3.0) - 0.01, id="spiral-crossover-room"),
 ]
 
 

@@ -10,9 +10,9 @@ from . import kit
 
 GATE_BIAS_RESISTANCE_MIN = 15000.0
 DAMPER_RESISTANCE = (10.0, 30.0)
-SPIRAL_WIDTH = (2.0, 30.0)
-SPIRAL_SPACING = (2.0, 20.0)
-SPIRAL_DIAMETER = (15.0, 400.0)
+SPIRAL_WIDTH = (2.0, 10.0)
+SPIRAL_SPACING = (2.0, 10.0)
+SPIRAL_DIAMETER = (20.0, 300.0)
 SPIRAL_TURNS = (1, 4)
 GRID = 0.005
 
@@ -117,7 +117,7 @@ class Resistor:
 
 @dataclass(frozen=True)
 class Spiral:
-    """Octagonal TopMetal2 spiral, one ring a turn."""
+    """Octagonal TopMetal2 spiral, one ring a turn; diameter is the innermost ring's inner width across flats."""
 
     turns: int
     width: float
@@ -133,10 +133,12 @@ class Spiral:
         _within(f"{where}.diameter", self.diameter, *SPIRAL_DIAMETER)
         for name in ("width", "spacing", "diameter"):
             _on_grid(f"{where}.{name}", getattr(self, name))
-        hole = self.diameter - 2 * self.turns * self.width - 2 * (self.turns - 1) * self.spacing
-        if hole < self.diameter / 4:
-            _fail(f"{where}.diameter", f"{self.diameter:g} um leaves a hole of {hole:g} um for "
-                  f"{self.turns} turns, less than a quarter of the diameter")
+        from . import spiral
+
+        try:
+            spiral.geometry(self)
+        except ValueError as error:
+            _fail(f"{where}.diameter", str(error))
 
 
 @dataclass(frozen=True)
