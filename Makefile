@@ -4,13 +4,14 @@ VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/dist_amp.toml signoff/ring_vco.toml
 CELLS := designs/gain_cells.toml
+SPIRALS := designs/spirals.toml
 
 # Views build with plain python3 where there is no venv, as in signoff's fault copies
 ANY_PYTHON = $$(test -x $(VENV_PYTHON) && echo $(VENV_PYTHON) || echo python3)
 
-.PHONY: amplifier check install views test signoff pending
+.PHONY: amplifier check install views pex test signoff pending
 
-amplifier: install views
+amplifier: install views pex
 
 install: $(VENV)/.installed
 
@@ -20,13 +21,17 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 views:
-	PYTHONPATH=src $(ANY_PYTHON) -m wittaper generate $(CELLS)
+	PYTHONPATH=src $(ANY_PYTHON) -m wittaper generate $(CELLS) $(SPIRALS)
+
+pex: views
+	PYTHONPATH=src $(ANY_PYTHON) -m wittaper pex $(SPIRALS)
 
 test: install views
 	PYTHONPATH=src $(VENV_PYTHON) -m pytest -q
 	PYTHONPATH=src $(VENV_PYTHON) -m wittaper headroom $(CELLS)
+	PYTHONPATH=src $(VENV_PYTHON) -m wittaper continuity build/gds/spiral_*.gds
 
-signoff: views
+signoff: views pex
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \

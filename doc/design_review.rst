@@ -25,7 +25,7 @@ Plan review
    * - The kit's LVS deck reads a spiral drawn as one winding with one underpass with the wrong turns and a diameter 31 to 91% high.
      - high
      - Spirals are drawn in the kit's topology, one TopMetal2 ring per turn, and the schematic writes w, s, d and nr_r by the deck's definitions.
-     - Not built yet: signoff lvs of the test spirals (spiral cell).
+     - signoff lvs of the eight test spirals in designs/spirals.toml, one to four turns at the smallest and largest width, spacing and diameter, on every landing.
    * - A unilateral fit gives S12 = 0, so K is infinite and the maximum available gain undefined.
      - high
      - A drain-to-gate capacitance is fitted per unit width.
@@ -49,7 +49,7 @@ Plan review
    * - A via missing inside a spiral passes LVS, one via missing from a tap array leaves the net connected, and at one turn every turns exponent gives the same inductance.
      - medium
      - drain_via_removed omits every via of one drain tap outside any IND marking. The inductance test uses three and four turns. crossover_via_removed is caught by the project's own continuity check.
-     - cs_width_halved is caught by signoff lvs (signoff faults). The other three faults are not built yet (spiral cell, amplifier top cell).
+     - signoff faults: cs_width_halved by signoff lvs, crossover_via_removed by ``wittaper continuity``, turns_exponent by the Greenhouse comparison at three and four turns in tests/test_inductance.py. drain_via_removed is not built yet (amplifier top cell).
    * - The CI budget left out the per-width extraction and the project's own parasitic extraction.
      - medium
      - The budget holds every step and sums to 50 minutes on 2 cores.

@@ -138,21 +138,22 @@ LIMITS = [
     limit(GAIN_CELLS, "gain_cell[0].damper.width", 19.99, 20.0, error="gain_cell[0].damper", id="damper-min"),
     limit(GAIN_CELLS, "gain_cell[1].damper.length", 0.885, 0.89, error="gain_cell[1].damper", id="damper-max"),
 
-    # Spiral
+    # Spiral, inside the range where the spiral model holds
     limit(AMPLIFIER, f"{SPIRAL}.turns", 4, 5, also={f"{SPIRAL}.diameter": 300.0}, id="turns-max"),
-    limit(AMPLIFIER, f"{SPIRAL}.turns", 1, 0, id="turns-min"),
-    limit(AMPLIFIER, f"{SPIRAL}.width", 2.0, 2.0 - STEP, id="spiral-width-min"),
+    limit(AMPLIFIER, f"{SPIRAL}.turns", 1, 0,
+          also={f"{SPIRAL}.width": 10.0, f"{SPIRAL}.spacing": 2.0, f"{SPIRAL}.diameter": 300.0}, id="turns-min"),
+    limit(AMPLIFIER, f"{SPIRAL}.width", 2.0, 2.0 - STEP, also={f"{SPIRAL}.spacing": 10.0}, id="spiral-width-min"),
     limit(AMPLIFIER, f"{SPIRAL}.width", 10.0, 10.0 + STEP, also={f"{SPIRAL}.diameter": 300.0},
           id="spiral-width-max"),
     limit(AMPLIFIER, f"{SPIRAL}.spacing", 2.0, 2.0 - STEP, id="spiral-spacing-min"),
     limit(AMPLIFIER, f"{SPIRAL}.spacing", 10.0, 10.0 + STEP, also={f"{SPIRAL}.diameter": 300.0},
           id="spiral-spacing-max"),
-    limit(AMPLIFIER, f"{FAR_SPIRAL}.diameter", 20.0, 20.0 - STEP,
-          also={f"{FAR_SPIRAL}.turns": 1, f"{FAR_SPIRAL}.width": 2.0, f"{FAR_SPIRAL}.spacing": 2.0},
-          id="spiral-diameter-min"),
     limit(AMPLIFIER, f"{FAR_SPIRAL}.diameter", 300.0, 300.0 + STEP, id="spiral-diameter-max"),
-    limit(AMPLIFIER, f"{FAR_SPIRAL}.diameter", spiral.least_diameter(2, 6.0, 3.0),
-          spiral.least_diameter(2, 6.0, 3.0) - 0.01, id="spiral-crossover-room"),
+    limit(AMPLIFIER, f"{FAR_SPIRAL}.diameter", spiral.least_diameter(2, 10.0, 10.0),
+          spiral.least_diameter(2, 10.0, 10.0) - 0.01,
+          also={f"{FAR_SPIRAL}.width": 10.0, f"{FAR_SPIRAL}.spacing": 10.0}, id="spiral-crossover-room"),
+    limit(AMPLIFIER, f"{FAR_SPIRAL}.diameter", 96.2, 96.15,
+          also={f"{FAR_SPIRAL}.spacing": 2.0}, error=FAR_SPIRAL, id="spiral-model-range"),
 ]
 
 
@@ -185,6 +186,7 @@ FAULTS = [
     fault(AMPLIFIER, {f"{SPIRAL}.width": 6.0025}, f"{SPIRAL}.width", id="grid-spiral-width"),
     fault(AMPLIFIER, {f"{SPIRAL}.spacing": 3.0025}, f"{SPIRAL}.spacing", id="grid-spiral-spacing"),
     fault(AMPLIFIER, {f"{FAR_SPIRAL}.diameter": 90.0025}, f"{FAR_SPIRAL}.diameter", id="grid-spiral-diameter"),
+    fault(AMPLIFIER, {f"{FAR_SPIRAL}.diameter": 19.995}, f"{FAR_SPIRAL}.diameter", id="spiral-diameter-min"),
 
     # Missing fields
     fault(GAIN_CELLS, {"gain_cell[0].damper": REMOVE}, "gain_cell[0].damper", id="missing-damper"),

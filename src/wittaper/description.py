@@ -133,12 +133,33 @@ class Spiral:
         _within(f"{where}.diameter", self.diameter, *SPIRAL_DIAMETER)
         for name in ("width", "spacing", "diameter"):
             _on_grid(f"{where}.{name}", getattr(self, name))
-        from . import spiral
+        from . import inductance, spiral
 
         try:
             spiral.geometry(self)
         except ValueError as error:
             _fail(f"{where}.diameter", str(error))
+
+        # Keep to the spirals on which the current-sheet model holds
+        sheet, summed, error = inductance.agreement(self)
+        bound = inductance.agreement_bound()
+        if not abs(error) <= bound:
+            _fail(where, f"the current-sheet L of {sheet * 1e9:.4f} nH is {error:+.2f}% from the Greenhouse "
+                  f"sum of the drawn turns, {summed * 1e9:.4f} nH, outside the {bound:g}% in which the "
+                  f"spiral model holds")
+
+
+@dataclass(frozen=True)
+class SpiralCell:
+    """A stand-alone spiral, signed off as a cell of its own."""
+
+    name: str
+    spiral: Spiral
+
+    def check(self, where):
+        if not self.name.isidentifier():
+            _fail(f"{where}.name", f"'{self.name}' is not a cell name")
+        self.spiral.check(f"{where}.spiral")
 
 
 @dataclass(frozen=True)
@@ -286,7 +307,7 @@ def _build(cls, data, where):
     return cls(**values)
 
 
-_NESTED = {"Device": Device, "Capacitor": Capacitor, "Resistor": Resistor, "Spiral": Spiral,
+_NESTED = {"Device": Device, "Capacitor": Capacitor, "Resistor": Resistor, "Spiral": Spiral, "SpiralCell": SpiralCell,
            "Segment": Segment, "GainCell": GainCell, "Termination": Termination, "Bias": Bias}
 
 
@@ -354,28 +375,47 @@ def read_amplifier(path):
     return amplifier
 
 
-def read_gain_cells(path):
-    """Read and check a set of stand-alone gain cells ([[gain_cell]] tables)."""
+def _read_cells(path, table, cls):
+    """Read and check a file of stand-alone cells, one [[table]] each."""
     data = _load(path)
     where = Path(path).stem
-    unknown = sorted(set(data) - {"kit", "gain_cell"})
+    unknown = sorted(set(data) - {"kit", table})
     if unknown:
         _fail(f"{where}.{unknown[0]}", "unknown field")
     name = data.get("kit", kit.NAME)
     if name != kit.NAME:
         _fail(f"{where}.kit", f"'{name}' is not a kit that wittaper supports ({kit.NAME})")
-    cells = data.get("gain_cell")
+    cells = data.get(table)
     if not isinstance(cells, list) or not cells:
-        _fail(f"{where}.gain_cell", "missing field ([[gain_cell]] tables)")
+        _fail(f"{where}.{table}", f"missing field ([[{table}]] tables)")
     built = []
     for index, cell in enumerate(cells):
-        here = f"{where}.gain_cell[{index}]"
-        gain = _build(GainCell, cell, here)
-        gain.check(here)
-        built.append(gain)
+        here = f"{where}.{table}[{index}]"
+        item = _build(cls, cell, here)
+        item.check(here)
+        built.append(item)
     names = [cell.name for cell in built]
     for index, name in enumerate(names):
         if name in names[:index]:
-            _fail(f"{where}.gain_cell[{index}].name", f"the name '{name}' is used twice")
-    check_mim_total([capacitor for cell in built for capacitor in cell.capacitors()], where)
+            _fail(f"{where}.{table}[{index}].name", f"the name '{name}' is used twice")
     return tuple(built)
+
+
+def read_gain_cells(path):
+    """Read and check a set of stand-alone gain cells ([[gain_cell]] tables)."""
+    built = _read_cells(path, "gain_cell", GainCell)
+    check_mim_total([capacitor for cell in built for capacitor in cell.capacitors()], Path(path).stem)
+    return built
+
+
+def read_spiral_cells(path):
+    """Read and check a set of stand-alone spirals ([[spiral]] tables with a name and a spiral)."""
+    return _read_cells(path, "spiral", SpiralCell)
+
+
+def read_cells(path):
+    """Read a cell file of either kind, by the tables it holds."""
+    data = _load(path)
+    if "spiral" in data:
+        return read_spiral_cells(path)
+    return read_gain_cells(path)

@@ -318,15 +318,27 @@ def gain_cell(layout, gain):
     return canvas
 
 
-def write_gain_cell(gain, path):
-    """Write one gain cell to a GDS file."""
+def new_layout():
     import klayout.db as db
 
     kit.load_pcells()
     layout = db.Layout()
     layout.dbu = DBU
     layout.technology_name = "sg13g2"
-    canvas = gain_cell(layout, gain)
-    flat = layout.cell(canvas.cell.cell_index())
+    return layout
+
+
+def write_gain_cell(gain, path):
+    """Write one gain cell to a GDS file."""
+    layout = new_layout()
+    gain_cell(layout, gain)
     layout.write(str(path))
-    return flat
+
+
+def write_spiral_cell(cell, path):
+    """Write one stand-alone spiral to a GDS file."""
+    from . import spiral
+
+    layout = new_layout()
+    spiral.test_cell(layout, cell.name, cell.spiral)
+    layout.write(str(path))

@@ -12,6 +12,8 @@ IND_PIN = (27, 2)
 IND_TEXT = (27, 25)
 NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
 PWELL_BLOCK = (46, 21)
+GATPOLY_NOFILL = (5, 23)
+GATPOLY_NOFILL_MAX = 400.0
 TV2_SIZE, TV2_SPACE, TV2_ENCLOSURE = 0.9, 1.06, 0.5
 TM1_SPACE = 1.64
 MARGIN = 10.0
@@ -106,8 +108,25 @@ def least_diameter(turns, width, spacing):
     return smallest_half(need) * 2 * GRID
 
 
-def octagon(db, half):
-    q = diagonal(half)
+def outlines(shape):
+    """(half-size, diagonal intercept) of the inner and outer edge of every ring, innermost first.
+
+    Each diagonal intercept steps from the one below it by the rounded-up grid count, so the
+    width and space on the diagonals never fall below the drawn values."""
+    width_step = math.ceil(shape.width * ROOT2)
+    space_step = math.ceil(shape.spacing * ROOT2)
+    edges = []
+    q = diagonal(shape.inner)
+    for ring in range(shape.turns):
+        inner = shape.ring_inner(ring)
+        if ring > 0:
+            q = edges[-1][1][1] + space_step
+        edges.append(((inner, q), (inner + shape.width, q + width_step)))
+    return edges
+
+
+def octagon(db, half, q=None):
+    q = diagonal(half) if q is None else q
     points = [(half, q - half), (q - half, half), (half - q, half), (-half, q - half),
               (-half, half - q), (half - q, -half), (q - half, -half), (half, half - q)]
     return db.Polygon([db.Point(x, y) for x, y in points])
@@ -147,13 +166,17 @@ def via_array(db, x1, y1, x2, y2):
     return cuts
 
 
-def shapes(spiral, crossover_vias=True):
+def shapes(spiral):
     """Regions of one spiral in grid units, keyed by layer name, and its two lead boxes."""
     import klayout.db as db
 
     shape = geometry(spiral)
     width, pitch, end, pad = shape.width, shape.pitch, shape.end, shape.pad
-    half_band = round(width * ROOT2 / 2)
+    half_band = math.ceil(width * ROOT2 / 2)
+    edges = outlines(shape)
+
+    # Run each 45-degree band on until its edges meet the ring edges, so that no neck is left
+    reach = pitch // 2 - width // 2 + half_band
     metal2 = db.Region()
     metal1 = db.Region()
     vias = db.Region()
@@ -161,7 +184,8 @@ def shapes(spiral, crossover_vias=True):
     # Rings, each cut where it meets a crossover or the leads
     for ring in range(shape.turns):
         inner = shape.ring_inner(ring)
-        body = db.Region(octagon(db, inner + width)) - db.Region(octagon(db, inner))
+        (inner_half, inner_q), (outer_half, outer_q) = edges[ring]
+        body = db.Region(octagon(db, outer_half, outer_q)) - db.Region(octagon(db, inner_half, inner_q))
         big = shape.marking * 2
         if ring == 0:
             body -= db.Region(box(db, -shape.lead_gap, 0, shape.lead_gap, -big))
@@ -181,16 +205,15 @@ def shapes(spiral, crossover_vias=True):
         mid = side * (low + width // 2 + pitch // 2)
         y_inner = side * low
         y_outer = side * (low + pitch + width)
-        metal2 += band(db, side, mid, half_band, -pitch // 2, pitch // 2, y_inner, y_outer)
+        metal2 += band(db, side, mid, half_band, -reach, reach, y_inner, y_outer)
 
         outer_band = (side * (low + pitch), side * (low + pitch + width))
         inner_band = (side * low, side * (low + width))
         metal1 += db.Region(box(db, -end - pad, outer_band[0], -pitch // 2, outer_band[1]))
-        metal1 += band(db, -side, mid, half_band, -pitch // 2, pitch // 2, y_inner, y_outer)
+        metal1 += band(db, -side, mid, half_band, -reach, reach, y_inner, y_outer)
         metal1 += db.Region(box(db, pitch // 2, inner_band[0], end + pad, inner_band[1]))
-        if crossover_vias:
-            vias += via_array(db, -end - pad, min(outer_band), -end, max(outer_band))
-            vias += via_array(db, end, min(inner_band), end + pad, max(inner_band))
+        vias += via_array(db, -end - pad, min(outer_band), -end, max(outer_band))
+        vias += via_array(db, end, min(inner_band), end + pad, max(inner_band))
 
     # Leads from the innermost ring down through the marking's lower edge
     bottom = -shape.marking - units(LEAD_OUTSIDE)
@@ -208,18 +231,22 @@ def shapes(spiral, crossover_vias=True):
     return shape, {"TopMetal2": metal2, "TopMetal1": metal1, "TopVia2": vias}, leads
 
 
-def draw(canvas, spiral, crossover_vias=True):
+def draw(canvas, spiral):
     """Draw one spiral with its marking, pins and texts into a canvas; return its lead boxes in um."""
     import klayout.db as db
 
-    shape, regions, leads = shapes(spiral, crossover_vias)
+    shape, regions, leads = shapes(spiral)
     scale = db.ICplxTrans(GRID / canvas.layout.dbu)
     for name, region in regions.items():
         canvas.cell.shapes(canvas.layer(name)).insert(region.transformed(scale))
 
     # Mark the device as the kit's LVS deck expects it
+    # Leave GatPoly nofill out of markings wider than 400 um, where the kit's rule GFil.i refuses it.
     marking = db.Region(octagon(db, shape.marking)).transformed(scale)
-    for layer in [IND, PWELL_BLOCK] + NOFILL:
+    layers = [IND, PWELL_BLOCK] + NOFILL
+    if 2 * shape.marking * GRID > GATPOLY_NOFILL_MAX:
+        layers.remove(GATPOLY_NOFILL)
+    for layer in layers:
         canvas.cell.shapes(canvas.layout.layer(*layer)).insert(marking)
     text = db.Text("inductor2", db.Trans(0, 0))
     canvas.cell.shapes(canvas.layer("TEXT")).insert(text)
@@ -235,19 +262,19 @@ def draw(canvas, spiral, crossover_vias=True):
     return shape, placed
 
 
-def test_cell(layout, name, spiral, crossover_vias=True):
+def test_cell(layout, name, spiral):
     """A stand-alone spiral cell with ports LA, LB and VSS."""
     from .layout import Canvas
 
     canvas = Canvas(layout, name)
-    shape, leads = draw(canvas, spiral, crossover_vias)
+    shape, leads = draw(canvas, spiral)
 
     # Label the leads outside the marking
     for net, (x1, y1, x2, y2) in leads.items():
         canvas.pin("TopMetal1", net, x1, y1, x2, y1 + 2.0)
 
     # Tie the substrate below the marking
-    y = y1 - 3.0
+    y = min(box[1] for box in leads.values()) - 3.0
     half = shape.marking * GRID * 0.4
     canvas.rect("Activ", -half, y - 0.78, half, y)
     canvas.rect("pSD", -half - 0.03, y - 0.81, half + 0.03, y + 0.03)

@@ -4,10 +4,10 @@ kit = "ihp-sg13g2"
 port_impedance = 50.0
 
 [[cell]]
-gate_left = { spiral = { turns = 2, width = 6.0, spacing = 3.0, diameter = 90.0 } }
-gate_right = { spiral = { turns = 2, width = 6.0, spacing = 3.0, diameter = 90.0 } }
-drain_left = { spiral = { turns = 2, width = 6.0, spacing = 3.0, diameter = 90.0 } }
-drain_right = { spiral = { turns = 2, width = 6.0, spacing = 3.0, diameter = 90.0 } }
+gate_left = { spiral = { turns = 2, width = 6.0, spacing = 3.0, diameter = 150.0 } }
+gate_right = { spiral = { turns = 2, width = 6.0, spacing = 3.0, diameter = 150.0 } }
+drain_left = { spiral = { turns = 2, width = 6.0, spacing = 3.0, diameter = 150.0 } }
+drain_right = { spiral = { turns = 2, width = 6.0, spacing = 3.0, diameter = 150.0 } }
 
 [cell.gain]
 name = "cascode_w20"
@@ -18,10 +18,10 @@ bypass = { width = 26.0, length = 26.0 }
 damper = { kind = "rppd", width = 10.0, length = 0.5 }
 
 [[cell]]
-gate_left = { spiral = { turns = 2, width = 6.0, spacing = 3.0, diameter = 90.0 } }
-gate_right = { spiral = { turns = 2, width = 6.0, spacing = 3.0, diameter = 90.0 } }
-drain_left = { spiral = { turns = 2, width = 6.0, spacing = 3.0, diameter = 90.0 } }
-drain_right = { spiral = { turns = 2, width = 6.0, spacing = 3.0, diameter = 90.0 } }
+gate_left = { spiral = { turns = 2, width = 6.0, spacing = 3.0, diameter = 150.0 } }
+gate_right = { spiral = { turns = 2, width = 6.0, spacing = 3.0, diameter = 150.0 } }
+drain_left = { spiral = { turns = 2, width = 6.0, spacing = 3.0, diameter = 150.0 } }
+drain_right = { spiral = { turns = 2, width = 6.0, spacing = 3.0, diameter = 150.0 } }
 
 [cell.gain]
 name = "cascode_w20"

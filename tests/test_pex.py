@@ -1,0 +1,96 @@
+# Extracted netlist tests
+
+import klayout.db as db
+import pytest
+
+from wittaper import layout, netlist, pex, spiral
+from wittaper.description import Spiral, SpiralCell
+
+# Area capacitance to substrate from the kit's Magic extraction rules, aF/um2
+TOPMETAL2_AREA_CAP = 3.233
+TOPMETAL1_AREA_CAP = 5.649
+
+
+def build(tmp_path, name, item):
+    cell = SpiralCell(name, item)
+    gds = tmp_path / f"{name}.gds"
+    schematic = tmp_path / f"{name}.spice"
+    layout.write_spiral_cell(cell, gds)
+    schematic.write_text(netlist.spiral_cell(cell, "tests"))
+    return gds, schematic
+
+
+# Capacitor lines
+
+def test_capacitor_lines_are_read_in_femtofarads():
+    text = "* title\nC0 LA VSS 0.30798f\nC1 a b 2p $ **FLOATING\nR1 a b 3\n"
+    assert pex.capacitors(text) == [("LA", "VSS", pytest.approx(0.30798)), ("a", "b", pytest.approx(2000.0))]
+
+
+def test_garbled_capacitor_line_fails():
+    with pytest.raises(pex.ExtractionError, match="not a capacitor"):
+        pex.capacitors("C0 LA VSS lots\n")
+
+
+# Missing inputs
+
+def test_missing_magic_fails(tmp_path, monkeypatch):
+    gds, _ = build(tmp_path, "spiral_a", Spiral(1, 2.0, 2.0, 20.0))
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pex.ExtractionError, match="magic is not on PATH"):
+        pex.magic(gds, "spiral_a", tmp_path / "run")
+
+
+def test_cell_without_marking_fails(tmp_path):
+    gds = tmp_path / "plain.gds"
+    plain = layout.new_layout()
+    canvas = layout.Canvas(plain, "plain")
+    canvas.rect("TopMetal2", 0, 0, 10, 10)
+    plain.write(str(gds))
+    with pytest.raises(pex.ExtractionError, match="no IND marking"):
+        pex.flat_copy(gds, "plain", tmp_path / "copy.gds", keep_inside_markings=False)
+
+
+def test_schematic_without_the_cell_fails(tmp_path):
+    _, schematic = build(tmp_path, "spiral_b", Spiral(1, 2.0, 2.0, 20.0))
+    with pytest.raises(pex.ExtractionError, match="no subcircuit spiral_c"):
+        pex.schematic_inductors(schematic, "spiral_c")
+
+
+# Real extraction
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pex")
+    item = Spiral(2, 10.0, 10.0, 160.71)
+    gds, schematic = build(folder, "spiral_d", item)
+    out = folder / "spiral_d_extracted.spice"
+    total = pex.extract(gds, "spiral_d", schematic, folder / "run", out)
+    print(f"pex: spiral_d body {total:.3f} fF")
+    return item, total, out.read_text()
+
+
+def test_extracted_netlist_keeps_ports_and_adds_the_inductor(extracted):
+    item, total, text = extracted
+    assert ".subckt spiral_d LA LB VSS" in text
+    values = spiral.deck_values(item)
+    assert f"XL1 LA LB VSS inductor2 w=10u s=10u d={values['d']:g}u nr_r=2 cp=0" in text
+    halves = [value for one, two, value in pex.capacitors(text) if one in ("LA", "LB") and two == "VSS"
+              and value > total / 4]
+    assert sum(halves) == pytest.approx(total, rel=1e-4)
+
+
+def test_spiral_capacitance_against_area_hand_calculation(extracted):
+    item, total, _ = extracted
+
+    # Sum the metal area inside the marking; Magic puts almost all of it into area capacitance here
+    shape, regions, _ = spiral.shapes(item)
+    marking = db.Region(spiral.octagon(db, shape.marking))
+    top = regions["TopMetal2"] & marking
+    under = (regions["TopMetal1"] & marking) - top
+    area_top = top.area() * spiral.GRID ** 2
+    area_under = under.area() * spiral.GRID ** 2
+    hand = (TOPMETAL2_AREA_CAP * area_top + TOPMETAL1_AREA_CAP * area_under) * 1e-3
+    print(f"pex: TopMetal2 {area_top:.0f} um2, TopMetal1 {area_under:.0f} um2, "
+          f"hand {hand:.2f} fF, Magic {total:.2f} fF")
+    assert total == pytest.approx(hand, rel=0.15)

@@ -2,7 +2,7 @@
 
 wittaper sizes, generates and signs off cascode distributed amplifiers on the IHP SG13G2 PDK. You describe an amplifier of N unit cells in a TOML file, and wittaper writes its ngspice netlists and its layout, drawn with klayout.db, and hands them to `signoff`.
 
-This release builds the cascode gain cell, the active part of one unit cell, and signs it off at two widths. The line segments, the bias cell, the amplifier top cell, the model, the search and the ring oscillator are not built yet. signoff/pending lists everything that is not met.
+This release builds the two central cells. The cascode gain cell, the active part of one unit cell, is signed off at two widths. The spiral that forms each line segment is signed off at one to four turns, at the smallest and largest sizes that a description allows. The bias cell, the amplifier top cell, the amplifier model, the search and the ring oscillator are not built yet. signoff/pending lists everything that is not met.
 
 ## Setting up
 
@@ -38,6 +38,25 @@ The common-gate gate sits on VDD, and its bypass capacitor returns through the d
 
 The gain cells signed off on every landing are in designs/gain_cells.toml. `wittaper generate` writes their netlists to build/netlists and their GDS to build/gds, and the committed copies in netlists/ must equal the built ones.
 
+## Spiral
+
+Every line segment is a spiral drawn by wittaper in the topology that the PDK's KLayout LVS deck measures. Each turn is one octagonal TopMetal2 ring, and neighbouring rings are joined at a crossover by a TopMetal2 jog and a TopMetal1 bridge through TopVia2. Both leads run on TopMetal1 from the lower edge of the IND marking to the innermost ring. Every vertex lies on the 5 nm grid and every edge runs at 0, 45 or 90 degrees.
+
+| field | meaning | range |
+| --- | --- | --- |
+| turns | rings, one per turn | 1 to 4 |
+| width | TopMetal2 width of each ring (um) | 2 to 10 |
+| spacing | space between rings (um) | 2 to 10 |
+| diameter | inner width across flats of the innermost ring (um) | 20 to 300, and enough for the crossovers and leads |
+
+A description is further held to the spirals on which the current-sheet inductance model agrees with the Greenhouse sum within the specification's bound. That leaves no spiral below about 0.6 nH, and the reason is given in doc/spiral_model.rst.
+
+These are the deck's own definitions of w, s, d and nr_r, so the schematic's `inductor2` line carries the description's values. A one-turn spiral has no space between rings, and the deck reads s as the gap between the two lead ends, which the schematic then carries. The smallest diameter at which a spiral fits is given by `wittaper.spiral.least_diameter`.
+
+The deck builds each inductor from the merged metal inside the marking, so it cannot see a missing TopVia2. `wittaper continuity FILE.gds` traces LA to LB through TopMetal2, TopVia2 and TopMetal1 of every drawn spiral and fails when a lead or a crossover is open. The electrical model is described in doc/spiral_model.rst.
+
+Magic cannot extract an `inductor2`, so `wittaper pex` writes the extracted netlist of each spiral cell. It extracts a copy of the layout with the spiral bodies cut away, adds one `inductor2` per spiral between the lead nets, and splits the spiral's own capacitance, from Magic's extraction of the body alone, half to each end.
+
 ## Headroom
 
 `wittaper headroom designs/gain_cells.toml` runs the operating point of each gain cell at the three corners of the specification, with the common-source current density held at its typical-corner value at 0.7 V, as the replica bias holds it. It prints VDS and VDS - VDSAT of both devices and fails if either margin is below 50 mV.
@@ -51,3 +70,5 @@ Planted faults are patches in tests/faults/ that signoff applies to a copy of th
 | fault | caught by |
 | --- | --- |
 | cs_width_halved | signoff lvs |
+| crossover_via_removed | the spiral continuity check |
+| turns_exponent | the test of the current-sheet inductance against the Greenhouse sum |
