@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each row below gives a case that failed under the plan, its severity, the fix now in the plan, and the test or run that covers it. Where that test is not built yet, the row names the part that will build it. signoff/pending lists every part that is not built.
+This page keeps the findings of the plan's design review, held before any design work by reviewers who had no part in the plan. Each row below gives a case that failed under the plan, its severity, the fix now in the plan, and the test or run that covers it. Where that test is not built yet, the row names the part that will build it. signoff/pending lists every part that is not built.
 
 Plan review
 -----------

@@ -4,8 +4,8 @@ import math
 from dataclasses import dataclass
 
 from . import kit
+from .layout import GRID, snap
 
-GRID = 0.005
 ROOT2 = math.sqrt(2.0)
 IND = (27, 0)
 IND_PIN = (27, 2)
@@ -18,10 +18,6 @@ TV2_SIZE, TV2_SPACE, TV2_ENCLOSURE = 0.9, 1.06, 0.5
 TM1_SPACE = 1.64
 MARGIN = 10.0
 LEAD_OUTSIDE = 4.0
-
-
-def snap(value):
-    return round(value / GRID) * GRID
 
 
 def units(value):
