@@ -181,12 +181,14 @@ def greenhouse(spiral, leads=False):
 # Series resistance
 
 def cuts_per_array(width):
-    """TopVia2 cuts in one square via array of the given side, um, as the generator places them."""
+    """TopVia2 cuts in one square via array of the given side, um, counted from the generator's own array."""
+    import klayout.db as db
+
     side = drawing.units(width)
-    size, space = drawing.units(drawing.TV2_SIZE), drawing.units(drawing.TV2_SPACE)
-    enclosure = drawing.units(drawing.TV2_ENCLOSURE)
-    across = max(0, (side - 2 * enclosure + space) // (size + space))
-    return across * across
+    try:
+        return drawing.via_array(db, 0, 0, side, side).count()
+    except ValueError:
+        return 0
 
 
 def resistance(spiral):
