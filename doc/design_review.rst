@@ -25,7 +25,7 @@ Plan review
    * - The kit's LVS deck reads a spiral drawn as one winding with one underpass with the wrong turns and a diameter 31 to 91% high.
      - high
      - Spirals are drawn in the kit's topology, one TopMetal2 ring per turn, and the schematic writes w, s, d and nr_r by the deck's definitions.
-     - signoff lvs of the eight test spirals in designs/spirals.toml, one to four turns at the smallest and largest width, spacing and diameter, on every landing.
+     - signoff lvs of the nine test spirals in designs/spirals.toml, one to four turns at the smallest and largest width and diameter on which the spiral model holds, on every landing.
    * - A unilateral fit gives S12 = 0, so K is infinite and the maximum available gain undefined.
      - high
      - A drain-to-gate capacitance is fitted per unit width.
@@ -80,3 +80,29 @@ These cases were found by reading the plan and the specification. Each was run w
      - medium
      - The extractor must also extract a plain sg13_lv_nmos at the same widths, with its gate-drain capacitance, and the oscillator's delays must come from that set.
      - Not built yet: the frequency_prediction row (ring oscillator). The rule is written into its row of signoff/pending.
+
+Review of the line-segment change
+---------------------------------
+
+The spiral cell showed that the current-sheet L agrees with a rings-alone Greenhouse sum only on spirals of 0.6 nH or more, which left the amplifier's line segments nothing to draw. The comparison was changed to run from pin to pin and the ring width was allowed up to 20 um, and the changed plan was reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A lead-free current-sheet L compared with a sum from pin to pin moves with the marking margin alone. A ring 4 um wide and 27.23 um across reads +16.7% with a 5 um margin and -2.8% with a 20 um margin, while the netlist keeps the same L.
+     - high
+     - The model carries the partial self and mutual inductance of the two drawn leads, in Python and in the inductor2 subcircuit, and is compared with the Greenhouse sum over every drawn segment from LA to LB. The spiral range is narrowed to where the two agree, so the smallest segment is a one-turn ring of 165 pH (15 um wide, 80.34 um across).
+     - tests/test_inductance.py: the model against the sum on the nine test spirals at the 10 um margin and again at 20 um with the same verdict, the lead inductance and the sum against hand calculations (a bar, a rectangle), the range check just inside and just past the bound, and the sweep's own tests. doc/spiral_model.rst gives the sweep.
+   * - Magic applies only the plate term of TopMetal2 under the marking's no-fill layer. A ring 10 um wide extracts about a third of its capacitance, so the line impedance and S21 come out high while signoff passes on the same netlist.
+     - high
+     - The spiral body is extracted from a copy without the no-fill and PWell block layers, and the model's estimate and the subcircuit's default cp add the kit's fringe term.
+     - tests/test_pex.py: Magic against plate and fringe by hand within 15% on a two-turn spiral and on one ring, where the fringe is two thirds of the total. The model's estimate is held to Magic on the ring within 15%.
+   * - The joints between neighbouring spirals carry inductance that the extracted netlist does not, 8 to 12% of a small segment.
+     - medium
+     - Rings alternate sides of the line so that the pins face each other, and the model adds each joint's partial inductance to its segment.
+     - Not built yet: the amplifier layout and its post-layout report (signoff/pending, the dist_amp cell row).

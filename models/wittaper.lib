@@ -3,8 +3,9 @@
 * Octagonal TopMetal2 spiral with the kit LVS deck's parameters w, s, d and nr_r, in metres.
 * d is the innermost ring's inner width across flats. At one turn the LVS deck reads s as the
 * gap between the two ring ends at the leads, and the model reads it the same way.
-* L is the current-sheet value of the rings alone. R is the DC value of rings, bridges, leads
-* and TopVia2 cuts. cp is the total capacitance to SUB, split half to each end.
+* L is the current-sheet value of the rings plus the partial inductance of the two TopMetal1
+* leads, which run to the IND marking's edge 10 um outside the outer ring. R is the DC value of
+* rings, bridges, leads and TopVia2 cuts. cp is the total capacitance to SUB, split half to each end.
 .subckt inductor2 LA LB SUB w=5u s=2.1u d=60u nr_r=2 cp={cestimate}
 
 * Rebuild the generator's grid sizes in 5 nm units. 328 units are the 1.64 um TopMetal1 space,
@@ -36,11 +37,22 @@
 .param fill = {(dout - din)/(dout + din)}
 .param lsheet = {4e-7*3.141592653589793*nr_r*nr_r*(dout + din)/2*1.07/2*(ln(2.29/fill) + 0.19*fill*fill)}
 
-* Estimate the capacitance to substrate from the plate area, as Magic extracts a spiral body
-.param cestimate = {3.233e-6*w*ltm2 + 5.649e-6*w*ltm1}
+* Add the two leads: Grover's self inductance of a 2 um thick bar each, less twice their mutual
+* inductance as antiparallel filaments at the geometric mean distance of the two strips
+.param llen = {(nr_r - 1)*pitch + w/2 + 10e-6}
+.param lwt = {w + 2e-6}
+.param lself = {2e-7*llen*(ln(2*llen/lwt) + 0.50049 + lwt/(3*llen))}
+.param lsep = {2*lead}
+.param lq = {pwr(w/lsep, 2)}
+.param lgmd = {lsep*exp(-(lq/12 + lq*lq/60 + lq*lq*lq/168 + lq*lq*lq*lq/360 + lq*lq*lq*lq*lq/660))}
+.param lmut = {2e-7*llen*(ln(llen/lgmd + sqrt(1 + pwr(llen/lgmd, 2))) - sqrt(1 + pwr(lgmd/llen, 2)) + lgmd/llen)}
+.param lmodel = {lsheet + 2*lself - 2*lmut}
+
+* Estimate the capacitance to substrate from the plate area and both edges of every segment
+.param cestimate = {3.233e-6*w*ltm2 + 5.649e-6*w*ltm1 + 2*(31.175e-12*ltm2 + 37.383e-12*ltm1)}
 
 R1 LA mid {rdc}
-L1 mid LB {lsheet}
+L1 mid LB {lmodel}
 C1 LA SUB {cp/2}
 C2 LB SUB {cp/2}
 .ends inductor2

@@ -20,7 +20,7 @@ def new_layout():
 
 
 def layer(layout, name):
-    return layout.layer(*kit.LAYERS[name])
+    return layout.layer(*kit.layer(name))
 
 
 def run(path):
@@ -144,7 +144,7 @@ def test_marking_without_lb_text_fails(tmp_path):
     print("check: a spiral whose marking has no LB text fails")
 
     def edit(cell):
-        shapes = cell.shapes(cell.layout().layer(*spiral.IND_TEXT))
+        shapes = cell.shapes(cell.layout().layer(*kit.layer("IND", "text")))
         for shape in [shape for shape in shapes.each() if shape.is_text() and shape.text_string == "LB"]:
             shapes.erase(shape)
 
@@ -157,7 +157,7 @@ def test_text_off_its_pin_fails(tmp_path):
     print("check: an LA text moved off its IND pin fails")
 
     def edit(cell):
-        shapes = cell.shapes(cell.layout().layer(*spiral.IND_TEXT))
+        shapes = cell.shapes(cell.layout().layer(*kit.layer("IND", "text")))
         for shape in shapes.each():
             if shape.text_string == "LA":
                 shape.text_dpos = shape.text_dpos + db.DVector(0.0, 5.0)
@@ -174,11 +174,11 @@ def device_gds(path, overlap=1000, stray=None):
     layout = new_layout()
     cell = layout.create_cell("device")
     metal1, metal2, cuts = (layer(layout, name) for name in ("TopMetal1", "TopMetal2", "TopVia2"))
-    cell.shapes(layout.layer(*spiral.IND)).insert(db.Box(-40000, -40000, 40000, 40000))
+    cell.shapes(layout.layer(*kit.layer("IND"))).insert(db.Box(-40000, -40000, 40000, 40000))
     for name, x in (("LA", -15000), ("LB", 15000)):
         cell.shapes(metal1).insert(db.Box(x - 5000, -50000, x + 5000, 0))
-        cell.shapes(layout.layer(*spiral.IND_PIN)).insert(db.Box(x - 5000, -41000, x + 5000, -39000))
-        cell.shapes(layout.layer(*spiral.IND_TEXT)).insert(db.Text(name, db.Trans(x, -39500)))
+        cell.shapes(layout.layer(*kit.layer("IND", "pin"))).insert(db.Box(x - 5000, -41000, x + 5000, -39000))
+        cell.shapes(layout.layer(*kit.layer("IND", "text"))).insert(db.Text(name, db.Trans(x, -39500)))
     cell.shapes(metal2).insert(db.Box(-20000, -10000, 20000, 0))
     cell.shapes(cuts).insert(db.Box(-15450, -5450, -14550, -4550))
     cell.shapes(cuts).insert(db.Box(14550, -10900 + overlap, 15450, -10000 + overlap))

@@ -7,14 +7,15 @@ from pathlib import Path
 
 import pytest
 
-from wittaper import kit, spiral
+from wittaper import inductance, kit, spiral
 from wittaper.description import DescriptionError, read_amplifier, read_gain_cells
 
 CASES = Path(__file__).parent / "cases" / "description"
 GAIN_CELLS = CASES / "gain_cells_good.toml"
 AMPLIFIER = CASES / "amplifier_good.toml"
 DESIGN = Path(__file__).parents[1] / "designs" / "gain_cells.toml"
-READERS = {GAIN_CELLS.name: read_gain_cells, AMPLIFIER.name: read_amplifier}
+# Amplifier files are read as generation reads them, so the spiral range is held too
+READERS = {GAIN_CELLS.name: read_gain_cells, AMPLIFIER.name: inductance.read_amplifier}
 REMOVE = object()
 STEP = 0.005
 
@@ -143,7 +144,7 @@ LIMITS = [
     limit(AMPLIFIER, f"{SPIRAL}.turns", 1, 0,
           also={f"{SPIRAL}.width": 10.0, f"{SPIRAL}.spacing": 2.0, f"{SPIRAL}.diameter": 300.0}, id="turns-min"),
     limit(AMPLIFIER, f"{SPIRAL}.width", 2.0, 2.0 - STEP, also={f"{SPIRAL}.spacing": 10.0}, id="spiral-width-min"),
-    limit(AMPLIFIER, f"{SPIRAL}.width", 10.0, 10.0 + STEP, also={f"{SPIRAL}.diameter": 300.0},
+    limit(AMPLIFIER, f"{SPIRAL}.width", 20.0, 20.0 + STEP, also={f"{SPIRAL}.diameter": 300.0},
           id="spiral-width-max"),
     limit(AMPLIFIER, f"{SPIRAL}.spacing", 2.0, 2.0 - STEP, id="spiral-spacing-min"),
     limit(AMPLIFIER, f"{SPIRAL}.spacing", 10.0, 10.0 + STEP, also={f"{SPIRAL}.diameter": 300.0},
@@ -152,8 +153,9 @@ LIMITS = [
     limit(AMPLIFIER, f"{FAR_SPIRAL}.diameter", spiral.least_diameter(2, 10.0, 10.0),
           spiral.least_diameter(2, 10.0, 10.0) - 0.01,
           also={f"{FAR_SPIRAL}.width": 10.0, f"{FAR_SPIRAL}.spacing": 10.0}, id="spiral-crossover-room"),
-    limit(AMPLIFIER, f"{FAR_SPIRAL}.diameter", 96.2, 96.15,
-          also={f"{FAR_SPIRAL}.spacing": 2.0}, error=FAR_SPIRAL, id="spiral-model-range"),
+    limit(AMPLIFIER, f"{FAR_SPIRAL}.diameter", 157.5, 157.4,
+          also={f"{FAR_SPIRAL}.turns": 1, f"{FAR_SPIRAL}.width": 12.0, f"{FAR_SPIRAL}.spacing": 2.0},
+          error=FAR_SPIRAL, id="spiral-model-range"),
 ]
 
 

@@ -17,6 +17,7 @@ with open(ROOT / "signoff" / "invariants.toml", "rb") as handle:
 BOUND_PCT = INDUCTANCE["error_pct"]
 SPICE_BOUND = 0.02
 FREQUENCY = 1e9
+SECOND_MARGIN = 20.0
 
 # The test spirals of designs/spirals.toml, read without the description's own agreement check
 # so that a broken model fails here with its figures rather than at reading
@@ -25,15 +26,17 @@ with open(ROOT / "designs" / "spirals.toml", "rb") as handle:
                   for entry in tomllib.load(handle)["spiral"]}
 
 # Spirals that draw and pass LVS but lie where the two methods part by more than the bound.
-# The description refuses them; their errors are the reason for the narrowing.
+# Generation refuses them; their errors are the reason for the narrowing.
 OUTSIDE_MODEL = {
     "t1_2um": Spiral(1, 2.0, 2.0, 20.0),
+    "t1_8um": Spiral(1, 8.0, 2.0, 46.54),
     "t1_10um_wide_gap": Spiral(1, 10.0, 10.0, 300.0),
     "t2_2um": Spiral(2, 2.0, 2.0, 32.15),
     "t3_2um": Spiral(3, 2.0, 2.0, 59.38),
     "t4_2um": Spiral(4, 2.0, 2.0, 59.38),
 }
 REFUSED = Spiral(3, 5.0, 2.1, 60.0)
+RING = Spiral(1, 10.0, 2.0, 300.0)
 
 
 def cases():
@@ -41,7 +44,8 @@ def cases():
 
 
 def row(error_pct, name="row"):
-    return inductance.Row(name, GEOMETRIES["t2_large"], 1e-9 * (1 + error_pct / 100), 1e-9, 1e-9, 1.0, 1e-13)
+    return inductance.Row(name, GEOMETRIES["t2_large"], 1e-9 * (1 + error_pct / 100), 1e-9, 1e-9, 1e-9, 1.0,
+                          1e-13)
 
 
 # Test geometries
@@ -56,35 +60,101 @@ def test_geometries_are_drawable_and_within_the_description():
         assert item.diameter >= least
 
 
-# Current sheet against the Greenhouse sum
+# Model against the Greenhouse sum from pin to pin
 
 @pytest.mark.parametrize("name, item", cases())
-def test_current_sheet_against_greenhouse(name, item):
+def test_model_against_greenhouse(name, item):
     found = inductance.rows([(name, item)])
     print(inductance.table(found))
     for line in inductance.misses(found, BOUND_PCT):
-        pytest.fail(f"{name}: current-sheet L {line.sheet * 1e9:.4f} nH is {line.error_pct:+.2f}% from the "
+        pytest.fail(f"{name}: model L {line.model * 1e9:.4f} nH is {line.error_pct:+.2f}% from the "
                     f"Greenhouse sum {line.summed * 1e9:.4f} nH, outside {BOUND_PCT:g}%")
 
 
+@pytest.mark.parametrize("name, item", [*cases(), *[pytest.param(name, item, id=name)
+                                                     for name, item in OUTSIDE_MODEL.items()]])
+def test_verdict_holds_at_a_second_marking_margin(name, item):
+    first = inductance.rows([(name, item)])
+    second = inductance.rows([(name, item)], margin=SECOND_MARGIN)
+    print(f"{name}: {first[0].error_pct:+.2f}% at {spiral.MARGIN:g} um, "
+          f"{second[0].error_pct:+.2f}% at {SECOND_MARGIN:g} um")
+    assert second[0].summed > first[0].summed
+    assert bool(inductance.misses(first, BOUND_PCT)) == bool(inductance.misses(second, BOUND_PCT))
+
+
 @pytest.mark.parametrize("name, item", OUTSIDE_MODEL.items(), ids=list(OUTSIDE_MODEL))
-def test_description_refuses_spirals_outside_the_model(name, item):
-    sheet, summed, error = inductance.agreement(item)
-    print(f"{name}: current sheet {sheet * 1e9:.4f} nH, Greenhouse {summed * 1e9:.4f} nH, {error:+.2f}%")
+def test_range_check_refuses_spirals_outside_the_model(name, item):
+    model, summed, error = inductance.agreement(item)
+    print(f"{name}: model {model * 1e9:.4f} nH, Greenhouse {summed * 1e9:.4f} nH, {error:+.2f}%")
     assert abs(error) > BOUND_PCT
-    with pytest.raises(description.DescriptionError, match="in which the spiral model holds"):
-        item.check(name)
+    item.check(name)
+    with pytest.raises(description.DescriptionError, match=f"{name}: the model's L .* in which the spiral model"):
+        inductance.check_range(item, name)
 
 
 def test_agreement_just_inside_and_just_past():
-    # Two turns of 6 um at 2 um reach the bound between 96.15 and 96.20 um
-    inside = Spiral(2, 6.0, 2.0, 96.2)
-    past = Spiral(2, 6.0, 2.0, 96.15)
-    print(f"t2 at {inside.diameter:g} um: {inductance.agreement(inside)[2]:+.3f}%, "
-          f"at {past.diameter:g} um: {inductance.agreement(past)[2]:+.3f}%")
-    inside.check("inside")
+    # One ring of 12 um at 2 um reaches the bound between 157.42 and 157.47 um
+    inside = Spiral(1, 12.0, 2.0, 157.5)
+    past = Spiral(1, 12.0, 2.0, 157.4)
+    print(f"t1 at {inside.diameter:g} um: {inductance.agreement(inside)[2]:+.4f}%, "
+          f"at {past.diameter:g} um: {inductance.agreement(past)[2]:+.4f}%")
+    inductance.check_range(inside, "inside")
     with pytest.raises(description.DescriptionError, match="in which the spiral model holds"):
-        past.check("past")
+        inductance.check_range(past, "past")
+
+
+def test_range_check_names_an_undrawable_spiral():
+    with pytest.raises(description.DescriptionError, match=r"^tight\.diameter: diameter 60 um is too small"):
+        inductance.check_range(REFUSED, "tight")
+
+
+def test_reading_for_generation_names_the_spiral(tmp_path):
+    refused = tmp_path / "cells.toml"
+    refused.write_text('[[spiral]]\nname = "a"\nspiral = { turns = 2, width = 20.0, spacing = 10.0, diameter = 300.0 }\n'
+                       '[[spiral]]\nname = "b"\nspiral = { turns = 1, width = 2.0, spacing = 2.0, diameter = 20.0 }\n')
+    assert [cell.name for cell in description.read_cells(refused)] == ["a", "b"]
+    with pytest.raises(description.DescriptionError, match=r"^cells\.spiral\[1\]\.spiral: the model's L"):
+        inductance.read_cells(refused)
+
+
+# Sweep of the range
+
+def test_sweep_on_a_small_grid(capsys):
+    held = inductance.sweep(widths=(2, 15), spacings=(2,), diameters=(300,), turns=[1])
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert [item.turns for item, _, _ in held] == [1] * len(held)
+    assert {item.width for item, _, _ in held} == {15.0}
+    assert {item.diameter for item, _, _ in held} == {80.34, 300.0}
+    assert lines == [line for line in lines if line.startswith("sweep: 1 turns: 2 of 4 within")]
+    assert "smallest L 0.165 nH at w 15, s 2, d 80.34 um" in lines[0]
+
+
+def test_sweep_drops_a_large_negative_error(monkeypatch):
+    real = inductance.agreement
+
+    def skewed(item, margin=spiral.MARGIN):
+        model, summed, error = real(item, margin)
+        return (model, summed, -30.0) if item.diameter == 300.0 else (model, summed, error)
+
+    monkeypatch.setattr(inductance, "agreement", skewed)
+    held = inductance.sweep(widths=(15,), spacings=(2,), diameters=(300,), turns=[1])
+    assert [item.diameter for item, _, _ in held] == [80.34]
+
+
+def test_sweep_keeps_turns_to_the_description():
+    low, high = description.SPIRAL_TURNS
+    held = inductance.sweep(widths=(20,), spacings=(2,), diameters=(), turns=[low - 1, low, high + 1])
+    assert {item.turns for item, _, _ in held} == {low}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_smallest_in_both_orders(order):
+    small, large, other = Spiral(1, 15.0, 2.0, 80.34), Spiral(1, 20.0, 2.0, 300.0), Spiral(2, 6.0, 2.0, 65.13)
+    held = [(large, 7e-10, 8.0), (small, 1.65e-10, 8.8), (other, 1e-10, 9.0)][::order]
+    assert inductance.smallest(held, 1)[0] == small
+    assert inductance.smallest(held, 2)[0] == other
+    assert inductance.smallest(held, 3) is None
 
 
 def test_missing_bound_fails(tmp_path):
@@ -104,7 +174,7 @@ def test_bound_just_past_and_just_inside(error_pct, missed):
 
 
 def test_unreadable_error_is_a_miss():
-    nothing = inductance.Row("nan", GEOMETRIES["t2_large"], math.nan, 1e-9, 1e-9, 1.0, 1e-13)
+    nothing = inductance.Row("nan", GEOMETRIES["t2_large"], math.nan, 1e-9, 1e-9, 1e-9, 1.0, 1e-13)
     assert inductance.misses([nothing], BOUND_PCT)
 
 
@@ -129,21 +199,61 @@ def test_current_sheet_by_hand():
     # One ring, d_in 300 um, d_out 320 um, d_avg 310 um, rho 20 / 620 = 0.0322581
     # ln(2.29 / 0.0322581) = 4.262650, 0.19 rho^2 = 0.000198, bracket 4.262848
     # L = 4 pi e-7 * 1 * 310e-6 * 1.07 / 2 * 4.262848 = 0.88841 nH
-    print(f"current sheet: {inductance.current_sheet(GEOMETRIES['t1_large']) * 1e9:.5f} nH against 0.88841 nH")
-    assert inductance.current_sheet(GEOMETRIES["t1_large"]) == pytest.approx(0.88841e-9, rel=1e-4)
+    print(f"current sheet: {inductance.current_sheet(RING) * 1e9:.5f} nH against 0.88841 nH")
+    assert inductance.current_sheet(RING) == pytest.approx(0.88841e-9, rel=1e-4, abs=0)
+
+
+def test_lead_inductance_by_hand():
+    # The same ring: leads 15 um long from the marking edge at y = -170 um to the centre line at -155 um,
+    # centres 2 * (1.64 + 5) = 13.28 um apart, 10 um wide and 2 um thick
+    # Self: ln(30 / 12) = 0.916291, + 0.50049 + 12 / 45 = 1.683448, 2e-7 * 15e-6 * 1.683448 = 5.05034 pH
+    # GMD: (10 / 13.28)^2 = 0.567027, ln 13.28 - (0.047252 + 0.005359 + 0.001085 + 0.000287 + 0.000089)
+    #      = 2.586259 - 0.054072 = 2.532187, GMD 12.58099 um
+    # Mutual: 15 / 12.58099 = 1.192275, asinh 1.011018, sqrt(1 + 0.838733^2) = 1.305172, + 0.838733
+    #      = 0.544579, 2e-7 * 15e-6 * 0.544579 = 1.63374 pH
+    # L = 2 * 5.05034 - 2 * 1.63374 = 6.83320 pH
+    found = inductance.lead_inductance(RING)
+    print(f"leads: {found * 1e12:.5f} pH against 6.83320 pH")
+    assert found == pytest.approx(6.83320e-12, rel=1e-4, abs=0)
+    assert inductance.model_inductance(RING) == pytest.approx(0.88841e-9 + 6.83320e-12, rel=1e-4, abs=0)
+
+
+def test_straight_bar_against_grover_by_mean_distance():
+    # Grover's bar by the geometric mean distance of its own section, 0.2235 (w + t):
+    # L = 2e-7 l (ln(2 l / g) - 1), here l = 100 um, w = 5 um, t = 3 um, g = 1.788 um
+    # ln(200 / 1.788) - 1 = 4.717302 - 1 = 3.717302, L = 74.3460 pH
+    bar = [Segment((0.0, 0.0), (100.0, 0.0), 5.0, "TopMetal2")]
+    found = inductance.partial_sum(bar)
+    print(f"bar: {found * 1e12:.4f} pH against 74.3460 pH by mean distance")
+    assert found == pytest.approx(74.3460e-12, rel=0.01, abs=0)
+
+
+def test_rectangle_against_grover_closed_form():
+    # Grover's rectangle of sides a and b of one bar section, with the section's own
+    # geometric mean distance g = 0.2235 (w + t) in place of the wire's radius:
+    # L = (mu0 / pi) [a ln(2ab / (g (a + d))) + b ln(2ab / (g (b + d))) - 2 (a + b) + 2 d], d = sqrt(a^2 + b^2)
+    # a = 200 um, b = 100 um, w = 5 um, t = 3 um: g = 1.788 um, d = 223.6068 um
+    # a term: 200 ln(40000 / (1.788 * 423.6068)) = 200 * 3.965418 = 793.0836
+    # b term: 100 ln(40000 / (1.788 * 323.6068)) = 100 * 4.234688 = 423.4688
+    # -600 + 447.2136, bracket 1063.7660 um, L = 4e-7 * 1063.7660e-6 = 425.506 pH
+    corners = [(0.0, 0.0), (200.0, 0.0), (200.0, 100.0), (0.0, 100.0), (0.0, 0.0)]
+    loop = [Segment(start, end, 5.0, "TopMetal2") for start, end in zip(corners, corners[1:])]
+    found = inductance.partial_sum(loop)
+    print(f"rectangle: Greenhouse {found * 1e12:.3f} pH against Grover 425.506 pH")
+    assert found == pytest.approx(425.506e-12, rel=0.02, abs=0)
 
 
 def test_bar_self_inductance_by_hand():
     # l = 100 um, w + t = 5 + 3 = 8 um
     # ln(200 / 8) = 3.218876, + 0.50049 + 8 / 300 = 3.746032
     # L = 2e-7 H/m * 100e-6 m * 3.746032 = 74.9206 pH
-    assert inductance.bar_self(100.0, 5.0, 3.0) == pytest.approx(74.9206e-12, rel=1e-5)
+    assert inductance.bar_self(100.0, 5.0, 3.0) == pytest.approx(74.9206e-12, rel=1e-5, abs=0)
 
 
 def test_parallel_filaments_by_hand():
     # l = d = 100 um: ln(1 + sqrt 2) - sqrt 2 + 1 = 0.881374 - 1.414214 + 1 = 0.467160
     # M = 2e-7 H/m * 100e-6 m * 0.467160 = 9.34320 pH
-    assert inductance.parallel_mutual(0.0, 100.0, 0.0, 100.0, 100.0) == pytest.approx(9.34320e-12, rel=1e-5)
+    assert inductance.parallel_mutual(0.0, 100.0, 0.0, 100.0, 100.0) == pytest.approx(9.34320e-12, rel=1e-5, abs=0)
 
 
 def test_square_loop_by_hand():
@@ -154,7 +264,7 @@ def test_square_loop_by_hand():
     corners = [(0.0, 0.0), (100.0, 0.0), (100.0, 100.0), (0.0, 100.0), (0.0, 0.0)]
     loop = [Segment(start, end, 5.0, "TopMetal2") for start, end in zip(corners, corners[1:])]
     print(f"square loop: {inductance.partial_sum(loop) * 1e12:.3f} pH against 262.303 pH")
-    assert inductance.partial_sum(loop) == pytest.approx(262.303e-12, rel=1e-5)
+    assert inductance.partial_sum(loop) == pytest.approx(262.303e-12, rel=1e-5, abs=0)
 
 
 def test_resistance_by_hand():
@@ -164,8 +274,17 @@ def test_resistance_by_hand():
     # TopMetal1 leads: 2 * (170 - 155) = 30 um, 0.018 * 30 / 10 = 0.054 ohm
     # TopVia2: 5 x 5 cuts a pad, two pads, 2 * 1.1 / 25 = 0.088 ohm
     # R = 1.115367 + 0.054 + 0.088 = 1.257367 ohm
-    print(f"resistance: {inductance.resistance(GEOMETRIES['t1_large']):.6f} ohm against 1.257367 ohm")
-    assert inductance.resistance(GEOMETRIES["t1_large"]) == pytest.approx(1.257367, rel=1e-6)
+    print(f"resistance: {inductance.resistance(RING):.6f} ohm against 1.257367 ohm")
+    assert inductance.resistance(RING) == pytest.approx(1.257367, rel=1e-6, abs=0)
+
+
+def test_capacitance_estimate_by_hand():
+    # The same ring: TopMetal2 1013.970 um and TopMetal1 30 um of centre line, 10 um wide
+    # Plate: 3.233 * 10139.70 + 5.649 * 300 = 32781.65 + 1694.70 = 34476.35 aF
+    # Fringe on both edges: 31.175 * 2027.94 + 37.383 * 60 = 63220.03 + 2242.98 = 65463.01 aF
+    # C = 99.939 fF, of which the plate is about a third
+    print(f"capacitance: {inductance.capacitance_estimate(RING) * 1e15:.3f} fF against 99.939 fF")
+    assert inductance.capacitance_estimate(RING) == pytest.approx(99.939e-15, rel=1e-4, abs=0)
 
 
 # Closed forms against Neumann's integral
@@ -174,7 +293,7 @@ def test_parallel_filaments_against_neumann():
     closed = inductance.parallel_mutual(0.0, 40.0, 12.0, 70.0, 7.0)
     numeric = inductance.neumann((0.0, 0.0), (40.0, 0.0), (12.0, 7.0), (70.0, 7.0), order=32, pieces=16)
     print(f"parallel: closed {closed * 1e12:.6f} pH, Neumann {numeric * 1e12:.6f} pH")
-    assert closed == pytest.approx(numeric, rel=1e-6)
+    assert closed == pytest.approx(numeric, rel=1e-6, abs=0)
 
 
 ANGLED = [((3.0, 5.0), (20.0, 9.0)), ((-5.0, -3.0), (5.0, 6.0)), ((31.0, 1.0), (35.0, 20.0))]
@@ -185,7 +304,7 @@ def test_angled_filaments_against_neumann(second):
     closed = inductance.angled_mutual((0.0, 0.0), (30.0, 0.0), *second)
     numeric = inductance.neumann((0.0, 0.0), (30.0, 0.0), *second, order=32, pieces=16)
     print(f"angled {second}: closed {closed * 1e12:.6f} pH, Neumann {numeric * 1e12:.6f} pH")
-    assert closed == pytest.approx(numeric, rel=1e-6)
+    assert closed == pytest.approx(numeric, rel=1e-6, abs=0)
 
 
 def test_filaments_meeting_at_45_degrees_against_neumann():
@@ -193,7 +312,7 @@ def test_filaments_meeting_at_45_degrees_against_neumann():
     numeric = inductance.neumann((0.0, 0.0), (10.0, 0.0), (10.0, 0.0), (17.0, 7.0), order=32, pieces=64)
     print(f"meeting: closed {closed * 1e12:.6f} pH, Neumann {numeric * 1e12:.6f} pH")
     assert closed > 0
-    assert closed == pytest.approx(numeric, rel=1e-4)
+    assert closed == pytest.approx(numeric, rel=1e-4, abs=0)
 
 
 def test_perpendicular_filaments_at_a_corner_have_no_mutual():
@@ -208,7 +327,7 @@ def test_reversed_segment_flips_the_mutual():
     second = Segment((0.0, 20.0), (30.0, 20.0), 5.0, "TopMetal2")
     back = Segment(second.end, second.start, 5.0, "TopMetal2")
     assert inductance.mutual(first, second) > 0
-    assert inductance.mutual(first, back) == pytest.approx(-inductance.mutual(first, second), rel=1e-12)
+    assert inductance.mutual(first, back) == pytest.approx(-inductance.mutual(first, second), rel=1e-12, abs=0)
 
 
 # Refused and garbled inputs
@@ -230,7 +349,7 @@ def test_garbled_filaments_fail():
 def test_path_without_leads_fails():
     segments = spiral.path(GEOMETRIES["t2_large"])
     with pytest.raises(ValueError, match="leads"):
-        inductance.lead_free(segments[1:])
+        inductance.split_leads(segments[1:])
 
 
 @pytest.mark.parametrize("total", [-1e-15, math.nan, math.inf])
@@ -260,7 +379,7 @@ def test_read_spirals(tmp_path):
         inductance.read_spirals(empty)
     refused = tmp_path / "refused.toml"
     refused.write_text('[[spiral]]\nname = "b"\nspiral = { turns = 3, width = 5.0, spacing = 2.1, diameter = 60.0 }\n')
-    with pytest.raises(description.DescriptionError, match="too small"):
+    with pytest.raises(description.DescriptionError, match=r"refused\.spiral\[0\]\.spiral\.diameter: .*too small"):
         inductance.read_spirals(refused)
 
 
@@ -270,6 +389,11 @@ def test_report_names_every_geometry(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert [line.split()[0] for line in lines[1:3]] == ["t1_large", "t2_large"]
     assert lines[-1].startswith("worst: t1_large")
+
+
+def test_main_reports_a_bad_file_without_a_traceback(tmp_path, capsys):
+    assert inductance.main([str(tmp_path / "missing.toml")]) == 2
+    assert "missing.toml: no such file" in capsys.readouterr().err
 
 
 # SPICE model against the Python model
@@ -298,12 +422,12 @@ def test_spice_model_matches_python(tmp_path):
 
     for index, (name, item) in enumerate(GEOMETRIES.items(), 1):
         resistance = inductance.resistance(item)
-        sheet = inductance.current_sheet(item)
+        model = inductance.model_inductance(item)
         print(f"spice {name}: R {found[f'rac{index}']:.4f} ohm against {resistance:.4f} ohm, "
-              f"L {found[f'lac{index}'] * 1e9:.4f} nH against {sheet * 1e9:.4f} nH")
-        assert found[f"rdc{index}"] == pytest.approx(resistance, rel=1e-6)
-        assert found[f"rac{index}"] == pytest.approx(resistance, rel=SPICE_BOUND)
-        assert found[f"lac{index}"] == pytest.approx(sheet, rel=SPICE_BOUND)
+              f"L {found[f'lac{index}'] * 1e9:.4f} nH against {model * 1e9:.4f} nH")
+        assert found[f"rdc{index}"] == pytest.approx(resistance, rel=1e-6, abs=0)
+        assert found[f"rac{index}"] == pytest.approx(resistance, rel=SPICE_BOUND, abs=0)
+        assert found[f"lac{index}"] == pytest.approx(model, rel=SPICE_BOUND, abs=0)
 
 
 def test_spice_default_capacitance_matches_python(tmp_path):
@@ -318,7 +442,7 @@ def test_spice_default_capacitance_matches_python(tmp_path):
     for index, (name, item) in enumerate(GEOMETRIES.items(), 1):
         estimate = inductance.capacitance_estimate(item)
         print(f"spice {name}: cp {found[f'cp{index}'] * 1e15:.3f} fF against {estimate * 1e15:.3f} fF")
-        assert found[f"cp{index}"] == pytest.approx(estimate, rel=1e-6)
+        assert found[f"cp{index}"] == pytest.approx(estimate, rel=1e-6, abs=0)
 
 
 def test_spice_without_ngspice_fails(tmp_path):

@@ -3,19 +3,21 @@
 import klayout.db as db
 import pytest
 
-from wittaper import layout, netlist, pex, spiral
+from wittaper import draw, inductance, netlist, pex, spiral
 from wittaper.description import Spiral, SpiralCell
 
-# Area capacitance to substrate from the kit's Magic extraction rules, aF/um2
+# Capacitance to substrate from the kit's Magic extraction rules, topmetal->subs: aF/um2 and aF/um
 TOPMETAL2_AREA_CAP = 3.233
 TOPMETAL1_AREA_CAP = 5.649
+TOPMETAL2_FRINGE_CAP = 31.175
+TOPMETAL1_FRINGE_CAP = 37.383
 
 
 def build(tmp_path, name, item):
     cell = SpiralCell(name, item)
     gds = tmp_path / f"{name}.gds"
     schematic = tmp_path / f"{name}.spice"
-    layout.write_spiral_cell(cell, gds)
+    spiral.write_cell(cell, gds)
     schematic.write_text(netlist.spiral_cell(cell, "tests"))
     return gds, schematic
 
@@ -43,8 +45,8 @@ def test_missing_magic_fails(tmp_path, monkeypatch):
 
 def test_cell_without_marking_fails(tmp_path):
     gds = tmp_path / "plain.gds"
-    plain = layout.new_layout()
-    canvas = layout.Canvas(plain, "plain")
+    plain = draw.new_layout()
+    canvas = draw.Canvas(plain, "plain")
     canvas.rect("TopMetal2", 0, 0, 10, 10)
     plain.write(str(gds))
     with pytest.raises(pex.ExtractionError, match="no IND marking"):
@@ -77,20 +79,39 @@ def test_extracted_netlist_keeps_ports_and_adds_the_inductor(extracted):
     assert f"XL1 LA LB VSS inductor2 w=10u s=10u d={values['d']:g}u nr_r=2 cp=0" in text
     halves = [value for one, two, value in pex.capacitors(text) if one in ("LA", "LB") and two == "VSS"
               and value > total / 4]
-    assert sum(halves) == pytest.approx(total, rel=1e-4)
+    assert sum(halves) == pytest.approx(total, rel=1e-4, abs=0)
 
 
-def test_spiral_capacitance_against_area_hand_calculation(extracted):
-    item, total, _ = extracted
-
-    # Sum the metal area inside the marking; Magic puts almost all of it into area capacitance here
+def plate_and_fringe(item):
+    """Capacitance (fF) of the metal inside the marking by hand: plate on the area, fringe on every edge."""
     shape, regions, _ = spiral.shapes(item)
     marking = db.Region(spiral.octagon(db, shape.marking))
-    top = regions["TopMetal2"] & marking
-    under = (regions["TopMetal1"] & marking) - top
-    area_top = top.area() * spiral.GRID ** 2
-    area_under = under.area() * spiral.GRID ** 2
-    hand = (TOPMETAL2_AREA_CAP * area_top + TOPMETAL1_AREA_CAP * area_under) * 1e-3
-    print(f"pex: TopMetal2 {area_top:.0f} um2, TopMetal1 {area_under:.0f} um2, "
-          f"hand {hand:.2f} fF, Magic {total:.2f} fF")
-    assert total == pytest.approx(hand, rel=0.15)
+    top = (regions["TopMetal2"] & marking).merged()
+    under = ((regions["TopMetal1"] & marking) - top).merged()
+    area_top, area_under = top.area() * spiral.GRID ** 2, under.area() * spiral.GRID ** 2
+    edge_top, edge_under = top.perimeter() * spiral.GRID, under.perimeter() * spiral.GRID
+    plate = (TOPMETAL2_AREA_CAP * area_top + TOPMETAL1_AREA_CAP * area_under) * 1e-3
+    fringe = (TOPMETAL2_FRINGE_CAP * edge_top + TOPMETAL1_FRINGE_CAP * edge_under) * 1e-3
+    print(f"pex: TopMetal2 {area_top:.0f} um2 and {edge_top:.0f} um of edge, TopMetal1 {area_under:.0f} um2 "
+          f"and {edge_under:.0f} um, plate {plate:.2f} fF, fringe {fringe:.2f} fF")
+    return plate, fringe
+
+
+def test_spiral_capacitance_against_plate_and_fringe(extracted):
+    item, total, _ = extracted
+    plate, fringe = plate_and_fringe(item)
+    print(f"pex: hand {plate + fringe:.2f} fF, Magic {total:.2f} fF")
+    assert total == pytest.approx(plate + fringe, rel=0.15, abs=0)
+
+
+def test_ring_capacitance_against_plate_and_fringe(tmp_path):
+    # One ring 10 um wide, about 72 um across, where the fringe is about two thirds of the total
+    item = Spiral(1, 10.0, 2.0, 56.2)
+    gds, _ = build(tmp_path, "spiral_ring", item)
+    total = pex.spiral_capacitance(gds, "spiral_ring", tmp_path / "run")
+    plate, fringe = plate_and_fringe(item)
+    estimate = inductance.capacitance_estimate(item) * 1e15
+    print(f"pex: ring hand {plate + fringe:.2f} fF, Magic {total:.2f} fF, model estimate {estimate:.2f} fF")
+    assert fringe > plate
+    assert total == pytest.approx(plate + fringe, rel=0.15, abs=0)
+    assert estimate == pytest.approx(total, rel=0.15, abs=0)

@@ -6,8 +6,8 @@ import pytest
 from wittaper import spiral
 from wittaper.description import Spiral
 
-SPIRALS = [Spiral(1, 10.0, 2.0, 300.0), Spiral(2, 2.0, 9.0, 86.95), Spiral(3, 2.0, 9.0, 147.98),
-           Spiral(4, 2.0, 5.5, 110.0), Spiral(4, 10.0, 10.0, 300.0)]
+SPIRALS = [Spiral(1, 10.0, 2.0, 300.0), Spiral(1, 15.0, 2.0, 80.34), Spiral(2, 2.0, 9.0, 86.95), Spiral(3, 2.0, 9.0, 147.98),
+           Spiral(4, 2.0, 5.5, 110.0), Spiral(4, 10.0, 10.0, 300.0), Spiral(4, 20.0, 2.0, 300.0)]
 SAMPLES = 20
 
 

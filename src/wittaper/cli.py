@@ -8,18 +8,18 @@ from . import corners, description
 
 
 def generate(arguments):
-    from . import layout, netlist
+    from . import inductance, layout, netlist, spiral
 
     out = Path(arguments.out)
     (out / "netlists").mkdir(parents=True, exist_ok=True)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     for design in arguments.design:
-        for cell in description.read_cells(design):
+        for cell in inductance.read_cells(design):
             spice = out / "netlists" / f"{cell.name}.spice"
             gds = out / "gds" / f"{cell.name}.gds"
             if isinstance(cell, description.SpiralCell):
                 spice.write_text(netlist.spiral_cell(cell, design))
-                layout.write_spiral_cell(cell, gds)
+                spiral.write_cell(cell, gds)
                 item = cell.spiral
                 summary = (f"{item.turns} turns of {item.width:g} um at {item.spacing:g} um, "
                            f"diameter {item.diameter:g} um")

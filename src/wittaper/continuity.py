@@ -6,9 +6,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit
-from .spiral import IND, IND_PIN, IND_TEXT
 
 METALS = ("TopMetal2", "TopMetal1")
+IND = kit.layer("IND")
+IND_PIN = kit.layer("IND", "pin")
+IND_TEXT = kit.layer("IND", "text")
 LEADS = ("LA", "LB")
 
 
@@ -213,7 +215,7 @@ def check(path):
     # Check each marking of each top cell
     passed = []
     for top in tops:
-        layers = {name: layer_region(layout, top, kit.LAYERS[name]) for name in METALS + ("TopVia2",)}
+        layers = {name: layer_region(layout, top, kit.layer(name)) for name in METALS + ("TopVia2",)}
         texts = {"pins": list(layer_region(layout, top, IND_PIN).each()),
                  "labels": layer_texts(layout, top, IND_TEXT)}
         markings = sorted(layer_region(layout, top, IND).each_merged(),

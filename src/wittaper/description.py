@@ -10,11 +10,12 @@ from . import kit
 
 GATE_BIAS_RESISTANCE_MIN = 15000.0
 DAMPER_RESISTANCE = (10.0, 30.0)
-SPIRAL_WIDTH = (2.0, 10.0)
+SPIRAL_WIDTH = (2.0, 20.0)
 SPIRAL_SPACING = (2.0, 10.0)
 SPIRAL_DIAMETER = (20.0, 300.0)
 SPIRAL_TURNS = (1, 4)
 GRID = 0.005
+SEGMENTS = ("gate_left", "gate_right", "drain_left", "drain_right")
 
 
 class DescriptionError(ValueError):
@@ -133,20 +134,6 @@ class Spiral:
         _within(f"{where}.diameter", self.diameter, *SPIRAL_DIAMETER)
         for name in ("width", "spacing", "diameter"):
             _on_grid(f"{where}.{name}", getattr(self, name))
-        from . import inductance, spiral
-
-        try:
-            spiral.geometry(self)
-        except ValueError as error:
-            _fail(f"{where}.diameter", str(error))
-
-        # Keep to the spirals on which the current-sheet model holds
-        sheet, summed, error = inductance.agreement(self)
-        bound = inductance.agreement_bound()
-        if not abs(error) <= bound:
-            _fail(where, f"the current-sheet L of {sheet * 1e9:.4f} nH is {error:+.2f}% from the Greenhouse "
-                  f"sum of the drawn turns, {summed * 1e9:.4f} nH, outside the {bound:g}% in which the "
-                  f"spiral model holds")
 
 
 @dataclass(frozen=True)
@@ -214,7 +201,7 @@ class UnitCell:
 
     def check(self, where):
         self.gain.check(f"{where}.gain")
-        for name in ("gate_left", "gate_right", "drain_left", "drain_right"):
+        for name in SEGMENTS:
             getattr(self, name).check(f"{where}.{name}")
 
 

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import numpy
 
+from . import description
 from . import spiral as drawing
-from .description import Spiral
+from .description import DescriptionError, Spiral, SpiralCell
 
 MU0 = 4e-7 * math.pi
 TURNS_EXPONENT = 2
@@ -23,8 +24,9 @@ THICKNESS = {"TopMetal2": 3.0, "TopMetal1": 2.0}
 SHEET = {"TopMetal2": 0.011, "TopMetal1": 0.018}
 TOPVIA2_CUT = 1.1
 
-# Capacitance to substrate, aF/um2 of plate area
+# Capacitance to substrate from the kit's Magic extraction rules: plate (aF/um2) and fringe (aF/um of edge)
 AREA_CAP = {"TopMetal2": 3.233, "TopMetal1": 5.649}
+FRINGE_CAP = {"TopMetal2": 31.175, "TopMetal1": 37.383}
 
 # Greenhouse's series for the log geometric mean distance of two equal strips side by side
 GMD_SERIES = (1 / 12, 1 / 60, 1 / 168, 1 / 360, 1 / 660)
@@ -155,12 +157,12 @@ def mutual(first, second):
     return direction * parallel_mutual(0.0, length_a, min(b_start, b_end), max(b_start, b_end), distance)
 
 
-def lead_free(segments):
-    """The path without its two leads, the first and last segments."""
+def split_leads(segments):
+    """The two leads of a drawn path, its first and last segments, and the rings between them."""
     for lead in (segments[0], segments[-1]):
         if lead.layer != "TopMetal1" or abs(lead.start[0] - lead.end[0]) > 1e-9:
             raise ValueError("the path does not start and end with vertical TopMetal1 leads")
-    return segments[1:-1]
+    return segments[0], segments[-1], segments[1:-1]
 
 
 def partial_sum(segments):
@@ -172,10 +174,21 @@ def partial_sum(segments):
     return total
 
 
-def greenhouse(spiral, leads=False):
-    """Inductance (H) of the drawn path by the Greenhouse sum, with or without its two leads."""
-    segments = drawing.path(spiral)
-    return partial_sum(segments if leads else lead_free(segments))
+def greenhouse(spiral, margin=drawing.MARGIN, leads=True):
+    """Inductance (H) of the drawn path by the Greenhouse sum, from pin to pin or of the rings alone."""
+    first, last, rings = split_leads(drawing.path(spiral, margin))
+    return partial_sum([first, *rings, last] if leads else rings)
+
+
+def lead_inductance(spiral, margin=drawing.MARGIN):
+    """Partial self inductance of the two drawn leads and their mutual inductance (H)."""
+    first, last, _ = split_leads(drawing.path(spiral, margin))
+    return partial_sum([first, last])
+
+
+def model_inductance(spiral, margin=drawing.MARGIN):
+    """The model's L (H): the current-sheet L of the rings and the partial inductance of the two leads."""
+    return current_sheet(spiral) + lead_inductance(spiral, margin)
 
 
 # Series resistance
@@ -207,13 +220,13 @@ def resistance(spiral):
 # Shunt capacitance
 
 def capacitance_estimate(spiral):
-    """Total capacitance (F) of the drawn path to substrate from its plate area, leads included.
+    """Total capacitance (F) of the drawn path to substrate, leads included, plate and fringe.
 
-    It is an estimate, used only where no extraction is given. Magic's extraction of a spiral body
-    over the marking's PWell block applies the plate term alone, so the fringe term is left out."""
+    It is an estimate, used only where no extraction is given. Each segment adds its area times the
+    plate coefficient and both its edges times the fringe coefficient of its layer."""
     total = 0.0
     for item in drawing.path(spiral):
-        total += AREA_CAP[item.layer] * item.length * item.width
+        total += AREA_CAP[item.layer] * item.length * item.width + FRINGE_CAP[item.layer] * 2 * item.length
     return total * 1e-18
 
 
@@ -227,26 +240,42 @@ def shunt(total):
 # Report
 
 @dataclass(frozen=True)
+class Model:
+    """Electrical model of one spiral: series L and R, total shunt C to substrate (H, ohm, F)."""
+
+    inductance: float
+    resistance: float
+    capacitance: float
+
+
+def electrical(spiral, capacitance=None):
+    """The spiral's model, with the estimated capacitance unless an extracted one is given."""
+    total = capacitance_estimate(spiral) if capacitance is None else capacitance
+    return Model(model_inductance(spiral), resistance(spiral), total)
+
+
+@dataclass(frozen=True)
 class Row:
     name: str
     spiral: Spiral
-    sheet: float
+    model: float
     summed: float
-    with_leads: float
+    sheet: float
+    rings: float
     resistance: float
     capacitance: float
 
     @property
     def error_pct(self):
-        return 100 * (self.sheet - self.summed) / self.summed
+        return 100 * (self.model - self.summed) / self.summed
 
 
-def rows(named):
+def rows(named, margin=drawing.MARGIN):
     """Model figures of each (name, spiral) pair."""
     found = []
     for name, item in named:
-        found.append(Row(name, item, current_sheet(item), greenhouse(item), greenhouse(item, leads=True),
-                         resistance(item), capacitance_estimate(item)))
+        found.append(Row(name, item, model_inductance(item, margin), greenhouse(item, margin), current_sheet(item),
+                         greenhouse(item, margin, leads=False), resistance(item), capacitance_estimate(item)))
     return found
 
 
@@ -263,33 +292,27 @@ def worst(found):
 
 
 def table(found):
-    lines = [f"{'spiral':<16} {'turns':>5} {'w um':>5} {'s um':>5} {'d um':>7} {'L sheet nH':>10} "
-             f"{'L sum nH':>9} {'error %':>8} {'L leads nH':>10} {'R ohm':>7} {'C fF':>7}"]
+    lines = [f"{'spiral':<16} {'turns':>5} {'w um':>5} {'s um':>5} {'d um':>7} {'L model nH':>10} "
+             f"{'L sum nH':>9} {'error %':>8} {'rings: sheet':>12} {'sum nH':>7} {'R ohm':>7} {'C fF':>7}"]
     for row in found:
         item = row.spiral
         lines.append(f"{row.name:<16} {item.turns:>5} {item.width:>5g} {item.spacing:>5g} {item.diameter:>7g} "
-                     f"{row.sheet * 1e9:>10.4f} {row.summed * 1e9:>9.4f} {row.error_pct:>8.2f} "
-                     f"{row.with_leads * 1e9:>10.4f} {row.resistance:>7.3f} {row.capacitance * 1e15:>7.2f}")
+                     f"{row.model * 1e9:>10.4f} {row.summed * 1e9:>9.4f} {row.error_pct:>8.2f} "
+                     f"{row.sheet * 1e9:>12.4f} {row.rings * 1e9:>7.4f} {row.resistance:>7.3f} "
+                     f"{row.capacitance * 1e15:>7.2f}")
     pick = worst(found)
-    lines.append(f"worst: {pick.name}, current sheet {pick.error_pct:+.2f}% from the Greenhouse sum")
+    lines.append(f"worst: {pick.name}, model {pick.error_pct:+.2f}% from the Greenhouse sum from pin to pin")
     return "\n".join(lines)
 
 
-def report(named, stream=None):
-    found = rows(named)
+def report(named, stream=None, margin=drawing.MARGIN):
+    found = rows(named, margin)
     print(table(found), file=stream)
     return found
 
 
-def read_spirals(path):
-    """Named spirals of a cell file's [[spiral]] tables."""
-    from .description import read_spiral_cells
-
-    return [(cell.name, cell.spiral) for cell in read_spiral_cells(path)]
-
-
 def agreement_bound(path=INVARIANTS):
-    """The specification's bound (percent) on the current-sheet L against the Greenhouse sum."""
+    """The specification's bound (percent) on the model's L against the Greenhouse sum."""
     try:
         with open(path, "rb") as handle:
             return float(tomllib.load(handle)["inductance"]["error_pct"])
@@ -297,41 +320,111 @@ def agreement_bound(path=INVARIANTS):
         raise ValueError(f"{path}: no [inductance] error_pct ({error})") from None
 
 
-def agreement(spiral):
-    """Current-sheet L, Greenhouse sum of the drawn turns (both H) and their difference in percent."""
-    sheet = current_sheet(spiral)
-    summed = greenhouse(spiral)
-    return sheet, summed, 100 * (sheet - summed) / summed
+def agreement(spiral, margin=drawing.MARGIN):
+    """The model's L, the Greenhouse sum from pin to pin (both H) and their difference in percent."""
+    model = model_inductance(spiral, margin)
+    summed = greenhouse(spiral, margin)
+    return model, summed, 100 * (model - summed) / summed
 
 
-def sweep(widths=(2, 3, 4, 5, 6, 8, 10), spacings=(2, 3, 5, 10), diameters=(60, 100, 150, 200, 300)):
-    """Agreement of the two methods over a grid of drawable spirals; return the rows that hold."""
+# Spiral range
+
+def check_range(spiral, where):
+    """Refuse a spiral that cannot be drawn or on which the spiral model does not hold, naming it."""
+    try:
+        drawing.geometry(spiral)
+    except ValueError as error:
+        raise DescriptionError(f"{where}.diameter: {error}") from None
+    model, summed, error = agreement(spiral)
     bound = agreement_bound()
+    if not abs(error) <= bound:
+        raise DescriptionError(f"{where}: the model's L of {model * 1e9:.4f} nH is {error:+.2f}% from the "
+                               f"Greenhouse sum of the drawn path, {summed * 1e9:.4f} nH, outside the {bound:g}% "
+                               f"in which the spiral model holds")
+
+
+def read_cells(path):
+    """Read a cell file for generation: the description's checks, then the range of every spiral."""
+    cells = description.read_cells(path)
+    stem = Path(path).stem
+    for index, cell in enumerate(cells):
+        if isinstance(cell, SpiralCell):
+            check_range(cell.spiral, f"{stem}.spiral[{index}].spiral")
+    return cells
+
+
+def read_amplifier(path):
+    """Read an amplifier description for generation: the description's checks, then every segment's range."""
+    amplifier = description.read_amplifier(path)
+    stem = Path(path).stem
+    for index, cell in enumerate(amplifier.cells):
+        for name in description.SEGMENTS:
+            check_range(getattr(cell, name).spiral, f"{stem}.cell[{index}].{name}.spiral")
+    return amplifier
+
+
+def read_spirals(path):
+    """Named spirals of a cell file's [[spiral]] tables, each held to the spiral range."""
+    return [(cell.name, cell.spiral) for cell in read_cells(path) if isinstance(cell, SpiralCell)]
+
+
+def smallest(held, turns):
+    """The held (spiral, L, error) of the given turns with the least L, or None."""
+    return min((row for row in held if row[0].turns == turns), key=lambda row: row[1], default=None)
+
+
+SWEEP_WIDTHS = (2, 3, 4, 5, 6, 8, 10, 12, 15, 18, 20)
+SWEEP_SPACINGS = (2, 3, 5, 10)
+SWEEP_DIAMETERS = (60, 100, 150, 200, 300)
+
+
+def sweep(widths=SWEEP_WIDTHS, spacings=SWEEP_SPACINGS, diameters=SWEEP_DIAMETERS, turns=None):
+    """Agreement of the two methods over a grid of drawable spirals; return the (spiral, L, error) that hold.
+
+    Each width and spacing is tried at its smallest drawable diameter and at every grid diameter above."""
+    bound = agreement_bound()
+    low, high = description.SPIRAL_TURNS
+    counts = range(low, high + 1) if turns is None else [count for count in turns if low <= count <= high]
     held = []
-    for turns in range(1, 5):
+    for count in counts:
         tried = 0
         for width in widths:
             for spacing in spacings:
-                least = max(20.0, drawing.least_diameter(turns, width, spacing))
+                least = drawing.least_diameter(count, float(width), float(spacing))
                 for diameter in sorted({least, *[value for value in diameters if value >= least]}):
-                    item = Spiral(turns, float(width), float(spacing), float(diameter))
-                    sheet, summed, error = agreement(item)
+                    item = Spiral(count, float(width), float(spacing), float(diameter))
+                    _, summed, error = agreement(item)
                     tried += 1
                     if abs(error) <= bound:
                         held.append((item, summed, error))
-        inside = [row for row in held if row[0].turns == turns]
-        smallest = min(inside, key=lambda row: row[1], default=None)
-        text = "none" if smallest is None else (
-            f"smallest L {smallest[1] * 1e9:.3f} nH at w {smallest[0].width:g}, s {smallest[0].spacing:g}, "
-            f"d {smallest[0].diameter:g} um ({smallest[2]:+.2f}%)")
-        print(f"sweep: {turns} turns: {len(inside)} of {tried} within {bound:g}%, {text}")
+        pick = smallest(held, count)
+        text = "none" if pick is None else (
+            f"smallest L {pick[1] * 1e9:.3f} nH at w {pick[0].width:g}, s {pick[0].spacing:g}, "
+            f"d {pick[0].diameter:g} um ({pick[2]:+.2f}%)")
+        print(f"sweep: {count} turns: {len([row for row in held if row[0].turns == count])} of {tried} "
+              f"within {bound:g}%, {text}", flush=True)
     return held
 
 
-if __name__ == "__main__":
-    if sys.argv[1:] == ["--sweep"]:
+def main(argv):
+    if argv == ["--sweep"]:
         sweep()
-        sys.exit(0)
-    for design in sys.argv[1:] or ["designs/spirals.toml"]:
-        print(f"inductance: {Path(design)}")
-        report(read_spirals(design))
+        return 0
+    margin = drawing.MARGIN
+    if argv[:1] == ["--margin"]:
+        margin = float(argv[1])
+        argv = argv[2:]
+    for design in argv or ["designs/spirals.toml"]:
+        print(f"inductance: {Path(design)}, marking margin {margin:g} um")
+        try:
+            named = [(cell.name, cell.spiral) for cell in description.read_cells(design)
+                     if isinstance(cell, SpiralCell)]
+        except DescriptionError as error:
+            print(f"inductance: {error}", file=sys.stderr)
+            return 2
+        report(named, margin=margin)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -30,33 +30,47 @@ def resistance(kind, width, length):
     facts = RESISTOR_LIMITS[kind]
     return facts["sheet"] * length / (width + facts["width_bias"]) + 2 * facts["head"] / width
 
-# Layers (GDS layer, datatype)
+# Layers by the kit's layer table: drawing layer numbers, and the datatype of each purpose
 LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "nSD": (7, 0),
-    "Metal1": (8, 0),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "MIM": (36, 0),
-    "Vmim": (129, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-    "TopVia2": (133, 0),
-    "TopMetal2": (134, 0),
-    "Substrate": (40, 0),
-    "TEXT": (63, 0),
+    "Activ": 1,
+    "GatPoly": 5,
+    "Cont": 6,
+    "nSD": 7,
+    "Metal1": 8,
+    "Metal2": 10,
+    "pSD": 14,
+    "Via1": 19,
+    "IND": 27,
+    "Via2": 29,
+    "Metal3": 30,
+    "MIM": 36,
+    "Substrate": 40,
+    "PWell": 46,
+    "Via3": 49,
+    "Metal4": 50,
+    "TEXT": 63,
+    "Via4": 66,
+    "Metal5": 67,
+    "EXTBlock": 111,
+    "TopVia1": 125,
+    "TopMetal1": 126,
+    "Vmim": 129,
+    "TopVia2": 133,
+    "TopMetal2": 134,
 }
-PIN_DATATYPE = 2
-LABEL_DATATYPE = 25
+PURPOSES = {"drawing": 0, "pin": 2, "block": 21, "nofill": 23, "text": 25}
+NOFILL_LAYERS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+SPIRAL_METALS = ("TopMetal1", "TopVia2", "TopMetal2")
+GATPOLY_NOFILL_SIDE_MAX = 400.0
+
+
+def layer(name, purpose="drawing"):
+    """(GDS layer, datatype) of a layer name and purpose."""
+    return LAYERS[name], PURPOSES[purpose]
+
+
+def layer_table():
+    return klayout_path() / "tech" / "sg13g2.lyp"
 
 
 def root():

@@ -7,8 +7,8 @@ from pathlib import Path
 
 from . import kit
 
-SPIRAL_METALS = [(126, 0), (133, 0), (134, 0)]
-IND = (27, 0)
+SPIRAL_METALS = [kit.layer(name) for name in kit.SPIRAL_METALS]
+IND = kit.layer("IND")
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([afpnu]?)F?\s*(\$.*)?$", re.IGNORECASE)
 SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "": 1e15}
 INDUCTOR = re.compile(r"^(L\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+inductor2\s+(.*)$", re.IGNORECASE)
@@ -72,7 +72,10 @@ def capacitors(text):
 
 def flat_copy(gds, cell, path, keep_inside_markings):
     """Write a flattened copy of one cell with the spiral metal either kept only inside the IND
-    markings (the bodies alone) or removed from inside them (everything but the bodies)."""
+    markings (the bodies alone) or removed from inside them (everything but the bodies).
+
+    The body copy keeps nothing else. Magic applies only the plate term of a metal under its
+    no-fill layer, so the no-fill and PWell block layers of the marking are left out of it."""
     import klayout.db as db
 
     layout = db.Layout()
@@ -88,8 +91,7 @@ def flat_copy(gds, cell, path, keep_inside_markings):
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         if keep_inside_markings and (info.layer, info.datatype) not in SPIRAL_METALS + [IND]:
-            if info.datatype == 0 or info.datatype == 2 or info.datatype == 25:
-                top.shapes(index).clear()
+            top.shapes(index).clear()
             continue
         if (info.layer, info.datatype) not in SPIRAL_METALS:
             continue

@@ -4,25 +4,14 @@ import math
 from dataclasses import dataclass
 
 from . import kit
-from .layout import GRID, snap
+from .description import SPIRAL_DIAMETER, Spiral
+from .draw import GRID, VIAS, Canvas, new_layout, snap, snap_up, units
 
 ROOT2 = math.sqrt(2.0)
-IND = (27, 0)
-IND_PIN = (27, 2)
-IND_TEXT = (27, 25)
-NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
-PWELL_BLOCK = (46, 21)
-GATPOLY_NOFILL = (5, 23)
-GATPOLY_NOFILL_MAX = 400.0
-TV2_SIZE, TV2_SPACE, TV2_ENCLOSURE = 0.9, 1.06, 0.5
+TV2_SIZE, TV2_SPACE, TV2_ENCLOSURE, _ = VIAS["TopVia2"]
 TM1_SPACE = 1.64
 MARGIN = 10.0
 LEAD_OUTSIDE = 4.0
-
-
-def units(value):
-    """Grid units of a length in um."""
-    return round(value / GRID)
 
 
 @dataclass(frozen=True)
@@ -53,8 +42,8 @@ def diagonal(half):
     return round(half * ROOT2)
 
 
-def geometry(spiral):
-    """Check that a spiral can be drawn and return its sizes."""
+def geometry(spiral, margin=MARGIN):
+    """Check that a spiral can be drawn and return its sizes; margin is the IND marking's clearance (um)."""
     width = units(spiral.width)
     spacing = units(spiral.spacing)
     pitch = width + spacing
@@ -69,7 +58,7 @@ def geometry(spiral):
     else:
         lead_gap = max(math.ceil(0.75 * spacing), units(TM1_SPACE))
     outer = inner + (spiral.turns - 1) * pitch + width
-    marking = outer + units(MARGIN)
+    marking = outer + units(margin)
     shape = Geometry(spiral.turns, width, spacing, inner, pitch, end, pad, lead_gap, outer, marking)
 
     # Keep every cut on the flats of the ring it cuts
@@ -93,15 +82,13 @@ def smallest_half(need):
 
 
 def least_diameter(turns, width, spacing):
-    """Smallest diameter (um) at which a spiral can be drawn."""
-    from .description import Spiral
-
+    """Smallest diameter (um) at which a spiral can be drawn and that the description allows."""
     trial = Spiral(turns, width, spacing, 1000.0)
     shape = geometry(trial)
     need = shape.lead_gap + shape.width
     if turns > 1:
         need = max(need, shape.end + shape.pad)
-    return smallest_half(need) * 2 * GRID
+    return max(SPIRAL_DIAMETER[0], snap_up(smallest_half(need) * 2 * GRID))
 
 
 def outlines(shape):
@@ -239,29 +226,27 @@ def draw(canvas, spiral):
     # Mark the device as the kit's LVS deck expects it
     # Leave GatPoly nofill out of markings wider than 400 um, where the kit's rule GFil.i refuses it.
     marking = db.Region(octagon(db, shape.marking)).transformed(scale)
-    layers = [IND, PWELL_BLOCK] + NOFILL
-    if 2 * shape.marking * GRID > GATPOLY_NOFILL_MAX:
-        layers.remove(GATPOLY_NOFILL)
-    for layer in layers:
-        canvas.cell.shapes(canvas.layout.layer(*layer)).insert(marking)
+    layers = [("IND", "drawing"), ("PWell", "block")] + [(name, "nofill") for name in kit.NOFILL_LAYERS]
+    if 2 * shape.marking * GRID > kit.GATPOLY_NOFILL_SIDE_MAX:
+        layers.remove(("GatPoly", "nofill"))
+    for name, purpose in layers:
+        canvas.cell.shapes(canvas.layer(name, purpose)).insert(marking)
     text = db.Text("inductor2", db.Trans(0, 0))
     canvas.cell.shapes(canvas.layer("TEXT")).insert(text)
     edge = -shape.marking
     placed = {}
     for name, (x1, y1, x2, y2) in leads.items():
         pin = db.Box(x1, edge - units(1.0), x2, edge + units(1.0)).transformed(scale)
-        canvas.cell.shapes(canvas.layout.layer(*IND_PIN)).insert(pin)
+        canvas.cell.shapes(canvas.layer("IND", "pin")).insert(pin)
         label = db.Text(name, db.Trans(round((x1 + x2) / 2 * GRID / canvas.layout.dbu),
                                        round((edge + units(0.5)) * GRID / canvas.layout.dbu)))
-        canvas.cell.shapes(canvas.layout.layer(*IND_TEXT)).insert(label)
+        canvas.cell.shapes(canvas.layer("IND", "text")).insert(label)
         placed[name] = (x1 * GRID, y1 * GRID, x2 * GRID, y2 * GRID)
     return shape, placed
 
 
 def test_cell(layout, name, spiral):
     """A stand-alone spiral cell with ports LA, LB and VSS."""
-    from .layout import Canvas
-
     canvas = Canvas(layout, name)
     shape, leads = draw(canvas, spiral)
 
@@ -278,6 +263,13 @@ def test_cell(layout, name, spiral):
     canvas.cuts("Cont", -half, y - 0.78, half, y)
     canvas.pin("Metal1", "VSS", -half, y - 0.78, half, y)
     return canvas
+
+
+def write_cell(cell, path):
+    """Write one stand-alone spiral cell to a GDS file."""
+    layout = new_layout()
+    test_cell(layout, cell.name, cell.spiral)
+    layout.write(str(path))
 
 
 def deck_values(spiral):
@@ -305,12 +297,12 @@ class Segment:
         return math.hypot(self.end[0] - self.start[0], self.end[1] - self.start[1])
 
 
-def path(spiral):
+def path(spiral, margin=MARGIN):
     """Centre line of the current path from LA to LB, as straight segments in drawing order.
 
     It follows the drawn geometry: rings on TopMetal2, jogs on TopMetal2, bridges and leads on
     TopMetal1. The leads run from the marking's lower edge to the innermost ring's centre line."""
-    shape = geometry(spiral)
+    shape = geometry(spiral, margin)
     w = spiral.width
     pitch = shape.pitch * GRID
     end = shape.end * GRID

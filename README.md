@@ -45,17 +45,17 @@ Every line segment is a spiral drawn by wittaper in the topology that the PDK's 
 | field | meaning | range |
 | --- | --- | --- |
 | turns | rings, one per turn | 1 to 4 |
-| width | TopMetal2 width of each ring (um) | 2 to 10 |
+| width | TopMetal2 width of each ring (um) | 2 to 20 |
 | spacing | space between rings (um) | 2 to 10 |
 | diameter | inner width across flats of the innermost ring (um) | 20 to 300, and enough for the crossovers and leads |
 
-A description is further held to the spirals on which the current-sheet inductance model agrees with the Greenhouse sum within the specification's bound. That leaves no spiral below about 0.6 nH, and the reason is given in doc/spiral_model.rst.
+Generation further holds every spiral to the range on which the model's inductance agrees with the Greenhouse sum of the drawn path from pin to pin within the specification's bound. The smallest spiral left is a one-turn ring of about 165 pH, 15 um wide, and the reason is given in doc/spiral_model.rst.
 
 These are the deck's own definitions of w, s, d and nr_r, so the schematic's `inductor2` line carries the description's values. A one-turn spiral has no space between rings, and the deck reads s as the gap between the two lead ends, which the schematic then carries. The smallest diameter at which a spiral fits is given by `wittaper.spiral.least_diameter`.
 
 The deck builds each inductor from the merged metal inside the marking, so it cannot see a missing TopVia2. `wittaper continuity FILE.gds` traces LA to LB through TopMetal2, TopVia2 and TopMetal1 of every drawn spiral and fails when a lead or a crossover is open. The electrical model is described in doc/spiral_model.rst.
 
-Magic cannot extract an `inductor2`, so `wittaper pex` writes the extracted netlist of each spiral cell. It extracts a copy of the layout with the spiral bodies cut away, adds one `inductor2` per spiral between the lead nets, and splits the spiral's own capacitance, from Magic's extraction of the body alone, half to each end.
+Magic cannot extract an `inductor2`, so `wittaper pex` writes the extracted netlist of each spiral cell. It extracts a copy of the layout with the spiral bodies cut away, adds one `inductor2` per spiral between the lead nets, and splits the spiral's own capacitance, from Magic's extraction of the body alone (plate and fringe), half to each end.
 
 ## Headroom
 
