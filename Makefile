@@ -27,7 +27,7 @@ pex: views
 	PYTHONPATH=src $(ANY_PYTHON) -m wittaper pex $(SPIRALS)
 
 test: install views
-	PYTHONPATH=src $(VENV_PYTHON) -m pytest -q
+	PYTHONPATH=src $(VENV_PYTHON) -m pytest -v -s -r xX
 	PYTHONPATH=src $(VENV_PYTHON) -m wittaper headroom $(CELLS)
 	PYTHONPATH=src $(VENV_PYTHON) -m wittaper continuity build/gds/spiral_*.gds
 

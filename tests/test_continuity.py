@@ -167,6 +167,39 @@ def test_text_off_its_pin_fails(tmp_path):
     assert "LA text at" in report.lines[0] and "is on no IND pin 27/2" in report.lines[0]
 
 
+def test_pin_on_no_metal_fails(tmp_path):
+    print("check: an LA pin and text moved inside the marking onto bare substrate fails")
+
+    def edit(cell):
+        pins = cell.shapes(cell.layout().layer(*kit.layer("IND", "pin")))
+        texts = cell.shapes(cell.layout().layer(*kit.layer("IND", "text")))
+        for shape in [shape for shape in texts.each() if shape.text_string == "LA"]:
+            spot = shape.text_pos
+            shape.text_dpos = shape.text_dpos + db.DVector(30.0, 0.0)
+            for pin in [pin for pin in pins.each() if pin.box.contains(spot)]:
+                pin.box = pin.box.moved(db.Vector(30000, 0))
+
+    report = run(spiral_gds(tmp_path / "bare_pin.gds", SMALL, edit=edit))
+    assert not report.passed and report.usable
+    assert report.lines[0].endswith("is on no TopMetal1 or TopMetal2")
+
+
+def test_spiral_without_topmetal1_fails(tmp_path):
+    print("check: a spiral with its TopMetal1 erased fails")
+
+    def edit(cell):
+        cell.shapes(cell.layout().layer(*kit.layer("TopMetal1"))).clear()
+
+    report = run(spiral_gds(tmp_path / "no_metal1.gds", SMALL, edit=edit))
+    assert not report.passed and report.usable
+
+
+def test_folder_is_named(tmp_path):
+    report = run(tmp_path)
+    assert not report.usable
+    assert report.lines == [f"{tmp_path}: is a folder, not a GDS file"]
+
+
 # Hand-drawn device: two TopMetal1 leads joined by a TopMetal2 strap
 
 def device_gds(path, overlap=1000, stray=None):

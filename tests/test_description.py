@@ -98,16 +98,17 @@ def limit(base, key, inside, past, error=None, also=None, id=None):
 
 LIMITS = [
     # Device
-    limit(GAIN_CELLS, f"{DEVICE}.finger", kit.MOS_FINGER_MIN, kit.MOS_FINGER_MIN - STEP,
-          also={f"{DEVICE}.width": 20 * kit.MOS_FINGER_MIN}, id="finger-min"),
+    limit(AMPLIFIER, "bias.replica.finger", kit.MOS_FINGER_MIN, kit.MOS_FINGER_MIN - STEP,
+          also={"bias.replica.width": kit.MOS_FINGER_MIN}, id="finger-min"),
     limit(GAIN_CELLS, f"{DEVICE}.finger", kit.MOS_FINGER_MAX, kit.MOS_FINGER_MAX + STEP,
           also={f"{DEVICE}.width": 2 * kit.MOS_FINGER_MAX}, id="finger-max"),
-    limit(GAIN_CELLS, f"{DEVICE}.width", kit.MOS_FINGERS_MAX / 2, kit.MOS_FINGERS_MAX / 2 + 1.0,
-          also={f"{DEVICE}.finger": 1.0}, id="cascode-fingers-max"),
+    limit(GAIN_CELLS, f"{DEVICE}.width", kit.MOS_FINGERS_MAX / 2 * 1.5, (kit.MOS_FINGERS_MAX / 2 + 1) * 1.5,
+          also={f"{DEVICE}.finger": 1.5}, id="cascode-fingers-max"),
+    limit(GAIN_CELLS, f"{DEVICE}.width", 10.0, 5.0, id="two-fingers-drawn"),
     limit(GAIN_CELLS, f"{DEVICE}.length", kit.MOS_LENGTH_MIN, kit.MOS_LENGTH_MIN - STEP, id="length-min"),
     limit(GAIN_CELLS, f"{DEVICE}.length", kit.MOS_LENGTH_MAX, kit.MOS_LENGTH_MAX + STEP, id="length-max"),
     limit(GAIN_CELLS, f"{DEVICE}.width", 25.0, 25.0 + STEP, id="whole-fingers"),
-    limit(GAIN_CELLS, f"{DEVICE}.width", 5.0, 5.0 - STEP, id="one-finger"),
+    limit(AMPLIFIER, "bias.replica.width", 5.0, 5.0 - STEP, id="one-finger"),
 
     # One MIM device
     limit(GAIN_CELLS, "gain_cell[0].coupling", plate(75.0, 75.0), plate(75.0, 75.0 + STEP), id="mim-coupling"),
@@ -168,6 +169,22 @@ def test_just_inside_limit_reads(tmp_path, base, key, inside, past, error, also)
 def test_just_past_limit_fails(tmp_path, base, key, inside, past, error, also):
     path = variant(tmp_path, base, {**also, key: past})
     expect_failure(path, f"{base.stem}.{error}" if error else base.stem)
+
+
+def test_drawn_finger_just_inside_and_just_past(tmp_path):
+    least = kit.least_strapped_finger()
+    inside = {f"{DEVICE}.finger": least, f"{DEVICE}.width": 20 * least}
+    past = {f"{DEVICE}.finger": least - STEP, f"{DEVICE}.width": 20 * (least - STEP)}
+    read(variant(tmp_path, GAIN_CELLS, inside))
+    message = expect_failure(variant(tmp_path, GAIN_CELLS, past), f"gain_cells_good.{DEVICE}.finger")
+    print(f"finger {least - STEP:g} um: {message}")
+    assert "Via1" in message
+
+
+def test_damper_of_another_kind_is_named(tmp_path):
+    changes = {"gain_cell[0].damper.kind": "rhigh"}
+    message = expect_failure(variant(tmp_path, GAIN_CELLS, changes), "gain_cells_good.gain_cell[0].damper.kind")
+    assert "must be rppd" in message
 
 
 # Check values that fail outright

@@ -59,6 +59,18 @@ def test_schematic_without_the_cell_fails(tmp_path):
         pex.schematic_inductors(schematic, "spiral_c")
 
 
+def test_inductors_are_read_from_their_own_subcircuit_only(tmp_path):
+    schematic = tmp_path / "two.spice"
+    schematic.write_text(".subckt first LA LB VSS\nL1 LA LB VSS inductor2 w=2u s=2u d=20u nr_r=1\n.ends first\n"
+                         ".subckt second A B VSS\nL2 A B VSS inductor2 w=4u s=2u d=30u nr_r=1\n"
+                         "L3 B A VSS inductor2 w=4u s=2u d=30u nr_r=1\n.ends second\n")
+    ports, found = pex.schematic_inductors(schematic, "first")
+    assert ports == ["LA", "LB", "VSS"]
+    assert [item[0] for item in found] == ["L1"]
+    ports, found = pex.schematic_inductors(schematic, "second")
+    assert [item[0] for item in found] == ["L2", "L3"]
+
+
 # Real extraction
 
 @pytest.fixture(scope="module")

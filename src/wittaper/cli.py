@@ -7,41 +7,38 @@ from pathlib import Path
 from . import corners, description
 
 
-def generate(arguments):
-    from . import inductance, layout, netlist, spiral
+EXIT_CODES = """exit codes:
+  0  done
+  2  bad input (a file, field or cell is named) or a run that failed"""
 
-    out = Path(arguments.out)
-    (out / "netlists").mkdir(parents=True, exist_ok=True)
-    (out / "gds").mkdir(parents=True, exist_ok=True)
-    for design in arguments.design:
-        for cell in inductance.read_cells(design):
-            spice = out / "netlists" / f"{cell.name}.spice"
-            gds = out / "gds" / f"{cell.name}.gds"
-            if isinstance(cell, description.SpiralCell):
-                spice.write_text(netlist.spiral_cell(cell, design))
-                spiral.write_cell(cell, gds)
-                item = cell.spiral
-                summary = (f"{item.turns} turns of {item.width:g} um at {item.spacing:g} um, "
-                           f"diameter {item.diameter:g} um")
-            else:
-                spice.write_text(netlist.gain_cell(cell, design))
-                layout.write_gain_cell(cell, gds)
-                summary = f"W = {cell.device.width:g} um in {cell.device.fingers} fingers"
-            print(f"generate: {cell.name}: {summary}, {spice}, {gds}")
+
+def generate(arguments):
+    from . import views
+
+    views.generate(arguments.design, arguments.out)
 
 
 def pex(arguments):
+    from . import inductance
     from . import pex as extraction
 
     out = Path(arguments.out)
+    found = 0
     for design in arguments.design:
-        for cell in description.read_cells(design):
+        for cell in inductance.read_cells(design):
             if not isinstance(cell, description.SpiralCell):
                 continue
+            found += 1
+            gds = out / "gds" / f"{cell.name}.gds"
+            schematic = out / "netlists" / f"{cell.name}.spice"
+            for path in (gds, schematic):
+                if not path.is_file():
+                    raise extraction.ExtractionError(f"{path}: no such file; run wittaper generate {design} first")
             netlist = out / "pex" / f"{cell.name}.spice"
-            total = extraction.extract(out / "gds" / f"{cell.name}.gds", cell.name,
-                                       out / "netlists" / f"{cell.name}.spice", out / "pex" / cell.name, netlist)
-            print(f"pex: {cell.name}: spiral {total:.3f} fF from Magic, {netlist}")
+            total = extraction.extract(gds, cell.name, schematic, out / "pex" / cell.name, netlist)
+            print(f"pex: {cell.name}: spiral {total:.3f} fF from Magic, {netlist}", flush=True)
+    if not found:
+        raise extraction.ExtractionError(f"{', '.join(arguments.design)}: no spiral cell to extract")
 
 
 def continuity(arguments):
@@ -54,39 +51,55 @@ def headroom(arguments):
     from . import headroom as check
 
     cells = description.read_gain_cells(arguments.design)
+    corners.read_corners(arguments.corners)
+    names = [gain.name for gain in cells]
+    unknown = [name for name in arguments.cell or [] if name not in names]
+    if unknown:
+        raise description.DescriptionError(f"{Path(arguments.design).stem}: no gain cell named {unknown[0]} "
+                                           f"(there are {', '.join(names)})")
     failed = False
     for gain in cells:
         if arguments.cell and gain.name not in arguments.cell:
             continue
         report = check.run(gain, Path(arguments.out) / "headroom" / gain.name, limits=arguments.corners)
-        print(report.table())
+        print(report.table(), flush=True)
         failed |= not report.passed
     return 1 if failed else 0
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="wittaper", description="Sizing and views of distributed amplifiers")
+    parser = argparse.ArgumentParser(prog="wittaper", description="Sizing and views of distributed amplifiers",
+                                     epilog=EXIT_CODES, formatter_class=argparse.RawDescriptionHelpFormatter)
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("generate", help="write netlists and GDS of the cells in cell files")
-    command.add_argument("design", nargs="+")
-    command.add_argument("--out", default="build")
+    def add(name, help, epilog=EXIT_CODES):
+        return commands.add_parser(name, help=help, description=help, epilog=epilog,
+                                   formatter_class=argparse.RawDescriptionHelpFormatter)
+
+    command = add("generate", "write the netlist and GDS of every cell in cell files, to OUT/netlists and OUT/gds")
+    command.add_argument("design", nargs="+", help="cell files of [[gain_cell]] or [[spiral]] tables; every file "
+                         "is read and checked before any view is written, and a failed run leaves the earlier views")
+    command.add_argument("--out", default="build", help="build folder (default: build)")
     command.set_defaults(run=generate)
 
-    command = commands.add_parser("pex", help="the project's extracted netlists of the spiral cells")
-    command.add_argument("design", nargs="+")
-    command.add_argument("--out", default="build")
+    command = add("pex", "write the project's extracted netlist of every spiral cell to OUT/pex")
+    command.add_argument("design", nargs="+", help="cell files whose spiral cells were generated into OUT")
+    command.add_argument("--out", default="build", help="build folder that holds gds/ and netlists/ (default: build)")
     command.set_defaults(run=pex)
 
-    command = commands.add_parser("continuity", help="trace LA to LB through every drawn spiral")
-    command.add_argument("gds", nargs="+")
+    from .continuity import EXIT_CODES as CONTINUITY_CODES
+
+    command = add("continuity", "trace LA to LB through every drawn spiral of GDS files", CONTINUITY_CODES)
+    command.add_argument("gds", nargs="+", help="GDS files; every IND marking of every top cell is traced")
     command.set_defaults(run=continuity)
 
-    command = commands.add_parser("headroom", help="operating-point headroom of each gain cell at every corner")
-    command.add_argument("design")
-    command.add_argument("--cell", action="append")
-    command.add_argument("--corners", default=str(corners.LIMITS), help="limits file whose corners are run")
-    command.add_argument("--out", default="build")
+    command = add("headroom", "operating-point headroom of each gain cell at every corner, to OUT/headroom",
+                  EXIT_CODES.replace("  2", "  1  a device's VDS - VDSAT is below 50 mV at some corner\n  2"))
+    command.add_argument("design", help="a cell file of [[gain_cell]] tables")
+    command.add_argument("--cell", action="append", help="run only this gain cell (repeat for more)")
+    command.add_argument("--corners", default=str(corners.LIMITS), help="limits file whose [[corner]] tables are run "
+                         "(default: the specification's)")
+    command.add_argument("--out", default="build", help="build folder (default: build)")
     command.set_defaults(run=headroom)
 
     arguments = parser.parse_args(argv)

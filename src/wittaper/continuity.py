@@ -8,6 +8,10 @@ from pathlib import Path
 from . import kit
 
 METALS = ("TopMetal2", "TopMetal1")
+EXIT_CODES = """exit codes:
+  0  every spiral is continuous from LA to LB
+  1  a spiral is open, or a lead's pin or text is missing
+  2  a file is missing, a folder, unreadable, or holds no IND marking"""
 IND = kit.layer("IND")
 IND_PIN = kit.layer("IND", "pin")
 IND_TEXT = kit.layer("IND", "text")
@@ -201,6 +205,8 @@ def check(path):
         return report
 
     # Read the file
+    if Path(path).is_dir():
+        return unusable("is a folder, not a GDS file")
     if not Path(path).is_file():
         return unusable("no such file")
     layout = db.Layout()
@@ -233,7 +239,8 @@ def check(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wittaper continuity",
-                                     description="LA to LB continuity of every spiral in GDS files")
+                                     description="LA to LB continuity of every spiral in GDS files",
+                                     epilog=EXIT_CODES, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("gds", nargs="+")
     arguments = parser.parse_args(argv)
     reports = [check(path) for path in arguments.gds]

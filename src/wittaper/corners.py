@@ -36,8 +36,14 @@ def read_corners(path=LIMITS):
             data = tomllib.load(stream)
     except FileNotFoundError:
         raise CornerError(f"{path}: no such file; the corners come from it") from None
+    except IsADirectoryError:
+        raise CornerError(f"{path}: is a folder, not a limits file") from None
+    except UnicodeDecodeError:
+        raise CornerError(f"{path}: not a text file, so not a limits file") from None
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path}: not TOML ({error})") from None
+    except OSError as error:
+        raise CornerError(f"{path}: cannot be read ({error.strerror})") from None
 
     tables = data.get("corner")
     if not isinstance(tables, list) or not tables:

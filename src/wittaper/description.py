@@ -16,6 +16,7 @@ SPIRAL_DIAMETER = (20.0, 300.0)
 SPIRAL_TURNS = (1, 4)
 GRID = 0.005
 SEGMENTS = ("gate_left", "gate_right", "drain_left", "drain_right")
+MIRROR_RATIO = (1, 15)
 
 
 class DescriptionError(ValueError):
@@ -180,15 +181,26 @@ class GainCell:
         self.coupling.check(f"{where}.coupling")
         self.bias_resistor.check(f"{where}.bias_resistor")
         self.bypass.check(f"{where}.bypass")
+        if self.damper.kind != "rppd":
+            _fail(f"{where}.damper.kind", f"'{self.damper.kind}' cannot be a damper, which must be rppd")
         self.damper.check(f"{where}.damper")
+
+        # Keep to what the gain cell's layout can draw
+        least = kit.least_strapped_finger()
+        if self.device.finger < least - 1e-9:
+            _fail(f"{where}.device.finger", f"{self.device.finger:g} um is less than the {least:g} um whose source "
+                  f"and drain straps hold a Via1")
+        fingers = kit.least_barred_fingers(self.device.length)
+        if self.device.fingers < fingers:
+            _fail(f"{where}.device.width", f"the common-source device has {self.device.fingers} finger, and its "
+                  f"gate bar needs {fingers} or more to hold a contact")
+
         if self.bias_resistor.resistance < GATE_BIAS_RESISTANCE_MIN:
             _fail(f"{where}.bias_resistor", f"{self.bias_resistor.resistance:.1f} ohm is less than "
                   f"{GATE_BIAS_RESISTANCE_MIN:.0f} ohm")
         low, high = DAMPER_RESISTANCE
         if not (low <= self.damper.resistance <= high):
             _fail(f"{where}.damper", f"{self.damper.resistance:.3f} ohm is outside {low:g} to {high:g} ohm")
-        if self.damper.kind != "rppd":
-            _fail(f"{where}.damper.kind", "the damper must be rppd")
 
 
 @dataclass(frozen=True)
@@ -222,6 +234,7 @@ class Bias:
     gate_voltage: float = 0.7
     drain_voltage: float = 1.2
     reference_current_ua: float = 100.0
+    mirror_ratio: int = 1
 
     def capacitors(self):
         return (self.filter,)
@@ -232,6 +245,11 @@ class Bias:
         _within(f"{where}.gate_voltage", self.gate_voltage, 0.3, 1.0, unit="V")
         _within(f"{where}.drain_voltage", self.drain_voltage, 0.6, kit.MOS_VDS_MAX, unit="V")
         _within(f"{where}.reference_current_ua", self.reference_current_ua, 1.0, 1000.0, unit="uA")
+        low, high = MIRROR_RATIO
+        if not isinstance(self.mirror_ratio, int) or isinstance(self.mirror_ratio, bool):
+            _fail(f"{where}.mirror_ratio", f"{self.mirror_ratio!r} is not a whole number")
+        if not (low <= self.mirror_ratio <= high):
+            _fail(f"{where}.mirror_ratio", f"{self.mirror_ratio} is outside {low} to {high}")
 
 
 @dataclass(frozen=True)
@@ -324,16 +342,26 @@ def _load(path):
             return tomllib.load(stream)
     except FileNotFoundError:
         raise DescriptionError(f"{path}: no such file") from None
+    except IsADirectoryError:
+        raise DescriptionError(f"{path}: is a folder, not a description file") from None
+    except UnicodeDecodeError:
+        raise DescriptionError(f"{path}: not a text file, so not a TOML description") from None
     except tomllib.TOMLDecodeError as error:
         raise DescriptionError(f"{path}: not TOML ({error})") from None
     except OSError as error:
         raise DescriptionError(f"{path}: cannot be read ({error.strerror})") from None
 
 
+def is_amplifier(data):
+    return "termination" in data or isinstance(data.get("cell"), list)
+
+
 def read_amplifier(path):
     """Read and check an amplifier description."""
     data = _load(path)
     where = Path(path).stem
+    if not is_amplifier(data) and ("gain_cell" in data or "spiral" in data):
+        _fail(where, f"{path} is a file of stand-alone cells, and this reads an amplifier description")
     known = {"name", "kit", "cell", "termination", "bias", "decoupling", "port_impedance"}
     unknown = sorted(set(data) - known)
     if unknown:
@@ -366,6 +394,8 @@ def _read_cells(path, table, cls):
     """Read and check a file of stand-alone cells, one [[table]] each."""
     data = _load(path)
     where = Path(path).stem
+    if is_amplifier(data):
+        _fail(where, f"{path} describes an amplifier, and this reads a file of [[{table}]] tables")
     unknown = sorted(set(data) - {"kit", table})
     if unknown:
         _fail(f"{where}.{unknown[0]}", "unknown field")

@@ -7,16 +7,7 @@ from . import kit
 DBU = 0.001
 GRID = 0.005
 
-# Via rules used for every cut: size, spacing, enclosure by the metal below and above
-VIAS = {
-    "Cont": (0.16, 0.18, 0.07, 0.05),
-    "Via1": (0.19, 0.29, 0.05, 0.05),
-    "Via2": (0.19, 0.29, 0.05, 0.05),
-    "Via3": (0.19, 0.29, 0.05, 0.05),
-    "Via4": (0.19, 0.29, 0.05, 0.05),
-    "TopVia1": (0.42, 0.42, 0.1, 0.42),
-    "TopVia2": (0.9, 1.06, 0.5, 0.5),
-}
+VIAS = kit.VIAS
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2,

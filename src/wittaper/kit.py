@@ -24,6 +24,41 @@ RESISTOR_LIMITS = {
 }
 RESISTOR_SIZE_MAX = 1000.0
 
+# Cut rules: size, spacing, enclosure by the metal below and above (um)
+VIAS = {
+    "Cont": (0.16, 0.18, 0.07, 0.05),
+    "Via1": (0.19, 0.29, 0.05, 0.05),
+    "Via2": (0.19, 0.29, 0.05, 0.05),
+    "Via3": (0.19, 0.29, 0.05, 0.05),
+    "Via4": (0.19, 0.29, 0.05, 0.05),
+    "TopVia1": (0.42, 0.42, 0.1, 0.42),
+    "TopVia2": (0.9, 1.06, 0.5, 0.5),
+}
+
+# The gain cell's layout keeps its Via1 strap pads this far inside each finger's ends, and
+# joins the gates of a device with one contacted poly bar across all of its fingers
+STRAP_INSET = 0.45
+MOS_PITCH = 0.51
+
+
+def least_cut_box(via):
+    """Side (um) of the smallest box that holds one cut with its enclosure."""
+    size, _, below, above = VIAS[via]
+    return size + 2 * max(below, above)
+
+
+def least_strapped_finger():
+    """Smallest finger width (um) whose source and drain strap bands hold a Via1 pad."""
+    return 2 * STRAP_INSET + 2 * least_cut_box("Via1")
+
+
+def least_barred_fingers(length):
+    """Fewest fingers whose gate bar, across them at the given length (um), holds a contact."""
+    fingers = 1
+    while (fingers - 1) * MOS_PITCH + length < least_cut_box("Cont") - 1e-9:
+        fingers += 1
+    return fingers
+
 
 def resistance(kind, width, length):
     """Typical resistance of a straight kit resistor, from its model (ohm, um)."""

@@ -4,7 +4,7 @@ from . import kit
 from .draw import Canvas, new_layout, snap, snap_up
 
 # nmos PCell geometry at L = 0.13 um
-FINGER_PITCH = 0.51
+FINGER_PITCH = kit.MOS_PITCH
 STRIPE_OFFSET = 0.07
 STRIPE_WIDTH = 0.16
 GATE_OFFSET = 0.34
@@ -151,7 +151,7 @@ def gain_cell(layout, gain):
     cg_bars = cg.gate_bars()
 
     # Strap sources and drains: lower band for CS source and CG drain, upper band for the middle node
-    band = min(1.9, (finger - 0.9) / 2)
+    band = min(1.9, finger / 2 - kit.STRAP_INSET)
     lower = (origin_y + 0.3, origin_y + 0.3 + band)
     upper = (origin_y + finger - 0.3 - band, origin_y + finger - 0.3)
     vss_strap = cs.strap(0, *lower)

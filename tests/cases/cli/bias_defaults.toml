@@ -1,0 +1,24 @@
+# An amplifier whose bias table leaves every default out
+name = "dist_amp_defaults"
+
+[[cell]]
+gate_left = { spiral = { turns = 1, width = 15.0, spacing = 2.0, diameter = 80.34 } }
+gate_right = { spiral = { turns = 1, width = 15.0, spacing = 2.0, diameter = 80.34 } }
+drain_left = { spiral = { turns = 1, width = 15.0, spacing = 2.0, diameter = 80.34 } }
+drain_right = { spiral = { turns = 1, width = 15.0, spacing = 2.0, diameter = 80.34 } }
+
+[cell.gain]
+name = "cascode_w20"
+device = { width = 20.0, finger = 5.0 }
+coupling = { width = 26.0, length = 26.0 }
+bias_resistor = { kind = "rhigh", width = 0.5, length = 6.0 }
+bypass = { width = 26.0, length = 26.0 }
+damper = { kind = "rppd", width = 10.0, length = 0.5 }
+
+[termination]
+gate = { kind = "rppd", width = 4.0, length = 0.5 }
+drain = { kind = "rppd", width = 4.0, length = 0.5 }
+
+[bias]
+replica = { width = 5.0, finger = 5.0 }
+filter = { width = 50.0, length = 50.0 }

@@ -15,6 +15,18 @@ Two commands set up and check the project:
 
 `make amplifier` installs the package and its dependencies into `.venv` and generates every view that exists so far, printing what it built. `make check` installs, runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
+Every command writes under build/, and `wittaper COMMAND --help` explains its arguments and exit codes. A command given bad input names the file and the field or cell, and exits with 2.
+
+| result | written to |
+| --- | --- |
+| cell netlists, from `wittaper generate` | build/netlists/CELL.spice |
+| layouts, from `wittaper generate` | build/gds/CELL.gds |
+| extracted netlists of the spiral cells, from `wittaper pex` | build/pex/CELL.spice |
+| headroom runs, from `wittaper headroom` | build/headroom/CELL/ |
+| sign-off report and specification table, from `signoff run` | build/signoff/NAME/report.json and build/signoff/NAME/spec/table.md |
+
+`wittaper generate` reads and checks every file it is given before it writes anything, and writes each view under a temporary name that it renames only when every view of the run is written. A run that fails leaves the earlier views as they were.
+
 ## Gain cell
 
 Each gain cell contains a cascode of two sg13_lv_nmos devices (L = 0.13 um, rfmode=1). The common-gate device is twice as wide as the common-source device and is drawn with the same finger width. The cell also contains its gate coupling capacitor, its gate bias resistor and the common-gate network.
