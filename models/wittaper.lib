@@ -6,7 +6,9 @@
 * L is the current-sheet value of the rings plus the partial inductance of the two TopMetal1
 * leads, which run to the IND marking's edge 10 um outside the outer ring. R is the DC value of
 * rings, bridges, leads and TopVia2 cuts. cp is the total capacitance to SUB, split half to each end.
-.subckt inductor2 LA LB SUB w=5u s=2.1u d=60u nr_r=2 cp={cestimate}
+* lj is the partial inductance of the drawn joint at LB, in series with L, which the amplifier's
+* netlists give from the layout's joint lengths.
+.subckt inductor2 LA LB SUB w=5u s=2.1u d=60u nr_r=2 cp={cestimate} lj=0
 
 * Rebuild the generator's grid sizes in 5 nm units. 328 units are the 1.64 um TopMetal1 space,
 * 392 the TopVia2 cut pitch, and 12 the cut space less both enclosures.
@@ -52,7 +54,7 @@
 .param cestimate = {3.233e-6*w*ltm2 + 5.649e-6*w*ltm1 + 2*(31.175e-12*ltm2 + 37.383e-12*ltm1)}
 
 R1 LA mid {rdc}
-L1 mid LB {lmodel}
+L1 mid LB {lmodel + lj}
 C1 LA SUB {cp/2}
 C2 LB SUB {cp/2}
 .ends inductor2

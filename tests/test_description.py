@@ -78,10 +78,10 @@ def plate(width, length):
     return {"width": width, "length": length}
 
 
-def amplifier_decoupling(last_length):
-    """Bring the amplifier to 174,800 um2 of MIM when last_length is 87 um: 8,804 um2 in the base
-    file, 29 full plates and one 33 x 87 um plate."""
-    return [plate(60.0, 60.0)] + [plate(75.0, 75.0)] * 29 + [plate(33.0, last_length)]
+# The amplifier holds 2,704 um2 of MIM in its gain cells; 30 full plates and a 50 x 66.92 um filter
+# bring it to 174,800 um2
+FULL_DECOUPLING = {"decoupling.plate": {"width": 75.0, "length": 75.0}, "decoupling.direct": 20,
+                   "decoupling.damped": 10}
 
 
 def full_gain_cells(count):
@@ -114,13 +114,15 @@ LIMITS = [
     limit(GAIN_CELLS, "gain_cell[0].coupling", plate(75.0, 75.0), plate(75.0, 75.0 + STEP), id="mim-coupling"),
     limit(GAIN_CELLS, "gain_cell[1].bypass", plate(75.0, 75.0), plate(75.0 + STEP, 75.0), id="mim-bypass"),
     limit(AMPLIFIER, "bias.filter", plate(75.0, 75.0), plate(75.0, 75.0 + STEP), id="mim-filter"),
-    limit(AMPLIFIER, "decoupling[0]", plate(75.0, 75.0), plate(75.0, 75.0 + STEP), id="mim-decoupling"),
+    limit(AMPLIFIER, "decoupling.plate", plate(75.0, 75.0), plate(75.0, 75.0 + STEP), id="mim-decoupling"),
     limit(AMPLIFIER, "cell[1].gain.coupling", plate(75.0, 75.0), plate(75.0, 75.0 + STEP),
-          id="mim-amplifier-coupling"),
+          also={"cell[1].gain.name": "cascode_w20_wide"}, id="mim-amplifier-coupling"),
 
     # All MIM together
-    limit(AMPLIFIER, "decoupling", amplifier_decoupling(87.0), amplifier_decoupling(87.0 + STEP),
+    limit(AMPLIFIER, "bias.filter", plate(50.0, 66.92), plate(50.0, 66.925), also=FULL_DECOUPLING,
           error="", id="mim-total-amplifier"),
+    limit(AMPLIFIER, "decoupling.direct", 1, 0, id="decoupling-direct-min"),
+    limit(AMPLIFIER, "decoupling.damped", 1, 0, id="decoupling-damped-min"),
     limit(GAIN_CELLS, "gain_cell", full_gain_cells(15), full_gain_cells(16), error="", id="mim-total-gain-cells"),
 
     # Resistor size
@@ -264,8 +266,9 @@ def test_amplifier_good_reads():
     assert len(amplifier.cells) == 2
     assert all(cell.drain_right.spiral.turns == 2 for cell in amplifier.cells)
     assert amplifier.termination.gate.resistance == pytest.approx(50.0, abs=0.5)
-    assert len(amplifier.decoupling) == 1
-    assert len(amplifier.capacitors()) == 6
+    assert (amplifier.decoupling.direct, amplifier.decoupling.damped) == (1, 1)
+    assert len(amplifier.capacitors()) == 7
+    assert [gain.name for gain in amplifier.gain_cells()] == ["cascode_w20"]
 
 
 def test_design_gain_cells_read():
@@ -278,12 +281,23 @@ def test_rewritten_base_reads_the_same(tmp_path):
 
 
 def test_mim_fill_reaches_the_kit_total(tmp_path):
-    path = variant(tmp_path, AMPLIFIER, {"decoupling": amplifier_decoupling(87.0)})
+    path = variant(tmp_path, AMPLIFIER, {**FULL_DECOUPLING, "bias.filter": plate(50.0, 66.92)})
     total = sum(capacitor.area for capacitor in read_amplifier(path).capacitors())
     assert total == kit.MIM_TOTAL_AREA_MAX
 
 
 # Reject whole files
+
+def test_one_gain_cell_name_for_two_cells(tmp_path):
+    path = variant(tmp_path, AMPLIFIER, {"cell[1].gain.device.width": 30.0})
+    message = expect_failure(path, "amplifier_good.cell[1].gain.name")
+    assert "names two different gain cells" in message
+
+
+def test_decoupling_damper_is_rppd(tmp_path):
+    path = variant(tmp_path, AMPLIFIER, {"decoupling.damper.kind": "rhigh", "decoupling.damper.length": 1.0})
+    assert "must be rppd" in expect_failure(path, "amplifier_good.decoupling.damper.kind")
+
 
 def test_duplicate_gain_cell_names(tmp_path):
     path = variant(tmp_path, GAIN_CELLS, {"gain_cell[1].name": "cascode_w20"})

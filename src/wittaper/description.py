@@ -253,20 +253,48 @@ class Bias:
 
 
 @dataclass(frozen=True)
+class Decoupling:
+    """VDD decoupling: MIM plates straight from VDD to VSS, and more behind an rppd damper."""
+
+    plate: Capacitor
+    direct: int
+    damped: int
+    damper: Resistor
+
+    def capacitors(self):
+        return [self.plate] * (self.direct + self.damped)
+
+    def check(self, where):
+        self.plate.check(f"{where}.plate")
+        self.damper.check(f"{where}.damper")
+        if self.damper.kind != "rppd":
+            _fail(f"{where}.damper.kind", f"'{self.damper.kind}' cannot be a damper, which must be rppd")
+        _within(f"{where}.direct", self.direct, 1, 64, unit="plates")
+        _within(f"{where}.damped", self.damped, 1, 64, unit="plates")
+
+
+@dataclass(frozen=True)
 class Amplifier:
     name: str
     cells: tuple
     termination: Termination
     bias: Bias
-    decoupling: tuple = ()
+    decoupling: Decoupling
     port_impedance: float = 50.0
     kit: str = kit.NAME
 
     def capacitors(self):
-        found = list(self.decoupling) + list(self.bias.capacitors())
+        found = self.decoupling.capacitors() + list(self.bias.capacitors())
         for cell in self.cells:
             found.extend(cell.gain.capacitors())
         return found
+
+    def gain_cells(self):
+        """The distinct gain cells, in order of first use."""
+        found = {}
+        for cell in self.cells:
+            found.setdefault(cell.gain.name, cell.gain)
+        return list(found.values())
 
     def check(self, where="amplifier"):
         if self.kit != kit.NAME:
@@ -279,8 +307,11 @@ class Amplifier:
             cell.check(f"{where}.cell[{index}]")
         self.termination.check(f"{where}.termination")
         self.bias.check(f"{where}.bias")
-        for index, capacitor in enumerate(self.decoupling):
-            capacitor.check(f"{where}.decoupling[{index}]")
+        self.decoupling.check(f"{where}.decoupling")
+        seen = {}
+        for index, cell in enumerate(self.cells):
+            if seen.setdefault(cell.gain.name, cell.gain) != cell.gain:
+                _fail(f"{where}.cell[{index}].gain.name", f"'{cell.gain.name}' names two different gain cells")
         _within(f"{where}.port_impedance", self.port_impedance, 1.0, 1000.0, unit="ohm")
         check_mim_total(self.capacitors(), where)
 
@@ -313,7 +344,8 @@ def _build(cls, data, where):
 
 
 _NESTED = {"Device": Device, "Capacitor": Capacitor, "Resistor": Resistor, "Spiral": Spiral, "SpiralCell": SpiralCell,
-           "Segment": Segment, "GainCell": GainCell, "Termination": Termination, "Bias": Bias}
+           "Segment": Segment, "GainCell": GainCell, "Termination": Termination, "Bias": Bias,
+           "Decoupling": Decoupling}
 
 
 def _convert(kind, value, where):
@@ -366,24 +398,20 @@ def read_amplifier(path):
     unknown = sorted(set(data) - known)
     if unknown:
         _fail(f"{where}.{unknown[0]}", "unknown field")
-    for name in ("name", "cell", "termination", "bias"):
+    for name in ("name", "cell", "termination", "bias", "decoupling"):
         if name not in data:
             _fail(f"{where}.{name}", "missing field")
     cells = data["cell"]
     if not isinstance(cells, list):
         _fail(f"{where}.cell", "expected an array of tables ([[cell]])")
     unit_cells = tuple(_build(UnitCell, cell, f"{where}.cell[{index}]") for index, cell in enumerate(cells))
-    decoupling = data.get("decoupling", [])
-    if not isinstance(decoupling, list):
-        _fail(f"{where}.decoupling", "expected an array of tables")
     amplifier = Amplifier(
         name=_convert("str", data["name"], f"{where}.name"),
         kit=_convert("str", data.get("kit", kit.NAME), f"{where}.kit"),
         cells=unit_cells,
         termination=_build(Termination, data["termination"], f"{where}.termination"),
         bias=_build(Bias, data["bias"], f"{where}.bias"),
-        decoupling=tuple(_build(Capacitor, item, f"{where}.decoupling[{index}]")
-                         for index, item in enumerate(decoupling)),
+        decoupling=_build(Decoupling, data["decoupling"], f"{where}.decoupling"),
         port_impedance=_convert("float", data.get("port_impedance", 50.0), f"{where}.port_impedance"),
     )
     amplifier.check(where)

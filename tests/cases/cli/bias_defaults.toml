@@ -22,3 +22,9 @@ drain = { kind = "rppd", width = 4.0, length = 0.5 }
 [bias]
 replica = { width = 5.0, finger = 5.0 }
 filter = { width = 50.0, length = 50.0 }
+
+[decoupling]
+plate = { width = 60.0, length = 60.0 }
+direct = 1
+damped = 1
+damper = { kind = "rppd", width = 10.0, length = 0.5 }

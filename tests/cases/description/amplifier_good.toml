@@ -43,6 +43,8 @@ gate_voltage = 0.7
 drain_voltage = 1.2
 reference_current_ua = 100.0
 
-[[decoupling]]
-width = 60.0
-length = 60.0
+[decoupling]
+plate = { width = 60.0, length = 60.0 }
+direct = 1
+damped = 1
+damper = { kind = "rppd", width = 10.0, length = 0.5 }
