@@ -31,10 +31,11 @@ test: install views
 	PYTHONPATH=src $(VENV_PYTHON) -m wittaper headroom $(CELLS)
 	PYTHONPATH=src $(VENV_PYTHON) -m wittaper continuity build/gds/spiral_*.gds
 
+# signoff runs each bench's post script as python3, which must be the venv's to import scikit-rf
 signoff: views pex
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
-	  signoff run $$config || status=1; \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=1; \
 	  echo "signoff $$config: $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 

@@ -10,8 +10,10 @@ from wittaper import corners, description, headroom, spice
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "headroom"
 DESIGN = ROOT / "designs" / "gain_cells.toml"
-REPLICA_REASON = ("the diode-connected replica sits at VDS = VGS, well above the common-source VDS, "
-                  "so it draws more current per um than the common-source device at the same VGB")
+MIRROR_TOLERANCE = 0.1
+QUANTIZED_REASON = ("the bias cell mirrors a whole 6 x 100 uA into two 5 um replica fingers, which draw 568 uA at "
+                    "0.7 V, so VGB sits at 0.708 V and the cell draws 1.215 mA at tt against 1.148 mA from the "
+                    "density step, 5.8% more")
 
 
 def device(margin):
@@ -112,14 +114,18 @@ def test_real_run_at_every_corner(w20):
     for item in result.points:
         for name, value in item.devices().items():
             assert math.isfinite(value.margin), f"{item.corner} {name}"
-        assert item.replica_current == pytest.approx(result.density * item.replica_width, rel=1e-3)
+        mirrored = result.bias.mirror_ratio * result.bias.reference_current_ua * 1e-6
+        print(f"{item.corner}: replica {item.replica_current * 1e6:.1f} uA against {mirrored * 1e6:.0f} uA mirrored")
+        assert item.replica_current == pytest.approx(mirrored, rel=MIRROR_TOLERANCE)
     assert result.passed
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=REPLICA_REASON)
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=QUANTIZED_REASON)
 def test_typical_current_matches_density_step(w20):
     gain, result = w20
     typical = next(item for item in result.points if item.corner == headroom.TYPICAL_CORNER)
+    print(f"{headroom.TYPICAL_CORNER}: Id = {typical.common_source.current * 1e3:.3f} mA against "
+          f"{result.density * gain.device.width * 1e3:.3f} mA from the density step")
     assert typical.common_source.current == pytest.approx(result.density * gain.device.width, rel=0.05)
 
 
@@ -130,11 +136,7 @@ def test_device_vds_matches_node_voltages(w20):
         assert item.common_gate.vds == pytest.approx(item.vdd - item.mid, abs=1e-3), item.corner
 
 
-@pytest.mark.parametrize("corner", [
-    pytest.param("tt", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=REPLICA_REASON)),
-    pytest.param("slow_hot", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=REPLICA_REASON)),
-    "fast_cold",
-])
+@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
 def test_replica_density_matches_common_source(w20, corner):
     gain, result = w20
     item = next(item for item in result.points if item.corner == corner)

@@ -3,15 +3,14 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import description, netlist, spice
+from . import bias, description, netlist, spice
 from .corners import LIMITS, TYPICAL_CORNER, read_corners
 
 MARGIN_MIN = 0.05
 ITERATIONS = 200
-REPLICA_FINGERS = 1
 DEVICES = {"common_source": "xmcs", "common_gate": "xmcg"}
 DEVICE_LABELS = {"common_source": "common-source", "common_gate": "common-gate"}
-REPLICA_CURRENT = "@n.xmreplica.nsg13_lv_nmos[ids]"
+REPLICA_CURRENT = bias.device_vector(bias.REPLICA_SOURCE, "ids")
 
 
 class HeadroomError(RuntimeError):
@@ -53,6 +52,7 @@ class HeadroomReport:
     gate_voltage: float
     density: float
     points: tuple
+    bias: description.Bias = None
 
     def worst(self):
         """Return (corner, device name, margin) of the smallest VDS - VDSAT."""
@@ -73,8 +73,12 @@ class HeadroomReport:
 
     def table(self):
         width = max([len("corner")] + [len(point.corner) for point in self.points])
-        lines = [f"{self.cell}: W = {self.width:g} um, {self.density * 1e6:.2f} uA/um held from "
-                 f"{TYPICAL_CORNER} at VGB = {self.gate_voltage:g} V",
+        source = ""
+        if self.bias is not None:
+            source = (f", biased by {self.bias.mirror_ratio} x {self.bias.reference_current_ua:g} uA into a "
+                      f"{self.bias.replica.width:g} um replica")
+        lines = [f"{self.cell}: W = {self.width:g} um, {self.density * 1e6:.2f} uA/um at {TYPICAL_CORNER} "
+                 f"and VGB = {self.gate_voltage:g} V{source}",
                  f"{'corner':<{width}} {'VDD':>6} {'VGB':>6} {'Id':>7} {'CS VDS':>7} {'CS VDS-VDSAT':>13} "
                  f"{'CG VDS':>7} {'CG VDS-VDSAT':>13}",
                  f"{'':<{width}} {'V':>6} {'V':>6} {'mA':>7} {'V':>7} {'mV':>13} {'V':>7} {'mV':>13}"]
@@ -106,29 +110,26 @@ def vectors():
     return names
 
 
-def deck(gain, corner, gate_voltage=None, replica_current=None):
-    """Operating point bench, the gate bias either fixed or from a diode-connected replica."""
-    device = gain.device
+def deck(gain, corner, bias_cell, gate_voltage=None):
+    """Operating point bench, the gate bias from the replica bias cell or held at a fixed voltage."""
     lines = [f"{gain.name} headroom at {corner.name}",
              *corner.library_lines(),
              f".temp {corner.temp:g}",
              f".options itl1={ITERATIONS}",
              netlist.gain_cell(gain, "wittaper.headroom"),
+             bias.subcircuit(bias_cell, "wittaper.headroom"),
              f"X1 G D VGB VDD VSS {gain.name}",
+             f"Xbias IBIAS VGB VDD VSS {bias.NAME}",
              "Vss VSS 0 0",
              f"Vdd VDD VSS {corner.vdd:g}",
              f"Vdrain D VSS {corner.vdd:g}",
-             "Vgate G VSS 0"]
+             "Vgate G VSS 0",
+             f"Iref VDD IBIAS {bias_cell.reference_current_ua * 1e-6:.6e}"]
 
-    # Add the replica
-    # Keep it in the fixed-bias bench too, so that both benches print the same vectors.
-    lines.append(netlist.mos("Mreplica", "VGB", "VGB", "VSS", device.finger, device.length, REPLICA_FINGERS))
-
-    # Set the gate bias
+    # Hold VGB for the density step
+    # The bias cell stays in that bench too, so that both benches print the same vectors.
     if gate_voltage is not None:
         lines.append(f"Vgb VGB VSS {gate_voltage:g}")
-    else:
-        lines.append(f"Ireplica VSS VGB {replica_current:.6e}")
 
     lines += [".control", "op"]
     lines += [f"print {name}" for name in vectors()]
@@ -148,15 +149,19 @@ def corner_point(corner, values, replica_width):
 
 
 def run(gain, folder, limits=LIMITS, ngspice="ngspice"):
-    """Headroom of one gain cell at every locked corner."""
+    """Headroom of one gain cell at every locked corner, biased by the replica bias cell."""
     folder = Path(folder)
     corners = read_corners(limits)
     typical = next(corner for corner in corners if corner.name == TYPICAL_CORNER)
     gate_voltage = description.Bias.gate_voltage
-    replica_width = gain.device.finger * REPLICA_FINGERS
+
+    # Size the bias cell for the cell's fingers
+    sizing = bias.size(gain.device.finger, folder / "bias", gate_voltage=gate_voltage, limits=limits,
+                       ngspice=ngspice)
+    replica_width = sizing.bias.replica.width
 
     # Find the typical current density
-    text = spice.run(deck(gain, typical, gate_voltage=gate_voltage), folder / "density", ngspice)
+    text = spice.run(deck(gain, typical, sizing.bias, gate_voltage=gate_voltage), folder / "density", ngspice)
     values = spice.parse(text, vectors())
     current = values[device_vector(DEVICES["common_source"], "ids")]
     if current <= 0:
@@ -165,11 +170,10 @@ def run(gain, folder, limits=LIMITS, ngspice="ngspice"):
     print(f"headroom: {gain.name} density at {TYPICAL_CORNER}: Id = {current * 1e3:.3f} mA at "
           f"VGB = {gate_voltage:g} V, {density * 1e6:.2f} uA/um", flush=True)
 
-    # Hold the density at every corner
+    # Bias the cell from the replica at every corner
     points = []
     for corner in corners:
-        text = spice.run(deck(gain, corner, replica_current=density * replica_width),
-                         folder / corner.name, ngspice)
+        text = spice.run(deck(gain, corner, sizing.bias), folder / corner.name, ngspice)
         point = corner_point(corner, spice.parse(text, vectors()), replica_width)
         points.append(point)
         margin = min(device.margin for device in point.devices().values())
@@ -178,4 +182,4 @@ def run(gain, folder, limits=LIMITS, ngspice="ngspice"):
               flush=True)
 
     return HeadroomReport(cell=gain.name, width=gain.device.width, gate_voltage=gate_voltage, density=density,
-                          points=tuple(points))
+                          points=tuple(points), bias=sizing.bias)

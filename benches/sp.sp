@@ -1,0 +1,43 @@
+Distributed amplifier S-parameters, bias tee at RFOUT and bond wires on the supplies
+
+* Points a decade
+* 20 is the short form that CI runs, and no form runs coarser, because the VDD resonance near 0.5 GHz
+* is only about 0.1 GHz wide. The short form keeps the whole sweep, because the stability row needs mu
+* up to 40 GHz. A longer form sets sp_points higher, for example to 100.
+.param sp_points = 20
+.csparam sp_points = {sp_points}
+.csparam Rbase = 50
+
+Xdut RFIN RFOUT VDD IBIAS VSS dist_amp
+Vss VSS 0 0
+
+* Ports
+Vport1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
+
+* Bias tee at RFOUT, which carries the drain line's current
+Vdrain drainfeed 0 {vdd}
+Lchoke drainfeed RFOUT 1m
+Cblock port2 RFOUT 1u
+
+* Supply through its bond wire
+Vdd supply 0 {vdd}
+Lbondvdd supply vddwire 1n
+Rbondvdd vddwire VDD 0.5
+
+* Reference current from the supply through its bond wire
+Vref reffeed 0 {vdd}
+Iref reffeed refwire 100u
+Lbondref refwire refpad 1n
+Rbondref refpad IBIAS 0.5
+
+.control
+* Write each source's voltage and current for the DC power
+op
+print v(supply) i(vdd) v(drainfeed) i(vdrain) v(reffeed) i(vref) > sp_dc.txt
+
+* Stop at 45 GHz, so that at 20 points a decade or more the last point lies beyond 40 GHz
+sp dec $&sp_points 0.1g 45g
+wrs2p sp.s2p
+.endc
+.end

@@ -1,0 +1,410 @@
+# sp bench figure tests
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+import skrf
+from scipy.optimize import brentq
+
+from wittaper import bias, corners, description, figures, netlist, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "figures"
+BENCH = ROOT / "benches" / "sp.sp"
+POST = ROOT / "benches" / "sp_post.py"
+DESIGN = ROOT / "designs" / "gain_cells.toml"
+SUPPLIES = (("v(supply)", "i(vdd)"), ("v(drainfeed)", "i(vdrain)"), ("v(reffeed)", "i(vref)"))
+NAMES = ["s21_db", "bw_ghz", "s11_max_db", "s22_max_db", "pdc_mw", "mu_min", "ripple_db", "gd_spread_ps"]
+
+
+def grid(points_per_decade=20, start=0.1e9, stop=45e9):
+    """The bench's log grid: every point start * 10^(k / points a decade) up to the stop."""
+    count = math.floor(points_per_decade * math.log10(stop / start) + 1e-9) + 1
+    return start * 10 ** (numpy.arange(count) / points_per_decade)
+
+
+def sweep(frequency, s11=0.0, s12=0.0, s21=0.0, s22=0.0):
+    frequency = numpy.asarray(frequency, dtype=float)
+    s = numpy.zeros((len(frequency), 2, 2), dtype=complex)
+    for (row, column), value in {(0, 0): s11, (0, 1): s12, (1, 0): s21, (1, 1): s22}.items():
+        s[:, row, column] = numpy.broadcast_to(value, frequency.shape)
+    return figures.Sweep(frequency, s)
+
+
+def one_pole(frequency, corner=12e9, gain=2.0):
+    return gain / (1 + 1j * frequency / corner)
+
+
+# Resistive pad
+
+def test_series_resistor_pad_by_hand():
+    # A 50 ohm series resistor between 50 ohm ports: S11 = 50 / 150, S21 = 100 / 150
+    frequency = grid()
+    media = skrf.media.DefinedGammaZ0(skrf.Frequency.from_f(frequency, unit="Hz"), z0=50)
+    pad = figures.Sweep(frequency, media.resistor(50).s)
+    gain, match = figures.s21_db(pad), figures.largest_db(pad, 1, 1)
+    print(f"series 50 ohm: S21 {gain:.4f} dB (by hand -3.5218), S11 {match:.4f} dB (by hand -9.5424), "
+          f"mu {figures.mu_min(pad):.6f} (by hand 1)")
+    assert gain == pytest.approx(20 * math.log10(2 / 3), abs=1e-9)
+    assert match == pytest.approx(20 * math.log10(1 / 3), abs=1e-9)
+
+    # With delta = -1/3: mu = (8/9) / (|1/3 + 1/9| + 4/9) = 1, the edge of unconditional stability
+    assert figures.mu_min(pad) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_s21_between_grid_points():
+    # 5 GHz lies between 4.467 and 5.012 GHz; by hand 20 log10(2 / sqrt(1 + (5/12)^2)) = 5.3254 dB
+    frequency = grid()
+    assert not numpy.any(numpy.isclose(frequency, 5e9))
+    value = figures.s21_db(sweep(frequency, s21=one_pole(frequency)))
+    print(f"one pole at 12 GHz: S21 at 5 GHz {value:.4f} dB, by hand 5.3254 dB")
+    assert value == pytest.approx(5.325358, abs=0.005)
+
+
+# Bandwidth
+
+def test_one_pole_bandwidth_by_hand():
+    # |S21|^2 falls to half its 5 GHz value where 1 + (f/12)^2 = (1 + (5/12)^2) 10^0.3: f = 13.8996 GHz
+    frequency = grid()
+    band = figures.bandwidth(sweep(frequency, s12=0.01, s21=one_pole(frequency)))
+    print(f"one pole at 12 GHz: {band.lower / 1e9:.4f} to {band.upper / 1e9:.4f} GHz, width {band.width / 1e9:.4f} "
+          f"GHz; by hand 0.1 to 13.8996 GHz")
+    assert band.upper == pytest.approx(13.8996e9, rel=0.005)
+    assert band.lower == pytest.approx(0.1e9, rel=1e-9)
+    assert band.lower_open and not band.upper_open
+    assert band.width == pytest.approx(13.7996e9, rel=0.005)
+
+
+def band_pass(frequency, low=1e9, high=20e9):
+    return 2 * (1j * frequency / low) / (1 + 1j * frequency / low) / (1 + 1j * frequency / high)
+
+
+def test_band_edges_on_both_sides_of_the_centre():
+    frequency = grid()
+    band = figures.bandwidth(sweep(frequency, s21=band_pass(frequency)))
+
+    # Find both edges again on the exact response
+    threshold = abs(band_pass(5e9)) * 10 ** (-3 / 20)
+    lower = brentq(lambda f: abs(band_pass(f)) - threshold, 0.1e9, 5e9)
+    upper = brentq(lambda f: abs(band_pass(f)) - threshold, 5e9, 40e9)
+    print(f"band-pass: {band.lower / 1e9:.4f} to {band.upper / 1e9:.4f} GHz against {lower / 1e9:.4f} to "
+          f"{upper / 1e9:.4f} GHz on the exact response")
+    assert band.lower == pytest.approx(lower, rel=0.01)
+    assert band.upper == pytest.approx(upper, rel=0.01)
+    assert band.lower < 5e9 < band.upper
+    assert not band.lower_open and not band.upper_open
+
+
+def test_high_pass_edge_below_the_centre_only():
+    frequency = grid()
+    response = (1j * frequency / 1e9) / (1 + 1j * frequency / 1e9)
+    band = figures.bandwidth(sweep(frequency, s21=response))
+    print(f"high-pass: {band.lower / 1e9:.4f} to {band.upper / 1e9:.4f} GHz")
+    assert not band.lower_open and band.upper_open
+    assert 0.5e9 < band.lower < 1e9
+    assert band.upper == pytest.approx(40e9, rel=1e-9)
+
+
+def test_notch_below_the_centre_ends_the_band():
+    frequency = grid()
+    response = numpy.where(numpy.isclose(frequency, frequency[26]), 0.1, 1.0)
+    band = figures.bandwidth(sweep(frequency, s21=response))
+    print(f"notch at {frequency[26] / 1e9:.3f} GHz: band from {band.lower / 1e9:.4f} GHz")
+    assert frequency[26] < band.lower < frequency[27]
+    assert band.upper_open
+
+
+def test_flat_response_reaches_both_ends_and_says_so():
+    frequency = grid()
+    result = figures.measure(sweep(frequency, s11=0.1, s12=0.05, s21=2.0, s22=0.1), [(1.2, -0.01)])
+    print(result.values)
+    print("\n".join(result.notes))
+    assert result.values["bw_ghz"] == pytest.approx(39.9, rel=1e-9)
+    assert len(result.notes) == 2
+    assert "start at 0.1 GHz" in result.notes[0] and "end at 40 GHz" in result.notes[1]
+
+
+# Group delay
+
+def test_ideal_delay_by_hand():
+    frequency = grid()
+    delay = 150e-12
+    measured = figures.group_delay(sweep(frequency, s21=0.5 * numpy.exp(-2j * math.pi * frequency * delay)))[1]
+    print(f"ideal 150 ps delay: {measured.min() * 1e12:.6f} to {measured.max() * 1e12:.6f} ps")
+    assert numpy.allclose(measured, delay, rtol=1e-9)
+    spread = figures.group_delay_spread(sweep(frequency, s21=numpy.exp(-2j * math.pi * frequency * delay)))
+    assert spread < 1e-15
+
+
+def test_all_pass_spread_by_hand():
+    # tau(f) = 1 / (pi fa (1 + (f/fa)^2)) with fa = 2 GHz: 158.758 ps at 0.1 GHz, 6.121 ps at 10 GHz
+    frequency = grid()
+    response = (1 - 1j * frequency / 2e9) / (1 + 1j * frequency / 2e9)
+    spread = figures.group_delay_spread(sweep(frequency, s21=response))
+    print(f"all-pass at 2 GHz: spread {spread * 1e12:.3f} ps, by hand 152.637 ps")
+    assert spread == pytest.approx(152.637e-12, rel=0.02)
+
+
+def test_phase_step_too_wide_to_unwrap_fails():
+    # 437 ps turns S21 by 0.95 pi from 8.91 to 10 GHz on the 20-point grid
+    frequency = grid()
+    with pytest.raises(figures.FigureError, match="too coarse for the group delay"):
+        figures.group_delay(sweep(frequency, s21=numpy.exp(-2j * math.pi * frequency * 437e-12)))
+    figures.group_delay(sweep(frequency, s21=numpy.exp(-2j * math.pi * frequency * 200e-12)))
+
+
+# Stability
+
+def test_fixed_two_port_mu_by_hand():
+    # delta = 0.15j - 0.2; mu = 0.75 / (|0.225 - 0.1j| + 0.2) = 1.680780,
+    # mu' = 0.91 / (|0.06 + 0.455j| + 0.2) = 1.381008
+    s = numpy.array([[[0.5j, 0.1], [2.0, 0.3]]])
+    mu, mu_prime = figures.stability(s)
+    print(f"fixed two-port: mu {mu[0]:.6f}, mu' {mu_prime[0]:.6f}")
+    assert mu[0] == pytest.approx(1.680780, rel=1e-6)
+    assert mu_prime[0] == pytest.approx(1.381008, rel=1e-6)
+    assert figures.mu_min(sweep(grid(), s11=0.5j, s12=0.1, s21=2.0, s22=0.3)) == pytest.approx(1.381008, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mu_min_picks_the_least_in_both_orders(order):
+    frequency = grid()
+    lower = frequency < 3e9
+    first, second = (lower, ~lower)[::order]
+    two_port = numpy.zeros((len(frequency), 2, 2), dtype=complex)
+    two_port[first] = [[0.5j, 0.1], [2.0, 0.3]]
+    two_port[second] = [[0.2, 0.2], [3.0, 0.6j]]
+    found = figures.mu_min(figures.Sweep(frequency, two_port))
+    least = min(min(values) for values in figures.stability(numpy.array([[[0.5j, 0.1], [2.0, 0.3]],
+                                                                         [[0.2, 0.2], [3.0, 0.6j]]])))
+    print(f"order {order}: mu_min {found:.6f}")
+    assert found == pytest.approx(least, rel=1e-12)
+    assert found < 1.381008
+
+    # Swap the ports, so that mu and mu' change roles
+    swapped = two_port[:, ::-1, ::-1]
+    assert figures.mu_min(figures.Sweep(frequency, swapped)) == pytest.approx(found, rel=1e-12)
+
+
+def test_mu_min_stops_at_40_ghz():
+    frequency = grid()
+    s11 = numpy.where(frequency > 40e9, 0.99, 0.1)
+    result = figures.mu_min(sweep(frequency, s11=s11, s12=0.1, s21=2.0, s22=0.1))
+    assert result > 1
+
+
+# Match and ripple
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_match_in_both_orders(order):
+    frequency = grid()
+    low, high = (0.1, 0.2)[::order]
+    reflection = numpy.where(frequency < 5e9, low, high)
+    for row in (1, 2):
+        two_port = sweep(frequency, s21=2.0, **{f"s{row}{row}": reflection})
+        assert figures.largest_db(two_port, row, row) == pytest.approx(20 * math.log10(0.2), abs=1e-9)
+
+
+def test_match_band_ends_at_10_ghz():
+    frequency = grid()
+    inside = numpy.where(numpy.isclose(frequency, 10e9), 0.5, 0.1)
+    outside = numpy.where(numpy.isclose(frequency, frequency[41]), 0.5, 0.1)
+    print(f"last point in the band {frequency[40] / 1e9:.4f} GHz, first past it {frequency[41] / 1e9:.4f} GHz")
+    assert figures.largest_db(sweep(frequency, s11=inside), 1, 1) == pytest.approx(20 * math.log10(0.5))
+    assert figures.largest_db(sweep(frequency, s11=outside), 1, 1) == pytest.approx(20 * math.log10(0.1))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ripple_in_both_orders(order):
+    frequency = grid()
+    ramp = numpy.linspace(1.0, 2.0, len(frequency))[::order]
+    in_band = frequency <= 10e9 * (1 + 1e-9)
+    expected = 20 * math.log10(ramp[in_band].max() / ramp[in_band].min())
+    value = figures.ripple_db(sweep(frequency, s21=ramp))
+    print(f"order {order}: ripple {value:.4f} dB")
+    assert value == pytest.approx(expected, rel=1e-12)
+
+
+# DC power
+
+def test_dc_power_by_hand():
+    # 1.2 V times 2 mA, 24 mA and 0.1 mA drawn: 31.32 mW
+    assert figures.dc_power([(1.2, -2e-3), (1.2, -24e-3), (1.2, -0.1e-3)]) == pytest.approx(31.32e-3, rel=1e-12)
+
+
+def test_dc_power_that_is_absorbed_or_missing_fails():
+    with pytest.raises(figures.FigureError, match="draws power"):
+        figures.dc_power([(1.2, 2e-3)])
+    with pytest.raises(figures.FigureError, match="no supply"):
+        figures.dc_power([])
+
+
+# Grid
+
+def test_grid_of_20_points_a_decade_passes():
+    figures.check_grid(sweep(grid(20), s21=1.0))
+
+
+@pytest.mark.parametrize("frequency, message", [
+    (grid(19), "coarser than 20"),
+    (numpy.delete(grid(20), 30), "coarser than 20"),
+    (grid(20, stop=40e9), "short of the 0.1 to 40 GHz band"),
+    (grid(20, start=0.11e9), "short of the 0.1 to 40 GHz band"),
+], ids=["19-a-decade", "gap", "stops-at-39.8-ghz", "starts-at-0.11-ghz"])
+def test_grid_too_coarse_or_too_short_fails(frequency, message):
+    with pytest.raises(figures.FigureError, match=message):
+        figures.measure(sweep(frequency, s11=0.1, s12=0.05, s21=2.0, s22=0.1), [(1.2, -0.01)])
+
+
+def test_sweep_with_a_bad_value_fails():
+    frequency = grid()
+    with pytest.raises(figures.FigureError, match="not finite"):
+        sweep(frequency, s21=numpy.where(frequency > 1e9, numpy.nan, 1.0))
+    with pytest.raises(figures.FigureError, match="increasing"):
+        sweep(frequency[::-1], s21=1.0)
+
+
+# Result files
+
+def test_bench_files_of_the_pad_by_hand():
+    # The ngspice run of the 6.02 dB T pad (pad_dist_amp.spice): S21 = 0.5, mu = 1 / 0.25 = 4 and
+    # 1.2 V times 26.1 mA
+    result = figures.measure(figures.read_touchstone(CASES / "pad.s2p"),
+                             figures.read_supplies(CASES / "pad_dc.txt", SUPPLIES))
+    print(result.values)
+    assert list(result.values) == NAMES
+    assert result.values["s21_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-5)
+    assert result.values["pdc_mw"] == pytest.approx(31.32, rel=1e-5)
+    assert result.values["mu_min"] == pytest.approx(4.0, rel=1e-3)
+    assert result.values["s11_max_db"] < -60 and result.values["s22_max_db"] < -60
+    assert result.values["bw_ghz"] == pytest.approx(39.9, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.s2p", "no such file"),
+    ("garbled.s2p", "not a Touchstone file"),
+    ("one_port.s1p", "holds 1 ports"),
+])
+def test_bad_touchstone_fails(name, message):
+    with pytest.raises(figures.FigureError, match=message):
+        figures.read_touchstone(CASES / name)
+
+
+def test_empty_touchstone_fails(tmp_path):
+    (tmp_path / "sp.s2p").write_text("")
+    with pytest.raises(figures.FigureError, match="not a Touchstone file"):
+        figures.read_touchstone(tmp_path / "sp.s2p")
+
+
+def test_other_port_impedance_fails(tmp_path):
+    (tmp_path / "sp.s2p").write_text((CASES / "pad.s2p").read_text().replace("R 50", "R 75"))
+    with pytest.raises(figures.FigureError, match="not 50 ohm"):
+        figures.read_touchstone(tmp_path / "sp.s2p")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent_dc.txt", "no such file"),
+    ("garbled_dc.txt", "garbled"),
+    ("missing_dc.txt", r"no value printed for i\(vdrain\)"),
+])
+def test_bad_operating_point_fails(name, message):
+    with pytest.raises(figures.FigureError, match=message):
+        figures.read_supplies(CASES / name, SUPPLIES)
+
+
+# Post script
+
+def post(folder):
+    return subprocess.run([sys.executable, str(POST)], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def test_post_prints_every_figure(tmp_path):
+    shutil.copyfile(CASES / "pad.s2p", tmp_path / "sp.s2p")
+    shutil.copyfile(CASES / "pad_dc.txt", tmp_path / "sp_dc.txt")
+    done = post(tmp_path)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    printed = [line.split(" = ")[0] for line in done.stdout.splitlines() if " = " in line]
+    assert printed == NAMES
+
+
+@pytest.mark.parametrize("missing", ["sp.s2p", "sp_dc.txt"])
+def test_post_fails_without_a_result_file(tmp_path, missing):
+    shutil.copyfile(CASES / "pad.s2p", tmp_path / "sp.s2p")
+    shutil.copyfile(CASES / "pad_dc.txt", tmp_path / "sp_dc.txt")
+    (tmp_path / missing).unlink()
+    done = post(tmp_path)
+    print(done.stderr)
+    assert done.returncode == 1
+    assert "=" not in done.stdout
+    assert f"{missing}: no such file" in done.stderr
+
+
+# Bench runs on stand-ins
+
+def bench_deck(stand_in, corner):
+    """The sp bench as signoff runs it: corner models, temperature and vdd, then the cells and the deck."""
+    lines = BENCH.read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return "\n".join([f"sp bench at {corner.name}", *corner.library_lines(), f".temp {corner.temp:g}",
+                      f".param vdd={corner.vdd:g}", stand_in, *body, ".end"]) + "\n"
+
+
+def run_bench(stand_in, folder, corner_name="tt"):
+    corner = next(corner for corner in corners.read_corners() if corner.name == corner_name)
+    spice.run(bench_deck(stand_in, corner), folder, name="sp")
+    done = post(folder)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    return spice.parse(done.stdout, NAMES)
+
+
+def test_bench_on_the_pad_by_hand(tmp_path):
+    values = run_bench((CASES / "pad_dist_amp.spice").read_text(), tmp_path)
+    assert values["s21_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-4)
+    assert values["pdc_mw"] == pytest.approx(31.32, rel=1e-5)
+    assert values["mu_min"] == pytest.approx(4.0, rel=1e-3)
+    frequency = figures.read_touchstone(tmp_path / "sp.s2p").frequency
+    print(f"{len(frequency)} points from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz")
+    assert frequency[-1] > 40e9 and len(frequency) == len(grid())
+
+
+def cascode_stand_in(gain, bias_cell):
+    """One gain cell with its bias cell, 50 ohm terminations and VDD decoupling, wired to dist_amp's pins."""
+    termination = description.Resistor("rppd", 4.0, 0.5)
+    decoupling = description.Capacitor(75.0, 75.0)
+    return "\n".join([
+        netlist.gain_cell(gain, "tests/test_figures.py"),
+        bias.subcircuit(bias_cell, "tests/test_figures.py"),
+        ".subckt dist_amp RFIN RFOUT VDD IBIAS VSS",
+        f"X1 RFIN RFOUT VGB VDD VSS {gain.name}",
+        f"Xbias IBIAS VGB VDD VSS {bias.NAME}",
+        netlist.resistor("Rgate", "RFIN", "VSS", termination),
+        netlist.resistor("Rdrain", "RFOUT", "VDD", termination),
+        *[netlist.cmim(f"Cdecouple{index}", "VDD", "VSS", decoupling) for index in range(8)],
+        ".ends dist_amp",
+    ])
+
+
+def test_bench_on_a_cascode_stand_in(tmp_path):
+    gain = next(cell for cell in description.read_gain_cells(DESIGN) if cell.name == "cascode_w20")
+    bias_cell = description.Bias(replica=description.Device(width=10.0, finger=5.0), filter=bias.FILTER,
+                                 mirror_ratio=6)
+    values = run_bench(cascode_stand_in(gain, bias_cell), tmp_path / "bench")
+    for name in NAMES:
+        assert math.isfinite(values[name]), name
+
+    # The same cell and bias cell at the operating point: 1.2 V times the drain feed and the supply
+    point = bias.operating_points(gain, bias_cell, tmp_path / "op").points[0]
+    expected = 1.2 * (point.drain_current + point.supply_current) * 1e3
+    print(f"pdc {values['pdc_mw']:.4f} mW against {expected:.4f} mW from the operating point")
+    assert values["pdc_mw"] == pytest.approx(expected, rel=0.01)
+    assert values["mu_min"] > 1
+    assert values["s21_db"] < 0
