@@ -67,6 +67,18 @@ def headroom(arguments):
     return 1 if failed else 0
 
 
+def extract(arguments):
+    from . import extract as extraction
+
+    options = {"corners": arguments.corner, "out": arguments.out, "limits": arguments.corners,
+               "workers": arguments.workers}
+    if arguments.cells is not None:
+        options["cells"] = arguments.cells
+    if arguments.points is not None:
+        options["points_per_decade"] = arguments.points
+    extraction.run(**options)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wittaper", description="Sizing and views of distributed amplifiers",
                                      epilog=EXIT_CODES, formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -101,6 +113,18 @@ def main(argv=None):
                          "(default: the specification's)")
     command.add_argument("--out", default="build", help="build folder (default: build)")
     command.set_defaults(run=headroom)
+
+    command = add("extract", "per-width small-signal parameters of the gain cell at every corner, cached in "
+                  "OUT/extract, with the fit's worst errors against ngspice")
+    command.add_argument("--corner", action="append", help="extract only this corner (repeat for more)")
+    command.add_argument("--corners", default=str(corners.LIMITS), help="limits file whose [[corner]] tables are "
+                         "extracted (default: the specification's)")
+    command.add_argument("--cells", help="cell file whose first gain cell gives the coupling, bias and common-gate "
+                         "network (default: designs/gain_cells.toml)")
+    command.add_argument("--points", type=int, help="points a decade of the sweep (default: 20)")
+    command.add_argument("--workers", type=int, default=3, help="ngspice runs at once, 1 to 3 (default: 3)")
+    command.add_argument("--out", default="build", help="build folder (default: build)")
+    command.set_defaults(run=extract)
 
     arguments = parser.parse_args(argv)
     try:
