@@ -5,6 +5,7 @@ VENV_PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/dist_amp.toml signoff/ring_vco.toml
 CELLS := designs/gain_cells.toml
 SPIRALS := designs/spirals.toml
+AMPLIFIER := designs/dist_amp.toml
 
 # Views build with plain python3 where there is no venv, as in signoff's fault copies
 ANY_PYTHON = $$(test -x $(VENV_PYTHON) && echo $(VENV_PYTHON) || echo python3)
@@ -21,7 +22,7 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 views:
-	PYTHONPATH=src $(ANY_PYTHON) -m wittaper generate $(CELLS) $(SPIRALS)
+	PYTHONPATH=src $(ANY_PYTHON) -m wittaper generate $(CELLS) $(SPIRALS) $(AMPLIFIER)
 
 pex: views
 	PYTHONPATH=src $(ANY_PYTHON) -m wittaper pex $(SPIRALS)

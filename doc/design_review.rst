@@ -17,11 +17,11 @@ Plan review
    * - A series coupling capacitor at RFIN large enough for 0.1 GHz puts about 0.6 pF of bottom plate across the 50 ohm input, so S11 is -7.4 dB at 5 GHz.
      - high
      - Each gain cell holds its own 1 pF coupling capacitor and 15 kohm bias resistor. The gate line sits at 0 V, RFIN is DC-coupled and the gate termination returns to VSS.
-     - Both elements are in every gain cell and are checked by signoff lvs on cascode_w20 and cascode_w60. The input_match row and the model test with bottom-plate capacitance are not built yet (amplifier top cell, cell-by-cell model).
+     - Both elements are in every gain cell and are checked by signoff lvs on cascode_w20 and cascode_w60. The input_match row holds on the schematic of the starting design at all three corners, S11 at most -22.9 dB (doc/starting_design.rst). The model carries each coupling MIM's bottom plate (tests/test_model.py); its agreement with ngspice on the amplifier is not built yet.
    * - Two 100 pF capacitors in series with the termination give S11 of -9.0 dB at 0.1 GHz at fast_cold, and the search sees only typical passives.
      - high
      - The capacitors are removed by the fix above. The model and the search evaluate each corner with its own MIM and rppd values.
-     - Not built yet: the model agreement test at fast_cold and slow_hot (cell-by-cell model) and input_match at fast_cold (amplifier top cell).
+     - input_match at fast_cold on the schematic, -25.1 dB (doc/starting_design.rst). The extractor measures each corner's MIM and resistor values (extract.passives). The model agreement test at fast_cold and slow_hot is not built yet.
    * - The kit's LVS deck reads a spiral drawn as one winding with one underpass with the wrong turns and a diameter 31 to 91% high.
      - high
      - Spirals are drawn in the kit's topology, one TopMetal2 ring per turn, and the schematic writes w, s, d and nr_r by the deck's definitions.
@@ -37,7 +37,7 @@ Plan review
    * - With the local bypass capacitor directly on the common-gate gate, its wiring leaves the gate inductive near 40 GHz, and a wide cell shows negative drain conductance.
      - high
      - 10 to 30 ohm of rppd sits in series between the bypass capacitor and the common-gate gate. The description refuses a damper outside that range.
-     - tests/test_description.py (damper just past each limit), tests/test_gain_cell_stability.py at fast_cold, signoff lvs of both gain cells. The stability row is not built yet (amplifier top cell).
+     - tests/test_description.py (damper just past each limit), tests/test_gain_cell_stability.py at fast_cold, signoff lvs of both gain cells, and the stability row on the schematic of the starting design, mu at least 4.49 at fast_cold with the bond wires. The search's screen is not built yet.
    * - Two 100 pF arrays and a 100 pF VDD array exceed the kit's total MIM area of 174,800 um2.
      - high
      - Reading a description checks each MIM device against 5,625 um2 and all MIM against 174,800 um2.
@@ -45,7 +45,7 @@ Plan review
    * - The VDD bond wire and its decoupling resonate near 0.5 GHz in series with the drain termination and put a 1.35 dB bump into S21.
      - medium
      - At least 60 pF of VDD decoupling, damped by a second array behind a few ohms of rppd, carried in the model. The sp bench uses 20 points a decade or more.
-     - Not built yet: output_match, gain_ripple and group_delay_spread rows (amplifier top cell, sp bench).
+     - The sp bench runs 20 points a decade with 1 nH and 0.5 ohm on VDD and IBIAS. On the starting design's schematic output_match holds at every corner (at most -23.2 dB). gain_ripple (2.2 to 3.0 dB) and group_delay_spread (92 to 124 ps) stay unmet, mostly from the lines' loss across the band, and are printed by every signoff run.
    * - A via missing inside a spiral passes LVS, one via missing from a tap array leaves the net connected, and at one turn every turns exponent gives the same inductance.
      - medium
      - drain_via_removed omits every via of one drain tap outside any IND marking. The inductance test uses three and four turns. crossover_via_removed is caught by the project's own continuity check.
@@ -105,4 +105,4 @@ The spiral cell showed that the current-sheet L agrees with a rings-alone Greenh
    * - The joints between neighbouring spirals carry inductance that the extracted netlist does not, 8 to 12% of a small segment.
      - medium
      - Rings alternate sides of the line so that the pins face each other, and the model adds each joint's partial inductance to its segment.
-     - Not built yet: the amplifier layout and its post-layout report (signoff/pending, the dist_amp cell row).
+     - Each inductor2 line of the amplifier's netlists carries lj, the partial inductance of the joint at its LB end, which models/wittaper.lib adds to L (tests/test_amplifier.py holds one by hand). Until the layout reports the drawn lengths, every joint is taken as 30 um. The layout's report is not built yet (signoff/pending, the dist_amp cell row).

@@ -75,9 +75,8 @@ def test_binary_file_is_named(tmp_path, capsys):
     assert code == 2 and "binary.toml: not a text file" in err
 
 
-@pytest.mark.parametrize("command", ["generate", "headroom"])
-def test_amplifier_description_is_named(tmp_path, capsys, command):
-    code, _, err = run([command, AMPLIFIER, "--out", tmp_path], capsys)
+def test_amplifier_description_is_named(tmp_path, capsys):
+    code, _, err = run(["headroom", AMPLIFIER, "--out", tmp_path], capsys)
     assert code == 2 and "describes an amplifier" in err
 
 

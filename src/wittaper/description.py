@@ -464,3 +464,8 @@ def read_cells(path):
     if "spiral" in data:
         return read_spiral_cells(path)
     return read_gain_cells(path)
+
+
+def holds_amplifier(path):
+    """Whether a description file describes an amplifier rather than stand-alone cells."""
+    return is_amplifier(_load(path))

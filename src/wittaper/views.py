@@ -3,8 +3,8 @@
 import os
 from pathlib import Path
 
-from . import inductance, layout, netlist, spiral
-from .description import DescriptionError, SpiralCell
+from . import amplifier, description, inductance, layout, netlist, spiral
+from .description import Amplifier, DescriptionError, SpiralCell
 
 PARTIAL = ".partial"
 
@@ -23,7 +23,10 @@ def read_designs(paths):
     designs = []
     seen = {}
     for path in paths:
-        cells = inductance.read_cells(path)
+        if description.holds_amplifier(path):
+            cells = (inductance.read_amplifier(path),)
+        else:
+            cells = inductance.read_cells(path)
         for index, cell in enumerate(cells):
             if cell.name in seen:
                 raise DescriptionError(f"{Path(path).stem}: cell '{cell.name}' is also in {seen[cell.name]}; "
@@ -44,6 +47,8 @@ def out_folder(out, name):
 
 
 def summary(cell):
+    if isinstance(cell, Amplifier):
+        return f"amplifier of {len(cell.cells)} unit cells, netlist only"
     if isinstance(cell, SpiralCell):
         item = cell.spiral
         return f"{item.turns} turns of {item.width:g} um at {item.spacing:g} um, diameter {item.diameter:g} um"
@@ -51,7 +56,9 @@ def summary(cell):
 
 
 def write_cell(cell, source, spice, gds):
-    if isinstance(cell, SpiralCell):
+    if isinstance(cell, Amplifier):
+        spice.write_text(amplifier.netlist_text(cell, source))
+    elif isinstance(cell, SpiralCell):
         spice.write_text(netlist.spiral_cell(cell, source))
         spiral.write_cell(cell, gds)
     else:
@@ -86,7 +93,10 @@ def generate(paths, out):
 
     # Rename them once all are written
     for temporary, final, cell in written:
+        names = []
         for path, target in zip(temporary, final):
-            os.replace(path, target)
-        print(f"generate: {cell.name}: {summary(cell)}, {final[0]}, {final[1]}", flush=True)
+            if path.exists():
+                os.replace(path, target)
+                names.append(str(target))
+        print(f"generate: {cell.name}: {summary(cell)}, {', '.join(names)}", flush=True)
     return [cell for _, _, cell in written]

@@ -71,7 +71,7 @@ Magic cannot extract an `inductor2`, so `wittaper pex` writes the extracted netl
 
 ## Headroom
 
-`wittaper headroom designs/gain_cells.toml` runs the operating point of each gain cell at the three corners of the specification, with the common-source current density held at its typical-corner value at 0.7 V, as the replica bias holds it. It prints VDS and VDS - VDSAT of both devices and fails if either margin is below 50 mV.
+`wittaper headroom designs/gain_cells.toml` runs the operating point of each gain cell at the three corners of the specification, biased by the project's bias cell as in the amplifier (doc/bias.rst). It prints VDS and VDS - VDSAT of both devices and fails if either margin is below 50 mV.
 
 ## Sign-off
 
