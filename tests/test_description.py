@@ -137,7 +137,7 @@ LIMITS = [
           id="rppd-width-min-bias"),
 
     # Bias resistor at 15 kohm and damper at 10 and 30 ohm, from kit.resistance
-    limit(GAIN_CELLS, "gain_cell[0].bias_resistor.length", 4.97, 4.965, error="gain_cell[0].bias_resistor",
+    limit(GAIN_CELLS, "gain_cell[0].bias_resistor.length", 4.535, 4.53, error="gain_cell[0].bias_resistor",
           id="bias-resistor-min"),
     limit(GAIN_CELLS, "gain_cell[0].damper.width", 19.99, 20.0, error="gain_cell[0].damper", id="damper-min"),
     limit(GAIN_CELLS, "gain_cell[1].damper.length", 0.885, 0.89, error="gain_cell[1].damper", id="damper-max"),

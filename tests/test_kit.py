@@ -41,3 +41,26 @@ def test_layer_matches_the_kit_table(layers, name, purpose):
 def test_garbled_table_fails():
     with pytest.raises(ValueError, match="no layer entries"):
         table("<layer-properties><properties><name>Metal1</properties></layer-properties>")
+
+
+# Resistors against the kit's own models in ngspice
+
+RESISTORS = [("rppd", 4.0, 0.5), ("rppd", 10.0, 0.5), ("rhigh", 0.5, 6.0), ("rhigh", 1.0, 20.0)]
+
+
+def test_resistance_against_ngspice(tmp_path):
+    from wittaper import spice
+
+    lines = ["kit resistors at 27 C", ".lib cornerRES.lib res_typ", ".temp 27"]
+    prints = ["op"]
+    for index, (kind, width, length) in enumerate(RESISTORS, 1):
+        lines += [f"XR{index} n{index} 0 0 {kind} w={width}u l={length}u", f"I{index} 0 n{index} 1m"]
+        prints.append(f"print v(n{index})")
+    deck = "\n".join(lines + [".control", *prints, ".endc", ".end"]) + "\n"
+    found = spice.parse(spice.run(deck, tmp_path, name="resistors"), [f"v(n{index})" for index in
+                                                                     range(1, len(RESISTORS) + 1)])
+    for index, (kind, width, length) in enumerate(RESISTORS, 1):
+        simulated = found[f"v(n{index})"] / 1e-3
+        print(f"{kind} {width:g} x {length:g} um: {kit.resistance(kind, width, length):.2f} ohm "
+              f"against {simulated:.2f} ohm in ngspice")
+        assert kit.resistance(kind, width, length) == pytest.approx(simulated, rel=0.01, abs=0)

@@ -19,8 +19,8 @@ MIM_AREA_MAX = 5625.0
 MIM_TOTAL_AREA_MAX = 174800.0
 MIM_DENSITY_FF_UM2 = 1.5
 RESISTOR_LIMITS = {
-    "rppd": {"width_min": 0.5, "length_min": 0.5, "sheet": 260.0, "width_bias": 0.006, "head": 35.0},
-    "rhigh": {"width_min": 0.5, "length_min": 0.96, "sheet": 1360.0, "width_bias": -0.04, "head": 80.0},
+    "rppd": {"width_min": 0.5, "length_min": 0.5, "sheet": 260.0, "width_bias": 0.012, "head": 35.0},
+    "rhigh": {"width_min": 0.5, "length_min": 0.96, "sheet": 1360.0, "width_bias": -0.08, "head": 80.0},
 }
 RESISTOR_SIZE_MAX = 1000.0
 
@@ -61,7 +61,10 @@ def least_barred_fingers(length):
 
 
 def resistance(kind, width, length):
-    """Typical resistance of a straight kit resistor, from its model (ohm, um)."""
+    """Typical resistance of a straight kit resistor, from its model (ohm, um).
+
+    The width bias is applied twice by the kit, once in the resistor's subcircuit and once in its
+    r3_cmc card, and the table holds the sum."""
     facts = RESISTOR_LIMITS[kind]
     return facts["sheet"] * length / (width + facts["width_bias"]) + 2 * facts["head"] / width
 
