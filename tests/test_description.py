@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from wittaper import inductance, kit, spiral
+from wittaper import description, inductance, kit, spiral
 from wittaper.description import DescriptionError, read_amplifier, read_gain_cells
 
 CASES = Path(__file__).parent / "cases" / "description"
@@ -314,3 +314,23 @@ def test_garbled_file(tmp_path):
 def test_missing_file(tmp_path):
     path = tmp_path / "absent.toml"
     assert "no such file" in expect_failure(path, str(path), read_amplifier)
+
+
+# Write and read back
+
+def test_amplifier_toml_reads_back_equal(tmp_path):
+    amplifier = read_amplifier(AMPLIFIER)
+    path = tmp_path / "written.toml"
+    path.write_text(description.amplifier_toml(amplifier, header=("Written by a test", "")))
+    print(path.read_text()[:400])
+    assert path.read_text().startswith("# Written by a test\n#\nname = ")
+    assert read_amplifier(path) == amplifier
+
+
+def test_amplifier_toml_refuses_a_value_it_cannot_write():
+    amplifier = read_amplifier(AMPLIFIER)
+    broken = description.Amplifier(**{**{field: getattr(amplifier, field) for field in
+                                         ("cells", "termination", "bias", "decoupling", "kit")},
+                                      "name": amplifier.name, "port_impedance": [50.0]})
+    with pytest.raises(TypeError):
+        description.amplifier_toml(broken)

@@ -418,6 +418,39 @@ def read_amplifier(path):
     return amplifier
 
 
+# Writing to TOML
+
+def _value(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float, str)):
+        raise TypeError(f"{value!r} has no TOML form here")
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    return repr(value)
+
+
+def _assignment(item, name):
+    value = getattr(item, name)
+    return f"{name} = {_inline(value) if dataclasses.is_dataclass(value) else _value(value)}"
+
+
+def _inline(item):
+    """One dataclass as an inline TOML table, its fields in declaration order."""
+    return "{ " + ", ".join(_assignment(item, field.name) for field in dataclasses.fields(item)) + " }"
+
+
+def amplifier_toml(amplifier, header=()):
+    """The TOML text of an amplifier description, which read_amplifier reads back to an equal one."""
+    lines = [f"# {line}" if line else "#" for line in header]
+    lines += [_assignment(amplifier, name) for name in ("name", "kit", "port_impedance")]
+    for cell in amplifier.cells:
+        lines += ["", "[[cell]]", *[_assignment(cell, name) for name in SEGMENTS], "", "[cell.gain]"]
+        lines += [_assignment(cell.gain, field.name) for field in dataclasses.fields(cell.gain)]
+    for table in ("termination", "bias", "decoupling"):
+        item = getattr(amplifier, table)
+        lines += ["", f"[{table}]", *[_assignment(item, field.name) for field in dataclasses.fields(item)]]
+    return "\n".join(lines) + "\n"
+
+
 def _read_cells(path, table, cls):
     """Read and check a file of stand-alone cells, one [[table]] each."""
     data = _load(path)
