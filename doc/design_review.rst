@@ -29,11 +29,11 @@ Plan review
    * - A unilateral fit gives S12 = 0, so K is infinite and the maximum available gain undefined.
      - high
      - A drain-to-gate capacitance is fitted per unit width.
-     - Not built yet: the scalable-fit test (extractor).
+     - tests/test_extract.py: the scalable-fit test at nine geometries and one held-out geometry at every corner, K and MAG from scikit-rf (worst K 5.3% and MAG 0.74 dB, on the held-out cell; doc/extractor.rst).
    * - The node between the cascode devices puts a pole at 30 to 60 GHz, and a gm with delay alone overstates S21 by up to 4 dB at 40 GHz.
      - high
-     - gm carries the internal pole, fitted per unit width, in the fit and in the model.
-     - Not built yet: the scalable-fit test (extractor) and the model agreement test (cell-by-cell model).
+     - The cell is modelled as its two devices, with the middle node, each device's junctions behind the well resistance, and the transconductance's delay, all per unit width. A single pole behind gm was tried first and missed S12 by 7 to 10 dB and K by up to 700%, because the cascode's output resistance falls a hundredfold over the band.
+     - tests/test_extract.py, the scalable-fit test, worst S-parameter error 0.35 dB at 40 GHz. The model agreement test on the amplifier is not built yet.
    * - With the local bypass capacitor directly on the common-gate gate, its wiring leaves the gate inductive near 40 GHz, and a wide cell shows negative drain conductance.
      - high
      - 10 to 30 ohm of rppd sits in series between the bypass capacitor and the common-gate gate. The description refuses a damper outside that range.
@@ -75,7 +75,7 @@ These cases were found by reading the plan and the specification. Each was run w
    * - The search varies the finger width, but parameters fitted against total width alone give two trials of equal width the same gain, with about 1 dB of error on the gain row.
      - high
      - The extractor must extract at several finger widths, fit Rg against finger width and count, put the geometry into its cache key, and be judged at one geometry not used for fitting.
-     - Not built yet: the scalable-fit test (extractor). The rule is written into its row of signoff/pending.
+     - tests/test_extract.py fits at finger widths of 2.5, 5 and 10 um, puts widths and finger widths in the cache key, and judges the held-out geometry W 45 um, F 7.5 um, which no law saw, within the bounds at every corner.
    * - The oscillator's delay would be predicted from cascode parameters, while its stages are plain differential pairs, so drain and Miller capacitances are wrong by different amounts across the control range.
      - medium
      - The extractor must also extract a plain sg13_lv_nmos at the same widths, with its gate-drain capacitance, and the oscillator's delays must come from that set.

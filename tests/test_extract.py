@@ -7,18 +7,22 @@ from pathlib import Path
 import numpy
 import pytest
 
-from wittaper import cache, cellfit, cli, corners, description, extract, fitcheck, passives, spice
-from wittaper.smallsignal import CellParameters, two_port
+from wittaper import bias, cache, cellfit, cli, corners, description, extract, fitcheck, passives, spice
+from wittaper.smallsignal import Cascode, CellParameters, Device, effective, two_port
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "extract"
 BUILD = ROOT / "build"
 CI_WORKERS = 2
 
-# Elements of the order of a 60 um cell
-KNOWN = CellParameters(rg=55.0, cgs=96e-15, rds=800.0, cds=79e-15, gm=24e-3, tau=1.5e-12,
-                       pole=2 * math.pi * 18e9, cgd=2.7e-15)
+# A cascode of the order of the 60 um cell in 5 um fingers at tt
+SOURCE = Device(rg=42.6, cgs=51e-15, cgd=27.7e-15, gm=25.3e-3, gmb=3.1e-3, tau=0.30e-12, gds=1.50e-3,
+                cjs=15.1e-15, cjd=11.1e-15, rwell=400.0)
+GATE = Device(rg=41.8, cgs=93e-15, cgd=52.9e-15, gm=32.2e-3, gmb=2.92e-3, tau=0.28e-12, gds=1.85e-3,
+              cjs=23.7e-15, cjd=19.4e-15, rwell=400.0)
+KNOWN = Cascode(SOURCE, GATE)
 NETWORK = cellfit.GateNetwork(coupling=1.018e-12, bottom_plate=0.0, bias_resistance=19750.0)
+WIDTHS = {"common_source": 60.0, "common_gate": 120.0}
 
 
 def grid(points_per_decade=20):
@@ -33,73 +37,178 @@ def synthetic(parameters, network=NETWORK, frequency=None):
     return frequency, cellfit.y_to_s(y)
 
 
+def known(cell):
+    return {role: {name: getattr(getattr(cell, role), name) for name in Device.NAMES if name not in cellfit.FITTED}
+            for role in cellfit.ROLES}
+
+
+def start_gates(cell, scale=1.2):
+    return {role: scale * getattr(cell, role).rg for role in cellfit.ROLES}
+
+
+# Cascode two-port by hand
+
+def test_cascode_at_low_frequency_by_hand():
+    # At 1 MHz every capacitance is open and both body nodes sit on ground, so
+    #   Rds = ro1 + ro2 + (gm2 + gmb2) ro1 ro2 = 666.67 + 540.54 + 35.12e-3 * 666.67 * 540.54 = 13863.3 ohm
+    #   gm = gm1 (gm2 + gmb2 + gds2) / (gm2 + gmb2 + gds2 + gds1) = 25.3 * 36.97 / 38.47 = 24.314 mS
+    #   Cgs = Cgs1 + Cgd1 (1 + gm1 / (gm2 + gmb2 + gds2 + gds1)) = 51 + 27.7 * 1.65766 = 96.917 fF
+    found = effective(KNOWN, 1e6)
+    print(f"hand: Rds {found.rds:.1f} ohm against 13863.3, gm {found.gm * 1e3:.4f} mS against 24.314, "
+          f"Cgs {found.cgs * 1e15:.3f} fF against 96.917")
+    assert found.rds == pytest.approx(13863.3, rel=1e-4)
+    assert found.gm == pytest.approx(24.314e-3, rel=1e-4)
+    assert found.cgs == pytest.approx(96.917e-15, rel=1e-4)
+
+
+def test_effective_elements_of_a_lumped_cell_are_its_own():
+    cell = CellParameters(rg=55.0, cgs=96e-15, rds=800.0, cds=79e-15, gm=24e-3, tau=1.5e-12, pole=2 * math.pi * 18e9,
+                          cgd=2.7e-15)
+    found = effective(cell, 5e9)
+    print(f"effective at 5 GHz: {found}")
+    gain = 24e-3 / abs(1 + 1j * 5 / 18)
+    assert (found.rg, found.cgs, found.rds, found.cds, found.gm, found.cgd) == pytest.approx(
+        (55.0, 96e-15, 800.0, 79e-15, gain, 2.7e-15), rel=1e-9)
+
+
+def test_cascode_two_port_is_reciprocal_without_gain():
+    # With both transconductances at zero the cascode is a passive RC network, so Y12 = Y21
+    passive = Cascode(dataclasses.replace(SOURCE, gm=0.0, gmb=0.0), dataclasses.replace(GATE, gm=0.0, gmb=0.0))
+    y = passive.admittance(2 * numpy.pi * grid())
+    assert numpy.max(numpy.abs(y[:, 0, 1] - y[:, 1, 0]) / numpy.abs(y[:, 0, 1])) < 1e-9
+
+
+def test_kit_junction_geometry_by_hand():
+    # The kit's subcircuit with as = 0, z1 = 0.34 um, z2 = 0.38 um, as the PSP instances report them:
+    #   60 um in 12 fingers: ad = 5 * 0.38 / 2 * 12 = 11.4 um2, pd = (5 + 0.38) * 12 = 64.56 um,
+    #     as = 5 * (2 * 0.34 + 5 * 0.38) = 12.9 um2, ps = 2 * (5 * 7 + 2 * 0.34 + 5 * 0.38) = 75.16 um
+    #   5 um in one finger: ad = as = 5 * 0.34 = 1.7 um2, pd = ps = 2 * (5 + 0.34) = 10.68 um
+    #   30 um in 3 fingers: ad = 10 * (0.34 + 0.38) = 7.2 um2, pd = 2 * (10 * 2 + 0.34 + 0.38) = 41.44 um
+    assert cellfit.junction_geometry(60.0, 12, "drain") == pytest.approx((11.4, 64.56))
+    assert cellfit.junction_geometry(60.0, 12, "source") == pytest.approx((12.9, 75.16))
+    assert cellfit.junction_geometry(5.0, 1, "drain") == pytest.approx((1.7, 10.68))
+    assert cellfit.junction_geometry(5.0, 1, "source") == pytest.approx((1.7, 10.68))
+    assert cellfit.junction_geometry(30.0, 3, "drain") == pytest.approx((7.2, 41.44))
+    assert cellfit.device_geometry(45.0, 7.5, "common_gate") == (90.0, 12)
+
+
+def test_operating_point_takes_the_well_resistance_per_finger():
+    values = {"gm": 25.3e-3, "gmb": 3.1e-3, "gds": 1.5e-3, "cjs": 15e-15, "cjd": 11e-15, "lp_rwell": 4800.0}
+    found = cellfit.operating_elements(values, 12)
+    assert found["rwell"] == pytest.approx(400.0)
+    with pytest.raises(KeyError, match="lp_rwell"):
+        cellfit.operating_elements({name: value for name, value in values.items() if name != "lp_rwell"}, 12)
+
+
+def test_deembedding_gives_back_the_cascode():
+    network = dataclasses.replace(NETWORK, bottom_plate=8.3e-15)
+    frequency, s = synthetic(KNOWN, network)
+    found = cellfit.deembed(frequency, cellfit.s_to_y(s), network)
+    expected = KNOWN.admittance(2 * numpy.pi * frequency)
+    error = numpy.max(numpy.abs(found - expected) / numpy.abs(expected))
+    print(f"de-embedding: largest relative difference {error:.1e}")
+    assert error < 1e-6
+    wrong = cellfit.deembed(frequency, cellfit.s_to_y(s), dataclasses.replace(network, bias_resistance=1e3))
+    assert numpy.max(numpy.abs(wrong[:, 0, 0] - expected[:, 0, 0]) / numpy.abs(expected[:, 0, 0])) > 0.1
+
+
 # Element fit
 
 @pytest.mark.parametrize("bottom_plate", [0.0, 8.3e-15])
 def test_fit_returns_the_elements_of_a_synthetic_cell(bottom_plate):
     network = dataclasses.replace(NETWORK, bottom_plate=bottom_plate)
     frequency, s = synthetic(KNOWN, network)
-    fitted = cellfit.fit_cell(frequency, s, network)
-    for field in dataclasses.fields(CellParameters):
-        known, found = getattr(KNOWN, field.name), getattr(fitted, field.name)
-        print(f"fit: {field.name}: known {known:.6g}, fitted {found:.6g}")
-        assert found == pytest.approx(known, rel=1e-6), field.name
+    fitted = cellfit.fit_cell(frequency, s, network, known(KNOWN), WIDTHS, start_gates(KNOWN))
+    for role in cellfit.ROLES:
+        for name in cellfit.FITTED:
+            value, found = getattr(getattr(KNOWN, role), name), getattr(getattr(fitted, role), name)
+            print(f"fit: {role}.{name}: known {value:.6g}, fitted {found:.6g}")
+            assert found == pytest.approx(value, rel=1e-5), f"{role}.{name}"
+    assert known(fitted) == known(KNOWN)
 
 
 def test_fit_with_the_wrong_coupling_moves_the_elements():
     frequency, s = synthetic(KNOWN)
-    fitted = cellfit.fit_cell(frequency, s, dataclasses.replace(NETWORK, coupling=2 * NETWORK.coupling))
-    print(f"fit: coupling doubled: Rg {fitted.rg:.2f} ohm against {KNOWN.rg:.2f} ohm, "
-          f"Cgs {fitted.cgs * 1e15:.2f} fF against {KNOWN.cgs * 1e15:.2f} fF")
-    assert fitted.rg != pytest.approx(KNOWN.rg, rel=0.5)
-    assert fitted.cgs != pytest.approx(KNOWN.cgs, rel=0.02, abs=0)
+    fitted = cellfit.fit_cell(frequency, s, dataclasses.replace(NETWORK, coupling=2 * NETWORK.coupling),
+                              known(KNOWN), WIDTHS, start_gates(KNOWN))
+    print(f"fit: coupling doubled: Rg {fitted.common_source.rg:.2f} ohm against {SOURCE.rg:.2f} ohm, "
+          f"Cgs {fitted.common_source.cgs * 1e15:.2f} fF against {SOURCE.cgs * 1e15:.2f} fF")
+    assert fitted.common_source.cgs != pytest.approx(SOURCE.cgs, rel=0.02, abs=0)
 
 
 def test_fit_of_a_two_port_without_reverse_transmission_fails():
-    frequency, s = synthetic(dataclasses.replace(KNOWN, cgd=0.0))
-    with pytest.raises(cellfit.FitError, match="reverse capacitance"):
-        cellfit.fit_cell(frequency, s, NETWORK)
+    lumped = CellParameters(rg=55.0, cgs=96e-15, rds=800.0, cds=79e-15, gm=24e-3, tau=1.5e-12,
+                            pole=2 * math.pi * 18e9, cgd=0.0)
+    frequency, s = synthetic(lumped)
+    with pytest.raises(cellfit.FitError, match="no finite K or MAG"):
+        cellfit.fit_cell(frequency, s, NETWORK, known(KNOWN), WIDTHS, start_gates(KNOWN))
+
+
+def test_fit_of_garbled_s_parameters_fails():
+    frequency, s = synthetic(KNOWN)
+    s[3, 1, 0] = complex("nan")
+    with pytest.raises(cellfit.FitError, match="not finite"):
+        cellfit.fit_cell(frequency, s, NETWORK, known(KNOWN), WIDTHS, start_gates(KNOWN))
 
 
 # Per-width laws
 
 LAW_TERMS = {
     "rg": (40.0, 0.01, 750.0, 2.0, 0.8),
-    "cgs": (1.5e-15, 0.6e-15, 1e-16),
-    "gds": (2.6e-5, 6e-6, 1e-6),
-    "cds": (1.3e-15, 0.2e-15, 2e-16),
-    "gm": (4.6e-4, -2e-4, 1e-4),
-    "tau": (1.6e-12, -2.7e-12, -5e-14),
-    "inverse_pole": (2.6e-12, 8.5e-12, 7e-14),
-    "cgd": (5.3e-17, 3.4e-17, 1e-17),
+    "cgs": (0.8e-15, 0.3e-15, 1e-16),
+    "cgd": (0.43e-15, 0.2e-15, 2e-17),
+    "gm": (0.47e-3, -0.1e-3, 0.05e-3),
+    "gmb": (0.05e-3, -0.01e-3, 0.01e-3),
+    "gds": (27e-6, -6e-6, 2e-6),
+    "tau": (0.3e-12, -0.2e-12, 1e-15),
+    "cjs": (0.9e-15, 0.07e-15, 0.03e-15),
+    "cjd": (0.8e-15, 0.08e-15, 0.02e-15),
+    "rwell": (0.0, 2000.0, 0.0),
 }
+GATE_SCALE = 2.0
+
+
+def law_value(name, width, finger):
+    role, element = name.split(".")
+    terms = numpy.array(LAW_TERMS[element]) * (GATE_SCALE if role == "common_gate" and element != "rwell" else 1.0)
+    law = cellfit.Law(name=name, kind=cellfit.LAWS[element], coefficients=tuple(terms))
+    return law(width, finger)
 
 
 def law_cell(width, finger):
-    value = {name: float(cellfit.basis(cellfit.LAWS[name], width, finger) @ numpy.array(terms))
-             for name, terms in LAW_TERMS.items()}
-    return CellParameters(rg=value["rg"], cgs=value["cgs"], rds=1 / value["gds"], cds=value["cds"], gm=value["gm"],
-                          tau=value["tau"], pole=1 / value["inverse_pole"], cgd=value["cgd"])
+    return Cascode(**{role: Device(**{name: law_value(f"{role}.{name}", width, finger) for name in Device.NAMES})
+                      for role in cellfit.ROLES})
+
+
+def law_model():
+    geometries = [(width, finger) for finger in extract.FINGERS for width in extract.WIDTHS]
+    return cellfit.PerWidth.fit("tt", "nokit", None, geometries, [law_cell(*item) for item in geometries])
 
 
 def test_laws_return_their_terms_and_predict_a_held_out_cell():
-    geometries = [(width, finger) for finger in extract.FINGERS for width in extract.WIDTHS]
-    model = cellfit.PerWidth.fit("tt", "nokit", None, geometries, [law_cell(*item) for item in geometries])
-    for name, terms in LAW_TERMS.items():
-        print(f"law: {name}: {model.laws[name].terms()}")
-        assert model.laws[name].coefficients == pytest.approx(terms, rel=1e-6, abs=1e-30), name
-    known, found = law_cell(45.0, 7.5), model.at(45.0, 7.5)
-    for field in dataclasses.fields(CellParameters):
-        assert getattr(found, field.name) == pytest.approx(getattr(known, field.name), rel=1e-6), field.name
+    model = law_model()
+    for name, law in model.laws.items():
+        role, element = name.split(".")
+        terms = numpy.array(LAW_TERMS[element]) * (GATE_SCALE if role == "common_gate" and element != "rwell" else 1)
+        print(f"law: {name}: {law.terms()}")
+
+        # Every common-gate device has an even finger count, so its drain area is a fixed part of its width and
+        # only the sum of those two terms is defined
+        if name == "common_gate.cjd":
+            continue
+        assert law.coefficients == pytest.approx(tuple(terms), rel=1e-6, abs=1e-9 * numpy.max(numpy.abs(terms))), name
+    known_cell, found = law_cell(45.0, 7.5), model.at(45.0, 7.5)
+    for name in cellfit.law_names():
+        assert cellfit.element(found, name) == pytest.approx(cellfit.element(known_cell, name), rel=1e-6), name
     constant, proportional, inverse = model.rg_parts(45.0, 7.5)
     assert (constant, proportional, inverse) == pytest.approx((40.0, 0.45, (750.0 + 15.0 + 45.0) / 45.0))
-    assert constant + proportional + inverse == pytest.approx(found.rg)
+    assert constant + proportional + inverse == pytest.approx(found.common_source.rg)
 
 
 def test_rg_parts_stay_at_zero_or_above():
     geometries = [(width, finger) for finger in extract.FINGERS for width in extract.WIDTHS]
-    cells = [dataclasses.replace(law_cell(*item), rg=30.0 + 500.0 / item[0] - 0.001 * item[0]) for item in geometries]
-    law = cellfit.fit_law("rg", geometries, [cell.rg for cell in cells])
+    law = cellfit.fit_law("common_source.rg", geometries, [30.0 + 500.0 / width - 0.001 * width
+                                                           for width, _ in geometries])
     print(f"law: rg with a falling width part: {law.terms()}")
     assert all(value >= 0 for value in law.coefficients)
 
@@ -110,17 +219,22 @@ def test_rg_parts_stay_at_zero_or_above():
     (90.0, 10.01, "outside the fitted"),
 ])
 def test_model_refuses_geometries_just_past_its_laws(width, finger, message):
-    geometries = [(item, finger) for finger in extract.FINGERS for item in extract.WIDTHS]
-    model = cellfit.PerWidth.fit("tt", "nokit", None, geometries, [law_cell(*item) for item in geometries])
     with pytest.raises(cellfit.FitError, match=message):
-        model.at(width, finger)
+        law_model().at(width, finger)
 
 
 @pytest.mark.parametrize("width, finger", [(30.0, 10.0), (30.0, 2.5), (90.0, 10.0)])
 def test_model_takes_geometries_at_the_edge_of_its_laws(width, finger):
-    geometries = [(item, finger) for finger in extract.FINGERS for item in extract.WIDTHS]
-    model = cellfit.PerWidth.fit("tt", "nokit", None, geometries, [law_cell(*item) for item in geometries])
-    assert model.at(width, finger).gm == pytest.approx(law_cell(width, finger).gm, rel=1e-6)
+    found = law_model().at(width, finger)
+    assert found.common_source.gm == pytest.approx(law_cell(width, finger).common_source.gm, rel=1e-6)
+
+
+def test_law_that_turns_negative_fails():
+    model = law_model()
+    laws = dict(model.laws)
+    laws["common_gate.cjd"] = dataclasses.replace(laws["common_gate.cjd"], coefficients=(-1e-15, 0.0, 0.0))
+    with pytest.raises(cellfit.FitError, match="common_gate.cjd law gives .* must be positive"):
+        dataclasses.replace(model, laws=laws).at(60.0, 5.0)
 
 
 # K and MAG by hand
@@ -134,6 +248,7 @@ def test_k_and_mag_of_a_stable_two_port_by_hand():
     print(f"hand: K {k:.5f} against 1.47500, MAG {mag:.4f} dB against 8.9290 dB")
     assert k == pytest.approx(1.475, rel=1e-6)
     assert mag == pytest.approx(8.9290, abs=2e-4)
+    assert (cellfit.stability(s)[0], cellfit.max_gain_db(s)[0]) == pytest.approx((k, mag), rel=1e-9)
 
 
 def test_k_and_mag_of_a_potentially_unstable_two_port_by_hand():
@@ -145,6 +260,7 @@ def test_k_and_mag_of_a_potentially_unstable_two_port_by_hand():
     print(f"hand: K {k:.5f} against -0.61975, MSG {mag:.4f} dB against 13.0103 dB")
     assert k == pytest.approx(-0.61975, rel=1e-6)
     assert mag == pytest.approx(13.0103, abs=2e-4)
+    assert (cellfit.stability(s)[0], cellfit.max_gain_db(s)[0]) == pytest.approx((k, mag), rel=1e-9)
 
 
 def test_s_error_of_a_doubled_transmission_by_hand():
@@ -164,7 +280,8 @@ def test_k_error_is_relative_above_one_and_absolute_below():
 
 
 def test_unilateral_two_port_has_no_k_and_fails():
-    frequency, s = synthetic(dataclasses.replace(KNOWN, cgd=0.0))
+    frequency, s = synthetic(CellParameters(rg=55.0, cgs=96e-15, rds=800.0, cds=79e-15, gm=24e-3, tau=1.5e-12,
+                                            pole=2 * math.pi * 18e9, cgd=0.0))
     with pytest.raises(fitcheck.FitCheckError, match="no finite K"):
         fitcheck.judge("tt", 60.0, 5.0, False, frequency, s, s)
 
@@ -365,6 +482,11 @@ def extractions():
             for corner in corners.read_corners()}
 
 
+@pytest.fixture(scope="module")
+def judgements(extractions):
+    return {name: extraction.judgements() for name, extraction in extractions.items()}
+
+
 def test_every_corner_and_geometry_was_extracted(extractions):
     expected = [(item.width, item.finger, item.held_out) for item in extract.geometries()]
     for name, extraction in extractions.items():
@@ -374,17 +496,30 @@ def test_every_corner_and_geometry_was_extracted(extractions):
         for item in extraction.measurements:
             assert item.frequency[0] == pytest.approx(extract.START) and item.frequency[-1] == pytest.approx(extract.STOP)
             assert item.current > 0 and 0.4 < item.vgb < 0.9, (name, item.geometry)
+            assert set(item.operating) == set(cellfit.ROLES)
+
+
+def test_each_finger_width_has_its_own_bias_cell(extractions):
+    found = extract.bias_cells(BUILD / "extract", workers=CI_WORKERS)
+    assert sorted(found) == sorted({item.finger for item in extract.geometries()})
+    for finger, item in found.items():
+        print(f"bias cell for {finger:g} um fingers: {item.replica.fingers} replica finger(s), "
+              f"mirror {item.mirror_ratio}")
+        assert item.replica.finger == finger
 
 
 def test_bias_point_against_a_second_run(extractions, tmp_path):
+    # The bias cell's own operating-point bench, with D and G held, must draw the sweep bench's current
     extraction = extractions["slow_hot"]
     item = next(item for item in extraction.measurements if (item.geometry.width, item.geometry.finger) == (60.0, 5.0))
     gain = extract.cell(extraction.base, item.geometry)
-    text = spice.run(extract.density_deck(gain, extraction.corner, item.vgb), tmp_path, name="check")
-    current = spice.parse(text, [extract.CURRENT])[extract.CURRENT]
-    print(f"bias: slow_hot W 60 F 5: Id {item.current * 1e3:.4f} mA in the sweep bench, {current * 1e3:.4f} mA "
-          f"with VGB held at {item.vgb:.6f} V")
-    assert current == pytest.approx(item.current, rel=1e-3)
+    biases = extract.bias_cells(BUILD / "extract", workers=CI_WORKERS)
+    report = bias.operating_points(gain, biases[5.0], tmp_path)
+    point = next(point for point in report.points if point.corner == "slow_hot")
+    print(f"bias: slow_hot W 60 F 5: Id {item.current * 1e3:.4f} mA and VGB {item.vgb:.4f} V in the sweep bench, "
+          f"{point.cell_current * 1e3:.4f} mA and {point.vgb:.4f} V in the bias cell's bench")
+    assert point.cell_current == pytest.approx(item.current, rel=1e-3)
+    assert point.vgb == pytest.approx(item.vgb, abs=1e-4)
 
 
 def test_held_out_geometry_takes_no_part_in_the_fit(extractions):
@@ -410,36 +545,27 @@ def test_gate_network_of_the_model(extractions):
     assert network.bottom_plate > 0
 
 
-FIT_MISS = ("the eight elements cannot follow the cascode's output resistance, which falls about a hundredfold "
-            "from 0.1 GHz to 40 GHz, nor its reverse capacitance, which rises four to sixfold (doc/extractor.rst)")
-FIT_MISSES = {
-    ("tt", "S"): "S12 9.64 dB at 40 GHz at W 30 F 5",
-    ("tt", "K"): "578% at 0.1 GHz at W 30 F 10",
-    ("tt", "MAG"): "12.91 dB at 0.1 GHz at W 30 F 2.5",
-    ("slow_hot", "S"): "S12 9.18 dB at 40 GHz at W 30 F 5",
-    ("slow_hot", "K"): "691% at 0.1 GHz at W 30 F 10",
-    ("slow_hot", "MAG"): "13.40 dB at 0.1 GHz at W 30 F 2.5",
-    ("fast_cold", "S"): "S12 10.11 dB at 40 GHz at W 30 F 5",
-    ("fast_cold", "K"): "613% at 0.1 GHz at W 30 F 2.5",
-    ("fast_cold", "MAG"): "13.38 dB at 0.1 GHz at W 30 F 2.5",
-}
+def test_model_follows_the_output_resistance_across_the_band(extractions):
+    # The cascode's output resistance falls about a hundredfold over the band; the model must follow it
+    extraction = extractions["tt"]
+    model = extraction.per_width()
+    item = next(item for item in extraction.measurements if (item.geometry.width, item.geometry.finger) == (60.0, 5.0))
+    frequency = item.frequency[[0, -1]]
+    measured = cellfit.deembed(frequency, cellfit.s_to_y(item.s[[0, -1]]), extraction.network())
+    rebuilt = model.at(60.0, 5.0).admittance(2 * numpy.pi * frequency)
+    for index, point in enumerate(frequency):
+        print(f"W 60 F 5 at {point / 1e9:g} GHz: Rds {1 / measured[index, 1, 1].real:.0f} ohm by ngspice, "
+              f"{1 / rebuilt[index, 1, 1].real:.0f} ohm by the model")
+        assert 1 / rebuilt[index, 1, 1].real == pytest.approx(1 / measured[index, 1, 1].real, rel=0.05)
 
 
-def fit_cases():
-    for corner in corners.read_corners():
-        for figure in fitcheck.FIGURES:
-            miss = FIT_MISSES.get((corner.name, figure))
-            marks = [pytest.mark.xfail(strict=True, raises=AssertionError, reason=f"{miss}: {FIT_MISS}")] if miss else []
-            yield pytest.param(corner.name, figure, marks=marks, id=f"{corner.name}-{figure}")
-
-
-@pytest.mark.parametrize("corner, figure", list(fit_cases()))
-def test_scalable_fit(extractions, corner, figure):
+@pytest.mark.parametrize("corner", [corner.name for corner in corners.read_corners()])
+@pytest.mark.parametrize("figure", fitcheck.FIGURES)
+def test_scalable_fit(judgements, corner, figure):
     bounds = fitcheck.read_bounds()
-    extraction = extractions[corner]
-    judgements = extraction.judgements()
-    print(fitcheck.table(corner, judgements, bounds))
-    worst = fitcheck.worst_of(judgements, figure)
+    found = judgements[corner]
+    print(fitcheck.table(corner, found, bounds))
+    worst = fitcheck.worst_of(found, figure)
     unit = {"S": "dB", "K": "%", "MAG": "dB"}[figure]
     assert worst.figure(figure).value <= bounds.of(figure), \
         f"{corner} {figure}: {worst.figure(figure).text(unit)} at {worst.label}"

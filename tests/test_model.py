@@ -161,14 +161,69 @@ def test_gate_branch_matches_the_cell_two_port():
     for n, cell in enumerate(case.cells):
         unilateral = dataclasses.replace(cell.parameters, cgd=0.0)
         y = smallsignal.two_port(FREQUENCY, unilateral, cell.coupling, cell.bias_resistance, cell.bottom_plate)
-        forward = unilateral.transconductance(omega) * model.gate_division(omega, cell) \
-            * smallsignal.gate_ratio(omega, unilateral)
+        pieces = unilateral.intrinsic(omega)
+        forward = pieces.transconductance * model.gate_division(omega, cell) * pieces.ratio
         errors = (relative_error(model.gate_admittance(omega, cell), y[:, 0, 0]),
                   relative_error(forward, y[:, 1, 0]),
                   relative_error(model.drain_admittance(omega, cell.parameters), y[:, 1, 1]))
         print(f"cell {n}: Y11 {errors[0]:.1e}, Y21 {errors[1]:.1e}, Y22 {errors[2]:.1e}")
         assert max(errors) < 1e-12
         assert numpy.max(numpy.abs(y[:, 0, 1])) == 0.0
+
+
+# Cascode cells
+
+def cascode(width):
+    """A cascode of the order of the extracted cells, scaled with the common-source width (um)."""
+    source = smallsignal.Device(rg=40.0 + 150.0 / width, cgs=0.85e-15 * width, cgd=0.46e-15 * width,
+                                gm=0.42e-3 * width, gmb=0.05e-3 * width, tau=0.3e-12, gds=25e-6 * width,
+                                cjs=0.25e-15 * width, cjd=0.19e-15 * width, rwell=400.0)
+    gate = smallsignal.Device(rg=40.0 + 80.0 / width, cgs=1.56e-15 * width, cgd=0.88e-15 * width,
+                              gm=0.54e-3 * width, gmb=0.05e-3 * width, tau=0.25e-12, gds=31e-6 * width,
+                              cjs=0.4e-15 * width, cjd=0.32e-15 * width, rwell=400.0)
+    return smallsignal.Cascode(source, gate)
+
+
+def cascode_amplifier(name):
+    case = amplifier(name)
+    data = next(item for item in SYNTHETIC["case"] if item["name"] == name)
+    cells = tuple(dataclasses.replace(cell, parameters=cascode(data["width"] * data["width_ratio"] ** n))
+                  for n, cell in enumerate(case.cells))
+    return dataclasses.replace(case, cells=cells)
+
+
+@pytest.mark.parametrize("name", ["uniform", "tapered"])
+def test_model_agrees_with_nodal_solution_with_cascode_cells(name):
+    case = cascode_amplifier(name)
+    errors = compare(model.response(FREQUENCY, case), model.nodal_response(FREQUENCY, case), f"{name} cascodes")
+    for item, value in errors.items():
+        assert value < AGREEMENT, f"{name}: {item} parts from the nodal solution by {value:.3g}"
+
+
+def test_cascode_pieces_match_its_two_port():
+    case = cascode_amplifier("tapered")
+    omega = 2 * numpy.pi * FREQUENCY
+    for n, cell in enumerate(case.cells):
+        y = smallsignal.two_port(FREQUENCY, cell.parameters, cell.coupling, cell.bias_resistance, cell.bottom_plate)
+        pieces = cell.parameters.intrinsic(omega)
+        forward = pieces.transconductance * model.gate_division(omega, cell) * pieces.ratio
+        errors = (relative_error(model.gate_admittance(omega, cell), y[:, 0, 0]),
+                  relative_error(forward, y[:, 1, 0]),
+                  relative_error(model.drain_admittance(omega, cell.parameters),
+                                 cell.parameters.admittance(omega)[:, 1, 1]))
+        print(f"cascode {n}: Y11 {errors[0]:.1e}, Y21 {errors[1]:.1e}, Y22 {errors[2]:.1e}, reverse "
+              f"{numpy.max(numpy.abs(y[:, 0, 1] / y[:, 1, 0])):.1e} of forward")
+        assert max(errors) < 1e-12
+
+
+def test_cascode_with_a_bad_element_fails():
+    case = cascode_amplifier("uniform")
+    cell = case.cells[1]
+    broken = dataclasses.replace(cell, parameters=dataclasses.replace(
+        cell.parameters, common_gate=dataclasses.replace(cell.parameters.common_gate, rwell=0.0)))
+    with pytest.raises(ModelError, match=r"cells\[1\]\.parameters\.common_gate\.rwell") as caught:
+        model.response(FREQUENCY, dataclasses.replace(case, cells=(case.cells[0], broken) + case.cells[2:]))
+    print(f"refused: {caught.value}")
 
 
 # VDD network

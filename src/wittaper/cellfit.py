@@ -1,33 +1,51 @@
 # Gain cell element fit and per-width laws
 
+import dataclasses
+import math
 from dataclasses import dataclass
 
 import numpy
 import skrf
-from scipy.optimize import nnls
+from scipy.optimize import least_squares, nnls
 
-from .smallsignal import CellParameters
+from .smallsignal import Cascode, Device, two_port
 
 PORT_IMPEDANCE = 50.0
 FINGER_TOLERANCE = 1e-6
+ROLES = ("common_source", "common_gate")
 
 # The kit's rfmode=1 model takes another effective length below three fingers, so the laws stop there
 FINGERS_MIN = 3
 
-# Reverse capacitance, in parts of Cgs, below which a two-port counts as unilateral
-REVERSE_MIN = 1e-6
+# Source and drain diffusion lengths (um) of the kit's sg13_lv_nmos subcircuit, z1 at the ends and z2 between
+# fingers
+END_DIFFUSION = 0.34
+SHARED_DIFFUSION = 0.38
 
-# Pole of the transconductance when its magnitude shows none in the band (rad/s)
-POLE_MAX = 2 * numpy.pi * 4e12
+# Elements fitted to the S-parameters; the rest come from the kit's operating point
+FITTED = ("rg", "cgs", "cgd", "tau")
+
+# Starting values of the fitted elements, per um of the device's own width where extensive
+START_CGS = 0.8e-15
+START_CGD = 0.45e-15
+START_TAU = 0.3e-12
+
+# Residual scales: 1 dB of |S| (in neper) or of phase (in rad), 10% of K and 1 dB of MAG
+NEPER_PER_DB = math.log(10) / 20
+K_SCALE = 0.1
+MAG_SCALE_DB = 1.0
+EVALUATIONS_MAX = 3000
 
 # Basis of each law, in um: W is the common-source width and F its finger width
 BASES = {
     "extensive": ("W", "W/F", "1"),
+    "drive": ("W", "W/F", "W/F^2"),
     "intensive": ("1", "1/F", "W"),
     "gate": ("1", "W", "1/W", "F/W", "F^2/W"),
+    "junction": ("area", "perimeter", "width"),
 }
-LAWS = {"rg": "gate", "cgs": "extensive", "gds": "extensive", "cds": "extensive", "gm": "extensive",
-        "tau": "intensive", "inverse_pole": "intensive", "cgd": "extensive"}
+LAWS = {"rg": "gate", "cgs": "extensive", "cgd": "extensive", "gm": "drive", "gmb": "drive", "gds": "drive",
+        "tau": "intensive", "cjs": "junction", "cjd": "junction", "rwell": "intensive"}
 
 
 class FitError(ValueError):
@@ -65,93 +83,150 @@ def deembed(frequency, y, network):
     return inner
 
 
-def readings(frequency, s, network, impedance=PORT_IMPEDANCE):
-    """Angular frequencies, branches and the element values read from them at every frequency.
-
-    The branches are the reverse, forward and output admittances at port D and the gate node, and the
-    impedance of the gate branch (Rg in series with Cgs)."""
-    omega = 2 * numpy.pi * numpy.asarray(frequency, dtype=float)
-    y = deembed(frequency, s_to_y(s, impedance), network)
-    if not numpy.all(numpy.isfinite(y)):
-        raise FitError("the de-embedded admittances are not finite")
-    branches = {"reverse": -y[:, 0, 1], "gate": 1 / (y[:, 0, 0] + y[:, 0, 1]), "output": y[:, 1, 1] + y[:, 0, 1],
-                "forward": y[:, 1, 0] - y[:, 0, 1]}
-    with numpy.errstate(divide="ignore"):
-        values = {"rg": branches["gate"].real, "cgs": -1 / (omega * branches["gate"].imag),
-                  "rds": 1 / branches["output"].real, "cds": branches["output"].imag / omega,
-                  "cgd": branches["reverse"].imag / omega}
-    return omega, branches, values
+def embed(frequency, parameters, network, impedance=PORT_IMPEDANCE):
+    """S-parameters of a cell model with its gate network, as the extraction bench sees it."""
+    y = two_port(frequency, parameters, network.coupling, network.bias_resistance, network.bottom_plate)
+    return y_to_s(y, impedance)
 
 
-def fit_cell(frequency, s, network, impedance=PORT_IMPEDANCE):
-    """Fit the elements of CellParameters to one cell's S-parameters.
+# Figures of the fit and of its judgement
 
-    Each element is read from the de-embedded admittances at every frequency and averaged over the
-    grid, so a two-port built by smallsignal.two_port gives back its own elements."""
-    omega, branches, _ = readings(frequency, s, network, impedance)
+def stability(s):
+    """Rollett's K of S matrices (frequency, 2, 2)."""
+    s = numpy.asarray(s, dtype=complex)
+    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    return (1 - numpy.abs(s[:, 0, 0]) ** 2 - numpy.abs(s[:, 1, 1]) ** 2 + numpy.abs(delta) ** 2) / (
+        2 * numpy.abs(s[:, 0, 1] * s[:, 1, 0]))
 
-    # Average each branch over the grid
-    cgd = numpy.mean(branches["reverse"].imag / omega)
-    rg = numpy.mean(branches["gate"].real)
-    inverse_cgs = numpy.mean(-omega * branches["gate"].imag)
-    conductance = numpy.mean(branches["output"].real)
-    cds = numpy.mean(branches["output"].imag / omega)
-    for name, value in (("reverse capacitance", cgd), ("gate capacitance", inverse_cgs),
-                        ("output conductance", conductance), ("output capacitance", cds)):
-        if not value > 0:
-            raise FitError(f"the fitted {name} is {value:.4g}; it must be positive")
-    cgs = 1 / inverse_cgs
-    if cgd < REVERSE_MIN * cgs:
-        raise FitError(f"the fitted reverse capacitance is {cgd:.3g} F against {cgs:.3g} F of Cgs; without reverse "
-                       f"transmission K and MAG are not finite")
 
-    # Take the gate branch off the transconductance
-    transfer = branches["forward"] * (1 + 1j * omega * rg * cgs)
+def max_gain_db(s):
+    """Maximum available gain, or the maximum stable gain where K <= 1, in dB."""
+    s = numpy.asarray(s, dtype=complex)
+    k = numpy.maximum(stability(s), 1.0)
+    return 10 * numpy.log10(numpy.abs(s[:, 1, 0] / s[:, 0, 1]) * (k - numpy.sqrt(k ** 2 - 1)))
 
-    # Fit 1 / |gm|^2 = (1 + (w / pole)^2) / gm^2 on a scaled frequency axis
-    scale = omega[-1]
-    rows = numpy.vstack([numpy.ones_like(omega), (omega / scale) ** 2]).T
-    (intercept, slope), *_ = numpy.linalg.lstsq(rows, 1 / numpy.abs(transfer) ** 2, rcond=None)
-    if not intercept > 0:
-        raise FitError(f"the transconductance fit gives 1/gm^2 = {intercept:.4g}; it must be positive")
-    gm = 1 / numpy.sqrt(intercept)
-    pole = min(scale * numpy.sqrt(intercept / slope), POLE_MAX) if slope > 0 else POLE_MAX
 
-    # Fit the delay to what the pole leaves of the phase
-    phase = numpy.unwrap(numpy.angle(transfer)) + numpy.arctan(omega / pole)
-    tau = -numpy.sum(phase * omega) / numpy.sum(omega ** 2)
+# Operating point
 
-    return CellParameters(rg=float(rg), cgs=float(cgs), rds=float(1 / conductance), cds=float(cds),
-                          gm=float(gm), tau=float(tau), pole=float(pole), cgd=float(cgd))
+def device_geometry(width, finger, role):
+    """Width (um) and finger count of one device of a cell with common-source width W and finger width F."""
+    fingers = round(width / finger)
+    return (width, fingers) if role == "common_source" else (2 * width, 2 * fingers)
+
+
+def junction_geometry(width, fingers, side):
+    """Area (um2) and perimeter (um) of the source or drain of the kit's sg13_lv_nmos, as its subcircuit
+    computes them when as = 0."""
+    finger = width / fingers
+    inner = (fingers - 1) / 2
+    if fingers % 2:
+        return (finger * (END_DIFFUSION + inner * SHARED_DIFFUSION),
+                2 * (finger * (inner + 1) + END_DIFFUSION + inner * SHARED_DIFFUSION))
+    if side == "drain":
+        return finger * SHARED_DIFFUSION / 2 * fingers, (finger + SHARED_DIFFUSION) * fingers
+    between = max(fingers - 2, 0) / 2
+    return (finger * (2 * END_DIFFUSION + between * SHARED_DIFFUSION),
+            2 * (finger * (2 + between) + 2 * END_DIFFUSION + between * SHARED_DIFFUSION))
+
+
+def operating_elements(values, fingers):
+    """Elements of one device that the kit's operating point gives, every Device element but FITTED.
+
+    values holds the printed quantities gm, gmb, gds, cjs, cjd and lp_rwell; the last is per finger."""
+    return {"gm": values["gm"], "gmb": values["gmb"], "gds": values["gds"], "cjs": values["cjs"],
+            "cjd": values["cjd"], "rwell": values["lp_rwell"] / fingers}
+
+
+# Element fit
+
+def _residuals(model, reference, k_reference, mag_reference):
+    ratio = numpy.log(model / reference) / NEPER_PER_DB
+    k_error = (stability(model) - k_reference) / numpy.maximum(numpy.abs(k_reference), 1.0) / K_SCALE
+    mag_error = (max_gain_db(model) - mag_reference) / MAG_SCALE_DB
+    return numpy.concatenate([ratio.real.ravel(), ratio.imag.ravel(), k_error, mag_error])
+
+
+def fit_cell(frequency, s, network, known, widths, gate_resistances, impedance=PORT_IMPEDANCE):
+    """Fit Rg, Cgs, Cgd and tau of both devices to one cell's S-parameters.
+
+    known maps each role to its operating-point elements (operating_elements), widths to the device
+    width (um) and gate_resistances to the kit's gate resistance, which starts the fit. The fit takes
+    the magnitude and phase of every S-parameter in dB and K and MAG as goals, each scaled to its bound."""
+    s = numpy.asarray(s, dtype=complex)
+    if not numpy.all(numpy.isfinite(s)):
+        raise FitError("the S-parameters hold a value that is not finite")
+    with numpy.errstate(divide="ignore", invalid="ignore"):
+        k_reference = stability(s)
+        mag_reference = max_gain_db(s)
+    if not (numpy.all(numpy.isfinite(k_reference)) and numpy.all(numpy.isfinite(mag_reference))):
+        raise FitError("the measured cell has no finite K or MAG; without reverse transmission it cannot be fitted")
+    if numpy.any(s == 0):
+        raise FitError("an S-parameter is zero, so its error in dB is not finite")
+    # Start from the kit's gate resistance and capacitances typical per um
+    start = {role: {"rg": gate_resistances[role], "cgs": START_CGS * widths[role],
+                    "cgd": START_CGD * widths[role]} for role in ROLES}
+
+    # Vary Rg, Cgs and Cgd on a log scale, which keeps them positive, and tau in units of its start
+    def cell(x):
+        devices = {}
+        for index, role in enumerate(ROLES):
+            rg, cgs, cgd, tau = x[4 * index:4 * index + 4]
+            devices[role] = Device(rg=start[role]["rg"] * math.exp(rg), cgs=start[role]["cgs"] * math.exp(cgs),
+                                   cgd=start[role]["cgd"] * math.exp(cgd), tau=float(START_TAU * tau),
+                                   **known[role])
+        return Cascode(**devices)
+
+    def residuals(x):
+        return _residuals(embed(frequency, cell(x), network, impedance), s, k_reference, mag_reference)
+
+    x0 = numpy.array([0.0, 0.0, 0.0, 1.0] * len(ROLES))
+    with numpy.errstate(all="ignore"):
+        found = least_squares(residuals, x0, method="lm", x_scale="jac", max_nfev=EVALUATIONS_MAX)
+    if not found.success or not numpy.all(numpy.isfinite(found.x)):
+        raise FitError(f"the element fit did not converge: {found.message}")
+    return cell(found.x)
 
 
 # Per-width laws
 
-def basis(kind, width, finger):
-    values = {"1": 1.0, "W": width, "W/F": width / finger, "1/F": 1 / finger, "1/W": 1 / width,
-              "F/W": finger / width, "F^2/W": finger ** 2 / width}
+def basis(kind, width, finger, role="common_source", side="drain"):
+    """Basis values of one law at a common-source width and finger width (um)."""
+    if kind == "junction":
+        device_width, fingers = device_geometry(width, finger, role)
+        return numpy.array([*junction_geometry(device_width, fingers, side), device_width])
+    values = {"1": 1.0, "W": width, "W/F": width / finger, "W/F^2": width / finger ** 2, "1/F": 1 / finger,
+              "1/W": 1 / width, "F/W": finger / width, "F^2/W": finger ** 2 / width}
     return numpy.array([values[name] for name in BASES[kind]])
 
 
-def element(parameters, name):
-    """One fitted quantity of a cell, in the units of its law (ohm, F, S, s, s/rad)."""
-    if name == "gds":
-        return 1 / parameters.rds
-    if name == "inverse_pole":
-        return 1 / parameters.pole
-    return getattr(parameters, name)
+def law_names():
+    return [f"{role}.{name}" for role in ROLES for name in Device.NAMES]
+
+
+def element(cell, name):
+    """One element of a cell by its law name, such as common_gate.cgd."""
+    role, field = name.split(".")
+    return getattr(getattr(cell, role), field)
 
 
 @dataclass(frozen=True)
 class Law:
-    """A quantity as a sum of basis terms of the common-source width and finger width (um)."""
+    """An element as a sum of basis terms of the common-source width and finger width (um)."""
 
     name: str
     kind: str
     coefficients: tuple
 
+    @property
+    def role(self):
+        return self.name.split(".")[0]
+
+    @property
+    def side(self):
+        return "source" if self.name.endswith(".cjs") else "drain"
+
     def __call__(self, width, finger):
-        return float(basis(self.kind, width, finger) @ numpy.array(self.coefficients))
+        return float(basis(self.kind, width, finger, self.role, self.side) @ numpy.array(self.coefficients))
 
     def terms(self):
         return dict(zip(BASES[self.kind], self.coefficients))
@@ -162,17 +237,18 @@ def fit_law(name, geometries, values):
 
     Rg is fitted with every part at zero or above, because each part is a resistance of its own.
     The delay is fitted by absolute error, because it can be close to zero."""
-    kind = LAWS[name]
-    rows = numpy.array([basis(kind, width, finger) for width, finger in geometries])
+    kind = LAWS[name.split(".")[-1]]
+    law = Law(name=name, kind=kind, coefficients=())
+    rows = numpy.array([basis(kind, width, finger, law.role, law.side) for width, finger in geometries])
     values = numpy.asarray(values, dtype=float)
     if len(values) < rows.shape[1]:
         raise FitError(f"{name}: {len(values)} geometries cannot fit {rows.shape[1]} terms")
-    weights = numpy.ones_like(values) if name == "tau" else 1 / numpy.abs(values)
-    if name == "rg":
+    weights = numpy.ones_like(values) if name.endswith(".tau") else 1 / numpy.abs(values)
+    if kind == "gate":
         coefficients, _ = nnls(rows * weights[:, None], values * weights)
     else:
         coefficients, *_ = numpy.linalg.lstsq(rows * weights[:, None], values * weights, rcond=None)
-    return Law(name=name, kind=kind, coefficients=tuple(float(value) for value in coefficients))
+    return dataclasses.replace(law, coefficients=tuple(float(value) for value in coefficients))
 
 
 @dataclass(frozen=True)
@@ -188,8 +264,8 @@ class PerWidth:
 
     @classmethod
     def fit(cls, corner, kit, passives, geometries, cells):
-        """Fit every law to per-geometry cell parameters; geometries are (width, finger) pairs."""
-        laws = {name: fit_law(name, geometries, [element(cell, name) for cell in cells]) for name in LAWS}
+        """Fit every law to per-geometry Cascode cells; geometries are (width, finger) pairs."""
+        laws = {name: fit_law(name, geometries, [element(cell, name) for cell in cells]) for name in law_names()}
         return cls(corner=corner, kit=kit, laws=laws, passives=passives,
                    fingers=(min(finger for _, finger in geometries), max(finger for _, finger in geometries)),
                    widths=(min(width for width, _ in geometries), max(width for width, _ in geometries)))
@@ -203,15 +279,15 @@ class PerWidth:
                            f"where the kit's rfmode=1 model changes form")
 
     def at(self, width, finger):
-        """CellParameters of a common-source width and finger width (um)."""
+        """Cascode of a common-source width and finger width (um)."""
         self.check(width, finger)
-        value = {name: law(width, finger) for name, law in self.laws.items()}
-        for name in ("rg", "cgs", "gds", "cds", "gm", "inverse_pole", "cgd"):
-            if not value[name] > 0:
-                raise FitError(f"the {name} law gives {value[name]:.4g} at W = {width:g} um, "
-                               f"F = {finger:g} um; it must be positive")
-        return CellParameters(rg=value["rg"], cgs=value["cgs"], rds=1 / value["gds"], cds=value["cds"],
-                              gm=value["gm"], tau=value["tau"], pole=1 / value["inverse_pole"], cgd=value["cgd"])
+        cell = Cascode(**{role: Device(**{name: self.laws[f"{role}.{name}"](width, finger) for name in Device.NAMES})
+                          for role in ROLES})
+        for name, value, least in cell.elements():
+            if (least == 0.0 and value < 0) or (least == "above 0" and not value > 0):
+                raise FitError(f"the {name} law gives {value:.4g} at W = {width:g} um, F = {finger:g} um; it must be "
+                               f"{'zero or more' if least == 0.0 else 'positive'}")
+        return cell
 
     def gate_network(self, gain):
         """Coupling capacitance, its bottom plate and the bias resistance of a gain cell at this corner.
@@ -223,8 +299,8 @@ class PerWidth:
                            bottom_plate=self.passives.bottom_plate(gain.coupling),
                            bias_resistance=self.passives.resistance(gain.bias_resistor))
 
-    def rg_parts(self, width, finger):
-        """Rg split into its constant, width and inverse-width parts (ohm)."""
-        terms = self.laws["rg"].terms()
+    def rg_parts(self, width, finger, role="common_source"):
+        """Rg of one device split into its constant, width and inverse-width parts (ohm)."""
+        terms = self.laws[f"{role}.rg"].terms()
         return (terms["1"], terms["W"] * width,
                 (terms["1/W"] + terms["F/W"] * finger + terms["F^2/W"] * finger ** 2) / width)

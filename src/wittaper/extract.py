@@ -10,14 +10,16 @@ from pathlib import Path
 
 import numpy
 
+from . import bias as bias_cell
 from . import cache, cellfit, description, fitcheck, netlist, spice
 from . import passives as passive_values
 from .corners import LIMITS, TYPICAL_CORNER, read_corners
-from .smallsignal import two_port
+from .smallsignal import effective
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ROOT / "designs" / "gain_cells.toml"
-FORMAT = 1
+FORMAT = 2
+BIAS_FORMAT = 1
 
 # Geometries (um): three widths in the ratio 1:2:3 at three finger widths, and one held out of the fit
 WIDTHS = (30.0, 60.0, 90.0)
@@ -35,10 +37,14 @@ WORKERS_MAX = 3
 SWEEP_FILE = "sweep.txt"
 STOP_FILE = "stop.txt"
 S_VECTORS = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
-REPLICA_FINGERS = 1
-CURRENT = "@n.x1.xmcs.nsg13_lv_nmos[ids]"
-TRANSCONDUCTANCE = "@n.x1.xmcs.nsg13_lv_nmos[gm]"
-OPERATING = ("v(vgb)", "v(x1.mid)", CURRENT, TRANSCONDUCTANCE)
+EFFECTIVE_FREQUENCY = 5e9
+
+# Operating point of each device, and of the bias cell's replica
+INSTANCES = {"common_source": bias_cell.CELL_SOURCE, "common_gate": bias_cell.CELL_GATE}
+QUANTITIES = ("ids", "gm", "gmb", "gds", "rg", "cjs", "cjd", "lp_rwell", "vds", "vdss")
+REPLICA_CURRENT = bias_cell.device_vector(bias_cell.REPLICA_SOURCE, "ids")
+OPERATING = ("v(vgb)", "v(x1.mid)", REPLICA_CURRENT) + tuple(
+    bias_cell.device_vector(instance, quantity) for instance in INSTANCES.values() for quantity in QUANTITIES)
 
 
 class ExtractError(RuntimeError):
@@ -75,51 +81,51 @@ def cell(base, geometry):
 
 # Bias
 
-@dataclass(frozen=True)
-class ReplicaBias:
-    """VGB from a diode-connected one-finger replica, fed at the common-source current density that
-    the cell draws at the typical corner with VGB = 0.7 V."""
-
-    density: float
-
-    def lines(self, gain):
-        device = gain.device
-        width = device.finger * REPLICA_FINGERS
-        return [netlist.mos("Mreplica", "VGB", "VGB", "VSS", width, device.length, REPLICA_FINGERS),
-                f"Ireplica VSS VGB {self.density * width:.6e}"]
+def finger_name(finger):
+    return f"f{finger:g}".replace(".", "p")
 
 
-def density_deck(gain, corner, gate_voltage):
-    """Operating point of one cell with VGB held and D at VDD."""
-    return "\n".join([f"{gain.name} current density at {corner.name}",
-                      *corner.library_lines(),
-                      f".temp {corner.temp:g}",
-                      f".options itl1={ITERATIONS}",
-                      netlist.gain_cell(gain, "wittaper.extract"),
-                      f"X1 G D VGB VDD VSS {gain.name}",
-                      "Vss VSS 0 0",
-                      f"Vdd VDD VSS {corner.vdd:g}",
-                      f"Vdrain D VSS {corner.vdd:g}",
-                      "Vgate G VSS 0",
-                      f"Vgb VGB VSS {gate_voltage:g}",
-                      ".control", "op", f"print {CURRENT}", ".endc", ".end"]) + "\n"
+def bias_key(fingers, typical):
+    return {"kit": cache.kit_version(), "format": BIAS_FORMAT, "typical": dataclasses.asdict(typical),
+            "fingers": list(fingers), "filter": dataclasses.asdict(bias_cell.FILTER),
+            "nmos": dataclasses.asdict(bias_cell.NMOS_UNIT), "pmos": dataclasses.asdict(bias_cell.PMOS_UNIT)}
 
 
-def bias(gain, typical, folder, ngspice="ngspice"):
-    """Bias of one cell at every corner: the replica, at the density of the typical corner."""
-    gate_voltage = description.Bias.gate_voltage
-    text = spice.run(density_deck(gain, typical, gate_voltage), folder, ngspice, name="density")
-    current = spice.parse(text, [CURRENT])[CURRENT]
-    if not current > 0:
-        raise ExtractError(f"{gain.name}: common-source current {current:.3e} A at {typical.name} "
-                           f"and VGB = {gate_voltage:g} V")
-    return ReplicaBias(density=current / gain.device.width)
+def bias_from_dict(data):
+    values = dict(data)
+    values["replica"] = description.Device(**values["replica"])
+    values["filter"] = description.Capacitor(**values["filter"])
+    return description.Bias(**values)
+
+
+def bias_cells(folder, limits=LIMITS, workers=WORKERS, ngspice="ngspice"):
+    """The project's bias cell for each finger width of the geometries, sized at the typical corner and cached."""
+    fingers = sorted({item.finger for item in geometries()})
+    typical = find_corner(TYPICAL_CORNER, limits)
+    wanted = json.loads(json.dumps(bias_key(fingers, typical)))
+    file = cache.path("bias", typical.name, wanted, folder)
+    data = cache.load(file, wanted)
+    if data is not None:
+        return {float(finger): bias_from_dict(item) for finger, item in data.items()}
+
+    # Size one bias cell a finger width, each in its own folder
+    runs = Path(folder) / "runs" / "bias"
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {finger: pool.submit(bias_cell.size, finger, runs / finger_name(finger), limits=limits,
+                                       ngspice=ngspice) for finger in fingers}
+        found = {finger: future.result().bias for finger, future in futures.items()}
+    cache.store(file, wanted, {f"{finger:g}": dataclasses.asdict(item) for finger, item in found.items()})
+    for finger, item in found.items():
+        print(f"extract: bias cell for {finger:g} um fingers: {item.replica.fingers} replica finger(s), "
+              f"mirror {item.mirror_ratio}", flush=True)
+    return found
 
 
 # Bench
 
-def deck(gain, corner, replica, points_per_decade=POINTS_PER_DECADE):
-    """S-parameter bench of one cell: port 1 on G, port 2 on D through an ideal bias tee.
+def deck(gain, corner, bias, points_per_decade=POINTS_PER_DECADE):
+    """S-parameter bench of one cell, biased by the bias cell: port 1 on G, port 2 on D through an ideal
+    bias tee.
 
     VGB is held at RF ground, as the two-port of smallsignal takes the bias resistor to ground."""
     vectors = " ".join(S_VECTORS)
@@ -128,10 +134,12 @@ def deck(gain, corner, replica, points_per_decade=POINTS_PER_DECADE):
              f".temp {corner.temp:g}",
              f".options itl1={ITERATIONS}",
              netlist.gain_cell(gain, "wittaper.extract"),
+             bias_cell.subcircuit(bias, "wittaper.extract"),
              f"X1 G D VGB VDD VSS {gain.name}",
+             f"Xbias IBIAS VGB VDD VSS {bias_cell.NAME}",
              "Vss VSS 0 0",
              f"Vdd VDD VSS {corner.vdd:g}",
-             *replica.lines(gain),
+             f"Iref VDD IBIAS {bias.reference_current_ua * 1e-6:.6e}",
              "* Hold VGB at RF ground and feed D through an ideal bias tee",
              "Cvgb VGB VSS 1",
              "Lfeed D feed 1",
@@ -197,43 +205,56 @@ def read_results(folder):
 
 @dataclass(frozen=True)
 class Measurement:
-    """One cell's bias point and S-parameters at one corner."""
+    """One cell's bias point, its devices' operating points and its S-parameters at one corner."""
 
     geometry: Geometry
-    density: float
     vgb: float
     mid: float
     current: float
-    gm: float
+    replica_density: float
+    operating: dict
     frequency: numpy.ndarray
     s: numpy.ndarray
 
     def as_dict(self):
-        return {"geometry": dataclasses.asdict(self.geometry), "density": self.density, "vgb": self.vgb,
-                "mid": self.mid, "current": self.current, "gm": self.gm,
+        return {"geometry": dataclasses.asdict(self.geometry), "vgb": self.vgb, "mid": self.mid,
+                "current": self.current, "replica_density": self.replica_density, "operating": self.operating,
                 "frequency": self.frequency.tolist(),
                 "s": numpy.stack([self.s.real, self.s.imag], axis=-1).tolist()}
 
     @classmethod
     def from_dict(cls, data):
         pairs = numpy.array(data["s"], dtype=float)
-        return cls(geometry=Geometry(**data["geometry"]), density=data["density"], vgb=data["vgb"],
-                   mid=data["mid"], current=data["current"], gm=data["gm"],
+        return cls(geometry=Geometry(**data["geometry"]), vgb=data["vgb"], mid=data["mid"], current=data["current"],
+                   replica_density=data["replica_density"], operating=data["operating"],
                    frequency=numpy.array(data["frequency"], dtype=float), s=pairs[..., 0] + 1j * pairs[..., 1])
 
+    def known(self):
+        """Operating-point elements and gate resistance of each device."""
+        found = {}
+        for role in cellfit.ROLES:
+            _, fingers = cellfit.device_geometry(self.geometry.width, self.geometry.finger, role)
+            found[role] = cellfit.operating_elements(self.operating[role], fingers)
+        return found
 
-def measure(gain, geometry, corner, typical, folder, points_per_decade=POINTS_PER_DECADE, ngspice="ngspice"):
-    """Bias one cell and run its S-parameter bench."""
+
+def measure(gain, geometry, corner, bias, folder, points_per_decade=POINTS_PER_DECADE, ngspice="ngspice"):
+    """Run the S-parameter bench of one cell with its bias cell."""
     folder = Path(folder)
-    replica = bias(gain, typical, folder / "density", ngspice)
-    text = spice.run(deck(gain, corner, replica, points_per_decade), folder / "sp", ngspice, name="sp")
+    text = spice.run(deck(gain, corner, bias, points_per_decade), folder, ngspice, name="sp")
     values = spice.parse(text, OPERATING)
-    frequency, s = read_results(folder / "sp")
-    result = Measurement(geometry=geometry, density=replica.density, vgb=values["v(vgb)"], mid=values["v(x1.mid)"],
-                         current=values[OPERATING[2]], gm=values[OPERATING[3]], frequency=frequency, s=s)
+    frequency, s = read_results(folder)
+    operating = {role: {quantity: values[bias_cell.device_vector(instance, quantity)] for quantity in QUANTITIES}
+                 for role, instance in INSTANCES.items()}
+    current = operating["common_source"]["ids"]
+    if not current > 0:
+        raise ExtractError(f"{gain.name} at {corner.name}: common-source current {current:.3e} A")
+    result = Measurement(geometry=geometry, vgb=values["v(vgb)"], mid=values["v(x1.mid)"], current=current,
+                         replica_density=values[REPLICA_CURRENT] / bias.replica.width, operating=operating,
+                         frequency=frequency, s=s)
     role = ", held out" if geometry.held_out else ""
     print(f"extract: {corner.name}: W {geometry.width:g} um in {geometry.finger:g} um fingers{role}: "
-          f"VGB {result.vgb:.4f} V, Id {result.current * 1e3:.3f} mA, gm {result.gm * 1e3:.2f} mS, "
+          f"VGB {result.vgb:.4f} V, Id {current * 1e3:.3f} mA, gm {operating['common_source']['gm'] * 1e3:.2f} mS, "
           f"{len(frequency)} points", flush=True)
     return result
 
@@ -253,25 +274,36 @@ class Extraction:
         return cellfit.GateNetwork(coupling=self.passives.capacitance(self.base.coupling), bottom_plate=0.0,
                                    bias_resistance=self.passives.resistance(self.base.bias_resistor))
 
-    def cells(self):
-        """CellParameters fitted to each measurement on its own."""
-        network = self.network()
-        return [cellfit.fit_cell(item.frequency, item.s, network, PORT_IMPEDANCE) for item in self.measurements]
+    def fit(self, measurement):
+        """Cascode fitted to one measurement on its own."""
+        widths = {role: cellfit.device_geometry(measurement.geometry.width, measurement.geometry.finger, role)[0]
+                  for role in cellfit.ROLES}
+        gate = {role: measurement.operating[role]["rg"] for role in cellfit.ROLES}
+        try:
+            return cellfit.fit_cell(measurement.frequency, measurement.s, self.network(), measurement.known(), widths,
+                                    gate, PORT_IMPEDANCE)
+        except cellfit.FitError as error:
+            raise cellfit.FitError(f"{self.corner.name} W {measurement.geometry.width:g} "
+                                   f"F {measurement.geometry.finger:g}: {error}") from None
 
-    def per_width(self):
-        fitted = [(item, parameters) for item, parameters in zip(self.measurements, self.cells())
-                  if not item.geometry.held_out]
+    def fitted(self):
+        return [item for item in self.measurements if not item.geometry.held_out]
+
+    def cells(self):
+        """Cascode fitted to each measurement on its own, the held-out one included."""
+        return [self.fit(item) for item in self.measurements]
+
+    def per_width(self, cells=None):
+        """Per-width model from the fitted geometries; cells may pass their fits, in the order of fitted()."""
+        fitted = self.fitted()
+        cells = cells if cells is not None else [self.fit(item) for item in fitted]
         return cellfit.PerWidth.fit(self.corner.name, self.kit, self.passives,
-                                    [(item.geometry.width, item.geometry.finger) for item, _ in fitted],
-                                    [parameters for _, parameters in fitted])
+                                    [(item.geometry.width, item.geometry.finger) for item in fitted], cells)
 
     def rebuilt(self, model, measurement):
         """S-parameters of one geometry rebuilt from the per-width model."""
-        network = self.network()
         parameters = model.at(measurement.geometry.width, measurement.geometry.finger)
-        y = two_port(measurement.frequency, parameters, network.coupling, network.bias_resistance,
-                     network.bottom_plate)
-        return cellfit.y_to_s(y, PORT_IMPEDANCE)
+        return cellfit.embed(measurement.frequency, parameters, self.network(), PORT_IMPEDANCE)
 
     def judgements(self, model=None):
         model = model or self.per_width()
@@ -280,15 +312,15 @@ class Extraction:
                 for item in self.measurements]
 
 
-def key(corner, base, points_per_decade):
+def key(corner, base, points_per_decade, biases):
     """Everything that decides an extraction's results, for its cache file."""
     value = {"kit": cache.kit_version(), "format": FORMAT, "corner": dataclasses.asdict(corner),
              "typical": TYPICAL_CORNER, "geometries": [dataclasses.asdict(item) for item in geometries()],
              "cell": {name: dataclasses.asdict(getattr(base, name))
                       for name in ("coupling", "bias_resistor", "bypass", "damper")},
              "length": base.device.length, "points_per_decade": points_per_decade,
-             "sweep": [START, STOP], "bias": "replica at the typical density with VGB = "
-                                             f"{description.Bias.gate_voltage:g} V"}
+             "sweep": [START, STOP], "operating": list(QUANTITIES),
+             "bias": {f"{finger:g}": dataclasses.asdict(item) for finger, item in sorted(biases.items())}}
     return json.loads(json.dumps(value))
 
 
@@ -314,9 +346,9 @@ def extract(corner, folder=cache.FOLDER, limits=LIMITS, points_per_decade=POINTS
     if not 1 <= points_per_decade <= 1000:
         raise ExtractError(f"{points_per_decade} points a decade; the sweep needs 1 to 1000")
     corner = find_corner(corner, limits)
-    typical = find_corner(TYPICAL_CORNER, limits)
     base = template(cells)
-    wanted = key(corner, base, points_per_decade)
+    biases = bias_cells(folder, limits, workers, ngspice)
+    wanted = key(corner, base, points_per_decade, biases)
     file = cache.path("cell", corner.name, wanted, folder)
     values = passives(corner, folder, ngspice, limits)
 
@@ -329,7 +361,7 @@ def extract(corner, folder=cache.FOLDER, limits=LIMITS, points_per_decade=POINTS
 
         # Run one geometry a worker, each in its own folder
         with ThreadPoolExecutor(max_workers=workers) as pool:
-            futures = [pool.submit(measure, cell(base, item), item, corner, typical, runs / item.name,
+            futures = [pool.submit(measure, cell(base, item), item, corner, biases[item.finger], runs / item.name,
                                    points_per_decade, ngspice) for item in geometries()]
             measurements = tuple(future.result() for future in futures)
         cache.store(file, wanted, {"measurements": [item.as_dict() for item in measurements]})
@@ -344,70 +376,104 @@ def per_width(corner, **options):
 
 # Tables
 
-def element_table(extraction):
-    """Elements fitted to each geometry on its own."""
-    lines = [f"{extraction.corner.name}: elements of each cell",
-             f"{'geometry':<13} {'Rg':>7} {'Cgs':>7} {'Rds':>8} {'Cds':>7} {'gm':>7} {'tau':>6} {'fx':>6} "
-             f"{'Cgd':>6}",
-             f"{'':<13} {'ohm':>7} {'fF':>7} {'ohm':>8} {'fF':>7} {'mS':>7} {'ps':>6} {'GHz':>6} {'fF':>6}"]
-    for item, parameters in zip(extraction.measurements, extraction.cells()):
-        lines.append(f"W {item.geometry.width:g} F {item.geometry.finger:<6g} {parameters.rg:7.2f} "
-                     f"{parameters.cgs * 1e15:7.2f} {parameters.rds:8.0f} {parameters.cds * 1e15:7.2f} "
-                     f"{parameters.gm * 1e3:7.3f} {parameters.tau * 1e12:6.3f} "
-                     f"{parameters.pole / (2 * math.pi) / 1e9:6.1f} {parameters.cgd * 1e15:6.3f}")
+def _label(geometry):
+    return f"W {geometry.width:g} F {geometry.finger:g}"
+
+
+def element_table(extraction, cells):
+    """Elements of each cell: those fitted to its S-parameters, and those of the kit's operating point."""
+    lines = [f"{extraction.corner.name}: elements of each cell, fitted (Rg, Cgs, Cgd, tau) and from the operating "
+             f"point; CS is the common-source device, CG the common-gate device",
+             f"{'geometry':<13} {'VGB':>6} {'Id':>6} {'CS Rg':>6} {'Cgs':>6} {'Cgd':>6} {'tau':>6} {'CG Rg':>6} "
+             f"{'Cgs':>6} {'Cgd':>6} {'tau':>6} {'CS gm':>6} {'gds':>6} {'Cjd':>6} {'Rwell':>6} {'CG gm':>6} "
+             f"{'gmb':>6} {'gds':>6} {'Cjs':>6} {'Cjd':>6} {'Rwell':>6}",
+             f"{'':<13} {'V':>6} {'mA':>6} {'ohm':>6} {'fF':>6} {'fF':>6} {'ps':>6} {'ohm':>6} {'fF':>6} {'fF':>6} "
+             f"{'ps':>6} {'mS':>6} {'mS':>6} {'fF':>6} {'ohm':>6} {'mS':>6} {'mS':>6} {'mS':>6} {'fF':>6} {'fF':>6} "
+             f"{'ohm':>6}"]
+    for item, cell in zip(extraction.measurements, cells):
+        source, gate = cell.common_source, cell.common_gate
+        values = [item.vgb, item.current * 1e3]
+        for device in (source, gate):
+            values += [device.rg, device.cgs * 1e15, device.cgd * 1e15, device.tau * 1e12]
+        values += [source.gm * 1e3, source.gds * 1e3, source.cjd * 1e15, source.rwell]
+        values += [gate.gm * 1e3, gate.gmb * 1e3, gate.gds * 1e3, gate.cjs * 1e15, gate.cjd * 1e15, gate.rwell]
+        lines.append(f"{_label(item.geometry):<13} {values[0]:6.4f} "
+                     + " ".join(f"{value:6.4g}" for value in values[1:]))
     return "\n".join(lines)
 
 
-def spread_table(extraction, points=(START, 10e9, STOP)):
-    """Rds and Cgd read at single frequencies; a constant element cannot follow their spread."""
-    heads = " ".join(f"{f'Rds {point / 1e9:g} GHz':>12}" for point in points)
-    heads += " " + " ".join(f"{f'Cgd {point / 1e9:g} GHz':>12}" for point in points)
-    lines = [f"{extraction.corner.name}: output resistance (ohm) and reverse capacitance (fF) at single frequencies",
+def effective_table(extraction, cells, frequency=EFFECTIVE_FREQUENCY):
+    """Rg, Cgs, Rds, Cds, gm and Cgd of each fitted cell as lumped elements would show them at one frequency."""
+    lines = [f"{extraction.corner.name}: effective elements of each cell at {frequency / 1e9:g} GHz",
+             f"{'geometry':<13} {'Rg':>7} {'Cgs':>7} {'Rds':>7} {'Cds':>7} {'gm':>7} {'Cgd':>7}",
+             f"{'':<13} {'ohm':>7} {'fF':>7} {'ohm':>7} {'fF':>7} {'mS':>7} {'fF':>7}"]
+    for item, cell in zip(extraction.measurements, cells):
+        found = effective(cell, frequency)
+        lines.append(f"{_label(item.geometry):<13} {found.rg:7.2f} {found.cgs * 1e15:7.2f} {found.rds:7.0f} "
+                     f"{found.cds * 1e15:7.2f} {found.gm * 1e3:7.3f} {found.cgd * 1e15:7.3f}")
+    return "\n".join(lines)
+
+
+def spread_table(extraction, model, points=(START, 10e9, STOP)):
+    """Output resistance and reverse capacitance read at single frequencies, from ngspice and from the model."""
+    heads = " ".join(f"{f'Rds {point / 1e9:g} GHz':>15}" for point in points)
+    heads += " " + " ".join(f"{f'Cgd {point / 1e9:g} GHz':>13}" for point in points)
+    lines = [f"{extraction.corner.name}: output resistance 1 / Re Y22 (ohm) and reverse capacitance -Im Y12 / w (fF) "
+             f"at the common-source gate node, ngspice / per-width model",
              f"{'geometry':<13} {heads}"]
     network = extraction.network()
     for item in extraction.measurements:
-        _, _, values = cellfit.readings(item.frequency, item.s, network, PORT_IMPEDANCE)
         indices = [int(numpy.argmin(numpy.abs(item.frequency - point))) for point in points]
-        cells = [f"{values['rds'][index]:12.0f}" for index in indices]
-        cells += [f"{values['cgd'][index] * 1e15:12.3f}" for index in indices]
-        lines.append(f"W {item.geometry.width:g} F {item.geometry.finger:<6g} {' '.join(cells)}")
+        frequency = item.frequency[indices]
+        omega = 2 * numpy.pi * frequency
+        measured = cellfit.deembed(frequency, cellfit.s_to_y(item.s[indices]), network)
+        rebuilt = model.at(item.geometry.width, item.geometry.finger).admittance(omega)
+        cells = [f"{1 / measured[index, 1, 1].real:7.0f}/{1 / rebuilt[index, 1, 1].real:<7.0f}"
+                 for index in range(len(points))]
+        cells += [f"{-measured[index, 0, 1].imag / omega[index] * 1e15:6.2f}/"
+                  f"{-rebuilt[index, 0, 1].imag / omega[index] * 1e15:<6.2f}" for index in range(len(points))]
+        lines.append(f"{_label(item.geometry):<13} {' '.join(cells)}")
     return "\n".join(lines)
 
 
 def law_table(model, width=None):
-    """Per-width values of a model at each fitted finger width."""
+    """Per-width values of a model at each fitted finger width, per um of each device's own width."""
     width = width or WIDTHS[1]
-    lines = [f"{model.corner}: per-width model ({model.kit}), values per um of common-source width at "
-             f"W = {width:g} um",
-             f"{'finger':>6} {'gm':>7} {'Cgs':>6} {'Cds':>6} {'Cgd':>6} {'Rds W':>7} {'tau':>6} {'fx':>6} "
-             f"{'Rg':>6} {'Rg0':>6} {'RgW':>6} {'Rg/W':>6}",
-             f"{'um':>6} {'mS/um':>7} {'fF/um':>6} {'fF/um':>6} {'aF/um':>6} {'kohm um':>7} {'ps':>6} {'GHz':>6} "
-             f"{'ohm':>6} {'ohm':>6} {'ohm':>6} {'ohm':>6}"]
-    for finger in FINGERS:
-        parameters = model.at(width, finger)
-        constant, proportional, inverse = model.rg_parts(width, finger)
-        lines.append(f"{finger:6g} {parameters.gm / width * 1e3:7.4f} {parameters.cgs / width * 1e15:6.3f} "
-                     f"{parameters.cds / width * 1e15:6.3f} {parameters.cgd / width * 1e18:6.2f} "
-                     f"{parameters.rds * width / 1e3:7.1f} {parameters.tau * 1e12:6.3f} "
-                     f"{parameters.pole / (2 * math.pi) / 1e9:6.1f} {parameters.rg:6.2f} "
-                     f"{constant:6.2f} {proportional:6.2f} {inverse:6.2f}")
-    terms = model.laws["rg"].terms()
-    lines.append("Rg = " + " + ".join(f"{value:.4g} {name}" for name, value in terms.items())
-                 + " (ohm, W and F in um)")
+    lines = [f"{model.corner}: per-width model ({model.kit}) at W = {width:g} um, the common-gate device "
+             f"{2 * width:g} um; values per um of the device's own width",
+             f"{'device':<13} {'F':>4} {'gm':>7} {'gmb':>7} {'gds':>7} {'Cgs':>6} {'Cgd':>6} {'Cjs':>6} {'Cjd':>6} "
+             f"{'tau':>6} {'Rg':>6} {'Rwell':>6}",
+             f"{'':<13} {'um':>4} {'mS/um':>7} {'mS/um':>7} {'uS/um':>7} {'fF/um':>6} {'fF/um':>6} {'fF/um':>6} "
+             f"{'fF/um':>6} {'ps':>6} {'ohm':>6} {'ohm':>6}"]
+    for role in cellfit.ROLES:
+        for finger in FINGERS:
+            device = getattr(model.at(width, finger), role)
+            own, _ = cellfit.device_geometry(width, finger, role)
+            lines.append(f"{role.replace('_', ' '):<13} {finger:4g} {device.gm / own * 1e3:7.4f} "
+                         f"{device.gmb / own * 1e3:7.4f} {device.gds / own * 1e6:7.2f} {device.cgs / own * 1e15:6.3f} "
+                         f"{device.cgd / own * 1e15:6.3f} {device.cjs / own * 1e15:6.3f} "
+                         f"{device.cjd / own * 1e15:6.3f} {device.tau * 1e12:6.3f} {device.rg:6.2f} "
+                         f"{device.rwell:6.1f}")
+    for role in cellfit.ROLES:
+        terms = model.laws[f"{role}.rg"].terms()
+        constant, proportional, inverse = model.rg_parts(width, FINGERS[1], role)
+        lines.append(f"{role.replace('_', ' ')} Rg = " + " + ".join(f"{value:.4g} {name}" for name, value in
+                                                                    terms.items())
+                     + f" (ohm, W and F in um); at F = {FINGERS[1]:g} um: {constant:.2f} + {proportional:.2f} + "
+                       f"{inverse:.2f} ohm")
     return "\n".join(lines)
 
 
-def law_residuals(extraction, model):
+def law_residuals(extraction, model, cells):
     """Largest departure of each law from the fitted cells, in percent (tau in ps)."""
     found = {}
-    fitted = [(item, parameters) for item, parameters in zip(extraction.measurements, extraction.cells())
-              if not item.geometry.held_out]
+    fitted = [(item, cell) for item, cell in zip(extraction.measurements, cells) if not item.geometry.held_out]
     for name, law in model.laws.items():
         errors = []
-        for item, parameters in fitted:
-            value = cellfit.element(parameters, name)
+        for item, cell in fitted:
+            value = cellfit.element(cell, name)
             predicted = law(item.geometry.width, item.geometry.finger)
-            errors.append(abs(predicted - value) * 1e12 if name == "tau" else abs(predicted / value - 1) * 100)
+            errors.append(abs(predicted - value) * 1e12 if name.endswith(".tau") else abs(predicted / value - 1) * 100)
         found[name] = max(errors)
     return found
 
@@ -422,14 +488,18 @@ def run(corners=None, out=ROOT / "build", limits=LIMITS, points_per_decade=POINT
     results = []
     for name in names:
         extraction = extract(name, folder, limits, points_per_decade, workers, cells, ngspice)
-        model = extraction.per_width()
+        fits = extraction.cells()
+        model = extraction.per_width([fit for item, fit in zip(extraction.measurements, fits)
+                                      if not item.geometry.held_out])
         print(f"{extraction.corner.name}: {passive_values.describe(extraction.passives)}")
-        print(element_table(extraction))
-        print(spread_table(extraction))
+        print(element_table(extraction, fits))
+        print(effective_table(extraction, fits))
+        print(spread_table(extraction, model))
         print(law_table(model))
-        residuals = law_residuals(extraction, model)
+        residuals = law_residuals(extraction, model, fits)
         print("laws against the fitted cells: " + ", ".join(
-            f"{name} {value:.2f} ps" if name == "tau" else f"{name} {value:.1f}%" for name, value in residuals.items()))
+            f"{name} {value:.2f} ps" if name.endswith(".tau") else f"{name} {value:.2f}%"
+            for name, value in residuals.items()))
         print(fitcheck.table(extraction.corner.name, extraction.judgements(model), bounds), flush=True)
         results.append(extraction)
     print(f"extract: {len(results)} corners in {time.monotonic() - start:.1f} s")

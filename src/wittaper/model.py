@@ -6,7 +6,6 @@ from dataclasses import dataclass
 
 import numpy
 
-from .smallsignal import CellParameters, gate_ratio
 
 RECIPROCITY_TOLERANCE = 1e-6
 
@@ -90,10 +89,12 @@ class Section:
 class CellInput:
     """One unit cell: gain-cell parameters, gate coupling and bias, and its four line segments.
 
-    The coupling capacitor's bottom plate is on the gate-line side. The bias resistor returns to VGB,
-    which the model takes as RF ground because the bias cell filters it with a MIM to VSS."""
+    parameters is any cell model with elements() and intrinsic(omega), such as smallsignal.CellParameters
+    or smallsignal.Cascode. The coupling capacitor's bottom plate is on the gate-line side. The bias
+    resistor returns to VGB, which the model takes as RF ground because the bias cell filters it with a
+    MIM to VSS."""
 
-    parameters: CellParameters
+    parameters: object
     coupling: float
     bottom_plate: float
     bias_resistance: float
@@ -106,17 +107,14 @@ class CellInput:
         return {name: getattr(self, name) for name in ("gate_left", "gate_right", "drain_left", "drain_right")}
 
     def check(self, where, count):
-        if not isinstance(self.parameters, CellParameters):
-            _fail(f"{where}.parameters", f"{type(self.parameters).__name__} is not CellParameters")
-        p = self.parameters
-        _number(f"{where}.parameters.rg", p.rg, least=0.0)
-        _number(f"{where}.parameters.cgs", p.cgs, above=0.0)
-        _number(f"{where}.parameters.rds", p.rds, above=0.0)
-        _number(f"{where}.parameters.cds", p.cds, least=0.0)
-        _number(f"{where}.parameters.gm", p.gm)
-        _number(f"{where}.parameters.tau", p.tau)
-        _number(f"{where}.parameters.pole", p.pole, above=0.0)
-        _number(f"{where}.parameters.cgd", p.cgd, least=0.0)
+        if not (callable(getattr(self.parameters, "intrinsic", None))
+                and callable(getattr(self.parameters, "elements", None))):
+            _fail(f"{where}.parameters", f"{type(self.parameters).__name__} is not a cell model with intrinsic()")
+        for name, value, least in self.parameters.elements():
+            if least == "above 0":
+                _number(f"{where}.parameters.{name}", value, above=0.0)
+            else:
+                _number(f"{where}.parameters.{name}", value, least=least)
         _number(f"{where}.coupling", self.coupling, above=0.0)
         _number(f"{where}.bottom_plate", self.bottom_plate, least=0.0)
         _number(f"{where}.bias_resistance", self.bias_resistance, above=0.0)
@@ -321,25 +319,34 @@ def voltage_transmission(abcd, load):
 
 # Cell and supply admittances
 
-def gate_division(omega, cell):
+def intrinsic(omega, cell):
+    """Unilateral pieces of a cell's gain-cell model: gate branch, Vgs ratio, transconductance, output."""
+    pieces = cell.parameters.intrinsic(omega)
+    for name in ("gate", "ratio", "transconductance", "output"):
+        value = numpy.asarray(getattr(pieces, name))
+        if value.shape != omega.shape or not numpy.all(numpy.isfinite(value)):
+            _fail(f"{type(cell.parameters).__name__}.intrinsic().{name}", "is not a finite array on the frequencies")
+    return pieces
+
+
+def gate_division(omega, cell, pieces=None):
     """Common-source gate node voltage over the gate-line tap voltage, through the coupling capacitor."""
-    p = cell.parameters
+    pieces = pieces or intrinsic(omega, cell)
     couple = 1j * omega * cell.coupling
-    branch = 1j * omega * p.cgs * gate_ratio(omega, p)
-    return couple / (couple + branch + 1 / cell.bias_resistance)
+    return couple / (couple + pieces.gate + 1 / cell.bias_resistance)
 
 
-def gate_admittance(omega, cell):
+def gate_admittance(omega, cell, pieces=None):
     """Admittance that a gain cell puts on its gate-line tap, bottom plate included."""
-    p = cell.parameters
+    pieces = pieces or intrinsic(omega, cell)
     couple = 1j * omega * cell.coupling
-    branch = 1j * omega * p.cgs * gate_ratio(omega, p)
-    return 1j * omega * cell.bottom_plate + couple * (branch + 1 / cell.bias_resistance) / (
-        couple + branch + 1 / cell.bias_resistance)
+    return 1j * omega * cell.bottom_plate + couple * (pieces.gate + 1 / cell.bias_resistance) / (
+        couple + pieces.gate + 1 / cell.bias_resistance)
 
 
 def drain_admittance(omega, parameters):
-    return 1 / parameters.rds + 1j * omega * parameters.cds
+    """Admittance of a gain-cell model at its drain tap."""
+    return parameters.intrinsic(omega).output
 
 
 def supply_impedance(omega, supply):
@@ -359,19 +366,20 @@ def response(frequency, amplifier):
     """S21, S11 and S22 by the cell-by-cell model, vectorised over frequency.
 
     The model follows section II of "A non-closed-form general mathematical model for CMOS distributed
-    amplifiers", unilateral as there, so Cgd is left out and S12 is zero."""
+    amplifiers", unilateral as there, so each cell's reverse transmission is left out and S12 is zero."""
     frequency, omega = _omega(frequency)
     amplifier.check(omega.size)
     cells = amplifier.cells
     count = len(cells)
     port = amplifier.port_impedance
+    pieces = [intrinsic(omega, cell) for cell in cells]
 
     gate_left = [cell.gate_left.abcd(omega) for cell in cells]
     gate_right = [cell.gate_right.abcd(omega) for cell in cells]
     drain_left = [cell.drain_left.abcd(omega) for cell in cells]
     drain_right = [cell.drain_right.abcd(omega) for cell in cells]
-    gate_shunt = [gate_admittance(omega, cell) for cell in cells]
-    drain_impedance = [1 / drain_admittance(omega, cell.parameters) for cell in cells]
+    gate_shunt = [gate_admittance(omega, cell, piece) for cell, piece in zip(cells, pieces)]
+    drain_impedance = [1 / piece.output for piece in pieces]
 
     # Load the gate segments from the termination back to RFIN
     gate_termination = numpy.full(omega.shape, amplifier.gate_termination, dtype=complex)
@@ -397,10 +405,10 @@ def response(frequency, amplifier):
             product = product * transmission_gate_left[i]
             if i != n:
                 product = product * transmission_gate_right[i]
-        gate_voltages[n] = line_input * product * gate_division(omega, cell) * gate_ratio(omega, cell.parameters)
+        gate_voltages[n] = line_input * product * gate_division(omega, cell, pieces[n]) * pieces[n].ratio
 
         # Take Id = gm Vgs, equation (10)
-        drain_currents[n] = cell.parameters.transconductance(omega) * gate_voltages[n]
+        drain_currents[n] = pieces[n].transconductance * gate_voltages[n]
 
     # Look left from each drain node toward the termination and VDD
     termination = amplifier.drain_termination + supply_impedance(omega, amplifier.supply)
@@ -429,12 +437,11 @@ def response(frequency, amplifier):
     split_through = []
     transmission_drain_left = []
     transmission_drain_right = []
-    for n, cell in enumerate(cells):
-        rds = cell.parameters.rds
-        drain_pole = 1 + 1j * omega * rds * cell.parameters.cds
-        split_right.append(input_left[n] * rds / (drain_pole * input_left[n] * input_right[n]
-                                                  + (input_left[n] + input_right[n]) * rds))
-        split_through.append(rds / (drain_pole * input_right[n] + rds))
+    for n in range(count):
+        drain = drain_impedance[n]
+        split_right.append(input_left[n] * drain / (input_left[n] * input_right[n]
+                                                    + (input_left[n] + input_right[n]) * drain))
+        split_through.append(drain / (input_right[n] + drain))
         node = parallel(drain_impedance[n], input_right[n])
         transmission_drain_left.append(current_transmission(drain_left[n], node))
         transmission_drain_right.append(current_transmission(drain_right[n], equivalent_right[n]))
@@ -518,8 +525,6 @@ def nodal_response(frequency, amplifier):
     gate_taps = [node(f"gate_tap{n}") for n in range(count)]
     drain_taps = [node(f"drain_tap{n}") for n in range(count)]
     gate_nodes = [node(f"gate{n}") for n in range(count)]
-    gate_inner = [node(f"gate_inner{n}") if cell.parameters.rg > 0 else gate_nodes[n]
-                  for n, cell in enumerate(cells)]
     supply = amplifier.supply
     vdd = node("vdd") if supply is not None else None
     damped = []
@@ -528,9 +533,10 @@ def nodal_response(frequency, amplifier):
                   for index, branch in enumerate(supply.decoupling)]
     network = _Network(omega, len(names))
 
-    # Lines, gain cells and terminations
+    # Lines, gain cells and terminations; each gain cell enters through the same unilateral pieces
+    pieces = [intrinsic(omega, cell) for cell in cells]
     for n, cell in enumerate(cells):
-        p = cell.parameters
+        piece = pieces[n]
         network.segment(gate_ends[n], gate_taps[n], cell.gate_left)
         network.segment(gate_taps[n], gate_ends[n + 1], cell.gate_right)
         network.segment(drain_ends[n], drain_taps[n], cell.drain_left)
@@ -538,11 +544,9 @@ def nodal_response(frequency, amplifier):
         network.admittance(gate_taps[n], None, 1j * omega * cell.bottom_plate)
         network.admittance(gate_taps[n], gate_nodes[n], 1j * omega * cell.coupling)
         network.admittance(gate_nodes[n], None, 1 / cell.bias_resistance)
-        if p.rg > 0:
-            network.admittance(gate_nodes[n], gate_inner[n], 1 / p.rg)
-        network.admittance(gate_inner[n], None, 1j * omega * p.cgs)
-        network.admittance(drain_taps[n], None, drain_admittance(omega, p))
-        network.transconductance(drain_taps[n], gate_inner[n], p.transconductance(omega))
+        network.admittance(gate_nodes[n], None, piece.gate)
+        network.admittance(drain_taps[n], None, piece.output)
+        network.transconductance(drain_taps[n], gate_nodes[n], piece.transconductance * piece.ratio)
     network.admittance(gate_ends[-1], None, 1 / amplifier.gate_termination)
     network.admittance(drain_ends[0], vdd, 1 / amplifier.drain_termination)
 
@@ -566,9 +570,8 @@ def nodal_response(frequency, amplifier):
     s11 = voltages[:, rfin, 0] - 1
     s21 = voltages[:, rfout, 0]
     s22 = voltages[:, rfout, 1] - 1
-    gate_voltages = numpy.array([voltages[:, index, 0] for index in gate_inner])
-    drain_currents = numpy.array([cell.parameters.transconductance(omega) * gate_voltages[n]
-                                  for n, cell in enumerate(cells)])
+    gate_voltages = numpy.array([pieces[n].ratio * voltages[:, index, 0] for n, index in enumerate(gate_nodes)])
+    drain_currents = numpy.array([pieces[n].transconductance * gate_voltages[n] for n in range(count)])
     return Response(frequency, s21, s11, s22, port * (1 + s11) / (1 - s11), port * (1 + s22) / (1 - s22),
                     gate_voltages, drain_currents)
 
@@ -595,12 +598,12 @@ def closed_form(frequency, amplifier):
     gate_attenuation = []
     drain_attenuation = []
     for cell in cells:
-        p = cell.parameters
-        effective = p.transconductance(omega) * gate_division(omega, cell) * gate_ratio(omega, p)
+        pieces = intrinsic(omega, cell)
+        effective = pieces.transconductance * gate_division(omega, cell, pieces) * pieces.ratio
         transconductance.append(numpy.abs(effective))
-        gate = cascade(cell.gate_left.abcd(omega), shunt(gate_admittance(omega, cell)),
+        gate = cascade(cell.gate_left.abcd(omega), shunt(gate_admittance(omega, cell, pieces)),
                        cell.gate_right.abcd(omega))
-        drain = cascade(cell.drain_left.abcd(omega), shunt(drain_admittance(omega, p)),
+        drain = cascade(cell.drain_left.abcd(omega), shunt(pieces.output),
                         cell.drain_right.abcd(omega))
         for matrix, impedances, attenuations in ((gate, gate_impedance, gate_attenuation),
                                                  (drain, drain_impedance, drain_attenuation)):
