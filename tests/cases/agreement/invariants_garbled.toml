@@ -1,0 +1,2 @@
+[model_agreement
+s21_error_db = 0.5
