@@ -79,6 +79,12 @@ def extract(arguments):
     extraction.run(**options)
 
 
+def size(arguments):
+    from . import search
+
+    return search.run(arguments.spec, storage=arguments.storage, workers=arguments.workers, out=arguments.out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wittaper", description="Sizing and views of distributed amplifiers",
                                      epilog=EXIT_CODES, formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -88,9 +94,11 @@ def main(argv=None):
         return commands.add_parser(name, help=help, description=help, epilog=epilog,
                                    formatter_class=argparse.RawDescriptionHelpFormatter)
 
-    command = add("generate", "write the netlist and GDS of every cell in cell files, to OUT/netlists and OUT/gds")
-    command.add_argument("design", nargs="+", help="cell files of [[gain_cell]] or [[spiral]] tables; every file "
-                         "is read and checked before any view is written, and a failed run leaves the earlier views")
+    command = add("generate", "write the netlist and GDS of every cell in cell files and amplifier descriptions, "
+                  "to OUT/netlists and OUT/gds, and each amplifier's LEF to OUT/lef and joints report to OUT/netlists")
+    command.add_argument("design", nargs="+", help="cell files of [[gain_cell]] or [[spiral]] tables, or amplifier "
+                         "descriptions; every file is read and checked before any view is written, and a failed run "
+                         "leaves the earlier views")
     command.add_argument("--out", default="build", help="build folder (default: build)")
     command.set_defaults(run=generate)
 
@@ -125,6 +133,17 @@ def main(argv=None):
     command.add_argument("--workers", type=int, default=3, help="ngspice runs at once, 1 to 3 (default: 3)")
     command.add_argument("--out", default="build", help="build folder (default: build)")
     command.set_defaults(run=extract)
+
+    command = add("size", "search N, cell widths and line segments against the specification with Optuna, "
+                  "screen the best trials with the sp bench, and write the accepted design",
+                  EXIT_CODES.replace("  2", "  1  no trial meets every row with its margin; the best margins are "
+                                            "printed\n  2"))
+    command.add_argument("spec", help="search settings, e.g. designs/spec.toml, which names the limits file")
+    command.add_argument("--workers", type=int, default=1, help="processes sharing the study (default: 1)")
+    command.add_argument("--storage", help="Optuna RDB storage URL of a server you run (default: a SQLite file "
+                         "under build/size)")
+    command.add_argument("--out", help="where to write the design (default: the spec's design)")
+    command.set_defaults(run=size)
 
     arguments = parser.parse_args(argv)
     try:

@@ -1,0 +1,504 @@
+# Amplifier search
+
+import dataclasses
+import math
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from . import amplifier as netlists
+from . import corners as corner_file
+from . import description, extract, figures, inductance, predict, spbench, spice
+from .description import (Amplifier, Bias, Capacitor, Decoupling, DescriptionError, Device, GainCell, Resistor,
+                          Segment, Spiral, Termination, UnitCell)
+
+ROOT = Path(__file__).resolve().parents[2]
+FREQUENCY = numpy.logspace(8, math.log10(45e9), 76)
+MODEL_ROWS = ("gain", "bandwidth", "input_match", "output_match", "dc_power")
+SCREEN_ROWS = MODEL_ROWS + ("stability",)
+FIGURES = {"gain": "s21_db", "bandwidth": "bw_ghz", "input_match": "s11_max_db", "output_match": "s22_max_db",
+           "dc_power": "pdc_mw", "stability": "mu_min"}
+DEFICIT_WEIGHT = 100.0
+
+
+class SearchError(RuntimeError):
+    """A search that cannot run or found no design; names what is missing."""
+
+
+# Settings
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    low: float = None
+    high: float = None
+
+    def margin(self, value):
+        """How far a value lies inside the row's limit, in the row's unit; negative outside."""
+        if not math.isfinite(value):
+            return -math.inf
+        found = []
+        if self.low is not None:
+            found.append(value - self.low)
+        if self.high is not None:
+            found.append(self.high - value)
+        return min(found)
+
+
+@dataclass(frozen=True)
+class Settings:
+    seed: int
+    trials: int
+    accept: int
+    progress: int
+    cells: tuple
+    fingers: tuple
+    finger_widths: tuple
+    taper: tuple
+    ring_widths: tuple
+    ring_diameters: tuple
+    segment_taper: tuple
+    termination_widths: tuple
+    coupling_sides: tuple
+    margins: dict
+    scales: dict
+    cost: dict
+    screen_corner: str
+    bypass_loop: float
+    rail: float
+    rows: tuple
+    limits: Path
+    template: Path
+    out: Path
+
+
+def _table(data, name, path):
+    value = data.get(name)
+    if not isinstance(value, dict):
+        raise SearchError(f"{path}: no [{name}] table")
+    return value
+
+
+def _pair(table, name, where, kind=float):
+    value = table.get(name)
+    if not (isinstance(value, list) and len(value) == 2 and all(isinstance(item, (int, float)) and
+                                                               not isinstance(item, bool) for item in value)):
+        raise SearchError(f"{where}.{name}: expected [low, high]")
+    low, high = kind(value[0]), kind(value[1])
+    if not low <= high:
+        raise SearchError(f"{where}.{name}: {low} is above {high}")
+    return low, high
+
+
+def read_rows(path):
+    """The binding rows of a limits file that the search scores."""
+    try:
+        with open(path, "rb") as stream:
+            data = tomllib.load(stream)
+    except FileNotFoundError:
+        raise SearchError(f"{path}: no such file; the search reads its limits from it") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SearchError(f"{path}: not TOML ({error})") from None
+    found = {}
+    for spec in data.get("spec", []):
+        if spec.get("stretch") or spec.get("samples") or spec.get("name") not in SCREEN_ROWS:
+            continue
+        found[spec["name"]] = Row(spec["name"], spec["figure"], spec.get("min"), spec.get("max"))
+    missing = [name for name in SCREEN_ROWS if name not in found]
+    if missing:
+        raise SearchError(f"{path}: no binding row {missing[0]}")
+    return tuple(found[name] for name in SCREEN_ROWS)
+
+
+def read_settings(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as stream:
+            data = tomllib.load(stream)
+    except FileNotFoundError:
+        raise SearchError(f"{path}: no such file") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SearchError(f"{path}: not TOML ({error})") from None
+    where = path.stem
+    study = _table(data, "study", path)
+    space = _table(data, "space", path)
+    screen = _table(data, "screen", path)
+    limits = ROOT / data.get("limits", "signoff/dist_amp.limits.toml")
+    margins = _table(data, "margin", path)
+    scales = _table(data, "scale", path)
+    for table, name in ((margins, "margin"), (scales, "scale")):
+        for row in MODEL_ROWS:
+            if not isinstance(table.get(row), (int, float)) or isinstance(table.get(row), bool):
+                raise SearchError(f"{where}.{name}.{row}: missing number")
+    for name in ("seed", "trials", "accept", "progress"):
+        if not isinstance(study.get(name), int) or isinstance(study.get(name), bool) or study[name] < 0:
+            raise SearchError(f"{where}.study.{name}: expected a whole number")
+    return Settings(
+        seed=study["seed"], trials=study["trials"], accept=study["accept"], progress=max(1, study["progress"]),
+        cells=_pair(space, "cells", f"{where}.space", int), fingers=_pair(space, "fingers", f"{where}.space", int),
+        finger_widths=tuple(float(value) for value in space.get("finger_widths", [])),
+        taper=_pair(space, "taper", f"{where}.space"),
+        ring_widths=_pair(space, "ring_widths", f"{where}.space"),
+        ring_diameters=_pair(space, "ring_diameters", f"{where}.space"),
+        segment_taper=_pair(space, "segment_taper", f"{where}.space"),
+        termination_widths=_pair(space, "termination_widths", f"{where}.space"),
+        coupling_sides=_pair(space, "coupling_sides", f"{where}.space"),
+        margins={row: float(margins[row]) for row in MODEL_ROWS},
+        scales={row: float(scales[row]) for row in MODEL_ROWS},
+        cost={name: float(value) for name, value in _table(data, "cost", path).items()},
+        screen_corner=str(screen.get("corner", "fast_cold")),
+        bypass_loop=float(screen.get("bypass_loop_nh", 0.0)) * 1e-9,
+        rail=float(screen.get("rail_nh", 0.0)) * 1e-9,
+        rows=read_rows(limits), limits=limits, template=ROOT / data.get("template", "designs/dist_amp.toml"),
+        out=ROOT / data.get("design", "designs/dist_amp.toml"))
+
+
+# Designs from trial values
+
+def snap(value, grid=description.GRID):
+    return round(round(value / grid) * grid, 6)
+
+
+def ring(width, diameter):
+    """A one-turn ring, its diameter raised to the least that draws at that width."""
+    from . import spiral
+
+    least = spiral.least_diameter(1, width, 2.0)
+    return Spiral(1, snap(width), 2.0, snap(max(diameter, least)))
+
+
+def design(values, template, bias_for):
+    """An amplifier description from one trial's values, with the template's fixed parts."""
+    count = values["cells"]
+    cells = []
+    for index in range(count):
+        fingers = max(3, round(values["fingers"] * values["taper"] ** index))
+        finger = values["finger_width"]
+        coupling = Capacitor(snap(values["coupling_side"]), snap(values["coupling_side"]))
+        gain = dataclasses.replace(template.cells[0].gain, name=f"amp_cascode_{index + 1}",
+                                   device=Device(width=snap(fingers * finger), finger=finger), coupling=coupling)
+        growth = values["segment_taper"] ** index
+        gate = Segment(ring(values["gate_ring_width"], values["gate_ring_diameter"]))
+        drain = Segment(ring(values["drain_ring_width"], values["drain_ring_diameter"] * growth))
+        cells.append(UnitCell(gain, gate, gate, drain, drain))
+
+    # Name equal gain cells once
+    names = {}
+    for index, cell in enumerate(cells):
+        key = dataclasses.replace(cell.gain, name="")
+        name = names.setdefault(key, f"amp_cascode_{len(names) + 1}")
+        cells[index] = dataclasses.replace(cell, gain=dataclasses.replace(cell.gain, name=name))
+
+    termination = Termination(
+        gate=Resistor("rppd", snap(values["gate_termination_width"]), template.termination.gate.length),
+        drain=Resistor("rppd", snap(values["drain_termination_width"]), template.termination.drain.length))
+    return Amplifier(name=template.name, cells=tuple(cells), termination=termination,
+                     bias=bias_for(values["finger_width"]), decoupling=template.decoupling,
+                     port_impedance=template.port_impedance, kit=template.kit)
+
+
+def suggest(trial, settings):
+    """Trial values from the study's space."""
+    return {
+        "cells": trial.suggest_int("cells", *settings.cells),
+        "finger_width": trial.suggest_categorical("finger_width", list(settings.finger_widths)),
+        "fingers": trial.suggest_int("fingers", *settings.fingers),
+        "taper": trial.suggest_float("taper", *settings.taper),
+        "gate_ring_width": trial.suggest_float("gate_ring_width", *settings.ring_widths, step=0.5),
+        "gate_ring_diameter": trial.suggest_float("gate_ring_diameter", *settings.ring_diameters, step=0.5),
+        "drain_ring_width": trial.suggest_float("drain_ring_width", *settings.ring_widths, step=0.5),
+        "drain_ring_diameter": trial.suggest_float("drain_ring_diameter", *settings.ring_diameters, step=0.5),
+        "segment_taper": trial.suggest_float("segment_taper", *settings.segment_taper),
+        "gate_termination_width": trial.suggest_float("gate_termination_width", *settings.termination_widths,
+                                                      step=0.05),
+        "drain_termination_width": trial.suggest_float("drain_termination_width", *settings.termination_widths,
+                                                       step=0.05),
+        "coupling_side": trial.suggest_float("coupling_side", *settings.coupling_sides, step=0.5),
+    }
+
+
+# Scores
+
+@dataclass(frozen=True)
+class Evaluation:
+    figures: dict
+    margins: dict
+    deficit: float
+    cost: float
+
+    @property
+    def score(self):
+        return DEFICIT_WEIGHT * self.deficit + self.cost
+
+
+class Densities:
+    """Common-source current per width (A/um) by finger width at each corner, from the extraction."""
+
+    def __init__(self, corner_names, folder=None):
+        self.table = {}
+        for name in corner_names:
+            extraction = extract.extract(name, **({"folder": folder} if folder else {}))
+            by_finger = {}
+            for item in extraction.measurements:
+                by_finger.setdefault(item.geometry.finger, []).append(item.current / item.geometry.width)
+            self.table[name] = sorted((finger, sum(values) / len(values)) for finger, values in by_finger.items())
+
+    def density(self, corner, finger):
+        points = self.table[corner]
+        return float(numpy.interp(finger, [point[0] for point in points], [point[1] for point in points]))
+
+
+def power(amplifier, corner, densities):
+    """DC power (mW) of the cells, the bias cell and the reference at the corner's supply."""
+    cells = sum(densities.density(corner.name, cell.gain.device.finger) * cell.gain.device.width
+                for cell in amplifier.cells)
+    bias_cell = (amplifier.bias.mirror_ratio + 3) * amplifier.bias.reference_current_ua * 1e-6
+    return (cells + bias_cell + amplifier.bias.reference_current_ua * 1e-6) * corner.vdd * 1e3
+
+
+def area(amplifier):
+    """Area estimate (mm2): every spiral's marking, twice over for wiring and cells."""
+    from . import spiral
+
+    total = 0.0
+    for cell in amplifier.cells:
+        for name in description.SEGMENTS:
+            side = 2 * spiral.geometry(getattr(cell, name).spiral).marking * spiral.GRID
+            total += side * side
+    return 2 * total * 1e-6
+
+
+def model_figures(amplifier, values, corner, densities):
+    result = predict.response(FREQUENCY, amplifier, values)
+    s = numpy.zeros((len(FREQUENCY), 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 1, 1] = result.s11, result.s21, result.s22
+    sweep = figures.Sweep(FREQUENCY, s, source="model")
+    return {"gain": figures.s21_db(sweep), "bandwidth": figures.bandwidth(sweep).width / 1e9,
+            "input_match": figures.largest_db(sweep, 1, 1), "output_match": figures.largest_db(sweep, 2, 2),
+            "dc_power": power(amplifier, corner, densities)}
+
+
+def evaluate(amplifier, settings, context):
+    """Worst-corner margins of every model row, their deficit against the asked margins, and the cost."""
+    per_corner = {corner.name: model_figures(amplifier, context["values"][corner.name], corner, context["densities"])
+                  for corner in context["corners"]}
+    margins, worst = {}, {}
+    for row in settings.rows:
+        if row.name not in MODEL_ROWS:
+            continue
+        found = [(row.margin(per_corner[name][row.name]), name) for name in per_corner]
+        margin, name = min(found)
+        margins[row.name] = margin
+        worst[row.name] = (per_corner[name][row.name], name)
+    deficit = sum(max(0.0, settings.margins[name] - margin) / settings.scales[name] for name, margin in margins.items())
+    fast = max(per_corner[name]["dc_power"] for name in per_corner)
+    cost = settings.cost.get("power", 0.0) * fast / 30.0 + settings.cost.get("area", 0.0) * area(amplifier) / 0.8
+    return Evaluation(worst, margins, deficit, cost)
+
+
+# Screen by ngspice
+
+def with_wiring(text, bypass_loop, rail):
+    """A bench copy of a netlist with ideal inductors for the wiring that the netlist leaves out.
+
+    bypass_loop (H) goes between every gain cell's VDD pin and its damper, and rail (H) between
+    the amplifier's VDD and every unit cell's gain cell, which the common-gate gate sits on."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if bypass_loop > 0 and words[:1] == ["XRdamp"] and words[1] == "VDD" and words[2] == "bypass":
+            lines.append(f"Lbypass_loop VDD bypass_loop {bypass_loop:.4g}")
+            lines.append(line.replace(" VDD ", " bypass_loop ", 1))
+        elif rail > 0 and words[:1] == ["Xgain"] and words[4] == "VDD":
+            lines.append(f"Lrail VDD vdd_rail {rail:.4g}")
+            lines.append(line.replace(" VDD ", " vdd_rail ", 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def screen(amplifier, corner, folder, bypass_loop=0.0, rail=0.0, ngspice="ngspice"):
+    """Every sp figure of a design at one corner by ngspice, with the drawn joints and the wiring inductance."""
+    text = with_wiring(netlists.netlist_text(amplifier, "wittaper.search"), bypass_loop, rail)
+    return spbench.run(text, corner, folder, ngspice=ngspice).figures
+
+
+def refusals(found, rows):
+    """Why a screened design is refused: each binding row that its ngspice figures miss."""
+    missed = []
+    for row in rows:
+        value = found.get(FIGURES[row.name])
+        if value is None or not row.margin(value) >= 0:
+            missed.append(f"{row.name} {value if value is None else f'{value:.4g}'} outside its limit")
+    return missed
+
+
+# Study
+
+def objective_for(settings, context):
+    import optuna
+
+    def objective(trial):
+        values = suggest(trial, settings)
+        try:
+            amplifier = design(values, context["template"], context["bias_for"])
+            amplifier.check(amplifier.name)
+            for index, cell in enumerate(amplifier.cells):
+                for name in description.SEGMENTS:
+                    inductance.check_range(getattr(cell, name).spiral, f"cell[{index}].{name}.spiral")
+            result = evaluate(amplifier, settings, context)
+        except (DescriptionError, ValueError) as error:
+            trial.set_user_attr("refused", str(error))
+            raise optuna.TrialPruned(str(error)) from None
+        trial.set_user_attr("margins", result.margins)
+        trial.set_user_attr("figures", {name: list(value) for name, value in result.figures.items()})
+        trial.set_user_attr("deficit", result.deficit)
+        return result.score
+
+    return objective
+
+
+def progress_callback(settings):
+    def report(study, trial):
+        done = trial.number + 1
+        if done % settings.progress:
+            return
+        finished = [item for item in study.trials if item.value is not None]
+        if not finished:
+            print(f"size: {done} trials, none evaluated yet", flush=True)
+            return
+        best = min(finished, key=lambda item: item.value)
+        margins = ", ".join(f"{name} {value:+.2f}" for name, value in best.user_attrs["margins"].items())
+        print(f"size: {done} trials, best score {best.value:.3f} (trial {best.number}): {margins}", flush=True)
+
+    return report
+
+
+def bias_sizer(folder):
+    """The bias cell for a finger width, sized once by ngspice and kept."""
+    from . import bias
+
+    sized = {}
+
+    def bias_for(finger):
+        if finger not in sized:
+            sized[finger] = bias.size(finger, Path(folder) / f"bias_f{finger:g}").bias
+        return sized[finger]
+
+    return bias_for
+
+
+def context_for(settings, folder):
+    corners = corner_file.read_corners(settings.limits)
+    template = inductance.read_amplifier(settings.template)
+    return {"corners": corners, "template": template, "bias_for": bias_sizer(folder),
+            "values": {corner.name: predict.corner_values(corner.name) for corner in corners},
+            "densities": Densities([corner.name for corner in corners])}
+
+
+def run(spec, storage=None, workers=1, out=None, study_name="dist_amp"):
+    """Run the study, screen its best trials at the screen corner and write the accepted design."""
+    import optuna
+
+    settings = read_settings(spec)
+    folder = ROOT / "build" / "size"
+    folder.mkdir(parents=True, exist_ok=True)
+    context = context_for(settings, folder)
+    # Start the study's own file afresh, so that a seed and a trial count give one design
+    if storage is None:
+        (folder / "study.db").unlink(missing_ok=True)
+        storage = f"sqlite:///{folder / 'study.db'}"
+    start = time.perf_counter()
+
+    # Run the trials, in one process or several sharing the storage
+    sampler = optuna.samplers.TPESampler(seed=settings.seed)
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    study = optuna.create_study(study_name=study_name, storage=storage, sampler=sampler, direction="minimize",
+                                load_if_exists=True)
+    objective = objective_for(settings, context)
+    print(f"size: {settings.trials} trials, seed {settings.seed}, {workers} worker(s), {storage}", flush=True)
+    if workers > 1:
+        run_workers(spec, storage, study_name, workers, settings)
+    else:
+        study.optimize(objective, n_trials=settings.trials, callbacks=[progress_callback(settings)])
+    study = optuna.load_study(study_name=study_name, storage=storage)
+    elapsed = time.perf_counter() - start
+
+    # Rank the evaluated trials and screen the best with ngspice
+    ranked = sorted((item for item in study.trials if item.value is not None), key=lambda item: (item.value,
+                                                                                                 item.number))
+    if not ranked:
+        raise SearchError(f"{spec}: no trial could be evaluated")
+    print(f"size: {len(ranked)} of {len(study.trials)} trials evaluated in {elapsed:.1f} s", flush=True)
+    screen_corner = next((corner for corner in context["corners"] if corner.name == settings.screen_corner), None)
+    if screen_corner is None:
+        raise SearchError(f"{spec}: the screen corner {settings.screen_corner} is not a corner of {settings.limits}")
+    accepted = None
+    for position, trial in enumerate(ranked[:settings.accept], 1):
+        amplifier = design(trial.params, context["template"], context["bias_for"])
+        try:
+            found = screen(amplifier, screen_corner, folder / f"screen_{trial.number}", settings.bypass_loop,
+                           settings.rail)
+        except (spice.SpiceError, spbench.BenchError) as error:
+            print(f"size: screen {position}, trial {trial.number}: failed in ngspice, so refused: {error}", flush=True)
+            continue
+        missed = refusals(found, settings.rows)
+        if trial.user_attrs["deficit"] > 0:
+            missed.append(f"the model leaves a shortfall of {trial.user_attrs['deficit']:.3f} against the margins")
+        print(f"size: screen {position}, trial {trial.number}: mu_min {found['mu_min']:.3f}, "
+              f"S21 {found['s21_db']:.2f} dB, {found['pdc_mw']:.2f} mW at {screen_corner.name}: "
+              f"{'refused, ' + '; '.join(missed) if missed else 'accepted'}", flush=True)
+        if not missed and accepted is None:
+            accepted = (trial, amplifier, found)
+
+    # Report every row's best margin when nothing met them
+    if accepted is None:
+        best = ranked[0]
+        print("size: no design meets every row with its margin; the best trial's worst-corner margins:", flush=True)
+        for name, margin in best.user_attrs["margins"].items():
+            print(f"size:   {name}: {margin:+.3f} (asked {settings.margins[name]:+.3f})", flush=True)
+        return 1
+
+    trial, amplifier, found = accepted
+    target = Path(out) if out else settings.out
+    header = (f"Generated by `wittaper size {Path(spec).as_posix()}`; do not edit.",
+              f"Optuna TPE, seed {settings.seed}, {settings.trials} trials, accepted trial {trial.number}.")
+    target.write_text(description.amplifier_toml(amplifier, header=header))
+    print(f"size: wrote {target}: N = {len(amplifier.cells)}, score {trial.value:.3f}", flush=True)
+    return 0
+
+
+def _worker(spec, storage, study_name, index, count):
+    import optuna
+
+    settings = read_settings(spec)
+    context = context_for(settings, ROOT / "build" / "size")
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    sampler = optuna.samplers.TPESampler(seed=settings.seed + index)
+    study = optuna.load_study(study_name=study_name, storage=storage, sampler=sampler)
+    study.optimize(objective_for(settings, context), n_trials=count, callbacks=[progress_callback(settings)])
+
+
+def run_workers(spec, storage, study_name, workers, settings):
+    """Run the trials in several processes that share one study; each has a seed of its own."""
+    import multiprocessing
+
+    shares = [settings.trials // workers + (index < settings.trials % workers) for index in range(workers)]
+    processes = [multiprocessing.Process(target=_worker, args=(spec, storage, study_name, index, share))
+                 for index, share in enumerate(shares)]
+    for process in processes:
+        process.start()
+    for process in processes:
+        process.join()
+    failed = [index for index, process in enumerate(processes) if process.exitcode != 0]
+    if failed:
+        raise SearchError(f"search worker {failed[0]} exited with {processes[failed[0]].exitcode}")
+
+
+if __name__ == "__main__":
+    sys.exit(run(sys.argv[1]))
