@@ -30,7 +30,7 @@ pex: views
 test: install views
 	PYTHONPATH=src $(VENV_PYTHON) -m pytest -v -s -r xX
 	PYTHONPATH=src $(VENV_PYTHON) -m wittaper headroom $(CELLS)
-	PYTHONPATH=src $(VENV_PYTHON) -m wittaper continuity build/gds/spiral_*.gds
+	PYTHONPATH=src $(VENV_PYTHON) -m wittaper continuity build/gds/spiral_*.gds build/gds/dist_amp.gds
 
 # signoff runs each bench's post script as python3, which must be the venv's to import scikit-rf
 signoff: views pex

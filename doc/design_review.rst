@@ -25,7 +25,7 @@ Plan review
    * - The kit's LVS deck reads a spiral drawn as one winding with one underpass with the wrong turns and a diameter 31 to 91% high.
      - high
      - Spirals are drawn in the kit's topology, one TopMetal2 ring per turn, and the schematic writes w, s, d and nr_r by the deck's definitions.
-     - signoff lvs of the nine test spirals in designs/spirals.toml, one to four turns at the smallest and largest width and diameter on which the spiral model holds, on every landing.
+     - signoff lvs of the nine test spirals in designs/spirals.toml, one to four turns at the smallest and largest width and diameter on which the spiral model holds, on every landing, and signoff lvs of dist_amp and each unit cell, whose spirals the kit's deck reads back as inductor2 with no property error.
    * - A unilateral fit gives S12 = 0, so K is infinite and the maximum available gain undefined.
      - high
      - A drain-to-gate capacitance is fitted per unit width.
@@ -49,7 +49,7 @@ Plan review
    * - A via missing inside a spiral passes LVS, one via missing from a tap array leaves the net connected, and at one turn every turns exponent gives the same inductance.
      - medium
      - drain_via_removed omits every via of one drain tap outside any IND marking. The inductance test uses three and four turns. crossover_via_removed is caught by the project's own continuity check.
-     - signoff faults: cs_width_halved by signoff lvs, crossover_via_removed by ``wittaper continuity``, turns_exponent by the Greenhouse comparison at three and four turns in tests/test_inductance.py. drain_via_removed is not built yet (amplifier top cell).
+     - signoff faults: cs_width_halved (half the common-source width in one cell of the amplifier) and drain_via_removed (every via of the last unit cell's drain stack, outside all markings) by signoff lvs, crossover_via_removed by ``wittaper continuity``, which also runs on the amplifier's 20 spirals, turns_exponent by the Greenhouse comparison at three and four turns in tests/test_inductance.py.
    * - The CI budget left out the per-width extraction and the project's own parasitic extraction.
      - medium
      - The budget holds every step and sums to 50 minutes on 2 cores.
@@ -105,4 +105,4 @@ The spiral cell showed that the current-sheet L agrees with a rings-alone Greenh
    * - The joints between neighbouring spirals carry inductance that the extracted netlist does not, 8 to 12% of a small segment.
      - medium
      - Rings alternate sides of the line so that the pins face each other, and the model adds each joint's partial inductance to its segment.
-     - Each inductor2 line of the amplifier's netlists carries lj, the partial inductance of the joint at its LB end, which models/wittaper.lib adds to L (tests/test_amplifier.py holds one by hand). Until the layout reports the drawn lengths, every joint is taken as 30 um. The layout's report is not built yet (signoff/pending, the dist_amp cell row).
+     - Each inductor2 line of the amplifier's netlists carries lj, the partial inductance of the drawn joint at its LB end, which models/wittaper.lib adds to L (tests/test_amplifier.py holds one by hand). Rings alternate sides of each line, so the joints are 65.5 and 78.3 um rather than about 131 um, and the layout writes every length to netlists/dist_amp.joints.toml (doc/layout.rst). The gain cells reach their lines through stubs of 149 um (gate) and 146 um (drain), about 0.1 nH each, which no netlist carries; their size and effect are stated with the post-layout figures.

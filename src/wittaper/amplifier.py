@@ -1,6 +1,9 @@
 # Amplifier netlists
 
+import math
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import bias, inductance, netlist, spiral
 from .description import SEGMENTS
@@ -9,8 +12,13 @@ TOP_PORTS = ("RFIN", "RFOUT", "VDD", "IBIAS", "VSS")
 UNIT_PORTS = ("GL", "GR", "DL", "DR", "VGB", "VDD", "VSS")
 
 # Each spiral's LB end runs to the next spiral or tap on TopMetal2 of the spiral's own width. The
-# layout reports the drawn length; until it does, this length stands in for every joint.
+# layout reports the drawn length in its joints report; without one, this length stands in for every joint.
 JOINT_LENGTH = 30.0
+REPORT_SUFFIX = ".joints.toml"
+
+
+class JointsError(ValueError):
+    """A joints report that is missing, garbled or of another amplifier; names the field."""
 
 
 @dataclass(frozen=True)
@@ -110,3 +118,84 @@ def netlist_text(amplifier, source, joints=None):
     parts.append(bias.subcircuit(amplifier.bias, source))
     parts.append(top(amplifier, unit_names, source))
     return "\n".join(parts)
+
+
+def cell_netlists(amplifier, source, joints):
+    """{cell name: netlist text} of every subcircuit that is signed off on its own. Each text holds the
+    subcircuits below its cell, and the amplifier's holds them all."""
+    distinct, _ = units(amplifier, joints)
+    gains = {gain.name: netlist.gain_cell(gain, source) for gain in amplifier.gain_cells()}
+    found = dict(gains)
+    for name, cell, extra in distinct:
+        found[name] = gains[cell.gain.name] + "\n" + unit_cell(name, cell, extra, source)
+    found[bias.NAME] = bias.subcircuit(amplifier.bias, source)
+    found[amplifier.name] = netlist_text(amplifier, source, joints)
+    return found
+
+
+# Joints report: the layout's drawn line wiring, gain cell taps and common-gate bypass loops
+
+def report_text(amplifier, source, unit_names, lengths, taps, wires, loops):
+    """Text of the joints report. lengths and taps are one dict a cell, wires (cell, segment, from, to,
+    length) tuples with cells counted from 0, and loops {gain cell: length}; all in um."""
+    lines = [f"# {amplifier.name}: drawn line wiring by segment, gain cell taps and common-gate bypass loops (um)",
+             f"# Written by wittaper generate from {source}; do not edit.",
+             f'amplifier = "{amplifier.name}"', ""]
+    for index, (name, length, tap) in enumerate(zip(unit_names, lengths, taps), 1):
+        lines += ["[[cell]]", f"index = {index}", f'unit = "{name}"']
+        lines += [f"{segment} = {length[segment]:.3f}" for segment in SEGMENTS]
+        lines += [f"gate_tap = {tap['gate']:.3f}", f"drain_tap = {tap['drain']:.3f}", ""]
+    for cell, segment, start, end, length in wires:
+        lines += ["[[wire]]", f"cell = {cell + 1}", f'segment = "{segment}"', f'from = "{start}"', f'to = "{end}"',
+                  f"length = {length:.3f}", ""]
+    for gain, length in loops.items():
+        lines += ["[[loop]]", f'gain = "{gain}"', f"length = {length:.3f}", ""]
+    return "\n".join(lines)
+
+
+def report_path(folder, amplifier):
+    return Path(folder) / f"{amplifier.name}{REPORT_SUFFIX}"
+
+
+def read_report(path, amplifier):
+    """Per-cell lengths of a joints report as Joints, and its bypass loops {gain cell: length}, both checked
+    against the amplifier."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as stream:
+            data = tomllib.load(stream)
+    except FileNotFoundError:
+        raise JointsError(f"{path}: no such file; wittaper generate writes it") from None
+    except (IsADirectoryError, UnicodeDecodeError):
+        raise JointsError(f"{path}: not a joints report") from None
+    except tomllib.TOMLDecodeError as error:
+        raise JointsError(f"{path}: not TOML ({error})") from None
+
+    def number(value, where):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise JointsError(f"{path}: {where}: {value!r} is not a length")
+        return float(value)
+
+    if data.get("amplifier") != amplifier.name:
+        raise JointsError(f"{path}: amplifier: {data.get('amplifier')!r} is not {amplifier.name!r}")
+    cells = data.get("cell")
+    if not isinstance(cells, list) or len(cells) != len(amplifier.cells):
+        count = len(cells) if isinstance(cells, list) else 0
+        raise JointsError(f"{path}: cell: {count} [[cell]] tables for {len(amplifier.cells)} cells")
+    lengths = []
+    for index, table in enumerate(cells):
+        found = {}
+        for segment in SEGMENTS:
+            if segment not in table:
+                raise JointsError(f"{path}: cell[{index}].{segment}: missing field")
+            found[segment] = number(table[segment], f"cell[{index}].{segment}")
+        lengths.append(found)
+    loops = {}
+    for index, table in enumerate(data.get("loop", [])):
+        if "gain" not in table or "length" not in table:
+            raise JointsError(f"{path}: loop[{index}]: needs gain and length")
+        loops[table["gain"]] = number(table["length"], f"loop[{index}].length")
+    missing = [gain.name for gain in amplifier.gain_cells() if gain.name not in loops]
+    if missing:
+        raise JointsError(f"{path}: loop: no bypass loop of {', '.join(missing)}")
+    return Joints(tuple(lengths)), loops

@@ -83,6 +83,7 @@ LAYERS = {
     "Metal3": 30,
     "MIM": 36,
     "Substrate": 40,
+    "NWell": 31,
     "PWell": 46,
     "Via3": 49,
     "Metal4": 50,

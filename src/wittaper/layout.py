@@ -221,6 +221,16 @@ def gain_cell(layout, gain):
     canvas.rect("Metal5", column - 2.0, bypass[1], column, ring_y1 + 0.78)
     canvas.rect("Metal5", ring_x2 - 0.78, ring_y1, column, ring_y1 + 0.78)
     canvas.stack("Metal1", "Metal5", ring_x2 - 0.78, ring_y1, ring_x2, ring_y1 + 0.78)
+
+    # Record the common-gate bypass loop's centre line, from the gate bar through the damper and the
+    # capacitor's centre to the common-source device's source strap
+    middle = (bypass[1] + bypass[3]) / 2
+    band_y = (lower[0] + lower[1]) / 2
+    canvas.bypass_loop = [
+        (cg_gate, (cg_bars[0][1] + cg_bars[0][3]) / 2), (cg_gate, vdd_y), (bypass_x, vdd_y),
+        (bypass_x, damper_high.center().y), (bypass_x, damper_low.center().y), (bypass_x, island_y),
+        (bypass_x, middle), (column - 1.0, middle), (column - 1.0, ring_y1 + 0.39),
+        (ring_x1 + 0.39, ring_y1 + 0.39), (ring_x1 + 0.39, band_y), ((vss_strap[0] + vss_strap[2]) / 2, band_y)]
     return canvas
 
 

@@ -1,10 +1,12 @@
-# Generated views of cell files
+# Generated views of cell files and amplifiers
 
 import os
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import amplifier, description, inductance, layout, netlist, spiral
-from .description import Amplifier, DescriptionError, SpiralCell
+from . import amplifier as netlists
+from . import assembly, bias, description, inductance, layout, lef, netlist, spiral
+from .description import DescriptionError, SpiralCell
 
 PARTIAL = ".partial"
 
@@ -18,22 +20,42 @@ class ViewError(RuntimeError):
     """A view that could not be written, naming its cell."""
 
 
+@dataclass
+class View:
+    """One file to write: its final path, the cell it belongs to, and how to write it."""
+
+    path: Path
+    cell: str
+    write: object
+    source: str = ""
+
+
 def read_designs(paths):
-    """Read every cell file before anything is written; a cell name used twice is an error."""
+    """Read every description before anything is written. A cell name used twice is an error, but for a
+    gain cell that an amplifier shares unchanged with a file of stand-alone cells; return the designs and
+    the names of such shared gain cells."""
     designs = []
     seen = {}
+    shared = set()
     for path in paths:
+        stem = Path(path).stem
         if description.holds_amplifier(path):
-            cells = (inductance.read_amplifier(path),)
+            item = inductance.read_amplifier(path)
+            gains = item.gain_cells()
+            names = [(item.name, item, "")] + [(gain.name, gain, "amplifier") for gain in gains]
+            names.append((bias.NAME, item.bias, ""))
         else:
-            cells = inductance.read_cells(path)
-        for index, cell in enumerate(cells):
-            if cell.name in seen:
-                raise DescriptionError(f"{Path(path).stem}: cell '{cell.name}' is also in {seen[cell.name]}; "
-                                       f"each cell name may be used once")
-            seen[cell.name] = path
-        designs.append((path, cells))
-    return designs
+            item = inductance.read_cells(path)
+            names = [(cell.name, cell, "" if isinstance(cell, SpiralCell) else "cells") for cell in item]
+        for name, value, kind in names:
+            if name in seen:
+                other, other_value, other_kind = seen[name]
+                if not (value == other_value and {kind, other_kind} in ({"amplifier", "cells"}, {"amplifier"})):
+                    raise DescriptionError(f"{stem}: cell '{name}' is also in {other}; each cell name may be used once")
+                shared.add(name)
+            seen.setdefault(name, (path, value, kind))
+        designs.append((path, item))
+    return designs, shared
 
 
 def out_folder(out, name):
@@ -47,8 +69,6 @@ def out_folder(out, name):
 
 
 def summary(cell):
-    if isinstance(cell, Amplifier):
-        return f"amplifier of {len(cell.cells)} unit cells, netlist only"
     if isinstance(cell, SpiralCell):
         item = cell.spiral
         return f"{item.turns} turns of {item.width:g} um at {item.spacing:g} um, diameter {item.diameter:g} um"
@@ -56,9 +76,7 @@ def summary(cell):
 
 
 def write_cell(cell, source, spice, gds):
-    if isinstance(cell, Amplifier):
-        spice.write_text(amplifier.netlist_text(cell, source))
-    elif isinstance(cell, SpiralCell):
+    if isinstance(cell, SpiralCell):
         spice.write_text(netlist.spiral_cell(cell, source))
         spiral.write_cell(cell, gds)
     else:
@@ -66,37 +84,117 @@ def write_cell(cell, source, spice, gds):
         layout.write_gain_cell(cell, gds)
 
 
-def generate(paths, out):
-    """Write the netlist and GDS of every cell of every file; on any failure the earlier views stay."""
-    designs = read_designs(paths)
-    netlists = out_folder(out, "netlists")
-    layouts = out_folder(out, "gds")
+def cell_views(cell, source, netlist_folder, gds_folder):
+    """The two views of a stand-alone cell, written together."""
+    spice = netlist_folder / f"{cell.name}.spice"
+    gds = gds_folder / f"{cell.name}.gds"
 
-    # Write every view under a temporary name first
-    written = []
+    def write(paths):
+        write_cell(cell, source, *paths)
+
+    return [View((spice, gds), cell.name, write, Path(source).stem)]
+
+
+def _text_writer(text):
+    def write(path):
+        path.write_text(text)
+    return write
+
+
+def _gds_writer(layout_object, name):
+    def write(path):
+        import klayout.db as db
+
+        options = db.SaveLayoutOptions()
+        options.add_cell(layout_object.cell(name).cell_index())
+        layout_object.write(str(path), options)
+    return write
+
+
+def amplifier_views(amp, source, folders):
+    """Plan and draw an amplifier, and return the views of its cells, abstract and joints report."""
+    netlist_folder, gds_folder, lef_folder = folders
+    stem = Path(source).stem
+    bias_text = bias.subcircuit(amp.bias, source)
+    plan = assembly.plan(amp, bias_text, bias.NAME)
+    lengths = plan.lengths()
+    joints = netlists.Joints(tuple(lengths))
+    _, unit_names = netlists.units(amp, joints)
+    top = assembly.draw(plan, unit_names)
+
+    # Write every signed-off cell's netlist and layout
+    views = []
+    for name, text in netlists.cell_netlists(amp, source, joints).items():
+        views.append(View(netlist_folder / f"{name}.spice", name, _text_writer(text), stem))
+        views.append(View(gds_folder / f"{name}.gds", name, _gds_writer(plan.layout, name), stem))
+
+    # Write the abstract and joints report
+    abstract = lef.text(plan.layout, top.cell, assembly.PORTS)
+    views.append(View(lef_folder / f"{amp.name}.lef", amp.name, _text_writer(abstract), stem))
+    wires = [(wire.cell, wire.segment, wire.start, wire.end, wire.length) for wire in plan.wires]
+    loops = {name: probe.loop_length for name, probe in plan.probes.items()}
+    report = netlists.report_text(amp, source, unit_names, lengths, plan.taps, wires, loops)
+    views.append(View(netlists.report_path(netlist_folder, amp), amp.name, _text_writer(report), stem))
+    box = top.cell.dbbox()
+    print(f"generate: {amp.name}: {len(amp.cells)} unit cells ({', '.join(dict.fromkeys(unit_names))}), "
+          f"{box.width():.2f} x {box.height():.2f} um = {box.width() * box.height() / 1e6:.4f} mm2", flush=True)
+    return views
+
+
+def generate(paths, out):
+    """Write the views of every cell file and amplifier; on any failure the earlier views stay."""
+    designs, shared = read_designs(paths)
+    folders = (out_folder(out, "netlists"), out_folder(out, "gds"), out_folder(out, "lef"))
+
+    # Gather every view, then write each under a temporary name
+    views = []
     try:
-        for source, cells in designs:
-            for cell in cells:
-                spice = netlists / f"{cell.name}.spice"
-                gds = layouts / f"{cell.name}.gds"
-                temporary = (staged(spice), staged(gds))
-                written.append((temporary, (spice, gds), cell))
-                try:
-                    write_cell(cell, source, *temporary)
-                except (ValueError, RuntimeError) as error:
-                    raise ViewError(f"{Path(source).stem}: cell {cell.name}: {error}") from None
+        for source, item in designs:
+            stem = Path(source).stem
+            try:
+                if isinstance(item, description.Amplifier):
+                    views += amplifier_views(item, source, folders)
+                else:
+                    for cell in item:
+                        views += cell_views(cell, source, *folders[:2])
+            except (ValueError, RuntimeError) as error:
+                raise ViewError(f"{stem}: {error}") from None
+        views = _unique(views, shared)
+        for view in views:
+            paths = view.path if isinstance(view.path, tuple) else (view.path,)
+            temporary = tuple(staged(path) for path in paths)
+            try:
+                view.write(temporary if isinstance(view.path, tuple) else temporary[0])
+            except (ValueError, RuntimeError) as error:
+                raise ViewError(f"{view.source}: cell {view.cell}: {error}") from None
     except BaseException:
-        for temporary, _, _ in written:
-            for path in temporary:
-                path.unlink(missing_ok=True)
+        for view in views:
+            paths = view.path if isinstance(view.path, tuple) else (view.path,)
+            for path in paths:
+                staged(path).unlink(missing_ok=True)
         raise
 
     # Rename them once all are written
-    for temporary, final, cell in written:
-        names = []
-        for path, target in zip(temporary, final):
-            if path.exists():
-                os.replace(path, target)
-                names.append(str(target))
-        print(f"generate: {cell.name}: {summary(cell)}, {', '.join(names)}", flush=True)
-    return [cell for _, _, cell in written]
+    for view in views:
+        paths = view.path if isinstance(view.path, tuple) else (view.path,)
+        for path in paths:
+            os.replace(staged(path), path)
+        print(f"generate: {view.cell}: {', '.join(str(path) for path in paths)}", flush=True)
+    return [view.cell for view in views]
+
+
+def _unique(views, shared):
+    """The views less the second copy of each shared gain cell; any other file written twice is an error."""
+    seen = {}
+    kept = []
+    for view in views:
+        paths = view.path if isinstance(view.path, tuple) else (view.path,)
+        taken = [path for path in paths if path in seen]
+        if taken and view.cell not in shared:
+            raise ViewError(f"{taken[0]} would be written for both {seen[taken[0]]} and {view.cell}")
+        if taken:
+            continue
+        for path in paths:
+            seen[path] = view.cell
+        kept.append(view)
+    return kept

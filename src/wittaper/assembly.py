@@ -1,0 +1,764 @@
+# Amplifier layout
+
+import math
+from dataclasses import dataclass, field
+
+from . import kit, layout, spiral
+from .description import SEGMENTS
+from .draw import GRID, Canvas, snap, snap_up
+from .bias_layout import draw as draw_bias
+
+# Clearances (um)
+SPACE = 2.0
+BAND_MARGIN = 1.0
+STUB_WIDTH = 6.0
+STUB_CLEARANCE = 5.0
+EDGE = 1.0
+
+# Rails, strip and bus
+VSS_WIDTH = 10.0
+VDD_WIDTH = 6.0
+VGB_WIDTH = 2.0
+RAIL_GAP = 2.0
+STRIP_WIDTH = 10.0
+BUS_WIDTH = 10.0
+STACK = 2.2
+PIN_DEPTH = 3.0
+
+# Gate stack under the coupling plate, drain stack beside its pin
+STACK_DEPTH = 3.4
+DRAIN_GAP = 0.2
+
+# Block pins
+PORTS = {"RFIN": ("INPUT", "SIGNAL"), "RFOUT": ("OUTPUT", "SIGNAL"), "VDD": ("INOUT", "POWER"),
+         "IBIAS": ("INPUT", "SIGNAL"), "VSS": ("INOUT", "GROUND")}
+
+# Line and side of each segment; the spirals below their line are drawn upside down
+ROWS = {"gate_left": ("gate", -1), "gate_right": ("gate", 1), "drain_left": ("drain", 1),
+        "drain_right": ("drain", -1)}
+
+# Joints inside a unit cell, and to the next one
+INNER = {"gate_left": "gate_right", "drain_left": "drain_right"}
+NEXT = {"gate_right": "gate_left", "drain_right": "drain_left"}
+
+
+class AssemblyError(ValueError):
+    """An amplifier that this floorplan cannot draw; names the part."""
+
+
+# Spirals
+
+@dataclass(frozen=True)
+class Placed:
+    """One spiral placed in a unit cell, centre at (x, y); flipped spirals have their leads upward."""
+
+    segment: str
+    item: object
+    x: float
+    y: float
+    flipped: bool
+    half: float
+    leads: dict
+
+    @property
+    def edge(self):
+        """y of the marking's edge that the leads cross."""
+        return self.y + self.half if self.flipped else self.y - self.half
+
+    def lead(self, name):
+        x1, y1, x2, y2 = self.leads[name]
+        if self.flipped:
+            y1, y2 = -y2, -y1
+        return (self.x + x1, self.y + y1, self.x + x2, self.y + y2)
+
+    def centre(self, name):
+        box = self.lead(name)
+        return (box[0] + box[2]) / 2
+
+
+_SHAPES = {}
+
+
+def spiral_facts(item):
+    """Marking half-size and lead boxes (um, spiral frame) of a spiral, drawn once."""
+    if item not in _SHAPES:
+        shape, _, leads = spiral.shapes(item)
+        _SHAPES[item] = (shape.marking * GRID, {name: tuple(value * GRID for value in box)
+                                                for name, box in leads.items()})
+    return _SHAPES[item]
+
+
+# Gain cell probe
+
+@dataclass(frozen=True)
+class GainProbe:
+    """Where a drawn gain cell is joined to the unit cell (um, gain cell frame)."""
+
+    name: str
+    box: tuple
+    gate_plate: tuple
+    ground_plate: tuple
+    drain: tuple
+    supply: tuple
+    bias: tuple
+    loop: tuple
+
+    @property
+    def loop_length(self):
+        return sum(abs(x2 - x1) + abs(y2 - y1) for (x1, y1), (x2, y2) in zip(self.loop, self.loop[1:]))
+
+
+def _pins(canvas, metal):
+    """{text: pin box} of one metal's labels in a canvas."""
+    import klayout.db as db
+
+    boxes = [shape.dbox for shape in canvas.cell.shapes(canvas.layer(metal, "pin")).each()]
+    found = {}
+    for shape in canvas.cell.shapes(canvas.layer(metal, "text")).each():
+        if not shape.is_text():
+            continue
+        spot = db.DPoint(shape.dtext.x, shape.dtext.y)
+        for box in boxes:
+            if box.contains(spot):
+                found[shape.dtext.string] = (box.left, box.bottom, box.right, box.top)
+    return found
+
+
+def probe_gain(layout_object, gain):
+    """Draw one gain cell into a layout and measure its joins."""
+    import klayout.db as db
+
+    canvas = layout.gain_cell(layout_object, gain)
+    cell = canvas.cell
+    scale = layout_object.dbu
+
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(layout_object.layer(*kit.layer(name))))
+
+    def box(item):
+        bbox = item.bbox()
+        return (bbox.left * scale, bbox.bottom * scale, bbox.right * scale, bbox.top * scale)
+
+    pins = {**_pins(canvas, "Metal1"), **_pins(canvas, "Metal2"), **_pins(canvas, "Metal5")}
+    for net in ("G", "D", "VDD", "VGB", "VSS"):
+        if net not in pins:
+            raise AssemblyError(f"{gain.name}: the gain cell has no {net} pin")
+
+    def touching(name, net):
+        x1, y1, x2, y2 = pins[net]
+        spot = db.Region(db.Box(round(x1 / scale), round(y1 / scale), round(x2 / scale), round(y2 / scale)))
+        return region(name).merged().interacting(spot)
+
+    # Take the largest Metal5 off the gate's net as the bypass plate
+    metal5 = region("Metal5").merged()
+    gate = touching("Metal5", "G")
+    pieces = sorted((metal5 - gate).each(), key=lambda polygon: polygon.area(), reverse=True)
+    if gate.is_empty() or not pieces:
+        raise AssemblyError(f"{gain.name}: the coupling and bypass plates were not found on Metal5")
+
+    # Take the common-gate gate's Metal2 line from the loop's second and third points
+    loop = tuple(canvas.bypass_loop)
+    (x1, y1), (x2, y2) = loop[1], loop[2]
+    supply = (min(x1, x2) - 0.3, y1 - 0.3, max(x1, x2) + 0.3, y1 + 0.3)
+    return GainProbe(name=gain.name, box=box(cell.dbbox().to_itype(scale)), gate_plate=box(gate),
+                     ground_plate=box(pieces[0]), drain=pins["D"], supply=supply, bias=pins["VGB"], loop=loop)
+
+
+# Floorplan
+
+@dataclass
+class Wire:
+    """One drawn piece of line, with the segment whose series inductance carries it."""
+
+    cell: int
+    segment: str
+    start: str
+    end: str
+    length: float
+
+
+@dataclass
+class Plan:
+    """Positions of every part of the amplifier, in um; unit cells have their slit at x = 0 and the
+    gate line at y = 0, and cell k's slit lies at slits[k] in the block."""
+
+    amplifier: object
+    probes: dict
+    spirals: list
+    slits: list
+    half_pitch: float
+    gate_band: float
+    drain_band: float
+    drain_y: float
+    rail_y: float
+    gain_y: float
+    gain_x: dict
+    wires: list = field(default_factory=list)
+    taps: list = field(default_factory=list)
+    layout: object = None
+    bias: tuple = None
+    parts: dict = field(default_factory=dict)
+
+    def lengths(self):
+        """{cell index: {segment: drawn length}} of the line wiring that each segment carries."""
+        found = [{name: 0.0 for name in SEGMENTS} for _ in self.amplifier.cells]
+        for wire in self.wires:
+            found[wire.cell][wire.segment] += wire.length
+        return found
+
+
+def _gap(spiral_item):
+    """Half-gap between a spiral's two leads (um)."""
+    _, leads = spiral_facts(spiral_item)
+    return -leads["LA"][2]
+
+
+def plan(amplifier, bias_text, bias_name):
+    """Place every part of an amplifier and measure its joints. The gain cells and the bias cell are
+    drawn here, into the plan's layout, because their sizes set the floorplan."""
+    from .draw import new_layout
+
+    layout_object = new_layout()
+    probes = {}
+    for gain in amplifier.gain_cells():
+        probes[gain.name] = probe_gain(layout_object, gain)
+    bias_canvas, bias_ports = draw_bias(layout_object, bias_text, bias_name)
+
+    # Size each line's band for its widest spiral
+    widths = {line: max(getattr(cell, name).spiral.width for cell in amplifier.cells for name in SEGMENTS
+                        if ROWS[name][0] == line) for line in ("gate", "drain")}
+    bands = {line: widths[line] / 2 + BAND_MARGIN for line in widths}
+    halves = {name: max(spiral_facts(getattr(cell, name).spiral)[0] for cell in amplifier.cells)
+              for name in SEGMENTS}
+
+    # Alternate spirals across each line, so that each LB lead faces the next LA lead
+    slit = STUB_WIDTH / 2 + STUB_CLEARANCE
+    widest = max(probe.box[2] - probe.box[0] for probe in probes.values())
+    half_pitch = snap_up(max(halves["gate_right"] + slit, halves["drain_right"] + slit,
+                             halves["gate_left"] + SPACE / 2, halves["drain_left"] + SPACE / 2,
+                             widest / 2 + SPACE))
+    offsets = {}
+    for name in ("gate_left", "drain_left"):
+        gap = max(_gap(getattr(cell, name).spiral) for cell in amplifier.cells)
+        offsets[name] = snap_up(max(slit - gap, gap - STUB_WIDTH / 2, 0.0))
+
+    # Stack rails and gain cells in the channel
+    rail_y = snap_up(bands["gate"] + 2 * halves["gate_right"] + SPACE)
+    drop = max(probe.gate_plate[1] for probe in probes.values()) - STACK_DEPTH
+    gain_y = snap_up(rail_y + VSS_WIDTH + RAIL_GAP - drop)
+    top = max(probe.box[3] for probe in probes.values())
+    channel_top = gain_y + top + SPACE
+    drain_y = snap_up(channel_top + SPACE + 2 * halves["drain_right"] + bands["drain"])
+
+    # Place the spirals of every cell
+    spirals = []
+    for cell in amplifier.cells:
+        placed = {}
+        for name in SEGMENTS:
+            item = getattr(cell, name).spiral
+            half, leads = spiral_facts(item)
+            line, side = ROWS[name]
+            band_y = 0.0 if line == "gate" else drain_y
+            x = -offsets[name] if name in offsets else half_pitch
+            y = band_y + side * (bands[line] + half)
+            placed[name] = Placed(name, item, x, y, side < 0, half, leads)
+        spirals.append(placed)
+
+    # Centre each gain cell's drain stack on the slit
+    gain_x = {name: -snap(probe.drain[2] + DRAIN_GAP + STACK / 2) for name, probe in probes.items()}
+    slits = [2 * half_pitch * index for index in range(len(amplifier.cells))]
+    result = Plan(amplifier, probes, spirals, slits, half_pitch, bands["gate"], bands["drain"], drain_y, rail_y,
+                  gain_y, gain_x, layout=layout_object)
+    result.bias = (bias_canvas, bias_ports)
+    _outline(result, halves, offsets)
+    _measure(result)
+    return result
+
+
+def _join(plan_, cell, first, second):
+    """Length of the joint from the LB lead of one spiral to the LA lead of another (um)."""
+    one = plan_.spirals[cell][first]
+    other_cell, other = second
+    two = plan_.spirals[other_cell][other]
+    band = 0.0 if ROWS[first][0] == "gate" else plan_.drain_y
+    start = plan_.slits[cell] + one.centre("LB")
+    end = plan_.slits[other_cell] + two.centre("LA")
+    return abs(one.edge - band) + abs(end - start) + abs(two.edge - band)
+
+
+def _measure(plan_):
+    """Every joint and lead of both lines, and each cell's taps."""
+    count = len(plan_.amplifier.cells)
+    for index in range(count):
+        for first, second in INNER.items():
+            plan_.wires.append(Wire(index, first, f"{first} LB", f"{second} LA",
+                                    _join(plan_, index, first, (index, second))))
+        for first, second in NEXT.items():
+            if index + 1 < count:
+                plan_.wires.append(Wire(index, first, f"{first} LB", f"cell {index + 2} {second} LA",
+                                        _join(plan_, index, first, (index + 1, second))))
+    for index, cell in enumerate(plan_.amplifier.cells):
+        probe = plan_.probes[cell.gain.name]
+        gx, gy = plan_.gain_x[probe.name], plan_.gain_y
+        gate_x = _tab_x(probe, gx)
+        gate_y = gy + probe.gate_plate[1] - STACK_DEPTH + STACK / 2
+        drain_y = gy + (probe.drain[1] + probe.drain[3]) / 2
+        spirals = plan_.spirals[index]
+        plan_.taps.append({
+            "gate": abs(gate_x) + gate_y - spirals["gate_left"].item.width / 2,
+            "drain": plan_.drain_y - spirals["drain_left"].item.width / 2 - drain_y})
+
+
+def _tab_x(probe, gx):
+    """x of the gate's stack under the coupling plate, at the slit where the plate reaches it."""
+    return min(-gx, probe.gate_plate[2] - STACK / 2 - 0.6) + gx
+
+
+# Drawing helpers
+
+def _copy_spiral(canvas, placed, x0=0.0):
+    """Draw a spiral in place: drawn once into a scratch cell, then copied turned into the canvas."""
+    import klayout.db as db
+
+    scratch = Canvas(canvas.layout, f"{canvas.cell.name}_{placed.segment}_scratch")
+    spiral.draw(scratch, placed.item)
+    transform = db.DCplxTrans(1.0, 0.0, placed.flipped, x0 + placed.x, placed.y).to_itrans(canvas.layout.dbu)
+    for index in canvas.layout.layer_indexes():
+        shapes = scratch.cell.shapes(index)
+        if not shapes.is_empty():
+            canvas.cell.shapes(index).insert(shapes, transform)
+    canvas.layout.delete_cell(scratch.cell.cell_index())
+
+
+def _lead_pad(canvas, placed, name, band_y, height):
+    """TopMetal1 from the lead's marking edge across the band, a TopMetal2 pad on it, and TopVia2 cuts."""
+    x1, _, x2, _ = placed.lead(name)
+    low, high = band_y - height / 2, band_y + height / 2
+    edge = placed.edge
+    canvas.rect("TopMetal1", x1, min(edge, low), x2, max(edge, high))
+    canvas.rect("TopMetal2", x1, low, x2, high)
+    canvas.cuts("TopVia2", x1, low, x2, high)
+    return (x1, low, x2, high)
+
+
+def _text(canvas, metal, net, x, y):
+    text = canvas.db.DText(net, canvas.db.DTrans(x, y))
+    canvas.cell.shapes(canvas.layer(metal, "text")).insert(text)
+
+
+# Unit cell
+
+def unit_cell(plan_, name, index, gain_cells):
+    """Draw the unit cell of the amplifier's cell index under a name; return its canvas."""
+    canvas = Canvas(plan_.layout, name)
+    cell = plan_.amplifier.cells[index]
+    placed = plan_.spirals[index]
+    probe = plan_.probes[cell.gain.name]
+    a = plan_.half_pitch
+
+    # Draw spirals, leads and inner joints
+    pads = {}
+    for segment, item in placed.items():
+        _copy_spiral(canvas, item)
+        line = ROWS[segment][0]
+        band_y = 0.0 if line == "gate" else plan_.drain_y
+        for lead in ("LA", "LB"):
+            pads[segment, lead] = _lead_pad(canvas, item, lead, band_y, item.item.width)
+    for first, second in INNER.items():
+        start, end = pads[first, "LB"], pads[second, "LA"]
+        height = placed[first].item.width
+        band_y = (start[1] + start[3]) / 2
+        canvas.rect("TopMetal2", start[0], band_y - height / 2, end[2], band_y + height / 2)
+
+    # Place the gain cell
+    gx, gy = plan_.gain_x[cell.gain.name], plan_.gain_y
+    canvas.place(gain_cells[cell.gain.name], gx, gy)
+    joins = _gain_joins(canvas, plan_, probe, gx, gy)
+
+    # Run the stubs to both lines
+    half = STUB_WIDTH / 2
+    gate_band_top = placed["gate_left"].item.width / 2
+    canvas.rect("TopMetal2", -half, gate_band_top - 1.0, half, joins["gate"][3])
+    canvas.rect("TopMetal2", min(-half, joins["gate"][0]), joins["gate"][1], max(half, joins["gate"][2]),
+                joins["gate"][3])
+    drain_band_bottom = plan_.drain_y - placed["drain_left"].item.width / 2
+    canvas.rect("TopMetal2", -half, joins["drain"][1], half, drain_band_bottom + 1.0)
+    canvas.rect("TopMetal2", min(-half, joins["drain"][0]), joins["drain"][1], max(half, joins["drain"][2]),
+                joins["drain"][3])
+
+    # Draw the rails
+    rails = _rails(canvas, plan_, -a, a)
+
+    # Label ports and inner nets
+    canvas.pin("TopMetal2", "GL", *pads["gate_left", "LA"])
+    canvas.pin("TopMetal2", "GR", *pads["gate_right", "LB"])
+    canvas.pin("TopMetal2", "DL", *pads["drain_left", "LA"])
+    canvas.pin("TopMetal2", "DR", *pads["drain_right", "LB"])
+    for net in ("VGB", "VDD", "VSS"):
+        metal, box = rails[net]
+        canvas.pin(metal, net, box[0], box[1], box[0] + 2.0, box[3])
+    gate_pad = pads["gate_left", "LB"]
+    _text(canvas, "TopMetal2", "G", (gate_pad[0] + gate_pad[2]) / 2, (gate_pad[1] + gate_pad[3]) / 2)
+    drain_pad = pads["drain_left", "LB"]
+    _text(canvas, "TopMetal2", "D", (drain_pad[0] + drain_pad[2]) / 2, (drain_pad[1] + drain_pad[3]) / 2)
+    return canvas
+
+
+def _rails(canvas, plan_, x1, x2):
+    """The channel's rails from x1 to x2: {net: (metal, box)} of the metal that carries each port."""
+    y = plan_.rail_y
+    vss = (x1, y, x2, y + VSS_WIDTH)
+    canvas.rect("Metal5", *vss)
+    canvas.rect("TopMetal1", *vss)
+    _along(canvas, "TopVia1", vss)
+    vdd = (x1, y, x2, y + VDD_WIDTH)
+    canvas.rect("Metal4", *vdd)
+    vgb = (x1, y + 1.0, x2, y + 1.0 + VGB_WIDTH)
+    canvas.rect("Metal3", *vgb)
+    return {"VSS": ("TopMetal1", vss), "VDD": ("Metal4", vdd), "VGB": ("Metal3", vgb)}
+
+
+def _along(canvas, via, box, pitch=20.0):
+    """Cuts in short groups along a long box, so that the arrays stay small."""
+    x1, y1, x2, y2 = box
+    x = x1
+    while x + 2.0 <= x2:
+        canvas.cuts(via, x, y1, min(x + 4.0, x2), y2)
+        x += pitch
+
+
+def _gain_joins(canvas, plan_, probe, gx, gy):
+    """Stacks and straps from a placed gain cell to the stubs and rails; return the stub pads."""
+    rail = plan_.rail_y
+
+    # Stack the drain up to TopMetal2
+    d1, d2, d3, d4 = probe.drain
+    middle = (d2 + d4) / 2
+    stack = (gx + d3 + DRAIN_GAP, gy + middle - STACK / 2 - 0.4,
+             gx + d3 + DRAIN_GAP + STACK, gy + middle + STACK / 2 + 0.4)
+    canvas.rect("Metal2", gx + d1, gy + d2, stack[2], gy + d4)
+    canvas.stack("Metal2", "TopMetal2", *stack)
+    drain = stack
+
+    # Stack the coupling plate up to TopMetal2
+    plate_bottom = gy + probe.gate_plate[1]
+    tab_x = _tab_x(probe, gx)
+    tab = (tab_x - STACK / 2, plate_bottom - STACK_DEPTH, tab_x + STACK / 2, plate_bottom)
+    canvas.rect("Metal5", *tab)
+    gate = (tab[0], tab[1], tab[2], tab[1] + STACK)
+    canvas.stack("Metal5", "TopMetal2", *gate)
+
+    # Strap the bypass plate to VSS
+    _, ground_bottom, ground_right, _ = probe.ground_plate
+    strap_x = gx + ground_right - 6.0
+    canvas.rect("Metal5", strap_x - 2.0, rail + 1.0, strap_x + 2.0, gy + ground_bottom + 1.0)
+
+    # Strap the common-gate gate to VDD, clear of the top-plate island at the line's end
+    _, line_bottom, line_right, line_top = probe.supply
+    supply_x = gx + line_right - 0.3 - 4.0
+    supply_y = gy + (line_bottom + line_top) / 2
+    canvas.rect("Metal2", supply_x - 0.3, supply_y - 0.3, supply_x + 0.3, supply_y + 0.3)
+    canvas.stack("Metal2", "Metal4", supply_x - 0.3, supply_y - 0.3, supply_x + 0.3, supply_y + 0.3)
+    canvas.rect("Metal4", supply_x - 0.5, rail + 1.0, supply_x + 0.5, supply_y + 0.3)
+
+    # Strap the bias resistor to VGB
+    b1, b2, b3, b4 = probe.bias
+    bias_x, bias_y = gx + (b1 + b3) / 2, gy + (b2 + b4) / 2
+    pad = (bias_x - 0.2, bias_y - 0.3, bias_x + 0.2, bias_y + 0.3)
+    canvas.stack("Metal1", "Metal3", *pad)
+    canvas.rect("Metal3", bias_x - 0.3, rail + 1.0, bias_x + 0.3, pad[3])
+    return {"gate": gate, "drain": drain}
+
+
+# Block outline: strip, terminations and the bottom region
+
+def _columns(total, damped, width, pitch):
+    """Plates a row of the decoupling array, the most that fit the width: the damped plates all in the last
+    row beside a direct one. Where none fits, the fewest that do, and the array sets the block's width."""
+    fitting = min(total, max(1, int(width // pitch)))
+    for columns in [*range(fitting, 0, -1), *range(fitting + 1, total + 1)]:
+        rows = math.ceil(total / columns)
+        last = total - (rows - 1) * columns
+        if last > damped:
+            return columns
+    raise AssemblyError(f"decoupling: no arrangement of {total} plates puts the {damped} damped plates in the "
+                        f"last row beside a direct one")
+
+
+def _outline(plan_, halves, offsets):
+    """Place the strip, the terminations, the decoupling array, the bias cell and the pins."""
+    amplifier = plan_.amplifier
+    first, last = plan_.spirals[0], plan_.spirals[-1]
+    parts = plan_.parts
+
+    # Place the strip left of the first outer gate spiral
+    strip_right = snap(first["gate_left"].x - first["gate_left"].half - SPACE)
+    parts["strip"] = (strip_right - STRIP_WIDTH, strip_right)
+    left = strip_right - STRIP_WIDTH - EDGE
+    left = min(left, first["drain_left"].x - first["drain_left"].half - SPACE)
+
+    # Place both terminations
+    gate_lead = last["gate_right"].lead("LB")
+    parts["gate_end"] = snap(plan_.slits[-1] + gate_lead[2] + 3.0 + STACK)
+    drain_lead = first["drain_left"].lead("LA")
+    probe = plan_.probes[amplifier.cells[0].gain.name]
+    parts["drain_end"] = snap(min(drain_lead[0] - 3.0 - STACK,
+                                  plan_.gain_x[probe.name] + probe.box[0] - 3.0 - STACK))
+    right = max(plan_.slits[-1] + spiral_.x + spiral_.half for spiral_ in last.values())
+    right = max(right, parts["gate_end"] + 4.0) + EDGE
+
+    # Place the VSS bus, the decoupling array and the bias cell
+    lowest = min(cell["gate_left"].y - cell["gate_left"].half for cell in plan_.spirals)
+    bus_top = snap(lowest - SPACE)
+    parts["bus"] = (bus_top - BUS_WIDTH, bus_top)
+    decoupling = amplifier.decoupling
+    plate = decoupling.plate
+    pitch = (plate.width + 1.2, plate.length + 1.2)
+    grid_x = snap(strip_right + 1.0 + 0.6)
+    bias_canvas, _ = plan_.bias
+    bias_box = bias_canvas.cell.dbbox()
+    total = decoupling.direct + decoupling.damped
+    columns = _columns(total, decoupling.damped, right - grid_x - bias_box.width() - 8.0, pitch[0])
+    rows = math.ceil(total / columns)
+    parts["grid"] = (grid_x, bus_top - BUS_WIDTH - 0.6, columns, pitch)
+    grid_bottom = bus_top - BUS_WIDTH - rows * pitch[1]
+    bias_x = snap(grid_x - 0.6 + columns * pitch[0] + 6.0 - bias_box.left)
+    bias_y = snap(bus_top - BUS_WIDTH - 1.0 - bias_box.top)
+    parts["bias_at"] = (bias_x, bias_y)
+    right = max(right, bias_x + bias_box.right + EDGE)
+    parts["damper_y"] = snap(grid_bottom - 3.0)
+    parts["edges"] = (snap(left), snap_up(right))
+
+    # Keep each half of the damper under its plate
+    damper = decoupling.damper
+    if damper.width / 2 > plate.width + 0.6 - 1.0:
+        raise AssemblyError(f"decoupling.damper: {damper.width:g} um is wider than the two plates that it joins "
+                            f"allow ({2 * (plate.width - 0.4):g} um)")
+
+    # Measure the end leads
+    count = len(amplifier.cells)
+    x_left, x_right = parts["edges"]
+    plan_.wires.append(Wire(0, "gate_left", "RFIN pin", "gate_left LA",
+                            first["gate_left"].centre("LA") - x_left + abs(first["gate_left"].edge)))
+    plan_.wires.append(Wire(count - 1, "gate_right", "gate_right LB", "gate termination",
+                            parts["gate_end"] - plan_.slits[-1] - last["gate_right"].centre("LB")
+                            + abs(last["gate_right"].edge)))
+    plan_.wires.append(Wire(0, "drain_left", "drain termination", "drain_left LA",
+                            first["drain_left"].centre("LA") - parts["drain_end"]
+                            + abs(first["drain_left"].edge - plan_.drain_y)))
+    plan_.wires.append(Wire(count - 1, "drain_right", "drain_right LB", "RFOUT pin",
+                            x_right - plan_.slits[-1] - last["drain_right"].centre("LB")
+                            + abs(last["drain_right"].edge - plan_.drain_y)))
+
+
+def _fill(canvas, via, box, group=4.0, pitch=12.0):
+    """Cuts in small square groups over a large box."""
+    x1, y1, x2, y2 = box
+    x = x1
+    while x + 1.5 <= x2:
+        y = y1
+        while y + 1.5 <= y2:
+            canvas.cuts(via, x, y, min(x + group, x2), min(y + group, y2))
+            y += pitch
+        x += pitch
+
+
+def _termination(canvas, spec, x, band_y, lower_top, down_to):
+    """A termination resistor under its lead's stack at (x, band_y); its lower end is stacked from
+    Metal1 up to the metal down_to names, and that stack's box is returned."""
+    pins = layout.resistor(canvas, spec, 0, 1, x, band_y - STACK / 2 + 0.18)
+    upper, lower = pins[1], pins[0]
+    half = max(upper.width() / 2, STACK / 2)
+    canvas.stack("Metal1", "TopMetal2", x - half, band_y - STACK / 2, x + half, band_y + STACK / 2)
+    stack = (x - half, lower_top - STACK, x + half, lower_top)
+    canvas.rect("Metal1", lower.left, stack[1], lower.right, lower.top)
+    canvas.stack("Metal1", down_to, *stack)
+    return stack
+
+
+def draw(plan_, unit_names):
+    """Draw the unit cells and the top cell of a planned amplifier into its layout; return the top canvas.
+
+    unit_names gives each cell's unit cell name, as the netlist names them."""
+    amplifier = plan_.amplifier
+    gain_cells = {name: plan_.layout.cell(name) for name in plan_.probes}
+    units = {}
+    for index, name in enumerate(unit_names):
+        if name not in units:
+            units[name] = unit_cell(plan_, name, index, gain_cells)
+    top = Canvas(plan_.layout, amplifier.name)
+    parts = plan_.parts
+    x_left, x_right = parts["edges"]
+    count = len(amplifier.cells)
+    a = plan_.half_pitch
+
+    # Place unit cells and join them
+    for index, name in enumerate(unit_names):
+        top.place(units[name].cell, plan_.slits[index], 0.0)
+    for index in range(count - 1):
+        for first, second, band_y, net in (("gate_right", "gate_left", 0.0, f"g{index + 1}"),
+                                           ("drain_right", "drain_left", plan_.drain_y, f"d{index + 1}")):
+            start = plan_.spirals[index][first]
+            end = plan_.spirals[index + 1][second]
+            x1 = plan_.slits[index] + start.lead("LB")[0]
+            x2 = plan_.slits[index + 1] + end.lead("LA")[2]
+            height = start.item.width
+            top.rect("TopMetal2", x1, band_y - height / 2, x2, band_y + height / 2)
+            _text(top, "TopMetal2", net, (x1 + x2) / 2, band_y)
+
+    # Draw the input lead and gate termination
+    first, last = plan_.spirals[0], plan_.spirals[-1]
+    width = first["gate_left"].item.width
+    entry = first["gate_left"].lead("LA")[2]
+    top.rect("TopMetal2", x_left, -width / 2, entry, width / 2)
+    top.pin("TopMetal2", "RFIN", x_left, -width / 2, x_left + PIN_DEPTH, width / 2)
+    width = last["gate_right"].item.width
+    lead = plan_.slits[-1] + last["gate_right"].lead("LB")[0]
+    gate_end = parts["gate_end"]
+    top.rect("TopMetal2", lead, -width / 2, gate_end + STACK, width / 2)
+    _text(top, "TopMetal2", "gend", gate_end, 0.0)
+    sink = _termination(top, amplifier.termination.gate, gate_end, 0.0, -STACK / 2 - 1.7, "TopMetal1")
+    _, bus_top = parts["bus"]
+    _vertical(top, ("Metal5", "TopMetal1"), (sink[0], bus_top - 1.0, sink[2], sink[3]))
+
+    # Draw the output lead and drain termination
+    width = last["drain_right"].item.width
+    lead = plan_.slits[-1] + last["drain_right"].lead("LB")[0]
+    top.rect("TopMetal2", lead, plan_.drain_y - width / 2, x_right, plan_.drain_y + width / 2)
+    top.pin("TopMetal2", "RFOUT", x_right - PIN_DEPTH, plan_.drain_y - width / 2, x_right, plan_.drain_y + width / 2)
+    width = first["drain_left"].item.width
+    entry = first["drain_left"].lead("LA")[2]
+    drain_end = parts["drain_end"]
+    top.rect("TopMetal2", drain_end - STACK, plan_.drain_y - width / 2, entry, plan_.drain_y + width / 2)
+    _text(top, "TopMetal2", "dstart", drain_end, plan_.drain_y)
+    feed = _termination(top, amplifier.termination.drain, drain_end, plan_.drain_y,
+                        plan_.drain_y - STACK / 2 - 1.7, "Metal4")
+    top.rect("Metal4", feed[0], plan_.rail_y + 1.0, feed[2], feed[3])
+
+    # Feed the rails down the strip
+    strip_left, strip_right = parts["strip"]
+    _rails(top, plan_, strip_left, plan_.slits[0] - a)
+    _vertical(top, ("Metal5", "TopMetal1"), (strip_left, bus_top - 1.0, strip_right, plan_.rail_y))
+    for metal in ("Metal5", "TopMetal1"):
+        top.rect(metal, strip_left, plan_.rail_y, strip_right, plan_.rail_y + VSS_WIDTH)
+    _bottom(top, plan_)
+    _text(top, "Metal3", "VGB", strip_left + 2.0, plan_.rail_y + 2.0)
+
+    # Move the outline to the origin
+    box = top.cell.dbbox()
+    top.cell.transform(top.db.DTrans(-box.left, -box.bottom))
+    return top
+
+
+def _vertical(canvas, metals, box):
+    """Stacked metals over one box with TopVia1 groups between Metal5 and TopMetal1."""
+    for metal in metals:
+        canvas.rect(metal, *box)
+    if "Metal5" in metals and "TopMetal1" in metals:
+        _fill(canvas, "TopVia1", box)
+
+
+def _bottom(top, plan_):
+    """The VSS bus, decoupling array, damper and bias cell under the lower gate row, with the pins."""
+    parts = plan_.parts
+    amplifier = plan_.amplifier
+    decoupling = amplifier.decoupling
+    x_left, _ = parts["edges"]
+    strip_left, strip_right = parts["strip"]
+    bus_bottom, bus_top = parts["bus"]
+
+    # Keep the bus's TopMetal1 clear of the top plates below it
+    bus_right = parts["gate_end"] + STACK + 1.0
+    top.rect("Metal5", strip_left, bus_bottom, bus_right, bus_top)
+    top.rect("TopMetal1", strip_left, bus_bottom + 0.75, bus_right, bus_top)
+    _fill(top, "TopVia1", (strip_left, bus_bottom + 0.75, bus_right, bus_top))
+    top.pin("TopMetal2", "VSS", x_left, bus_bottom + 0.75, strip_left + 4.0, bus_top)
+    top.cuts("TopVia2", strip_left, bus_bottom + 0.75, strip_left + 4.0, bus_top)
+
+    # Abut the plates, and join top plates within each group
+    grid_x, grid_top, columns, pitch = parts["grid"]
+    plate = decoupling.plate
+    total = decoupling.direct + decoupling.damped
+    boxes = []
+    for index in range(total):
+        row, column = divmod(index, columns)
+        x = grid_x + column * pitch[0]
+        y = grid_top - plate.length - row * pitch[1]
+        boxes.append(layout.capacitor(top, plate, x, y))
+    groups = ["direct"] * decoupling.direct + ["damped"] * decoupling.damped
+    for index, box in enumerate(boxes):
+        row, column = divmod(index, columns)
+        for other in (index + 1, index + columns):
+            if other >= total or groups[other] != groups[index]:
+                continue
+            if other == index + 1 and column == columns - 1:
+                continue
+            mate = boxes[other]
+            if other == index + 1:
+                middle = (box[1] + box[3]) / 2
+                top.rect("TopMetal1", box[2] - 2.0, middle - 5.0, mate[0] + 2.0, middle + 5.0)
+            else:
+                middle = (box[0] + box[2]) / 2
+                top.rect("TopMetal1", middle - 5.0, mate[3] - 2.0, middle + 5.0, box[1] + 2.0)
+    first_damped = boxes[decoupling.direct]
+    _text(top, "TopMetal1", "damped", (first_damped[0] + first_damped[2]) / 2, (first_damped[1] + first_damped[3]) / 2)
+
+    # Stack VDD up to its pin and the first plate
+    stack = (strip_left, bus_bottom - 1.5 - 2 * STACK, strip_right, bus_bottom - 1.5)
+    top.stack("Metal4", "TopMetal2", *stack)
+    top.pin("TopMetal2", "VDD", x_left, stack[1], stack[0] + 2.0, stack[3])
+    top.rect("TopMetal2", x_left, stack[1], stack[2], stack[3])
+    first_box = boxes[0]
+    top.rect("TopMetal1", stack[0], stack[1], first_box[0] + 2.0, stack[3])
+
+    # Put the damper under the last direct and first damped plates
+    damper = decoupling.damper
+    direct_box, damped_box = boxes[decoupling.direct - 1], boxes[decoupling.direct]
+    middle = (direct_box[2] + damped_box[0]) / 2
+    damper_top = parts["damper_y"]
+    pins = layout.resistor(top, damper, 0, 1, middle, damper_top - 0.18)
+    upper, lower = pins[1], pins[0]
+    high = (upper.left, upper.bottom, middle - 1.0, upper.bottom + STACK)
+    top.rect("Metal1", upper.left, upper.bottom, upper.right, upper.top)
+    top.stack("Metal1", "TopMetal1", *high)
+    top.rect("TopMetal1", high[0], high[1], high[2], direct_box[1] + 2.0)
+    low = (middle + 1.0, lower.top - STACK, lower.right, lower.top)
+    top.rect("Metal1", lower.left, low[1], lower.right, lower.top)
+    top.stack("Metal1", "TopMetal1", *low)
+    top.rect("TopMetal1", low[0], low[1], low[2], damped_box[1] + 2.0)
+
+    # Place the bias cell and lead its ports out on Metal4
+    bias_canvas, ports = plan_.bias
+    bias_x, bias_y = parts["bias_at"]
+    top.place(bias_canvas.cell, bias_x, bias_y)
+    moved = {net: (box[0] + bias_x, box[1] + bias_y, box[2] + bias_x, box[3] + bias_y) for net, box in ports.items()}
+    out = bias_x + bias_canvas.cell.dbbox().left - 3.0
+    for net, box in moved.items():
+        top.rect("Metal4", out - 2.0, box[1], box[0] + 1.0, box[3])
+
+    # Strap VSS to the bus
+    vss = moved["VSS"]
+    top.rect("Metal5", out - 2.0, vss[1], out, bus_bottom + 1.0)
+    top.cuts("Via4", out - 2.0, vss[1], out, vss[3])
+
+    # Run VDD and VGB under the array to the strip
+    vdd = moved["VDD"]
+    top.rect("Metal4", strip_left, vdd[1], out - 2.0, vdd[3])
+    top.rect("Metal4", strip_left, vdd[1], strip_right, stack[3])
+    vgb = moved["VGB"]
+    top.cuts("Via3", out - 2.0, vgb[1], out, vgb[3])
+    top.rect("Metal3", strip_left + 1.0, vgb[1], out, vgb[3])
+    top.rect("Metal3", strip_left + 1.0, vgb[1], strip_left + 1.0 + VGB_WIDTH, plan_.rail_y + 1.0 + VGB_WIDTH)
+
+    # Run IBIAS under the array to its pin
+    ibias = moved["IBIAS"]
+    y = snap(vgb[1] - 8.0)
+    top.cuts("Via3", out - 2.0, ibias[1], out, ibias[3])
+    top.rect("Metal3", out - 2.0, y - 0.5, out, ibias[3])
+    top.rect("Metal3", x_left + 0.5, y - 0.5, out, y + 0.5)
+    pin = (x_left, y - STACK / 2, x_left + STACK + 0.5, y + STACK / 2)
+    top.stack("Metal3", "TopMetal2", pin[0] + 0.5, pin[1], pin[2], pin[3])
+    top.pin("TopMetal2", "IBIAS", *pin)
+
+    # Extend the strip's VDD lane to the bias line
+    top.rect("Metal4", strip_left, vdd[1], strip_right, plan_.rail_y + VDD_WIDTH)

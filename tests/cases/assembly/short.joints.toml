@@ -1,0 +1,16 @@
+# Joints report of one cell for an amplifier of five
+amplifier = "dist_amp"
+
+[[cell]]
+index = 1
+unit = "dist_amp_unit1"
+gate_left = 78.25
+gate_right = 65.53
+drain_left = 78.25
+drain_right = 65.53
+gate_tap = 149.14
+drain_tap = 145.83
+
+[[loop]]
+gain = "amp_cascode_w60"
+length = 134.39

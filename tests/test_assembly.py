@@ -1,0 +1,263 @@
+# Amplifier layout tests
+
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from wittaper import amplifier, assembly, bias, bias_layout, description, inductance, lef, views
+from wittaper.description import SEGMENTS
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "assembly"
+HAND = CASES / "hand.toml"
+
+
+def build(design):
+    """Plan and draw an amplifier; return the plan, its unit cell names and the top canvas."""
+    plan = assembly.plan(design, bias.subcircuit(design.bias), bias.NAME)
+    _, names = amplifier.units(design, amplifier.Joints(tuple(plan.lengths())))
+    return plan, names, assembly.draw(plan, names)
+
+
+@pytest.fixture(scope="module")
+def design():
+    return inductance.read_amplifier(HAND)
+
+
+@pytest.fixture(scope="module")
+def drawn(design):
+    return build(design)
+
+
+# Pins and outline
+
+def test_pins_lie_on_the_block_edge(drawn):
+    plan, _, top = drawn
+    box = top.cell.dbbox()
+    found = lef.pins(plan.layout, top.cell)
+    print(f"outline {box.width():.2f} x {box.height():.2f} um, pins {', '.join(sorted(found))}")
+    assert set(found) == set(assembly.PORTS)
+    for name, boxes in found.items():
+        for item in boxes:
+            print(f"  {name}: {item}")
+            assert min(abs(item.left - box.left), abs(item.right - box.right), abs(item.bottom - box.bottom),
+                       abs(item.top - box.top)) < 1e-6
+
+
+def test_abstract_covers_the_block_and_starts_at_the_origin(drawn):
+    plan, _, top = drawn
+    text = lef.text(plan.layout, top.cell, assembly.PORTS)
+    box = top.cell.dbbox()
+    print(text.splitlines()[8])
+    assert f"SIZE {box.width():.3f} BY {box.height():.3f} ;" in text
+    assert (box.left, box.bottom) == (0.0, 0.0)
+    assert all(f"LAYER {metal} ;" in text for metal in lef.METALS)
+
+
+def test_abstract_of_a_block_off_the_origin_fails(drawn):
+    plan, _, top = drawn
+    moved = plan.layout.create_cell("moved_block")
+    moved.insert(top.db.DCellInstArray(top.cell.cell_index(), top.db.DTrans(5.0, 0.0)))
+    with pytest.raises(lef.AbstractError, match="not at the origin"):
+        lef.text(plan.layout, moved, assembly.PORTS)
+
+
+def test_markings_keep_apart(drawn):
+    import klayout.db as db
+
+    plan, _, top = drawn
+    layout = plan.layout
+    markings = list(db.Region(top.cell.begin_shapes_rec(layout.layer(27, 0))).each_merged())
+    space = round(assembly.SPACE / layout.dbu)
+    close = sum(db.Region(first).separation_check(db.Region(second), space).count()
+                for index, first in enumerate(markings) for second in markings[index + 1:])
+    print(f"{len(markings)} markings, pairs closer than {assembly.SPACE} um: {close}")
+    assert len(markings) == 4 * len(plan.amplifier.cells)
+    assert close == 0
+
+
+# Joints, taps and loops against hand calculations
+
+def test_joints_by_hand(drawn):
+    # One-turn rings 15 um wide and 80.34 um across: marking half-size 40.17 + 15 + 10 = 65.17 um,
+    # lead centres 1.64 + 7.5 = 9.14 um off the ring's axis, bands 15 + 2 = 17 um wide. The cells
+    # repeat every 2 (65.17 + 3 + 5) = 146.34 um, and the outer rings sit 8 - 1.64 = 6.36 um before
+    # the slit. A joint runs 8.5 um to the band, along it between the lead centres, and 8.5 um back.
+    plan, _, _ = drawn
+    inner = 73.17 + 6.36 - 2 * 9.14 + 17
+    outer = 73.17 - 6.36 - 2 * 9.14 + 17
+    lengths = plan.lengths()
+    print(f"gate_left {lengths[1]['gate_left']:.3f} um (hand {inner:.3f}), "
+          f"gate_right {lengths[1]['gate_right']:.3f} um (hand {outer:.3f})")
+    assert plan.half_pitch == pytest.approx(73.17, abs=1e-9)
+    for index in range(1, len(lengths) - 1):
+        assert lengths[index]["gate_left"] == pytest.approx(inner, abs=0.01)
+        assert lengths[index]["drain_left"] == pytest.approx(inner, abs=0.01)
+        assert lengths[index]["gate_right"] == pytest.approx(outer, abs=0.01)
+        assert lengths[index]["drain_right"] == pytest.approx(outer, abs=0.01)
+
+
+def test_end_leads_are_carried_by_the_end_cells(drawn):
+    plan, names, _ = drawn
+    lengths = plan.lengths()
+    first, last = lengths[0], lengths[-1]
+    print(f"first cell {first}, last cell {last}, units {names}")
+    assert first["gate_left"] > lengths[1]["gate_left"] and first["drain_left"] > lengths[1]["drain_left"]
+    assert last["gate_right"] != lengths[1]["gate_right"] and last["drain_right"] != lengths[1]["drain_right"]
+    assert names[0] != names[1] and names[-1] != names[1] and len(set(names[1:-1])) == 1
+
+
+def test_taps_by_hand(drawn):
+    # The gate's stack sits 3.4 um under the coupling plate, whose Metal5 edge is 0.6 um under the gain
+    # cell's origin, 156.84 um up: its centre is 156.84 - 0.6 - 3.4 + 1.1 = 153.94 um, 7.5 um above
+    # which the joint ends; the stack is 2.7 um off the slit, where the plate ends.
+    plan, _, _ = drawn
+    gate = 2.7 + 153.94 - 7.5
+    print(f"gate tap {plan.taps[0]['gate']:.3f} um (hand {gate:.3f}), drain tap {plan.taps[0]['drain']:.3f} um")
+    assert plan.gain_y == pytest.approx(156.84, abs=1e-9)
+    assert plan.taps[0]["gate"] == pytest.approx(gate, abs=0.01)
+    assert 0.5 * gate < plan.taps[0]["drain"] < 1.5 * gate
+
+
+def test_bypass_loop_by_hand(drawn):
+    # Gain cell of 60 um in 10 um fingers under 26 um plates: the gate bar's centre is 2.85 um above the
+    # 33.8 um line, which runs 23.51 um to the damper; down 5.1 um to the island and 15.7 um to the plate's
+    # centre, 12.6 um to the Metal5 column, 22.39 um up it, 45.89 um along the ring's foot, 3.06 um up its
+    # side, and 3.29 um along the source strap.
+    plan, _, _ = drawn
+    hand = 2.85 + 23.51 + 1.24 + 1.06 + 2.8 + 15.7 + 12.6 + 22.39 + 45.89 + 3.06 + 3.29
+    length = plan.probes["amp_cascode_w60"].loop_length
+    print(f"bypass loop {length:.3f} um (hand {hand:.3f})")
+    assert length == pytest.approx(hand, abs=0.01)
+
+
+# Floorplan limits
+
+def test_pitch_follows_the_larger_ring_in_either_cell(design):
+    wide = description.Spiral(1, 15.0, 2.0, 100.0)
+    for order in ((wide, None), (None, wide)):
+        cells = list(design.cells[:2])
+        for index, item in enumerate(order):
+            if item is not None:
+                cells[index] = dataclasses.replace(cells[index], gate_right=description.Segment(item))
+        changed = dataclasses.replace(design, cells=tuple(cells))
+        plan = assembly.plan(changed, bias.subcircuit(changed.bias), bias.NAME)
+        half, _ = assembly.spiral_facts(wide)
+        print(f"wider ring in cell {order.index(wide) + 1}: half pitch {plan.half_pitch:.3f} um, "
+              f"marking half-size {half:.3f} um")
+        assert plan.half_pitch >= half + assembly.STUB_WIDTH / 2 + assembly.STUB_CLEARANCE
+
+
+# Five plates a row would leave two damped plates for the third row, so the array takes six and widens
+@pytest.mark.parametrize("total, damped, room, expected", [(12, 4, 7, 7), (12, 4, 6, 6), (12, 4, 5, 6),
+                                                            (8, 4, 8, 8), (8, 4, 4, 8)])
+def test_decoupling_rows(total, damped, room, expected):
+    width = room * 76.2 + 1.0
+    columns = assembly._columns(total, damped, width, 76.2)
+    rows = math.ceil(total / columns)
+    print(f"{total} plates, {damped} damped, {width:.1f} um: {columns} a row, {rows} rows")
+    assert columns == expected
+    assert total - (rows - 1) * columns > damped
+
+
+def test_decoupling_without_a_direct_plate_beside_the_damped_ones_fails():
+    with pytest.raises(assembly.AssemblyError, match="damped plates"):
+        assembly._columns(4, 4, 10 * 76.2, 76.2)
+
+
+@pytest.mark.parametrize("width, fits", [(149.2, True), (149.205, False)])
+def test_damper_as_wide_as_two_plates(design, width, fits):
+    # Each half of the damper stays under its 75 um plate, which the plate's Metal5 overhangs by 0.6 um,
+    # with 1 um to spare: 2 (75 + 0.6 - 1) = 149.2 um
+    damper = description.Resistor("rppd", width, 0.5)
+    changed = dataclasses.replace(design, decoupling=dataclasses.replace(design.decoupling, damper=damper))
+    print(f"damper {width} um wide: {'fits' if fits else 'refused'}")
+    if fits:
+        assembly.plan(changed, bias.subcircuit(changed.bias), bias.NAME)
+    else:
+        with pytest.raises(assembly.AssemblyError, match="wider than the two plates"):
+            assembly.plan(changed, bias.subcircuit(changed.bias), bias.NAME)
+
+
+# Joints report
+
+def test_report_reads_back(design, drawn, tmp_path):
+    plan, names, _ = drawn
+    wires = [(wire.cell, wire.segment, wire.start, wire.end, wire.length) for wire in plan.wires]
+    loops = {name: probe.loop_length for name, probe in plan.probes.items()}
+    path = tmp_path / "dist_amp.joints.toml"
+    path.write_text(amplifier.report_text(design, "test", names, plan.lengths(), plan.taps, wires, loops))
+    joints, read_loops = amplifier.read_report(path, design)
+    print(f"read {len(joints.lengths)} cells and loops {read_loops}")
+    for found, wanted in zip(joints.lengths, plan.lengths()):
+        for name in SEGMENTS:
+            assert found[name] == pytest.approx(wanted[name], abs=1e-3)
+    assert read_loops == pytest.approx(loops, abs=1e-3)
+
+
+@pytest.mark.parametrize("name, message", [("missing", "no such file"), ("garbled", "not TOML"),
+                                           ("negative", "cell[0].gate_left: -1.0 is not a length"),
+                                           ("short", "1 [[cell]] tables for 5 cells"),
+                                           ("other", "'dist_amp_n2' is not 'dist_amp'"),
+                                           ("no_loop", "no bypass loop of amp_cascode_w60")])
+def test_bad_report_fails(design, name, message):
+    with pytest.raises(amplifier.JointsError, match=re.escape(message)):
+        amplifier.read_report(CASES / f"{name}.joints.toml", design)
+
+
+def test_committed_report_is_the_generated_one(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    views.generate(["designs/dist_amp.toml"], tmp_path)
+    for name in ("dist_amp.joints.toml", "dist_amp_unit1.spice"):
+        built = (tmp_path / "netlists" / name).read_text()
+        print(f"{name}: {len(built.splitlines())} lines")
+        assert built == (ROOT / "netlists" / name).read_text()
+    assert (tmp_path / "lef" / "dist_amp.lef").is_file() and (tmp_path / "gds" / "dist_amp.gds").is_file()
+
+
+# Bias cell netlist
+
+def test_bias_netlist_without_the_cell_fails():
+    with pytest.raises(bias_layout.BiasLayoutError, match="no subcircuit bias_cell"):
+        bias_layout.parse(".subckt other A B\nR1 A B 1k\n.ends other\n", "bias_cell")
+
+
+def test_garbled_bias_line_fails():
+    text = ".subckt bias_cell A B\nXM1 A B B B sg13_lv_nmos w=eight l=1u\n.ends bias_cell\n"
+    with pytest.raises(bias_layout.BiasLayoutError, match="'w=eight' is no number"):
+        bias_layout.parse(text, "bias_cell")
+
+
+def test_device_without_a_length_fails(drawn):
+    plan, _, _ = drawn
+    text = ".subckt short_bias IBIAS VGB VDD VSS\nXM1 VGB IBIAS VSS VSS sg13_lv_nmos w=5u ng=1\n.ends short_bias\n"
+    with pytest.raises(bias_layout.BiasLayoutError, match="M1: no l given"):
+        bias_layout.draw(plan.layout, text, "short_bias")
+
+
+def test_pmos_body_off_the_supply_fails(drawn):
+    plan, _, _ = drawn
+    text = (".subckt odd_bias IBIAS VGB VDD VSS\nXM1 VGB IBIAS VDD VGB sg13_lv_pmos w=5u l=1u ng=1\n"
+            ".ends odd_bias\n")
+    with pytest.raises(bias_layout.BiasLayoutError, match="ties every PMOS body to VDD"):
+        bias_layout.draw(plan.layout, text, "odd_bias")
+
+
+# Generation
+
+def test_amplifier_with_a_taken_gain_cell_name_fails(tmp_path):
+    with pytest.raises(description.DescriptionError, match="cell 'amp_cascode_w60' is also in"):
+        views.generate([CASES / "taken_name.toml", HAND], tmp_path)
+    print(f"files left: {sorted(path.name for path in tmp_path.rglob('*') if path.is_file())}")
+    assert not [path for path in tmp_path.rglob("*") if path.is_file()]
+
+
+def test_gain_cell_shared_unchanged_is_written_once(tmp_path, capsys):
+    written = views.generate([CASES / "shared_gain.toml", HAND], tmp_path)
+    lines = [line for line in capsys.readouterr().out.splitlines() if "amp_cascode_w60" in line]
+    print("\n".join(lines))
+    assert written.count("amp_cascode_w60") == 1
+    assert (tmp_path / "gds" / "amp_cascode_w60.gds").is_file()
