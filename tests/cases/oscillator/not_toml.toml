@@ -1,0 +1,2 @@
+name = "ring_vco"
+stages = [4
