@@ -6,6 +6,7 @@ CONFIGS := signoff/dist_amp.toml signoff/ring_vco.toml
 CELLS := designs/gain_cells.toml
 SPIRALS := designs/spirals.toml
 AMPLIFIER := designs/dist_amp.toml
+OSCILLATOR := designs/ring_vco.toml
 
 # Views build with plain python3 where there is no venv, as in signoff's fault copies
 ANY_PYTHON = $$(test -x $(VENV_PYTHON) && echo $(VENV_PYTHON) || echo python3)
@@ -23,9 +24,10 @@ $(VENV)/.installed: pyproject.toml
 
 views:
 	PYTHONPATH=src $(ANY_PYTHON) -m wittaper generate $(CELLS) $(SPIRALS) $(AMPLIFIER)
+	PYTHONPATH=src $(ANY_PYTHON) -m wittaper.oscillator generate $(OSCILLATOR)
 
 pex: views
-	PYTHONPATH=src $(ANY_PYTHON) -m wittaper pex $(SPIRALS)
+	PYTHONPATH=src $(ANY_PYTHON) -m wittaper pex $(SPIRALS) $(AMPLIFIER)
 
 test: install views
 	PYTHONPATH=src $(VENV_PYTHON) -m pytest -v -s -r xX

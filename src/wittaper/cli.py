@@ -25,6 +25,11 @@ def pex(arguments):
     out = Path(arguments.out)
     found = 0
     for design in arguments.design:
+        if description.holds_amplifier(design):
+            for cell, total, netlist in extraction.extract_amplifier(inductance.read_amplifier(design), out):
+                found += 1
+                print(f"pex: {cell}: spirals {total:.3f} fF from Magic, {netlist}", flush=True)
+            continue
         for cell in inductance.read_cells(design):
             if not isinstance(cell, description.SpiralCell):
                 continue
@@ -38,7 +43,7 @@ def pex(arguments):
             total = extraction.extract(gds, cell.name, schematic, out / "pex" / cell.name, netlist)
             print(f"pex: {cell.name}: spiral {total:.3f} fF from Magic, {netlist}", flush=True)
     if not found:
-        raise extraction.ExtractionError(f"{', '.join(arguments.design)}: no spiral cell to extract")
+        raise extraction.ExtractionError(f"{', '.join(arguments.design)}: no spiral cell or amplifier to extract")
 
 
 def continuity(arguments):
@@ -102,8 +107,9 @@ def main(argv=None):
     command.add_argument("--out", default="build", help="build folder (default: build)")
     command.set_defaults(run=generate)
 
-    command = add("pex", "write the project's extracted netlist of every spiral cell to OUT/pex")
-    command.add_argument("design", nargs="+", help="cell files whose spiral cells were generated into OUT")
+    command = add("pex", "write the project's extracted netlist of every spiral cell and amplifier to OUT/pex")
+    command.add_argument("design", nargs="+", help="cell files and amplifier descriptions whose views were "
+                         "generated into OUT")
     command.add_argument("--out", default="build", help="build folder that holds gds/ and netlists/ (default: build)")
     command.set_defaults(run=pex)
 

@@ -3,6 +3,7 @@
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
@@ -173,3 +174,334 @@ def extract(gds, cell, schematic, folder, out):
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines) + "\n")
     return total
+
+
+# Cells that hold spirals in sub-cells
+
+@dataclass(frozen=True)
+class Subcircuit:
+    name: str
+    ports: tuple
+    lines: tuple
+
+    def instances(self):
+        """(instance name, nets, subcircuit name) of every X line whose last word names no device model."""
+        found = []
+        for line in self.lines:
+            words = line.split()
+            if words and words[0][0] in "Xx" and "=" not in words[-1]:
+                found.append((words[0], tuple(words[1:-1]), words[-1]))
+        return found
+
+    def inductors(self):
+        found = []
+        for line in self.lines:
+            match = INDUCTOR.match(line.strip())
+            if match:
+                found.append(match.groups())
+        return found
+
+
+def subcircuits(text):
+    """Every subcircuit of a netlist, by name; a subcircuit left open fails."""
+    found = {}
+    current = None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            if current is not None:
+                raise ExtractionError(f"line {number}: .subckt {words[1]} opens inside {current[0]}")
+            current = (words[1], tuple(words[2:]), [])
+        elif words[0].lower() == ".ends":
+            if current is None:
+                raise ExtractionError(f"line {number}: .ends outside any subcircuit")
+            found[current[0]] = Subcircuit(current[0], current[1], tuple(current[2]))
+            current = None
+        elif current is not None:
+            current[2].append(line)
+    if current is not None:
+        raise ExtractionError(f"subcircuit {current[0]} has no .ends")
+    return found
+
+
+def _label_layers(layout):
+    """Layers of net labels: the text purpose of every layer but IND, whose texts name a spiral's pins."""
+    return [index for index in layout.layer_indexes() if layout.get_info(index).datatype == kit.PURPOSES["text"]
+            and layout.get_info(index).layer != kit.LAYERS["IND"]]
+
+
+def flatten(gds, cell, schematic, path, strip_spirals=True):
+    """Write a flat copy of a cell whose sub-cells' labels are renamed as the schematic names their nets.
+
+    A label that names a port of its sub-cell's subcircuit is dropped, since the parent names that net.
+    Any other label gets its instance's path as a prefix, each layout instance of a subcircuit taken
+    to be that subcircuit's next instance in the schematic, in order of x and then y. With
+    strip_spirals the spiral metal inside every IND marking is left out. Returns the inductors of
+    the whole hierarchy as (name, net, net, substrate net, parameters) in the flat copy's net names."""
+    import klayout.db as db
+
+    source = db.Layout()
+    source.read(str(gds))
+    top = source.cell(cell)
+    if top is None:
+        raise ExtractionError(f"{gds} has no cell {cell}")
+    if cell not in schematic:
+        raise ExtractionError(f"the schematic has no subcircuit {cell}")
+    flat = db.Layout()
+    flat.dbu = source.dbu
+    flat_top = flat.create_cell(cell)
+    layers = {index: flat.layer(source.get_info(index)) for index in source.layer_indexes()}
+    labels = set(_label_layers(source))
+    inductors = []
+
+    def place(item, transform, nets, prefix):
+        subcircuit = schematic.get(item.name)
+
+        # Copy the shapes and the net labels of this level; other texts name no net and are left out
+        for index in source.layer_indexes():
+            for shape in item.shapes(index).each():
+                if not shape.is_text():
+                    flat_top.shapes(layers[index]).insert(shape, transform)
+                    continue
+                name = shape.text_string
+                if index not in labels or (prefix and subcircuit is not None and name in subcircuit.ports):
+                    continue
+                text = shape.text.transformed(transform)
+                text.string = f"{prefix}{name}" if prefix else name
+                flat_top.shapes(layers[index]).insert(text)
+
+        # Name this level's inductors by the parent's nets
+        if subcircuit is not None:
+            for name, one, two, substrate, parameters in subcircuit.inductors():
+                ends = [nets.get(net, f"{prefix}{net}") for net in (one, two, substrate)]
+                inductors.append((f"{prefix}{name}", *ends, parameters))
+
+        # Walk the children, matching each subcircuit's instances in order of place
+        children = {}
+        for instance in item.each_inst():
+            for member in instance.cell_inst.each_cplx_trans():
+                children.setdefault(instance.cell_index, []).append(transform * member)
+        calls = {}
+        if subcircuit is not None:
+            for instance_name, instance_nets, model in subcircuit.instances():
+                calls.setdefault(model, []).append((instance_name, instance_nets))
+        for child_index, placements in children.items():
+            child = source.cell(child_index)
+            placements.sort(key=lambda whole: (whole.disp.x, whole.disp.y))
+            found = calls.get(child.name, [])
+            child_subcircuit = schematic.get(child.name)
+            if child_subcircuit is not None and len(found) != len(placements):
+                raise ExtractionError(f"{item.name} places {child.name} {len(placements)} times and its "
+                                      f"schematic {len(found)} times")
+            for position, whole in enumerate(placements):
+                if child_subcircuit is None:
+                    place(child, whole, {}, f"{prefix}{child.name}_{position}_")
+                    continue
+                instance_name, instance_nets = found[position]
+                mapping = {port: nets.get(net, f"{prefix}{net}")
+                           for port, net in zip(child_subcircuit.ports, instance_nets)}
+                place(child, whole, mapping, f"{prefix}{instance_name.lower()}_")
+
+    place(top, db.ICplxTrans(), {port: port for port in schematic[cell].ports}, "")
+
+    # Cut the spiral bodies away
+    if strip_spirals:
+        marking_layer = flat.find_layer(*IND)
+        markings = db.Region(flat_top.shapes(marking_layer)) if marking_layer is not None else db.Region()
+        for index in flat.layer_indexes():
+            info = flat.get_info(index)
+            if (info.layer, info.datatype) in SPIRAL_METALS:
+                metal = db.Region(flat_top.shapes(index)) - markings
+                flat_top.shapes(index).clear()
+                flat_top.shapes(index).insert(metal)
+    flat.write(str(path))
+    return inductors
+
+
+# Devices of Magic's netlist
+
+DEVICE = re.compile(r"^(X\S+)\s+(.*?)\s+(sg13_lv_nmos|sg13_lv_pmos)\s+(.*)$")
+MOS_PARAMETER = re.compile(r"(\w+)=([-+0-9.eE]+)([fpnum]?)")
+SI = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _si(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if match is None:
+        raise ExtractionError(f"'{text}' is not a number")
+    return float(match[1]) * SI[match[2]]
+
+
+def merge_fingers(lines, rf_sizes):
+    """Join Magic's one-finger MOS devices that share gate, bulk, length and both diffusion nets into one
+    device of ng fingers, as the schematic draws them, with pre_layout=0 for the drawn diffusions, and
+    rfmode=1 where the schematic has a device of that model and size with rfmode=1."""
+    groups, others = {}, []
+    for line in lines:
+        match = DEVICE.match(line.strip())
+        if match is None:
+            others.append(line)
+            continue
+        name, nets, model, rest = match.groups()
+        words = nets.split()
+        if len(words) != 4:
+            raise ExtractionError(f"MOS line with {len(words)} nets: {line.strip()!r}")
+        drain, gate, source, bulk = words
+        values = {key: _si(value + unit) for key, value, unit in MOS_PARAMETER.findall(rest)}
+        for key in ("w", "l", "ad", "as", "pd", "ps"):
+            if key not in values:
+                raise ExtractionError(f"MOS line without {key}: {line.strip()!r}")
+        key = (model, gate, bulk, round(values["l"] * 1e9), frozenset((drain, source)))
+        groups.setdefault(key, []).append((drain, source, values))
+
+    merged = []
+    for index, ((model, gate, bulk, _, _), fingers) in enumerate(sorted(groups.items(), key=lambda item: str(item[0]))):
+        drain, source = fingers[0][0], fingers[0][1]
+        width = sum(values["w"] for _, _, values in fingers)
+        area = {drain: 0.0, source: 0.0}
+        edge = {drain: 0.0, source: 0.0}
+        for finger_drain, finger_source, values in fingers:
+            area[finger_drain] += values["ad"]
+            edge[finger_drain] += values["pd"]
+            area[finger_source] += values["as"]
+            edge[finger_source] += values["ps"]
+        length = fingers[0][2]["l"]
+        count = len(fingers)
+        rf = (model, round(width * 1e9), round(length * 1e9), count) in rf_sizes
+        if drain == source:
+            area_d = area_s = area[drain] / 2
+            edge_d = edge_s = edge[drain] / 2
+        else:
+            area_d, area_s, edge_d, edge_s = area[drain], area[source], edge[drain], edge[source]
+        merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={width * 1e6:.6g}u l={length * 1e6:.6g}u "
+                      f"ng={count} ad={area_d * 1e12:.6g}p as={area_s * 1e12:.6g}p pd={edge_d * 1e6:.6g}u "
+                      f"ps={edge_s * 1e6:.6g}u pre_layout=0" + (" rfmode=1" if rf else ""))
+    return merged + others
+
+
+def drop_floating(lines, ports):
+    """Leave out the capacitors of nets that touch only capacitors; return the lines and those nets."""
+    touched = set(ports)
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            touched.update(word for word in words[1:] if "=" not in word)
+    kept, floating = [], set()
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Cc" and not (words[1] in touched and words[2] in touched):
+            floating.update(word for word in words[1:3] if word not in touched)
+            continue
+        kept.append(line)
+    return kept, sorted(floating)
+
+
+def rf_sizes(schematic):
+    """(model, w nm, l nm, ng) of every MOS that the schematic simulates with rfmode=1."""
+    found = set()
+    for subcircuit in schematic.values():
+        for line in subcircuit.lines:
+            words = line.split()
+            if len(words) < 6 or words[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                continue
+            values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            if values.get("rfmode") == "1":
+                found.add((words[5], round(_si(values["w"]) * 1e9), round(_si(values["l"]) * 1e9),
+                           int(values.get("ng", 1))))
+    return found
+
+
+def extract_hierarchy(gds, cell, schematic_text, bodies, folder, out):
+    """The project's extracted netlist of a cell whose spirals may sit in sub-cells.
+
+    bodies maps each inductor's parameters, as the schematic writes them without lj, to the spiral
+    body's own capacitance (fF). Magic extracts a flat copy with the spiral bodies cut away and the
+    sub-cells' labels named by the schematic; one inductor2 goes between each spiral's lead nets,
+    with half the body's capacitance at each end. Returns the total body capacitance (fF)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    schematic = subcircuits(schematic_text)
+    stripped = folder / f"{cell}_stripped.gds"
+    inductors = flatten(gds, cell, schematic, stripped)
+    text = magic(stripped, cell, folder / "stripped")
+
+    # Keep Magic's devices and capacitors, with the fingers joined
+    body = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or line.startswith("*") or words[0].lower() in (".subckt", ".ends"):
+            continue
+        body.append(line)
+    capacitors(text)
+    body = merge_fingers(body, rf_sizes(schematic))
+    body, floating = drop_floating(body, schematic[cell].ports)
+
+    # Add every spiral
+    lines = [f"* {cell}: extracted by wittaper.pex from {gds}",
+             "* Magic's devices and capacitance with the spiral bodies cut away and the fingers of each device",
+             "* joined, one inductor2 per spiral with its joint, and each spiral body's own capacitance from",
+             "* Magic split half to each end.",
+             f"* Capacitors to {len(floating)} nets with no device or port, such as resistor bodies, are left",
+             "* out, because ngspice finds no DC path to them.",
+             f".subckt {cell} {' '.join(schematic[cell].ports)}", *body]
+    total = 0.0
+    for name, one, two, substrate, parameters in inductors:
+        key = " ".join(word for word in parameters.split() if not word.startswith("lj="))
+        if key not in bodies:
+            raise ExtractionError(f"{cell}: no body capacitance for the spiral {name} ({key})")
+        value = bodies[key]
+        total += value
+        lines.append(f"X{name} {one} {two} {substrate} inductor2 {parameters} cp=0")
+        lines.append(f"C{name}_a {one} {substrate} {value / 2:.6g}f")
+        lines.append(f"C{name}_b {two} {substrate} {value / 2:.6g}f")
+    lines.append(f".ends {cell}")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines) + "\n")
+    return total
+
+
+def body_capacitances(items, folder):
+    """Each distinct spiral's body capacitance (fF), by its inductor parameters, from a stand-alone cell."""
+    from . import netlist, spiral
+    from .description import SpiralCell
+
+    found = {}
+    for item in items:
+        key = netlist.inductor("L", "a", "b", "VSS", spiral.deck_values(item)).split(" inductor2 ", 1)[1]
+        if key in found:
+            continue
+        name = f"body{len(found) + 1}"
+        gds = Path(folder) / f"{name}.gds"
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        spiral.write_cell(SpiralCell(name, item), gds)
+        found[key] = spiral_capacitance(gds, name, Path(folder) / name)
+    return found
+
+
+def extract_amplifier(amplifier, out):
+    """The project's extracted netlists of an amplifier and of each cell of it that holds spirals.
+
+    Returns (cell, total body capacitance in fF, netlist path) for each."""
+    from .description import SEGMENTS
+
+    out = Path(out)
+    schematic = out / "netlists" / f"{amplifier.name}.spice"
+    gds_folder = out / "gds"
+    for path in (schematic, gds_folder / f"{amplifier.name}.gds"):
+        if not path.is_file():
+            raise ExtractionError(f"{path}: no such file; run wittaper generate on {amplifier.name}'s description first")
+    text = schematic.read_text()
+    spirals = [getattr(cell, name).spiral for cell in amplifier.cells for name in SEGMENTS]
+    bodies = body_capacitances(spirals, out / "pex" / f"{amplifier.name}_bodies")
+    cells = [name for name, item in subcircuits(text).items() if item.inductors()] + [amplifier.name]
+    results = []
+    for cell in cells:
+        gds = gds_folder / f"{cell}.gds"
+        if not gds.is_file():
+            raise ExtractionError(f"{gds}: no such file; run wittaper generate on {amplifier.name}'s description first")
+        netlist = out / "pex" / f"{cell}.spice"
+        total = extract_hierarchy(gds, cell, text, bodies, out / "pex" / cell, netlist)
+        results.append((cell, total, netlist))
+    return results
