@@ -13,7 +13,9 @@ from wittaper.smallsignal import CellParameters
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "agreement"
-STARTING_DESIGN = ROOT / "designs" / "dist_amp.toml"
+STARTING_DESIGN = ROOT / "designs" / "start.toml"
+CHOSEN_DESIGN = ROOT / "designs" / "dist_amp.toml"
+CHOSEN_JOINTS = ROOT / "netlists" / "dist_amp.joints.toml"
 CORNERS = ("tt", "slow_hot", "fast_cold")
 CI_WORKERS = 2
 
@@ -34,6 +36,12 @@ MISSES = {
     ("dist_amp", "slow_hot", "S11"): "3.91 dB at 14.1 GHz (ngspice -38.0 dB)",
     ("dist_amp", "fast_cold", "S21"): "1.14 dB at 39.8 GHz (ngspice -13.7 dB)",
     ("dist_amp", "fast_cold", "S11"): "13.39 dB at 0.501 GHz (ngspice -41.4 dB)",
+    ("chosen", "tt", "S21"): "0.90 dB at 35.5 GHz (ngspice -7.0 dB)",
+    ("chosen", "tt", "S11"): "4.94 dB at 7.94 GHz (ngspice -27.9 dB)",
+    ("chosen", "slow_hot", "S21"): "0.68 dB at 35.5 GHz (ngspice -8.5 dB)",
+    ("chosen", "slow_hot", "S11"): "2.36 dB at 7.94 GHz (ngspice -25.7 dB)",
+    ("chosen", "fast_cold", "S21"): "1.07 dB at 35.5 GHz (ngspice -6.7 dB)",
+    ("chosen", "fast_cold", "S11"): "7.49 dB at 7.94 GHz (ngspice -29.5 dB)",
 }
 
 # The linear stand-in differs from the model where VGB is not RF ground and where the kit's passives
@@ -43,8 +51,13 @@ STAND_IN_S = 0.02
 
 
 def read(name):
-    path = STARTING_DESIGN if name == "dist_amp" else CASES / f"{name}.toml"
+    path = {"dist_amp": STARTING_DESIGN, "chosen": CHOSEN_DESIGN}.get(name, CASES / f"{name}.toml")
     return inductance.read_amplifier(path)
+
+
+def joints(name, item):
+    """The layout's drawn joints for the chosen design, whose committed netlists carry them."""
+    return amplifier.read_report(CHOSEN_JOINTS, item)[0] if name == "chosen" else None
 
 
 def values(corner):
@@ -74,7 +87,8 @@ _results = {}
 def agreement(name, corner, folder):
     """The comparison of one amplifier at one corner, run once for both of its figures."""
     if (name, corner) not in _results:
-        result = predict.agreement(read(name), corner, folder, values=values(corner))
+        item = read(name)
+        result = predict.agreement(item, corner, folder, joints=joints(name, item), values=values(corner))
         print(result.line())
         _results[name, corner] = result
     return _results[name, corner]
@@ -96,6 +110,11 @@ def test_model_agrees_with_the_sp_bench(name, corner, figure, bounds, tmp_path):
 
 @pytest.mark.parametrize("name, corner, figure", list(cases(["dist_amp"])))
 def test_starting_design_beside_the_sp_bench(name, corner, figure, bounds, tmp_path):
+    judge(name, corner, figure, bounds, tmp_path)
+
+
+@pytest.mark.parametrize("name, corner, figure", list(cases(["chosen"])))
+def test_chosen_design_beside_the_sp_bench(name, corner, figure, bounds, tmp_path):
     judge(name, corner, figure, bounds, tmp_path)
 
 

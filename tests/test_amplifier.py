@@ -9,7 +9,7 @@ from wittaper import amplifier, inductance, spiral, views
 from wittaper.description import SEGMENTS
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "designs" / "dist_amp.toml"
+DESIGN = ROOT / "designs" / "start.toml"
 CASE = Path(__file__).parent / "cases" / "description" / "amplifier_good.toml"
 
 

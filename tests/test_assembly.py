@@ -261,3 +261,22 @@ def test_gain_cell_shared_unchanged_is_written_once(tmp_path, capsys):
     print("\n".join(lines))
     assert written.count("amp_cascode_w60") == 1
     assert (tmp_path / "gds" / "amp_cascode_w60.gds").is_file()
+
+
+def test_signoff_lists_every_cell_of_the_design():
+    import tomllib
+
+    from wittaper import amplifier as netlists
+    from wittaper import bias as bias_cell
+
+    root = Path(__file__).resolve().parents[1]
+    design = inductance.read_amplifier(root / "designs" / "dist_amp.toml")
+    joints = netlists.read_report(root / "netlists" / "dist_amp.joints.toml", design)[0]
+    _, unit_names = netlists.units(design, joints)
+    wanted = {gain.name for gain in design.gain_cells()} | set(unit_names) | {bias_cell.NAME, design.name}
+    with open(root / "signoff" / "dist_amp.toml", "rb") as stream:
+        listed = {cell["name"] for cell in tomllib.load(stream)["cell"]}
+    print(f"signoff lists {sorted(listed & wanted)}")
+    assert wanted <= listed
+    stale = {name for name in listed - wanted if name.startswith((f"{design.name}_unit", "amp_cascode"))}
+    assert not stale

@@ -94,7 +94,7 @@ def test_pex_before_generate_fails(tmp_path, capsys):
 
 def test_pex_on_a_file_without_spirals_fails(tmp_path, capsys):
     code, _, err = run(["pex", CASES / "cells_a.toml", "--out", tmp_path], capsys)
-    assert code == 2 and "no spiral cell to extract" in err
+    assert code == 2 and "no spiral cell or amplifier to extract" in err
 
 
 def test_headroom_of_an_unknown_cell_fails(tmp_path, capsys):

@@ -108,6 +108,27 @@ def test_model_agrees_with_nodal_solution_on_asymmetric_sections():
         assert value < AGREEMENT, f"{item} parts from the nodal solution by {value:.3g}"
 
 
+def test_model_agrees_with_nodal_solution_with_stubs():
+    case = amplifier("tapered")
+    cells = tuple(dataclasses.replace(cell, gate_tap=100e-12 + 10e-12 * n, drain_tap=120e-12)
+                  for n, cell in enumerate(case.cells))
+    stubbed = dataclasses.replace(case, cells=cells)
+    errors = compare(model.response(FREQUENCY, stubbed), model.nodal_response(FREQUENCY, stubbed), "stubs")
+    for item, value in errors.items():
+        assert value < AGREEMENT, f"stubs: {item} parts from the nodal solution by {value:.3g}"
+    plain = model.response(FREQUENCY, case)
+    assert numpy.max(numpy.abs(model.response(FREQUENCY, stubbed).s21 - plain.s21)) > 1e-3
+
+
+def test_stub_by_hand():
+    # 100 pH in series with 1 mS + j 1 mS at 1e10 rad/s: j w L Y = 1j * (1e-3 + 1e-3j) = -1e-3 + 1e-3j
+    # through = 1 / (0.999 + 0.001j) = 1.001000 - 0.001002j, admittance = Y through
+    admittance, through = model.stub(numpy.array([1e10]), 100e-12, numpy.array([1e-3 + 1e-3j]))
+    print(f"stub: through {through[0]:.6f}, admittance {admittance[0]:.6e}")
+    assert through[0] == pytest.approx(1 / (0.999 + 0.001j), rel=1e-12, abs=0)
+    assert admittance[0] == pytest.approx((1e-3 + 1e-3j) / (0.999 + 0.001j), rel=1e-12, abs=0)
+
+
 def test_model_agrees_with_nodal_solution_with_an_ideal_supply():
     case = dataclasses.replace(amplifier("uniform"), supply=None)
     errors = compare(model.response(FREQUENCY, case), model.nodal_response(FREQUENCY, case), "ideal supply")

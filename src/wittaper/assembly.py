@@ -1,5 +1,6 @@
 # Amplifier layout
 
+import dataclasses
 import math
 from dataclasses import dataclass, field
 
@@ -213,16 +214,31 @@ def _gap(spiral_item):
     return -leads["LA"][2]
 
 
-def plan(amplifier, bias_text, bias_name):
+def plan(amplifier, bias_text, bias_name, cache=None):
     """Place every part of an amplifier and measure its joints. The gain cells and the bias cell are
-    drawn here, into the plan's layout, because their sizes set the floorplan."""
+    drawn here, into the plan's layout, because their sizes set the floorplan.
+
+    A cache dict keeps the drawn gain cells and bias cell between calls, for a caller that only
+    measures plans, such as the search; such a plan's layout lacks them and cannot be drawn."""
     from .draw import new_layout
 
     layout_object = new_layout()
     probes = {}
     for gain in amplifier.gain_cells():
-        probes[gain.name] = probe_gain(layout_object, gain)
-    bias_canvas, bias_ports = draw_bias(layout_object, bias_text, bias_name)
+        if cache is None:
+            probes[gain.name] = probe_gain(layout_object, gain)
+            continue
+        key = ("gain", dataclasses.replace(gain, name=""))
+        if key not in cache:
+            cache[key] = probe_gain(layout_object, gain)
+        probes[gain.name] = dataclasses.replace(cache[key], name=gain.name)
+    if cache is None:
+        bias_canvas, bias_ports = draw_bias(layout_object, bias_text, bias_name)
+    else:
+        key = ("bias", bias_text, bias_name)
+        if key not in cache:
+            cache[key] = draw_bias(layout_object, bias_text, bias_name)
+        bias_canvas, bias_ports = cache[key]
 
     # Size each line's band for its widest spiral
     widths = {line: max(getattr(cell, name).spiral.width for cell in amplifier.cells for name in SEGMENTS

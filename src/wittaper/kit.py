@@ -163,12 +163,20 @@ def load_pcells():
         if str(folder) not in sys.path:
             sys.path.append(str(folder))
 
-    # Keep the library's chatter off stdout, where command output goes
-    saved = sys.stdout
+    # Keep the library's chatter off stdout, where command output goes. The library writes and removes
+    # fixed file names in the temporary folder as it loads, so two processes loading it at once race;
+    # give this process a temporary folder of its own for the load.
+    import tempfile
+
+    saved, saved_folder = sys.stdout, tempfile.tempdir
+    folder = tempfile.mkdtemp(prefix="wittaper_pcells_")
     sys.stdout = sys.stderr
+    tempfile.tempdir = folder
     try:
         import sg13g2_pycell_lib  # noqa: F401
     finally:
         sys.stdout = saved
+        tempfile.tempdir = saved_folder
+        shutil.rmtree(folder, ignore_errors=True)
     if "SG13_dev" not in db.Library.library_names():
         raise RuntimeError("the kit's SG13_dev PCell library did not load")

@@ -92,7 +92,8 @@ class CellInput:
     parameters is any cell model with elements() and intrinsic(omega), such as smallsignal.CellParameters
     or smallsignal.Cascode. The coupling capacitor's bottom plate is on the gate-line side. The bias
     resistor returns to VGB, which the model takes as RF ground because the bias cell filters it with a
-    MIM to VSS."""
+    MIM to VSS. gate_tap and drain_tap are the inductances (H) of the drawn stubs from each line to the
+    gain cell, in series with its gate branch and its drain."""
 
     parameters: object
     coupling: float
@@ -102,6 +103,8 @@ class CellInput:
     gate_right: object
     drain_left: object
     drain_right: object
+    gate_tap: float = 0.0
+    drain_tap: float = 0.0
 
     def segments(self):
         return {name: getattr(self, name) for name in ("gate_left", "gate_right", "drain_left", "drain_right")}
@@ -118,6 +121,8 @@ class CellInput:
         _number(f"{where}.coupling", self.coupling, above=0.0)
         _number(f"{where}.bottom_plate", self.bottom_plate, least=0.0)
         _number(f"{where}.bias_resistance", self.bias_resistance, above=0.0)
+        _number(f"{where}.gate_tap", self.gate_tap, least=0.0)
+        _number(f"{where}.drain_tap", self.drain_tap, least=0.0)
         for name, segment in self.segments().items():
             if not isinstance(segment, (Line, Section)):
                 _fail(f"{where}.{name}", f"{type(segment).__name__} is not a Line or a Section")
@@ -349,6 +354,13 @@ def drain_admittance(omega, parameters):
     return parameters.intrinsic(omega).output
 
 
+def stub(omega, inductance, admittance):
+    """Admittance through a series stub inductance, and the share of the far end's voltage or current
+    that crosses it."""
+    through = 1 / (1 + 1j * omega * inductance * admittance)
+    return admittance * through, through
+
+
 def supply_impedance(omega, supply):
     """Impedance from the on-chip VDD node to VSS: bond wire to the ideal supply beside the decoupling."""
     if supply is None:
@@ -378,8 +390,10 @@ def response(frequency, amplifier):
     gate_right = [cell.gate_right.abcd(omega) for cell in cells]
     drain_left = [cell.drain_left.abcd(omega) for cell in cells]
     drain_right = [cell.drain_right.abcd(omega) for cell in cells]
-    gate_shunt = [gate_admittance(omega, cell, piece) for cell, piece in zip(cells, pieces)]
-    drain_impedance = [1 / piece.output for piece in pieces]
+    gate_stubs = [stub(omega, cell.gate_tap, gate_admittance(omega, cell, piece)) for cell, piece in zip(cells, pieces)]
+    drain_stubs = [stub(omega, cell.drain_tap, piece.output) for cell, piece in zip(cells, pieces)]
+    gate_shunt = [admittance for admittance, _ in gate_stubs]
+    drain_impedance = [1 / admittance for admittance, _ in drain_stubs]
 
     # Load the gate segments from the termination back to RFIN
     gate_termination = numpy.full(omega.shape, amplifier.gate_termination, dtype=complex)
@@ -405,7 +419,8 @@ def response(frequency, amplifier):
             product = product * transmission_gate_left[i]
             if i != n:
                 product = product * transmission_gate_right[i]
-        gate_voltages[n] = line_input * product * gate_division(omega, cell, pieces[n]) * pieces[n].ratio
+        gate_voltages[n] = (line_input * product * gate_stubs[n][1] * gate_division(omega, cell, pieces[n])
+                            * pieces[n].ratio)
 
         # Take Id = gm Vgs, equation (10)
         drain_currents[n] = pieces[n].transconductance * gate_voltages[n]
@@ -456,7 +471,7 @@ def response(frequency, amplifier):
                 product = product * transmission_drain_right[i] * split_right[i]
             else:
                 product = product * split_through[i] * transmission_drain_left[i] * transmission_drain_right[i]
-        output_current = output_current - drain_currents[n] * product
+        output_current = output_current - drain_currents[n] * drain_stubs[n][1] * product
 
     # Normalise to the incident wave at RFIN
     s21 = port * output_current / (source / 2)
@@ -525,6 +540,8 @@ def nodal_response(frequency, amplifier):
     gate_taps = [node(f"gate_tap{n}") for n in range(count)]
     drain_taps = [node(f"drain_tap{n}") for n in range(count)]
     gate_nodes = [node(f"gate{n}") for n in range(count)]
+    gate_cells = [node(f"gate_cell{n}") if cell.gate_tap > 0 else gate_taps[n] for n, cell in enumerate(cells)]
+    drain_cells = [node(f"drain_cell{n}") if cell.drain_tap > 0 else drain_taps[n] for n, cell in enumerate(cells)]
     supply = amplifier.supply
     vdd = node("vdd") if supply is not None else None
     damped = []
@@ -541,12 +558,16 @@ def nodal_response(frequency, amplifier):
         network.segment(gate_taps[n], gate_ends[n + 1], cell.gate_right)
         network.segment(drain_ends[n], drain_taps[n], cell.drain_left)
         network.segment(drain_taps[n], drain_ends[n + 1], cell.drain_right)
-        network.admittance(gate_taps[n], None, 1j * omega * cell.bottom_plate)
-        network.admittance(gate_taps[n], gate_nodes[n], 1j * omega * cell.coupling)
+        if cell.gate_tap > 0:
+            network.admittance(gate_taps[n], gate_cells[n], 1 / (1j * omega * cell.gate_tap))
+        if cell.drain_tap > 0:
+            network.admittance(drain_taps[n], drain_cells[n], 1 / (1j * omega * cell.drain_tap))
+        network.admittance(gate_cells[n], None, 1j * omega * cell.bottom_plate)
+        network.admittance(gate_cells[n], gate_nodes[n], 1j * omega * cell.coupling)
         network.admittance(gate_nodes[n], None, 1 / cell.bias_resistance)
         network.admittance(gate_nodes[n], None, piece.gate)
-        network.admittance(drain_taps[n], None, piece.output)
-        network.transconductance(drain_taps[n], gate_nodes[n], piece.transconductance * piece.ratio)
+        network.admittance(drain_cells[n], None, piece.output)
+        network.transconductance(drain_cells[n], gate_nodes[n], piece.transconductance * piece.ratio)
     network.admittance(gate_ends[-1], None, 1 / amplifier.gate_termination)
     network.admittance(drain_ends[0], vdd, 1 / amplifier.drain_termination)
 

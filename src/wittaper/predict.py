@@ -101,14 +101,16 @@ def supply(amplifier, passives):
     return model.Supply(BOND_INDUCTANCE, BOND_RESISTANCE, tuple(branches))
 
 
-def amplifier_input(amplifier, values, joints=None, bottom_plates=True):
+def amplifier_input(amplifier, values, joints=None, bottom_plates=True, stubs=None):
     """The model's network of a described amplifier at one corner (CornerValues); runs no ngspice.
 
     Each gain cell takes PerWidth.at and PerWidth.gate_network at the corner, each segment the spiral
     model with the estimated capacitance and the joint's inductance from joints (the netlist's default
     joints when none are given), and the terminations and decoupling the corner's passive values. VGB
     is RF ground, as in the model. bottom_plates=False leaves out the coupling capacitors' bottom
-    plates, which the kit's cap_cmim does not simulate, to compare with a schematic netlist."""
+    plates, which the kit's cap_cmim does not simulate, to compare with a schematic netlist. stubs gives
+    each cell's drawn stub inductances {"gate": H, "drain": H} from the lines to its gain cell, which no
+    netlist carries; without it the stubs are left out, as the netlists leave them."""
     count = len(amplifier.cells)
     joints = joints or netlists.Joints.uniform(count)
     if len(joints.lengths) != count:
@@ -121,18 +123,20 @@ def amplifier_input(amplifier, values, joints=None, bottom_plates=True):
         lines = {name: segment(getattr(cell, name).spiral,
                                joints.inductance(index, name, getattr(cell, name).spiral.width))
                  for name in SEGMENTS}
+        taps = stubs[index] if stubs is not None else {"gate": 0.0, "drain": 0.0}
         cells.append(model.CellInput(values.per_width.at(gain.device.width, gain.device.finger),
                                      coupling=network.coupling,
                                      bottom_plate=network.bottom_plate if bottom_plates else 0.0,
-                                     bias_resistance=network.bias_resistance, **lines))
+                                     bias_resistance=network.bias_resistance, gate_tap=taps["gate"],
+                                     drain_tap=taps["drain"], **lines))
     return model.AmplifierInput(tuple(cells), gate_termination=passives.resistance(amplifier.termination.gate),
                                 drain_termination=passives.resistance(amplifier.termination.drain),
                                 supply=supply(amplifier, passives), port_impedance=amplifier.port_impedance)
 
 
-def response(frequency, amplifier, values, joints=None, bottom_plates=True):
+def response(frequency, amplifier, values, joints=None, bottom_plates=True, stubs=None):
     """S21, S11 and S22 of a described amplifier at one corner by the cell-by-cell model."""
-    return model.response(frequency, amplifier_input(amplifier, values, joints, bottom_plates))
+    return model.response(frequency, amplifier_input(amplifier, values, joints, bottom_plates, stubs))
 
 
 # Line cut-off

@@ -261,20 +261,34 @@ def power(amplifier, corner, densities):
     return (cells + bias_cell + amplifier.bias.reference_current_ua * 1e-6) * corner.vdd * 1e3
 
 
-def area(amplifier):
-    """Area estimate (mm2): every spiral's marking, twice over for wiring and cells."""
-    from . import spiral
+@dataclass(frozen=True)
+class Wiring:
+    """What the floorplan that the generator would draw gives the model: joints, stubs and area."""
 
-    total = 0.0
-    for cell in amplifier.cells:
-        for name in description.SEGMENTS:
-            side = 2 * spiral.geometry(getattr(cell, name).spiral).marking * spiral.GRID
-            total += side * side
-    return 2 * total * 1e-6
+    joints: object
+    stubs: list
+    area_mm2: float
 
 
-def model_figures(amplifier, values, corner, densities):
-    result = predict.response(FREQUENCY, amplifier, values)
+def drawn_wiring(amplifier, cache):
+    """Joints, stub inductances (H by cell) and area of the layout that the generator would draw.
+
+    The area runs from the lowest decoupling plate to the highest spiral, about 5 um short of the
+    drawn block."""
+    from . import assembly, bias
+
+    planned = assembly.plan(amplifier, bias.subcircuit(amplifier.bias), bias.NAME, cache=cache)
+    stubs = [{name: inductance.bar_self(length, assembly.STUB_WIDTH, inductance.THICKNESS["TopMetal2"])
+              for name, length in taps.items()} for taps in planned.taps]
+    left, right = planned.parts["edges"]
+    top = max(item.y + item.half for cell in planned.spirals for item in cell.values())
+    bottom = planned.parts["damper_y"]
+    return Wiring(netlists.Joints(tuple(planned.lengths())), stubs, (right - left) * (top - bottom) * 1e-6)
+
+
+def model_figures(amplifier, values, corner, densities, wiring=None):
+    joints, stubs = (wiring.joints, wiring.stubs) if wiring else (None, None)
+    result = predict.response(FREQUENCY, amplifier, values, joints=joints, stubs=stubs)
     s = numpy.zeros((len(FREQUENCY), 2, 2), dtype=complex)
     s[:, 0, 0], s[:, 1, 0], s[:, 1, 1] = result.s11, result.s21, result.s22
     sweep = figures.Sweep(FREQUENCY, s, source="model")
@@ -285,7 +299,9 @@ def model_figures(amplifier, values, corner, densities):
 
 def evaluate(amplifier, settings, context):
     """Worst-corner margins of every model row, their deficit against the asked margins, and the cost."""
-    per_corner = {corner.name: model_figures(amplifier, context["values"][corner.name], corner, context["densities"])
+    wiring = drawn_wiring(amplifier, context["drawn"])
+    per_corner = {corner.name: model_figures(amplifier, context["values"][corner.name], corner, context["densities"],
+                                             wiring)
                   for corner in context["corners"]}
     margins, worst = {}, {}
     for row in settings.rows:
@@ -297,35 +313,72 @@ def evaluate(amplifier, settings, context):
         worst[row.name] = (per_corner[name][row.name], name)
     deficit = sum(max(0.0, settings.margins[name] - margin) / settings.scales[name] for name, margin in margins.items())
     fast = max(per_corner[name]["dc_power"] for name in per_corner)
-    cost = settings.cost.get("power", 0.0) * fast / 30.0 + settings.cost.get("area", 0.0) * area(amplifier) / 0.8
+    cost = settings.cost.get("power", 0.0) * fast / 30.0 + settings.cost.get("area", 0.0) * wiring.area_mm2 / 0.8
     return Evaluation(worst, margins, deficit, cost)
 
 
 # Screen by ngspice
 
-def with_wiring(text, bypass_loop, rail):
+def with_wiring(text, bypass_loop, rail, stubs=None):
     """A bench copy of a netlist with ideal inductors for the wiring that the netlist leaves out.
 
-    bypass_loop (H) goes between every gain cell's VDD pin and its damper, and rail (H) between
-    the amplifier's VDD and every unit cell's gain cell, which the common-gate gate sits on."""
+    bypass_loop (H) goes between every gain cell's VDD pin and its damper, rail (H) between the
+    amplifier's VDD and every unit cell's gain cell, which the common-gate gate sits on, and stubs
+    ({"gate": H, "drain": H}) between each unit cell's line taps and its gain cell."""
     lines = []
     for line in text.splitlines():
         words = line.split()
         if bypass_loop > 0 and words[:1] == ["XRdamp"] and words[1] == "VDD" and words[2] == "bypass":
             lines.append(f"Lbypass_loop VDD bypass_loop {bypass_loop:.4g}")
             lines.append(line.replace(" VDD ", " bypass_loop ", 1))
-        elif rail > 0 and words[:1] == ["Xgain"] and words[4] == "VDD":
-            lines.append(f"Lrail VDD vdd_rail {rail:.4g}")
-            lines.append(line.replace(" VDD ", " vdd_rail ", 1))
+        elif words[:1] == ["Xgain"]:
+            nets = words[1:6]
+            if rail > 0:
+                lines.append(f"Lrail VDD vdd_rail {rail:.4g}")
+                nets[3] = "vdd_rail"
+            if stubs:
+                lines.append(f"Lgate_stub G gate_stub {stubs['gate']:.4g}")
+                lines.append(f"Ldrain_stub D drain_stub {stubs['drain']:.4g}")
+                nets[0], nets[1] = "gate_stub", "drain_stub"
+            lines.append(" ".join([words[0], *nets, *words[6:]]))
         else:
             lines.append(line)
     return "\n".join(lines) + "\n"
 
 
-def screen(amplifier, corner, folder, bypass_loop=0.0, rail=0.0, ngspice="ngspice"):
-    """Every sp figure of a design at one corner by ngspice, with the drawn joints and the wiring inductance."""
-    text = with_wiring(netlists.netlist_text(amplifier, "wittaper.search"), bypass_loop, rail)
-    return spbench.run(text, corner, folder, ngspice=ngspice).figures
+def screen(amplifier, corner, folder, bypass_loop=0.0, rail=0.0, wiring=None, ngspice="ngspice"):
+    """Every sp figure of a design at one corner by ngspice, with its joints and the wiring inductance.
+
+    With wiring, the joints are the floorplan's, and every unit cell instance gets a copy of its
+    subcircuit, named UNIT_cK for cell K, that carries that cell's own stubs."""
+    from .pex import subcircuits
+
+    text = netlists.netlist_text(amplifier, "wittaper.search", wiring.joints if wiring else None)
+    if wiring is None:
+        return spbench.run(with_wiring(text, bypass_loop, rail), corner, folder, ngspice=ngspice).figures
+
+    def block(name, ports, lines, stubs=None):
+        body = with_wiring("\n".join(lines), bypass_loop, rail, stubs).rstrip("\n")
+        return f".subckt {name} {' '.join(ports)}\n{body}\n.ends {name}"
+
+    found = subcircuits(text)
+    top = found[amplifier.name]
+    units = {words[-1] for words in (line.split() for line in top.lines) if words and words[0].startswith("Xu")}
+    blocks = [block(name, item.ports, item.lines) for name, item in found.items()
+              if name != amplifier.name and name not in units]
+    calls = []
+    for line in top.lines:
+        words = line.split()
+        if words and words[0].startswith("Xu"):
+            index = int(words[0][2:])
+            unit = found[words[-1]]
+            copy = f"{unit.name}_c{index}"
+            blocks.append(block(copy, unit.ports, unit.lines, wiring.stubs[index - 1]))
+            calls.append(" ".join(words[:-1] + [copy]))
+        else:
+            calls.append(line)
+    blocks.append(f".subckt {top.name} {' '.join(top.ports)}\n" + "\n".join(calls) + f"\n.ends {top.name}")
+    return spbench.run("\n".join(blocks) + "\n", corner, folder, ngspice=ngspice).figures
 
 
 def refusals(found, rows):
@@ -396,7 +449,7 @@ def bias_sizer(folder):
 def context_for(settings, folder):
     corners = corner_file.read_corners(settings.limits)
     template = inductance.read_amplifier(settings.template)
-    return {"corners": corners, "template": template, "bias_for": bias_sizer(folder),
+    return {"corners": corners, "template": template, "bias_for": bias_sizer(folder), "drawn": {},
             "values": {corner.name: predict.corner_values(corner.name) for corner in corners},
             "densities": Densities([corner.name for corner in corners])}
 
@@ -443,7 +496,7 @@ def run(spec, storage=None, workers=1, out=None, study_name="dist_amp"):
         amplifier = design(trial.params, context["template"], context["bias_for"])
         try:
             found = screen(amplifier, screen_corner, folder / f"screen_{trial.number}", settings.bypass_loop,
-                           settings.rail)
+                           settings.rail, drawn_wiring(amplifier, context["drawn"]))
         except (spice.SpiceError, spbench.BenchError) as error:
             print(f"size: screen {position}, trial {trial.number}: failed in ngspice, so refused: {error}", flush=True)
             continue

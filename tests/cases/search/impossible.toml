@@ -41,8 +41,10 @@ segment_taper = [0.95, 1.1]
 termination_widths = [3.0, 6.0]
 coupling_sides = [18.0, 34.0]
 
-# The best trials are simulated with the sp bench before one is accepted. The bypass loop's drawn
-# inductance is an estimate of about 1 pH/um over the loop drawn in the gain cell.
+# The best trials are simulated with the sp bench before one is accepted, with the floorplan's joints
+# and stubs. The bypass loop's inductance is an estimate of about 1 pH/um over the 134 um loop drawn
+# in the gain cell, and the rail's over some 50 um of VDD rail to each cell.
 [screen]
 corner = "fast_cold"
-bypass_loop_nh = 0.1
+bypass_loop_nh = 0.15
+rail_nh = 0.05

@@ -1,0 +1,101 @@
+# Studies outside CI: wiring inductance and corner crossings
+
+import re
+import sys
+from pathlib import Path
+
+from . import corners, inductance, search, spbench
+
+ROOT = Path(__file__).resolve().parents[2]
+CROSSINGS = ROOT / "benches" / "crossings.toml"
+GATE_PLATE = re.compile(r"^(X\S+) (\S+) (xu(\d+)_G) cap_cmim\b(.*)$")
+CASCODE = re.compile(r"^(XM\S+) (\S+) VDD (\S+) (\S+ sg13_lv_nmos\b.*)$")
+DRAIN_NET = re.compile(r"^xu(\d+)_D$")
+DAMPER = re.compile(r"^(X\S+) VDD (\S+) VSS rppd (.*)$")
+
+
+class StudyError(RuntimeError):
+    """A study that could not be run on the netlist it was given."""
+
+
+def with_extracted_wiring(text, amplifier, wiring, bypass_loop, rail):
+    """A bench copy of the extracted amplifier with ideal inductors for the wiring it does not carry.
+
+    Each cell's gate stub goes between its gate-line tap and its coupling MIM's bottom plate, each
+    drain stub between its drain-line tap and its common-gate drain, and the bypass loop and rail
+    between VDD and each damper of the gain cells' size. The joints are already in the netlist."""
+    dampers = {(gain.damper.width, gain.damper.length) for gain in amplifier.gain_cells()}
+    lines, counts = [], {"gate": 0, "drain": 0, "loop": 0}
+    for line in text.splitlines():
+        gate = GATE_PLATE.match(line)
+        cascode = CASCODE.match(line)
+        drain = None
+        if cascode:
+            ends = [cascode[2], cascode[3]]
+            drain = next((net for net in ends if DRAIN_NET.match(net)), None)
+        damper = DAMPER.match(line)
+        if gate:
+            index = int(gate[4])
+            lines += [f"Lgate_stub{index} {gate[3]} {gate[3]}_stub {wiring.stubs[index - 1]['gate']:.4g}",
+                      f"{gate[1]} {gate[2]} {gate[3]}_stub cap_cmim{gate[5]}"]
+            counts["gate"] += 1
+        elif drain:
+            index = int(DRAIN_NET.match(drain)[1])
+            ends = [f"{net}_stub" if net == drain else net for net in (cascode[2], cascode[3])]
+            lines += [f"Ldrain_stub{index} {drain} {drain}_stub {wiring.stubs[index - 1]['drain']:.4g}",
+                      f"{cascode[1]} {ends[0]} VDD {ends[1]} {cascode[4]}"]
+            counts["drain"] += 1
+        elif damper and any(f"w={width:g}u" in damper[3] and f"l={length:g}u" in damper[3]
+                            for width, length in dampers):
+            node = f"{damper[1].lower()}_loop"
+            lines += [f"L{node} VDD {node} {bypass_loop + rail:.4g}", f"{damper[1]} {node} {damper[2]} VSS rppd {damper[3]}"]
+            counts["loop"] += 1
+        else:
+            lines.append(line)
+    count = len(amplifier.cells)
+    if counts != {"gate": count, "drain": count, "loop": count}:
+        raise StudyError(f"{amplifier.name}: found {counts} stubs and loops for {count} cells in the extracted "
+                         f"netlist; the study needs one of each a cell")
+    return "\n".join(lines) + "\n"
+
+
+def wiring_study(design, extracted, spec, folder):
+    """mu_min and every sp figure of the extracted amplifier at each corner, without and with the wiring."""
+    amplifier = inductance.read_amplifier(design)
+    settings = search.read_settings(spec)
+    wiring = search.drawn_wiring(amplifier, {})
+    text = Path(extracted).read_text()
+    wired = with_extracted_wiring(text, amplifier, wiring, settings.bypass_loop, settings.rail)
+    rows = []
+    for corner in corners.read_corners():
+        plain = spbench.run(text, corner, Path(folder) / f"{corner.name}_plain").figures
+        drawn = spbench.run(wired, corner, Path(folder) / f"{corner.name}_wired").figures
+        rows.append((corner.name, plain, drawn))
+        print(f"wiring: {corner.name}: mu_min {plain['mu_min']:.3f} without, {drawn['mu_min']:.3f} with; "
+              f"S21 {plain['s21_db']:.3f} / {drawn['s21_db']:.3f} dB, bandwidth {plain['bw_ghz']:.2f} / "
+              f"{drawn['bw_ghz']:.2f} GHz", flush=True)
+    return rows
+
+
+def crossing_study(extracted, folder, crossings=CROSSINGS):
+    """Every sp figure of the extracted amplifier at each corner crossing."""
+    text = Path(extracted).read_text()
+    rows = []
+    for corner in corners.read_corners(crossings):
+        found = spbench.run(text, corner, Path(folder) / corner.name).figures
+        rows.append((corner, found))
+        print(f"crossing: {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C, {corner.res}): "
+              + ", ".join(f"{name} {value:.3f}" for name, value in found.items()), flush=True)
+    return rows
+
+
+if __name__ == "__main__":
+    command = sys.argv[1:2]
+    if command == ["wiring"]:
+        wiring_study(ROOT / "designs" / "dist_amp.toml", ROOT / "build" / "pex" / "dist_amp.spice",
+                     ROOT / "designs" / "spec.toml", ROOT / "build" / "studies" / "wiring")
+    elif command == ["crossings"]:
+        crossing_study(ROOT / "build" / "pex" / "dist_amp.spice", ROOT / "build" / "studies" / "crossings")
+    else:
+        print("usage: python -m wittaper.studies wiring|crossings", file=sys.stderr)
+        sys.exit(2)
