@@ -11,9 +11,9 @@ OSCILLATOR := designs/ring_vco.toml
 # Views build with plain python3 where there is no venv, as in signoff's fault copies
 ANY_PYTHON = $$(test -x $(VENV_PYTHON) && echo $(VENV_PYTHON) || echo python3)
 
-.PHONY: amplifier check install views pex test signoff pending
+.PHONY: amplifier check install size views pex test signoff pending
 
-amplifier: install views pex
+amplifier: install size views pex
 
 install: $(VENV)/.installed
 
@@ -21,6 +21,9 @@ $(VENV)/.installed: pyproject.toml
 	python3 -m venv --system-site-packages $(VENV)
 	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 	touch $@
+
+size: install
+	PYTHONPATH=src $(VENV_PYTHON) -m wittaper size designs/spec.toml
 
 views:
 	PYTHONPATH=src $(ANY_PYTHON) -m wittaper generate $(CELLS) $(SPIRALS) $(AMPLIFIER)

@@ -17,7 +17,7 @@ The bias cell sets the gate voltage VGB of every common-source device so that th
    * - VSS
      - ground
 
-One finger of 10 um draws about 650 uA at 0.7 V, far more than the 100 uA reference, so the replica cannot run on IBIAS alone. IBIAS therefore enters a diode of 8 um by 2 um, whose current is copied once into a PMOS reference and once into a sink at VGB. A PMOS mirror of units 80 um by 1 um feeds mirror_ratio + 1 times IBIAS into the replica's common-gate drain, and the sink takes one unit back through an rppd of 1 um by 2.5 um, which holds that drain about 70 mV above VGB and keeps the replica's common-gate device out of triode. The replica therefore runs on mirror_ratio times IBIAS. VGB is filtered by a cap_cmim to VSS. No DC current flows into any gate.
+One finger of 10 um draws about 650 uA at 0.7 V, far more than the 100 uA reference, so the replica cannot run on IBIAS alone. IBIAS therefore enters a diode of 8 um by 2 um, whose current is copied once into a PMOS reference and once into a sink at VGB. A PMOS mirror of units 80 um by 1 um feeds mirror_ratio + 1 times IBIAS into the replica's common-gate drain, and the sink takes one unit back through an rppd of 1 um by 2.5 um, which holds that drain about 70 mV above VGB. The replica therefore runs on mirror_ratio times IBIAS. The replica's common-gate device still runs in triode, at a VDS of 0.27 V at tt and 0.14 V at fast_cold, and its VGS is 25 to 46 mV above that of the cells' common-gate devices at the same current density, which leaves the replica's common-source device slightly below the cells' VDS. The cells draw 0.5% to 1.7% more than the replica, inside the 2% that the cell is held to. VGB is filtered by a cap_cmim to VSS. No DC current flows into any gate.
 
 ``bias.size`` picks the whole mirror ratio and the replica's finger count, at least the two fingers that the gain cell's layout needs to contact a gate bar, that put VGB within 15 mV of 0.7 V at the typical corner with the least current. For 10 um fingers it picks two fingers and a ratio of 13 (VGB 0.700 V), and the cell then draws (13 + 3) x 100 uA, about 2.1 mW at fast_cold.
 

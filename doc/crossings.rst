@@ -38,4 +38,50 @@ Each gain cell is biased by the project's bias cell (doc/bias.rst), sized at tt 
 
 The worst margin at any crossing is 126.1 mV, on the common-source device of cascode_w20 at slow_cold, so the gain cell works at every crossing. The passive corners move the operating point only through the bias cell's level-shift resistor, by a few millivolts.
 
-The amplifier's sp bench has not been run at the crossings, because the amplifier is not built yet. Its row stays in signoff/pending.
+Amplifier
+---------
+
+The amplifier's shortest bench is the sp bench, run on the extracted netlist of designs/dist_amp.toml with::
+
+    PYTHONPATH=src .venv/bin/python -m wittaper.studies crossings
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS, supply, temperature, passives
+     - S21 (dB)
+     - Bandwidth (GHz)
+     - S11 / S22 max (dB)
+     - Power (mW)
+     - mu_min
+   * - slow_cold
+     - ss, 1.08 V, -40 C, wcs
+     - 8.40
+     - 15.83
+     - -22.94 / -20.69
+     - 19.29
+     - 1.70
+   * - fast_hot_low
+     - ff, 1.08 V, 125 C, bcs
+     - 7.54
+     - 14.66
+     - -17.89 / -22.89
+     - 21.49
+     - 1.72
+   * - slow_hot_fast_passives
+     - ss, 1.08 V, 125 C, bcs
+     - 6.69
+     - 14.76
+     - -17.63 / -22.49
+     - 20.10
+     - 1.74
+   * - fast_cold_slow_passives
+     - ff, 1.32 V, -40 C, wcs
+     - 9.81
+     - 15.97
+     - -23.40 / -20.15
+     - 27.73
+     - 1.68
+
+Every binding row holds at every crossing. The gain is lowest at slow_hot_fast_passives, 0.69 dB above its limit, and S11 is highest there too, 7.6 dB inside its limit.

@@ -37,7 +37,7 @@ Plan review
    * - With the local bypass capacitor directly on the common-gate gate, its wiring leaves the gate inductive near 40 GHz, and a wide cell shows negative drain conductance.
      - high
      - 10 to 30 ohm of rppd sits in series between the bypass capacitor and the common-gate gate. The description refuses a damper outside that range.
-     - tests/test_description.py (damper just past each limit), tests/test_gain_cell_stability.py at fast_cold, signoff lvs of both gain cells, and the stability row on the schematic of the starting design, mu at least 4.49 at fast_cold with the bond wires. The search's screen is not built yet.
+     - tests/test_description.py (damper just past each limit), tests/test_gain_cell_stability.py at fast_cold, the search's ngspice screen at fast_cold with the wiring inductance (tests/test_search.py, three of the widest cells with this case's wiring, mu 2.30), and the stability row on the extracted amplifier, mu at least 1.69 at every corner and 1.59 with the wiring (doc/postlayout.rst).
    * - Two 100 pF arrays and a 100 pF VDD array exceed the kit's total MIM area of 174,800 um2.
      - high
      - Reading a description checks each MIM device against 5,625 um2 and all MIM against 174,800 um2.
@@ -71,7 +71,7 @@ These cases were found by reading the plan and the specification. Each was run w
    * - The signed-off netlist carries no inductance in the common-gate bypass loop, so a cell whose damper is too small for its wiring would pass the stability row and oscillate. The case holds for the plan: with the damper shorted, cascode_w60 at fast_cold shows a drain conductance of -1.4 mS with 50 pH of loop inductance and -0.32 mS with 200 pH.
      - high
      - With its 20 ohm damper the cell keeps a positive drain conductance from 0.25 GHz to 60 GHz for loop inductances of 50 pH to 1 nH. The loop drawn in cascode_w60 runs about 120 um, which at about 1 pH/um is near 0.1 nH. That is an estimate from the drawn length, not an extraction. No ideal inductor is put into the signed-off netlists.
-     - tests/test_gain_cell_stability.py, both gain cells at fast_cold, with the shorted damper as the control that must go negative. The search's check with drawn loop inductance is not built yet (search).
+     - tests/test_gain_cell_stability.py, both gain cells at fast_cold, with the shorted damper as the control that must go negative. The search's screen puts 0.15 nH in every bypass loop, and the wiring study does the same on the extracted amplifier at every corner (doc/search.rst, doc/postlayout.rst).
    * - The search varies the finger width, but parameters fitted against total width alone give two trials of equal width the same gain, with about 1 dB of error on the gain row.
      - high
      - The extractor must extract at several finger widths, fit Rg against finger width and count, put the geometry into its cache key, and be judged at one geometry not used for fitting.
@@ -106,3 +106,43 @@ The spiral cell showed that the current-sheet L agrees with a rings-alone Greenh
      - medium
      - Rings alternate sides of the line so that the pins face each other, and the model adds each joint's partial inductance to its segment.
      - Each inductor2 line of the amplifier's netlists carries lj, the partial inductance of the drawn joint at its LB end, which models/wittaper.lib adds to L (tests/test_amplifier.py holds one by hand). Rings alternate sides of each line, so the joints are 65.5 and 78.3 um rather than about 131 um, and the layout writes every length to netlists/dist_amp.joints.toml (doc/layout.rst). The gain cells reach their lines through stubs of 149 um (gate) and 146 um (drain), about 0.1 nH each, which no netlist carries; their size and effect are stated with the post-layout figures.
+
+Review of the build's changes
+-----------------------------
+
+The bias cell, the cell model, the joints, the floorplan, the extraction and the search changed the plan while the amplifier was built. One reviewer who had no part in them read the requirements, the plan and a summary of the changes, and worked the cases below with ngspice and Magic probes of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With pre_layout=0 on the extracted devices the kit's model drops its own overlap and fringe capacitance, and Magic's rules put back about 2 fF of it. A 35 um device loses 28% of Cgg and 25% of Cgd, so the extracted netlist reads S21 about 1.5 dB high at 10 GHz and the bandwidth 9 GHz wide, more than the search's gain margin.
+     - high
+     - The extracted devices keep pre_layout=1, and the capacitors from each MOS gate to its own drain or source, which the model already holds, are left out; the gate's wiring to ports and supplies stays. The search's model now carries the stubs' and joints' own capacitance, and the design was sized again with it.
+     - tests/test_pex.py (joined fingers keep the kit's pre_layout, and which capacitors go), and signoff's spec rows on the extracted netlist, where the gain at slow_hot is 6.58 dB against 7.90 dB on the schematic (doc/postlayout.rst).
+   * - The stubs from the lines to each gain cell (0.12 nH and 0.17 nH), the bypass loops, the VDD rail and the drain termination's return to VDD (0.23 to 0.38 nH over about 305 um) are in no signed-off netlist. Together they move S22 and the ripple and lower mu.
+     - medium
+     - The wiring study adds all of them, the return as 0.3 nH, to a bench copy of the extracted netlist at all three corners, and doc/postlayout.rst states the shortfall beside the signed-off figures. The gain cells were not moved to the taps.
+     - ``python -m wittaper.studies wiring`` and tests/test_studies.py. With the wiring, S22 rises from -22.4 to -14.5 dB at worst and mu falls from 1.69 to 1.59; every binding row holds.
+   * - A drain-ring taper moves the drain taps away from the gate taps, so fixed stub and joint lengths would be wrong.
+     - low
+     - None needed: the search measures every trial's joints, stubs and area on the floorplan that the generator would draw, and its screen gives each cell its own stubs.
+     - tests/test_studies.py holds the search's area to the drawn block within 2%.
+   * - A coupling MIM of 18 um (0.49 pF) with 15 kohm puts the gate's high-pass corner at 21.7 MHz, against the plan's 10 MHz.
+     - low
+     - The search's coupling range starts at 27 um.
+     - designs/spec.toml; the chosen design's coupling MIMs are 31 um.
+   * - The changed extractor has no drain-to-source capacitance, though the requirements name Cds.
+     - low
+     - Not changed: the two-device model meets the scalable-fit bounds without it, and the drain's capacitance is reported as the effective Cds of each cell beside Rg, Cgs, Rds and gm.
+     - tests/test_extract.py and doc/extractor.rst (effective elements at 5 GHz).
+   * - The bias cell's text claimed that the replica's common-gate device stays out of triode. It runs at 0.27 V VDS at tt and 0.14 V at fast_cold.
+     - low
+     - doc/bias.rst now states it; the cells still run within 2% of the replica.
+     - tests/test_bias.py, density at every corner.
+
+Found sound by the same review: the bias cell's DC point and loop stability (phase margin about 90 degrees), the rppd values of the level shift and the terminations at every corner, the power budget, the amplifier at the corner crossings, the common-gate damping with a 0.3 nH loop, the CI budget and the joints' lj values.

@@ -127,3 +127,46 @@ def test_ring_capacitance_against_plate_and_fringe(tmp_path):
     assert fringe > plate
     assert total == pytest.approx(plate + fringe, rel=0.15, abs=0)
     assert estimate == pytest.approx(total, rel=0.15, abs=0)
+
+
+# Devices of Magic's netlist
+
+MAGIC_FINGERS = """X0 mid gate VSS VSS sg13_lv_nmos ad=1.9p pd=10.38u as=3.4p ps=20.68u w=10u l=0.13u
+X1 VSS gate mid VSS sg13_lv_nmos ad=3.4p pd=20.68u as=1.9p ps=10.38u w=10u l=0.13u
+X2 D VDD mid VSS sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=0.13u
+X3 mid VDD D VSS sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=0.13u
+C0 gate mid 1.5f
+C1 gate VSS 2.0f
+C2 mid VSS 3.0f
+C3 D VDD 1.0f
+C4 body VSS 0.5f $ **FLOATING
+"""
+
+
+def test_fingers_join_into_the_schematic_device():
+    rf = {("sg13_lv_nmos", 20000, 130, 2)}
+    merged = pex.merge_fingers(MAGIC_FINGERS.splitlines(), rf)
+    devices = [line for line in merged if line.startswith("XM")]
+    print("\n".join(devices))
+    assert len(devices) == 2
+    first = next(line for line in devices if " gate " in line)
+    assert " w=20u " in first and " ng=2 " in first and first.endswith(" rfmode=1")
+    assert "pre_layout" not in first
+
+    # Two 3.4 pF source ends on VSS and two 1.9 pF drain ends on mid
+    assert ("ad=3.8p as=6.8p" in first) if first.split()[1] == "mid" else ("ad=6.8p as=3.8p" in first)
+
+
+def test_gate_overlaps_and_floating_nets_are_left_out():
+    merged = pex.merge_fingers(MAGIC_FINGERS.splitlines(), set())
+    kept, floating = pex.drop_floating(merged, ["D", "VDD", "VSS"])
+    kept, overlaps = pex.drop_gate_overlaps(kept, ["D", "VDD", "VSS"])
+    print("\n".join(kept))
+    assert floating == ["body"] and overlaps == 1
+    capacitors = [line.split()[0] for line in kept if line.startswith("C")]
+    assert capacitors == ["C1", "C2", "C3"]
+
+
+def test_garbled_mos_line_fails():
+    with pytest.raises(pex.ExtractionError, match="without w"):
+        pex.merge_fingers(["X0 a b c d sg13_lv_nmos l=0.13u ad=1p as=1p pd=1u ps=1u"], set())

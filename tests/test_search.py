@@ -139,7 +139,7 @@ def test_two_workers_share_one_study(tmp_path):
 
     trials = optuna.load_study(study_name="dist_amp", storage=f"sqlite:///{tmp_path / 'study.db'}").trials
     print(f"search: two workers, exit {code}, {len(trials)} trials")
-    assert code in (0, 1) and len(trials) == 24
+    assert code in (0, 1) and len(trials) == 60
 
 
 def test_impossible_specification_ends_with_its_margins(tmp_path, capsys):

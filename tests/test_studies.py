@@ -30,7 +30,8 @@ def test_every_stub_and_loop_goes_in(two_cells):
     assert "Ldrain_stub1 xu1_D xu1_D_stub 1.5e-10" in text and "XM1 xu1_D_stub VDD mid1 VSS" in text
     assert "XM2 mid2 VDD xu2_D_stub VSS" in text
     assert text.count("2e-10") == 2 and "X5 x5_loop bypass1 VSS rppd" in text
-    assert "X7 dstart VDD VSS rppd" in text
+    assert "Ltermination_return VDD termination_return 3e-10" in text
+    assert "X7 dstart termination_return VSS rppd" in text
 
 
 def test_a_missing_stub_fails(two_cells):

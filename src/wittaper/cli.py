@@ -84,6 +84,13 @@ def extract(arguments):
     extraction.run(**options)
 
 
+def datasheet(arguments):
+    from . import datasheet as sheet
+
+    Path(arguments.out).write_text(sheet.text(arguments.report, arguments.design))
+    print(f"datasheet: wrote {arguments.out}", flush=True)
+
+
 def size(arguments):
     from . import search
 
@@ -151,10 +158,17 @@ def main(argv=None):
     command.add_argument("--out", help="where to write the design (default: the spec's design)")
     command.set_defaults(run=size)
 
+    command = add("datasheet", "write the amplifier's datasheet from signoff's report of its extracted netlist")
+    command.add_argument("--report", default="build/signoff/dist_amp", help="signoff's run folder of the amplifier "
+                         "(default: build/signoff/dist_amp)")
+    command.add_argument("--design", default="designs/dist_amp.toml", help="the amplifier's description")
+    command.add_argument("--out", default="doc/datasheet.rst", help="where to write it (default: doc/datasheet.rst)")
+    command.set_defaults(run=datasheet)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0
-    except (ValueError, RuntimeError) as error:
+    except (ValueError, RuntimeError, OSError) as error:
         print(f"wittaper {arguments.command}: {error}", file=sys.stderr)
         return 2
 

@@ -93,7 +93,8 @@ class CellInput:
     or smallsignal.Cascode. The coupling capacitor's bottom plate is on the gate-line side. The bias
     resistor returns to VGB, which the model takes as RF ground because the bias cell filters it with a
     MIM to VSS. gate_tap and drain_tap are the inductances (H) of the drawn stubs from each line to the
-    gain cell, in series with its gate branch and its drain."""
+    gain cell, in series with its gate branch and its drain, and drain_plate a capacitance (F) from the
+    gain cell's drain to ground behind the drain stub, such as the stub's own."""
 
     parameters: object
     coupling: float
@@ -105,6 +106,7 @@ class CellInput:
     drain_right: object
     gate_tap: float = 0.0
     drain_tap: float = 0.0
+    drain_plate: float = 0.0
 
     def segments(self):
         return {name: getattr(self, name) for name in ("gate_left", "gate_right", "drain_left", "drain_right")}
@@ -123,6 +125,7 @@ class CellInput:
         _number(f"{where}.bias_resistance", self.bias_resistance, above=0.0)
         _number(f"{where}.gate_tap", self.gate_tap, least=0.0)
         _number(f"{where}.drain_tap", self.drain_tap, least=0.0)
+        _number(f"{where}.drain_plate", self.drain_plate, least=0.0)
         for name, segment in self.segments().items():
             if not isinstance(segment, (Line, Section)):
                 _fail(f"{where}.{name}", f"{type(segment).__name__} is not a Line or a Section")
@@ -391,7 +394,8 @@ def response(frequency, amplifier):
     drain_left = [cell.drain_left.abcd(omega) for cell in cells]
     drain_right = [cell.drain_right.abcd(omega) for cell in cells]
     gate_stubs = [stub(omega, cell.gate_tap, gate_admittance(omega, cell, piece)) for cell, piece in zip(cells, pieces)]
-    drain_stubs = [stub(omega, cell.drain_tap, piece.output) for cell, piece in zip(cells, pieces)]
+    drain_stubs = [stub(omega, cell.drain_tap, piece.output + 1j * omega * cell.drain_plate)
+                   for cell, piece in zip(cells, pieces)]
     gate_shunt = [admittance for admittance, _ in gate_stubs]
     drain_impedance = [1 / admittance for admittance, _ in drain_stubs]
 
@@ -566,7 +570,7 @@ def nodal_response(frequency, amplifier):
         network.admittance(gate_cells[n], gate_nodes[n], 1j * omega * cell.coupling)
         network.admittance(gate_nodes[n], None, 1 / cell.bias_resistance)
         network.admittance(gate_nodes[n], None, piece.gate)
-        network.admittance(drain_cells[n], None, piece.output)
+        network.admittance(drain_cells[n], None, piece.output + 1j * omega * cell.drain_plate)
         network.transconductance(drain_cells[n], gate_nodes[n], piece.transconductance * piece.ratio)
     network.admittance(gate_ends[-1], None, 1 / amplifier.gate_termination)
     network.admittance(drain_ends[0], vdd, 1 / amplifier.drain_termination)

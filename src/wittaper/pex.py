@@ -336,8 +336,12 @@ def _si(text):
 
 def merge_fingers(lines, rf_sizes):
     """Join Magic's one-finger MOS devices that share gate, bulk, length and both diffusion nets into one
-    device of ng fingers, as the schematic draws them, with pre_layout=0 for the drawn diffusions, and
-    rfmode=1 where the schematic has a device of that model and size with rfmode=1."""
+    device of ng fingers, as the schematic draws them, with the drawn diffusions, and rfmode=1 where the
+    schematic has a device of that model and size with rfmode=1.
+
+    The devices keep the kit's pre_layout=1. With pre_layout=0 the kit's model leaves out its own
+    overlap and fringe capacitance, which Magic's rules do not put back: on a 35 um device Cgg falls
+    from 45.4 fF to 29.1 fF, and Magic restores about 2 fF of it."""
     groups, others = {}, []
     for line in lines:
         match = DEVICE.match(line.strip())
@@ -377,8 +381,32 @@ def merge_fingers(lines, rf_sizes):
             area_d, area_s, edge_d, edge_s = area[drain], area[source], edge[drain], edge[source]
         merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={width * 1e6:.6g}u l={length * 1e6:.6g}u "
                       f"ng={count} ad={area_d * 1e12:.6g}p as={area_s * 1e12:.6g}p pd={edge_d * 1e6:.6g}u "
-                      f"ps={edge_s * 1e6:.6g}u pre_layout=0" + (" rfmode=1" if rf else ""))
+                      f"ps={edge_s * 1e6:.6g}u" + (" rfmode=1" if rf else ""))
     return merged + others
+
+
+def drop_gate_overlaps(lines, ports, supplies=("VDD", "VSS")):
+    """Leave out the capacitors from each MOS's gate to its own drain or source, which the kit's model
+    already holds as overlap and fringe. Where the gate or that drain or source is a port or a supply,
+    other wiring meets it too (a source on VSS takes the gate's wiring to the substrate), so those
+    capacitors stay. Return the lines and how many were left out."""
+    pairs = set()
+    for line in lines:
+        match = DEVICE.match(line.strip())
+        if match is None:
+            continue
+        drain, gate, source, _ = match[2].split()
+        if gate in ports or gate in supplies:
+            continue
+        pairs.update(frozenset((gate, net)) for net in (drain, source) if net not in ports and net not in supplies)
+    kept, dropped = [], 0
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Cc" and frozenset(words[1:3]) in pairs:
+            dropped += 1
+            continue
+        kept.append(line)
+    return kept, dropped
 
 
 def drop_floating(lines, ports):
@@ -437,6 +465,7 @@ def extract_hierarchy(gds, cell, schematic_text, bodies, folder, out):
     capacitors(text)
     body = merge_fingers(body, rf_sizes(schematic))
     body, floating = drop_floating(body, schematic[cell].ports)
+    body, overlaps = drop_gate_overlaps(body, schematic[cell].ports)
 
     # Add every spiral
     lines = [f"* {cell}: extracted by wittaper.pex from {gds}",
@@ -444,7 +473,9 @@ def extract_hierarchy(gds, cell, schematic_text, bodies, folder, out):
              "* joined, one inductor2 per spiral with its joint, and each spiral body's own capacitance from",
              "* Magic split half to each end.",
              f"* Capacitors to {len(floating)} nets with no device or port, such as resistor bodies, are left",
-             "* out, because ngspice finds no DC path to them.",
+             "* out, because ngspice finds no DC path to them, and so are the "
+             f"{overlaps} from MOS gates to their own",
+             "* drains and sources, which the kit's model holds with pre_layout=1.",
              f".subckt {cell} {' '.join(schematic[cell].ports)}", *body]
     total = 0.0
     for name, one, two, substrate, parameters in inductors:

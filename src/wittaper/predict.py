@@ -81,10 +81,10 @@ def spiral_model(spiral):
     return inductance.electrical(spiral)
 
 
-def segment(spiral, joint):
+def segment(spiral, joint, joint_capacitance=0.0):
     values = spiral_model(spiral)
-    return model.Line(inductance=values.inductance, resistance=values.resistance, capacitance=values.capacitance,
-                      joint=joint)
+    return model.Line(inductance=values.inductance, resistance=values.resistance,
+                      capacitance=values.capacitance + joint_capacitance, joint=joint)
 
 
 def supply(amplifier, passives):
@@ -110,7 +110,9 @@ def amplifier_input(amplifier, values, joints=None, bottom_plates=True, stubs=No
     is RF ground, as in the model. bottom_plates=False leaves out the coupling capacitors' bottom
     plates, which the kit's cap_cmim does not simulate, to compare with a schematic netlist. stubs gives
     each cell's drawn stub inductances {"gate": H, "drain": H} from the lines to its gain cell, which no
-    netlist carries; without it the stubs are left out, as the netlists leave them."""
+    netlist carries, and may give the stubs' own capacitance ("gate_capacitance", "drain_capacitance",
+    F, put at the gain cell) and each segment's joint capacitance ("joints", {segment: F}); without it
+    the stubs and the wiring's capacitance are left out, as the schematic leaves them."""
     count = len(amplifier.cells)
     joints = joints or netlists.Joints.uniform(count)
     if len(joints.lengths) != count:
@@ -120,15 +122,18 @@ def amplifier_input(amplifier, values, joints=None, bottom_plates=True, stubs=No
     for index, cell in enumerate(amplifier.cells):
         gain = cell.gain
         network = values.per_width.gate_network(gain)
+        wiring = stubs[index] if stubs is not None else {}
         lines = {name: segment(getattr(cell, name).spiral,
-                               joints.inductance(index, name, getattr(cell, name).spiral.width))
+                               joints.inductance(index, name, getattr(cell, name).spiral.width),
+                               wiring.get("joints", {}).get(name, 0.0))
                  for name in SEGMENTS}
         taps = stubs[index] if stubs is not None else {"gate": 0.0, "drain": 0.0}
+        plate = network.bottom_plate if bottom_plates else 0.0
         cells.append(model.CellInput(values.per_width.at(gain.device.width, gain.device.finger),
-                                     coupling=network.coupling,
-                                     bottom_plate=network.bottom_plate if bottom_plates else 0.0,
+                                     coupling=network.coupling, bottom_plate=plate + taps.get("gate_capacitance", 0.0),
                                      bias_resistance=network.bias_resistance, gate_tap=taps["gate"],
-                                     drain_tap=taps["drain"], **lines))
+                                     drain_tap=taps["drain"], drain_plate=taps.get("drain_capacitance", 0.0),
+                                     **lines))
     return model.AmplifierInput(tuple(cells), gate_termination=passives.resistance(amplifier.termination.gate),
                                 drain_termination=passives.resistance(amplifier.termination.drain),
                                 supply=supply(amplifier, passives), port_impedance=amplifier.port_impedance)

@@ -261,6 +261,11 @@ def power(amplifier, corner, densities):
     return (cells + bias_cell + amplifier.bias.reference_current_ua * 1e-6) * corner.vdd * 1e3
 
 
+def bar_capacitance(length, width, metal):
+    """Plate and fringe capacitance (F) of a straight bar to the substrate, by the kit's Magic rules, um."""
+    return (inductance.AREA_CAP[metal] * length * width + inductance.FRINGE_CAP[metal] * 2 * length) * 1e-18
+
+
 @dataclass(frozen=True)
 class Wiring:
     """What the floorplan that the generator would draw gives the model: joints, stubs and area."""
@@ -278,8 +283,17 @@ def drawn_wiring(amplifier, cache):
     from . import assembly, bias
 
     planned = assembly.plan(amplifier, bias.subcircuit(amplifier.bias), bias.NAME, cache=cache)
-    stubs = [{name: inductance.bar_self(length, assembly.STUB_WIDTH, inductance.THICKNESS["TopMetal2"])
-              for name, length in taps.items()} for taps in planned.taps]
+    metal = "TopMetal2"
+    stubs = []
+    for index, (taps, lengths) in enumerate(zip(planned.taps, planned.lengths())):
+        found = {name: inductance.bar_self(length, assembly.STUB_WIDTH, inductance.THICKNESS[metal])
+                 for name, length in taps.items()}
+        found.update({f"{name}_capacitance": bar_capacitance(length, assembly.STUB_WIDTH, metal)
+                      for name, length in taps.items()})
+        cell = amplifier.cells[index]
+        found["joints"] = {name: bar_capacitance(lengths[name], getattr(cell, name).spiral.width, metal)
+                           for name in description.SEGMENTS}
+        stubs.append(found)
     left, right = planned.parts["edges"]
     top = max(item.y + item.half for cell in planned.spirals for item in cell.values())
     bottom = planned.parts["damper_y"]
@@ -553,5 +567,43 @@ def run_workers(spec, storage, study_name, workers, settings):
         raise SearchError(f"search worker {failed[0]} exited with {processes[failed[0]].exitcode}")
 
 
+def benchmark(spec, trials=40):
+    """Trials a second, the model's time at one corner and one ngspice sp run of the accepted design,
+    measured in one run; printed, never judged."""
+    import optuna
+
+    settings = read_settings(spec)
+    folder = ROOT / "build" / "size" / "benchmark"
+    context = context_for(settings, folder)
+    design_ = inductance.read_amplifier(settings.out)
+    corner = next(item for item in context["corners"] if item.name == "tt")
+    values = context["values"][corner.name]
+    wiring = drawn_wiring(design_, context["drawn"])
+
+    # Time the model at one corner, then one sp bench run
+    repeats = 20
+    start = time.perf_counter()
+    for _ in range(repeats):
+        model_figures(design_, values, corner, context["densities"], wiring)
+    model_seconds = (time.perf_counter() - start) / repeats
+    start = time.perf_counter()
+    spbench.run(netlists.netlist_text(design_, "wittaper.search", wiring.joints), corner, folder / "sp")
+    spice_seconds = time.perf_counter() - start
+
+    # Time a short study in this process
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    study = optuna.create_study(sampler=optuna.samplers.TPESampler(seed=settings.seed), direction="minimize")
+    start = time.perf_counter()
+    study.optimize(objective_for(settings, context), n_trials=trials)
+    rate = trials / (time.perf_counter() - start)
+    print(f"benchmark: {rate:.2f} trials/s over {trials} trials; model {model_seconds * 1e3:.2f} ms a corner; "
+          f"ngspice sp run {spice_seconds:.3f} s; ngspice / model {spice_seconds / model_seconds:.0f}; "
+          f"a trial is {1 / rate / model_seconds:.1f} model corners", flush=True)
+    return rate, model_seconds, spice_seconds
+
+
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["--benchmark"]:
+        benchmark(sys.argv[2])
+        sys.exit(0)
     sys.exit(run(sys.argv[1]))

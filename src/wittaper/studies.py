@@ -12,18 +12,24 @@ GATE_PLATE = re.compile(r"^(X\S+) (\S+) (xu(\d+)_G) cap_cmim\b(.*)$")
 CASCODE = re.compile(r"^(XM\S+) (\S+) VDD (\S+) (\S+ sg13_lv_nmos\b.*)$")
 DRAIN_NET = re.compile(r"^xu(\d+)_D$")
 DAMPER = re.compile(r"^(X\S+) VDD (\S+) VSS rppd (.*)$")
+TERMINATION = re.compile(r"^(X\S+) dstart VDD VSS rppd (.*)$")
+
+# The drain termination returns to the decoupling over about 305 um of the floorplan; as a lone strip
+# that is 0.23 to 0.38 nH, and the study takes 0.3 nH
+TERMINATION_RETURN = 0.3e-9
 
 
 class StudyError(RuntimeError):
     """A study that could not be run on the netlist it was given."""
 
 
-def with_extracted_wiring(text, amplifier, wiring, bypass_loop, rail):
+def with_extracted_wiring(text, amplifier, wiring, bypass_loop, rail, termination_return=TERMINATION_RETURN):
     """A bench copy of the extracted amplifier with ideal inductors for the wiring it does not carry.
 
     Each cell's gate stub goes between its gate-line tap and its coupling MIM's bottom plate, each
     drain stub between its drain-line tap and its common-gate drain, and the bypass loop and rail
-    between VDD and each damper of the gain cells' size. The joints are already in the netlist."""
+    between VDD and each damper of the gain cells' size, and termination_return between the drain
+    termination and VDD. The joints are already in the netlist."""
     dampers = {(gain.damper.width, gain.damper.length) for gain in amplifier.gain_cells()}
     lines, counts = [], {"gate": 0, "drain": 0, "loop": 0}
     for line in text.splitlines():
@@ -34,6 +40,7 @@ def with_extracted_wiring(text, amplifier, wiring, bypass_loop, rail):
             ends = [cascode[2], cascode[3]]
             drain = next((net for net in ends if DRAIN_NET.match(net)), None)
         damper = DAMPER.match(line)
+        termination = TERMINATION.match(line)
         if gate:
             index = int(gate[4])
             lines += [f"Lgate_stub{index} {gate[3]} {gate[3]}_stub {wiring.stubs[index - 1]['gate']:.4g}",
@@ -45,6 +52,9 @@ def with_extracted_wiring(text, amplifier, wiring, bypass_loop, rail):
             lines += [f"Ldrain_stub{index} {drain} {drain}_stub {wiring.stubs[index - 1]['drain']:.4g}",
                       f"{cascode[1]} {ends[0]} VDD {ends[1]} {cascode[4]}"]
             counts["drain"] += 1
+        elif termination and termination_return > 0:
+            lines += [f"Ltermination_return VDD termination_return {termination_return:.4g}",
+                      f"{termination[1]} dstart termination_return VSS rppd {termination[2]}"]
         elif damper and any(f"w={width:g}u" in damper[3] and f"l={length:g}u" in damper[3]
                             for width, length in dampers):
             node = f"{damper[1].lower()}_loop"
@@ -71,9 +81,8 @@ def wiring_study(design, extracted, spec, folder):
         plain = spbench.run(text, corner, Path(folder) / f"{corner.name}_plain").figures
         drawn = spbench.run(wired, corner, Path(folder) / f"{corner.name}_wired").figures
         rows.append((corner.name, plain, drawn))
-        print(f"wiring: {corner.name}: mu_min {plain['mu_min']:.3f} without, {drawn['mu_min']:.3f} with; "
-              f"S21 {plain['s21_db']:.3f} / {drawn['s21_db']:.3f} dB, bandwidth {plain['bw_ghz']:.2f} / "
-              f"{drawn['bw_ghz']:.2f} GHz", flush=True)
+        print(f"wiring: {corner.name}: without / with: " + ", ".join(
+            f"{name} {plain[name]:.3f} / {drawn[name]:.3f}" for name in plain), flush=True)
     return rows
 
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import amplifier as netlists
-from . import assembly, bias, description, inductance, layout, lef, netlist, spiral
+from . import assembly, bias, description, inductance, layout, lef, netlist, spiral, veriloga
 from .description import DescriptionError, SpiralCell
 
 PARTIAL = ".partial"
@@ -141,10 +141,27 @@ def amplifier_views(amp, source, folders):
     return views
 
 
+def model_view(amp, source, folder, modelled):
+    """One view of the Verilog-A models, compiled by OpenVAF, of an amplifier's gain cells at the typical corner.
+    A gain cell that an earlier amplifier shares unchanged is left to that amplifier's view."""
+    models = [model for model in veriloga.cell_models(amp) if model.name not in modelled]
+    modelled.update(model.name for model in models)
+    paths = tuple(folder / f"{model.name}{suffix}" for model in models for suffix in (".va", ".osdi"))
+    command = f"wittaper generate {source}"
+
+    def write(staged_paths):
+        for index, model in enumerate(models):
+            veriloga.write(model, command, *staged_paths[2 * index:2 * index + 2])
+
+    return [View(paths, amp.name, write, Path(source).stem)] if models else []
+
+
 def generate(paths, out):
     """Write the views of every cell file and amplifier; on any failure the earlier views stay."""
     designs, shared = read_designs(paths)
     folders = (out_folder(out, "netlists"), out_folder(out, "gds"), out_folder(out, "lef"))
+    model_folder = out_folder(out, veriloga.FOLDER)
+    modelled = set()
 
     # Gather every view, then write each under a temporary name
     views = []
@@ -154,6 +171,7 @@ def generate(paths, out):
             try:
                 if isinstance(item, description.Amplifier):
                     views += amplifier_views(item, source, folders)
+                    views += model_view(item, source, model_folder, modelled)
                 else:
                     for cell in item:
                         views += cell_views(cell, source, *folders[:2])

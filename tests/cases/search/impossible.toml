@@ -39,7 +39,7 @@ ring_widths = [15.0, 20.0]
 ring_diameters = [80.0, 160.0]
 segment_taper = [0.95, 1.1]
 termination_widths = [3.0, 6.0]
-coupling_sides = [18.0, 34.0]
+coupling_sides = [27.0, 34.0]
 
 # The best trials are simulated with the sp bench before one is accepted, with the floorplan's joints
 # and stubs. The bypass loop's inductance is an estimate of about 1 pH/um over the 134 um loop drawn

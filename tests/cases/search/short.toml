@@ -1,4 +1,4 @@
-# A short study for the tests: the settings of designs/spec.toml with 24 trials and no margins
+# A short study for the tests: the settings of designs/spec.toml with 60 trials and small margins
 # The limits come from the specification.
 limits = "signoff/dist_amp.limits.toml"
 template = "designs/start.toml"
@@ -6,16 +6,16 @@ design = "build/size/test_design.toml"
 
 [study]
 seed = 20261222
-trials = 24
+trials = 60
 accept = 2
 progress = 4
 
 # Margins in each row's own unit, and the size of one unit of shortfall in the score
 [margin]
-gain = 0.0
+gain = 0.5
 bandwidth = 0.0
-input_match = 0.0
-output_match = 0.0
+input_match = 3.0
+output_match = 3.0
 dc_power = 0.0
 
 [scale]
@@ -40,7 +40,7 @@ ring_widths = [15.0, 20.0]
 ring_diameters = [80.0, 160.0]
 segment_taper = [0.95, 1.1]
 termination_widths = [3.0, 6.0]
-coupling_sides = [18.0, 34.0]
+coupling_sides = [27.0, 34.0]
 
 # The best trials are simulated with the sp bench before one is accepted, with the floorplan's joints
 # and stubs. The bypass loop's inductance is an estimate of about 1 pH/um over the 134 um loop drawn

@@ -1,0 +1,102 @@
+Post-layout figures
+===================
+
+The amplifier is signed off on the project's extracted netlist of the laid-out block (``wittaper pex designs/dist_amp.toml``, described in the README). These figures are those of designs/dist_amp.toml, the search's design of eight cells, and ``signoff run signoff/dist_amp.toml`` ends in SIGNOFF PASS on it.
+
+Schematic and extracted netlist
+-------------------------------
+
+Both columns were printed by ``spbench.run`` on build/netlists/dist_amp.spice and build/pex/dist_amp.spice after ``make views pex``, and the extracted figures are also those of signoff's run (build/signoff/dist_amp/spec/table.md). Both netlists carry the drawn joints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt schematic / extracted
+     - slow_hot schematic / extracted
+     - fast_cold schematic / extracted
+   * - gain (dB)
+     - 6 or more
+     - 10.04 / 8.71
+     - 7.90 / 6.58
+     - 11.23 / 9.91
+   * - bandwidth (GHz)
+     - 10 or more
+     - 14.56 / 15.59
+     - 14.38 / 15.21
+     - 14.56 / 15.64
+   * - input_match (dB)
+     - -10 or less
+     - -12.81 / -20.36
+     - -13.16 / -21.41
+     - -12.37 / -19.16
+   * - output_match (dB)
+     - -10 or less
+     - -17.50 / -23.61
+     - -18.93 / -22.40
+     - -16.22 / -24.01
+   * - dc_power (mW)
+     - 30 or less
+     - 23.66 / 23.66
+     - 20.02 / 20.02
+     - 27.80 / 27.80
+   * - stability (mu)
+     - above 1
+     - 2.74 / 1.70
+     - 2.82 / 1.74
+     - 2.69 / 1.69
+   * - gain_ripple (dB), stretch
+     - 1 or less
+     - 1.85 / 1.28
+     - 1.76 / 1.46
+     - 2.38 / 1.25
+   * - group_delay_spread (ps), stretch
+     - 10 or less
+     - 97.5 / 97.3
+     - 73.8 / 71.3
+     - 100.5 / 105.1
+
+Over the 30 mismatch samples at tt, S21 at 5 GHz of the extracted netlist runs from 8.45 dB to 9.02 dB. signoff also prints the noise figure (at most 5.35 dB, slow_hot), the output P1dB (at least 3.51 dBm) and the OIP3 (at least 13.84 dBm) of the extracted netlist, and the block's area, 1363.3 by 774.4 um or 1.056 mm2, which misses the 0.8 mm2 stretch row.
+
+The extracted netlist loses about 1.3 dB at 5 GHz against the schematic. It carries the coupling MIMs' bottom plates, which the kit's cap_cmim does not simulate, the stubs' and joints' capacitance, and every cell's own wiring. Its devices keep the kit's pre_layout=1, and the capacitors from each gate to its own drain and source are left out because the kit's model holds them (the review of the build's changes, doc/design_review.rst).
+
+What the extracted netlist leaves out
+-------------------------------------
+
+Each gain cell reaches its lines through TopMetal2 stubs 6 um wide, about 150 um to each line, about 0.12 nH each. No netlist carries them, because the schematic joins the gain cell's G and D to the line taps directly. Neither does any netlist carry the common-gate bypass loops, the VDD rail to each cell or the drain termination's return to the decoupling. The wiring study adds them as ideal inductors in a bench copy of the extracted netlist: the stubs from the floorplan, 0.15 nH in each bypass loop, 0.05 nH of rail to each cell and 0.3 nH of termination return. It was run with ``PYTHONPATH=src .venv/bin/python -m wittaper.studies wiring``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - mu_min without / with
+     - S21 (dB) without / with
+     - S22 max (dB) without / with
+     - bandwidth (GHz) without / with
+     - ripple (dB) without / with
+   * - tt
+     - 1.70 / 1.59
+     - 8.71 / 9.01
+     - -23.61 / -15.34
+     - 15.59 / 17.97
+     - 1.28 / 1.07
+   * - slow_hot
+     - 1.74 / 1.59
+     - 6.58 / 6.86
+     - -22.40 / -16.25
+     - 15.21 / 17.55
+     - 1.46 / 1.08
+   * - fast_cold
+     - 1.69 / 1.59
+     - 9.91 / 10.23
+     - -24.01 / -14.51
+     - 15.64 / 18.00
+     - 1.25 / 1.59
+
+The wiring raises S21 by about 0.3 dB and the bandwidth by about 2.3 GHz, raises S22 by up to 9.5 dB (the termination's return), and lowers mu to 1.59. Every binding row still holds, so leaving the wiring out of the signed-off netlist hides no failure, but S22 holds 4.5 dB inside its limit rather than 12 dB.
+
+Model beside the extracted netlist
+----------------------------------
+
+The search's model, with the floorplan's joints, stubs and their capacitance, predicts S21 at 5 GHz about 0.6 dB above the extracted netlist, because the cells' own wiring is in the extraction and not in the model. The search's gain margin of 1.1 dB covers it, and the extracted gain at slow_hot is 0.58 dB above its limit.

@@ -2,7 +2,7 @@
 
 wittaper sizes, generates and signs off cascode distributed amplifiers on the IHP SG13G2 PDK. You describe an amplifier of N unit cells in a TOML file, and wittaper writes its ngspice netlists and its layout, drawn with klayout.db, and hands them to `signoff`.
 
-This release builds the two central cells. The cascode gain cell, the active part of one unit cell, is signed off at two widths. The spiral that forms each line segment is signed off at one to four turns, at the smallest and largest sizes that a description allows. The bias cell, the amplifier top cell, the amplifier model, the search and the ring oscillator are not built yet. signoff/pending lists everything that is not met.
+This release sizes, lays out and signs off one amplifier, designs/dist_amp.toml, and proves the flow on a ring oscillator sized from the same kind of per-width parameters. The amplifier is eight cascode cells between lines of one-turn spirals, 1.36 by 0.77 mm, and its extracted netlist meets every binding row of the specification at every corner and over mismatch. The oscillator is schematic only in this release. signoff/pending lists everything that is not met.
 
 ## Setting up
 
@@ -13,17 +13,19 @@ Two commands set up and check the project:
     make amplifier
     make check
 
-`make amplifier` installs the package and its dependencies into `.venv` and generates every view that exists so far, printing what it built. `make check` installs, runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make amplifier` installs the package and its dependencies into `.venv`, sizes the amplifier with `wittaper size designs/spec.toml` (about two minutes), generates every view and extracts the amplifier, printing what it did. `make check` installs, runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 Every command writes under build/, and `wittaper COMMAND --help` explains its arguments and exit codes. A command given bad input names the file and the field or cell, and exits with 2.
 
-| result | written to |
-| --- | --- |
-| cell netlists, from `wittaper generate` | build/netlists/CELL.spice |
-| layouts, from `wittaper generate` | build/gds/CELL.gds |
-| extracted netlists of the spiral cells, from `wittaper pex` | build/pex/CELL.spice |
-| headroom runs, from `wittaper headroom` | build/headroom/CELL/ |
-| sign-off report and specification table, from `signoff run` | build/signoff/NAME/report.json and build/signoff/NAME/spec/table.md |
+| step | command | writes |
+| --- | --- | --- |
+| per-width parameters | `wittaper extract` | build/extract/ (cached by kit, corner and geometry) |
+| search | `wittaper size designs/spec.toml` | designs/dist_amp.toml, build/size/study.db |
+| views | `wittaper generate FILE ...` | build/netlists/CELL.spice, build/gds/CELL.gds, build/lef/dist_amp.lef, build/netlists/dist_amp.joints.toml, build/veriloga/CELL.va and .osdi |
+| extracted netlists | `wittaper pex FILE ...` | build/pex/CELL.spice |
+| headroom | `wittaper headroom designs/gain_cells.toml` | build/headroom/CELL/ |
+| sign-off | `signoff run signoff/dist_amp.toml` | build/signoff/dist_amp/report.json and spec/table.md |
+| datasheet | `wittaper datasheet` | doc/datasheet.rst |
 
 `wittaper generate` reads and checks every file it is given before it writes anything, and writes each view under a temporary name that it renames only when every view of the run is written. A run that fails leaves the earlier views as they were.
 
@@ -73,14 +75,42 @@ Magic cannot extract an `inductor2`, so `wittaper pex` writes the extracted netl
 
 `wittaper headroom designs/gain_cells.toml` runs the operating point of each gain cell at the three corners of the specification, biased by the project's bias cell as in the amplifier (doc/bias.rst). It prints VDS and VDS - VDSAT of both devices and fails if either margin is below 50 mV.
 
+## Amplifier
+
+The amplifier's design is described in these documents:
+
+| document | subject |
+| --- | --- |
+| doc/datasheet.rst | the signed-off figures, generated from signoff's report |
+| doc/search.rst | the search, its settings and the accepted design |
+| doc/layout.rst | the floorplan, joints and stubs |
+| doc/postlayout.rst | schematic against extracted netlist, and the wiring that no netlist carries |
+| doc/crossings.rst | the corner crossings |
+| doc/extractor.rst | the per-width cell model and its fit |
+| doc/model.rst | the cell-by-cell model and its agreement with ngspice |
+| doc/bias.rst | the replica bias cell |
+| doc/benches.rst | the noise, compression and two-tone benches |
+| doc/veriloga.rst | the Verilog-A view |
+| doc/starting_design.rst | the hand-sized design that came before the search |
+| doc/oscillator.rst | the ring oscillator and its frequency prediction |
+| doc/design_review.rst | the reviews of the plan and what covers each finding |
+
+`wittaper pex designs/dist_amp.toml` writes the project's extracted netlist of the amplifier and of each unit cell, because Magic cannot extract an `inductor2`. It flattens each cell with every sub-cell's nets named as the schematic names them, has Magic extract it with the spiral bodies cut away, joins each device's fingers as the schematic draws them, and adds one `inductor2` per spiral with its joint and its body's own capacitance.
+
 ## Sign-off
 
-signoff/dist_amp.toml configures `signoff` for the amplifier and its cells, and includes the locked specification in signoff/dist_amp.limits.toml. signoff/ring_vco.toml does the same for the ring oscillator. signoff/pending holds every row of the specification, cell, view and planted fault that is not met or not built yet.
+The project's sign-off is the `signoff` command installed on the machine; only a run whose last line is `SIGNOFF PASS` is signed off. signoff/dist_amp.toml configures it for the amplifier and all its cells, and includes the locked specification in signoff/dist_amp.limits.toml. signoff/ring_vco.toml does the same for the ring oscillator. signoff/pending holds every row of the specification, cell, view and planted fault that is not met or not built yet, with its best figure.
 
 Planted faults are patches in tests/faults/ that signoff applies to a copy of the project. Each one must make a check fail.
 
 | fault | caught by |
 | --- | --- |
-| cs_width_halved | signoff lvs |
+| cs_width_halved | signoff lvs, half the common-source width in one cell of the amplifier |
+| drain_via_removed | signoff lvs, every via of one cell's drain stack |
 | crossover_via_removed | the spiral continuity check |
-| turns_exponent | the test of the current-sheet inductance against the Greenhouse sum |
+| turns_exponent | the test of the spiral model against the Greenhouse sum at three and four turns |
+| reflection_sign | the test of the amplifier model against ngspice |
+
+## Packages
+
+wittaper imports numpy, scipy, scikit-rf, optuna and klayout from PyPI, as pyproject.toml names them. Every package named in the requirements was served.
