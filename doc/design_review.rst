@@ -29,7 +29,7 @@ Plan review
    * - A unilateral fit gives S12 = 0, so K is infinite and the maximum available gain undefined.
      - high
      - A drain-to-gate capacitance is fitted per unit width.
-     - tests/test_extract.py: the scalable-fit test at nine geometries and one held-out geometry at every corner, K and MAG from scikit-rf (worst K 5.3% and MAG 0.74 dB, on the held-out cell; doc/extractor.rst).
+     - tests/test_extract.py: the scalable-fit test at nine fitted geometries and one geometry left out of the fit, at every corner, K and MAG from scikit-rf (worst K 5.3% and MAG 0.74 dB, on the unfitted cell; doc/extractor.rst).
    * - The node between the cascode devices puts a pole at 30 to 60 GHz, and a gm with delay alone overstates S21 by up to 4 dB at 40 GHz.
      - high
      - The cell is modelled as its two devices, with the middle node, each device's junctions behind the well resistance, and the transconductance's delay, all per unit width. A single pole behind gm was tried first and missed S12 by 7 to 10 dB and K by up to 700%, because the cascode's output resistance falls a hundredfold over the band.
@@ -75,7 +75,7 @@ These cases were found by reading the plan and the specification. Each was run w
    * - The search varies the finger width, but parameters fitted against total width alone give two trials of equal width the same gain, with about 1 dB of error on the gain row.
      - high
      - The extractor must extract at several finger widths, fit Rg against finger width and count, put the geometry into its cache key, and be judged at one geometry not used for fitting.
-     - tests/test_extract.py fits at finger widths of 2.5, 5 and 10 um, puts widths and finger widths in the cache key, and judges the held-out geometry W 45 um, F 7.5 um, which no law saw, within the bounds at every corner.
+     - tests/test_extract.py fits at finger widths of 2.5, 5 and 10 um, puts widths and finger widths in the cache key, and judges the geometry W 45 um, F 7.5 um, which no law was fitted on, within the bounds at every corner. The cell model's form was chosen with that cell's errors in view.
    * - The oscillator's delay would be predicted from cascode parameters, while its stages are plain differential pairs, so drain and Miller capacitances are wrong by different amounts across the control range.
      - medium
      - The extractor must also extract a plain sg13_lv_nmos at the same widths, with its gate-drain capacitance, and the oscillator's delays must come from that set.
@@ -84,7 +84,7 @@ These cases were found by reading the plan and the specification. Each was run w
 Review of the line-segment change
 ---------------------------------
 
-The spiral cell showed that the current-sheet L agrees with a rings-alone Greenhouse sum only on spirals of 0.6 nH or more, which left the amplifier's line segments nothing to draw. The comparison was changed to run from pin to pin and the ring width was allowed up to 20 um, and the changed plan was reviewed again.
+The spiral cell showed that the current-sheet L agrees with a rings-alone Greenhouse sum only on spirals of 0.6 nH or more, which left the amplifier's line segments nothing to draw. The comparison was changed to run from pin to pin and the ring width was allowed up to 20 um. The plan's own review record gives the review of that change, by one reviewer, and its findings are copied below with what covers them here.
 
 .. list-table::
    :header-rows: 1

@@ -75,11 +75,11 @@ Geometries
    * - fit
      - 30, 60, 90
      - 2.5, 5, 10
-   * - held out
+   * - left out of the fit
      - 45
      - 7.5
 
-The nine fitted cells are every combination of the three widths (ratio 1:2:3) and the three finger widths. The held-out cell has a width and a finger width that no fitted cell has, and it is judged like the others. The common-gate device is 2W in twice the fingers. Every cell has at least three common-source fingers, because the kit's rfmode=1 model card takes another effective gate length below three fingers. ``PerWidth.at`` therefore refuses fewer than three fingers and finger widths outside 2.5 to 10 um. Widths outside 30 to 90 um are extrapolated by the laws.
+The nine fitted cells are every combination of the three widths (ratio 1:2:3) and the three finger widths. The tenth cell has a width and a finger width that no fitted cell has, is left out of every fit, and is judged like the others. The cell model's form was chosen with this cell's errors in view, so it was kept out of the fit but not kept unseen. The common-gate device is 2W in twice the fingers. Every cell has at least three common-source fingers, because the kit's rfmode=1 model card takes another effective gate length below three fingers. ``PerWidth.at`` therefore refuses fewer than three fingers and finger widths outside 2.5 to 10 um. Widths outside 30 to 90 um are extrapolated by the laws.
 
 Bench and bias
 --------------
@@ -396,7 +396,7 @@ The names Rg, Cgs, Rds, Cds and gm of the architecture are the effective lumped 
 Judgement
 ---------
 
-Every cell, the held-out one included, is rebuilt from ``PerWidth.at`` with ``smallsignal.two_port`` and the cell's own gate network, and compared with its ngspice sweep from 0.1 GHz to 40 GHz. K and the maximum available gain of the judgement come from scikit-rf. The bounds are the [scalable_fit] table of signoff/invariants.toml, and tests/test_extract.py reads them from there.
+Every cell, the one left out of the fit included, is rebuilt from ``PerWidth.at`` with ``smallsignal.two_port`` and the cell's own gate network, and compared with its ngspice sweep from 0.1 GHz to 40 GHz. K and the maximum available gain of the judgement come from scikit-rf. The bounds are the [scalable_fit] table of signoff/invariants.toml, and tests/test_extract.py reads them from there.
 
 .. list-table::
    :header-rows: 1
@@ -446,7 +446,7 @@ Every cell, the held-out one included, is rebuilt from ``PerWidth.at`` with ``sm
      - 5.30, 15.8 GHz, W 45 F 7.5
      - 0.51, 17.8 GHz, W 45 F 7.5
 
-Every bound holds at every corner and geometry. The held-out cell sets most of the worst figures, mainly through its bias. Its bias cell puts VGB about 7 mV below what the fitted finger widths suggest, because the mirror ratio is a whole number, so the laws give it 2% to 5% more gm and gds than it draws. The MAG errors peak where K crosses 1, where the maximum available gain changes steeply with K.
+Every bound holds at every corner and geometry. The cell left out of the fit sets most of the worst figures, mainly through its bias. Its bias cell puts VGB about 7 mV below what the fitted finger widths suggest, because the mirror ratio is a whole number, so the laws give it 2% to 5% more gm and gds than it draws. The MAG errors peak where K crosses 1, where the maximum available gain changes steeply with K.
 
 The model follows the spread of the output resistance and the reverse capacitance over the band:
 

@@ -57,7 +57,7 @@ Both columns were printed by ``spbench.run`` on build/netlists/dist_amp.spice an
      - 73.8 / 71.3
      - 100.5 / 105.1
 
-Over the 30 mismatch samples at tt, S21 at 5 GHz of the extracted netlist runs from 8.45 dB to 9.02 dB. signoff also prints the noise figure (at most 5.35 dB, slow_hot), the output P1dB (at least 3.51 dBm) and the OIP3 (at least 13.84 dBm) of the extracted netlist, and the block's area, 1363.3 by 774.4 um or 1.056 mm2, which misses the 0.8 mm2 stretch row.
+Over the 30 mismatch samples at tt, S21 at 5 GHz of the extracted netlist runs from 8.43 dB to 9.03 dB. signoff also prints the noise figure (at most 5.35 dB, slow_hot), the output P1dB (at least 3.51 dBm) and the OIP3 (at least 13.84 dBm) of the extracted netlist, and the block's area, 1363.3 by 774.4 um or 1.056 mm2, which misses the 0.8 mm2 stretch row.
 
 The extracted netlist loses about 1.3 dB at 5 GHz against the schematic. It carries the coupling MIMs' bottom plates, which the kit's cap_cmim does not simulate, the stubs' and joints' capacitance, and every cell's own wiring. Its devices keep the kit's pre_layout=1, and the capacitors from each gate to its own drain and source are left out because the kit's model holds them (the review of the build's changes, doc/design_review.rst).
 

@@ -185,7 +185,7 @@ def law_model():
     return cellfit.PerWidth.fit("tt", "nokit", None, geometries, [law_cell(*item) for item in geometries])
 
 
-def test_laws_return_their_terms_and_predict_a_held_out_cell():
+def test_laws_return_their_terms_and_predict_an_unfitted_cell():
     model = law_model()
     for name, law in model.laws.items():
         role, element = name.split(".")

@@ -50,13 +50,13 @@ def test_cell_without_marking_fails(tmp_path):
     canvas.rect("TopMetal2", 0, 0, 10, 10)
     plain.write(str(gds))
     with pytest.raises(pex.ExtractionError, match="no IND marking"):
-        pex.flat_copy(gds, "plain", tmp_path / "copy.gds", keep_inside_markings=False)
+        pex.body_copy(gds, "plain", tmp_path / "copy.gds")
 
 
 def test_schematic_without_the_cell_fails(tmp_path):
     _, schematic = build(tmp_path, "spiral_b", Spiral(1, 2.0, 2.0, 20.0))
     with pytest.raises(pex.ExtractionError, match="no subcircuit spiral_c"):
-        pex.schematic_inductors(schematic, "spiral_c")
+        pex.extract(tmp_path / "spiral_b.gds", "spiral_c", schematic, tmp_path / "run", tmp_path / "out.spice")
 
 
 def test_inductors_are_read_from_their_own_subcircuit_only(tmp_path):
@@ -64,11 +64,10 @@ def test_inductors_are_read_from_their_own_subcircuit_only(tmp_path):
     schematic.write_text(".subckt first LA LB VSS\nL1 LA LB VSS inductor2 w=2u s=2u d=20u nr_r=1\n.ends first\n"
                          ".subckt second A B VSS\nL2 A B VSS inductor2 w=4u s=2u d=30u nr_r=1\n"
                          "L3 B A VSS inductor2 w=4u s=2u d=30u nr_r=1\n.ends second\n")
-    ports, found = pex.schematic_inductors(schematic, "first")
-    assert ports == ["LA", "LB", "VSS"]
-    assert [item[0] for item in found] == ["L1"]
-    ports, found = pex.schematic_inductors(schematic, "second")
-    assert [item[0] for item in found] == ["L2", "L3"]
+    found = pex.subcircuits(schematic.read_text())
+    assert found["first"].ports == ("LA", "LB", "VSS")
+    assert [item[0] for item in found["first"].inductors()] == ["L1"]
+    assert [item[0] for item in found["second"].inductors()] == ["L2", "L3"]
 
 
 # Real extraction
@@ -170,3 +169,16 @@ def test_gate_overlaps_and_floating_nets_are_left_out():
 def test_garbled_mos_line_fails():
     with pytest.raises(pex.ExtractionError, match="without w"):
         pex.merge_fingers(["X0 a b c d sg13_lv_nmos l=0.13u ad=1p as=1p pd=1u ps=1u"], set())
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_joined_netlist_is_the_same_in_any_order(order):
+    lines = MAGIC_FINGERS.splitlines()[::order]
+    merged = pex.canonical(pex.merge_fingers(lines, set()))
+    print("\n".join(merged))
+    assert merged == pex.canonical(pex.merge_fingers(MAGIC_FINGERS.splitlines(), set()))
+
+
+def test_a_line_of_another_kind_fails():
+    with pytest.raises(pex.ExtractionError, match="neither a device nor a capacitor"):
+        pex.canonical(["R0 a b 5"])

@@ -23,18 +23,18 @@ class DescriptionError(ValueError):
     """A description value that the kit or the amplifier cannot take; names the field."""
 
 
-def _fail(where, message):
+def fail(where, message):
     raise DescriptionError(f"{where}: {message}")
 
 
-def _on_grid(where, value):
+def on_grid(where, value):
     if abs(value / GRID - round(value / GRID)) > 1e-6:
-        _fail(where, f"{value} um is off the {GRID} um grid")
+        fail(where, f"{value} um is off the {GRID} um grid")
 
 
-def _within(where, value, low, high, unit="um"):
+def within(where, value, low, high, unit="um"):
     if not (low <= value <= high):
-        _fail(where, f"{value:g} {unit} is outside {low:g} to {high:g} {unit}")
+        fail(where, f"{value:g} {unit} is outside {low:g} to {high:g} {unit}")
 
 
 @dataclass(frozen=True)
@@ -58,16 +58,16 @@ class Device:
         return 2 * self.fingers
 
     def check(self, where):
-        _within(f"{where}.length", self.length, kit.MOS_LENGTH_MIN, kit.MOS_LENGTH_MAX)
-        _within(f"{where}.finger", self.finger, kit.MOS_FINGER_MIN, kit.MOS_FINGER_MAX)
-        _on_grid(f"{where}.length", self.length)
-        _on_grid(f"{where}.finger", self.finger)
+        within(f"{where}.length", self.length, kit.MOS_LENGTH_MIN, kit.MOS_LENGTH_MAX)
+        within(f"{where}.finger", self.finger, kit.MOS_FINGER_MIN, kit.MOS_FINGER_MAX)
+        on_grid(f"{where}.length", self.length)
+        on_grid(f"{where}.finger", self.finger)
         if self.width < self.finger:
-            _fail(f"{where}.width", f"{self.width:g} um is less than one finger of {self.finger:g} um")
+            fail(f"{where}.width", f"{self.width:g} um is less than one finger of {self.finger:g} um")
         if abs(self.width / self.finger - self.fingers) > 1e-6:
-            _fail(f"{where}.width", f"{self.width:g} um is not a whole number of {self.finger:g} um fingers")
+            fail(f"{where}.width", f"{self.width:g} um is not a whole number of {self.finger:g} um fingers")
         if self.cascode_fingers > kit.MOS_FINGERS_MAX:
-            _fail(f"{where}.width", f"the common-gate device would need {self.cascode_fingers} fingers, "
+            fail(f"{where}.width", f"the common-gate device would need {self.cascode_fingers} fingers, "
                   f"more than {kit.MOS_FINGERS_MAX}")
 
 
@@ -89,10 +89,10 @@ class Capacitor:
     def check(self, where):
         for name in ("width", "length"):
             value = getattr(self, name)
-            _within(f"{where}.{name}", value, kit.MIM_SIDE_MIN, kit.MIM_AREA_MAX / kit.MIM_SIDE_MIN)
-            _on_grid(f"{where}.{name}", value)
+            within(f"{where}.{name}", value, kit.MIM_SIDE_MIN, kit.MIM_AREA_MAX / kit.MIM_SIDE_MIN)
+            on_grid(f"{where}.{name}", value)
         if self.area > kit.MIM_AREA_MAX:
-            _fail(where, f"{self.area:g} um2 of MIM is more than the {kit.MIM_AREA_MAX:g} um2 of one device")
+            fail(where, f"{self.area:g} um2 of MIM is more than the {kit.MIM_AREA_MAX:g} um2 of one device")
 
 
 @dataclass(frozen=True)
@@ -109,12 +109,12 @@ class Resistor:
 
     def check(self, where):
         if self.kind not in kit.RESISTOR_LIMITS:
-            _fail(f"{where}.kind", f"'{self.kind}' is not one of {', '.join(kit.RESISTOR_LIMITS)}")
+            fail(f"{where}.kind", f"'{self.kind}' is not one of {', '.join(kit.RESISTOR_LIMITS)}")
         limits = kit.RESISTOR_LIMITS[self.kind]
-        _within(f"{where}.width", self.width, limits["width_min"], kit.RESISTOR_SIZE_MAX)
-        _within(f"{where}.length", self.length, limits["length_min"], kit.RESISTOR_SIZE_MAX)
-        _on_grid(f"{where}.width", self.width)
-        _on_grid(f"{where}.length", self.length)
+        within(f"{where}.width", self.width, limits["width_min"], kit.RESISTOR_SIZE_MAX)
+        within(f"{where}.length", self.length, limits["length_min"], kit.RESISTOR_SIZE_MAX)
+        on_grid(f"{where}.width", self.width)
+        on_grid(f"{where}.length", self.length)
 
 
 @dataclass(frozen=True)
@@ -128,13 +128,13 @@ class Spiral:
 
     def check(self, where):
         if not isinstance(self.turns, int) or isinstance(self.turns, bool):
-            _fail(f"{where}.turns", f"{self.turns!r} is not a whole number of turns")
-        _within(f"{where}.turns", self.turns, *SPIRAL_TURNS, unit="turns")
-        _within(f"{where}.width", self.width, *SPIRAL_WIDTH)
-        _within(f"{where}.spacing", self.spacing, *SPIRAL_SPACING)
-        _within(f"{where}.diameter", self.diameter, *SPIRAL_DIAMETER)
+            fail(f"{where}.turns", f"{self.turns!r} is not a whole number of turns")
+        within(f"{where}.turns", self.turns, *SPIRAL_TURNS, unit="turns")
+        within(f"{where}.width", self.width, *SPIRAL_WIDTH)
+        within(f"{where}.spacing", self.spacing, *SPIRAL_SPACING)
+        within(f"{where}.diameter", self.diameter, *SPIRAL_DIAMETER)
         for name in ("width", "spacing", "diameter"):
-            _on_grid(f"{where}.{name}", getattr(self, name))
+            on_grid(f"{where}.{name}", getattr(self, name))
 
 
 @dataclass(frozen=True)
@@ -146,7 +146,7 @@ class SpiralCell:
 
     def check(self, where):
         if not self.name.isidentifier():
-            _fail(f"{where}.name", f"'{self.name}' is not a cell name")
+            fail(f"{where}.name", f"'{self.name}' is not a cell name")
         self.spiral.check(f"{where}.spiral")
 
 
@@ -176,31 +176,31 @@ class GainCell:
 
     def check(self, where):
         if not self.name.isidentifier():
-            _fail(f"{where}.name", f"'{self.name}' is not a cell name")
+            fail(f"{where}.name", f"'{self.name}' is not a cell name")
         self.device.check(f"{where}.device")
         self.coupling.check(f"{where}.coupling")
         self.bias_resistor.check(f"{where}.bias_resistor")
         self.bypass.check(f"{where}.bypass")
         if self.damper.kind != "rppd":
-            _fail(f"{where}.damper.kind", f"'{self.damper.kind}' cannot be a damper, which must be rppd")
+            fail(f"{where}.damper.kind", f"'{self.damper.kind}' cannot be a damper, which must be rppd")
         self.damper.check(f"{where}.damper")
 
         # Keep to what the gain cell's layout can draw
         least = kit.least_strapped_finger()
         if self.device.finger < least - 1e-9:
-            _fail(f"{where}.device.finger", f"{self.device.finger:g} um is less than the {least:g} um whose source "
+            fail(f"{where}.device.finger", f"{self.device.finger:g} um is less than the {least:g} um whose source "
                   f"and drain straps hold a Via1")
         fingers = kit.least_barred_fingers(self.device.length)
         if self.device.fingers < fingers:
-            _fail(f"{where}.device.width", f"the common-source device has {self.device.fingers} finger, and its "
+            fail(f"{where}.device.width", f"the common-source device has {self.device.fingers} finger, and its "
                   f"gate bar needs {fingers} or more to hold a contact")
 
         if self.bias_resistor.resistance < GATE_BIAS_RESISTANCE_MIN:
-            _fail(f"{where}.bias_resistor", f"{self.bias_resistor.resistance:.1f} ohm is less than "
+            fail(f"{where}.bias_resistor", f"{self.bias_resistor.resistance:.1f} ohm is less than "
                   f"{GATE_BIAS_RESISTANCE_MIN:.0f} ohm")
         low, high = DAMPER_RESISTANCE
         if not (low <= self.damper.resistance <= high):
-            _fail(f"{where}.damper", f"{self.damper.resistance:.3f} ohm is outside {low:g} to {high:g} ohm")
+            fail(f"{where}.damper", f"{self.damper.resistance:.3f} ohm is outside {low:g} to {high:g} ohm")
 
 
 @dataclass(frozen=True)
@@ -242,14 +242,14 @@ class Bias:
     def check(self, where):
         self.replica.check(f"{where}.replica")
         self.filter.check(f"{where}.filter")
-        _within(f"{where}.gate_voltage", self.gate_voltage, 0.3, 1.0, unit="V")
-        _within(f"{where}.drain_voltage", self.drain_voltage, 0.6, kit.MOS_VDS_MAX, unit="V")
-        _within(f"{where}.reference_current_ua", self.reference_current_ua, 1.0, 1000.0, unit="uA")
+        within(f"{where}.gate_voltage", self.gate_voltage, 0.3, 1.0, unit="V")
+        within(f"{where}.drain_voltage", self.drain_voltage, 0.6, kit.MOS_VDS_MAX, unit="V")
+        within(f"{where}.reference_current_ua", self.reference_current_ua, 1.0, 1000.0, unit="uA")
         low, high = MIRROR_RATIO
         if not isinstance(self.mirror_ratio, int) or isinstance(self.mirror_ratio, bool):
-            _fail(f"{where}.mirror_ratio", f"{self.mirror_ratio!r} is not a whole number")
+            fail(f"{where}.mirror_ratio", f"{self.mirror_ratio!r} is not a whole number")
         if not (low <= self.mirror_ratio <= high):
-            _fail(f"{where}.mirror_ratio", f"{self.mirror_ratio} is outside {low} to {high}")
+            fail(f"{where}.mirror_ratio", f"{self.mirror_ratio} is outside {low} to {high}")
 
 
 @dataclass(frozen=True)
@@ -268,9 +268,9 @@ class Decoupling:
         self.plate.check(f"{where}.plate")
         self.damper.check(f"{where}.damper")
         if self.damper.kind != "rppd":
-            _fail(f"{where}.damper.kind", f"'{self.damper.kind}' cannot be a damper, which must be rppd")
-        _within(f"{where}.direct", self.direct, 1, 64, unit="plates")
-        _within(f"{where}.damped", self.damped, 1, 64, unit="plates")
+            fail(f"{where}.damper.kind", f"'{self.damper.kind}' cannot be a damper, which must be rppd")
+        within(f"{where}.direct", self.direct, 1, 64, unit="plates")
+        within(f"{where}.damped", self.damped, 1, 64, unit="plates")
 
 
 @dataclass(frozen=True)
@@ -298,11 +298,11 @@ class Amplifier:
 
     def check(self, where="amplifier"):
         if self.kit != kit.NAME:
-            _fail(f"{where}.kit", f"'{self.kit}' is not a kit that wittaper supports ({kit.NAME})")
+            fail(f"{where}.kit", f"'{self.kit}' is not a kit that wittaper supports ({kit.NAME})")
         if not self.name.isidentifier():
-            _fail(f"{where}.name", f"'{self.name}' is not a cell name")
+            fail(f"{where}.name", f"'{self.name}' is not a cell name")
         if not self.cells:
-            _fail(f"{where}.cell", "an amplifier needs at least one unit cell")
+            fail(f"{where}.cell", "an amplifier needs at least one unit cell")
         for index, cell in enumerate(self.cells):
             cell.check(f"{where}.cell[{index}]")
         self.termination.check(f"{where}.termination")
@@ -311,35 +311,37 @@ class Amplifier:
         seen = {}
         for index, cell in enumerate(self.cells):
             if seen.setdefault(cell.gain.name, cell.gain) != cell.gain:
-                _fail(f"{where}.cell[{index}].gain.name", f"'{cell.gain.name}' names two different gain cells")
-        _within(f"{where}.port_impedance", self.port_impedance, 1.0, 1000.0, unit="ohm")
+                fail(f"{where}.cell[{index}].gain.name", f"'{cell.gain.name}' names two different gain cells")
+        within(f"{where}.port_impedance", self.port_impedance, 1.0, 1000.0, unit="ohm")
         check_mim_total(self.capacitors(), where)
 
 
 def check_mim_total(capacitors, where):
     total = sum(capacitor.area for capacitor in capacitors)
     if total > kit.MIM_TOTAL_AREA_MAX:
-        _fail(where, f"{total:.3f} um2 of MIM in all is more than {kit.MIM_TOTAL_AREA_MAX:g} um2")
+        fail(where, f"{total:.3f} um2 of MIM in all is more than {kit.MIM_TOTAL_AREA_MAX:g} um2")
 
 
 # Reading from TOML
 
-def _build(cls, data, where):
-    """Build a frozen dataclass from a table, naming any missing, unknown or mistyped field."""
+def build(cls, data, where, nested=None):
+    """Build a frozen dataclass from a table, naming any missing, unknown or mistyped field.
+
+    nested names the dataclasses, beyond the amplifier's own, that a field may hold as a table."""
     if not isinstance(data, dict):
-        _fail(where, f"expected a table, found {type(data).__name__}")
+        fail(where, f"expected a table, found {type(data).__name__}")
     fields = {item.name: item for item in dataclasses.fields(cls)}
     unknown = sorted(set(data) - set(fields))
     if unknown:
-        _fail(f"{where}.{unknown[0]}", "unknown field")
+        fail(f"{where}.{unknown[0]}", "unknown field")
     values = {}
     for name, item in fields.items():
         here = f"{where}.{name}"
         if name not in data:
             if item.default is dataclasses.MISSING and item.default_factory is dataclasses.MISSING:
-                _fail(here, "missing field")
+                fail(here, "missing field")
             continue
-        values[name] = _convert(item.type, data[name], here)
+        values[name] = convert(item.type, data[name], here, nested)
     return cls(**values)
 
 
@@ -348,26 +350,27 @@ _NESTED = {"Device": Device, "Capacitor": Capacitor, "Resistor": Resistor, "Spir
            "Decoupling": Decoupling}
 
 
-def _convert(kind, value, where):
+def convert(kind, value, where, nested=None):
     kind = kind if isinstance(kind, str) else kind.__name__
-    if kind in _NESTED:
-        return _build(_NESTED[kind], value, where)
+    tables = {**_NESTED, **(nested or {})}
+    if kind in tables:
+        return build(tables[kind], value, where, nested)
     if kind == "float":
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            _fail(where, f"{value!r} is not a number")
+            fail(where, f"{value!r} is not a number")
         return float(value)
     if kind == "int":
         if isinstance(value, bool) or not isinstance(value, int):
-            _fail(where, f"{value!r} is not a whole number")
+            fail(where, f"{value!r} is not a whole number")
         return value
     if kind == "str":
         if not isinstance(value, str):
-            _fail(where, f"{value!r} is not a string")
+            fail(where, f"{value!r} is not a string")
         return value
     raise TypeError(f"no reader for {kind} at {where}")
 
 
-def _load(path):
+def load(path):
     path = Path(path)
     try:
         with open(path, "rb") as stream:
@@ -390,29 +393,29 @@ def is_amplifier(data):
 
 def read_amplifier(path):
     """Read and check an amplifier description."""
-    data = _load(path)
+    data = load(path)
     where = Path(path).stem
     if not is_amplifier(data) and ("gain_cell" in data or "spiral" in data):
-        _fail(where, f"{path} is a file of stand-alone cells, and this reads an amplifier description")
+        fail(where, f"{path} is a file of stand-alone cells, and this reads an amplifier description")
     known = {"name", "kit", "cell", "termination", "bias", "decoupling", "port_impedance"}
     unknown = sorted(set(data) - known)
     if unknown:
-        _fail(f"{where}.{unknown[0]}", "unknown field")
+        fail(f"{where}.{unknown[0]}", "unknown field")
     for name in ("name", "cell", "termination", "bias", "decoupling"):
         if name not in data:
-            _fail(f"{where}.{name}", "missing field")
+            fail(f"{where}.{name}", "missing field")
     cells = data["cell"]
     if not isinstance(cells, list):
-        _fail(f"{where}.cell", "expected an array of tables ([[cell]])")
-    unit_cells = tuple(_build(UnitCell, cell, f"{where}.cell[{index}]") for index, cell in enumerate(cells))
+        fail(f"{where}.cell", "expected an array of tables ([[cell]])")
+    unit_cells = tuple(build(UnitCell, cell, f"{where}.cell[{index}]") for index, cell in enumerate(cells))
     amplifier = Amplifier(
-        name=_convert("str", data["name"], f"{where}.name"),
-        kit=_convert("str", data.get("kit", kit.NAME), f"{where}.kit"),
+        name=convert("str", data["name"], f"{where}.name"),
+        kit=convert("str", data.get("kit", kit.NAME), f"{where}.kit"),
         cells=unit_cells,
-        termination=_build(Termination, data["termination"], f"{where}.termination"),
-        bias=_build(Bias, data["bias"], f"{where}.bias"),
-        decoupling=_build(Decoupling, data["decoupling"], f"{where}.decoupling"),
-        port_impedance=_convert("float", data.get("port_impedance", 50.0), f"{where}.port_impedance"),
+        termination=build(Termination, data["termination"], f"{where}.termination"),
+        bias=build(Bias, data["bias"], f"{where}.bias"),
+        decoupling=build(Decoupling, data["decoupling"], f"{where}.decoupling"),
+        port_impedance=convert("float", data.get("port_impedance", 50.0), f"{where}.port_impedance"),
     )
     amplifier.check(where)
     return amplifier
@@ -453,29 +456,29 @@ def amplifier_toml(amplifier, header=()):
 
 def _read_cells(path, table, cls):
     """Read and check a file of stand-alone cells, one [[table]] each."""
-    data = _load(path)
+    data = load(path)
     where = Path(path).stem
     if is_amplifier(data):
-        _fail(where, f"{path} describes an amplifier, and this reads a file of [[{table}]] tables")
+        fail(where, f"{path} describes an amplifier, and this reads a file of [[{table}]] tables")
     unknown = sorted(set(data) - {"kit", table})
     if unknown:
-        _fail(f"{where}.{unknown[0]}", "unknown field")
+        fail(f"{where}.{unknown[0]}", "unknown field")
     name = data.get("kit", kit.NAME)
     if name != kit.NAME:
-        _fail(f"{where}.kit", f"'{name}' is not a kit that wittaper supports ({kit.NAME})")
+        fail(f"{where}.kit", f"'{name}' is not a kit that wittaper supports ({kit.NAME})")
     cells = data.get(table)
     if not isinstance(cells, list) or not cells:
-        _fail(f"{where}.{table}", f"missing field ([[{table}]] tables)")
+        fail(f"{where}.{table}", f"missing field ([[{table}]] tables)")
     built = []
     for index, cell in enumerate(cells):
         here = f"{where}.{table}[{index}]"
-        item = _build(cls, cell, here)
+        item = build(cls, cell, here)
         item.check(here)
         built.append(item)
     names = [cell.name for cell in built]
     for index, name in enumerate(names):
         if name in names[:index]:
-            _fail(f"{where}.{table}[{index}].name", f"the name '{name}' is used twice")
+            fail(f"{where}.{table}[{index}].name", f"the name '{name}' is used twice")
     return tuple(built)
 
 
@@ -493,7 +496,7 @@ def read_spiral_cells(path):
 
 def read_cells(path):
     """Read a cell file of either kind, by the tables it holds."""
-    data = _load(path)
+    data = load(path)
     if "spiral" in data:
         return read_spiral_cells(path)
     return read_gain_cells(path)
@@ -501,4 +504,4 @@ def read_cells(path):
 
 def holds_amplifier(path):
     """Whether a description file describes an amplifier rather than stand-alone cells."""
-    return is_amplifier(_load(path))
+    return is_amplifier(load(path))

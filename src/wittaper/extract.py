@@ -21,7 +21,7 @@ CELLS = ROOT / "designs" / "gain_cells.toml"
 FORMAT = 2
 BIAS_FORMAT = 1
 
-# Geometries (um): three widths in the ratio 1:2:3 at three finger widths, and one held out of the fit
+# Geometries (um): three widths in the ratio 1:2:3 at three finger widths, and one left out of the fit
 WIDTHS = (30.0, 60.0, 90.0)
 FINGERS = (2.5, 5.0, 10.0)
 HELD_OUT = ((45.0, 7.5),)
@@ -252,7 +252,7 @@ def measure(gain, geometry, corner, bias, folder, points_per_decade=POINTS_PER_D
     result = Measurement(geometry=geometry, vgb=values["v(vgb)"], mid=values["v(x1.mid)"], current=current,
                          replica_density=values[REPLICA_CURRENT] / bias.replica.width, operating=operating,
                          frequency=frequency, s=s)
-    role = ", held out" if geometry.held_out else ""
+    role = ", not fitted" if geometry.held_out else ""
     print(f"extract: {corner.name}: W {geometry.width:g} um in {geometry.finger:g} um fingers{role}: "
           f"VGB {result.vgb:.4f} V, Id {current * 1e3:.3f} mA, gm {operating['common_source']['gm'] * 1e3:.2f} mS, "
           f"{len(frequency)} points", flush=True)
@@ -290,7 +290,7 @@ class Extraction:
         return [item for item in self.measurements if not item.geometry.held_out]
 
     def cells(self):
-        """Cascode fitted to each measurement on its own, the held-out one included."""
+        """Cascode fitted to each measurement on its own, the one left out of the fit included."""
         return [self.fit(item) for item in self.measurements]
 
     def per_width(self, cells=None):

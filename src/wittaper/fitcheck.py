@@ -179,7 +179,7 @@ def table(corner, judgements, bounds):
         cells.append(f"{item.mag.value:6.2f} @ {item.mag.frequency / 1e9:5.2f} GHz")
         misses = [name for name in FIGURES if not item.passed(bounds, name)]
         verdict = "pass" if not misses else "miss " + ", ".join(misses)
-        role = "held out" if item.held_out else "fit"
+        role = "not fitted" if item.held_out else "fit"
         lines.append(f"{item.label:<13} {role:<8} " + " ".join(f"{cell:>16}" for cell in cells[:4])
                      + f" {cells[4]:>18} {cells[5]:>16}  {verdict}")
     for entry in S_ENTRIES:

@@ -224,10 +224,12 @@ def capacitance_estimate(spiral):
 
     It is an estimate, used only where no extraction is given. Each segment adds its area times the
     plate coefficient and both its edges times the fringe coefficient of its layer."""
-    total = 0.0
-    for item in drawing.path(spiral):
-        total += AREA_CAP[item.layer] * item.length * item.width + FRINGE_CAP[item.layer] * 2 * item.length
-    return total * 1e-18
+    return sum(bar_capacitance(item.length, item.width, item.layer) for item in drawing.path(spiral))
+
+
+def bar_capacitance(length, width, layer):
+    """Plate and fringe capacitance (F) of a straight bar to the substrate, by the kit's Magic rules, um."""
+    return (AREA_CAP[layer] * length * width + FRINGE_CAP[layer] * 2 * length) * 1e-18
 
 
 def shunt(total):

@@ -71,12 +71,11 @@ def capacitors(text):
     return found
 
 
-def flat_copy(gds, cell, path, keep_inside_markings):
-    """Write a flattened copy of one cell with the spiral metal either kept only inside the IND
-    markings (the bodies alone) or removed from inside them (everything but the bodies).
+def body_copy(gds, cell, path):
+    """Write a flattened copy of one cell that keeps only the spiral metal inside its IND markings.
 
-    The body copy keeps nothing else. Magic applies only the plate term of a metal under its
-    no-fill layer, so the no-fill and PWell block layers of the marking are left out of it."""
+    Magic applies only the plate term of a metal under its no-fill layer, so the no-fill and PWell
+    block layers of the marking are left out, as is everything else."""
     import klayout.db as db
 
     layout = db.Layout()
@@ -91,15 +90,12 @@ def flat_copy(gds, cell, path, keep_inside_markings):
     markings = db.Region(top.shapes(marking_layer))
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        if keep_inside_markings and (info.layer, info.datatype) not in SPIRAL_METALS + [IND]:
+        if (info.layer, info.datatype) in SPIRAL_METALS:
+            metal = db.Region(top.shapes(index)) & markings
             top.shapes(index).clear()
-            continue
-        if (info.layer, info.datatype) not in SPIRAL_METALS:
-            continue
-        metal = db.Region(top.shapes(index))
-        metal = metal & markings if keep_inside_markings else metal - markings
-        top.shapes(index).clear()
-        top.shapes(index).insert(metal)
+            top.shapes(index).insert(metal)
+        elif (info.layer, info.datatype) != IND:
+            top.shapes(index).clear()
     for other in [item for item in layout.each_cell() if item.cell_index() != top.cell_index()]:
         layout.delete_cell(other.cell_index())
     layout.write(str(path))
@@ -110,70 +106,27 @@ def spiral_capacitance(gds, cell, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     body = folder / f"{cell}_body.gds"
-    flat_copy(gds, cell, body, keep_inside_markings=True)
+    body_copy(gds, cell, body)
     found = capacitors(magic(body, cell, folder / "body"))
     if not found:
         raise ExtractionError(f"Magic found no capacitance on the spiral of {cell}")
     return sum(value for _, _, value in found)
 
 
-def schematic_inductors(schematic, cell):
-    """Inductor lines of one subcircuit of the schematic: (name, la, lb, sub, parameters)."""
-    inside = False
-    found = []
-    ports = None
-    for line in Path(schematic).read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", cell]:
-            inside = True
-            ports = words[2:]
-            continue
-        if inside and words[:1] == [".ends"]:
-            break
-        if inside:
-            match = INDUCTOR.match(line.strip())
-            if match:
-                found.append(match.groups())
-    if ports is None:
-        raise ExtractionError(f"{schematic} has no subcircuit {cell}")
-    return ports, found
-
-
 def extract(gds, cell, schematic, folder, out):
-    """The project's extracted netlist of a cell with spirals."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    ports, inductors = schematic_inductors(schematic, cell)
+    """The project's extracted netlist of a cell that holds exactly one spiral, whose body is extracted
+    in place. Returns the body's capacitance (fF)."""
+    text = Path(schematic).read_text()
+    found = subcircuits(text)
+    if cell not in found:
+        raise ExtractionError(f"{schematic} has no subcircuit {cell}")
+    inductors = found[cell].inductors()
     if len(inductors) != 1:
         raise ExtractionError(f"{cell} holds {len(inductors)} inductors; the spiral capacitance is taken "
                               f"from a cell with exactly one")
     total = spiral_capacitance(gds, cell, folder)
-
-    # Extract everything else with the spiral bodies cut away
-    stripped = folder / f"{cell}_stripped.gds"
-    flat_copy(gds, cell, stripped, keep_inside_markings=False)
-    text = magic(stripped, cell, folder / "stripped")
-    body = []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or line.startswith("*") or words[0].lower() in (".subckt", ".ends"):
-            continue
-        body.append(line)
-
-    # Add one inductor2 per spiral, its capacitance split half to each end
-    lines = [f"* {cell}: extracted by wittaper.pex from {gds}",
-             "* Magic's capacitance with the spiral bodies cut away, one inductor2 per spiral,",
-             "* and the spiral's own capacitance from Magic split half to each end.",
-             f".subckt {cell} {' '.join(ports)}"]
-    lines += body
-    for name, one, two, substrate, parameters in inductors:
-        lines.append(f"X{name} {one} {two} {substrate} inductor2 {parameters} cp=0")
-        lines.append(f"C{name}_a {one} {substrate} {total / 2:.6g}f")
-        lines.append(f"C{name}_b {two} {substrate} {total / 2:.6g}f")
-    lines.append(f".ends {cell}")
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text("\n".join(lines) + "\n")
-    return total
+    key = " ".join(word for word in inductors[0][4].split() if not word.startswith("lj="))
+    return extract_hierarchy(gds, cell, text, {key: total}, folder, out)
 
 
 # Cells that hold spirals in sub-cells
@@ -361,8 +314,13 @@ def merge_fingers(lines, rf_sizes):
         groups.setdefault(key, []).append((drain, source, values))
 
     merged = []
-    for index, ((model, gate, bulk, _, _), fingers) in enumerate(sorted(groups.items(), key=lambda item: str(item[0]))):
-        drain, source = fingers[0][0], fingers[0][1]
+    # Number the joined devices in an order that does not hang on the hashing of the diffusion pairs
+    ordered = sorted(groups.items(), key=lambda item: (*item[0][:4], *sorted(item[0][4])))
+    for index, ((model, gate, bulk, _, _), fingers) in enumerate(ordered):
+        # Take as drain the net that more fingers name so, whatever order Magic lists them in
+        pair = sorted({fingers[0][0], fingers[0][1]})
+        votes = sum(1 if finger_drain == pair[0] else -1 for finger_drain, _, _ in fingers)
+        drain, source = (pair[0], pair[-1]) if votes >= 0 else (pair[-1], pair[0])
         width = sum(values["w"] for _, _, values in fingers)
         area = {drain: 0.0, source: 0.0}
         edge = {drain: 0.0, source: 0.0}
@@ -383,6 +341,27 @@ def merge_fingers(lines, rf_sizes):
                       f"ng={count} ad={area_d * 1e12:.6g}p as={area_s * 1e12:.6g}p pd={edge_d * 1e6:.6g}u "
                       f"ps={edge_s * 1e6:.6g}u" + (" rfmode=1" if rf else ""))
     return merged + others
+
+
+def canonical(lines):
+    """Magic's lines in an order and with names that do not change from run to run.
+
+    Magic lists the same devices and capacitors in another order on every run, and a mismatch sample
+    follows the order of the devices, so the joined MOS devices keep their own order and every other
+    device and capacitor is sorted on its nets and values and numbered again."""
+    mos = [line for line in lines if line.startswith("XM")]
+    groups = {"X": [], "C": []}
+    for line in lines:
+        if line.startswith("XM"):
+            continue
+        words = line.split()
+        kind = words[0][0].upper()
+        if kind not in groups:
+            raise ExtractionError(f"a line that is neither a device nor a capacitor: {line.strip()!r}")
+        groups[kind].append(" ".join(words[1:]))
+    devices = [f"XD{index} {rest}" for index, rest in enumerate(sorted(groups["X"]))]
+    capacitors = [f"C{index} {rest}" for index, rest in enumerate(sorted(groups["C"]))]
+    return mos + devices + capacitors
 
 
 def drop_gate_overlaps(lines, ports, supplies=("VDD", "VSS")):
@@ -466,6 +445,7 @@ def extract_hierarchy(gds, cell, schematic_text, bodies, folder, out):
     body = merge_fingers(body, rf_sizes(schematic))
     body, floating = drop_floating(body, schematic[cell].ports)
     body, overlaps = drop_gate_overlaps(body, schematic[cell].ports)
+    body = canonical(body)
 
     # Add every spiral
     lines = [f"* {cell}: extracted by wittaper.pex from {gds}",

@@ -95,15 +95,19 @@ def _pair(table, name, where, kind=float):
     return low, high
 
 
-def read_rows(path):
-    """The binding rows of a limits file that the search scores."""
+def _read(path, missing):
     try:
         with open(path, "rb") as stream:
-            data = tomllib.load(stream)
+            return tomllib.load(stream)
     except FileNotFoundError:
-        raise SearchError(f"{path}: no such file; the search reads its limits from it") from None
+        raise SearchError(f"{path}: {missing}") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SearchError(f"{path}: not TOML ({error})") from None
+
+
+def read_rows(path):
+    """The binding rows of a limits file that the search scores."""
+    data = _read(path, "no such file; the search reads its limits from it")
     found = {}
     for spec in data.get("spec", []):
         if spec.get("stretch") or spec.get("samples") or spec.get("name") not in SCREEN_ROWS:
@@ -117,13 +121,7 @@ def read_rows(path):
 
 def read_settings(path):
     path = Path(path)
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except FileNotFoundError:
-        raise SearchError(f"{path}: no such file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SearchError(f"{path}: not TOML ({error})") from None
+    data = _read(path, "no such file")
     where = path.stem
     study = _table(data, "study", path)
     space = _table(data, "space", path)
@@ -261,11 +259,6 @@ def power(amplifier, corner, densities):
     return (cells + bias_cell + amplifier.bias.reference_current_ua * 1e-6) * corner.vdd * 1e3
 
 
-def bar_capacitance(length, width, metal):
-    """Plate and fringe capacitance (F) of a straight bar to the substrate, by the kit's Magic rules, um."""
-    return (inductance.AREA_CAP[metal] * length * width + inductance.FRINGE_CAP[metal] * 2 * length) * 1e-18
-
-
 @dataclass(frozen=True)
 class Wiring:
     """What the floorplan that the generator would draw gives the model: joints, stubs and area."""
@@ -288,10 +281,10 @@ def drawn_wiring(amplifier, cache):
     for index, (taps, lengths) in enumerate(zip(planned.taps, planned.lengths())):
         found = {name: inductance.bar_self(length, assembly.STUB_WIDTH, inductance.THICKNESS[metal])
                  for name, length in taps.items()}
-        found.update({f"{name}_capacitance": bar_capacitance(length, assembly.STUB_WIDTH, metal)
+        found.update({f"{name}_capacitance": inductance.bar_capacitance(length, assembly.STUB_WIDTH, metal)
                       for name, length in taps.items()})
         cell = amplifier.cells[index]
-        found["joints"] = {name: bar_capacitance(lengths[name], getattr(cell, name).spiral.width, metal)
+        found["joints"] = {name: inductance.bar_capacitance(lengths[name], getattr(cell, name).spiral.width, metal)
                            for name in description.SEGMENTS}
         stubs.append(found)
     left, right = planned.parts["edges"]

@@ -1,13 +1,10 @@
 # Ring oscillator description
 
-import dataclasses
-import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
-from .description import GRID, DescriptionError, Resistor
+from .description import Resistor, build, fail, load, on_grid, within
 
 STAGES = (3, 8)
 CONTROL_POINTS = (5, 21)
@@ -17,20 +14,6 @@ REFERENCE_CURRENT_UA = (1.0, 1000.0)
 
 # The kit's model shares the drains of a finger pair, so only an even finger count scales exactly with width
 FINGER_STEP = 2
-
-
-def _fail(where, message):
-    raise DescriptionError(f"{where}: {message}")
-
-
-def _within(where, value, low, high, unit="um"):
-    if not (low <= value <= high):
-        _fail(where, f"{value:g} {unit} is outside {low:g} to {high:g} {unit}")
-
-
-def _on_grid(where, value):
-    if abs(value / GRID - round(value / GRID)) > 1e-6:
-        _fail(where, f"{value} um is off the {GRID} um grid")
 
 
 @dataclass(frozen=True)
@@ -44,17 +27,17 @@ class Transistor:
         return round(self.width / finger)
 
     def check(self, where, finger):
-        _within(f"{where}.length", self.length, kit.MOS_LENGTH_MIN, kit.MOS_LENGTH_MAX)
-        _on_grid(f"{where}.length", self.length)
+        within(f"{where}.length", self.length, kit.MOS_LENGTH_MIN, kit.MOS_LENGTH_MAX)
+        on_grid(f"{where}.length", self.length)
         count = self.width / finger
         if abs(count - round(count)) > 1e-6:
-            _fail(f"{where}.width", f"{self.width:g} um is not a whole number of {finger:g} um fingers")
+            fail(f"{where}.width", f"{self.width:g} um is not a whole number of {finger:g} um fingers")
         count = round(count)
         if count < FINGER_STEP or count % FINGER_STEP:
-            _fail(f"{where}.width", f"{self.width:g} um is {count} finger(s) of {finger:g} um; the count must be "
+            fail(f"{where}.width", f"{self.width:g} um is {count} finger(s) of {finger:g} um; the count must be "
                   f"even and at least {FINGER_STEP}, as the extraction's devices are")
         if count > kit.MOS_FINGERS_MAX:
-            _fail(f"{where}.width", f"{count} fingers are more than {kit.MOS_FINGERS_MAX}")
+            fail(f"{where}.width", f"{count} fingers are more than {kit.MOS_FINGERS_MAX}")
 
 
 @dataclass(frozen=True)
@@ -71,14 +54,14 @@ class Control:
         return tuple(round(self.low + index * step, 6) for index in range(self.points))
 
     def check(self, where):
-        _within(f"{where}.common_mode", self.common_mode, *COMMON_MODE, unit="V")
+        within(f"{where}.common_mode", self.common_mode, *COMMON_MODE, unit="V")
         for name in ("low", "high"):
-            _within(f"{where}.{name}", getattr(self, name), -CONTROL_LIMIT, CONTROL_LIMIT, unit="V")
+            within(f"{where}.{name}", getattr(self, name), -CONTROL_LIMIT, CONTROL_LIMIT, unit="V")
         if not self.low < self.high:
-            _fail(f"{where}.high", f"{self.high:g} V is not above low, {self.low:g} V")
+            fail(f"{where}.high", f"{self.high:g} V is not above low, {self.low:g} V")
         if not isinstance(self.points, int) or isinstance(self.points, bool):
-            _fail(f"{where}.points", f"{self.points!r} is not a whole number")
-        _within(f"{where}.points", self.points, *CONTROL_POINTS, unit="points")
+            fail(f"{where}.points", f"{self.points!r} is not a whole number")
+        within(f"{where}.points", self.points, *CONTROL_POINTS, unit="points")
 
 
 @dataclass(frozen=True)
@@ -114,88 +97,36 @@ class RingOscillator:
 
     def check(self, where="ring"):
         if self.kit != kit.NAME:
-            _fail(f"{where}.kit", f"'{self.kit}' is not a kit that wittaper supports ({kit.NAME})")
+            fail(f"{where}.kit", f"'{self.kit}' is not a kit that wittaper supports ({kit.NAME})")
         if not self.name.isidentifier():
-            _fail(f"{where}.name", f"'{self.name}' is not a cell name")
+            fail(f"{where}.name", f"'{self.name}' is not a cell name")
         if not isinstance(self.stages, int) or isinstance(self.stages, bool):
-            _fail(f"{where}.stages", f"{self.stages!r} is not a whole number")
-        _within(f"{where}.stages", self.stages, *STAGES, unit="stages")
-        _within(f"{where}.finger", self.finger, kit.MOS_FINGER_MIN, kit.MOS_FINGER_MAX)
-        _on_grid(f"{where}.finger", self.finger)
+            fail(f"{where}.stages", f"{self.stages!r} is not a whole number")
+        within(f"{where}.stages", self.stages, *STAGES, unit="stages")
+        within(f"{where}.finger", self.finger, kit.MOS_FINGER_MIN, kit.MOS_FINGER_MAX)
+        on_grid(f"{where}.finger", self.finger)
         for name, device in self.transistors().items():
             device.check(f"{where}.{name}", self.finger)
         if self.tail.length != self.reference.length:
-            _fail(f"{where}.tail.length", f"{self.tail.length:g} um differs from the reference's "
+            fail(f"{where}.tail.length", f"{self.tail.length:g} um differs from the reference's "
                   f"{self.reference.length:g} um, so the tail would not mirror it")
         for name in ("load", "delay", "degeneration"):
             resistor = getattr(self, name)
             if resistor.kind != "rppd":
-                _fail(f"{where}.{name}.kind", f"'{resistor.kind}' is not rppd")
+                fail(f"{where}.{name}.kind", f"'{resistor.kind}' is not rppd")
             resistor.check(f"{where}.{name}")
         self.control.check(f"{where}.control")
-        _within(f"{where}.reference_current_ua", self.reference_current_ua, *REFERENCE_CURRENT_UA, unit="uA")
+        within(f"{where}.reference_current_ua", self.reference_current_ua, *REFERENCE_CURRENT_UA, unit="uA")
 
 
 # Reading from TOML
 
-_TABLES = {"direct": Transistor, "delayed": Transistor, "steering": Transistor, "tail": Transistor,
-           "reference": Transistor, "load": Resistor, "delay": Resistor, "degeneration": Resistor,
-           "control": Control}
-
-
-def _value(kind, value, where):
-    if kind == "float":
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            _fail(where, f"{value!r} is not a number")
-        return float(value)
-    if kind == "int":
-        if isinstance(value, bool) or not isinstance(value, int):
-            _fail(where, f"{value!r} is not a whole number")
-        return value
-    if not isinstance(value, str):
-        _fail(where, f"{value!r} is not a string")
-    return value
-
-
-def _table(cls, data, where):
-    """Build a frozen dataclass from a table, naming any missing, unknown or mistyped field."""
-    if not isinstance(data, dict):
-        _fail(where, f"expected a table, found {type(data).__name__}")
-    fields = {item.name: item for item in dataclasses.fields(cls)}
-    unknown = sorted(set(data) - set(fields))
-    if unknown:
-        _fail(f"{where}.{unknown[0]}", "unknown field")
-    values = {}
-    for name, item in fields.items():
-        here = f"{where}.{name}"
-        if name not in data:
-            if item.default is dataclasses.MISSING:
-                _fail(here, "missing field")
-            continue
-        if name in _TABLES and cls is RingOscillator:
-            values[name] = _table(_TABLES[name], data[name], here)
-        else:
-            values[name] = _value(item.type if isinstance(item.type, str) else item.type.__name__, data[name], here)
-    return cls(**values)
+_TABLES = {"Transistor": Transistor, "Resistor": Resistor, "Control": Control}
 
 
 def read_ring(path):
     """Read and check a ring oscillator description."""
-    path = Path(path)
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except FileNotFoundError:
-        raise DescriptionError(f"{path}: no such file") from None
-    except IsADirectoryError:
-        raise DescriptionError(f"{path}: is a folder, not a description file") from None
-    except UnicodeDecodeError:
-        raise DescriptionError(f"{path}: not a text file, so not a TOML description") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DescriptionError(f"{path}: not TOML ({error})") from None
-    except OSError as error:
-        raise DescriptionError(f"{path}: cannot be read ({error.strerror})") from None
-    where = path.stem
-    ring = _table(RingOscillator, data, where)
+    where = Path(path).stem
+    ring = build(RingOscillator, load(path), where, _TABLES)
     ring.check(where)
     return ring

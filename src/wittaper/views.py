@@ -22,9 +22,10 @@ class ViewError(RuntimeError):
 
 @dataclass
 class View:
-    """One file to write: its final path, the cell it belongs to, and how to write it."""
+    """Files to write together: their final paths, the cell they belong to, and how to write them to
+    other paths, given in the same order."""
 
-    path: Path
+    paths: tuple
     cell: str
     write: object
     source: str = ""
@@ -96,18 +97,18 @@ def cell_views(cell, source, netlist_folder, gds_folder):
 
 
 def _text_writer(text):
-    def write(path):
-        path.write_text(text)
+    def write(paths):
+        paths[0].write_text(text)
     return write
 
 
 def _gds_writer(layout_object, name):
-    def write(path):
+    def write(paths):
         import klayout.db as db
 
         options = db.SaveLayoutOptions()
         options.add_cell(layout_object.cell(name).cell_index())
-        layout_object.write(str(path), options)
+        layout_object.write(str(paths[0]), options)
     return write
 
 
@@ -125,16 +126,16 @@ def amplifier_views(amp, source, folders):
     # Write every signed-off cell's netlist and layout
     views = []
     for name, text in netlists.cell_netlists(amp, source, joints).items():
-        views.append(View(netlist_folder / f"{name}.spice", name, _text_writer(text), stem))
-        views.append(View(gds_folder / f"{name}.gds", name, _gds_writer(plan.layout, name), stem))
+        views.append(View((netlist_folder / f"{name}.spice",), name, _text_writer(text), stem))
+        views.append(View((gds_folder / f"{name}.gds",), name, _gds_writer(plan.layout, name), stem))
 
     # Write the abstract and joints report
     abstract = lef.text(plan.layout, top.cell, assembly.PORTS)
-    views.append(View(lef_folder / f"{amp.name}.lef", amp.name, _text_writer(abstract), stem))
+    views.append(View((lef_folder / f"{amp.name}.lef",), amp.name, _text_writer(abstract), stem))
     wires = [(wire.cell, wire.segment, wire.start, wire.end, wire.length) for wire in plan.wires]
     loops = {name: probe.loop_length for name, probe in plan.probes.items()}
     report = netlists.report_text(amp, source, unit_names, lengths, plan.taps, wires, loops)
-    views.append(View(netlists.report_path(netlist_folder, amp), amp.name, _text_writer(report), stem))
+    views.append(View((netlists.report_path(netlist_folder, amp),), amp.name, _text_writer(report), stem))
     box = top.cell.dbbox()
     print(f"generate: {amp.name}: {len(amp.cells)} unit cells ({', '.join(dict.fromkeys(unit_names))}), "
           f"{box.width():.2f} x {box.height():.2f} um = {box.width() * box.height() / 1e6:.4f} mm2", flush=True)
@@ -179,25 +180,21 @@ def generate(paths, out):
                 raise ViewError(f"{stem}: {error}") from None
         views = _unique(views, shared)
         for view in views:
-            paths = view.path if isinstance(view.path, tuple) else (view.path,)
-            temporary = tuple(staged(path) for path in paths)
             try:
-                view.write(temporary if isinstance(view.path, tuple) else temporary[0])
+                view.write(tuple(staged(path) for path in view.paths))
             except (ValueError, RuntimeError) as error:
                 raise ViewError(f"{view.source}: cell {view.cell}: {error}") from None
     except BaseException:
         for view in views:
-            paths = view.path if isinstance(view.path, tuple) else (view.path,)
-            for path in paths:
+            for path in view.paths:
                 staged(path).unlink(missing_ok=True)
         raise
 
     # Rename them once all are written
     for view in views:
-        paths = view.path if isinstance(view.path, tuple) else (view.path,)
-        for path in paths:
+        for path in view.paths:
             os.replace(staged(path), path)
-        print(f"generate: {view.cell}: {', '.join(str(path) for path in paths)}", flush=True)
+        print(f"generate: {view.cell}: {', '.join(str(path) for path in view.paths)}", flush=True)
     return [view.cell for view in views]
 
 
@@ -206,13 +203,12 @@ def _unique(views, shared):
     seen = {}
     kept = []
     for view in views:
-        paths = view.path if isinstance(view.path, tuple) else (view.path,)
-        taken = [path for path in paths if path in seen]
+        taken = [path for path in view.paths if path in seen]
         if taken and view.cell not in shared:
             raise ViewError(f"{taken[0]} would be written for both {seen[taken[0]]} and {view.cell}")
         if taken:
             continue
-        for path in paths:
+        for path in view.paths:
             seen[path] = view.cell
         kept.append(view)
     return kept
