@@ -140,6 +140,8 @@ def test_two_workers_share_one_study(tmp_path):
     trials = optuna.load_study(study_name="dist_amp", storage=f"sqlite:///{tmp_path / 'study.db'}").trials
     print(f"search: two workers, exit {code}, {len(trials)} trials")
     assert code in (0, 1) and len(trials) == 60
+    # Each worker sized its bias cells in a run folder of its own
+    assert all((search.ROOT / "build" / "size" / f"worker{index}").is_dir() for index in range(2))
 
 
 def test_impossible_specification_ends_with_its_margins(tmp_path, capsys):

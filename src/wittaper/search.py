@@ -537,7 +537,8 @@ def _worker(spec, storage, study_name, index, count):
     import optuna
 
     settings = read_settings(spec)
-    context = context_for(settings, ROOT / "build" / "size")
+    # One run folder a worker: the bias cell is sized by ngspice in this worker's own folder
+    context = context_for(settings, ROOT / "build" / "size" / f"worker{index}")
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     sampler = optuna.samplers.TPESampler(seed=settings.seed + index)
     study = optuna.load_study(study_name=study_name, storage=storage, sampler=sampler)
