@@ -251,6 +251,41 @@ Every case misses the S11 bound at every corner. The misses fall where ngspice's
 
 The starting design is compared on the netlist that ``amplifier.netlist_text`` writes with the default 30 um joints, which the model takes too. The signed-off netlist carries the layout's drawn joints instead.
 
+Where the misses come from
+--------------------------
+
+The misses come from the cells' reverse transfer, which the reference's unilateral form leaves out. A cascode's reverse admittance grows with frequency through the node between its two devices. The fitted cell of 50 um in 5 um fingers shows about 1.1 fF from drain to gate at 1 GHz and 6.6 fF at 40 GHz at tt. Through it, the wave on the drain line feeds back onto the gate line and lowers the gain toward 40 GHz, which is why the model reads high there.
+
+``model.nodal_response(frequency, network, reverse=True)`` solves the same network with each gain cell as its whole two-port, Cgd included. ``python -m wittaper.predict`` prints its worst errors beside the model's, but only the model is judged. The table below is that command's output for the first three designs, and the chosen design's figures are from ``pytest -s tests/test_agreement.py -k chosen``, which passes the drawn joints.
+
+.. list-table:: Worst errors with the reverse transfer, nodal solution against the sp bench
+   :header-rows: 1
+
+   * - Amplifier
+     - Corner
+     - S21 (dB)
+     - S11 (dB)
+   * - uniform, N = 5
+     - tt / slow_hot / fast_cold
+     - 0.30 / 0.27 / 0.31, each at 0.501 GHz
+     - 1.22 at 3.98 GHz / 0.38 at 4.47 GHz / 8.46 at 0.501 GHz
+   * - tapered, N = 4
+     - tt / slow_hot / fast_cold
+     - 0.26 / 0.25 / 0.27, each at 0.501 GHz
+     - 1.17 at 17.8 GHz / 0.20 at 0.631 GHz / 3.34 at 0.562 GHz
+   * - starting design
+     - tt / slow_hot / fast_cold
+     - 0.39 / 0.34 / 0.41, each at 0.501 GHz
+     - 0.78 at 0.447 GHz / 0.37 at 14.1 GHz / 8.56 at 0.501 GHz
+   * - chosen design
+     - tt / slow_hot / fast_cold
+     - 0.32 at 0.501 GHz / 0.30 at 0.447 GHz / 0.34 at 0.501 GHz
+     - 0.30 at 0.447 GHz / 0.29 at 0.398 GHz / 0.39 at 14.1 GHz
+
+With the reverse transfer every case meets the S21 bound at every corner, and its largest error moves down to the VDD resonance near 0.5 GHz. S11 then meets its bound everywhere except on the uniform case, the tapered case and the starting design at fast_cold, each near the VDD resonance. There the cells' own response to a moving VDD, which the extraction holds at an ideal supply, still reaches RFIN. The invariant therefore stays open in signoff/pending for the model in the reference's form. The reverse transfer is not added to the model or to the search here, because the plan keeps the reference's unilateral form for both.
+
+tests/test_agreement.py checks the reverse transfer with a second simulation. It gives linear cells 0.04 fF of Cgd per um, which ngspice simulates as a capacitor from the common-source gate to the drain. The nodal solution with the reverse transfer then meets ngspice within 0.011 as complex numbers on both test cases, and without it misses by up to 0.050.
+
 The mapping itself is checked without the cell model. tests/test_agreement.py gives the model and the netlist of both cases the same linear gain cells in ideal elements (Rg, Cgs, a pole, gm, Rds and Cds, with the real cell's damper and bypass on VDD) and runs the same bench. The model then meets ngspice within 0.012 dB on S21, and within 0.011 on S21, S11 and S22 as complex numbers. Most of what remains comes from VGB, which the bias cell holds through its filter capacitor rather than at RF ground. The test allows 0.05 dB and 0.02.
 
 On the uniform case the adapter and the model take about 3.5 ms for the bench's 54 frequencies, of which the adapter takes 0.6 ms, against about 0.2 s for the ngspice run, so the model is about 60 times faster. Its first call takes about 0.1 s more, to draw each distinct spiral once. ``PYTHONPATH=src .venv/bin/python -m wittaper.predict tests/cases/agreement/uniform_n5.toml --corner tt --benchmark 20`` prints both times and their ratio from one run.

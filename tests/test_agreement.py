@@ -120,11 +120,11 @@ def test_chosen_design_beside_the_sp_bench(name, corner, figure, bounds, tmp_pat
 
 # Second simulation: the adapter's network against ngspice with linear gain cells
 
-def linear_parameters(width):
+def linear_parameters(width, cgd=0.0):
     """A linear gain cell near the kit's cascode of this width (um), without delay, so that lumped SPICE
-    elements give it exactly."""
+    elements give it exactly; cgd is per um."""
     return CellParameters(rg=2800.0 / width, cgs=1.6e-15 * width, rds=50e3 / width, cds=1.33e-15 * width,
-                          gm=0.4e-3 * width, tau=0.0, pole=2 * math.pi * 20e9, cgd=0.0)
+                          gm=0.4e-3 * width, tau=0.0, pole=2 * math.pi * 20e9, cgd=cgd * width)
 
 
 def linear_cell(name, cell, gain, passives):
@@ -137,6 +137,7 @@ def linear_cell(name, cell, gain, passives):
                       f"Rbias gate VGB {cell.bias_resistance:.12g}",
                       f"Rg gate inner {p.rg:.12g}",
                       f"Cgs inner VSS {p.cgs:.12g}",
+                      *([f"Cgd gate D {p.cgd:.12g}"] if p.cgd > 0 else []),
                       "Gpole VSS pole inner VSS 1",
                       "Rpole pole VSS 1",
                       f"Cpole pole VSS {1 / p.pole:.12g}",
@@ -148,15 +149,11 @@ def linear_cell(name, cell, gain, passives):
                       f".ends {name}"])
 
 
-@pytest.mark.parametrize("name", ["uniform_n5", "tapered_n4"])
-def test_adapter_matches_ngspice_with_linear_cells(name, tmp_path):
-    item = read(name)
-    found = values("tt")
-
-    # Give the model and the netlist the same linear cells, so that the cell fit plays no part
+def linear_bench(item, found, folder, cgd=0.0):
+    """The adapter's network and the sp bench's sweep, both with the same linear gain cells."""
     network = predict.amplifier_input(item, found, bottom_plates=False)
     network = dataclasses.replace(network, cells=tuple(
-        dataclasses.replace(cell, parameters=linear_parameters(unit.gain.device.width))
+        dataclasses.replace(cell, parameters=linear_parameters(unit.gain.device.width, cgd))
         for unit, cell in zip(item.cells, network.cells)))
     text = amplifier.netlist_text(item, "tests/test_agreement.py")
     for unit, cell in zip(item.cells, network.cells):
@@ -165,18 +162,46 @@ def test_adapter_matches_ngspice_with_linear_cells(name, tmp_path):
                               flags=re.MULTILINE | re.DOTALL)
         assert count == 1
     assert "sg13_lv_nmos" not in text.split(".subckt bias_cell")[0]
+    sweep, _ = predict.run_bench(predict.bench_deck(text, item.name, found.corner), folder)
+    return network, sweep
 
-    sweep, _ = predict.run_bench(predict.bench_deck(text, item.name, found.corner), tmp_path)
+
+def largest_difference(result, sweep):
+    """(label, largest complex difference, its frequency) of S21, S11 and S22 against the sweep."""
+    found = []
+    for label, row, column in (("S21", 2, 1), ("S11", 1, 1), ("S22", 2, 2)):
+        difference = numpy.abs(getattr(result, label.lower()) - sweep.parameter(row, column))
+        index = int(numpy.argmax(difference))
+        found.append((label, float(difference[index]), float(sweep.frequency[index])))
+    return found
+
+
+@pytest.mark.parametrize("name", ["uniform_n5", "tapered_n4"])
+def test_nodal_reverse_matches_ngspice_with_linear_cells_and_cgd(name, tmp_path):
+    # Second simulation of the reverse transfer: 0.04 fF/um of Cgd, about the extracted cells' at 10 GHz
+    network, sweep = linear_bench(read(name), values("tt"), tmp_path, cgd=0.04e-15)
+    for reverse in (True, False):
+        differences = largest_difference(model.nodal_response(sweep.frequency, network, reverse=reverse), sweep)
+        print(f"{name}: linear cells with Cgd, nodal solution {'with' if reverse else 'without'} the reverse "
+              f"transfer: " + ", ".join(f"{label} {value:.5f} at {at / 1e9:.3g} GHz" for label, value, at in differences))
+        if reverse:
+            assert all(value < STAND_IN_S for _, value, _ in differences), differences
+        else:
+            assert max(value for _, value, _ in differences) > 2 * STAND_IN_S, differences
+
+
+@pytest.mark.parametrize("name", ["uniform_n5", "tapered_n4"])
+def test_adapter_matches_ngspice_with_linear_cells(name, tmp_path):
+    # Give the model and the netlist the same linear cells, so that the cell fit plays no part
+    network, sweep = linear_bench(read(name), values("tt"), tmp_path)
     result = model.response(sweep.frequency, network)
     gain = numpy.abs(model.decibels(result.s21) - figures.decibels(sweep.parameter(2, 1)))
     print(f"{name}: linear cells at tt, {sweep.frequency.size} points to {sweep.frequency[-1] / 1e9:.1f} GHz: "
           f"S21 within {gain.max():.4f} dB")
-    for label, row, column in (("S21", 2, 1), ("S11", 1, 1), ("S22", 2, 2)):
-        difference = numpy.abs(getattr(result, label.lower()) - sweep.parameter(row, column))
-        index = int(numpy.argmax(difference))
-        print(f"  {label}: largest difference {difference[index]:.5f} at {sweep.frequency[index] / 1e9:.3g} GHz")
-        assert difference[index] < STAND_IN_S, (f"{name}: {label} parts from ngspice with linear cells by "
-                                                f"{difference[index]:.4f} at {sweep.frequency[index] / 1e9:.3g} GHz")
+    for label, difference, at in largest_difference(result, sweep):
+        print(f"  {label}: largest difference {difference:.5f} at {at / 1e9:.3g} GHz")
+        assert difference < STAND_IN_S, (f"{name}: {label} parts from ngspice with linear cells by "
+                                         f"{difference:.4f} at {at / 1e9:.3g} GHz")
     index = int(numpy.argmax(gain))
     assert gain[index] < STAND_IN_S21_DB, (f"{name}: S21 parts from ngspice with linear cells by {gain[index]:.3f} dB "
                                            f"at {sweep.frequency[index] / 1e9:.3g} GHz")

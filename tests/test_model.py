@@ -174,6 +174,46 @@ def test_one_cell_between_matched_lines_by_hand():
         assert abs(vgs - (-0.0269894 - 0.907225j)) < 1e-5
 
 
+# Nodal solution with the cells' reverse transfer
+
+def test_reverse_without_cgd_is_the_unilateral_solution():
+    case = amplifier("tapered")
+    case = dataclasses.replace(case, cells=tuple(dataclasses.replace(
+        cell, parameters=dataclasses.replace(cell.parameters, cgd=0.0)) for cell in case.cells))
+    errors = compare(model.nodal_response(FREQUENCY, case, reverse=True), model.nodal_response(FREQUENCY, case),
+                     "reverse without Cgd")
+    for item, value in errors.items():
+        assert value < 1e-12, f"{item} parts from the unilateral solution by {value:.3g}"
+
+
+@pytest.mark.parametrize("name", ["uniform", "tapered"])
+def test_reverse_transfer_of_cascodes_lowers_the_gain_near_40_ghz(name):
+    # A cascode's reverse admittance grows with frequency through its internal node
+    case = cascode_amplifier(name)
+    unilateral = model.decibels(model.nodal_response(FREQUENCY, case).s21)
+    bilateral = model.decibels(model.nodal_response(FREQUENCY, case, reverse=True).s21)
+    print(f"{name} cascodes: S21 with the reverse transfer moves by {bilateral[0] - unilateral[0]:+.4f} dB at "
+          f"{FREQUENCY[0] / 1e9:g} GHz and {bilateral[-1] - unilateral[-1]:+.3f} dB at {FREQUENCY[-1] / 1e9:g} GHz")
+    assert abs(bilateral[0] - unilateral[0]) < 0.03
+    assert bilateral[-1] < unilateral[-1] - 0.2
+
+
+class Garbled(CellParameters):
+    def admittance(self, omega):
+        return numpy.full(numpy.shape(omega) + (2, 2), numpy.nan, dtype=complex)
+
+
+def test_reverse_with_a_garbled_two_port_fails():
+    case = amplifier("uniform")
+    cell = case.cells[1]
+    broken = dataclasses.replace(cell, parameters=Garbled(**dataclasses.asdict(cell.parameters)))
+    case = dataclasses.replace(case, cells=(case.cells[0], broken) + case.cells[2:])
+    model.nodal_response(FREQUENCY, case)
+    with pytest.raises(ModelError, match="two-port") as caught:
+        model.nodal_response(FREQUENCY, case, reverse=True)
+    print(f"refused: {caught.value}")
+
+
 # Cell against the extractor's two-port
 
 def test_gate_branch_matches_the_cell_two_port():

@@ -523,9 +523,20 @@ class _Network:
         """Current value * V(control) from output to VSS."""
         self.matrix[:, output, control] += value
 
+    def two_port(self, first, second, y):
+        """A two-port to VSS given by its Y matrix (frequency, 2, 2)."""
+        if y.shape != self.omega.shape + (2, 2) or not numpy.all(numpy.isfinite(y)):
+            _fail("two-port", "is not a finite Y matrix on the frequencies")
+        for row, node_row in enumerate((first, second)):
+            for column, node_column in enumerate((first, second)):
+                self.matrix[:, node_row, node_column] += y[:, row, column]
 
-def nodal_response(frequency, amplifier):
-    """S21, S11 and S22 by a direct nodal solution of every node of the same unilateral network."""
+
+def nodal_response(frequency, amplifier, reverse=False):
+    """S21, S11 and S22 by a direct nodal solution of every node of the same unilateral network.
+
+    With reverse, each gain cell enters as its whole two-port, Cgd included, which the model leaves
+    out. Vgs and Id are then still read through the unilateral pieces from the solved gate node."""
     frequency, omega = _omega(frequency)
     amplifier.check(omega.size)
     cells = amplifier.cells
@@ -569,9 +580,13 @@ def nodal_response(frequency, amplifier):
         network.admittance(gate_cells[n], None, 1j * omega * cell.bottom_plate)
         network.admittance(gate_cells[n], gate_nodes[n], 1j * omega * cell.coupling)
         network.admittance(gate_nodes[n], None, 1 / cell.bias_resistance)
-        network.admittance(gate_nodes[n], None, piece.gate)
-        network.admittance(drain_cells[n], None, piece.output + 1j * omega * cell.drain_plate)
-        network.transconductance(drain_cells[n], gate_nodes[n], piece.transconductance * piece.ratio)
+        network.admittance(drain_cells[n], None, 1j * omega * cell.drain_plate)
+        if reverse:
+            network.two_port(gate_nodes[n], drain_cells[n], cell.parameters.admittance(omega))
+        else:
+            network.admittance(gate_nodes[n], None, piece.gate)
+            network.admittance(drain_cells[n], None, piece.output)
+            network.transconductance(drain_cells[n], gate_nodes[n], piece.transconductance * piece.ratio)
     network.admittance(gate_ends[-1], None, 1 / amplifier.gate_termination)
     network.admittance(drain_ends[0], vdd, 1 / amplifier.drain_termination)
 

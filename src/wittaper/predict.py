@@ -332,6 +332,7 @@ class Agreement:
     s22: Worst
     model_seconds: float = 0.0
     spice_seconds: float = 0.0
+    reverse: tuple = ()
 
     def misses(self, bounds):
         """Bounded figures outside their bounds, as text."""
@@ -345,7 +346,9 @@ class Agreement:
         return (f"{self.name} at {self.corner}: cut-off gate {self.cutoff.gate / 1e9:.2f} GHz, drain "
                 f"{self.cutoff.drain / 1e9:.2f} GHz; {self.points} points from 0.1 to {self.stop / 1e9:.2f} GHz; "
                 f"S21 {describe(self.s21)}; S11 {describe(self.s11)}; S22 (no bound) {describe(self.s22)}; "
-                f"model {self.model_seconds * 1e3:.1f} ms, ngspice {self.spice_seconds:.2f} s")
+                f"model {self.model_seconds * 1e3:.1f} ms, ngspice {self.spice_seconds:.2f} s"
+                + (f"; with the cells' reverse transfer (nodal, not judged) S21 {describe(self.reverse[0])}, "
+                   f"S11 {describe(self.reverse[1])}" if self.reverse else ""))
 
 
 def describe(worst):
@@ -357,8 +360,11 @@ def band_stop(lines):
     return min(lines.lower, STOP)
 
 
-def compare(name, corner, sweep, found, lines):
-    """Point-by-point difference of the model's response and an ngspice sweep on the same frequencies."""
+def compare(name, corner, sweep, found, lines, reverse=None):
+    """Point-by-point difference of the model's response and an ngspice sweep on the same frequencies.
+
+    reverse, a response of the same network with the cells' reverse transfer, is compared as well
+    and reported beside the model, never judged."""
     if found.frequency.shape != sweep.frequency.shape or not numpy.allclose(found.frequency, sweep.frequency,
                                                                              rtol=1e-12, atol=0):
         raise PredictError(f"{name} at {corner}: the model and ngspice are on different frequencies")
@@ -374,6 +380,10 @@ def compare(name, corner, sweep, found, lines):
     for label, row, column in (("s21", 2, 1), ("s11", 1, 1), ("s22", 2, 2)):
         worst[label] = worst_error(frequency, model.decibels(getattr(found, label)[mask]),
                                    figures.decibels(sweep.parameter(row, column)[mask]))
+    if reverse is not None:
+        worst["reverse"] = tuple(worst_error(frequency, model.decibels(getattr(reverse, label)[mask]),
+                                             figures.decibels(sweep.parameter(row, column)[mask]))
+                                 for label, row, column in (("s21", 2, 1), ("s11", 1, 1)))
     return Agreement(name=name, corner=corner, cutoff=lines, stop=stop, points=int(numpy.count_nonzero(mask)),
                      **worst)
 
@@ -390,22 +400,29 @@ def agreement(amplifier, corner, folder, joints=None, points_per_decade=POINTS_P
     network = amplifier_input(amplifier, values, joints, bottom_plates=False)
     found = model.response(sweep.frequency, network)
     model_seconds = time.perf_counter() - start
-    result = compare(amplifier.name, values.corner.name, sweep, found, cutoff(network))
+    reverse = model.nodal_response(sweep.frequency, network, reverse=True)
+    result = compare(amplifier.name, values.corner.name, sweep, found, cutoff(network), reverse)
     return dataclasses.replace(result, model_seconds=model_seconds, spice_seconds=spice_seconds)
 
 
 # Command line
 
 def table(results, bounds):
-    """Worst errors of every amplifier and corner, with the ngspice level where each falls."""
+    """Worst errors of every amplifier and corner, with the ngspice level where each falls, and beside
+    them the nodal solution's with the cells' reverse transfer (not judged)."""
     lines = [f"{'amplifier':<15} {'corner':<10} {'band to':>8} {'S21':>6} {'at':>6} {'level':>6} {'S11':>6} {'at':>6} "
-             f"{'level':>6}  verdict (S21 {bounds.s21_error_db:g} dB, S11 {bounds.s11_error_db:g} dB)",
-             f"{'':<15} {'':<10} {'GHz':>8} {'dB':>6} {'GHz':>6} {'dB':>6} {'dB':>6} {'GHz':>6} {'dB':>6}"]
+             f"{'level':>6}  {'reverse':>7} {'at':>6} {'S11':>6} {'at':>6}  "
+             f"verdict (S21 {bounds.s21_error_db:g} dB, S11 {bounds.s11_error_db:g} dB)",
+             f"{'':<15} {'':<10} {'GHz':>8} {'dB':>6} {'GHz':>6} {'dB':>6} {'dB':>6} {'GHz':>6} {'dB':>6}  "
+             f"{'S21 dB':>7} {'GHz':>6} {'dB':>6} {'GHz':>6}"]
     for item in results:
         misses = [text.split()[0] for text in item.misses(bounds)]
+        reverse = (f"{item.reverse[0].error_db:7.2f} {item.reverse[0].frequency / 1e9:6.3g} "
+                   f"{item.reverse[1].error_db:6.2f} {item.reverse[1].frequency / 1e9:6.3g}" if item.reverse
+                   else f"{'-':>7} {'-':>6} {'-':>6} {'-':>6}")
         lines.append(f"{item.name:<15} {item.corner:<10} {item.stop / 1e9:8.2f} {item.s21.error_db:6.2f} "
                      f"{item.s21.frequency / 1e9:6.3g} {item.s21.level_db:6.1f} {item.s11.error_db:6.2f} "
-                     f"{item.s11.frequency / 1e9:6.3g} {item.s11.level_db:6.1f}  "
+                     f"{item.s11.frequency / 1e9:6.3g} {item.s11.level_db:6.1f}  {reverse}  "
                      f"{'misses ' + ' and '.join(misses) if misses else 'within'}")
     return "\n".join(lines)
 
