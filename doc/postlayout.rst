@@ -100,3 +100,34 @@ Model beside the extracted netlist
 ----------------------------------
 
 The search's model, with the floorplan's joints, stubs and their capacitance, predicts S21 at 5 GHz about 0.6 dB above the extracted netlist, because the cells' own wiring is in the extraction and not in the model. The search's gain margin of 1.1 dB covers it, and the extracted gain at slow_hot is 0.58 dB above its limit.
+
+Ripple and group delay
+----------------------
+
+The stretch rows of gain ripple (1 dB) and group-delay spread (10 ps) are not met. Their causes were separated on the schematic with the drawn joints, by running the sp bench as drawn, with each gate bias resistor 20 times longer, with the VDD bond wire shorted in a copy of the bench, and with both. The longer resistor moves the coupling capacitor's high-pass corner from about 5 MHz to about 0.3 MHz, and the shorted bond wire removes the VDD resonance near 0.5 GHz. The figures were printed by ``PYTHONPATH=src .venv/bin/python -m wittaper.studies delay``.
+
+.. list-table:: Ripple (dB) and group-delay spread (ps) from 0.1 GHz to 10 GHz, schematic
+   :header-rows: 1
+
+   * - Corner
+     - As drawn
+     - Bias resistors x20
+     - Ideal VDD
+     - Both
+   * - tt
+     - 1.85 / 97.5
+     - 1.80 / 97.4
+     - 1.87 / 64.2
+     - 1.81 / 20.9
+   * - slow_hot
+     - 1.76 / 73.8
+     - 1.78 / 73.6
+     - 1.77 / 57.5
+     - 1.79 / 16.2
+   * - fast_cold
+     - 2.38 / 100.5
+     - 2.30 / 100.7
+     - 2.40 / 80.4
+     - 2.32 / 25.9
+
+Neither change alone narrows the spread much, because each leaves the other's delay peak at the bottom of the band. Together they bring it to 16 to 26 ps, which still misses 10 ps. S21 and mu move by less than 0.05 dB and 0.05. The ripple does not move with either, because it comes from the lines: S21 falls across the band without line shaping. Both rows therefore need shaped lines as well as a lower high-pass corner and a quieter supply, and they stay in signoff/pending with the extracted figures.

@@ -58,3 +58,41 @@ def test_area_estimate_against_the_drawn_block():
     estimate = search.drawn_wiring(design, {}).area_mm2
     print(f"area: estimate {estimate:.4f} mm2 against {drawn:.4f} mm2 drawn")
     assert estimate == pytest.approx(drawn, rel=0.02, abs=0)
+
+
+# Ripple and group delay
+
+def test_long_bias_resistors_scale_only_the_bias_resistors(two_cells):
+    long = studies.with_long_bias_resistors(two_cells)
+    for before, after in zip(two_cells.cells, long.cells):
+        ratio = after.gain.bias_resistor.resistance / before.gain.bias_resistor.resistance
+        print(f"study: {before.gain.name} bias resistor {before.gain.bias_resistor.resistance / 1e3:.2f} kohm to "
+              f"{after.gain.bias_resistor.resistance / 1e3:.2f} kohm, {ratio:.2f} times")
+        assert 18 < ratio <= studies.BIAS_SCALE
+        assert dataclasses.replace(after.gain, bias_resistor=before.gain.bias_resistor) == before.gain
+        assert dataclasses.replace(after, gain=before.gain) == before
+
+
+def test_a_bias_resistor_past_the_kit_size_fails(two_cells):
+    longest = max(cell.gain.bias_resistor.length for cell in two_cells.cells)
+    with pytest.raises(studies.inductance.DescriptionError, match="bias_resistor.length") as caught:
+        studies.with_long_bias_resistors(two_cells, scale=1001 / longest)
+    print(f"refused: {caught.value}")
+
+
+def test_ideal_supply_bench_shorts_only_the_vdd_bond_wire(tmp_path):
+    path = studies.ideal_supply_bench(tmp_path)
+    before = studies.spbench.BENCH.read_text().splitlines()
+    after = path.read_text().splitlines()
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    print(f"study: {changed}")
+    assert len(before) == len(after) and changed == [("Lbondvdd supply vddwire 1n", "Lbondvdd supply vddwire 1f")]
+
+
+@pytest.mark.parametrize("edit", ["Lbondvdd supply vddwire 2n", ""])
+def test_a_bench_without_the_vdd_bond_wire_fails(tmp_path, edit):
+    bench = tmp_path / "sp.sp"
+    bench.write_text(studies.spbench.BENCH.read_text().replace("Lbondvdd supply vddwire 1n", edit))
+    with pytest.raises(studies.StudyError, match="no VDD bond wire") as caught:
+        studies.ideal_supply_bench(tmp_path / "out", bench)
+    print(f"refused: {caught.value}")

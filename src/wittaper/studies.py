@@ -1,18 +1,25 @@
-# Studies outside CI: wiring inductance and corner crossings
+# Studies outside CI: wiring inductance, corner crossings, ripple and group delay
 
+import dataclasses
 import re
 import sys
 from pathlib import Path
 
-from . import corners, inductance, search, spbench
+from . import amplifier as amplifier_netlist, corners, inductance, search, spbench
 
 ROOT = Path(__file__).resolve().parents[2]
 CROSSINGS = ROOT / "benches" / "crossings.toml"
+JOINTS = ROOT / "netlists" / "dist_amp.joints.toml"
+BOND_WIRE = re.compile(r"^(Lbondvdd \S+ \S+) 1n$", re.MULTILINE)
 GATE_PLATE = re.compile(r"^(X\S+) (\S+) (xu(\d+)_G) cap_cmim\b(.*)$")
 CASCODE = re.compile(r"^(XM\S+) (\S+) VDD (\S+) (\S+ sg13_lv_nmos\b.*)$")
 DRAIN_NET = re.compile(r"^xu(\d+)_D$")
 DAMPER = re.compile(r"^(X\S+) VDD (\S+) VSS rppd (.*)$")
 TERMINATION = re.compile(r"^(X\S+) dstart VDD VSS rppd (.*)$")
+
+# The delay study lengthens each gate bias resistor by this factor, which lowers the coupling
+# capacitor's high-pass corner from about 5 MHz to about 0.3 MHz
+BIAS_SCALE = 20
 
 # The drain termination returns to the decoupling over about 305 um of the floorplan; as a lone strip
 # that is 0.23 to 0.38 nH, and the study takes 0.3 nH
@@ -98,6 +105,48 @@ def crossing_study(extracted, folder, crossings=CROSSINGS):
     return rows
 
 
+def with_long_bias_resistors(amplifier, scale=BIAS_SCALE):
+    """The amplifier with every gate bias resistor drawn scale times longer."""
+    cells = []
+    for cell in amplifier.cells:
+        resistor = dataclasses.replace(cell.gain.bias_resistor, length=cell.gain.bias_resistor.length * scale)
+        cells.append(dataclasses.replace(cell, gain=dataclasses.replace(cell.gain, bias_resistor=resistor)))
+    found = dataclasses.replace(amplifier, cells=tuple(cells))
+    found.check(found.name)
+    return found
+
+
+def ideal_supply_bench(folder, bench=spbench.BENCH):
+    """A copy of the sp bench whose VDD bond wire is shorted, so that VDD sits on the ideal supply."""
+    text, count = BOND_WIRE.subn(lambda match: f"{match[1]} 1f", Path(bench).read_text())
+    if count != 1:
+        raise StudyError(f"{bench}: no VDD bond wire of 1 nH to short")
+    path = Path(folder) / "sp_ideal_supply.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def delay_study(design, folder, joints_report=JOINTS):
+    """Ripple and group-delay spread of the schematic at each corner, as drawn, with long gate bias
+    resistors, with an ideal VDD supply, and with both."""
+    amplifier = inductance.read_amplifier(design)
+    joints = amplifier_netlist.read_report(joints_report, amplifier)[0]
+    plain = amplifier_netlist.netlist_text(amplifier, "wittaper.studies", joints)
+    long = amplifier_netlist.netlist_text(with_long_bias_resistors(amplifier), "wittaper.studies", joints)
+    ideal = ideal_supply_bench(folder)
+    variants = (("as drawn", plain, spbench.BENCH), (f"bias resistors x{BIAS_SCALE}", long, spbench.BENCH),
+                ("ideal VDD", plain, ideal), ("both", long, ideal))
+    rows = []
+    for corner in corners.read_corners():
+        for index, (label, text, bench) in enumerate(variants):
+            found = spbench.run(text, corner, Path(folder) / f"{corner.name}_{index}", bench=bench).figures
+            rows.append((corner.name, label, found))
+            print(f"delay: {corner.name}: {label}: ripple {found['ripple_db']:.2f} dB, group-delay spread "
+                  f"{found['gd_spread_ps']:.1f} ps, S21 {found['s21_db']:.2f} dB, mu {found['mu_min']:.3f}", flush=True)
+    return rows
+
+
 if __name__ == "__main__":
     command = sys.argv[1:2]
     if command == ["wiring"]:
@@ -105,6 +154,8 @@ if __name__ == "__main__":
                      ROOT / "designs" / "spec.toml", ROOT / "build" / "studies" / "wiring")
     elif command == ["crossings"]:
         crossing_study(ROOT / "build" / "pex" / "dist_amp.spice", ROOT / "build" / "studies" / "crossings")
+    elif command == ["delay"]:
+        delay_study(ROOT / "designs" / "dist_amp.toml", ROOT / "build" / "studies" / "delay")
     else:
-        print("usage: python -m wittaper.studies wiring|crossings", file=sys.stderr)
+        print("usage: python -m wittaper.studies wiring|crossings|delay", file=sys.stderr)
         sys.exit(2)
