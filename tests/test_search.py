@@ -99,7 +99,7 @@ def test_screen_refuses_an_unstable_amplifier(tmp_path):
     assert "stability" in " ".join(search.refusals(found, rows()))
 
 
-def test_widest_three_cells_with_the_reviewed_wiring(tmp_path):
+def test_widest_three_cells_with_the_failing_wiring_of_finding_6(tmp_path):
     # Finding 6 of the plan's review: three of the widest cells, with the local bypass MIM straight
     # on the common-gate gate through 100 pH and the damper moved into the DC feed
     settings = search.read_settings(SPEC)
@@ -115,8 +115,8 @@ def test_widest_three_cells_with_the_reviewed_wiring(tmp_path):
     text = text.replace("XCbypass bypass VSS", "Lwire cggate bypass 100p\nXCbypass bypass VSS")
     corner = next(item for item in corners.read_corners() if item.name == "fast_cold")
     found = spbench.run(text, corner, tmp_path).figures
-    print(f"search: N = 3 of {amplifier.cells[0].gain.device.width:g} um with the reviewed wiring, "
-          f"mu_min {found['mu_min']:.3f}, S22 at most {found['s22_max_db']:.2f} dB")
+    print(f"search: N = 3 of {amplifier.cells[0].gain.device.width:g} um with 100 pH to the bypass MIM and the "
+          f"damper in the DC feed, mu_min {found['mu_min']:.3f}, S22 at most {found['s22_max_db']:.2f} dB")
     assert found["mu_min"] > 1
 
 

@@ -1,16 +1,14 @@
 # Scalable-fit judgement
 
-import math
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy
 import skrf
 
+from . import invariants
 from .cellfit import PORT_IMPEDANCE
 
-INVARIANTS = Path(__file__).resolve().parents[2] / "signoff" / "invariants.toml"
+INVARIANTS = invariants.FILE
 S_ENTRIES = {"S11": (0, 0), "S21": (1, 0), "S12": (0, 1), "S22": (1, 1)}
 FIGURES = ("S", "K", "MAG")
 
@@ -31,24 +29,11 @@ class Bounds:
 
 def read_bounds(path=INVARIANTS):
     """Bounds of the [scalable_fit] table of the invariants."""
-    path = Path(path)
     try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except FileNotFoundError:
-        raise FitCheckError(f"{path}: no such file; the scalable-fit bounds come from it") from None
-    except tomllib.TOMLDecodeError as error:
-        raise FitCheckError(f"{path}: not TOML ({error})") from None
-    table = data.get("scalable_fit")
-    if not isinstance(table, dict):
-        raise FitCheckError(f"{path}: no [scalable_fit] table")
-    values = {}
-    for name in ("s_error_db", "k_error_pct", "mag_error_db"):
-        value = table.get(name)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise FitCheckError(f"{path}: scalable_fit.{name} is {value!r}, not a positive number")
-        values[name] = float(value)
-    return Bounds(**values)
+        return Bounds(**invariants.bounds("scalable_fit", ("s_error_db", "k_error_pct", "mag_error_db"),
+                                          "the scalable-fit bounds", path))
+    except invariants.InvariantError as error:
+        raise FitCheckError(str(error)) from None
 
 
 # Figures

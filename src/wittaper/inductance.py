@@ -2,19 +2,18 @@
 
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
-from . import description
+from . import description, invariants
 from . import spiral as drawing
 from .description import DescriptionError, Spiral, SpiralCell
 
 MU0 = 4e-7 * math.pi
 TURNS_EXPONENT = 2
-INVARIANTS = Path(__file__).resolve().parents[2] / "signoff" / "invariants.toml"
+INVARIANTS = invariants.FILE
 
 # Current-sheet coefficients of the octagon (Mohan et al. 1999)
 C1, C2, C3, C4 = 1.07, 2.29, 0.0, 0.19
@@ -316,10 +315,9 @@ def report(named, stream=None, margin=drawing.MARGIN):
 def agreement_bound(path=INVARIANTS):
     """The specification's bound (percent) on the model's L against the Greenhouse sum."""
     try:
-        with open(path, "rb") as handle:
-            return float(tomllib.load(handle)["inductance"]["error_pct"])
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise ValueError(f"{path}: no [inductance] error_pct ({error})") from None
+        return invariants.bounds("inductance", ("error_pct",), "the inductance bound", path)["error_pct"]
+    except invariants.InvariantError as error:
+        raise ValueError(f"no [inductance] error_pct ({error})") from None
 
 
 def agreement(spiral, margin=drawing.MARGIN):

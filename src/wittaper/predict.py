@@ -6,19 +6,18 @@ import functools
 import math
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 
 from . import amplifier as netlists
-from . import cache, extract, figures, inductance, model, spice
+from . import cache, extract, figures, inductance, invariants, model, spice
 from .corners import LIMITS, read_corners
 from .description import SEGMENTS
 
 ROOT = Path(__file__).resolve().parents[2]
-INVARIANTS = ROOT / "signoff" / "invariants.toml"
+INVARIANTS = invariants.FILE
 BENCH = ROOT / "benches" / "sp.sp"
 MODELS = ROOT / "models" / "wittaper.lib"
 
@@ -198,24 +197,11 @@ class Bounds:
 
 def read_bounds(path=INVARIANTS):
     """Bounds of the [model_agreement] table of the invariants."""
-    path = Path(path)
     try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except FileNotFoundError:
-        raise PredictError(f"{path}: no such file; the model-agreement bounds come from it") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise PredictError(f"{path}: not TOML ({error})") from None
-    table = data.get("model_agreement")
-    if not isinstance(table, dict):
-        raise PredictError(f"{path}: no [model_agreement] table")
-    values = {}
-    for name in ("s21_error_db", "s11_error_db"):
-        value = table.get(name)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise PredictError(f"{path}: model_agreement.{name} is {value!r}, not a positive number")
-        values[name] = float(value)
-    return Bounds(**values)
+        return Bounds(**invariants.bounds("model_agreement", ("s21_error_db", "s11_error_db"),
+                                          "the model-agreement bounds", path))
+    except invariants.InvariantError as error:
+        raise PredictError(str(error)) from None
 
 
 # ngspice sp bench of the same netlist
@@ -376,16 +362,15 @@ def compare(name, corner, sweep, found, lines, reverse=None):
     if numpy.count_nonzero(mask) < 2:
         raise PredictError(f"{name} at {corner}: fewer than two points from {START / 1e9:g} to {stop / 1e9:.3g} GHz")
     frequency = sweep.frequency[mask]
-    worst = {}
-    for label, row, column in (("s21", 2, 1), ("s11", 1, 1), ("s22", 2, 2)):
-        worst[label] = worst_error(frequency, model.decibels(getattr(found, label)[mask]),
-                                   figures.decibels(sweep.parameter(row, column)[mask]))
-    if reverse is not None:
-        worst["reverse"] = tuple(worst_error(frequency, model.decibels(getattr(reverse, label)[mask]),
-                                             figures.decibels(sweep.parameter(row, column)[mask]))
-                                 for label, row, column in (("s21", 2, 1), ("s11", 1, 1)))
+
+    def worst(response, label):
+        row, column = {"s21": (2, 1), "s11": (1, 1), "s22": (2, 2)}[label]
+        return worst_error(frequency, model.decibels(getattr(response, label)[mask]),
+                           figures.decibels(sweep.parameter(row, column)[mask]))
+
     return Agreement(name=name, corner=corner, cutoff=lines, stop=stop, points=int(numpy.count_nonzero(mask)),
-                     **worst)
+                     s21=worst(found, "s21"), s11=worst(found, "s11"), s22=worst(found, "s22"),
+                     reverse=() if reverse is None else (worst(reverse, "s21"), worst(reverse, "s11")))
 
 
 def agreement(amplifier, corner, folder, joints=None, points_per_decade=POINTS_PER_DECADE, ngspice="ngspice",
