@@ -29,11 +29,11 @@ Plan review
    * - A unilateral fit gives S12 = 0, so K is infinite and the maximum available gain undefined.
      - high
      - A drain-to-gate capacitance is fitted per unit width.
-     - tests/test_extract.py: the scalable-fit test at nine fitted geometries and one geometry left out of the fit, at every corner, K and MAG from scikit-rf (worst K 5.3% and MAG 0.74 dB, on the unfitted cell; doc/extractor.rst).
+     - tests/test_perwidth.py: the scalable-fit test at nine fitted geometries and one geometry left out of the fit, at every corner, K and MAG from scikit-rf (worst K 5.3% and MAG 0.74 dB, on the unfitted cell; doc/extractor.rst).
    * - The node between the cascode devices puts a pole at 30 to 60 GHz, and a gm with delay alone overstates S21 by up to 4 dB at 40 GHz.
      - high
      - The cell is modelled as its two devices, with the middle node, each device's junctions behind the well resistance, and the transconductance's delay, all per unit width. A single pole behind gm was tried first and missed S12 by 7 to 10 dB and K by up to 700%, because the cascode's output resistance falls a hundredfold over the band.
-     - tests/test_extract.py, the scalable-fit test, worst S-parameter error 0.35 dB at 40 GHz. The model agreement test on the amplifier is not built yet.
+     - tests/test_perwidth.py, the scalable-fit test, worst S-parameter error 0.35 dB at 40 GHz. The model agreement test on the amplifier is not built yet.
    * - With the local bypass capacitor directly on the common-gate gate, its wiring leaves the gate inductive near 40 GHz, and a wide cell shows negative drain conductance.
      - high
      - 10 to 30 ohm of rppd sits in series between the bypass capacitor and the common-gate gate. The description refuses a damper outside that range.
@@ -75,7 +75,7 @@ These cases were found by reading the plan and the specification. Each was run w
    * - The search varies the finger width, but parameters fitted against total width alone give two trials of equal width the same gain, with about 1 dB of error on the gain row.
      - high
      - The extractor must extract at several finger widths, fit Rg against finger width and count, put the geometry into its cache key, and be judged at one geometry not used for fitting.
-     - tests/test_extract.py fits at finger widths of 2.5, 5 and 10 um, puts widths and finger widths in the cache key, and judges the geometry W 45 um, F 7.5 um, which no law was fitted on, within the bounds at every corner. The cell model's form was chosen with that cell's errors in view.
+     - tests/test_perwidth.py fits at finger widths of 2.5, 5 and 10 um, puts widths and finger widths in the cache key, and judges the geometry W 45 um, F 7.5 um, which no law was fitted on, within the bounds at every corner. The cell model's form was chosen with that cell's errors in view.
    * - The oscillator's delay would be predicted from cascode parameters, while its stages are plain differential pairs, so drain and Miller capacitances are wrong by different amounts across the control range.
      - medium
      - The extractor must also extract a plain sg13_lv_nmos at the same widths, with its gate-drain capacitance, and the oscillator's delays must come from that set.
@@ -105,7 +105,7 @@ The spiral cell showed that the current-sheet L agrees with a rings-alone Greenh
    * - The joints between neighbouring spirals carry inductance that the extracted netlist does not, 8 to 12% of a small segment.
      - medium
      - Rings alternate sides of the line so that the pins face each other, and the model adds each joint's partial inductance to its segment.
-     - Each inductor2 line of the amplifier's netlists carries lj, the partial inductance of the drawn joint at its LB end, which models/wittaper.lib adds to L (tests/test_amplifier.py holds one by hand). Rings alternate sides of each line, so the joints are 65.5 and 78.3 um rather than about 131 um, and the layout writes every length to netlists/dist_amp.joints.toml (doc/layout.rst). The gain cells reach their lines through stubs of 149 um (gate) and 146 um (drain), about 0.1 nH each, which no netlist carries; their size and effect are stated with the post-layout figures.
+     - Each inductor2 line of the amplifier's netlists carries lj, the partial inductance of the drawn joint at its LB end, which models/wittaper.lib adds to L (tests/test_amplifier_netlist.py holds one by hand). Rings alternate sides of each line, so the joints are 65.5 and 78.3 um rather than about 131 um, and the layout writes every length to netlists/dist_amp.joints.toml (doc/layout.rst). The gain cells reach their lines through stubs of 149 um (gate) and 146 um (drain), about 0.1 nH each, which no netlist carries; their size and effect are stated with the post-layout figures.
 
 Review of the build's changes
 -----------------------------
@@ -139,7 +139,7 @@ The bias cell, the cell model, the joints, the floorplan, the extraction and the
    * - The changed extractor has no drain-to-source capacitance, though the requirements name Cds.
      - low
      - Not changed: the two-device model meets the scalable-fit bounds without it, and the drain's capacitance is reported as the effective Cds of each cell beside Rg, Cgs, Rds and gm.
-     - tests/test_extract.py and doc/extractor.rst (effective elements at 5 GHz).
+     - tests/test_perwidth.py and doc/extractor.rst (effective elements at 5 GHz).
    * - The bias cell's text claimed that the replica's common-gate device stays out of triode. It runs at 0.27 V VDS at tt and 0.14 V at fast_cold.
      - low
      - doc/bias.rst now states it; the cells still run within 2% of the replica.

@@ -9,7 +9,7 @@ You run it with::
 
 The figures on this page come from that command with the kit version ihp-sg13g2-120d6739f0 (see the cache below). For every corner it prints each cell's bias point as it is simulated, the passive values, the elements of each cell, the effective lumped elements of each cell at 5 GHz, the output resistance and reverse capacitance across the band, the per-width model and a table of the model's worst errors against ngspice. ``--corner NAME`` limits the run to one corner, ``--workers`` sets the number of ngspice runs at once (1 to 3, default 3) and ``--points`` the points a decade of the sweep (default 20). The three corners took 5.5 s with 2 workers on this machine, and 2.1 s from the cache, so CI runs the same 20 points a decade with 2 workers.
 
-In Python, ``extract.per_width("tt").at(60.0, 5.0)`` gives the ``smallsignal.Cascode`` of a 60 um cell with 5 um fingers at tt, and ``extract.passives("tt")`` gives the corner's passive values. Both read the cache and run the extraction when it is missing. tests/test_extract.py runs ``wittaper extract --workers 2`` before it judges the fit, so CI extracts every corner once.
+In Python, ``perwidth.per_width("tt").at(60.0, 5.0)`` gives the ``smallsignal.Cascode`` of a 60 um cell with 5 um fingers at tt, and ``perwidth.passives("tt")`` gives the corner's passive values. Both read the cache and run the extraction when it is missing. tests/test_perwidth.py runs ``wittaper extract --workers 2`` before it judges the fit, so CI extracts every corner once.
 
 Cell model
 ----------
@@ -135,7 +135,7 @@ Each cell is biased by the project's bias cell, sized by ``bias.size`` for the c
 Passives
 --------
 
-``extract.passives(corner)`` measures cap_cmim, rppd and rhigh at the corner's passive libraries and temperature with one ngspice run and caches the result. The capacitor is measured at three plates and fitted with area and perimeter terms. Each resistor kind is measured at two widths and two lengths and fitted as R = sheet L / (W + bias) + 2 head / W. A fit that misses a measured device by more than 0.01% fails.
+``perwidth.passives(corner)`` measures cap_cmim, rppd and rhigh at the corner's passive libraries and temperature with one ngspice run and caches the result. The capacitor is measured at three plates and fitted with area and perimeter terms. Each resistor kind is measured at two widths and two lengths and fitted as R = sheet L / (W + bias) + 2 head / W. A fit that misses a measured device by more than 0.01% fails.
 
 The kit's cap_cmim model has no bottom plate. Its Metal5 bottom plate is taken from the Metal5-to-substrate area and perimeter coefficients of the kit's Magic extraction rules, in the nominal variant for cap_typ, the high-capacitance variant for cap_wcs and the low-capacitance variant for cap_bcs. The plate overhangs the MIM by 0.6 um on every side, as the kit's cmim PCell draws it.
 
@@ -396,7 +396,7 @@ The names Rg, Cgs, Rds, Cds and gm of the architecture are the effective lumped 
 Judgement
 ---------
 
-Every cell, the one left out of the fit included, is rebuilt from ``PerWidth.at`` with ``smallsignal.two_port`` and the cell's own gate network, and compared with its ngspice sweep from 0.1 GHz to 40 GHz. K and the maximum available gain of the judgement come from scikit-rf. The bounds are the [scalable_fit] table of signoff/invariants.toml, and tests/test_extract.py reads them from there.
+Every cell, the one left out of the fit included, is rebuilt from ``PerWidth.at`` with ``smallsignal.two_port`` and the cell's own gate network, and compared with its ngspice sweep from 0.1 GHz to 40 GHz. K and the maximum available gain of the judgement come from scikit-rf. The bounds are the [scalable_fit] table of signoff/invariants.toml, and tests/test_perwidth.py reads them from there.
 
 .. list-table::
    :header-rows: 1

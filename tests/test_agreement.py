@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from wittaper import amplifier, corners, figures, inductance, model, predict, spice
+from wittaper import amplifier_netlist, corners, figures, inductance, model, predict, spice
 from wittaper.smallsignal import CellParameters
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -57,7 +57,7 @@ def read(name):
 
 def joints(name, item):
     """The layout's drawn joints for the chosen design, whose committed netlists carry them."""
-    return amplifier.read_report(CHOSEN_JOINTS, item)[0] if name == "chosen" else None
+    return amplifier_netlist.read_report(CHOSEN_JOINTS, item)[0] if name == "chosen" else None
 
 
 def values(corner):
@@ -155,7 +155,7 @@ def linear_bench(item, found, folder, cgd=0.0):
     network = dataclasses.replace(network, cells=tuple(
         dataclasses.replace(cell, parameters=linear_parameters(unit.gain.device.width, cgd))
         for unit, cell in zip(item.cells, network.cells)))
-    text = amplifier.netlist_text(item, "tests/test_agreement.py")
+    text = amplifier_netlist.netlist_text(item, "tests/test_agreement.py")
     for unit, cell in zip(item.cells, network.cells):
         pattern = rf"^\.subckt {unit.gain.name} .*?^\.ends {unit.gain.name}$"
         text, count = re.subn(pattern, linear_cell(unit.gain.name, cell, unit.gain, found.passives), text,
@@ -220,7 +220,7 @@ def test_adapter_takes_every_value_from_the_description_and_corner():
     assert len(network.cells) == len(item.cells) == 4
 
     # Segments: the spiral model, its estimated capacitance and the netlist's joints
-    joints = amplifier.Joints.uniform(len(item.cells))
+    joints = amplifier_netlist.Joints.uniform(len(item.cells))
     for index, (unit, cell) in enumerate(zip(item.cells, network.cells)):
         for name in ("gate_left", "gate_right", "drain_left", "drain_right"):
             spiral = getattr(unit, name).spiral
@@ -264,10 +264,10 @@ def test_joints_move_the_segments():
     found = values("tt")
     lengths = [{name: 30.0 for name in ("gate_left", "gate_right", "drain_left", "drain_right")} for _ in item.cells]
     lengths[2]["drain_right"] = 60.0
-    network = predict.amplifier_input(item, found, amplifier.Joints(tuple(lengths)))
+    network = predict.amplifier_input(item, found, amplifier_netlist.Joints(tuple(lengths)))
     assert network.cells[2].drain_right.joint > network.cells[1].drain_right.joint
     with pytest.raises(predict.PredictError, match="4 joint sets for 5 unit cells"):
-        predict.amplifier_input(item, found, amplifier.Joints(tuple(lengths[:4])))
+        predict.amplifier_input(item, found, amplifier_netlist.Joints(tuple(lengths[:4])))
 
 
 def test_response_matches_the_nodal_solution_of_the_same_network():

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from wittaper import cli, description, headroom, layout, spiral, views
+from wittaper import cli, description, gain_layout, headroom, spiral, views
 
 CASES = Path(__file__).parent / "cases" / "cli"
 AMPLIFIER = Path(__file__).parent / "cases" / "description" / "amplifier_good.toml"
@@ -43,7 +43,7 @@ def test_layout_failure_keeps_the_earlier_views(tmp_path, capsys, monkeypatch):
     def broken(gain, path):
         raise ValueError("Via1 does not fit in 0.290 x -0.375 um")
 
-    monkeypatch.setattr(layout, "write_gain_cell", broken)
+    monkeypatch.setattr(gain_layout, "write_gain_cell", broken)
     code, _, err = run(["generate", CASES / "cells_a.toml", CASES / "cells_b.toml", "--out", tmp_path], capsys)
     assert code == 2
     assert "cells_a: cell cli_cell_a: Via1 does not fit" in err

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from . import kit
 from .description import Capacitor, Resistor
 from .draw import Canvas, snap, snap_up
-from .layout import capacitor, resistor, ring, top_plate_tap
+from .gain_layout import capacitor, resistor, ring, top_plate_tap
 
 # MOS PCell geometry; stripes repeat every gate length plus PITCH_EXTRA
 STRIPE_OFFSET = 0.07

@@ -73,7 +73,7 @@ def headroom(arguments):
 
 
 def extract(arguments):
-    from . import extract as extraction
+    from . import perwidth
 
     options = {"corners": arguments.corner, "out": arguments.out, "limits": arguments.corners,
                "workers": arguments.workers}
@@ -81,7 +81,7 @@ def extract(arguments):
         options["cells"] = arguments.cells
     if arguments.points is not None:
         options["points_per_decade"] = arguments.points
-    extraction.run(**options)
+    perwidth.run(**options)
 
 
 def datasheet(arguments):

@@ -11,8 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from . import amplifier as netlists
-from . import cache, extract, figures, inductance, invariants, model, spice
+from . import amplifier_netlist, cache, figures, inductance, invariants, model, perwidth, spice
 from .corners import LIMITS, read_corners
 from .description import SEGMENTS
 
@@ -58,16 +57,16 @@ class CornerValues:
 _corner_values = {}
 
 
-def corner_values(corner, folder=cache.FOLDER, workers=extract.WORKERS, limits=LIMITS):
+def corner_values(corner, folder=cache.FOLDER, workers=perwidth.WORKERS, limits=LIMITS):
     """A corner's values from the extraction cache, kept for the rest of the process.
 
     The first call for a corner runs the extraction if its cache file is missing; every later call
     is a lookup."""
-    found = extract.find_corner(corner, limits)
+    found = perwidth.find_corner(corner, limits)
     key = (found, str(folder))
     if key not in _corner_values:
-        per_width = extract.per_width(found.name, folder=folder, workers=workers, limits=limits)
-        passives = extract.passives(found.name, folder=folder, limits=limits)
+        per_width = perwidth.per_width(found.name, folder=folder, workers=workers, limits=limits)
+        passives = perwidth.passives(found.name, folder=folder, limits=limits)
         _corner_values[key] = CornerValues(found, per_width, passives)
     return _corner_values[key]
 
@@ -113,7 +112,7 @@ def amplifier_input(amplifier, values, joints=None, bottom_plates=True, stubs=No
     F, put at the gain cell) and each segment's joint capacitance ("joints", {segment: F}); without it
     the stubs and the wiring's capacitance are left out, as the schematic leaves them."""
     count = len(amplifier.cells)
-    joints = joints or netlists.Joints.uniform(count)
+    joints = joints or amplifier_netlist.Joints.uniform(count)
     if len(joints.lengths) != count:
         raise PredictError(f"{amplifier.name}: {len(joints.lengths)} joint sets for {count} unit cells")
     passives = values.passives
@@ -256,7 +255,7 @@ def bench_deck(text, name, corner, points_per_decade=POINTS_PER_DECADE, bench=BE
 
 def deck(amplifier, corner, joints=None, points_per_decade=POINTS_PER_DECADE, bench=BENCH, source="wittaper.predict"):
     """The sp bench of a described amplifier's generated netlist."""
-    return bench_deck(netlists.netlist_text(amplifier, source, joints), amplifier.name, corner, points_per_decade,
+    return bench_deck(amplifier_netlist.netlist_text(amplifier, source, joints), amplifier.name, corner, points_per_decade,
                       bench)
 
 

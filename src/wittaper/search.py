@@ -10,9 +10,8 @@ from pathlib import Path
 
 import numpy
 
-from . import amplifier as netlists
 from . import corners as corner_file
-from . import description, extract, figures, inductance, predict, spbench, spice
+from . import amplifier_netlist, description, figures, inductance, perwidth, predict, spbench, spice
 from .description import (Amplifier, Bias, Capacitor, Decoupling, DescriptionError, Device, GainCell, Resistor,
                           Segment, Spiral, Termination, UnitCell)
 
@@ -240,7 +239,7 @@ class Densities:
     def __init__(self, corner_names, folder=None):
         self.table = {}
         for name in corner_names:
-            extraction = extract.extract(name, **({"folder": folder} if folder else {}))
+            extraction = perwidth.extract(name, **({"folder": folder} if folder else {}))
             by_finger = {}
             for item in extraction.measurements:
                 by_finger.setdefault(item.geometry.finger, []).append(item.current / item.geometry.width)
@@ -273,15 +272,15 @@ def drawn_wiring(amplifier, cache):
 
     The area runs from the lowest decoupling plate to the highest spiral, about 5 um short of the
     drawn block."""
-    from . import assembly, bias
+    from . import amplifier_layout, bias
 
-    planned = assembly.plan(amplifier, bias.subcircuit(amplifier.bias), bias.NAME, cache=cache)
+    planned = amplifier_layout.plan(amplifier, bias.subcircuit(amplifier.bias), bias.NAME, cache=cache)
     metal = "TopMetal2"
     stubs = []
     for index, (taps, lengths) in enumerate(zip(planned.taps, planned.lengths())):
-        found = {name: inductance.bar_self(length, assembly.STUB_WIDTH, inductance.THICKNESS[metal])
+        found = {name: inductance.bar_self(length, amplifier_layout.STUB_WIDTH, inductance.THICKNESS[metal])
                  for name, length in taps.items()}
-        found.update({f"{name}_capacitance": inductance.bar_capacitance(length, assembly.STUB_WIDTH, metal)
+        found.update({f"{name}_capacitance": inductance.bar_capacitance(length, amplifier_layout.STUB_WIDTH, metal)
                       for name, length in taps.items()})
         cell = amplifier.cells[index]
         found["joints"] = {name: inductance.bar_capacitance(lengths[name], getattr(cell, name).spiral.width, metal)
@@ -290,7 +289,7 @@ def drawn_wiring(amplifier, cache):
     left, right = planned.parts["edges"]
     top = max(item.y + item.half for cell in planned.spirals for item in cell.values())
     bottom = planned.parts["damper_y"]
-    return Wiring(netlists.Joints(tuple(planned.lengths())), stubs, (right - left) * (top - bottom) * 1e-6)
+    return Wiring(amplifier_netlist.Joints(tuple(planned.lengths())), stubs, (right - left) * (top - bottom) * 1e-6)
 
 
 def model_figures(amplifier, values, corner, densities, wiring=None):
@@ -360,7 +359,7 @@ def screen(amplifier, corner, folder, bypass_loop=0.0, rail=0.0, wiring=None, ng
     subcircuit, named UNIT_cK for cell K, that carries that cell's own stubs."""
     from .pex import subcircuits
 
-    text = netlists.netlist_text(amplifier, "wittaper.search", wiring.joints if wiring else None)
+    text = amplifier_netlist.netlist_text(amplifier, "wittaper.search", wiring.joints if wiring else None)
     if wiring is None:
         return spbench.run(with_wiring(text, bypass_loop, rail), corner, folder, ngspice=ngspice).figures
 
@@ -581,7 +580,7 @@ def benchmark(spec, trials=40):
         model_figures(design_, values, corner, context["densities"], wiring)
     model_seconds = (time.perf_counter() - start) / repeats
     start = time.perf_counter()
-    spbench.run(netlists.netlist_text(design_, "wittaper.search", wiring.joints), corner, folder / "sp")
+    spbench.run(amplifier_netlist.netlist_text(design_, "wittaper.search", wiring.joints), corner, folder / "sp")
     spice_seconds = time.perf_counter() - start
 
     # Time a short study in this process

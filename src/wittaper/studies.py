@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import amplifier as amplifier_netlist, corners, inductance, search, spbench
+from . import amplifier_netlist, corners, inductance, search, spbench
 
 ROOT = Path(__file__).resolve().parents[2]
 CROSSINGS = ROOT / "benches" / "crossings.toml"

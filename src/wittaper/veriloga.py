@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cellfit, extract, inductance, predict, spice
+from . import cellfit, inductance, perwidth, predict, spice
 from .corners import TYPICAL_CORNER, read_corners
 from .smallsignal import two_port
 
@@ -25,8 +25,8 @@ PREFIXES = {"common_source": "cs", "common_gate": "cg"}
 MAGNITUDE_BOUND_DB = 0.1
 PHASE_BOUND_DEGREES = 1.0
 POINTS_PER_DECADE = 20
-START = extract.START
-STOP = extract.STOP
+START = perwidth.START
+STOP = perwidth.STOP
 PORT_IMPEDANCE = cellfit.PORT_IMPEDANCE
 
 ESCAPE = re.compile(r"\x1b\[[0-9;]*m")
@@ -182,7 +182,7 @@ def write(model, command, source, output, openvaf=OPENVAF):
 
 def deck(name, osdi, points_per_decade=POINTS_PER_DECADE):
     """S-parameter bench of one compiled cell, port 1 on G and port 2 on D, the other pins on ground."""
-    vectors = " ".join(extract.S_VECTORS)
+    vectors = " ".join(perwidth.S_VECTORS)
     return "\n".join([f"{name} Verilog-A model sp bench",
                       f"N1 {' '.join(PORTS)} {name}_model",
                       f".model {name}_model {name}",
@@ -194,9 +194,9 @@ def deck(name, osdi, points_per_decade=POINTS_PER_DECADE):
                       ".control",
                       f"pre_osdi '{Path(osdi).resolve()}'",
                       f"sp dec {points_per_decade} {START:g} {STOP:g}",
-                      f"wrdata {extract.SWEEP_FILE} {vectors}",
+                      f"wrdata {perwidth.SWEEP_FILE} {vectors}",
                       f"sp lin 1 {STOP:g} {STOP:g}",
-                      f"wrdata {extract.STOP_FILE} {vectors}",
+                      f"wrdata {perwidth.STOP_FILE} {vectors}",
                       ".endc",
                       ".end"]) + "\n"
 
@@ -207,7 +207,7 @@ def simulate(name, osdi, folder, points_per_decade=POINTS_PER_DECADE, ngspice="n
         raise VerilogAError(f"Verilog-A model of {name}: {osdi} does not exist")
     try:
         spice.run(deck(name, osdi, points_per_decade), folder, ngspice, name="veriloga")
-        return extract.read_results(folder)
+        return perwidth.read_results(folder)
     except spice.SpiceError as error:
         raise VerilogAError(f"Verilog-A model of {name}: {error}") from None
 

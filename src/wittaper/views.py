@@ -4,8 +4,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import amplifier as netlists
-from . import assembly, bias, description, inductance, layout, lef, netlist, spiral, veriloga
+from . import amplifier_layout, amplifier_netlist, bias, description, gain_layout, inductance, lef, netlist, spiral, veriloga
 from .description import DescriptionError, SpiralCell
 
 PARTIAL = ".partial"
@@ -82,7 +81,7 @@ def write_cell(cell, source, spice, gds):
         spiral.write_cell(cell, gds)
     else:
         spice.write_text(netlist.gain_cell(cell, source))
-        layout.write_gain_cell(cell, gds)
+        gain_layout.write_gain_cell(cell, gds)
 
 
 def cell_views(cell, source, netlist_folder, gds_folder):
@@ -117,25 +116,25 @@ def amplifier_views(amp, source, folders):
     netlist_folder, gds_folder, lef_folder = folders
     stem = Path(source).stem
     bias_text = bias.subcircuit(amp.bias, source)
-    plan = assembly.plan(amp, bias_text, bias.NAME)
+    plan = amplifier_layout.plan(amp, bias_text, bias.NAME)
     lengths = plan.lengths()
-    joints = netlists.Joints(tuple(lengths))
-    _, unit_names = netlists.units(amp, joints)
-    top = assembly.draw(plan, unit_names)
+    joints = amplifier_netlist.Joints(tuple(lengths))
+    _, unit_names = amplifier_netlist.units(amp, joints)
+    top = amplifier_layout.draw(plan, unit_names)
 
     # Write every signed-off cell's netlist and layout
     views = []
-    for name, text in netlists.cell_netlists(amp, source, joints).items():
+    for name, text in amplifier_netlist.cell_netlists(amp, source, joints).items():
         views.append(View((netlist_folder / f"{name}.spice",), name, _text_writer(text), stem))
         views.append(View((gds_folder / f"{name}.gds",), name, _gds_writer(plan.layout, name), stem))
 
     # Write the abstract and joints report
-    abstract = lef.text(plan.layout, top.cell, assembly.PORTS)
+    abstract = lef.text(plan.layout, top.cell, amplifier_layout.PORTS)
     views.append(View((lef_folder / f"{amp.name}.lef",), amp.name, _text_writer(abstract), stem))
     wires = [(wire.cell, wire.segment, wire.start, wire.end, wire.length) for wire in plan.wires]
     loops = {name: probe.loop_length for name, probe in plan.probes.items()}
-    report = netlists.report_text(amp, source, unit_names, lengths, plan.taps, wires, loops)
-    views.append(View((netlists.report_path(netlist_folder, amp),), amp.name, _text_writer(report), stem))
+    report = amplifier_netlist.report_text(amp, source, unit_names, lengths, plan.taps, wires, loops)
+    views.append(View((amplifier_netlist.report_path(netlist_folder, amp),), amp.name, _text_writer(report), stem))
     box = top.cell.dbbox()
     print(f"generate: {amp.name}: {len(amp.cells)} unit cells ({', '.join(dict.fromkeys(unit_names))}), "
           f"{box.width():.2f} x {box.height():.2f} um = {box.width() * box.height() / 1e6:.4f} mm2", flush=True)

@@ -4,7 +4,7 @@ import dataclasses
 import math
 from dataclasses import dataclass, field
 
-from . import kit, layout, spiral
+from . import gain_layout, kit, spiral
 from .description import SEGMENTS
 from .draw import GRID, Canvas, snap, snap_up
 from .bias_layout import draw as draw_bias
@@ -129,7 +129,7 @@ def probe_gain(layout_object, gain):
     """Draw one gain cell into a layout and measure its joins."""
     import klayout.db as db
 
-    canvas = layout.gain_cell(layout_object, gain)
+    canvas = gain_layout.gain_cell(layout_object, gain)
     cell = canvas.cell
     scale = layout_object.dbu
 
@@ -582,7 +582,7 @@ def _fill(canvas, via, box, group=4.0, pitch=12.0):
 def _termination(canvas, spec, x, band_y, lower_top, down_to):
     """A termination resistor under its lead's stack at (x, band_y); its lower end is stacked from
     Metal1 up to the metal down_to names, and that stack's box is returned."""
-    pins = layout.resistor(canvas, spec, 0, 1, x, band_y - STACK / 2 + 0.18)
+    pins = gain_layout.resistor(canvas, spec, 0, 1, x, band_y - STACK / 2 + 0.18)
     upper, lower = pins[1], pins[0]
     half = max(upper.width() / 2, STACK / 2)
     canvas.stack("Metal1", "TopMetal2", x - half, band_y - STACK / 2, x + half, band_y + STACK / 2)
@@ -700,7 +700,7 @@ def _bottom(top, plan_):
         row, column = divmod(index, columns)
         x = grid_x + column * pitch[0]
         y = grid_top - plate.length - row * pitch[1]
-        boxes.append(layout.capacitor(top, plate, x, y))
+        boxes.append(gain_layout.capacitor(top, plate, x, y))
     groups = ["direct"] * decoupling.direct + ["damped"] * decoupling.damped
     for index, box in enumerate(boxes):
         row, column = divmod(index, columns)
@@ -732,7 +732,7 @@ def _bottom(top, plan_):
     direct_box, damped_box = boxes[decoupling.direct - 1], boxes[decoupling.direct]
     middle = (direct_box[2] + damped_box[0]) / 2
     damper_top = parts["damper_y"]
-    pins = layout.resistor(top, damper, 0, 1, middle, damper_top - 0.18)
+    pins = gain_layout.resistor(top, damper, 0, 1, middle, damper_top - 0.18)
     upper, lower = pins[1], pins[0]
     high = (upper.left, upper.bottom, middle - 1.0, upper.bottom + STACK)
     top.rect("Metal1", upper.left, upper.bottom, upper.right, upper.top)

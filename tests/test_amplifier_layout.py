@@ -7,19 +7,19 @@ from pathlib import Path
 
 import pytest
 
-from wittaper import amplifier, assembly, bias, bias_layout, description, inductance, lef, views
+from wittaper import amplifier_layout, amplifier_netlist, bias, bias_layout, description, inductance, lef, views
 from wittaper.description import SEGMENTS
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases" / "assembly"
+CASES = Path(__file__).parent / "cases" / "amplifier_layout"
 HAND = CASES / "hand.toml"
 
 
 def build(design):
     """Plan and draw an amplifier; return the plan, its unit cell names and the top canvas."""
-    plan = assembly.plan(design, bias.subcircuit(design.bias), bias.NAME)
-    _, names = amplifier.units(design, amplifier.Joints(tuple(plan.lengths())))
-    return plan, names, assembly.draw(plan, names)
+    plan = amplifier_layout.plan(design, bias.subcircuit(design.bias), bias.NAME)
+    _, names = amplifier_netlist.units(design, amplifier_netlist.Joints(tuple(plan.lengths())))
+    return plan, names, amplifier_layout.draw(plan, names)
 
 
 @pytest.fixture(scope="module")
@@ -39,7 +39,7 @@ def test_pins_lie_on_the_block_edge(drawn):
     box = top.cell.dbbox()
     found = lef.pins(plan.layout, top.cell)
     print(f"outline {box.width():.2f} x {box.height():.2f} um, pins {', '.join(sorted(found))}")
-    assert set(found) == set(assembly.PORTS)
+    assert set(found) == set(amplifier_layout.PORTS)
     for name, boxes in found.items():
         for item in boxes:
             print(f"  {name}: {item}")
@@ -49,7 +49,7 @@ def test_pins_lie_on_the_block_edge(drawn):
 
 def test_abstract_covers_the_block_and_starts_at_the_origin(drawn):
     plan, _, top = drawn
-    text = lef.text(plan.layout, top.cell, assembly.PORTS)
+    text = lef.text(plan.layout, top.cell, amplifier_layout.PORTS)
     box = top.cell.dbbox()
     print(text.splitlines()[8])
     assert f"SIZE {box.width():.3f} BY {box.height():.3f} ;" in text
@@ -62,7 +62,7 @@ def test_abstract_of_a_block_off_the_origin_fails(drawn):
     moved = plan.layout.create_cell("moved_block")
     moved.insert(top.db.DCellInstArray(top.cell.cell_index(), top.db.DTrans(5.0, 0.0)))
     with pytest.raises(lef.AbstractError, match="not at the origin"):
-        lef.text(plan.layout, moved, assembly.PORTS)
+        lef.text(plan.layout, moved, amplifier_layout.PORTS)
 
 
 def test_markings_keep_apart(drawn):
@@ -71,10 +71,10 @@ def test_markings_keep_apart(drawn):
     plan, _, top = drawn
     layout = plan.layout
     markings = list(db.Region(top.cell.begin_shapes_rec(layout.layer(27, 0))).each_merged())
-    space = round(assembly.SPACE / layout.dbu)
+    space = round(amplifier_layout.SPACE / layout.dbu)
     close = sum(db.Region(first).separation_check(db.Region(second), space).count()
                 for index, first in enumerate(markings) for second in markings[index + 1:])
-    print(f"{len(markings)} markings, pairs closer than {assembly.SPACE} um: {close}")
+    print(f"{len(markings)} markings, pairs closer than {amplifier_layout.SPACE} um: {close}")
     assert len(markings) == 4 * len(plan.amplifier.cells)
     assert close == 0
 
@@ -144,11 +144,11 @@ def test_pitch_follows_the_larger_ring_in_either_cell(design):
             if item is not None:
                 cells[index] = dataclasses.replace(cells[index], gate_right=description.Segment(item))
         changed = dataclasses.replace(design, cells=tuple(cells))
-        plan = assembly.plan(changed, bias.subcircuit(changed.bias), bias.NAME)
-        half, _ = assembly.spiral_facts(wide)
+        plan = amplifier_layout.plan(changed, bias.subcircuit(changed.bias), bias.NAME)
+        half, _ = amplifier_layout.spiral_facts(wide)
         print(f"wider ring in cell {order.index(wide) + 1}: half pitch {plan.half_pitch:.3f} um, "
               f"marking half-size {half:.3f} um")
-        assert plan.half_pitch >= half + assembly.STUB_WIDTH / 2 + assembly.STUB_CLEARANCE
+        assert plan.half_pitch >= half + amplifier_layout.STUB_WIDTH / 2 + amplifier_layout.STUB_CLEARANCE
 
 
 # Five plates a row would leave two damped plates for the third row, so the array takes six and widens
@@ -156,7 +156,7 @@ def test_pitch_follows_the_larger_ring_in_either_cell(design):
                                                             (8, 4, 8, 8), (8, 4, 4, 8)])
 def test_decoupling_rows(total, damped, room, expected):
     width = room * 76.2 + 1.0
-    columns = assembly._columns(total, damped, width, 76.2)
+    columns = amplifier_layout._columns(total, damped, width, 76.2)
     rows = math.ceil(total / columns)
     print(f"{total} plates, {damped} damped, {width:.1f} um: {columns} a row, {rows} rows")
     assert columns == expected
@@ -164,8 +164,8 @@ def test_decoupling_rows(total, damped, room, expected):
 
 
 def test_decoupling_without_a_direct_plate_beside_the_damped_ones_fails():
-    with pytest.raises(assembly.AssemblyError, match="damped plates"):
-        assembly._columns(4, 4, 10 * 76.2, 76.2)
+    with pytest.raises(amplifier_layout.AssemblyError, match="damped plates"):
+        amplifier_layout._columns(4, 4, 10 * 76.2, 76.2)
 
 
 @pytest.mark.parametrize("width, fits", [(149.2, True), (149.205, False)])
@@ -176,10 +176,10 @@ def test_damper_as_wide_as_two_plates(design, width, fits):
     changed = dataclasses.replace(design, decoupling=dataclasses.replace(design.decoupling, damper=damper))
     print(f"damper {width} um wide: {'fits' if fits else 'refused'}")
     if fits:
-        assembly.plan(changed, bias.subcircuit(changed.bias), bias.NAME)
+        amplifier_layout.plan(changed, bias.subcircuit(changed.bias), bias.NAME)
     else:
-        with pytest.raises(assembly.AssemblyError, match="wider than the two plates"):
-            assembly.plan(changed, bias.subcircuit(changed.bias), bias.NAME)
+        with pytest.raises(amplifier_layout.AssemblyError, match="wider than the two plates"):
+            amplifier_layout.plan(changed, bias.subcircuit(changed.bias), bias.NAME)
 
 
 # Joints report
@@ -189,8 +189,8 @@ def test_report_reads_back(design, drawn, tmp_path):
     wires = [(wire.cell, wire.segment, wire.start, wire.end, wire.length) for wire in plan.wires]
     loops = {name: probe.loop_length for name, probe in plan.probes.items()}
     path = tmp_path / "dist_amp.joints.toml"
-    path.write_text(amplifier.report_text(design, "test", names, plan.lengths(), plan.taps, wires, loops))
-    joints, read_loops = amplifier.read_report(path, design)
+    path.write_text(amplifier_netlist.report_text(design, "test", names, plan.lengths(), plan.taps, wires, loops))
+    joints, read_loops = amplifier_netlist.read_report(path, design)
     print(f"read {len(joints.lengths)} cells and loops {read_loops}")
     for found, wanted in zip(joints.lengths, plan.lengths()):
         for name in SEGMENTS:
@@ -205,7 +205,7 @@ def test_report_reads_back(design, drawn, tmp_path):
                                            ("no_loop", "no bypass loop of amp_cascode_w60")])
 def test_bad_report_fails(design, name, message):
     with pytest.raises(amplifier.JointsError, match=re.escape(message)):
-        amplifier.read_report(CASES / f"{name}.joints.toml", design)
+        amplifier_netlist.read_report(CASES / f"{name}.joints.toml", design)
 
 
 def test_committed_report_is_the_generated_one(tmp_path, monkeypatch):
@@ -266,7 +266,7 @@ def test_gain_cell_shared_unchanged_is_written_once(tmp_path, capsys):
 def test_signoff_lists_every_cell_of_the_design():
     import tomllib
 
-    from wittaper import amplifier as netlists
+    from wittaper import amplifier_netlist as netlists
     from wittaper import bias as bias_cell
 
     root = Path(__file__).resolve().parents[1]

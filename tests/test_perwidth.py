@@ -7,11 +7,11 @@ from pathlib import Path
 import numpy
 import pytest
 
-from wittaper import bias, cache, cellfit, cli, corners, description, extract, fitcheck, passives, spice
+from wittaper import bias, cache, cellfit, cli, corners, description, fitcheck, perwidth, passives, spice
 from wittaper.smallsignal import Cascode, CellParameters, Device, effective, two_port
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "extract"
+CASES = ROOT / "tests" / "cases" / "perwidth"
 BUILD = ROOT / "build"
 CI_WORKERS = 2
 
@@ -26,9 +26,9 @@ WIDTHS = {"common_source": 60.0, "common_gate": 120.0}
 
 
 def grid(points_per_decade=20):
-    count = int(math.floor(points_per_decade * math.log10(extract.STOP / extract.START))) + 1
-    frequency = extract.START * 10 ** (numpy.arange(count) / points_per_decade)
-    return numpy.append(frequency, extract.STOP)
+    count = int(math.floor(points_per_decade * math.log10(perwidth.STOP / perwidth.START))) + 1
+    frequency = perwidth.START * 10 ** (numpy.arange(count) / points_per_decade)
+    return numpy.append(frequency, perwidth.STOP)
 
 
 def synthetic(parameters, network=NETWORK, frequency=None):
@@ -181,7 +181,7 @@ def law_cell(width, finger):
 
 
 def law_model():
-    geometries = [(width, finger) for finger in extract.FINGERS for width in extract.WIDTHS]
+    geometries = [(width, finger) for finger in perwidth.FINGERS for width in perwidth.WIDTHS]
     return cellfit.PerWidth.fit("tt", "nokit", None, geometries, [law_cell(*item) for item in geometries])
 
 
@@ -206,7 +206,7 @@ def test_laws_return_their_terms_and_predict_an_unfitted_cell():
 
 
 def test_rg_parts_stay_at_zero_or_above():
-    geometries = [(width, finger) for finger in extract.FINGERS for width in extract.WIDTHS]
+    geometries = [(width, finger) for finger in perwidth.FINGERS for width in perwidth.WIDTHS]
     law = cellfit.fit_law("common_source.rg", geometries, [30.0 + 500.0 / width - 0.001 * width
                                                            for width, _ in geometries])
     print(f"law: rg with a falling width part: {law.terms()}")
@@ -355,7 +355,7 @@ def test_worst_geometry_and_entry(order):
 # Sweep files
 
 def test_sweep_reads_every_entry():
-    frequency, s = extract.read_results(CASES)
+    frequency, s = perwidth.read_results(CASES)
     assert frequency[[0, -1]] == pytest.approx([1e8, 4e10])
     assert s[0, 1, 0] == pytest.approx(-0.75 - 0.05j)
     assert s[0, 0, 1] == pytest.approx(-2e-6 + 3e-5j)
@@ -371,12 +371,12 @@ def test_sweep_reads_every_entry():
 ])
 def test_bad_sweep_fails(name, message):
     with pytest.raises(spice.SpiceError, match=message):
-        extract.read_sweep(CASES / name)
+        perwidth.read_sweep(CASES / name)
 
 
 def test_sweep_that_stops_short_fails():
     with pytest.raises(spice.SpiceError, match="not 0.1 to 40 GHz"):
-        extract.read_results(CASES / "short")
+        perwidth.read_results(CASES / "short")
 
 
 # Passives
@@ -433,10 +433,10 @@ def test_passives_follow_corner_and_temperature_by_hand(measured):
 
 def test_cached_passives_are_read_back(tmp_path):
     corner = corners.read_corners()[0]
-    first = extract.passives(corner.name, folder=tmp_path)
+    first = perwidth.passives(corner.name, folder=tmp_path)
     files = list(tmp_path.glob(f"passives_{cache.kit_version()}_{corner.name}_*.json"))
     assert len(files) == 1
-    assert extract.passives(corner, folder=tmp_path) == first
+    assert perwidth.passives(corner, folder=tmp_path) == first
 
 
 def test_cache_with_another_key_fails(tmp_path):
@@ -455,12 +455,12 @@ def test_cache_with_another_key_fails(tmp_path):
 def test_missing_ngspice_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SpiceError, match="ngspice executable 'ngspice' is not on PATH"):
-        extract.extract("tt", folder=tmp_path / "extract", workers=CI_WORKERS)
+        perwidth.extract("tt", folder=tmp_path / "extract", workers=CI_WORKERS)
 
 
 def test_ngspice_error_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="ngspice reported: .*mos_nokit"):
-        extract.extract("tt", folder=tmp_path / "extract", limits=CASES / "nokit_corners.toml", workers=CI_WORKERS)
+        perwidth.extract("tt", folder=tmp_path / "extract", limits=CASES / "nokit_corners.toml", workers=CI_WORKERS)
 
 
 @pytest.mark.parametrize("options, message", [
@@ -468,8 +468,8 @@ def test_ngspice_error_fails(tmp_path):
     ({"points_per_decade": 0}, "0 points a decade"),
 ])
 def test_bad_options_fail(tmp_path, options, message):
-    with pytest.raises(extract.ExtractError, match=message):
-        extract.extract("tt", folder=tmp_path, **options)
+    with pytest.raises(perwidth.ExtractError, match=message):
+        perwidth.extract("tt", folder=tmp_path, **options)
 
 
 # Scalable fit against ngspice
@@ -478,7 +478,7 @@ def test_bad_options_fail(tmp_path, options, message):
 def extractions():
     status = cli.main(["extract", "--workers", str(CI_WORKERS), "--out", str(BUILD)])
     assert status == 0
-    return {corner.name: extract.extract(corner.name, folder=BUILD / "extract", workers=CI_WORKERS)
+    return {corner.name: perwidth.extract(corner.name, folder=BUILD / "extract", workers=CI_WORKERS)
             for corner in corners.read_corners()}
 
 
@@ -488,20 +488,20 @@ def judgements(extractions):
 
 
 def test_every_corner_and_geometry_was_extracted(extractions):
-    expected = [(item.width, item.finger, item.held_out) for item in extract.geometries()]
+    expected = [(item.width, item.finger, item.held_out) for item in perwidth.geometries()]
     for name, extraction in extractions.items():
         found = [(item.geometry.width, item.geometry.finger, item.geometry.held_out)
                  for item in extraction.measurements]
         assert found == expected, name
         for item in extraction.measurements:
-            assert item.frequency[0] == pytest.approx(extract.START) and item.frequency[-1] == pytest.approx(extract.STOP)
+            assert item.frequency[0] == pytest.approx(perwidth.START) and item.frequency[-1] == pytest.approx(perwidth.STOP)
             assert item.current > 0 and 0.4 < item.vgb < 0.9, (name, item.geometry)
             assert set(item.operating) == set(cellfit.ROLES)
 
 
 def test_each_finger_width_has_its_own_bias_cell(extractions):
-    found = extract.bias_cells(BUILD / "extract", workers=CI_WORKERS)
-    assert sorted(found) == sorted({item.finger for item in extract.geometries()})
+    found = perwidth.bias_cells(BUILD / "extract", workers=CI_WORKERS)
+    assert sorted(found) == sorted({item.finger for item in perwidth.geometries()})
     for finger, item in found.items():
         print(f"bias cell for {finger:g} um fingers: {item.replica.fingers} replica finger(s), "
               f"mirror {item.mirror_ratio}")
@@ -512,8 +512,8 @@ def test_bias_point_against_a_second_run(extractions, tmp_path):
     # The bias cell's own operating-point bench, with D and G held, must draw the sweep bench's current
     extraction = extractions["slow_hot"]
     item = next(item for item in extraction.measurements if (item.geometry.width, item.geometry.finger) == (60.0, 5.0))
-    gain = extract.cell(extraction.base, item.geometry)
-    biases = extract.bias_cells(BUILD / "extract", workers=CI_WORKERS)
+    gain = perwidth.cell(extraction.base, item.geometry)
+    biases = perwidth.bias_cells(BUILD / "extract", workers=CI_WORKERS)
     report = bias.operating_points(gain, biases[5.0], tmp_path)
     point = next(point for point in report.points if point.corner == "slow_hot")
     print(f"bias: slow_hot W 60 F 5: Id {item.current * 1e3:.4f} mA and VGB {item.vgb:.4f} V in the sweep bench, "
@@ -537,7 +537,7 @@ def test_held_out_geometry_takes_no_part_in_the_fit(extractions):
 
 def test_gate_network_of_the_model(extractions):
     model = extractions["fast_cold"].per_width()
-    gain = description.read_gain_cells(extract.CELLS)[0]
+    gain = description.read_gain_cells(perwidth.CELLS)[0]
     network = model.gate_network(gain)
     print(f"gate network at fast_cold: {network}")
     assert network.coupling == pytest.approx(model.passives.capacitance(gain.coupling))

@@ -1,4 +1,4 @@
-# The starting design as the hand calculations of tests/test_assembly.py take it
+# The starting design as the hand calculations of tests/test_amplifier_layout.py take it
 name = "dist_amp"
 kit = "ihp-sg13g2"
 port_impedance = 50.0
