@@ -8,7 +8,7 @@ import pytest
 PACKAGE = Path(__file__).resolve().parents[1] / "src" / "wittaper"
 
 # Modules that may import nothing of the package but those listed
-FLOORS = {"kit": set(), "description": {"kit"}, "draw": {"kit"}, "smallsignal": set()}
+FLOORS = {"kit": set(), "tomlfile": set(), "description": {"kit", "tomlfile"}, "draw": {"kit"}, "smallsignal": set()}
 
 
 def imports(path):

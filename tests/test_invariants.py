@@ -36,8 +36,8 @@ def test_the_least_positive_bound_reads(tmp_path):
 
 
 @pytest.mark.parametrize("content, message", [(None, "no such file; the bounds come from it"),
-                                              ("folder", "cannot be read"),
-                                              (b"\xc7\x00\xff", "not TOML"),
+                                              ("folder", "is a folder, not an invariants file"),
+                                              (b"\xc7\x00\xff", "not a text file"),
                                               ("[model_agreement\n", "not TOML"),
                                               ("[other]\nx = 1\n", r"no \[model_agreement\] table"),
                                               ("[model_agreement]\ns21_error_db = 0.5\n", "s11_error_db is None")])

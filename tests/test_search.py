@@ -109,7 +109,7 @@ def test_widest_three_cells_with_the_failing_wiring_of_finding_6(tmp_path):
               "drain_ring_diameter": 80.0, "segment_taper": 1.0, "gate_termination_width": 4.0,
               "drain_termination_width": 4.0, "coupling_side": 26.0}
     amplifier = search.design(values, template, lambda finger: template.bias)
-    text = search.netlists.netlist_text(amplifier, "test")
+    text = search.amplifier_netlist.netlist_text(amplifier, "test")
     text = text.replace("XMcg D VDD mid VSS", "XMcg D cggate mid VSS").replace("XRdamp VDD bypass VSS",
                                                                                 "XRdamp VDD cggate VSS")
     text = text.replace("XCbypass bypass VSS", "Lwire cggate bypass 100p\nXCbypass bypass VSS")

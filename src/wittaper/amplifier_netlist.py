@@ -1,11 +1,10 @@
 # Amplifier netlists
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bias, inductance, netlist, spiral
+from . import bias, inductance, netlist, spiral, tomlfile
 from .description import SEGMENTS
 
 TOP_PORTS = ("RFIN", "RFOUT", "VDD", "IBIAS", "VSS")
@@ -161,15 +160,7 @@ def read_report(path, amplifier):
     """Per-cell lengths of a joints report as Joints, and its bypass loops {gain cell: length}, both checked
     against the amplifier."""
     path = Path(path)
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except FileNotFoundError:
-        raise JointsError(f"{path}: no such file; wittaper generate writes it") from None
-    except (IsADirectoryError, UnicodeDecodeError):
-        raise JointsError(f"{path}: not a joints report") from None
-    except tomllib.TOMLDecodeError as error:
-        raise JointsError(f"{path}: not TOML ({error})") from None
+    data = tomlfile.load(path, JointsError, "a joints report", "no such file; wittaper generate writes it")
 
     def number(value, where):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:

@@ -1,9 +1,10 @@
 # Specification corners
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import tomlfile
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "dist_amp.limits.toml"
 TYPICAL_CORNER = "tt"
@@ -31,19 +32,7 @@ class Corner:
 def read_corners(path=LIMITS):
     """Read the locked corners of a limits file."""
     path = Path(path)
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except FileNotFoundError:
-        raise CornerError(f"{path}: no such file; the corners come from it") from None
-    except IsADirectoryError:
-        raise CornerError(f"{path}: is a folder, not a limits file") from None
-    except UnicodeDecodeError:
-        raise CornerError(f"{path}: not a text file, so not a limits file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path}: not TOML ({error})") from None
-    except OSError as error:
-        raise CornerError(f"{path}: cannot be read ({error.strerror})") from None
+    data = tomlfile.load(path, CornerError, "a limits file", "no such file; the corners come from it")
 
     tables = data.get("corner")
     if not isinstance(tables, list) or not tables:

@@ -2,11 +2,10 @@
 
 import dataclasses
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import kit, tomlfile
 
 GATE_BIAS_RESISTANCE_MIN = 15000.0
 DAMPER_RESISTANCE = (10.0, 30.0)
@@ -372,19 +371,7 @@ def convert(kind, value, where, nested=None):
 
 def load(path):
     path = Path(path)
-    try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except FileNotFoundError:
-        raise DescriptionError(f"{path}: no such file") from None
-    except IsADirectoryError:
-        raise DescriptionError(f"{path}: is a folder, not a description file") from None
-    except UnicodeDecodeError:
-        raise DescriptionError(f"{path}: not a text file, so not a TOML description") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DescriptionError(f"{path}: not TOML ({error})") from None
-    except OSError as error:
-        raise DescriptionError(f"{path}: cannot be read ({error.strerror})") from None
+    return tomlfile.load(path, DescriptionError, "a TOML description")
 
 
 def is_amplifier(data):

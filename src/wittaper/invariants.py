@@ -1,8 +1,9 @@
 # Invariant bounds
 
 import math
-import tomllib
 from pathlib import Path
+
+from . import tomlfile
 
 FILE = Path(__file__).resolve().parents[2] / "signoff" / "invariants.toml"
 
@@ -14,15 +15,7 @@ class InvariantError(ValueError):
 def bounds(table, names, purpose, path=FILE):
     """The named positive numbers of one table of the invariants; purpose names them in an error."""
     path = Path(path)
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except FileNotFoundError:
-        raise InvariantError(f"{path}: no such file; {purpose} come from it") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise InvariantError(f"{path}: not TOML ({error})") from None
-    except OSError as error:
-        raise InvariantError(f"{path}: cannot be read ({error.strerror})") from None
+    data = tomlfile.load(path, InvariantError, "an invariants file", f"no such file; {purpose} come from it")
     found = data.get(table)
     if not isinstance(found, dict):
         raise InvariantError(f"{path}: no [{table}] table")

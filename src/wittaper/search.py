@@ -4,14 +4,13 @@ import dataclasses
 import math
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
 from . import corners as corner_file
-from . import amplifier_netlist, description, figures, inductance, perwidth, predict, spbench, spice
+from . import amplifier_netlist, description, figures, inductance, perwidth, predict, spbench, spice, tomlfile
 from .description import (Amplifier, Bias, Capacitor, Decoupling, DescriptionError, Device, GainCell, Resistor,
                           Segment, Spiral, Termination, UnitCell)
 
@@ -95,13 +94,7 @@ def _pair(table, name, where, kind=float):
 
 
 def _read(path, missing):
-    try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except FileNotFoundError:
-        raise SearchError(f"{path}: {missing}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SearchError(f"{path}: not TOML ({error})") from None
+    return tomlfile.load(path, SearchError, "a TOML file", missing)
 
 
 def read_rows(path):
