@@ -32,7 +32,7 @@ views:
 pex: views
 	PYTHONPATH=src $(ANY_PYTHON) -m wittaper pex $(SPIRALS) $(AMPLIFIER)
 
-test: install views
+test: install views pex
 	PYTHONPATH=src $(VENV_PYTHON) -m pytest -v -s -r xX
 	PYTHONPATH=src $(VENV_PYTHON) -m wittaper headroom $(CELLS)
 	PYTHONPATH=src $(VENV_PYTHON) -m wittaper continuity build/gds/spiral_*.gds build/gds/dist_amp.gds
