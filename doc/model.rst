@@ -157,9 +157,9 @@ Agreement with ngspice
 
 ``wittaper.predict`` builds the model's network from an amplifier description at one corner, so that the search and the tests evaluate the amplifier that the netlists describe. ``corner_values(corner)`` loads the corner's per-width cell model and passive values from the extraction cache once per process. ``amplifier_input(amplifier, values, joints=None, bottom_plates=True)`` then maps the description onto an ``AmplifierInput`` without running ngspice, and ``response(frequency, amplifier, values)`` does both steps and evaluates the model::
 
-    from wittaper import inductance, predict
+    from wittaper import predict, reader
 
-    amplifier = inductance.read_amplifier("designs/dist_amp.toml")
+    amplifier = reader.read_amplifier("designs/dist_amp.toml")
     values = predict.corner_values("fast_cold")
     result = predict.response(frequency, amplifier, values)
 

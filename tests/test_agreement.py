@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from wittaper import amplifier_netlist, corners, figures, inductance, model, predict, spice
+from wittaper import amplifier_netlist, corners, figures, inductance, model, predict, reader, spice
 from wittaper.smallsignal import CellParameters
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -52,7 +52,7 @@ STAND_IN_S = 0.02
 
 def read(name):
     path = {"dist_amp": STARTING_DESIGN, "chosen": CHOSEN_DESIGN}.get(name, CASES / f"{name}.toml")
-    return inductance.read_amplifier(path)
+    return reader.read_amplifier(path)
 
 
 def joints(name, item):

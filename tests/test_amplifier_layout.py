@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from wittaper import amplifier_layout, amplifier_netlist, bias, bias_layout, description, inductance, lef, views
+from wittaper import amplifier_layout, amplifier_netlist, bias, bias_layout, description, inductance, lef, reader, views
 from wittaper.description import SEGMENTS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,7 +24,7 @@ def build(design):
 
 @pytest.fixture(scope="module")
 def design():
-    return inductance.read_amplifier(HAND)
+    return reader.read_amplifier(HAND)
 
 
 @pytest.fixture(scope="module")
@@ -270,7 +270,7 @@ def test_signoff_lists_every_cell_of_the_design():
     from wittaper import bias as bias_cell
 
     root = Path(__file__).resolve().parents[1]
-    design = inductance.read_amplifier(root / "designs" / "dist_amp.toml")
+    design = reader.read_amplifier(root / "designs" / "dist_amp.toml")
     joints = netlists.read_report(root / "netlists" / "dist_amp.joints.toml", design)[0]
     _, unit_names = netlists.units(design, joints)
     wanted = {gain.name for gain in design.gain_cells()} | set(unit_names) | {bias_cell.NAME, design.name}

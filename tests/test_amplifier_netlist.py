@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from wittaper import amplifier_netlist, inductance, spiral, views
+from wittaper import amplifier_netlist, inductance, reader, spiral, views
 from wittaper.description import SEGMENTS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,7 +15,7 @@ CASE = Path(__file__).parent / "cases" / "description" / "amplifier_good.toml"
 
 @pytest.fixture(scope="module")
 def design():
-    return inductance.read_amplifier(DESIGN)
+    return reader.read_amplifier(DESIGN)
 
 
 def subcircuits(text):
@@ -88,7 +88,7 @@ def test_joint_inductance_by_hand():
 
 
 def test_different_joints_make_different_unit_cells():
-    item = inductance.read_amplifier(CASE)
+    item = reader.read_amplifier(CASE)
     lengths = [{name: 30.0 for name in SEGMENTS}, {name: 30.0 for name in SEGMENTS}]
     assert len(amplifier_netlist.units(item, amplifier_netlist.Joints(tuple(lengths)))[0]) == 1
     lengths[1] = {**lengths[1], "drain_right": 45.0}

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from wittaper import bias, corners, description, headroom, spice
+from wittaper import bias, corners, description, headroom, reader, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "bias"
@@ -19,7 +19,7 @@ def make_bias(mirror_ratio=3, fingers=1, finger=5.0):
 
 
 def gain_cell(name):
-    return next(cell for cell in description.read_gain_cells(DESIGN) if cell.name == name)
+    return next(cell for cell in reader.read_gain_cells(DESIGN) if cell.name == name)
 
 
 def point(corner, error):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from wittaper import cli, description, gain_layout, headroom, spiral, views
+from wittaper import cli, description, gain_layout, headroom, reader, spiral, views
 
 CASES = Path(__file__).parent / "cases" / "cli"
 AMPLIFIER = Path(__file__).parent / "cases" / "description" / "amplifier_good.toml"
@@ -119,7 +119,7 @@ def test_help_explains_exit_codes(capsys, command):
 # Survivors of the mutant draw
 
 def test_amplifier_bias_defaults_are_read():
-    bias = description.read_amplifier(CASES / "bias_defaults.toml").bias
+    bias = reader.read_amplifier(CASES / "bias_defaults.toml").bias
     assert (bias.gate_voltage, bias.drain_voltage, bias.reference_current_ua) == (0.7, 1.2, 100.0)
 
 

@@ -7,15 +7,15 @@ from pathlib import Path
 
 import pytest
 
-from wittaper import description, inductance, kit, spiral
-from wittaper.description import DescriptionError, read_amplifier, read_gain_cells
+from wittaper import description, kit, spiral
+from wittaper.description import DescriptionError
+from wittaper.reader import read_amplifier, read_gain_cells
 
 CASES = Path(__file__).parent / "cases" / "description"
 GAIN_CELLS = CASES / "gain_cells_good.toml"
 AMPLIFIER = CASES / "amplifier_good.toml"
 DESIGN = Path(__file__).parents[1] / "designs" / "gain_cells.toml"
-# Amplifier files are read as generation reads them, so the spiral range is held too
-READERS = {GAIN_CELLS.name: read_gain_cells, AMPLIFIER.name: inductance.read_amplifier}
+READERS = {GAIN_CELLS.name: read_gain_cells, AMPLIFIER.name: read_amplifier}
 REMOVE = object()
 STEP = 0.005
 

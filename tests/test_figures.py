@@ -12,7 +12,7 @@ import pytest
 import skrf
 from scipy.optimize import brentq
 
-from wittaper import bias, corners, description, figures, netlist, spice
+from wittaper import bias, corners, description, figures, netlist, reader, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "figures"
@@ -394,7 +394,7 @@ def cascode_stand_in(gain, bias_cell):
 
 
 def test_bench_on_a_cascode_stand_in(tmp_path):
-    gain = next(cell for cell in description.read_gain_cells(DESIGN) if cell.name == "cascode_w20")
+    gain = next(cell for cell in reader.read_gain_cells(DESIGN) if cell.name == "cascode_w20")
     bias_cell = description.Bias(replica=description.Device(width=10.0, finger=5.0), filter=bias.FILTER,
                                  mirror_ratio=6)
     values = run_bench(cascode_stand_in(gain, bias_cell), tmp_path / "bench")

@@ -2,7 +2,7 @@
 
 import pytest
 
-from wittaper import corners, description, netlist, spice
+from wittaper import corners, description, netlist, reader, spice
 from wittaper.corners import LIMITS
 
 DESIGN = "designs/gain_cells.toml"
@@ -55,7 +55,7 @@ def smallest_conductance(gain, loop_ph, folder, damper_short=False):
     return spice.parse(text, ["gmin"])["gmin"]
 
 
-@pytest.mark.parametrize("gain", description.read_gain_cells(DESIGN), ids=lambda gain: gain.name)
+@pytest.mark.parametrize("gain", reader.read_gain_cells(DESIGN), ids=lambda gain: gain.name)
 def test_output_conductance_stays_positive(gain, tmp_path):
     for loop_ph in LOOP_INDUCTANCES_PH:
         conductance = smallest_conductance(gain, loop_ph, tmp_path / f"{loop_ph}p")
@@ -64,7 +64,7 @@ def test_output_conductance_stays_positive(gain, tmp_path):
 
 
 def test_undamped_loop_shows_negative_conductance(tmp_path):
-    gain = description.read_gain_cells(DESIGN)[-1]
+    gain = reader.read_gain_cells(DESIGN)[-1]
     found = []
     for loop_ph in LOOP_INDUCTANCES_PH:
         conductance = smallest_conductance(gain, loop_ph, tmp_path / f"{loop_ph}p", damper_short=True)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from wittaper import corners, description, headroom, spice
+from wittaper import corners, description, headroom, reader, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "headroom"
@@ -93,7 +93,7 @@ def test_ngspice_exit_code_fails():
 
 def test_missing_ngspice_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
-    gain = description.read_gain_cells(DESIGN)[0]
+    gain = reader.read_gain_cells(DESIGN)[0]
     with pytest.raises(spice.SpiceError, match="ngspice executable 'ngspice' is not on PATH"):
         headroom.run(gain, tmp_path / "run")
 
@@ -102,7 +102,7 @@ def test_missing_ngspice_fails(monkeypatch, tmp_path):
 
 @pytest.fixture(scope="module")
 def w20(tmp_path_factory):
-    gain = next(cell for cell in description.read_gain_cells(DESIGN) if cell.name == "cascode_w20")
+    gain = next(cell for cell in reader.read_gain_cells(DESIGN) if cell.name == "cascode_w20")
     result = headroom.run(gain, tmp_path_factory.mktemp("headroom") / gain.name)
     print(result.table())
     return gain, result

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from wittaper import description, inductance, spice, spiral
+from wittaper import description, inductance, reader, spice, spiral
 from wittaper.description import Spiral
 from wittaper.spiral import Segment
 
@@ -112,9 +112,9 @@ def test_reading_for_generation_names_the_spiral(tmp_path):
     refused = tmp_path / "cells.toml"
     refused.write_text('[[spiral]]\nname = "a"\nspiral = { turns = 2, width = 20.0, spacing = 10.0, diameter = 300.0 }\n'
                        '[[spiral]]\nname = "b"\nspiral = { turns = 1, width = 2.0, spacing = 2.0, diameter = 20.0 }\n')
-    assert [cell.name for cell in description.read_cells(refused)] == ["a", "b"]
+    assert [cell.name for cell in description.cells_from(description.load(refused), refused, "spiral")] == ["a", "b"]
     with pytest.raises(description.DescriptionError, match=r"^cells\.spiral\[1\]\.spiral: the model's L"):
-        inductance.read_cells(refused)
+        reader.read_cells(refused)
 
 
 # Sweep of the range
@@ -365,22 +365,22 @@ def test_shunt_capacitance_splits_in_half():
 def test_read_spirals(tmp_path):
     good = tmp_path / "good.toml"
     good.write_text('[[spiral]]\nname = "a"\nspiral = { turns = 2, width = 10.0, spacing = 10.0, diameter = 300.0 }\n')
-    assert [name for name, _ in inductance.read_spirals(good)] == ["a"]
+    assert [name for name, _ in reader.read_spirals(good)] == ["a"]
 
     with pytest.raises(description.DescriptionError, match="no such file"):
-        inductance.read_spirals(tmp_path / "missing.toml")
+        reader.read_spirals(tmp_path / "missing.toml")
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("[[spiral]\nname = \n")
     with pytest.raises(description.DescriptionError, match="not TOML"):
-        inductance.read_spirals(garbled)
+        reader.read_spirals(garbled)
     empty = tmp_path / "empty.toml"
     empty.write_text('kit = "ihp-sg13g2"\n')
     with pytest.raises(description.DescriptionError, match="missing field"):
-        inductance.read_spirals(empty)
+        reader.read_spirals(empty)
     refused = tmp_path / "refused.toml"
     refused.write_text('[[spiral]]\nname = "b"\nspiral = { turns = 3, width = 5.0, spacing = 2.1, diameter = 60.0 }\n')
     with pytest.raises(description.DescriptionError, match=r"refused\.spiral\[0\]\.spiral\.diameter: .*too small"):
-        inductance.read_spirals(refused)
+        reader.read_spirals(refused)
 
 
 def test_report_names_every_geometry(capsys):

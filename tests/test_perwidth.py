@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from wittaper import bias, cache, cellfit, cli, corners, description, fitcheck, perwidth, passives, spice
+from wittaper import bias, cache, cellfit, cli, corners, description, fitcheck, passives, perwidth, reader, spice
 from wittaper.smallsignal import Cascode, CellParameters, Device, effective, two_port
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -537,7 +537,7 @@ def test_held_out_geometry_takes_no_part_in_the_fit(extractions):
 
 def test_gate_network_of_the_model(extractions):
     model = extractions["fast_cold"].per_width()
-    gain = description.read_gain_cells(perwidth.CELLS)[0]
+    gain = reader.read_gain_cells(perwidth.CELLS)[0]
     network = model.gate_network(gain)
     print(f"gate network at fast_cold: {network}")
     assert network.coupling == pytest.approx(model.passives.capacitance(gain.coupling))

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from wittaper import inductance, search, studies
+from wittaper import inductance, reader, search, studies
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).parent / "cases" / "studies" / "extracted_two_cells.spice"
@@ -13,7 +13,7 @@ CASE = Path(__file__).parent / "cases" / "studies" / "extracted_two_cells.spice"
 
 @pytest.fixture(scope="module")
 def two_cells():
-    design = inductance.read_amplifier(ROOT / "designs" / "start.toml")
+    design = reader.read_amplifier(ROOT / "designs" / "start.toml")
     return dataclasses.replace(design, cells=design.cells[:2])
 
 
@@ -54,7 +54,7 @@ def test_area_estimate_against_the_drawn_block():
     layout.read(str(ROOT / "build" / "gds" / "dist_amp.gds"))
     box = layout.cell("dist_amp").dbbox()
     drawn = box.width() * box.height() * 1e-6
-    design = inductance.read_amplifier(ROOT / "designs" / "dist_amp.toml")
+    design = reader.read_amplifier(ROOT / "designs" / "dist_amp.toml")
     estimate = search.drawn_wiring(design, {}).area_mm2
     print(f"area: estimate {estimate:.4f} mm2 against {drawn:.4f} mm2 drawn")
     assert estimate == pytest.approx(drawn, rel=0.02, abs=0)

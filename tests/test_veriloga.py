@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from wittaper import inductance, veriloga, views
+from wittaper import inductance, reader, veriloga, views
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = "designs/dist_amp.toml"
@@ -21,7 +21,7 @@ def replaced(model, role, **changes):
 
 @pytest.fixture(scope="module")
 def models():
-    found = veriloga.cell_models(inductance.read_amplifier(ROOT / DESIGN))
+    found = veriloga.cell_models(reader.read_amplifier(ROOT / DESIGN))
     print(f"gain cells at tt: {', '.join(f'{model.name} ({model.width:g} um)' for model in found)}")
     return found
 

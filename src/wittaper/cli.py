@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import corners, description
+from . import corners, description, reader
 
 
 EXIT_CODES = """exit codes:
@@ -19,18 +19,17 @@ def generate(arguments):
 
 
 def pex(arguments):
-    from . import inductance
     from . import pex as extraction
 
     out = Path(arguments.out)
     found = 0
     for design in arguments.design:
-        if description.holds_amplifier(design):
-            for cell, total, netlist in extraction.extract_amplifier(inductance.read_amplifier(design), out):
+        if reader.holds_amplifier(design):
+            for cell, total, netlist in extraction.extract_amplifier(reader.read_amplifier(design), out):
                 found += 1
                 print(f"pex: {cell}: spirals {total:.3f} fF from Magic, {netlist}", flush=True)
             continue
-        for cell in inductance.read_cells(design):
+        for cell in reader.read_cells(design):
             if not isinstance(cell, description.SpiralCell):
                 continue
             found += 1
@@ -55,7 +54,7 @@ def continuity(arguments):
 def headroom(arguments):
     from . import headroom as check
 
-    cells = description.read_gain_cells(arguments.design)
+    cells = reader.read_gain_cells(arguments.design)
     corners.read_corners(arguments.corners)
     names = [gain.name for gain in cells]
     unknown = [name for name in arguments.cell or [] if name not in names]

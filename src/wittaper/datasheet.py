@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import inductance
+from . import reader
 
 ROOT = Path(__file__).resolve().parents[2]
 REPORT = ROOT / "build" / "signoff" / "dist_amp"
@@ -75,7 +75,7 @@ def mismatch(values):
 def text(folder=REPORT, design=DESIGN):
     report = read_report(folder)
     values = read_values(folder)
-    amplifier = inductance.read_amplifier(design)
+    amplifier = reader.read_amplifier(design)
     area = report["figures"].get(f"{amplifier.name}.area_um2")
     if area is None:
         raise DatasheetError(f"{folder}/report.json: no area figure of {amplifier.name}")

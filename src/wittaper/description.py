@@ -378,9 +378,8 @@ def is_amplifier(data):
     return "termination" in data or isinstance(data.get("cell"), list)
 
 
-def read_amplifier(path):
-    """Read and check an amplifier description."""
-    data = load(path)
+def amplifier_from(data, path):
+    """Build and check an amplifier from the tables of its description file."""
     where = Path(path).stem
     if not is_amplifier(data) and ("gain_cell" in data or "spiral" in data):
         fail(where, f"{path} is a file of stand-alone cells, and this reads an amplifier description")
@@ -441,9 +440,12 @@ def amplifier_toml(amplifier, header=()):
     return "\n".join(lines) + "\n"
 
 
-def _read_cells(path, table, cls):
-    """Read and check a file of stand-alone cells, one [[table]] each."""
-    data = load(path)
+CELL_TABLES = {"gain_cell": GainCell, "spiral": SpiralCell}
+
+
+def cells_from(data, path, table):
+    """Build and check the stand-alone cells of one kind ([[gain_cell]] or [[spiral]] tables) of a cell file."""
+    cls = CELL_TABLES[table]
     where = Path(path).stem
     if is_amplifier(data):
         fail(where, f"{path} describes an amplifier, and this reads a file of [[{table}]] tables")
@@ -466,29 +468,6 @@ def _read_cells(path, table, cls):
     for index, name in enumerate(names):
         if name in names[:index]:
             fail(f"{where}.{table}[{index}].name", f"the name '{name}' is used twice")
+    if cls is GainCell:
+        check_mim_total([capacitor for cell in built for capacitor in cell.capacitors()], where)
     return tuple(built)
-
-
-def read_gain_cells(path):
-    """Read and check a set of stand-alone gain cells ([[gain_cell]] tables)."""
-    built = _read_cells(path, "gain_cell", GainCell)
-    check_mim_total([capacitor for cell in built for capacitor in cell.capacitors()], Path(path).stem)
-    return built
-
-
-def read_spiral_cells(path):
-    """Read and check a set of stand-alone spirals ([[spiral]] tables with a name and a spiral)."""
-    return _read_cells(path, "spiral", SpiralCell)
-
-
-def read_cells(path):
-    """Read a cell file of either kind, by the tables it holds."""
-    data = load(path)
-    if "spiral" in data:
-        return read_spiral_cells(path)
-    return read_gain_cells(path)
-
-
-def holds_amplifier(path):
-    """Whether a description file describes an amplifier rather than stand-alone cells."""
-    return is_amplifier(load(path))

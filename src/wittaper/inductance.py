@@ -9,7 +9,7 @@ import numpy
 
 from . import description, invariants
 from . import spiral as drawing
-from .description import DescriptionError, Spiral, SpiralCell
+from .description import DescriptionError, Spiral
 
 MU0 = 4e-7 * math.pi
 TURNS_EXPONENT = 2
@@ -343,31 +343,6 @@ def check_range(spiral, where):
                                f"in which the spiral model holds")
 
 
-def read_cells(path):
-    """Read a cell file for generation: the description's checks, then the range of every spiral."""
-    cells = description.read_cells(path)
-    stem = Path(path).stem
-    for index, cell in enumerate(cells):
-        if isinstance(cell, SpiralCell):
-            check_range(cell.spiral, f"{stem}.spiral[{index}].spiral")
-    return cells
-
-
-def read_amplifier(path):
-    """Read an amplifier description for generation: the description's checks, then every segment's range."""
-    amplifier = description.read_amplifier(path)
-    stem = Path(path).stem
-    for index, cell in enumerate(amplifier.cells):
-        for name in description.SEGMENTS:
-            check_range(getattr(cell, name).spiral, f"{stem}.cell[{index}].{name}.spiral")
-    return amplifier
-
-
-def read_spirals(path):
-    """Named spirals of a cell file's [[spiral]] tables, each held to the spiral range."""
-    return [(cell.name, cell.spiral) for cell in read_cells(path) if isinstance(cell, SpiralCell)]
-
-
 def smallest(held, turns):
     """The held (spiral, L, error) of the given turns with the least L, or None."""
     return min((row for row in held if row[0].turns == turns), key=lambda row: row[1], default=None)
@@ -417,8 +392,9 @@ def main(argv):
     for design in argv or ["designs/spirals.toml"]:
         print(f"inductance: {Path(design)}, marking margin {margin:g} um")
         try:
-            named = [(cell.name, cell.spiral) for cell in description.read_cells(design)
-                     if isinstance(cell, SpiralCell)]
+            # Read without the range check, because this report is what the range is drawn from
+            data = description.load(design)
+            named = [(cell.name, cell.spiral) for cell in description.cells_from(data, design, "spiral")]
         except DescriptionError as error:
             print(f"inductance: {error}", file=sys.stderr)
             return 2

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy
 
 from . import bias as bias_cell
-from . import cache, cellfit, description, fitcheck, netlist, spice
+from . import cache, cellfit, description, fitcheck, netlist, reader, spice
 from . import passives as passive_values
 from .corners import LIMITS, TYPICAL_CORNER, read_corners
 from .smallsignal import effective
@@ -69,7 +69,7 @@ def geometries():
 
 def template(path=CELLS):
     """The gain cell whose coupling, bias and common-gate network every extracted cell takes."""
-    return description.read_gain_cells(path)[0]
+    return reader.read_gain_cells(path)[0]
 
 
 def cell(base, geometry):

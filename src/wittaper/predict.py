@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from . import amplifier_netlist, cache, figures, inductance, invariants, model, perwidth, spice
+from . import amplifier_netlist, cache, figures, inductance, invariants, model, perwidth, reader, spice
 from .corners import LIMITS, read_corners
 from .description import SEGMENTS
 
@@ -445,7 +445,7 @@ def main(argv=None):
         parser.error("--points must be 1 or more")
     try:
         names = arguments.corner or [corner.name for corner in read_corners()]
-        designs = [inductance.read_amplifier(path) for path in arguments.design]
+        designs = [reader.read_amplifier(path) for path in arguments.design]
         out = Path(arguments.out)
 
         if arguments.benchmark is not None:

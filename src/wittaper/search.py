@@ -10,9 +10,9 @@ from pathlib import Path
 import numpy
 
 from . import corners as corner_file
-from . import amplifier_netlist, description, figures, inductance, perwidth, predict, spbench, spice, tomlfile
-from .description import (Amplifier, Bias, Capacitor, Decoupling, DescriptionError, Device, GainCell, Resistor,
-                          Segment, Spiral, Termination, UnitCell)
+from . import amplifier_netlist, description, figures, inductance, perwidth, predict, reader, spbench, spice, tomlfile
+from .description import (Amplifier, Capacitor, DescriptionError, Device, Resistor, Segment, Spiral,
+                          Termination, UnitCell)
 
 ROOT = Path(__file__).resolve().parents[2]
 FREQUENCY = numpy.logspace(8, math.log10(45e9), 76)
@@ -447,7 +447,7 @@ def bias_sizer(folder):
 
 def context_for(settings, folder):
     corners = corner_file.read_corners(settings.limits)
-    template = inductance.read_amplifier(settings.template)
+    template = reader.read_amplifier(settings.template)
     return {"corners": corners, "template": template, "bias_for": bias_sizer(folder), "drawn": {},
             "values": {corner.name: predict.corner_values(corner.name) for corner in corners},
             "densities": Densities([corner.name for corner in corners])}
@@ -561,7 +561,7 @@ def benchmark(spec, trials=40):
     settings = read_settings(spec)
     folder = ROOT / "build" / "size" / "benchmark"
     context = context_for(settings, folder)
-    design_ = inductance.read_amplifier(settings.out)
+    design_ = reader.read_amplifier(settings.out)
     corner = next(item for item in context["corners"] if item.name == "tt")
     values = context["values"][corner.name]
     wiring = drawn_wiring(design_, context["drawn"])

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import amplifier_netlist, corners, inductance, search, spbench
+from . import amplifier_netlist, corners, reader, search, spbench
 
 ROOT = Path(__file__).resolve().parents[2]
 CROSSINGS = ROOT / "benches" / "crossings.toml"
@@ -78,7 +78,7 @@ def with_extracted_wiring(text, amplifier, wiring, bypass_loop, rail, terminatio
 
 def wiring_study(design, extracted, spec, folder):
     """mu_min and every sp figure of the extracted amplifier at each corner, without and with the wiring."""
-    amplifier = inductance.read_amplifier(design)
+    amplifier = reader.read_amplifier(design)
     settings = search.read_settings(spec)
     wiring = search.drawn_wiring(amplifier, {})
     text = Path(extracted).read_text()
@@ -130,7 +130,7 @@ def ideal_supply_bench(folder, bench=spbench.BENCH):
 def delay_study(design, folder, joints_report=JOINTS):
     """Ripple and group-delay spread of the schematic at each corner, as drawn, with long gate bias
     resistors, with an ideal VDD supply, and with both."""
-    amplifier = inductance.read_amplifier(design)
+    amplifier = reader.read_amplifier(design)
     joints = amplifier_netlist.read_report(joints_report, amplifier)[0]
     plain = amplifier_netlist.netlist_text(amplifier, "wittaper.studies", joints)
     long = amplifier_netlist.netlist_text(with_long_bias_resistors(amplifier), "wittaper.studies", joints)

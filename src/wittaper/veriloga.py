@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cellfit, inductance, perwidth, predict, spice
+from . import cellfit, perwidth, predict, reader, spice
 from .corners import TYPICAL_CORNER, read_corners
 from .smallsignal import two_port
 
@@ -288,7 +288,7 @@ def agreement(model, osdi, folder, points_per_decade=POINTS_PER_DECADE, ngspice=
 
 def check(design, corner, out, points_per_decade=POINTS_PER_DECADE):
     """Write, compile and simulate the model of every gain cell of a design at one corner."""
-    amplifier = inductance.read_amplifier(design)
+    amplifier = reader.read_amplifier(design)
     command = f"python -m wittaper.veriloga {design} --corner {corner}"
     results = []
     for model in cell_models(amplifier, corner):

@@ -4,7 +4,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import amplifier_layout, amplifier_netlist, bias, description, gain_layout, inductance, lef, netlist, spiral, veriloga
+from . import amplifier_layout, amplifier_netlist, bias, description, gain_layout, lef, netlist, reader, spiral, veriloga
 from .description import DescriptionError, SpiralCell
 
 PARTIAL = ".partial"
@@ -39,13 +39,13 @@ def read_designs(paths):
     shared = set()
     for path in paths:
         stem = Path(path).stem
-        if description.holds_amplifier(path):
-            item = inductance.read_amplifier(path)
+        if reader.holds_amplifier(path):
+            item = reader.read_amplifier(path)
             gains = item.gain_cells()
             names = [(item.name, item, "")] + [(gain.name, gain, "amplifier") for gain in gains]
             names.append((bias.NAME, item.bias, ""))
         else:
-            item = inductance.read_cells(path)
+            item = reader.read_cells(path)
             names = [(cell.name, cell, "" if isinstance(cell, SpiralCell) else "cells") for cell in item]
         for name, value, kind in names:
             if name in seen:
