@@ -204,7 +204,7 @@ def test_report_reads_back(design, drawn, tmp_path):
                                            ("other", "'dist_amp_n2' is not 'dist_amp'"),
                                            ("no_loop", "no bypass loop of amp_cascode_w60")])
 def test_bad_report_fails(design, name, message):
-    with pytest.raises(amplifier.JointsError, match=re.escape(message)):
+    with pytest.raises(amplifier_netlist.JointsError, match=re.escape(message)):
         amplifier_netlist.read_report(CASES / f"{name}.joints.toml", design)
 
 
