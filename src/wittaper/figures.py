@@ -19,6 +19,13 @@ POINTS_PER_DECADE_MIN = 20
 PORT_IMPEDANCE = 50.0
 RELATIVE_SLACK = 1e-6
 
+# Octave grid of the sp bench. It starts at 5 GHz / 2^6 and ends at 40 GHz = 5 GHz * 2^3, so that
+# 5 GHz and 40 GHz are grid points and 0.1 GHz lies between two of them. 32 points an octave is the
+# converged grid.
+POINTS_PER_OCTAVE = 32
+GRID_START = CENTRE / 2 ** 6
+GRID_OCTAVES = 9
+
 # Largest phase step of S21 between neighbouring points that unwraps without doubt
 PHASE_STEP_MAX = 0.9 * math.pi
 
@@ -79,6 +86,14 @@ class Figures:
 def decibels(values):
     with numpy.errstate(divide="ignore"):
         return 20 * numpy.log10(numpy.abs(values))
+
+
+def octave_grid(points_per_octave=POINTS_PER_OCTAVE):
+    """Frequencies (Hz) of the sp bench's sweep, GRID_START * 2^(k / points an octave) up to 40 GHz."""
+    if isinstance(points_per_octave, bool) or not isinstance(points_per_octave, int) or points_per_octave < 1:
+        raise FigureError(f"points an octave must be a whole number of 1 or more, not {points_per_octave!r}")
+    steps = numpy.arange(GRID_OCTAVES * points_per_octave + 1)
+    return GRID_START * 2.0 ** (steps / points_per_octave)
 
 
 def within(sweep, band):
