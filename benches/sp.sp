@@ -1,10 +1,10 @@
 Distributed amplifier S-parameters, bias tee at RFOUT and bond wires on the supplies
 
-* Points a decade
-* 20 is the short form that CI runs, and no form runs coarser, because the VDD resonance near 0.5 GHz
-* is only about 0.1 GHz wide. The short form keeps the whole sweep, because the stability row needs mu
-* up to 40 GHz. A longer form sets sp_points higher, for example to 100.
-.param sp_points = 20
+* Points an octave
+* 32 is the short form that CI runs, and the post script refuses a coarser grid, because the VDD
+* resonance near 0.5 GHz is only about 0.1 GHz wide. A longer form sets sp_points higher, for example
+* to 64. The short form keeps the whole sweep, because the stability row needs mu up to 40 GHz.
+.param sp_points = 32
 .csparam sp_points = {sp_points}
 .csparam Rbase = 50
 
@@ -36,8 +36,9 @@ Rbondref refpad IBIAS 0.5
 op
 print v(supply) i(vdd) v(drainfeed) i(vdrain) v(reffeed) i(vref) > sp_dc.txt
 
-* Stop at 45 GHz, so that at 20 points a decade or more the last point lies beyond 40 GHz
-sp dec $&sp_points 0.1g 45g
+* Start at 5 GHz / 2^6 and stop at 40 GHz = 5 GHz * 2^3, so that 5 GHz and 40 GHz are grid points
+* and the points below 0.1 GHz give the band's lower edge
+sp oct $&sp_points 78.125meg 40g
 wrs2p sp.s2p
 .endc
 .end

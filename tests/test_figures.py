@@ -23,8 +23,13 @@ SUPPLIES = (("v(supply)", "i(vdd)"), ("v(drainfeed)", "i(vdrain)"), ("v(reffeed)
 NAMES = ["s21_db", "bw_ghz", "s11_max_db", "s22_max_db", "pdc_mw", "mu_min", "ripple_db", "gd_spread_ps"]
 
 
-def grid(points_per_decade=20, start=0.1e9, stop=45e9):
-    """The bench's log grid: every point start * 10^(k / points a decade) up to the stop."""
+def grid(points_per_octave=figures.POINTS_PER_OCTAVE, shift=0.0):
+    """The bench's octave grid, or that grid moved up by a fraction of a step."""
+    return figures.octave_grid(points_per_octave) * 2 ** (shift / points_per_octave)
+
+
+def decade_grid(points_per_decade=20, start=0.1e9, stop=45e9):
+    """A log grid of whole points a decade, every point start * 10^(k / points a decade) up to the stop."""
     count = math.floor(points_per_decade * math.log10(stop / start) + 1e-9) + 1
     return start * 10 ** (numpy.arange(count) / points_per_decade)
 
@@ -58,13 +63,30 @@ def test_series_resistor_pad_by_hand():
     assert figures.mu_min(pad) == pytest.approx(1.0, abs=1e-9)
 
 
-def test_s21_between_grid_points():
-    # 5 GHz lies between 4.467 and 5.012 GHz; by hand 20 log10(2 / sqrt(1 + (5/12)^2)) = 5.3254 dB
-    frequency = grid()
-    assert not numpy.any(numpy.isclose(frequency, 5e9))
+@pytest.mark.parametrize("frequency", [grid(shift=0.5), decade_grid()], ids=["octave-half-step-off", "20-a-decade"])
+def test_s21_between_grid_points(frequency):
+    # By hand 20 log10(2 / sqrt(1 + (5/12)^2)) = 5.3254 dB, and 5 GHz is no grid point
+    assert not numpy.any(numpy.isclose(frequency, 5e9, rtol=1e-4))
     value = figures.s21_db(sweep(frequency, s21=one_pole(frequency)))
     print(f"one pole at 12 GHz: S21 at 5 GHz {value:.4f} dB, by hand 5.3254 dB")
     assert value == pytest.approx(5.325358, abs=0.005)
+
+
+def test_5_and_40_ghz_are_points_of_the_octave_grid():
+    frequency = figures.octave_grid()
+    print(f"{len(frequency)} points from {frequency[0] / 1e9:g} GHz; point 192 {frequency[192]!r}, last "
+          f"{frequency[-1]!r}")
+    assert len(frequency) == 9 * 32 + 1
+    assert frequency[192] == 5e9 and frequency[-1] == 40e9 and frequency[0] == 5e9 / 64
+    assert frequency[224] == 10e9
+    assert numpy.allclose(numpy.diff(numpy.log2(frequency)), 1 / 32, rtol=1e-12, atol=0)
+    assert len(figures.octave_grid(64)) == 9 * 64 + 1 and figures.octave_grid(64)[384] == 5e9
+
+
+@pytest.mark.parametrize("count", [0, -32, 2.5, True, "32", None])
+def test_octave_grid_of_a_bad_count_fails(count):
+    with pytest.raises(figures.FigureError, match="whole number of 1 or more"):
+        figures.octave_grid(count)
 
 
 # Bandwidth
@@ -135,28 +157,67 @@ def test_flat_response_reaches_both_ends_and_says_so():
 def test_ideal_delay_by_hand():
     frequency = grid()
     delay = 150e-12
-    measured = figures.group_delay(sweep(frequency, s21=0.5 * numpy.exp(-2j * math.pi * frequency * delay)))[1]
+    where, measured = figures.group_delay(sweep(frequency, s21=0.5 * numpy.exp(-2j * math.pi * frequency * delay)))
     print(f"ideal 150 ps delay: {measured.min() * 1e12:.6f} to {measured.max() * 1e12:.6f} ps")
     assert numpy.allclose(measured, delay, rtol=1e-9)
+    assert where[0] == 0.1e9 and where[-1] == 10e9 and numpy.all(numpy.diff(where) > 0)
     spread = figures.group_delay_spread(sweep(frequency, s21=numpy.exp(-2j * math.pi * frequency * delay)))
     assert spread < 1e-15
 
 
-def test_all_pass_spread_by_hand():
+def all_pass(frequency, corner=2e9):
+    return (1 - 1j * frequency / corner) / (1 + 1j * frequency / corner)
+
+
+@pytest.mark.parametrize("shift", [0.0, 0.5])
+def test_all_pass_spread_by_hand(shift):
     # tau(f) = 1 / (pi fa (1 + (f/fa)^2)) with fa = 2 GHz: 158.758 ps at 0.1 GHz, 6.121 ps at 10 GHz
-    frequency = grid()
-    response = (1 - 1j * frequency / 2e9) / (1 + 1j * frequency / 2e9)
-    spread = figures.group_delay_spread(sweep(frequency, s21=response))
-    print(f"all-pass at 2 GHz: spread {spread * 1e12:.3f} ps, by hand 152.637 ps")
-    assert spread == pytest.approx(152.637e-12, rel=0.02)
+    frequency = grid(shift=shift)
+    spread = figures.group_delay_spread(sweep(frequency, s21=all_pass(frequency)))
+    print(f"all-pass at 2 GHz, grid {shift} of a step off: spread {spread * 1e12:.3f} ps, by hand 152.637 ps")
+    assert spread == pytest.approx(152.637e-12, abs=0.05e-12)
 
 
-def test_phase_step_too_wide_to_unwrap_fails():
-    # 437 ps turns S21 by 0.95 pi from 8.91 to 10 GHz on the 20-point grid
+def log_delay(frequency, base=100e-12, slope=10e-12, reference=1e9):
+    """S21 whose group delay is base + slope ln(f / reference), from its phase in closed form."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    phase = -2 * math.pi * (base * frequency + slope * (frequency * numpy.log(frequency / reference) - frequency))
+    return numpy.exp(1j * phase)
+
+
+@pytest.mark.parametrize("slope", [10e-12, -10e-12], ids=["rising", "falling"])
+def test_group_delay_reads_both_band_edges(slope):
+    # Neither 0.1 GHz nor 10 GHz lies on this grid; the spread is |slope| ln(100) = 46.0517 ps
+    frequency = grid(shift=0.5)
+    where, delay = figures.group_delay(sweep(frequency, s21=log_delay(frequency, slope=slope)))
+    spread = figures.group_delay_spread(sweep(frequency, s21=log_delay(frequency, slope=slope)))
+    expected = [100e-12 + slope * math.log(edge / 1e9) for edge in (0.1e9, 10e9)]
+    print(f"delay {slope * 1e12:+g} ps per e-fold: {delay[0] * 1e12:.4f} ps at 0.1 GHz and {delay[-1] * 1e12:.4f} ps "
+          f"at 10 GHz, by hand {expected[0] * 1e12:.4f} and {expected[1] * 1e12:.4f}; spread {spread * 1e12:.4f} ps")
+    assert where[0] == 0.1e9 and where[-1] == 10e9
+    assert delay[0] == pytest.approx(expected[0], abs=0.01e-12)
+    assert delay[-1] == pytest.approx(expected[1], abs=0.01e-12)
+    assert spread == pytest.approx(abs(slope) * math.log(100), abs=0.01e-12)
+
+
+def test_group_delay_without_a_point_below_the_band_fails():
+    # A grid that starts at 0.1 GHz has no pair of points around it
+    frequency = decade_grid(100)
+    with pytest.raises(figures.FigureError, match="needs a point beyond each end"):
+        figures.group_delay(sweep(frequency, s21=all_pass(frequency)))
+
+
+@pytest.mark.parametrize("delay, fails", [(2.2e-9, True), (2.0e-9, False)])
+def test_phase_step_too_wide_to_unwrap_fails(delay, fails):
+    # The widest step the delay needs is 10 to 10.219 GHz: 2.2 ns turns S21 by 3.03 rad there, past
+    # 0.9 pi = 2.83 rad, and 2.0 ns by 2.75 rad
     frequency = grid()
-    with pytest.raises(figures.FigureError, match="too coarse for the group delay"):
-        figures.group_delay(sweep(frequency, s21=numpy.exp(-2j * math.pi * frequency * 437e-12)))
-    figures.group_delay(sweep(frequency, s21=numpy.exp(-2j * math.pi * frequency * 200e-12)))
+    response = numpy.exp(-2j * math.pi * frequency * delay)
+    if fails:
+        with pytest.raises(figures.FigureError, match="from 10 GHz to the next point, too far to unwrap"):
+            figures.group_delay(sweep(frequency, s21=response))
+    else:
+        assert figures.group_delay_spread(sweep(frequency, s21=response)) < 1e-15
 
 
 # Stability
@@ -193,10 +254,37 @@ def test_mu_min_picks_the_least_in_both_orders(order):
 
 
 def test_mu_min_stops_at_40_ghz():
-    frequency = grid()
-    s11 = numpy.where(frequency > 40e9, 0.99, 0.1)
+    frequency = figures.GRID_START * 2 ** (numpy.arange(9 * 32 + 6) / 32)
+    s11 = numpy.where(frequency > 40e9 * (1 + 1e-9), 0.99, 0.1)
     result = figures.mu_min(sweep(frequency, s11=s11, s12=0.1, s21=2.0, s22=0.1))
     assert result > 1
+
+
+def falling_mu(frequency, top=3.0):
+    """A two-port whose mu and mu-prime are both top - log10(f / 0.1 GHz): with S11 = S22 = 0, mu = 1 / |S12 S21|."""
+    mu = top - numpy.log10(numpy.asarray(frequency) / 0.1e9)
+    return sweep(frequency, s12=1 / (2 * mu), s21=2.0)
+
+
+@pytest.mark.parametrize("points_per_decade", [100, 200, 400, 800])
+def test_mu_min_reads_40_ghz_itself_on_a_decade_grid(points_per_decade):
+    # No point of these grids lies on 40 GHz, and mu falls toward it: by hand 3 - log10(400) = 0.397940
+    frequency = decade_grid(points_per_decade)
+    last = frequency[frequency <= 40e9][-1]
+    found = figures.mu_min(falling_mu(frequency))
+    print(f"{points_per_decade} a decade: last point below 40 GHz {last / 1e9:.4f} GHz; mu_min {found:.6f}, on the "
+          f"points alone {3 - math.log10(last / 0.1e9):.6f}")
+    assert found == pytest.approx(3 - math.log10(400), abs=1e-9)
+
+
+def test_mu_min_reads_0_1_ghz_itself():
+    # mu rises from 0.1 GHz, which lies between two octave-grid points: by hand 1 at 0.1 GHz
+    frequency = grid()
+    assert not numpy.any(numpy.isclose(frequency, 0.1e9, rtol=1e-4))
+    mu = 1 + numpy.log10(frequency / 0.1e9)
+    found = figures.mu_min(sweep(frequency, s12=1 / (2 * mu), s21=2.0))
+    print(f"mu rising from 0.1 GHz: mu_min {found:.9f}, by hand 1")
+    assert found == pytest.approx(1.0, abs=1e-9)
 
 
 # Match and ripple
@@ -214,21 +302,33 @@ def test_largest_match_in_both_orders(order):
 def test_match_band_ends_at_10_ghz():
     frequency = grid()
     inside = numpy.where(numpy.isclose(frequency, 10e9), 0.5, 0.1)
-    outside = numpy.where(numpy.isclose(frequency, frequency[41]), 0.5, 0.1)
-    print(f"last point in the band {frequency[40] / 1e9:.4f} GHz, first past it {frequency[41] / 1e9:.4f} GHz")
+    outside = numpy.where(numpy.isclose(frequency, frequency[225]), 0.5, 0.1)
+    print(f"last point in the band {frequency[224] / 1e9:.4f} GHz, first past it {frequency[225] / 1e9:.4f} GHz")
     assert figures.largest_db(sweep(frequency, s11=inside), 1, 1) == pytest.approx(20 * math.log10(0.5))
     assert figures.largest_db(sweep(frequency, s11=outside), 1, 1) == pytest.approx(20 * math.log10(0.1))
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_ripple_in_both_orders(order):
-    frequency = grid()
-    ramp = numpy.linspace(1.0, 2.0, len(frequency))[::order]
-    in_band = frequency <= 10e9 * (1 + 1e-9)
-    expected = 20 * math.log10(ramp[in_band].max() / ramp[in_band].min())
-    value = figures.ripple_db(sweep(frequency, s21=ramp))
-    print(f"order {order}: ripple {value:.4f} dB")
-    assert value == pytest.approx(expected, rel=1e-12)
+    # |S21| runs 2 dB a decade up or down in log frequency, so 4 dB over 0.1 to 10 GHz, neither edge on the grid
+    frequency = grid(shift=0.5)
+    gain_db = order * 2 * numpy.log10(frequency / 1e9)
+    value = figures.ripple_db(sweep(frequency, s21=10 ** (gain_db / 20)))
+    print(f"order {order}: ripple {value:.6f} dB, by hand 4")
+    assert value == pytest.approx(4.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("row", [1, 2])
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_largest_match_reads_both_band_edges(row, order):
+    # |S| in dB runs 5 dB a decade from -25 dB at 1 GHz: by hand -20 dB at 10 GHz rising, at 0.1 GHz falling
+    frequency = grid(shift=0.5)
+    level_db = -25 + order * 5 * numpy.log10(frequency / 1e9)
+    found = figures.largest_db(sweep(frequency, s21=2.0, **{f"s{row}{row}": 10 ** (level_db / 20)}), row, row)
+    inside = level_db[(frequency > 0.1e9) & (frequency < 10e9)].max()
+    print(f"S{row}{row} {'rising' if order > 0 else 'falling'}: largest {found:.6f} dB, on the points alone "
+          f"{inside:.6f} dB, by hand -20")
+    assert found == pytest.approx(-20.0, abs=1e-9)
 
 
 # DC power
@@ -247,16 +347,31 @@ def test_dc_power_that_is_absorbed_or_missing_fails():
 
 # Grid
 
-def test_grid_of_20_points_a_decade_passes():
-    figures.check_grid(sweep(grid(20), s21=1.0))
+@pytest.mark.parametrize("frequency", [grid(), grid(64), grid(shift=0.5), decade_grid(1000)],
+                         ids=["32-an-octave", "64-an-octave", "half-step-off", "1000-a-decade"])
+def test_grid_as_fine_as_the_converged_one_passes(frequency):
+    figures.check_grid(sweep(frequency, s21=1.0))
+
+
+def straddling_grid():
+    """The octave grid with the step across 0.1 GHz widened to 1/31 octave, just past the limit."""
+    frequency = grid()
+    below = numpy.flatnonzero(frequency < 0.1e9)[-1]
+    widened = frequency.copy()
+    widened[below] = frequency[below + 1] * 2 ** (-1 / 31)
+    return widened
 
 
 @pytest.mark.parametrize("frequency, message", [
-    (grid(19), "coarser than 20"),
-    (numpy.delete(grid(20), 30), "coarser than 20"),
-    (grid(20, stop=40e9), "short of the 0.1 to 40 GHz band"),
-    (grid(20, start=0.11e9), "short of the 0.1 to 40 GHz band"),
-], ids=["19-a-decade", "gap", "stops-at-39.8-ghz", "starts-at-0.11-ghz"])
+    (grid(31), "coarser than 32"),
+    (decade_grid(20), "coarser than 32"),
+    (decade_grid(100), "30.1 points an octave, coarser than 32"),
+    (numpy.delete(grid(), 150), "coarser than 32"),
+    (straddling_grid(), "the step from 0.09908 GHz is 31.0 points an octave, coarser than 32"),
+    (grid()[:-1], "short of the 0.1 to 40 GHz band"),
+    (grid()[18:], "short of the 0.1 to 40 GHz band"),
+], ids=["31-an-octave", "20-a-decade", "100-a-decade", "gap", "step-across-0.1-ghz", "stops-at-39.1-ghz",
+        "starts-at-0.11-ghz"])
 def test_grid_too_coarse_or_too_short_fails(frequency, message):
     with pytest.raises(figures.FigureError, match=message):
         figures.measure(sweep(frequency, s11=0.1, s12=0.05, s21=2.0, s22=0.1), [(1.2, -0.01)])
@@ -273,8 +388,8 @@ def test_sweep_with_a_bad_value_fails():
 # Result files
 
 def test_bench_files_of_the_pad_by_hand():
-    # The ngspice run of the 6.02 dB T pad (pad_dist_amp.spice): S21 = 0.5, mu = 1 / 0.25 = 4 and
-    # 1.2 V times 26.1 mA
+    # The ngspice run of the 6.02 dB T pad (pad_dist_amp.spice, test_bench_on_the_pad_by_hand): S21 = 0.5,
+    # mu = 1 / 0.25 = 4 and 1.2 V times 26.1 mA
     result = figures.measure(figures.read_touchstone(CASES / "pad.s2p"),
                              figures.read_supplies(CASES / "pad_dc.txt", SUPPLIES))
     print(result.values)
@@ -366,6 +481,10 @@ def run_bench(stand_in, folder, corner_name="tt"):
     return spice.parse(done.stdout, NAMES)
 
 
+def data_lines(path):
+    return [line for line in Path(path).read_text().splitlines() if not line.startswith("!")]
+
+
 def test_bench_on_the_pad_by_hand(tmp_path):
     values = run_bench((CASES / "pad_dist_amp.spice").read_text(), tmp_path)
     assert values["s21_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-4)
@@ -373,7 +492,12 @@ def test_bench_on_the_pad_by_hand(tmp_path):
     assert values["mu_min"] == pytest.approx(4.0, rel=1e-3)
     frequency = figures.read_touchstone(tmp_path / "sp.s2p").frequency
     print(f"{len(frequency)} points from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz")
-    assert frequency[-1] > 40e9 and len(frequency) == len(grid())
+    assert numpy.allclose(frequency, grid(), rtol=1e-6, atol=0)
+    assert frequency[192] == 5e9 and frequency[-1] == 40e9
+
+    # The case files are this run's output, its comment lines aside
+    assert data_lines(tmp_path / "sp.s2p") == data_lines(CASES / "pad.s2p")
+    assert (tmp_path / "sp_dc.txt").read_text() == (CASES / "pad_dc.txt").read_text()
 
 
 def cascode_stand_in(gain, bias_cell):

@@ -15,13 +15,12 @@ MATCH_BAND = (0.1e9, 10e9)
 FLAT_BAND = (0.1e9, 10e9)
 STABILITY_BAND = (0.1e9, 40e9)
 DROP_DB = 3.0
-POINTS_PER_DECADE_MIN = 20
 PORT_IMPEDANCE = 50.0
 RELATIVE_SLACK = 1e-6
 
 # Octave grid of the sp bench. It starts at 5 GHz / 2^6 and ends at 40 GHz = 5 GHz * 2^3, so that
 # 5 GHz and 40 GHz are grid points and 0.1 GHz lies between two of them. 32 points an octave is the
-# converged grid.
+# converged grid and the coarsest that check_grid accepts.
 POINTS_PER_OCTAVE = 32
 GRID_START = CENTRE / 2 ** 6
 GRID_OCTAVES = 9
@@ -106,17 +105,43 @@ def within(sweep, band):
     return (frequency >= low * (1 - RELATIVE_SLACK)) & (frequency <= high * (1 + RELATIVE_SLACK))
 
 
-def check_grid(sweep, band=SWEEP, points_per_decade=POINTS_PER_DECADE_MIN):
-    """Fail where the grid is coarser than the given points a decade anywhere in the band."""
-    mask = within(sweep, band)
-    steps = numpy.diff(numpy.log10(sweep.frequency[mask]))
-    if steps.size == 0:
+def covering(frequency, band):
+    """Slice of the points from the last at or below the band's low end to the first at or above its high end."""
+    low, high = band
+    first = numpy.flatnonzero(frequency <= low * (1 + RELATIVE_SLACK))
+    last = numpy.flatnonzero(frequency >= high * (1 - RELATIVE_SLACK))
+    if first.size == 0 or last.size == 0:
+        return None
+    return slice(int(first[-1]), int(last[0]) + 1)
+
+
+def check_grid(sweep, band=SWEEP, points_per_octave=POINTS_PER_OCTAVE):
+    """Fail where a step of the grid across the band, its ends included, is wider than 1 / points an octave."""
+    within(sweep, band)
+    frequency = sweep.frequency[covering(sweep.frequency, band)]
+    if frequency.size < 2:
         raise FigureError(f"{sweep.source}: no two points in the band")
+    steps = numpy.diff(numpy.log2(frequency))
     widest = int(numpy.argmax(steps))
-    if steps[widest] > (1 + 1e-3) / points_per_decade:
-        start = sweep.frequency[mask][widest]
-        raise FigureError(f"{sweep.source}: the step from {start / 1e9:.4g} GHz is {1 / steps[widest]:.1f} points a "
-                          f"decade, coarser than {points_per_decade}")
+    if steps[widest] > (1 + 1e-3) / points_per_octave:
+        raise FigureError(f"{sweep.source}: the step from {frequency[widest] / 1e9:.4g} GHz is "
+                          f"{1 / steps[widest]:.1f} points an octave, coarser than {points_per_octave}")
+
+
+def at_edges(frequency, values, band):
+    """Values inside a band with both ends added, each end linear in log frequency between its neighbours.
+
+    Points within RELATIVE_SLACK of an end give way to the end itself."""
+    low, high = band
+    frequency = numpy.asarray(frequency, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if frequency[0] > low * (1 + RELATIVE_SLACK) or frequency[-1] < high * (1 - RELATIVE_SLACK):
+        raise FigureError(f"values from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz do not reach both "
+                          f"ends of the {low / 1e9:g} to {high / 1e9:g} GHz band")
+    inside = (frequency > low * (1 + RELATIVE_SLACK)) & (frequency < high * (1 - RELATIVE_SLACK))
+    ends = numpy.interp(numpy.log10([low, high]), numpy.log10(frequency), values)
+    return (numpy.concatenate(([low], frequency[inside], [high])),
+            numpy.concatenate(([ends[0]], values[inside], [ends[1]])))
 
 
 def _crossing(frequency_a, level_a, frequency_b, level_b, threshold):
@@ -138,13 +163,15 @@ def s21_db(sweep, frequency=CENTRE):
 
 
 def largest_db(sweep, row, column, band=MATCH_BAND):
-    """Largest |S(row, column)| in dB over the points of a band."""
-    return float(numpy.max(decibels(sweep.parameter(row, column))[within(sweep, band)]))
+    """Largest |S(row, column)| in dB over a band, both ends included."""
+    within(sweep, band)
+    return float(numpy.max(at_edges(sweep.frequency, decibels(sweep.parameter(row, column)), band)[1]))
 
 
 def ripple_db(sweep, band=FLAT_BAND):
-    """Largest minus smallest |S21| in dB over the points of a band."""
-    gain = decibels(sweep.parameter(2, 1))[within(sweep, band)]
+    """Largest minus smallest |S21| in dB over a band, both ends included."""
+    within(sweep, band)
+    gain = at_edges(sweep.frequency, decibels(sweep.parameter(2, 1)), band)[1]
     return float(numpy.max(gain) - numpy.min(gain))
 
 
@@ -183,19 +210,25 @@ def bandwidth(sweep, centre=CENTRE, drop_db=DROP_DB, band=SWEEP):
 
 
 def group_delay(sweep, band=FLAT_BAND):
-    """Group delay of S21 (s) between neighbouring points of a band, at the points' geometric means."""
-    mask = within(sweep, band)
-    frequency = sweep.frequency[mask]
-    if frequency.size < 2:
-        raise FigureError(f"{sweep.source}: fewer than two points in the group delay band")
-    steps = numpy.angle(sweep.parameter(2, 1)[mask][1:] / sweep.parameter(2, 1)[mask][:-1])
+    """Group delay of S21 (s) over a band: between neighbouring points at their geometric means, and at
+    both ends linear in log frequency between the means around them."""
+    within(sweep, band)
+    middle = numpy.sqrt(sweep.frequency[1:] * sweep.frequency[:-1])
+    pairs = covering(middle, band)
+    if pairs is None:
+        low, high = band
+        raise FigureError(f"{sweep.source}: the group delay at {low / 1e9:g} and {high / 1e9:g} GHz needs a point "
+                          f"beyond each end of the band")
+    frequency = sweep.frequency[pairs.start:pairs.stop + 1]
+    response = sweep.parameter(2, 1)[pairs.start:pairs.stop + 1]
+    steps = numpy.angle(response[1:] / response[:-1])
     widest = int(numpy.argmax(numpy.abs(steps)))
     if abs(steps[widest]) > PHASE_STEP_MAX:
         raise FigureError(f"{sweep.source}: S21 turns by {steps[widest]:.2f} rad from "
                           f"{frequency[widest] / 1e9:.4g} GHz to the next point, too far to unwrap; "
                           f"the grid is too coarse for the group delay")
     delay = -steps / (2 * math.pi * numpy.diff(frequency))
-    return numpy.sqrt(frequency[1:] * frequency[:-1]), delay
+    return at_edges(middle[pairs], delay, band)
 
 
 def group_delay_spread(sweep, band=FLAT_BAND):
@@ -215,9 +248,15 @@ def stability(s):
 
 
 def mu_min(sweep, band=STABILITY_BAND):
-    """Smallest of mu and mu-prime over the points of a band."""
-    mu, mu_prime = stability(sweep.s[within(sweep, band)])
-    return float(min(numpy.min(mu), numpy.min(mu_prime)))
+    """Smallest of mu and mu-prime over a band, both ends included."""
+    within(sweep, band)
+    points = covering(sweep.frequency, band)
+    frequency = sweep.frequency[points]
+    least = numpy.minimum(*stability(sweep.s[points]))
+    if not numpy.all(numpy.isfinite(least)):
+        at = frequency[~numpy.isfinite(least)][0]
+        raise FigureError(f"{sweep.source}: mu is not finite at {at / 1e9:.4g} GHz")
+    return float(numpy.min(at_edges(frequency, least, band)[1]))
 
 
 def dc_power(supplies):
