@@ -24,7 +24,8 @@ MODELS = ROOT / "models" / "wittaper.lib"
 BOND_INDUCTANCE = 1e-9
 BOND_RESISTANCE = 0.5
 
-# Agreement band and sweep
+# Agreement band and sweep. The model is compared on a grid of its own, points a decade from 0.1 to
+# 45 GHz, not on the bench's octave grid, which the figures are read on.
 START = 0.1e9
 STOP = 40e9
 POINTS_PER_DECADE = 20
@@ -36,6 +37,8 @@ CUTOFF_PROBE = 1e9
 
 BENCH_INSTANCE = "Xdut RFIN RFOUT VDD IBIAS VSS "
 BENCH_POINTS = ".param sp_points"
+BENCH_SWEEP = "sp oct "
+DECADE_SWEEP = "sp dec $&sp_points 0.1g 45g"
 TOUCHSTONE = "sp.s2p"
 
 
@@ -217,13 +220,16 @@ def spiral_instances(text):
 
 
 def bench_body(name, points_per_decade, bench=BENCH):
-    """The sp bench's lines below its title, on the amplifier's own subcircuit and points a decade."""
+    """The sp bench's lines below its title, on the amplifier's own subcircuit.
+
+    points_per_decade None keeps the bench's own octave grid, on which the figures are read. A number
+    sweeps 0.1 to 45 GHz at that many points a decade instead, the grid on which the model is compared."""
     try:
         lines = Path(bench).read_text().splitlines()
     except OSError as error:
         raise PredictError(f"{bench}: cannot be read ({error.strerror})") from None
     body = []
-    found = {"instance": 0, "points": 0}
+    found = {"instance": 0, "points": 0, "sweep": 0}
     for line in lines[1:]:
         if line.strip().lower() == ".end":
             continue
@@ -231,13 +237,18 @@ def bench_body(name, points_per_decade, bench=BENCH):
             line = BENCH_INSTANCE + name
             found["instance"] += 1
         elif line.startswith(BENCH_POINTS):
-            line = f"{BENCH_POINTS} = {points_per_decade}"
+            if points_per_decade is not None:
+                line = f"{BENCH_POINTS} = {points_per_decade}"
             found["points"] += 1
+        elif line.startswith(BENCH_SWEEP):
+            if points_per_decade is not None:
+                line = DECADE_SWEEP
+            found["sweep"] += 1
         body.append(line)
     for item, count in found.items():
         if count != 1:
-            raise PredictError(f"{bench}: expected one {item} line ('{BENCH_INSTANCE.strip()}' and "
-                               f"'{BENCH_POINTS}'), found {count}")
+            raise PredictError(f"{bench}: expected one {item} line ('{BENCH_INSTANCE.strip()}', "
+                               f"'{BENCH_POINTS}' and '{BENCH_SWEEP}'), found {count}")
     return body
 
 
@@ -254,7 +265,7 @@ def bench_deck(text, name, corner, points_per_decade=POINTS_PER_DECADE, bench=BE
 
 
 def deck(amplifier, corner, joints=None, points_per_decade=POINTS_PER_DECADE, bench=BENCH, source="wittaper.predict"):
-    """The sp bench of a described amplifier's generated netlist."""
+    """The sp bench of a described amplifier's generated netlist; points_per_decade None for the bench's own grid."""
     return bench_deck(amplifier_netlist.netlist_text(amplifier, source, joints), amplifier.name, corner, points_per_decade,
                       bench)
 

@@ -85,8 +85,8 @@ def wiring_study(design, extracted, spec, folder):
     wired = with_extracted_wiring(text, amplifier, wiring, settings.bypass_loop, settings.rail)
     rows = []
     for corner in corners.read_corners():
-        plain = spbench.run(text, corner, Path(folder) / f"{corner.name}_plain").figures
-        drawn = spbench.run(wired, corner, Path(folder) / f"{corner.name}_wired").figures
+        plain = spbench.run(text, corner, Path(folder) / f"{corner.name}_plain", name=amplifier.name).figures
+        drawn = spbench.run(wired, corner, Path(folder) / f"{corner.name}_wired", name=amplifier.name).figures
         rows.append((corner.name, plain, drawn))
         print(f"wiring: {corner.name}: without / with: " + ", ".join(
             f"{name} {plain[name]:.3f} / {drawn[name]:.3f}" for name in plain), flush=True)
@@ -140,7 +140,8 @@ def delay_study(design, folder, joints_report=JOINTS):
     rows = []
     for corner in corners.read_corners():
         for index, (label, text, bench) in enumerate(variants):
-            found = spbench.run(text, corner, Path(folder) / f"{corner.name}_{index}", bench=bench).figures
+            found = spbench.run(text, corner, Path(folder) / f"{corner.name}_{index}", bench=bench,
+                                name=amplifier.name).figures
             rows.append((corner.name, label, found))
             print(f"delay: {corner.name}: {label}: ripple {found['ripple_db']:.2f} dB, group-delay spread "
                   f"{found['gd_spread_ps']:.1f} ps, S21 {found['s21_db']:.2f} dB, mu {found['mu_min']:.3f}", flush=True)
