@@ -385,6 +385,44 @@ def test_sweep_with_a_bad_value_fails():
         sweep(frequency[::-1], s21=1.0)
 
 
+# Convergence
+
+CONVERGED = {"s21_db": 8.7, "bw_ghz": 15.6, "s11_max_db": -20.3, "s22_max_db": -23.3, "mu_min": 1.68, "ripple_db": 1.28,
+             "gd_spread_ps": 106.6}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("name, just_inside, just_past", [
+    ("s21_db", 0.0499, 0.0501), ("s11_max_db", 0.0499, 0.0501), ("s22_max_db", 0.0499, 0.0501),
+    ("ripple_db", 0.0499, 0.0501), ("gd_spread_ps", 0.999, 1.001),
+    ("bw_ghz", 0.00499, 0.00501), ("mu_min", 0.00499, 0.00501),
+])
+def test_convergence_just_inside_and_just_past_each_limit(name, just_inside, just_past, order):
+    # Relative limits are fractions of the finer grid's value
+    relative = figures.CONVERGENCE[name][1] == "%"
+    for step, fails in ((just_inside, False), (just_past, True)):
+        fine = dict(CONVERGED)
+        coarse = dict(CONVERGED)
+        if relative:
+            coarse[name] = fine[name] * (1 + order * step)
+        else:
+            coarse[name] = fine[name] + order * step
+        misses = figures.unconverged(coarse, fine)
+        print(f"{name} {'+' if order > 0 else '-'}{step:g}: {misses}")
+        assert [miss.split()[0] for miss in misses] == ([name] if fails else [])
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda found: found.pop("gd_spread_ps"), "gd_spread_ps: missing from the fine grid's figures"),
+    (lambda found: found.update(mu_min=math.nan), "mu_min: nan on the fine grid"),
+], ids=["missing", "nan"])
+def test_convergence_of_a_missing_or_bad_figure_fails(edit, message):
+    fine = dict(CONVERGED)
+    edit(fine)
+    with pytest.raises(figures.FigureError, match=message):
+        figures.unconverged(CONVERGED, fine)
+
+
 # Result files
 
 def test_bench_files_of_the_pad_by_hand():

@@ -28,6 +28,10 @@ GRID_OCTAVES = 9
 # Largest phase step of S21 between neighbouring points that unwraps without doubt
 PHASE_STEP_MAX = 0.9 * math.pi
 
+# A sweep figure has converged when doubling the points moves it by less than this, in dB, ps or
+# per cent of the finer grid's value
+CONVERGENCE = {"s21_db": (0.05, "dB"), "bw_ghz": (0.5, "%"), "s11_max_db": (0.05, "dB"), "s22_max_db": (0.05, "dB"),
+               "mu_min": (0.5, "%"), "ripple_db": (0.05, "dB"), "gd_spread_ps": (1.0, "ps")}
 
 class FigureError(ValueError):
     """A result that cannot give a figure: missing, garbled, too coarse or too short."""
@@ -294,6 +298,24 @@ def measure(sweep, supplies):
         result.notes.append(f"S21 stays within {DROP_DB:g} dB of its {CENTRE / 1e9:g} GHz value up to the "
                             f"sweep's end at {band.upper / 1e9:g} GHz, so bw_ghz is a lower bound")
     return result
+
+
+def unconverged(coarse, fine, limits=CONVERGENCE):
+    """Each sweep figure that moves by its limit or more from a grid to one of twice the points, as text."""
+    misses = []
+    for name, (limit, unit) in limits.items():
+        for label, found in (("coarse", coarse), ("fine", fine)):
+            if name not in found:
+                raise FigureError(f"{name}: missing from the {label} grid's figures")
+            if not math.isfinite(found[name]):
+                raise FigureError(f"{name}: {found[name]} on the {label} grid")
+        change = abs(fine[name] - coarse[name])
+        if unit == "%":
+            change = 100 * change / abs(fine[name]) if fine[name] != 0 else (0.0 if change == 0 else math.inf)
+        if not change < limit:
+            misses.append(f"{name} moves from {coarse[name]:.6g} to {fine[name]:.6g}, by {change:.4g} {unit}, "
+                          f"against less than {limit:g} {unit}")
+    return misses
 
 
 # Reading result files
