@@ -1,6 +1,10 @@
 # Spiral model tests
 
+import functools
 import math
+import os
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -394,6 +398,26 @@ def test_report_names_every_geometry(capsys):
 def test_main_reports_a_bad_file_without_a_traceback(tmp_path, capsys):
     assert inductance.main([str(tmp_path / "missing.toml")]) == 2
     assert "missing.toml: no such file" in capsys.readouterr().err
+
+
+def test_sweep_command_prints_its_table(monkeypatch, capsys):
+    # The whole sweep takes about 80 s, so main runs a narrow one
+    monkeypatch.setattr(inductance, "sweep", functools.partial(inductance.sweep, widths=(15,), spacings=(2,),
+                                                               diameters=(300,), turns=[1]))
+    assert inductance.main(["--sweep"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert len(lines) == 1 and lines[0].startswith("sweep: 1 turns: 2 of 2 within")
+    assert "smallest L 0.165 nH at w 15, s 2, d 80.34 um" in lines[0]
+
+
+def test_command_exits_2_on_a_missing_file(tmp_path):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    run = subprocess.run([sys.executable, "-m", "wittaper.inductance", "missing.toml"], cwd=tmp_path,
+                         env=environment, capture_output=True, text=True)
+    print(run.stdout + run.stderr)
+    assert run.returncode == 2
+    assert "inductance: missing.toml: no such file" in run.stderr
 
 
 # SPICE model against the Python model

@@ -3,6 +3,7 @@
 import dataclasses
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import numpy
@@ -462,6 +463,27 @@ def test_corner_from_a_bad_environment_fails(changes, words):
         oscillator.environment_corner(SIGNOFF | changes)
 
 
+def test_tune_bench_prints_every_figure_of_the_specification(monkeypatch, capsys):
+    with open(oscillator.LIMITS, "rb") as handle:
+        wanted = {row["figure"].removeprefix("tune.") for row in tomllib.load(handle)["spec"]
+                  if row["figure"].startswith("tune.")}
+    result = oscillator.Figures(freq_error_pct=5.22, worst_control=0.05, range_pct=23.76, linearity_pct=2.78,
+                                central=(-0.25, 0.05))
+    assert result.values() == {"freq_error_pct": 5.22, "range_pct": 23.76, "linearity_pct": 2.78}
+    assert set(result.values()) == wanted
+
+    # Run the bench as signoff does, on a made-up tuning report
+    for name, value in (SIGNOFF | {"SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_HEADER": "header.spice"}).items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(oscillator, "tune", lambda *arguments, **options: oscillator.TuneReport(
+        corner="slow_hot", predictions=(), oscillations=(), figures=result))
+    assert oscillator.main(["tune", str(DESIGN)]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert {name: float(value) for name, value in printed.items()} == result.values()
+
+
 # Transient deck
 
 def test_transient_deck_feeds_the_cell_from_the_bench_and_ends_on_a_whole_step():
@@ -493,6 +515,21 @@ def run_point(item, folder, control):
     (folder / "cells.spice").write_text(oscillator.netlist_text(item, "test"))
     return prediction, lambda: oscillator.simulate(item, corner, prediction, folder / "header.spice",
                                                    folder / "cells.spice", folder / "run")
+
+
+def test_summed_paths_lag_where_the_interpolated_delay_says(tmp_path):
+    item = vco.read_ring(DESIGN)
+    extraction = oscillator.extract(item, typical(), tmp_path / "extract", tmp_path / "cache")
+    errors = []
+    for point in extraction.points:
+        prediction = oscillator.predict_point(item, extraction, point)
+        errors.append((prediction.frequency / prediction.summed - 1) * 100)
+        print(f"tt, control {point.control:+.2f} V: {prediction.frequency / 1e9:.4f} GHz, summed paths "
+              f"{prediction.summed / 1e9:.4f} GHz ({errors[-1]:+.3f}%)")
+    assert max(abs(error) for error in errors) <= 1.0
+
+    # The two are solved apart, so they part somewhere between the ends of the range
+    assert max(abs(error) for error in errors) > 0.01
 
 
 def test_prediction_holds_one_transient_at_tt(tmp_path):
