@@ -1,14 +1,14 @@
 Starting design
 ===============
 
-designs/dist_amp.toml is the amplifier sized by hand, from the feasibility probe of the plan, before the search existed. It gives the netlists, the sp bench and signoff a real block to work on, and the search replaces it.
+The starting design is the amplifier that was sized by hand, from the feasibility probe of the plan, before the search existed. It is kept in designs/start.toml. It gave the netlists, the sp bench and signoff a real block to work on until the search's accepted design replaced it in designs/dist_amp.toml. You will still meet it in two places. ``wittaper size designs/spec.toml`` names it as its template and takes from it every part that the search does not vary, and the tests of the amplifier netlist, the search and the model's agreement read it.
 
 Sizing
 ------
 
 The probe of the plan met the gain row at tt with five cells of 50 um and 10 um fingers, and found that every binding row closes at slow_hot with about 17% more width. The starting design therefore has five identical unit cells of 60 um, in six fingers of 10 um, which have the best gain for their current of the finger widths tried.
 
-Each line segment is the smallest spiral on which the spiral model holds, a one-turn ring 15 um wide and 80.34 um across (about 180 pH with its leads, doc/spiral_model.rst), so a line section between two cells is about 0.36 nH with its joints. A cell adds roughly 100 fF of gate and 110 fF of drain capacitance, and the rings about 40 fF each, which puts both lines near 50 ohm and their cut-off near 40 GHz.
+Each line segment is the smallest spiral on which the spiral model holds, a one-turn ring 15 um wide and 80.34 um across (about 180 pH with its leads, see Spiral model, section Agreement of the two methods), so a line section between two cells is about 0.36 nH with its joints. A cell adds roughly 100 fF of gate and 110 fF of drain capacitance, and the rings about 40 fF each, which puts both lines near 50 ohm and their cut-off near 40 GHz.
 
 .. list-table:: Parts
    :header-rows: 1
@@ -28,14 +28,14 @@ Each line segment is the smallest spiral on which the spiral model holds, a one-
    * - terminations
      - rppd 4 x 0.5 um, about 50 ohm, gate to VSS and drain to VDD
    * - bias cell
-     - replica of two 10 um fingers on 13 x 100 uA (doc/bias.rst)
+     - replica of two 10 um fingers on 13 x 100 uA (see Bias cell)
    * - VDD decoupling
      - 12 plates of 75 x 75 um, 8 straight across VDD (67 pF) and 4 behind an rppd of about 3 ohm
 
 Figures on the schematic
 ------------------------
 
-These figures were printed by ``signoff sim signoff/dist_amp.toml sp --corner CORNER --schematic`` with the venv first on PATH, and the same rows are held by every ``signoff run``.
+These figures were printed by ``signoff sim signoff/dist_amp.toml sp --corner CORNER --schematic``, with the venv first on PATH, while designs/dist_amp.toml still held the starting design. They have not been run again since the search replaced it, and the sp bench has changed since then, so take them as the starting design's figures at that time. No ``signoff run`` holds the starting design now.
 
 .. list-table::
    :header-rows: 1
