@@ -1,7 +1,7 @@
 Bias cell
 =========
 
-The bias cell sets the gate voltage VGB of every common-source device so that the cells draw a current that follows IBIAS across corners rather than the threshold voltage. It holds a replica of the common-source device at the cells' finger width, with a replica common-gate device of twice its width on top, gate on VDD, so that the replica sits at the cells' VDS as well as their current density. The netlist is written by ``bias.subcircuit`` and the sizing chosen by ``bias.size``.
+The bias cell sets the gate voltage VGB of every common-source device so that the cells draw a current that follows IBIAS across corners rather than the threshold voltage. It holds a replica of the common-source device at the cells' finger width, with a replica common-gate device of twice its width on top, gate on VDD, so that the replica sits at the cells' VDS as well as their current density. You get its netlist from ``bias.subcircuit`` and its sizing from ``bias.size``.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -24,7 +24,7 @@ One finger of 10 um draws about 650 uA at 0.7 V, far more than the 100 uA refere
 Accuracy
 --------
 
-tests/test_bias.py runs the bias cell driving one gain cell through its bias resistor at every corner and holds the cell's current density to the replica's within 2%. These figures were printed by that test:
+tests/test_bias.py runs the bias cell driving one gain cell through its bias resistor at every corner and holds the cell's current density to the replica's within 2%. You can print the figures below with ``pytest -s tests/test_bias.py``, which made them:
 
 .. list-table::
    :header-rows: 1

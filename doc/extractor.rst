@@ -9,7 +9,7 @@ You run it with::
 
 The figures on this page come from that command with the kit version ihp-sg13g2-120d6739f0 (see the cache below). For every corner it prints each cell's bias point as it is simulated, the passive values, the elements of each cell, the effective lumped elements of each cell at 5 GHz, the output resistance and reverse capacitance across the band, the per-width model and a table of the model's worst errors against ngspice. ``--corner NAME`` limits the run to one corner, ``--workers`` sets the number of ngspice runs at once (1 to 3, default 3) and ``--points`` the points a decade of the sweep (default 20). The three corners took 5.5 s with 2 workers on this machine, and 2.1 s from the cache, so CI runs the same 20 points a decade with 2 workers.
 
-In Python, ``perwidth.per_width("tt").at(60.0, 5.0)`` gives the ``smallsignal.Cascode`` of a 60 um cell with 5 um fingers at tt, and ``perwidth.passives("tt")`` gives the corner's passive values. Both read the cache and run the extraction when it is missing. tests/test_perwidth.py runs ``wittaper extract --workers 2`` before it judges the fit, so CI extracts every corner once.
+In Python, you get the ``smallsignal.Cascode`` of a 60 um cell with 5 um fingers at tt from ``perwidth.per_width("tt").at(60.0, 5.0)``, and the corner's passive values from ``perwidth.passives("tt")``. Both read the cache and run the extraction when it is missing. tests/test_perwidth.py runs ``wittaper extract --workers 2`` before it judges the fit, so CI extracts every corner once.
 
 Cell model
 ----------
@@ -79,7 +79,7 @@ Geometries
      - 45
      - 7.5
 
-The nine fitted cells are every combination of the three widths (ratio 1:2:3) and the three finger widths. The tenth cell has a width and a finger width that no fitted cell has, is left out of every fit, and is judged like the others. The cell model's form was chosen with this cell's errors in view, so it was kept out of the fit but not kept unseen. The common-gate device is 2W in twice the fingers. Every cell has at least three common-source fingers, because the kit's rfmode=1 model card takes another effective gate length below three fingers. ``PerWidth.at`` therefore refuses fewer than three fingers and finger widths outside 2.5 to 10 um. Widths outside 30 to 90 um are extrapolated by the laws.
+The nine fitted cells are every combination of the three widths (ratio 1:2:3) and the three finger widths. The tenth cell has a width and a finger width that no fitted cell has, is left out of every fit, and is judged like the others. The cell model's form was chosen with this cell's errors in view, so it was kept out of the fit but not kept unseen. The common-gate device is 2W in twice the fingers. Every cell has at least three common-source fingers, because the kit's rfmode=1 model card takes another effective gate length below three fingers. ``PerWidth.at`` therefore refuses fewer than three fingers and finger widths outside 2.5 to 10 um. If you ask for a width outside 30 to 90 um, the laws extrapolate it.
 
 Bench and bias
 --------------

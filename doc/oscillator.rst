@@ -3,7 +3,7 @@ Ring oscillator
 
 The ring oscillator is the second proof of the per-width device parameters. It is a ring of four differential delay stages. Each stage is non-inverting, and the first stage takes the last stage's outputs crossed over, which supplies the one inversion that the ring needs. Each stage has two differential pairs of sg13_lv_nmos that share one pair of rppd loads to VDD. The direct pair is driven by the previous stage. The delayed pair is driven through an rppd in series with each of its gates, so its input lags by the pole of that resistor and the gate's capacitance. A steering pair, driven by the control voltage, divides the stage's tail current between the two pairs, so the control voltage moves the stage's delay between that of the direct path and that of the delayed path. This is the effective-length tuning of the distributed oscillator in "Distributed integrated circuits" (section "Other distributed circuits"), where the current ratio of two transistors chooses between a long and a short path on the line.
 
-The tail is two sg13_lv_nmos halves mirrored from a diode at IBIAS, one under each steering device, with an rppd between the two steering sources. The resistor carries only the difference of the two currents, so it costs no headroom at balance and spreads the steering over a wider control voltage. The cell holds no ideal element. The netlist is written by ``python -m wittaper.oscillator generate designs/ring_vco.toml`` (called by ``make views``) into build/netlists/ring_vco.spice, and a copy is committed as netlists/ring_vco.spice. The oscillator is schematic only in this release.
+The tail is two sg13_lv_nmos halves mirrored from a diode at IBIAS, one under each steering device, with an rppd between the two steering sources. The resistor carries only the difference of the two currents, so it costs no headroom at balance and spreads the steering over a wider control voltage. The cell holds no ideal element. You write its netlist to build/netlists/ring_vco.spice with ``python -m wittaper.oscillator generate designs/ring_vco.toml``, which ``make views`` runs, and a copy is committed as netlists/ring_vco.spice. The oscillator is schematic only in this release.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -39,7 +39,7 @@ The tail is two sg13_lv_nmos halves mirrored from a diode at IBIAS, one under ea
    * - steering degeneration
      - rppd 1 um by 4 um
 
-Each finger count is even, because the kit's model shares the drain of each finger pair and only then does a device scale exactly with its width. The description file maps one to one onto the frozen dataclasses of ``wittaper.vco``, and reading it checks every size against the kit's limits, naming the offending field.
+Each finger count is even, because the kit's model shares the drain of each finger pair and only then does a device scale exactly with its width. The description file maps one to one onto the frozen dataclasses of ``wittaper.vco``. When you read it, every size is checked against the kit's limits, and an error names the offending field.
 
 Operation
 ---------
@@ -49,7 +49,7 @@ The control voltage runs from -0.3 V to +0.1 V (VCTRLP - VCTRLN), and the tuning
 Frequency prediction
 --------------------
 
-``python -m wittaper.oscillator predict designs/ring_vco.toml`` predicts the frequency at each control point and corner. It finds the ring's balanced DC operating point with ngspice, one ring for each control point, and then measures a plain sg13_lv_nmos at three widths (2, 4 and 6 fingers) held at the terminal voltages of each pair. The gate and then the drain are driven at 100 MHz, where the device is quasi-static, and gm, gds, Cgg, Cgd, the forward capacitance Cdg and the drain capacitance Cdd are read from the admittances. Each value is fitted per unit width as a constant plus a slope and evaluated at the pair's width, so overlap, fringe and junction capacitances are all included. The rppd values come from the kit's model at the corner's temperature (``wittaper.passives``), together with each resistor's own capacitance to substrate. The results are cached in build/oscillator by kit version, corner and description.
+You get the predicted frequency at each control point and corner from ``python -m wittaper.oscillator predict designs/ring_vco.toml``. It finds the ring's balanced DC operating point with ngspice, one ring for each control point, and then measures a plain sg13_lv_nmos at three widths (2, 4 and 6 fingers) held at the terminal voltages of each pair. The gate and then the drain are driven at 100 MHz, where the device is quasi-static, and gm, gds, Cgg, Cgd, the forward capacitance Cdg and the drain capacitance Cdd are read from the admittances. Each value is fitted per unit width as a constant plus a slope and evaluated at the pair's width, so overlap, fringe and junction capacitances are all included. The rppd values come from the kit's model at the corner's temperature (``wittaper.passives``), together with each resistor's own capacitance to substrate. The results are cached in build/oscillator by kit version, corner and description.
 
 The ring settles where every stage lags the one before by pi/N (45 degrees for N = 4), and every stage output then has the same amplitude. The delay of each path is therefore its phase lag at the oscillation frequency divided by the angular frequency, rather than a step-response delay such as 0.69 R C, which holds only for stages that switch fully. These stages have a small-signal gain of about 1.6 and swing only part of their current, so their waveform is close to a sinusoid. With s = j w and L = exp(-j pi/N)::
 
@@ -157,4 +157,4 @@ The bench was also run once, outside CI, at the corner crossings of benches/cros
 Tests
 -----
 
-tests/test_oscillator.py holds the description's limits just inside and just past, the netlist, the per-width fit, the prediction against the single-pole ring tan(pi/N) / (2 pi R C) and against the delay element's own pole, the frequency measurement against sinusoids of known frequency with and without start-up cycles, the figures of a made-up curve worked by hand, and the failures of a flat, decaying or stopping waveform and of garbled or missing waveform files. Against ngspice, it holds the prediction to one transient at tt and 0 V (5.02%), and shows that a ring starved to 1 uA of reference does not oscillate and that its run fails.
+tests/test_oscillator.py holds the description's limits just inside and just past, the netlist, the per-width fit, the prediction against the single-pole ring tan(pi/N) / (2 pi R C) and against the delay element's own pole, the frequency measurement against sinusoids of known frequency with and without start-up cycles, the figures of a made-up curve worked by hand, and the failures of a flat, decaying or stopping waveform and of garbled or missing waveform files. It checks that the tune bench prints every figure that the ring's specification asks of it, and that the frequency at which the summed paths lag exactly pi/N lies within 1% of the prediction at every control point at tt (at most 0.051%, at -0.3 V, in ``pytest -s tests/test_oscillator.py`` on commit d87e3cc). Against ngspice, it holds the prediction to one transient at tt and 0 V (5.02%), and shows that a ring starved to 1 uA of reference does not oscillate and that its run fails.

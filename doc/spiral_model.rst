@@ -123,9 +123,9 @@ The current-sheet L reads high wherever the two were compared, most at narrow li
      - 1.7820
      - 11.69
 
-The spiral range is therefore narrowed to where the two methods agree. Every command reads a description with ``reader.read_cells`` or ``reader.read_amplifier``, which compute both methods for every spiral and refuse one outside the bound, naming the spiral's field. The description itself checks only the kit's limits.
+The spiral range is therefore narrowed to where the two methods agree. Every command reads your description with ``reader.read_cells`` or ``reader.read_amplifier``, which compute both methods for every spiral and refuse one outside the bound, naming the spiral's field. The description itself checks only the kit's limits.
 
-A sweep of drawable spirals shows where the range ends. It was made with ``PYTHONPATH=src .venv/bin/python -m wittaper.inductance --sweep`` (widths of 2 to 20 um, spacings of 2 to 10 um, each at its smallest drawable diameter and at 60, 100, 150, 200 and 300 um):
+You can see where the range ends with a sweep of drawable spirals, ``PYTHONPATH=src .venv/bin/python -m wittaper.inductance --sweep``, which tries widths of 2 to 20 um and spacings of 2 to 10 um, each at its smallest drawable diameter and at 60, 100, 150, 200 and 300 um. The table below was printed by that command, and a second run on commit 9002cb0 printed the same figures in 81 s:
 
 .. list-table::
    :header-rows: 1

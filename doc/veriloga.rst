@@ -3,7 +3,7 @@ Verilog-A model of the gain cells
 
 Every distinct gain cell of an amplifier has a Verilog-A module of the same name that holds the cell's small-signal network at the typical corner. It is the network of ``smallsignal.Cascode`` with the element values of ``PerWidth.at`` and ``PerWidth.gate_network``, so it gives the same two-port as ``smallsignal.two_port`` of that cell. The module is linear and noiseless, and it is meant for AC and S-parameter analyses. Its operating point carries no meaning.
 
-``wittaper generate`` writes the model of an amplifier description beside its other views and compiles it with OpenVAF::
+When you run ``wittaper generate`` on an amplifier description, it writes the model beside the other views and compiles it with OpenVAF::
 
     PYTHONPATH=src .venv/bin/python -m wittaper generate designs/dist_amp.toml
 
@@ -17,7 +17,7 @@ Every distinct gain cell of an amplifier has a Verilog-A module of the same name
    * - build/veriloga/NAME.osdi
      - the module compiled by ``openvaf --target_cpu generic``
 
-Both files stay under build/ and are not committed. They are written under temporary names and renamed with the other views, so a failed run leaves the earlier files. If openvaf is not on PATH, or it fails on a file, generation stops with a message that names the gain cell. An element that is not a finite number, or that is out of its range, stops it in the same way.
+Both files stay under build/ and are not committed. They are written under temporary names and renamed with the other views, so a failed run leaves the earlier files. If openvaf is not on your PATH, or it fails on a file, generation stops with a message that names the gain cell. An element that is not a finite number, or that is out of its range, stops it in the same way.
 
 Ports and network
 -----------------
@@ -76,7 +76,7 @@ ngspice 45 loads the .osdi file with ``pre_osdi`` in the control block, which ru
 Agreement with the small-signal model
 -------------------------------------
 
-The compiled model is held to ``smallsignal.two_port`` of the same elements, which is a second method for the view. The command below writes and compiles the model of every gain cell at each corner under build/veriloga/check, runs the bench above in ngspice from 0.1 to 40 GHz at 20 points a decade (54 points), and prints the largest difference of any S-parameter in magnitude and in phase::
+The compiled model is held to ``smallsignal.two_port`` of the same elements, which is a second method for the view. You run the comparison with the command below, which writes and compiles the model of every gain cell at each corner under build/veriloga/check, runs the bench above in ngspice from 0.1 to 40 GHz at 20 points a decade (54 points), and prints the largest difference of any S-parameter in magnitude and in phase::
 
     PYTHONPATH=src .venv/bin/python -m wittaper.veriloga designs/dist_amp.toml --corner tt --corner slow_hot --corner fast_cold
 
