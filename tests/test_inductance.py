@@ -401,7 +401,7 @@ def test_main_reports_a_bad_file_without_a_traceback(tmp_path, capsys):
 
 
 def test_sweep_command_prints_its_table(monkeypatch, capsys):
-    # The whole sweep takes about 80 s, so main runs a narrow one
+    # Run main on a narrow grid, because the whole sweep takes about 80 s
     monkeypatch.setattr(inductance, "sweep", functools.partial(inductance.sweep, widths=(15,), spacings=(2,),
                                                                diameters=(300,), turns=[1]))
     assert inductance.main(["--sweep"]) == 0

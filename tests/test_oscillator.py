@@ -528,7 +528,7 @@ def test_summed_paths_lag_where_the_interpolated_delay_says(tmp_path):
               f"{prediction.summed / 1e9:.4f} GHz ({errors[-1]:+.3f}%)")
     assert max(abs(error) for error in errors) <= 1.0
 
-    # The two are solved apart, so they part somewhere between the ends of the range
+    # Both are solved on their own, and must part somewhere in the range
     assert max(abs(error) for error in errors) > 0.01
 
 
