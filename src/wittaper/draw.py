@@ -10,8 +10,6 @@ GRID = 0.005
 VIAS = kit.VIAS
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
-MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2,
-             "TopMetal1": 1.64, "TopMetal2": 2.0}
 
 
 def snap(value):

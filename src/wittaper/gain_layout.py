@@ -3,11 +3,9 @@
 from . import kit
 from .draw import Canvas, new_layout, snap, snap_up
 
-# nmos PCell geometry at L = 0.13 um
-FINGER_PITCH = kit.MOS_PITCH
-STRIPE_OFFSET = 0.07
-STRIPE_WIDTH = 0.16
-GATE_OFFSET = 0.34
+STRIPE_OFFSET = kit.MOS_STRIPE_OFFSET
+STRIPE_WIDTH = kit.MOS_STRIPE_WIDTH
+GATE_OFFSET = kit.MOS_GATE_OFFSET
 
 
 class Mos:
@@ -17,6 +15,7 @@ class Mos:
         self.canvas = canvas
         self.fingers = fingers
         self.finger = width / fingers
+        self.pitch = kit.mos_pitch(length)
         pcell = canvas.layout.create_cell("nmos", "SG13_dev", {
             "w": f"{width:.3f}u", "l": f"{length:.3f}u", "ng": fingers})
         if pcell is None:
@@ -25,18 +24,18 @@ class Mos:
         self.x = x
         self.y = y
         self.length = length
-        self.right = x + fingers * FINGER_PITCH + 2 * STRIPE_OFFSET + STRIPE_WIDTH
+        self.right = x + fingers * self.pitch + 2 * STRIPE_OFFSET + STRIPE_WIDTH
         self.top = y + self.finger
 
     def stripe(self, index):
-        left = self.x + STRIPE_OFFSET + index * FINGER_PITCH
+        left = self.x + STRIPE_OFFSET + index * self.pitch
         return left, left + STRIPE_WIDTH
 
     def gate_bars(self, bar_width=0.42):
         """Poly bars with contacts below and above the fingers, joined in Metal1 at the left."""
         canvas = self.canvas
         left = self.x + GATE_OFFSET
-        right = self.x + GATE_OFFSET + (self.fingers - 1) * FINGER_PITCH + self.length
+        right = self.x + GATE_OFFSET + (self.fingers - 1) * self.pitch + self.length
         gap = 0.34
         bars = []
         for sign in (-1, 1):
@@ -45,7 +44,7 @@ class Mos:
             else:
                 y1, y2 = self.top + gap, self.top + gap + bar_width
             for index in range(self.fingers):
-                x = self.x + GATE_OFFSET + index * FINGER_PITCH
+                x = self.x + GATE_OFFSET + index * self.pitch
                 canvas.rect("GatPoly", x, min(y1, self.y), x + self.length, max(y2, self.top))
             canvas.rect("GatPoly", left, y1, right, y2)
             canvas.cuts("Cont", left, y1, right, y2)

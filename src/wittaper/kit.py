@@ -7,6 +7,41 @@ from pathlib import Path
 
 NAME = "ihp-sg13g2"
 
+# Layout rules of the kit's DRC deck, by rule name
+Cnt_a = 0.16        # Cont width (um)
+Cnt_b = 0.18        # Cont space (um)
+Cnt_c = 0.07        # Activ enclosure of Cont (um)
+M1_a = 0.16         # Metal1 width (um)
+M1_c1 = 0.05        # Metal1 endcap enclosure of Cont (um)
+V1_a = 0.19         # Via1 width (um)
+V1_b1 = 0.29        # Via1 space in an array (um)
+V1_c1 = 0.05        # Metal1 endcap enclosure of Via1 (um)
+Mn_a = 0.2          # Metal2 to Metal5 width (um)
+Mn_c1 = 0.05        # Metal2 to Metal5 endcap enclosure of the via below (um)
+Vn_a = 0.19         # Via2 to Via4 width (um)
+Vn_b1 = 0.29        # Via2 to Via4 space in an array (um)
+Vn_c1 = 0.05        # Metal2 to Metal4 endcap enclosure of the via above (um)
+TV1_a = 0.42        # TopVia1 width (um)
+TV1_b = 0.42        # TopVia1 space (um)
+TV1_c = 0.1         # Metal5 enclosure of TopVia1 (um)
+TV1_d = 0.42        # TopMetal1 enclosure of TopVia1 (um)
+TM1_a = 1.64        # TopMetal1 width (um)
+TM1_b = 1.64        # TopMetal1 space (um)
+TV2_a = 0.9         # TopVia2 width (um)
+TV2_b = 1.06        # TopVia2 space (um)
+TV2_c = 0.5         # TopMetal1 enclosure of TopVia2 (um)
+TV2_d = 0.5         # TopMetal2 enclosure of TopVia2 (um)
+TM2_a = 2.0         # TopMetal2 width (um)
+TM2_b = 2.0         # TopMetal2 space (um)
+pSD_c1 = 0.03       # pSD enclosure of P+Activ in PWell (um)
+NW_c = 0.31         # NWell enclosure of P+Activ (um)
+Mim_a = 1.14        # MIM width (um)
+Mim_c = 0.6         # Metal5 enclosure of MIM (um)
+Mim_f = 1.3         # MIM area of one device, least (um2)
+Mim_g = 5625.0      # MIM area of one device, most (um2)
+Mim_gR = 174800.0   # MIM area of the chip, most (um2)
+GFil_i = 400.0      # side of a GatPoly nofill area, most (um)
+
 # Limits of the kit's models, PCells and DRC deck (um, um2, ohm)
 MOS_LENGTH_MIN = 0.13
 MOS_LENGTH_MAX = 10.0
@@ -14,9 +49,10 @@ MOS_FINGER_MIN = 0.15
 MOS_FINGER_MAX = 10.0
 MOS_FINGERS_MAX = 128
 MOS_VDS_MAX = 1.5
-MIM_SIDE_MIN = 1.14
-MIM_AREA_MAX = 5625.0
-MIM_TOTAL_AREA_MAX = 174800.0
+MIM_SIDE_MIN = Mim_a
+MIM_AREA_MIN = Mim_f
+MIM_AREA_MAX = Mim_g
+MIM_TOTAL_AREA_MAX = Mim_gR
 MIM_DENSITY_FF_UM2 = 1.5
 RESISTOR_LIMITS = {
     "rppd": {"width_min": 0.5, "length_min": 0.5, "sheet": 260.0, "width_bias": 0.012, "head": 35.0},
@@ -26,19 +62,24 @@ RESISTOR_SIZE_MAX = 1000.0
 
 # Cut rules: size, spacing, enclosure by the metal below and above (um)
 VIAS = {
-    "Cont": (0.16, 0.18, 0.07, 0.05),
-    "Via1": (0.19, 0.29, 0.05, 0.05),
-    "Via2": (0.19, 0.29, 0.05, 0.05),
-    "Via3": (0.19, 0.29, 0.05, 0.05),
-    "Via4": (0.19, 0.29, 0.05, 0.05),
-    "TopVia1": (0.42, 0.42, 0.1, 0.42),
-    "TopVia2": (0.9, 1.06, 0.5, 0.5),
+    "Cont": (Cnt_a, Cnt_b, Cnt_c, M1_c1),
+    "Via1": (V1_a, V1_b1, V1_c1, Mn_c1),
+    "Via2": (Vn_a, Vn_b1, Vn_c1, Mn_c1),
+    "Via3": (Vn_a, Vn_b1, Vn_c1, Mn_c1),
+    "Via4": (Vn_a, Vn_b1, Vn_c1, Mn_c1),
+    "TopVia1": (TV1_a, TV1_b, TV1_c, TV1_d),
+    "TopVia2": (TV2_a, TV2_b, TV2_c, TV2_d),
 }
+
+# MOS PCell geometry: stripes and gates repeat every gate length plus MOS_PITCH_EXTRA (um)
+MOS_STRIPE_OFFSET = 0.07
+MOS_STRIPE_WIDTH = 0.16
+MOS_GATE_OFFSET = 0.34
+MOS_PITCH_EXTRA = 0.38
 
 # The gain cell's layout keeps its Via1 strap pads this far inside each finger's ends, and
 # joins the gates of a device with one contacted poly bar across all of its fingers
 STRAP_INSET = 0.45
-MOS_PITCH = 0.51
 
 
 def least_cut_box(via):
@@ -52,10 +93,15 @@ def least_strapped_finger():
     return 2 * STRAP_INSET + 2 * least_cut_box("Via1")
 
 
+def mos_pitch(length):
+    """Finger pitch (um) of the kit's MOS PCells at a gate length."""
+    return length + MOS_PITCH_EXTRA
+
+
 def least_barred_fingers(length):
     """Fewest fingers whose gate bar, across them at the given length (um), holds a contact."""
     fingers = 1
-    while (fingers - 1) * MOS_PITCH + length < least_cut_box("Cont") - 1e-9:
+    while (fingers - 1) * mos_pitch(length) + length < least_cut_box("Cont") - 1e-9:
         fingers += 1
     return fingers
 
@@ -100,7 +146,6 @@ LAYERS = {
 PURPOSES = {"drawing": 0, "pin": 2, "block": 21, "nofill": 23, "text": 25}
 NOFILL_LAYERS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 SPIRAL_METALS = ("TopMetal1", "TopVia2", "TopMetal2")
-GATPOLY_NOFILL_SIDE_MAX = 400.0
 
 
 def layer(name, purpose="drawing"):

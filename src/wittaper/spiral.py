@@ -9,7 +9,7 @@ from .draw import GRID, VIAS, Canvas, new_layout, snap, snap_up, units
 
 ROOT2 = math.sqrt(2.0)
 TV2_SIZE, TV2_SPACE, TV2_ENCLOSURE, _ = VIAS["TopVia2"]
-TM1_SPACE = 1.64
+TM1_SPACE = kit.TM1_b
 MARGIN = 10.0
 LEAD_OUTSIDE = 4.0
 
@@ -227,7 +227,7 @@ def draw(canvas, spiral):
     # Leave GatPoly nofill out of markings wider than 400 um, where the kit's rule GFil.i refuses it.
     marking = db.Region(octagon(db, shape.marking)).transformed(scale)
     layers = [("IND", "drawing"), ("PWell", "block")] + [(name, "nofill") for name in kit.NOFILL_LAYERS]
-    if 2 * shape.marking * GRID > kit.GATPOLY_NOFILL_SIDE_MAX:
+    if 2 * shape.marking * GRID > kit.GFil_i:
         layers.remove(("GatPoly", "nofill"))
     for name, purpose in layers:
         canvas.cell.shapes(canvas.layer(name, purpose)).insert(marking)
