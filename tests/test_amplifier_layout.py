@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from wittaper import amplifier_layout, amplifier_netlist, bias, bias_layout, description, inductance, lef, reader, views
+from wittaper import amplifier_layout, amplifier_netlist, bias, bias_layout, description, inductance, kit, lef, reader, views
 from wittaper.description import SEGMENTS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -180,6 +180,21 @@ def test_damper_as_wide_as_two_plates(design, width, fits):
     else:
         with pytest.raises(amplifier_layout.AssemblyError, match="wider than the two plates"):
             amplifier_layout.plan(changed, bias.subcircuit(changed.bias), bias.NAME)
+
+
+def test_termination_return_keeps_its_cuts_apart():
+    import klayout.db as db
+
+    plan, _, top = build(reader.read_amplifier(CASES / "termination_cuts.toml"))
+    layout = plan.layout
+    cuts = db.Region(top.cell.begin_shapes_rec(layout.layer(*kit.layer("TopVia1")))).merged()
+    size = round(kit.TV1_a / layout.dbu)
+    odd = [polygon for polygon in cuts.each() if not polygon.is_box() or polygon.bbox().width() != size
+           or polygon.bbox().height() != size]
+    close = cuts.space_check(round(kit.TV1_b / layout.dbu)).count()
+    print(f"{cuts.count()} TopVia1 cuts, {len(odd)} not {kit.TV1_a} um squares, {close} pairs under {kit.TV1_b} um")
+    assert cuts.count() > 0
+    assert not odd and close == 0
 
 
 # Joints report

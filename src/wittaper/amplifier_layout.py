@@ -384,7 +384,7 @@ def unit_cell(plan_, name, index, gain_cells):
         start, end = pads[first, "LB"], pads[second, "LA"]
         height = placed[first].item.width
         band_y = (start[1] + start[3]) / 2
-        canvas.rect("TopMetal2", start[0], band_y - height / 2, end[2], band_y + height / 2)
+        canvas.rect("TopMetal2", min(start[0], -STUB_WIDTH / 2), band_y - height / 2, end[2], band_y + height / 2)
 
     # Place the gain cell
     gx, gy = plan_.gain_x[cell.gain.name], plan_.gain_y
@@ -635,7 +635,7 @@ def draw(plan_, unit_names):
     _text(top, "TopMetal2", "gend", gate_end, 0.0)
     sink = _termination(top, amplifier.termination.gate, gate_end, 0.0, -STACK / 2 - 1.7, "TopMetal1")
     _, bus_top = parts["bus"]
-    _vertical(top, ("Metal5", "TopMetal1"), (sink[0], bus_top - 1.0, sink[2], sink[3]))
+    _vertical(top, ("Metal5", "TopMetal1"), (sink[0], bus_top - 1.0, sink[2], sink[3]), fill_top=sink[1])
 
     # Draw the output lead and drain termination
     width = last["drain_right"].item.width
@@ -666,12 +666,14 @@ def draw(plan_, unit_names):
     return top
 
 
-def _vertical(canvas, metals, box):
-    """Stacked metals over one box with TopVia1 groups between Metal5 and TopMetal1."""
+def _vertical(canvas, metals, box, fill_top=None):
+    """Stacked metals over one box with TopVia1 groups between Metal5 and TopMetal1, up to fill_top where
+    a stack with cuts of its own ends the box."""
     for metal in metals:
         canvas.rect(metal, *box)
     if "Metal5" in metals and "TopMetal1" in metals:
-        _fill(canvas, "TopVia1", box)
+        x1, y1, x2, y2 = box
+        _fill(canvas, "TopVia1", (x1, y1, x2, y2 if fill_top is None else fill_top))
 
 
 def _bottom(top, plan_):
