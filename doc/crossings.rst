@@ -45,6 +45,8 @@ The amplifier's shortest bench is the sp bench, run on the extracted netlist of 
 
     PYTHONPATH=src .venv/bin/python -m wittaper.studies crossings
 
+The figures below are from that run at commit 47cb546, on the sp bench's grid of 32 points an octave.
+
 .. list-table::
    :header-rows: 1
 
@@ -58,30 +60,30 @@ The amplifier's shortest bench is the sp bench, run on the extracted netlist of 
    * - slow_cold
      - ss, 1.08 V, -40 C, wcs
      - 8.40
-     - 15.83
-     - -22.94 / -20.69
+     - 15.84
+     - -22.83 / -20.65
      - 19.29
-     - 1.70
+     - 1.67
    * - fast_hot_low
      - ff, 1.08 V, 125 C, bcs
      - 7.54
-     - 14.66
-     - -17.89 / -22.89
+     - 14.67
+     - -17.89 / -22.87
      - 21.49
-     - 1.72
+     - 1.69
    * - slow_hot_fast_passives
      - ss, 1.08 V, 125 C, bcs
      - 6.69
-     - 14.76
-     - -17.63 / -22.49
+     - 14.75
+     - -17.61 / -22.48
      - 20.10
-     - 1.74
+     - 1.71
    * - fast_cold_slow_passives
      - ff, 1.32 V, -40 C, wcs
      - 9.81
-     - 15.97
-     - -23.40 / -20.15
+     - 16.00
+     - -23.24 / -20.09
      - 27.73
-     - 1.68
+     - 1.66
 
 Every binding row holds at every crossing. The gain is lowest at slow_hot_fast_passives, 0.69 dB above its limit, and S11 is highest there too, 7.6 dB inside its limit.

@@ -37,15 +37,15 @@ Plan review
    * - With the local bypass capacitor directly on the common-gate gate, its wiring leaves the gate inductive near 40 GHz, and a wide cell shows negative drain conductance.
      - high
      - 10 to 30 ohm of rppd sits in series between the bypass capacitor and the common-gate gate. The description refuses a damper outside that range.
-     - tests/test_description.py (damper just past each limit), tests/test_gain_cell_stability.py at fast_cold, the search's ngspice screen at fast_cold with the wiring inductance (tests/test_search.py, three of the widest cells with this case's wiring, mu 2.30), and the stability row on the extracted amplifier, mu at least 1.69 at every corner and 1.59 with the wiring (doc/postlayout.rst).
+     - tests/test_description.py (damper just past each limit), tests/test_gain_cell_stability.py at fast_cold, the search's ngspice screen at fast_cold with the wiring inductance (tests/test_search.py, three of the widest cells with this case's wiring, mu 2.30), and the stability row on the extracted amplifier, mu at least 1.66 at every corner and 1.58 with the wiring (doc/postlayout.rst).
    * - Two 100 pF arrays and a 100 pF VDD array exceed the kit's total MIM area of 174,800 um2.
      - high
      - Reading a description checks each MIM device against 5,625 um2 and all MIM against 174,800 um2.
      - tests/test_description.py (cases just past each limit) and signoff drc on each cell.
    * - The VDD bond wire and its decoupling resonate near 0.5 GHz in series with the drain termination and put a 1.35 dB bump into S21.
      - medium
-     - At least 60 pF of VDD decoupling, damped by a second array behind a few ohms of rppd, carried in the model. The sp bench uses 20 points a decade or more.
-     - The sp bench runs 20 points a decade with 1 nH and 0.5 ohm on VDD and IBIAS. On the starting design's schematic output_match holds at every corner (at most -23.2 dB). gain_ripple (2.2 to 3.0 dB) and group_delay_spread (92 to 124 ps) stay unmet, mostly from the lines' loss across the band, and are printed by every signoff run.
+     - At least 60 pF of VDD decoupling, damped by a second array behind a few ohms of rppd, carried in the model. The sp bench resolves the resonance, on 32 points an octave since the grid finding of the review of the changes after the first signed-off amplifier.
+     - The sp bench runs with 1 nH and 0.5 ohm on VDD and IBIAS. On the starting design's schematic, at the 20 points a decade of that run, output_match holds at every corner (at most -23.2 dB). gain_ripple (2.2 to 3.0 dB) and group_delay_spread (92 to 124 ps) stay unmet, mostly from the lines' loss across the band, and are printed by every signoff run.
    * - A via missing inside a spiral passes LVS, one via missing from a tap array leaves the net connected, and at one turn every turns exponent gives the same inductance.
      - medium
      - drain_via_removed omits every via of one drain tap outside any IND marking. The inductance test uses three and four turns. crossover_via_removed is caught by the project's own continuity check.
@@ -127,7 +127,7 @@ The bias cell, the cell model, the joints, the floorplan, the extraction and the
    * - The stubs from the lines to each gain cell (0.12 nH and 0.17 nH), the bypass loops, the VDD rail and the drain termination's return to VDD (0.23 to 0.38 nH over about 305 um) are in no signed-off netlist. Together they move S22 and the ripple and lower mu.
      - medium
      - The wiring study adds all of them, the return as 0.3 nH, to a bench copy of the extracted netlist at all three corners, and doc/postlayout.rst states the shortfall beside the signed-off figures. The gain cells were not moved to the taps.
-     - ``python -m wittaper.studies wiring`` and tests/test_studies.py. With the wiring, S22 rises from -22.4 to -14.5 dB at worst and mu falls from 1.69 to 1.59; every binding row holds.
+     - ``python -m wittaper.studies wiring`` and tests/test_studies.py. With the wiring, S22 rises from -22.3 to -14.5 dB at worst and mu falls from 1.66 to 1.58; every binding row holds.
    * - A drain-ring taper moves the drain taps away from the gate taps, so fixed stub and joint lengths would be wrong.
      - low
      - None needed: the search measures every trial's joints, stubs and area on the floorplan that the generator would draw, and its screen gives each cell its own stubs.
@@ -146,3 +146,21 @@ The bias cell, the cell model, the joints, the floorplan, the extraction and the
      - tests/test_bias.py, density at every corner.
 
 Found sound by the same review: the bias cell's DC point and loop stability (phase margin about 90 degrees), the rppd values of the level shift and the terminations at every corner, the power budget, the amplifier at the corner crossings, the common-gate damping with a 0.3 nH loop, the CI budget and the joints' lj values.
+
+Review of the changes after the first signed-off amplifier
+----------------------------------------------------------
+
+The first amplifier was signed off on an sp grid of 20 points a decade. One reviewer who had no part in the changes that followed read the requirements and the changed plan, and worked the cases with copies of the signed-off decks and the extracted netlist. The plan's review record gives the whole review, and its finding on the sp grid is copied below with what covers it here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Doubling the grid hides mu's band-edge error, and no log grid from 0.1 GHz holds 5 and 40 GHz. On the fast_cold extracted deck mu_min reads 1.6856 at 100, 200 and 400 points a decade and 1.6703 at 800, because mu falls toward 40 GHz and is read at 39.81 GHz.
+     - low
+     - An octave grid through 5 GHz and 40 GHz with 31 points an octave or more, and band-edge figures taken at the edge itself. The sp bench runs 32 points an octave from 5 GHz / 2^6 to 40 GHz, the coarsest grid on which every figure converged, and its post script refuses a coarser grid. At a band edge that is no grid point, each figure is interpolated in log frequency.
+     - tests/test_spbench.py: test_doubling_the_points_moves_no_figure (32 against 64 points an octave on the extracted amplifier at every corner, largest move 0.24 ps of group-delay spread at fast_cold) and test_figures_against_a_dense_second_simulation (a deck of its own at 1000 points a decade). tests/test_figures.py: test_mu_min_reads_40_ghz_itself_on_a_decade_grid (the same mu at 100, 200, 400 and 800 points a decade), test_mu_min_reads_0_1_ghz_itself, test_largest_match_reads_both_band_edges, test_ripple_in_both_orders, test_group_delay_reads_both_band_edges and test_grid_too_coarse_or_too_short_fails. mu_min at fast_cold is now 1.6606, read at 40 GHz itself (Post-layout figures).

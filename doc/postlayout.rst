@@ -6,7 +6,7 @@ The amplifier is signed off on the project's extracted netlist of the laid-out b
 Schematic and extracted netlist
 -------------------------------
 
-Both columns were printed by ``spbench.run`` on build/netlists/dist_amp.spice and build/pex/dist_amp.spice after ``make views pex``, and the extracted figures are also those of signoff's run (build/signoff/dist_amp/spec/table.md). Both netlists carry the drawn joints.
+Both columns were printed by ``spbench.run`` on build/netlists/dist_amp.spice and build/pex/dist_amp.spice after ``make views pex`` at commit 47cb546, on the sp bench's grid of 32 points an octave (Benches, section "S-parameter bench"). The extracted figures are also those of ``signoff run signoff/dist_amp.toml`` on the same build, which ended in SIGNOFF PASS (build/signoff/dist_amp/spec/table.md). Both netlists carry the drawn joints.
 
 .. list-table::
    :header-rows: 1
@@ -23,18 +23,18 @@ Both columns were printed by ``spbench.run`` on build/netlists/dist_amp.spice an
      - 11.23 / 9.91
    * - bandwidth (GHz)
      - 10 or more
-     - 14.56 / 15.59
-     - 14.38 / 15.21
-     - 14.56 / 15.64
+     - 14.65 / 15.59
+     - 14.46 / 15.22
+     - 14.65 / 15.64
    * - input_match (dB)
      - -10 or less
-     - -12.81 / -20.36
-     - -13.16 / -21.41
-     - -12.37 / -19.16
+     - -12.79 / -20.33
+     - -13.15 / -21.30
+     - -12.35 / -19.15
    * - output_match (dB)
      - -10 or less
-     - -17.50 / -23.61
-     - -18.93 / -22.40
+     - -17.50 / -23.32
+     - -18.92 / -22.35
      - -16.22 / -24.01
    * - dc_power (mW)
      - 30 or less
@@ -43,19 +43,21 @@ Both columns were printed by ``spbench.run`` on build/netlists/dist_amp.spice an
      - 27.80 / 27.80
    * - stability (mu)
      - above 1
-     - 2.74 / 1.70
-     - 2.82 / 1.74
-     - 2.69 / 1.69
+     - 2.73 / 1.68
+     - 2.80 / 1.70
+     - 2.67 / 1.66
    * - gain_ripple (dB), stretch
      - 1 or less
-     - 1.85 / 1.28
+     - 1.86 / 1.28
      - 1.76 / 1.46
-     - 2.38 / 1.25
+     - 2.39 / 1.26
    * - group_delay_spread (ps), stretch
      - 10 or less
-     - 97.5 / 97.3
-     - 73.8 / 71.3
-     - 100.5 / 105.1
+     - 106.7 / 106.6
+     - 83.4 / 84.1
+     - 131.9 / 130.8
+
+The grid moved mu and the group-delay spread most. The sp bench used to run 20 points a decade from 0.1 GHz to 45 GHz. On that grid mu at fast_cold was read at 39.81 GHz, the last point below 40 GHz, and came out 1.6856 where it is 1.6606 at 40 GHz itself. The VDD resonance near 0.5 GHz fell between points, so the spread read 71.3 to 105.1 ps where it is 84.1 to 130.8 ps, and the largest S22 at tt read -23.61 dB where it is -23.32 dB. These earlier figures are from ``signoff run signoff/dist_amp.toml --only spec`` on the same build with benches/sp.sp and src/wittaper/figures.py of commit 9002cb0.
 
 Over the 30 mismatch samples at tt, S21 at 5 GHz of the extracted netlist runs from 8.43 dB to 9.03 dB. signoff also prints the noise figure (at most 5.35 dB, slow_hot), the output P1dB (at least 3.51 dBm) and the OIP3 (at least 13.84 dBm) of the extracted netlist, and the block's area, 1363.3 by 774.4 um or 1.056 mm2, which misses the 0.8 mm2 stretch row.
 
@@ -64,7 +66,7 @@ The extracted netlist loses about 1.3 dB at 5 GHz against the schematic. It carr
 What the extracted netlist leaves out
 -------------------------------------
 
-Each gain cell reaches its lines through TopMetal2 stubs 6 um wide, about 150 um to each line, about 0.12 nH each. No netlist carries them, because the schematic joins the gain cell's G and D to the line taps directly. Neither does any netlist carry the common-gate bypass loops, the VDD rail to each cell or the drain termination's return to the decoupling. The wiring study adds them as ideal inductors in a bench copy of the extracted netlist: the stubs from the floorplan, 0.15 nH in each bypass loop, 0.05 nH of rail to each cell and 0.3 nH of termination return. It was run with ``PYTHONPATH=src .venv/bin/python -m wittaper.studies wiring``:
+Each gain cell reaches its lines through TopMetal2 stubs 6 um wide, about 150 um to each line, about 0.12 nH each. No netlist carries them, because the schematic joins the gain cell's G and D to the line taps directly. Neither does any netlist carry the common-gate bypass loops, the VDD rail to each cell or the drain termination's return to the decoupling. The wiring study adds them as ideal inductors in a bench copy of the extracted netlist: the stubs from the floorplan, 0.15 nH in each bypass loop, 0.05 nH of rail to each cell and 0.3 nH of termination return. It was run with ``PYTHONPATH=src .venv/bin/python -m wittaper.studies wiring`` on the build above:
 
 .. list-table::
    :header-rows: 1
@@ -76,25 +78,25 @@ Each gain cell reaches its lines through TopMetal2 stubs 6 um wide, about 150 um
      - bandwidth (GHz) without / with
      - ripple (dB) without / with
    * - tt
-     - 1.70 / 1.59
+     - 1.68 / 1.58
      - 8.71 / 9.01
-     - -23.61 / -15.34
-     - 15.59 / 17.97
+     - -23.32 / -15.34
+     - 15.59 / 18.14
      - 1.28 / 1.07
    * - slow_hot
-     - 1.74 / 1.59
+     - 1.70 / 1.58
      - 6.58 / 6.86
-     - -22.40 / -16.25
-     - 15.21 / 17.55
+     - -22.35 / -16.25
+     - 15.22 / 17.55
      - 1.46 / 1.08
    * - fast_cold
-     - 1.69 / 1.59
+     - 1.66 / 1.58
      - 9.91 / 10.23
      - -24.01 / -14.51
-     - 15.64 / 18.00
-     - 1.25 / 1.59
+     - 15.64 / 18.18
+     - 1.26 / 1.59
 
-The wiring raises S21 by about 0.3 dB and the bandwidth by about 2.3 GHz, raises S22 by up to 9.5 dB (the termination's return), and lowers mu to 1.59. Every binding row still holds, so leaving the wiring out of the signed-off netlist hides no failure, but S22 holds 4.5 dB inside its limit rather than 12 dB.
+The wiring raises S21 by about 0.3 dB and the bandwidth by about 2.5 GHz, raises S22 by up to 9.5 dB (the termination's return), and lowers mu to 1.58. Every binding row still holds, so leaving the wiring out of the signed-off netlist hides no failure, but S22 holds 4.5 dB inside its limit rather than 12 dB.
 
 Model beside the extracted netlist
 ----------------------------------
@@ -104,7 +106,7 @@ The search's model, with the floorplan's joints, stubs and their capacitance, pr
 Ripple and group delay
 ----------------------
 
-The stretch rows of gain ripple (1 dB) and group-delay spread (10 ps) are not met. Their causes were separated on the schematic with the drawn joints, by running the sp bench as drawn, with each gate bias resistor 20 times longer, with the VDD bond wire shorted in a copy of the bench, and with both. The longer resistor moves the coupling capacitor's high-pass corner from about 5 MHz to about 0.3 MHz, and the shorted bond wire removes the VDD resonance near 0.5 GHz. The figures were printed by ``PYTHONPATH=src .venv/bin/python -m wittaper.studies delay``.
+The stretch rows of gain ripple (1 dB) and group-delay spread (10 ps) are not met. Their causes were separated on the schematic with the drawn joints, by running the sp bench as drawn, with each gate bias resistor 20 times longer, with the VDD bond wire shorted in a copy of the bench, and with both. The longer resistor moves the coupling capacitor's high-pass corner from about 5 MHz to about 0.3 MHz, and the shorted bond wire removes the VDD resonance near 0.5 GHz. The figures were printed by ``PYTHONPATH=src .venv/bin/python -m wittaper.studies delay`` at commit 47cb546.
 
 .. list-table:: Ripple (dB) and group-delay spread (ps) from 0.1 GHz to 10 GHz, schematic
    :header-rows: 1
@@ -115,19 +117,19 @@ The stretch rows of gain ripple (1 dB) and group-delay spread (10 ps) are not me
      - Ideal VDD
      - Both
    * - tt
-     - 1.85 / 97.5
-     - 1.80 / 97.4
-     - 1.87 / 64.2
-     - 1.81 / 20.9
+     - 1.86 / 106.7
+     - 1.80 / 107.0
+     - 1.88 / 72.4
+     - 1.81 / 21.0
    * - slow_hot
-     - 1.76 / 73.8
-     - 1.78 / 73.6
-     - 1.77 / 57.5
+     - 1.76 / 83.4
+     - 1.78 / 83.3
+     - 1.77 / 64.9
      - 1.79 / 16.2
    * - fast_cold
-     - 2.38 / 100.5
-     - 2.30 / 100.7
-     - 2.40 / 80.4
-     - 2.32 / 25.9
+     - 2.39 / 131.9
+     - 2.31 / 132.9
+     - 2.41 / 90.7
+     - 2.33 / 26.0
 
 Neither change alone narrows the spread much, because each leaves the other's delay peak at the bottom of the band. Together they bring it to 16 to 26 ps, which still misses 10 ps. S21 and mu move by less than 0.05 dB and 0.05. The ripple does not move with either, because it comes from the lines: S21 falls across the band without line shaping. Both rows therefore need shaped lines as well as a lower high-pass corner and a quieter supply, and they stay in signoff/pending with the extracted figures.
