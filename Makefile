@@ -2,16 +2,18 @@
 
 VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
-CONFIGS := signoff/dist_amp.toml signoff/ring_vco.toml
+CONFIGS := signoff/dist_amp.toml signoff/ring_vco.toml signoff/edge_cases.toml
 CELLS := designs/gain_cells.toml
 SPIRALS := designs/spirals.toml
 AMPLIFIER := designs/dist_amp.toml
 OSCILLATOR := designs/ring_vco.toml
+EDGE_CELLS := tests/cases/edge/edge_gain_cells.toml
+EDGE_AMPLIFIERS := tests/cases/edge/edge_one.toml tests/cases/edge/edge_many.toml tests/cases/edge/edge_large.toml
 
 # Views build with plain python3 where there is no venv, as in signoff's fault copies
 ANY_PYTHON = $$(test -x $(VENV_PYTHON) && echo $(VENV_PYTHON) || echo python3)
 
-.PHONY: amplifier check install size views pex test signoff pending
+.PHONY: amplifier check install size views pex edge test signoff pending
 
 amplifier: install size views pex
 
@@ -32,13 +34,23 @@ views:
 pex: views
 	PYTHONPATH=src $(ANY_PYTHON) -m wittaper pex $(SPIRALS) $(AMPLIFIER)
 
+# Each edge amplifier writes a bias_cell of its own, so each is generated alone, into build/edge
+edge:
+	PYTHONPATH=src $(ANY_PYTHON) -m wittaper generate $(EDGE_CELLS) --out build/edge
+	@for design in $(EDGE_AMPLIFIERS); do \
+	  echo "PYTHONPATH=src $(ANY_PYTHON) -m wittaper generate $$design --out build/edge"; \
+	  PYTHONPATH=src $(ANY_PYTHON) -m wittaper generate $$design --out build/edge || exit 1; \
+	done
+	PYTHONPATH=src $(ANY_PYTHON) -m wittaper pex $(EDGE_AMPLIFIERS) --out build/edge
+	PYTHONPATH=src $(ANY_PYTHON) -m wittaper continuity $(patsubst tests/cases/edge/%.toml,build/edge/gds/%.gds,$(EDGE_AMPLIFIERS))
+
 test: install views pex
 	PYTHONPATH=src $(VENV_PYTHON) -m pytest -v -s -r xX
 	PYTHONPATH=src $(VENV_PYTHON) -m wittaper headroom $(CELLS)
 	PYTHONPATH=src $(VENV_PYTHON) -m wittaper continuity build/gds/spiral_*.gds build/gds/dist_amp.gds
 
 # signoff runs each bench's post script as python3, which must be the venv's to import scikit-rf
-signoff: views pex
+signoff: views pex edge
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=1; \
