@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from wittaper import inductance, reader, search, studies
+from wittaper import description, reader, search, studies
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).parent / "cases" / "studies" / "extracted_two_cells.spice"
@@ -75,7 +75,7 @@ def test_long_bias_resistors_scale_only_the_bias_resistors(two_cells):
 
 def test_a_bias_resistor_past_the_kit_size_fails(two_cells):
     longest = max(cell.gain.bias_resistor.length for cell in two_cells.cells)
-    with pytest.raises(studies.inductance.DescriptionError, match="bias_resistor.length") as caught:
+    with pytest.raises(description.DescriptionError, match="bias_resistor.length") as caught:
         studies.with_long_bias_resistors(two_cells, scale=1001 / longest)
     print(f"refused: {caught.value}")
 
