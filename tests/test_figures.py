@@ -200,6 +200,17 @@ def test_group_delay_reads_both_band_edges(slope):
     assert spread == pytest.approx(abs(slope) * math.log(100), abs=0.01e-12)
 
 
+@pytest.mark.parametrize("frequency", [[0.11e9, 1e9, 10e9], [0.1e9, 1e9, 9.9e9]], ids=["low", "high"])
+def test_edge_values_short_of_the_band_fail(frequency):
+    with pytest.raises(figures.FigureError, match="do not reach both ends of the 0.1 to 10 GHz band"):
+        figures.at_edges(frequency, [1.0, 2.0, 3.0], figures.FLAT_BAND)
+
+
+def test_edge_values_on_the_band_ends_are_taken_as_they_are():
+    where, values = figures.at_edges([0.05e9, 0.1e9, 1e9, 10e9, 20e9], [9.0, 1.0, 2.0, 3.0, 9.0], figures.FLAT_BAND)
+    assert list(where) == [0.1e9, 1e9, 10e9] and list(values) == [1.0, 2.0, 3.0]
+
+
 def test_group_delay_without_a_point_below_the_band_fails():
     # A grid that starts at 0.1 GHz has no pair of points around it
     frequency = decade_grid(100)

@@ -33,6 +33,7 @@ PHASE_STEP_MAX = 0.9 * math.pi
 CONVERGENCE = {"s21_db": (0.05, "dB"), "bw_ghz": (0.5, "%"), "s11_max_db": (0.05, "dB"), "s22_max_db": (0.05, "dB"),
                "mu_min": (0.5, "%"), "ripple_db": (0.05, "dB"), "gd_spread_ps": (1.0, "ps")}
 
+
 class FigureError(ValueError):
     """A result that cannot give a figure: missing, garbled, too coarse or too short."""
 
