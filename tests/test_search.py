@@ -1,19 +1,63 @@
 # Search tests
 
 import math
+import os
+import sqlite3
+import subprocess
+import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
-from wittaper import corners, reader, search, spbench, spice
+from wittaper import corners, figures, predict, reader, search, spbench, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "search"
 SPEC = ROOT / "designs" / "spec.toml"
+LIMITS = ROOT / "signoff" / "dist_amp.limits.toml"
 
 
 def rows():
-    return search.read_rows(ROOT / "signoff" / "dist_amp.limits.toml")
+    return search.read_rows(LIMITS)
+
+
+def fast_cold():
+    return next(item for item in corners.read_corners() if item.name == "fast_cold")
+
+
+def python(*arguments, **options):
+    """Run a Python module or script of the project in its own process, as a user would."""
+    environment = {**os.environ, "PYTHONPATH": str(ROOT / "src")}
+    return subprocess.run([sys.executable, *arguments], cwd=ROOT, env=environment, capture_output=True, text=True,
+                          **options)
+
+
+def edited(tmp_path, source, old, new, name="spec.toml"):
+    """A copy of a case file with one line replaced, written beside the test."""
+    text = Path(source).read_text()
+    assert old in text, f"{source} has no line {old!r} to replace"
+    path = tmp_path / name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def finished_params(folder):
+    """Values of the finished trials of a study file, in trial order."""
+    with sqlite3.connect(folder / search.STUDY_FILE) as connection:
+        found = connection.execute(
+            "SELECT trials.number, trial_params.param_name, trial_params.param_value FROM trials "
+            "JOIN trial_params ON trial_params.trial_id = trials.trial_id "
+            "WHERE trials.state IN ('COMPLETE', 'PRUNED') ORDER BY trials.number, trial_params.param_name").fetchall()
+    by_trial = {}
+    for number, name, value in found:
+        by_trial.setdefault(number, []).append((name, value))
+    return [by_trial[number] for number in sorted(by_trial)]
+
+
+def states(folder):
+    with sqlite3.connect(folder / search.STUDY_FILE) as connection:
+        return [state for (state,) in connection.execute("SELECT state FROM trials ORDER BY number")]
 
 
 # Settings and rows
@@ -40,15 +84,93 @@ def test_garbled_settings_fail(tmp_path, text, message):
 
 
 def test_missing_settings_fail(tmp_path):
-    with pytest.raises(search.SearchError, match="no such file"):
+    with pytest.raises(search.SearchError, match="missing.toml: no such file"):
         search.read_settings(tmp_path / "missing.toml")
+
+
+@pytest.mark.parametrize("old, new, field", [
+    ('design = "build', 'desing = "build', "desing"),
+    ("trials = 20", "trails = 20", "study.trails"),
+    ("gain = 0.5\nbandwidth = 0.0", "gain_db = 0.5\ngain = 0.5\nbandwidth = 0.0", "margin.gain_db"),
+    ("[cost]\n", "[cost]\nnoise = 1.0\n", "cost.noise"),
+    ("rail_nh = 0.05", "rail_nh = 0.05\ncorners = \"tt\"", "screen.corners"),
+])
+def test_unknown_key_fails(tmp_path, old, new, field):
+    path = edited(tmp_path, CASES / "short.toml", old, new)
+    with pytest.raises(search.SearchError) as caught:
+        search.read_settings(path)
+    print(f"search: {caught.value}")
+    assert str(caught.value).startswith(f"{path}: {field}: unknown key")
+
+
+@pytest.mark.parametrize("old, new, field", [
+    ('corner = "fast_cold"', 'corner = "fast_hot"', "screen.corner"),
+    ("trials = 20", "trials = 0", "study.trials"),
+    ("accept = 2", "accept = 0", "study.accept"),
+    ("scale]\ngain = 0.5", "scale]\ngain = 0.0", "scale.gain"),
+    ("rail_nh = 0.05", "rail_nh = -0.05", "screen.rail_nh"),
+    ('limits = "signoff/dist_amp.limits.toml"', 'limits = "signoff/none.limits.toml"', "limits"),
+    ('template = "designs/start.toml"', 'template = "designs/none.toml"', "template"),
+])
+def test_bad_setting_fails_when_read(tmp_path, old, new, field):
+    path = edited(tmp_path, CASES / "short.toml", old, new)
+    with pytest.raises((search.SearchError, corners.CornerError)) as caught:
+        search.read_settings(path)
+    print(f"search: {caught.value}")
+    assert str(path) in str(caught.value) and field in str(caught.value)
 
 
 def test_limits_without_a_binding_row_fail(tmp_path):
     path = tmp_path / "limits.toml"
-    path.write_text('[[spec]]\nname = "gain"\nfigure = "sp.s21_db"\nmin = 6\n')
+    path.write_text('[[spec]]\nname = "gain"\nfigure = "sp.s21_db"\nmin = 6\nunit = "dB"\n')
     with pytest.raises(search.SearchError, match="no binding row bandwidth"):
         search.read_rows(path)
+
+
+@pytest.mark.parametrize("old, new, field", [
+    ('min = 6\nunit = "dB"\nabout = "S21 at 5 GHz, 50 ohm ports"',
+     'min = 6\nunit = "dBm"\nabout = "S21 at 5 GHz, 50 ohm ports"', "spec[0] (gain).unit"),
+    ('min = 10\nunit = "GHz"', 'min = 10000\nunit = "MHz"', "spec[2] (bandwidth).unit"),
+    ('max = 30\nunit = "mW"', 'max = 0.03\nunit = "W"', "spec[5] (dc_power).unit"),
+    ('min = 1.001\n', 'min = 1.001\nunit = "dB"\n', "spec[6] (stability).unit"),
+    ('max = 30\nunit = "mW"', 'unit = "mW"', "spec[5] (dc_power): no min or max"),
+    ('figure = "sp.bw_ghz"', 'figure = "sp.bw_mhz"', "spec[2] (bandwidth).figure"),
+])
+def test_limits_in_another_unit_fail(tmp_path, old, new, field):
+    path = edited(tmp_path, LIMITS, old, new, "dist_amp.limits.toml")
+    with pytest.raises(search.SearchError) as caught:
+        search.read_rows(path)
+    print(f"search: {caught.value}")
+    assert str(caught.value).startswith(f"{path}: {field}")
+
+
+def test_limits_with_a_second_binding_row_fail(tmp_path):
+    text = LIMITS.read_text()
+    path = tmp_path / "dist_amp.limits.toml"
+    path.write_text(text + '\n[[spec]]\nname = "gain"\nfigure = "sp.s21_db"\nmin = 5\nunit = "dB"\n')
+    with pytest.raises(search.SearchError, match=r"\(gain\): a second binding row gain"):
+        search.read_rows(path)
+
+
+@pytest.mark.parametrize("workers", [0, -1])
+def test_no_workers_fail_before_the_study(tmp_path, workers):
+    with pytest.raises(search.SearchError, match="--workers"):
+        search.run(CASES / "short.toml", workers=workers, out=tmp_path / "design.toml", folder=tmp_path / "size")
+    assert not (tmp_path / "size").exists()
+
+
+def test_design_in_a_missing_folder_fails_before_the_study(tmp_path):
+    path = edited(tmp_path, CASES / "short.toml", 'design = "build/size/test_design.toml"',
+                  'design = "build/no_such_folder/test_design.toml"')
+    with pytest.raises(search.SearchError) as caught:
+        search.run(path, folder=tmp_path / "size")
+    print(f"search: {caught.value}")
+    assert str(caught.value).startswith(f"{path}: design: ") and "no_such_folder is not a folder" in str(caught.value)
+    assert not (tmp_path / "size").exists()
+    with pytest.raises(search.SearchError, match="--out: .* is not a folder"):
+        search.run(CASES / "short.toml", out=tmp_path / "missing" / "design.toml", folder=tmp_path / "size")
+    with pytest.raises(search.SearchError, match="--out: .* is a folder"):
+        search.run(CASES / "short.toml", out=tmp_path, folder=tmp_path / "size")
 
 
 @pytest.mark.parametrize("row, value, inside", [
@@ -76,34 +198,60 @@ def test_refusals_name_each_missed_row():
 # Power by hand
 
 def test_power_by_hand():
-    # Five cells of 60 um at 70 uA/um draw 21 mA, the bias cell 16 x 100 uA and the reference 100 uA:
-    # 22.7 mA at 1.32 V is 29.964 mW
+    # Five cells of 60 um at 70 uA/um draw 21 mA, the bias cell 16 x 100 uA and the reference 100 uA,
+    # so 22.7 mA at 1.32 V gives 29.964 mW
     class Flat:
         def density(self, corner, finger):
             return 70e-6
 
-    amplifier = search.reader.read_amplifier(ROOT / "designs" / "start.toml")
-    corner = next(item for item in corners.read_corners() if item.name == "fast_cold")
-    found = search.power(amplifier, corner, Flat())
+    amplifier = reader.read_amplifier(ROOT / "designs" / "start.toml")
+    found = search.power(amplifier, fast_cold(), Flat())
     print(f"search: power {found:.3f} mW against 29.964 mW")
     assert found == pytest.approx(29.964, rel=1e-6, abs=0)
+
+
+# The model's grid
+
+def test_model_figures_are_read_on_the_bench_grid(monkeypatch):
+    seen = []
+
+    class Flat:
+        def density(self, corner, finger):
+            return 70e-6
+
+    def flat_response(frequency, *arguments, **options):
+        seen.append(frequency)
+        ones = numpy.full(len(frequency), 0.1 + 0j)
+        return type("Response", (), {"s11": ones, "s21": ones * 20, "s22": ones})
+
+    monkeypatch.setattr(predict, "response", flat_response)
+    amplifier = reader.read_amplifier(ROOT / "designs" / "start.toml")
+    search.model_figures(amplifier, None, fast_cold(), Flat())
+    grid = seen[0]
+    steps = numpy.diff(numpy.log2(grid))
+    near = grid[(grid > 0.4e9) & (grid < 0.6e9)]
+    print(f"search: model on {len(grid)} points, {1 / steps.max():.1f} an octave, {len(near)} from 0.4 to 0.6 GHz")
+    assert numpy.array_equal(grid, figures.octave_grid())
+    assert grid[0] <= 0.1e9 and grid[-1] == pytest.approx(40e9, rel=1e-12)
+    assert 5e9 in grid and 1 / steps.max() >= 31
+    assert len(near) >= 15
 
 
 # The screen
 
 def test_screen_refuses_an_unstable_amplifier(tmp_path):
-    corner = next(item for item in corners.read_corners() if item.name == "fast_cold")
-    found = spbench.run((CASES / "unstable.spice").read_text(), corner, tmp_path).figures
+    found = spbench.run((CASES / "unstable.spice").read_text(), fast_cold(), tmp_path).figures
     print(f"search: unstable stand-in, mu_min {found['mu_min']:.3f}")
     assert found["mu_min"] < 1
     assert "stability" in " ".join(search.refusals(found, rows()))
 
 
-def test_widest_three_cells_with_the_failing_wiring_of_finding_6(tmp_path):
-    # Finding 6 of the plan's review: three of the widest cells, with the local bypass MIM straight
-    # on the common-gate gate through 100 pH and the damper moved into the DC feed
+def test_widest_three_cells_stay_stable_with_the_bypass_straight_on_the_common_gate_gate(tmp_path):
+    # Put the bypass MIM on the common-gate gate through 100 pH and the damper in the DC feed. In one
+    # cell that leaves the gate inductive and the common-gate drain with a negative conductance near
+    # 40 GHz. Three of the widest cells on the lines must still hold mu above 1.
     settings = search.read_settings(SPEC)
-    template = search.reader.read_amplifier(ROOT / "designs" / "start.toml")
+    template = reader.read_amplifier(ROOT / "designs" / "start.toml")
     values = {"cells": 3, "finger_width": 10.0, "fingers": settings.fingers[1], "taper": 1.0,
               "gate_ring_width": 15.0, "gate_ring_diameter": 80.0, "drain_ring_width": 15.0,
               "drain_ring_diameter": 80.0, "segment_taper": 1.0, "gate_termination_width": 4.0,
@@ -113,8 +261,7 @@ def test_widest_three_cells_with_the_failing_wiring_of_finding_6(tmp_path):
     text = text.replace("XMcg D VDD mid VSS", "XMcg D cggate mid VSS").replace("XRdamp VDD bypass VSS",
                                                                                 "XRdamp VDD cggate VSS")
     text = text.replace("XCbypass bypass VSS", "Lwire cggate bypass 100p\nXCbypass bypass VSS")
-    corner = next(item for item in corners.read_corners() if item.name == "fast_cold")
-    found = spbench.run(text, corner, tmp_path).figures
+    found = spbench.run(text, fast_cold(), tmp_path, name=amplifier.name).figures
     print(f"search: N = 3 of {amplifier.cells[0].gain.device.width:g} um with 100 pH to the bypass MIM and the "
           f"damper in the DC feed, mu_min {found['mu_min']:.3f}, S22 at most {found['s22_max_db']:.2f} dB")
     assert found["mu_min"] > 1
@@ -122,35 +269,60 @@ def test_widest_three_cells_with_the_failing_wiring_of_finding_6(tmp_path):
 
 # Short studies
 
-def test_same_seed_gives_the_same_design(tmp_path):
-    first, second = tmp_path / "first.toml", tmp_path / "second.toml"
-    codes = [search.run(CASES / "short.toml", out=path) for path in (first, second)]
+@pytest.fixture(scope="module")
+def straight(tmp_path_factory):
+    """A short study run straight through: its exit code, design and run folder."""
+    folder = tmp_path_factory.mktemp("straight")
+    code = search.run(CASES / "short.toml", out=folder / "design.toml", folder=folder / "size")
+    return code, folder / "design.toml", folder / "size"
+
+
+def test_same_seed_gives_the_same_design(tmp_path, straight):
+    code, first, _ = straight
+    second = tmp_path / "design.toml"
+    codes = [code, search.run(CASES / "short.toml", out=second, folder=tmp_path / "size")]
     print(f"search: exit codes {codes}")
     assert codes == [0, 0]
     assert first.read_bytes() == second.read_bytes()
     assert first.read_text().startswith("# Generated by `wittaper size")
-    search.reader.read_amplifier(first)
+    reader.read_amplifier(first)
 
 
 def test_two_workers_share_one_study(tmp_path):
-    code = search.run(CASES / "short.toml", workers=2, out=tmp_path / "design.toml",
-                      storage=f"sqlite:///{tmp_path / 'study.db'}")
     import optuna
 
-    trials = optuna.load_study(study_name="dist_amp", storage=f"sqlite:///{tmp_path / 'study.db'}").trials
+    storage = f"sqlite:///{tmp_path / 'shared.db'}"
+    code = search.run(CASES / "short.toml", workers=2, out=tmp_path / "design.toml", storage=storage,
+                      folder=tmp_path / "size")
+    trials = optuna.load_study(study_name="dist_amp", storage=storage).trials
     print(f"search: two workers, exit {code}, {len(trials)} trials")
-    assert code in (0, 1) and len(trials) == 60
-    # Each worker sized its bias cells in a run folder of its own
-    assert all((search.ROOT / "build" / "size" / f"worker{index}").is_dir() for index in range(2))
+    assert code in (0, 1) and len(trials) == 20
+    assert all((tmp_path / "size" / f"worker{index}").is_dir() for index in range(2))
 
 
-def test_impossible_specification_ends_with_its_margins(tmp_path, capsys):
-    code = search.run(CASES / "impossible.toml", out=tmp_path / "design.toml")
+def test_another_amplifier_name_is_screened_by_its_own_name(tmp_path, capsys):
+    code = search.run(CASES / "renamed.toml", out=tmp_path / "design.toml", folder=tmp_path / "size")
+    text = capsys.readouterr().out
+    print(text)
+    assert "failed in ngspice" not in text and "mu_min" in text
+    assert code == 0
+    assert reader.read_amplifier(tmp_path / "design.toml").name == "wide_amp"
+
+
+def test_impossible_specification_writes_its_best_trial_beside_the_study(tmp_path, capsys):
+    folder = tmp_path / "size"
+    code = search.run(CASES / "impossible.toml", out=tmp_path / "design.toml", folder=folder)
     text = capsys.readouterr().out
     print(text)
     assert code == 1
     assert not (tmp_path / "design.toml").exists()
     assert "size:   gain: " in text and "size:   dc_power: " in text
+    refused = folder / search.REFUSED_FILE
+    assert f"wrote the best trial, refused, to {refused}" in text
+    header = [line for line in refused.read_text().splitlines() if line.startswith("#")]
+    assert "which accepted no design" in header[0]
+    assert any(line.startswith("#   gain: ") and "short by" in line for line in header)
+    reader.read_amplifier(refused)
 
 
 def test_trial_that_ngspice_cannot_simulate_is_refused(tmp_path, monkeypatch, capsys):
@@ -158,8 +330,116 @@ def test_trial_that_ngspice_cannot_simulate_is_refused(tmp_path, monkeypatch, ca
         raise spice.SpiceError("ngspice reported: singular matrix")
 
     monkeypatch.setattr(spbench, "run", broken)
-    code = search.run(CASES / "short.toml", out=tmp_path / "design.toml")
+    code = search.run(CASES / "impossible.toml", out=tmp_path / "design.toml", folder=tmp_path / "size")
     text = capsys.readouterr().out
     print(text)
     assert code == 1 and "failed in ngspice, so refused" in text
     assert not (tmp_path / "design.toml").exists()
+    assert "Refused by the screen: failed in ngspice" in (tmp_path / "size" / search.REFUSED_FILE).read_text()
+
+
+# Runs on one study
+
+def test_second_run_on_a_held_study_is_refused(tmp_path):
+    folder = tmp_path / "size"
+    folder.mkdir()
+    held = search.lock(folder)
+    try:
+        with pytest.raises(search.SearchError) as caught:
+            search.run(CASES / "short.toml", out=tmp_path / "design.toml", folder=folder)
+    finally:
+        held.close()
+    print(f"search: {caught.value}")
+    assert str(caught.value).startswith(f"{folder / search.STUDY_FILE}: wittaper size is already running")
+    assert f"process {os.getpid()}" in str(caught.value)
+    assert not (folder / search.STUDY_FILE).exists()
+
+
+def test_study_of_other_settings_is_not_resumed(tmp_path):
+    import optuna
+
+    folder = tmp_path / "size"
+    folder.mkdir()
+    study = optuna.create_study(study_name="dist_amp", storage=f"sqlite:///{folder / search.STUDY_FILE}")
+    study.set_user_attr("settings", "other")
+    study.enqueue_trial({"cells": 3})
+    with pytest.raises(search.SearchError, match="was run with other settings"):
+        search.run(CASES / "short.toml", out=tmp_path / "design.toml", folder=folder)
+
+
+def test_study_resumes_with_more_trials_and_not_with_another_seed(tmp_path):
+    base = search.fingerprint(search.read_settings(CASES / "short.toml"))
+    more = edited(tmp_path, CASES / "short.toml", "trials = 20", "trials = 40", "more.toml")
+    seed = edited(tmp_path, CASES / "short.toml", "seed = 20261222", "seed = 20261223", "seed.toml")
+    margin = edited(tmp_path, CASES / "short.toml", "gain = 0.5\nbandwidth = 0.0", "gain = 0.6\nbandwidth = 0.0",
+                    "margin.toml")
+    found = {path.stem: search.fingerprint(search.read_settings(path)) for path in (more, seed, margin)}
+    print(f"search: settings digests {base} and {found}")
+    assert found["more"] == base
+    assert found["seed"] != base and found["margin"] != base
+
+
+KILLED_RUN = """
+import os, signal, sys
+from wittaper import search
+
+evaluate, calls = search.evaluate, []
+
+
+def evaluate_then_stop(*arguments):
+    calls.append(1)
+    if len(calls) == int(sys.argv[4]):
+        os.kill(os.getpid(), signal.SIGTERM)
+    return evaluate(*arguments)
+
+
+search.evaluate = evaluate_then_stop
+search.run(sys.argv[1], out=sys.argv[2], folder=sys.argv[3])
+"""
+
+
+def test_study_cut_off_by_sigterm_resumes_to_the_same_design(tmp_path, capsys, straight):
+    spec = CASES / "short.toml"
+    code, design, folder = straight
+    resumed = tmp_path / "resumed"
+
+    # Stop a run by SIGTERM in its 13th evaluated trial, after TPE has taken over from the random start
+    killed = python("-c", KILLED_RUN, str(spec), str(tmp_path / "resumed.toml"), str(resumed), "13", timeout=300)
+    print(f"search: killed run exited {killed.returncode}; {killed.stdout[-300:]}{killed.stderr[-300:]}")
+    assert killed.returncode == -15
+    cut = states(resumed)
+    print(f"search: {len(cut)} trials stored when it stopped: {cut.count('RUNNING')} running")
+    assert cut.count("RUNNING") == 1 and cut.count("COMPLETE") + cut.count("PRUNED") >= 12
+
+    # Resume it, and hold it to the run that went straight through
+    again = search.run(spec, out=tmp_path / "resumed.toml", folder=resumed)
+    text = capsys.readouterr().out
+    print(text)
+    assert "was cut off by an interrupted run, so failed" in text
+    assert again == code
+    assert finished_params(resumed) == finished_params(folder)
+    assert len(finished_params(resumed)) == 20
+    paths = (design, tmp_path / "resumed.toml") if code == 0 else (folder / search.REFUSED_FILE,
+                                                                   resumed / search.REFUSED_FILE)
+    bodies = [[line for line in path.read_text().splitlines() if "trial" not in line] for path in paths]
+    assert bodies[0] == bodies[1]
+
+
+# The module's own command line
+
+def test_benchmark_runs_from_the_command_line(tmp_path):
+    found = python("-m", "wittaper.search", "--benchmark", str(SPEC), "--trials", "3", "--folder", str(tmp_path),
+                   timeout=300)
+    print(f"search: exit {found.returncode}: {found.stdout.splitlines()[-1:]} {found.stderr[-300:]}")
+    assert found.returncode == 0
+    assert found.stdout.splitlines()[-1].startswith("benchmark: ")
+
+
+@pytest.mark.parametrize("arguments", [["--benchmark"], []])
+def test_module_command_line_fails_on_a_missing_spec(tmp_path, arguments):
+    missing = tmp_path / "missing.toml"
+    found = python("-m", "wittaper.search", *arguments, str(missing), "--folder", str(tmp_path / "size"),
+                   timeout=120)
+    print(f"search: exit {found.returncode}: {found.stderr.strip()}")
+    assert found.returncode == 2
+    assert found.stderr.strip() == f"wittaper.search: {missing}: no such file"

@@ -1,7 +1,10 @@
 # Amplifier search
 
+import argparse
 import dataclasses
+import hashlib
 import math
+import os
 import sys
 import time
 from dataclasses import dataclass
@@ -15,12 +18,33 @@ from .description import (Amplifier, Capacitor, DescriptionError, Device, Resist
                           Termination, UnitCell)
 
 ROOT = Path(__file__).resolve().parents[2]
-FREQUENCY = numpy.logspace(8, math.log10(45e9), 76)
+FOLDER = ROOT / "build" / "size"
+STUDY_FILE = "study.db"
+LOCK_FILE = "study.lock"
+REFUSED_FILE = "best_refused.toml"
+
+# The sp bench's own octave grid, which resolves the VDD resonance near 0.5 GHz
+FREQUENCY = figures.octave_grid()
+
 MODEL_ROWS = ("gain", "bandwidth", "input_match", "output_match", "dc_power")
 SCREEN_ROWS = MODEL_ROWS + ("stability",)
 FIGURES = {"gain": "s21_db", "bandwidth": "bw_ghz", "input_match": "s11_max_db", "output_match": "s22_max_db",
            "dc_power": "pdc_mw", "stability": "mu_min"}
+UNITS = {"gain": "dB", "bandwidth": "GHz", "input_match": "dB", "output_match": "dB", "dc_power": "mW",
+         "stability": None}
 DEFICIT_WEIGHT = 100.0
+
+# Keys of a settings file, by table
+KEYS = {
+    "": ("limits", "template", "design", "study", "margin", "scale", "cost", "space", "screen"),
+    "study": ("seed", "trials", "accept", "progress"),
+    "margin": MODEL_ROWS,
+    "scale": MODEL_ROWS,
+    "cost": ("power", "area"),
+    "space": ("cells", "fingers", "finger_widths", "taper", "ring_widths", "ring_diameters", "segment_taper",
+              "termination_widths", "coupling_sides"),
+    "screen": ("corner", "bypass_loop_nh", "rail_nh"),
+}
 
 
 class SearchError(RuntimeError):
@@ -73,6 +97,15 @@ class Settings:
     limits: Path
     template: Path
     out: Path
+    spec: Path = None
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def is_whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
 
 
 def _table(data, name, path):
@@ -84,9 +117,10 @@ def _table(data, name, path):
 
 def _pair(table, name, where, kind=float):
     value = table.get(name)
-    if not (isinstance(value, list) and len(value) == 2 and all(isinstance(item, (int, float)) and
-                                                               not isinstance(item, bool) for item in value)):
+    if not (isinstance(value, list) and len(value) == 2 and all(is_number(item) for item in value)):
         raise SearchError(f"{where}.{name}: expected [low, high]")
+    if kind is int and not all(is_whole(item) for item in value):
+        raise SearchError(f"{where}.{name}: expected whole numbers, found {value}")
     low, high = kind(value[0]), kind(value[1])
     if not low <= high:
         raise SearchError(f"{where}.{name}: {low} is above {high}")
@@ -97,55 +131,143 @@ def _read(path, missing):
     return tomlfile.load(path, SearchError, "a TOML file", missing)
 
 
-def read_rows(path):
-    """The binding rows of a limits file that the search scores."""
-    data = _read(path, "no such file; the search reads its limits from it")
-    found = {}
-    for spec in data.get("spec", []):
-        if spec.get("stretch") or spec.get("samples") or spec.get("name") not in SCREEN_ROWS:
+def check_keys(data, path):
+    """Refuse a key that the search does not read, so that a misspelt setting cannot pass unseen."""
+    for table, known in KEYS.items():
+        found = data if not table else data.get(table)
+        if not isinstance(found, dict):
             continue
-        found[spec["name"]] = Row(spec["name"], spec["figure"], spec.get("min"), spec.get("max"))
-    missing = [name for name in SCREEN_ROWS if name not in found]
-    if missing:
-        raise SearchError(f"{path}: no binding row {missing[0]}")
+        for key in found:
+            if key not in known:
+                field = f"{table}.{key}" if table else key
+                raise SearchError(f"{path}: {field}: unknown key (known: {', '.join(known)})")
+
+
+def _path(data, name, default, path):
+    value = data.get(name, default)
+    if not isinstance(value, str) or not value:
+        raise SearchError(f"{path}: {name}: expected a path relative to {ROOT}, found {value!r}")
+    return ROOT / value
+
+
+def read_rows(path, named_by=None):
+    """The binding rows of a limits file that the search scores, each in the unit the search measures."""
+    missing = f"no such file; {named_by} names it as its limits" if named_by else "no such file"
+    data = tomlfile.load(path, SearchError, "a limits file", missing)
+    tables = data.get("spec", [])
+    if not isinstance(tables, list):
+        raise SearchError(f"{path}: spec: expected [[spec]] tables")
+    found = {}
+    for index, spec in enumerate(tables):
+        if not isinstance(spec, dict):
+            raise SearchError(f"{path}: spec[{index}]: expected a table")
+        name = spec.get("name")
+        if spec.get("stretch") or spec.get("samples") or name not in SCREEN_ROWS:
+            continue
+        where = f"{path}: spec[{index}] ({name})"
+        if name in found:
+            raise SearchError(f"{where}: a second binding row {name}")
+        figure = f"sp.{FIGURES[name]}"
+        if spec.get("figure") != figure:
+            raise SearchError(f"{where}.figure: {spec.get('figure')!r}, and the search measures {figure}")
+        unit = spec.get("unit")
+        if unit != UNITS[name]:
+            measured = f"in {UNITS[name]}" if UNITS[name] else "without a unit"
+            raise SearchError(f"{where}.unit: {unit!r}, and the search measures {name} {measured}")
+        for bound in ("min", "max"):
+            if bound in spec and not is_number(spec[bound]):
+                raise SearchError(f"{where}.{bound}: {spec[bound]!r} is not a number")
+        if "min" not in spec and "max" not in spec:
+            raise SearchError(f"{where}: no min or max")
+        found[name] = Row(name, figure, spec.get("min"), spec.get("max"))
+    absent = [name for name in SCREEN_ROWS if name not in found]
+    if absent:
+        raise SearchError(f"{path}: no binding row {absent[0]}")
     return tuple(found[name] for name in SCREEN_ROWS)
 
 
 def read_settings(path):
+    """Read and check a settings file, its limits file and its screen corner."""
     path = Path(path)
     data = _read(path, "no such file")
-    where = path.stem
+    check_keys(data, path)
     study = _table(data, "study", path)
     space = _table(data, "space", path)
     screen = _table(data, "screen", path)
-    limits = ROOT / data.get("limits", "signoff/dist_amp.limits.toml")
     margins = _table(data, "margin", path)
     scales = _table(data, "scale", path)
+    cost = _table(data, "cost", path)
+
+    # Numbers of each table
     for table, name in ((margins, "margin"), (scales, "scale")):
         for row in MODEL_ROWS:
-            if not isinstance(table.get(row), (int, float)) or isinstance(table.get(row), bool):
-                raise SearchError(f"{where}.{name}.{row}: missing number")
+            if not is_number(table.get(row)):
+                raise SearchError(f"{path}: {name}.{row}: missing number")
+    for row in MODEL_ROWS:
+        if not scales[row] > 0:
+            raise SearchError(f"{path}: scale.{row}: {scales[row]} must be above 0, because shortfalls are "
+                              f"divided by it")
     for name in ("seed", "trials", "accept", "progress"):
-        if not isinstance(study.get(name), int) or isinstance(study.get(name), bool) or study[name] < 0:
-            raise SearchError(f"{where}.study.{name}: expected a whole number")
+        least = 0 if name == "seed" else 1
+        if not is_whole(study.get(name)) or study[name] < least:
+            raise SearchError(f"{path}: study.{name}: expected a whole number of {least} or more, found "
+                              f"{study.get(name)!r}")
+    for name, value in cost.items():
+        if not is_number(value) or value < 0:
+            raise SearchError(f"{path}: cost.{name}: expected a number of 0 or more, found {value!r}")
+    widths = space.get("finger_widths")
+    if not (isinstance(widths, list) and widths and all(is_number(item) and item > 0 for item in widths)):
+        raise SearchError(f"{path}: space.finger_widths: expected a list of widths (um), found {widths!r}")
+    for name in ("bypass_loop_nh", "rail_nh"):
+        if not is_number(screen.get(name, 0.0)) or screen.get(name, 0.0) < 0:
+            raise SearchError(f"{path}: screen.{name}: expected an inductance (nH) of 0 or more, found "
+                              f"{screen.get(name)!r}")
+
+    # Named files and the screen corner
+    limits = _path(data, "limits", "signoff/dist_amp.limits.toml", path)
+    template = _path(data, "template", "designs/dist_amp.toml", path)
+    out = _path(data, "design", "designs/dist_amp.toml", path)
+    if not template.is_file():
+        raise SearchError(f"{path}: template: {template} is no such file")
+    rows = read_rows(limits, f"{path}")
+    corner = screen.get("corner", "fast_cold")
+    names = [item.name for item in corner_file.read_corners(limits)]
+    if corner not in names:
+        raise SearchError(f"{path}: screen.corner: {corner!r} is not a corner of {limits} "
+                          f"(there are {', '.join(names)})")
+
+    where = f"{path}: space"
     return Settings(
-        seed=study["seed"], trials=study["trials"], accept=study["accept"], progress=max(1, study["progress"]),
-        cells=_pair(space, "cells", f"{where}.space", int), fingers=_pair(space, "fingers", f"{where}.space", int),
-        finger_widths=tuple(float(value) for value in space.get("finger_widths", [])),
-        taper=_pair(space, "taper", f"{where}.space"),
-        ring_widths=_pair(space, "ring_widths", f"{where}.space"),
-        ring_diameters=_pair(space, "ring_diameters", f"{where}.space"),
-        segment_taper=_pair(space, "segment_taper", f"{where}.space"),
-        termination_widths=_pair(space, "termination_widths", f"{where}.space"),
-        coupling_sides=_pair(space, "coupling_sides", f"{where}.space"),
+        seed=study["seed"], trials=study["trials"], accept=study["accept"], progress=study["progress"],
+        cells=_pair(space, "cells", where, int), fingers=_pair(space, "fingers", where, int),
+        finger_widths=tuple(float(value) for value in widths),
+        taper=_pair(space, "taper", where),
+        ring_widths=_pair(space, "ring_widths", where),
+        ring_diameters=_pair(space, "ring_diameters", where),
+        segment_taper=_pair(space, "segment_taper", where),
+        termination_widths=_pair(space, "termination_widths", where),
+        coupling_sides=_pair(space, "coupling_sides", where),
         margins={row: float(margins[row]) for row in MODEL_ROWS},
         scales={row: float(scales[row]) for row in MODEL_ROWS},
-        cost={name: float(value) for name, value in _table(data, "cost", path).items()},
-        screen_corner=str(screen.get("corner", "fast_cold")),
+        cost={name: float(value) for name, value in cost.items()},
+        screen_corner=corner,
         bypass_loop=float(screen.get("bypass_loop_nh", 0.0)) * 1e-9,
         rail=float(screen.get("rail_nh", 0.0)) * 1e-9,
-        rows=read_rows(limits), limits=limits, template=ROOT / data.get("template", "designs/dist_amp.toml"),
-        out=ROOT / data.get("design", "designs/dist_amp.toml"))
+        rows=rows, limits=limits, template=template, out=out, spec=path)
+
+
+# Settings that shape the trials' values and scores. The trial count, the screen and the design's
+# path are left out, so that a study can be resumed with more trials or screened afresh.
+SHAPING = ("seed", "cells", "fingers", "finger_widths", "taper", "ring_widths", "ring_diameters", "segment_taper",
+           "termination_widths", "coupling_sides", "margins", "scales", "cost", "rows")
+
+
+def fingerprint(settings):
+    """A digest of the settings that shape the trials, with the limits file and the template."""
+    digest = hashlib.sha256(repr([getattr(settings, name) for name in SHAPING]).encode())
+    for path in (settings.limits, settings.template):
+        digest.update(Path(path).read_bytes())
+    return digest.hexdigest()[:16]
 
 
 # Designs from trial values
@@ -354,7 +476,8 @@ def screen(amplifier, corner, folder, bypass_loop=0.0, rail=0.0, wiring=None, ng
 
     text = amplifier_netlist.netlist_text(amplifier, "wittaper.search", wiring.joints if wiring else None)
     if wiring is None:
-        return spbench.run(with_wiring(text, bypass_loop, rail), corner, folder, ngspice=ngspice).figures
+        return spbench.run(with_wiring(text, bypass_loop, rail), corner, folder, ngspice=ngspice,
+                           name=amplifier.name).figures
 
     def block(name, ports, lines, stubs=None):
         body = with_wiring("\n".join(lines), bypass_loop, rail, stubs).rstrip("\n")
@@ -377,7 +500,7 @@ def screen(amplifier, corner, folder, bypass_loop=0.0, rail=0.0, wiring=None, ng
         else:
             calls.append(line)
     blocks.append(f".subckt {top.name} {' '.join(top.ports)}\n" + "\n".join(calls) + f"\n.ends {top.name}")
-    return spbench.run("\n".join(blocks) + "\n", corner, folder, ngspice=ngspice).figures
+    return spbench.run("\n".join(blocks) + "\n", corner, folder, ngspice=ngspice, name=amplifier.name).figures
 
 
 def refusals(found, rows):
@@ -391,6 +514,55 @@ def refusals(found, rows):
 
 
 # Study
+
+FINISHED = ("COMPLETE", "PRUNED")
+
+
+def finished(study):
+    import optuna
+
+    states = tuple(getattr(optuna.trial.TrialState, name) for name in FINISHED)
+    return study.get_trials(deepcopy=False, states=states)
+
+
+def enough(settings):
+    """Stop a process once the study holds the settings' count of finished trials, which several share."""
+    import optuna
+
+    states = tuple(getattr(optuna.trial.TrialState, name) for name in FINISHED)
+    return optuna.study.MaxTrialsCallback(settings.trials, states=states)
+
+
+def sampler_for(seed, stream=0):
+    """TPE seeded afresh for each trial from the seed, the stream and the count of finished trials.
+
+    A trial's values then depend only on the trials finished before it, so a study resumed after an
+    interruption draws the same values as one that ran straight through."""
+    import optuna
+
+    class Reseeded(optuna.samplers.BaseSampler):
+        def __init__(self):
+            self.tpe = optuna.samplers.TPESampler(seed=seed)
+
+        def before_trial(self, study, trial):
+            entropy = numpy.random.SeedSequence([seed, stream, len(finished(study))]).generate_state(1)[0]
+            self.tpe = optuna.samplers.TPESampler(seed=int(entropy))
+            self.tpe.before_trial(study, trial)
+
+        def infer_relative_search_space(self, study, trial):
+            return self.tpe.infer_relative_search_space(study, trial)
+
+        def sample_relative(self, study, trial, search_space):
+            return self.tpe.sample_relative(study, trial, search_space)
+
+        def sample_independent(self, study, trial, param_name, param_distribution):
+            return self.tpe.sample_independent(study, trial, param_name, param_distribution)
+
+        def after_trial(self, study, trial, state, values):
+            self.tpe.after_trial(study, trial, state, values)
+
+    return Reseeded()
+
 
 def objective_for(settings, context):
     import optuna
@@ -420,11 +592,11 @@ def progress_callback(settings):
         done = trial.number + 1
         if done % settings.progress:
             return
-        finished = [item for item in study.trials if item.value is not None]
-        if not finished:
+        scored = [item for item in study.trials if item.value is not None]
+        if not scored:
             print(f"size: {done} trials, none evaluated yet", flush=True)
             return
-        best = min(finished, key=lambda item: item.value)
+        best = min(scored, key=lambda item: item.value)
         margins = ", ".join(f"{name} {value:+.2f}" for name, value in best.user_attrs["margins"].items())
         print(f"size: {done} trials, best score {best.value:.3f} (trial {best.number}): {margins}", flush=True)
 
@@ -453,96 +625,202 @@ def context_for(settings, folder):
             "densities": Densities([corner.name for corner in corners])}
 
 
-def run(spec, storage=None, workers=1, out=None, study_name="dist_amp"):
-    """Run the study, screen its best trials at the screen corner and write the accepted design."""
+def check_outputs(settings, out, folder):
+    """Refuse a run whose design or study folder could not be written, before any trial runs."""
+    target, field = (Path(out), "--out") if out else (settings.out, f"{settings.spec}: design")
+    if target.is_dir():
+        raise SearchError(f"{field}: {target} is a folder, and the design is written as a file")
+    if not target.parent.is_dir():
+        raise SearchError(f"{field}: {target.parent} is not a folder, so {target.name} could not be written")
+    if not os.access(target.parent, os.W_OK):
+        raise SearchError(f"{field}: {target.parent} is not writable, so {target.name} could not be written")
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise SearchError(f"{folder}: cannot hold the study ({error.strerror})") from None
+    if not os.access(folder, os.W_OK):
+        raise SearchError(f"{folder}: is not writable, so it cannot hold the study")
+    return target
+
+
+def lock(folder):
+    """Hold the run folder for this run; a second run on it is refused rather than left to clash."""
+    import fcntl
+
+    path = folder / LOCK_FILE
+    handle = open(path, "a+")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.seek(0)
+        holder = handle.read().strip() or "another process"
+        handle.close()
+        raise SearchError(f"{folder / STUDY_FILE}: wittaper size is already running on this study "
+                          f"(process {holder}, which holds {path}); wait for it to end") from None
+    handle.truncate(0)
+    handle.write(f"{os.getpid()}\n")
+    handle.flush()
+    return handle
+
+
+def open_study(settings, storage, study_name, own_file):
+    """Create the study, or load it to resume, refusing one that was run with other settings."""
     import optuna
 
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    study = optuna.create_study(study_name=study_name, storage=storage, sampler=sampler_for(settings.seed),
+                                direction="minimize", load_if_exists=True)
+    stamp = fingerprint(settings)
+    if not study.trials:
+        study.set_user_attr("settings", stamp)
+    elif study.user_attrs.get("settings") != stamp:
+        raise SearchError(f"{storage}: study {study_name} was run with other settings than {settings.spec}, its "
+                          f"limits or its template; delete the study to start afresh")
+
+    # Fail trials cut off by an interrupted run. Only a study of this run's own file, which the lock
+    # holds, can have no other process running them.
+    if own_file:
+        for trial in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
+            study.tell(trial.number, state=optuna.trial.TrialState.FAIL)
+            print(f"size: trial {trial.number} was cut off by an interrupted run, so failed", flush=True)
+    return study
+
+
+def run(spec, storage=None, workers=1, out=None, study_name="dist_amp", folder=None):
+    """Run the study, or resume it, screen its best trials at the screen corner and write the accepted design."""
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise SearchError(f"--workers: {workers!r}; give 1 or more processes")
     settings = read_settings(spec)
-    folder = ROOT / "build" / "size"
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = Path(folder) if folder else FOLDER
+    target = check_outputs(settings, out, folder)
+    held = lock(folder)
+    try:
+        return run_locked(settings, storage, workers, target, study_name, folder)
+    finally:
+        held.close()
+
+
+def run_locked(settings, storage, workers, target, study_name, folder):
+    import optuna
+
+    own_file = storage is None
+    storage = storage or f"sqlite:///{folder / STUDY_FILE}"
+    study = open_study(settings, storage, study_name, own_file)
     context = context_for(settings, folder)
-    # Start the study's own file afresh, so that a seed and a trial count give one design
-    if storage is None:
-        (folder / "study.db").unlink(missing_ok=True)
-        storage = f"sqlite:///{folder / 'study.db'}"
     start = time.perf_counter()
 
-    # Run the trials, in one process or several sharing the storage
-    sampler = optuna.samplers.TPESampler(seed=settings.seed)
-    optuna.logging.set_verbosity(optuna.logging.WARNING)
-    study = optuna.create_study(study_name=study_name, storage=storage, sampler=sampler, direction="minimize",
-                                load_if_exists=True)
-    objective = objective_for(settings, context)
-    print(f"size: {settings.trials} trials, seed {settings.seed}, {workers} worker(s), {storage}", flush=True)
-    if workers > 1:
-        run_workers(spec, storage, study_name, workers, settings)
-    else:
-        study.optimize(objective, n_trials=settings.trials, callbacks=[progress_callback(settings)])
+    # Run the missing trials
+    before = len(finished(study))
+    remaining = max(0, settings.trials - before)
+    resumed = f", resuming after {before}" if before else ""
+    print(f"size: {settings.trials} trials{resumed}, seed {settings.seed}, {workers} worker(s), {storage}",
+          flush=True)
+    if remaining and workers > 1:
+        run_workers(settings, storage, study_name, workers, remaining, folder)
+    elif remaining:
+        study.optimize(objective_for(settings, context), n_trials=remaining,
+                       callbacks=[progress_callback(settings), enough(settings)])
     study = optuna.load_study(study_name=study_name, storage=storage)
     elapsed = time.perf_counter() - start
 
-    # Rank the evaluated trials and screen the best with ngspice
-    ranked = sorted((item for item in study.trials if item.value is not None), key=lambda item: (item.value,
-                                                                                                 item.number))
+    # Screen the best trials
+    ranked = sorted((item for item in study.trials if item.value is not None),
+                    key=lambda item: (item.value, item.number))
     if not ranked:
-        raise SearchError(f"{spec}: no trial could be evaluated")
-    print(f"size: {len(ranked)} of {len(study.trials)} trials evaluated in {elapsed:.1f} s", flush=True)
-    screen_corner = next((corner for corner in context["corners"] if corner.name == settings.screen_corner), None)
-    if screen_corner is None:
-        raise SearchError(f"{spec}: the screen corner {settings.screen_corner} is not a corner of {settings.limits}")
-    accepted = None
+        raise SearchError(f"{settings.spec}: no trial could be evaluated")
+    print(f"size: {len(ranked)} of {len(study.trials)} trials evaluated, {len(finished(study)) - before} added by "
+          f"this run in {elapsed:.1f} s", flush=True)
+    screen_corner = next(corner for corner in context["corners"] if corner.name == settings.screen_corner)
+    accepted, screened = None, {}
     for position, trial in enumerate(ranked[:settings.accept], 1):
         amplifier = design(trial.params, context["template"], context["bias_for"])
         try:
             found = screen(amplifier, screen_corner, folder / f"screen_{trial.number}", settings.bypass_loop,
                            settings.rail, drawn_wiring(amplifier, context["drawn"]))
         except (spice.SpiceError, spbench.BenchError) as error:
+            screened[trial.number] = [f"failed in ngspice at {screen_corner.name}: {error}"]
             print(f"size: screen {position}, trial {trial.number}: failed in ngspice, so refused: {error}", flush=True)
             continue
         missed = refusals(found, settings.rows)
         if trial.user_attrs["deficit"] > 0:
             missed.append(f"the model leaves a shortfall of {trial.user_attrs['deficit']:.3f} against the margins")
+        screened[trial.number] = missed
         print(f"size: screen {position}, trial {trial.number}: mu_min {found['mu_min']:.3f}, "
               f"S21 {found['s21_db']:.2f} dB, {found['pdc_mw']:.2f} mW at {screen_corner.name}: "
               f"{'refused, ' + '; '.join(missed) if missed else 'accepted'}", flush=True)
         if not missed and accepted is None:
             accepted = (trial, amplifier, found)
 
-    # Report every row's best margin when nothing met them
+    # Keep the best refused trial
+    refused_path = folder / REFUSED_FILE
     if accepted is None:
         best = ranked[0]
         print("size: no design meets every row with its margin; the best trial's worst-corner margins:", flush=True)
         for name, margin in best.user_attrs["margins"].items():
             print(f"size:   {name}: {margin:+.3f} (asked {settings.margins[name]:+.3f})", flush=True)
+        amplifier = design(best.params, context["template"], context["bias_for"])
+        write_design(refused_path, amplifier, refused_header(settings, best, screened.get(best.number)))
+        print(f"size: wrote the best trial, refused, to {refused_path}", flush=True)
         return 1
 
     trial, amplifier, found = accepted
-    target = Path(out) if out else settings.out
-    header = (f"Generated by `wittaper size {Path(spec).as_posix()}`; do not edit.",
+    header = (f"Generated by `wittaper size {Path(settings.spec).as_posix()}`; do not edit.",
               f"Optuna TPE, seed {settings.seed}, {settings.trials} trials, accepted trial {trial.number}.")
-    target.write_text(description.amplifier_toml(amplifier, header=header))
+    write_design(target, amplifier, header)
+    refused_path.unlink(missing_ok=True)
     print(f"size: wrote {target}: N = {len(amplifier.cells)}, score {trial.value:.3f}", flush=True)
     return 0
 
 
-def _worker(spec, storage, study_name, index, count):
+def refused_header(settings, trial, missed):
+    """Header lines of the best refused trial: what it is, and its shortfall."""
+    lines = [f"Best trial of `wittaper size {Path(settings.spec).as_posix()}`, which accepted no design.",
+             "It is refused and is no design to sign off.",
+             f"Optuna TPE, seed {settings.seed}, {settings.trials} trials, trial {trial.number}, "
+             f"score {trial.value:.3f}.",
+             "Worst-corner margin of each row by the model, and the margin asked:"]
+    for name, margin in trial.user_attrs["margins"].items():
+        short = settings.margins[name] - margin
+        lines.append(f"  {name}: {margin:+.3f} (asked {settings.margins[name]:+.3f}"
+                     f"{f', short by {short:.3f}' if short > 0 else ''})")
+    if missed is None:
+        lines.append("Not screened by ngspice.")
+    elif missed:
+        lines.append("Refused by the screen: " + "; ".join(missed) + ".")
+    else:
+        lines.append("The screen found no row missed.")
+    return lines
+
+
+def write_design(path, amplifier, header):
+    """Write a description under a temporary name and rename it, so that a failed write leaves no half file."""
+    path = Path(path)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(description.amplifier_toml(amplifier, header=header))
+    partial.replace(path)
+
+
+def _worker(spec, storage, study_name, index, count, folder):
     import optuna
 
     settings = read_settings(spec)
-    # One run folder a worker: the bias cell is sized by ngspice in this worker's own folder
-    context = context_for(settings, ROOT / "build" / "size" / f"worker{index}")
+
+    # Size bias cells in a folder of this worker's own, so that two workers never write one folder
+    context = context_for(settings, Path(folder) / f"worker{index}")
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    sampler = optuna.samplers.TPESampler(seed=settings.seed + index)
+    sampler = sampler_for(settings.seed, index + 1)
     study = optuna.load_study(study_name=study_name, storage=storage, sampler=sampler)
-    study.optimize(objective_for(settings, context), n_trials=count, callbacks=[progress_callback(settings)])
+    study.optimize(objective_for(settings, context), n_trials=count,
+                   callbacks=[progress_callback(settings), enough(settings)])
 
 
-def run_workers(spec, storage, study_name, workers, settings):
-    """Run the trials in several processes that share one study; each has a seed of its own."""
+def run_workers(settings, storage, study_name, workers, trials, folder):
+    """Run trials in several processes that share one study, each on a seed stream of its own."""
     import multiprocessing
 
-    shares = [settings.trials // workers + (index < settings.trials % workers) for index in range(workers)]
-    processes = [multiprocessing.Process(target=_worker, args=(spec, storage, study_name, index, share))
+    shares = [trials // workers + (index < trials % workers) for index in range(workers)]
+    processes = [multiprocessing.Process(target=_worker, args=(settings.spec, storage, study_name, index, share,
+                                                               folder))
                  for index, share in enumerate(shares)]
     for process in processes:
         process.start()
@@ -553,16 +831,18 @@ def run_workers(spec, storage, study_name, workers, settings):
         raise SearchError(f"search worker {failed[0]} exited with {processes[failed[0]].exitcode}")
 
 
-def benchmark(spec, trials=40):
-    """Trials a second, the model's time at one corner and one ngspice sp run of the accepted design,
+def benchmark(spec, trials=40, folder=None):
+    """Trials a second, the model's time at one corner and one ngspice sp run of the spec's design,
     measured in one run; printed, never judged."""
     import optuna
 
+    if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
+        raise SearchError(f"--trials: {trials!r}; give 1 or more")
     settings = read_settings(spec)
-    folder = ROOT / "build" / "size" / "benchmark"
+    folder = Path(folder) if folder else FOLDER / "benchmark"
     context = context_for(settings, folder)
     design_ = reader.read_amplifier(settings.out)
-    corner = next(item for item in context["corners"] if item.name == "tt")
+    corner = next(item for item in context["corners"] if item.name == corner_file.TYPICAL_CORNER)
     values = context["values"][corner.name]
     wiring = drawn_wiring(design_, context["drawn"])
 
@@ -573,23 +853,40 @@ def benchmark(spec, trials=40):
         model_figures(design_, values, corner, context["densities"], wiring)
     model_seconds = (time.perf_counter() - start) / repeats
     start = time.perf_counter()
-    spbench.run(amplifier_netlist.netlist_text(design_, "wittaper.search", wiring.joints), corner, folder / "sp")
+    spbench.run(amplifier_netlist.netlist_text(design_, "wittaper.search", wiring.joints), corner, folder / "sp",
+                name=design_.name)
     spice_seconds = time.perf_counter() - start
 
     # Time a short study in this process
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    study = optuna.create_study(sampler=optuna.samplers.TPESampler(seed=settings.seed), direction="minimize")
+    study = optuna.create_study(sampler=sampler_for(settings.seed), direction="minimize")
     start = time.perf_counter()
     study.optimize(objective_for(settings, context), n_trials=trials)
     rate = trials / (time.perf_counter() - start)
-    print(f"benchmark: {rate:.2f} trials/s over {trials} trials; model {model_seconds * 1e3:.2f} ms a corner; "
-          f"ngspice sp run {spice_seconds:.3f} s; ngspice / model {spice_seconds / model_seconds:.0f}; "
-          f"a trial is {1 / rate / model_seconds:.1f} model corners", flush=True)
+    print(f"benchmark: {rate:.2f} trials/s over {trials} trials; model {model_seconds * 1e3:.2f} ms a corner on "
+          f"{len(FREQUENCY)} points; ngspice sp run {spice_seconds:.3f} s; ngspice / model "
+          f"{spice_seconds / model_seconds:.0f}; a trial is {1 / rate / model_seconds:.1f} model corners", flush=True)
     return rate, model_seconds, spice_seconds
 
 
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m wittaper.search",
+                                     description="run the search of a settings file, or time it with --benchmark")
+    parser.add_argument("spec", help="search settings, e.g. designs/spec.toml")
+    parser.add_argument("--benchmark", action="store_true", help="time the model, one sp run and a short study")
+    parser.add_argument("--trials", type=int, default=40, help="trials of the benchmark's study (default: 40)")
+    parser.add_argument("--folder", help=f"run folder (default: {FOLDER.relative_to(ROOT)}, and its benchmark "
+                        f"folder for --benchmark)")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.benchmark:
+            benchmark(arguments.spec, arguments.trials, arguments.folder)
+            return 0
+        return run(arguments.spec, folder=arguments.folder)
+    except (ValueError, RuntimeError, OSError) as error:
+        print(f"wittaper.search: {error}", file=sys.stderr)
+        return 2
+
+
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["--benchmark"]:
-        benchmark(sys.argv[2])
-        sys.exit(0)
-    sys.exit(run(sys.argv[1]))
+    sys.exit(main())

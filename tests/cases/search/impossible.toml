@@ -9,7 +9,7 @@ trials = 12
 accept = 2
 progress = 4
 
-# Margins in each row's own unit, and the size of one unit of shortfall in the score
+# Margin beyond each binding limit at the worst corner, in the row's unit
 [margin]
 gain = 0.6
 bandwidth = 2.0
@@ -17,6 +17,7 @@ input_match = 4.0
 output_match = 4.0
 dc_power = 2.0
 
+# Shortfall that counts as one unit of the score
 [scale]
 gain = 0.5
 bandwidth = 2.0
@@ -24,12 +25,12 @@ input_match = 3.0
 output_match = 3.0
 dc_power = 2.0
 
-# Weights of the cost once every margin is met: power at its worst corner over 30 mW, and the
-# estimated area over 0.8 mm2
+# Cost weights, of power at its worst corner over 30 mW and area over 0.8 mm2
 [cost]
 power = 1.0
 area = 0.3
 
+# Variables
 [space]
 cells = [3, 8]
 fingers = [3, 12]
@@ -41,9 +42,7 @@ segment_taper = [0.95, 1.1]
 termination_widths = [3.0, 6.0]
 coupling_sides = [27.0, 34.0]
 
-# The best trials are simulated with the sp bench before one is accepted, with the floorplan's joints
-# and stubs. The bypass loop's inductance is an estimate of about 1 pH/um over the 134 um loop drawn
-# in the gain cell, and the rail's over some 50 um of VDD rail to each cell.
+# Wiring of the sp screen, as in designs/spec.toml
 [screen]
 corner = "fast_cold"
 bypass_loop_nh = 0.15
