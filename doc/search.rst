@@ -1,9 +1,81 @@
 Search
 ======
 
-``wittaper size designs/spec.toml`` sizes the amplifier against the specification and writes designs/dist_amp.toml, from which CI builds every view. It is an Optuna study (TPE sampler) with a fixed seed and a fixed number of trials, kept in build/size/study.db. ``--workers N`` runs N processes that share the study, each with a seed of its own, and ``--storage URL`` points it at an Optuna RDB server that you run. A progress line is printed every fixed number of trials with the best score and its worst-corner margins.
+``wittaper size designs/spec.toml`` sizes the amplifier against the specification and writes designs/dist_amp.toml, from which every view is built. The search is an Optuna study with the TPE sampler, a fixed seed and a fixed number of trials. Each trial is scored by the cell-by-cell model at every corner, the best trials are then simulated with the sp testbench in ngspice, and the first of them that holds every binding row is written as the design. The study is kept in build/size/study.db, so a run that is stopped can be started again and carries on where it stopped.
 
-designs/spec.toml holds the settings: the limits file, the template that gives the parts the search does not vary, the trial count and seed, the margins asked of each binding row, the cost weights and the variables' ranges.
+You run it as follows:
+
+    wittaper size designs/spec.toml [--workers N] [--storage URL] [--out FILE]
+
+.. list-table:: Exit codes
+   :header-rows: 1
+
+   * - Code
+     - Meaning
+   * - 0
+     - a design was accepted and written
+   * - 1
+     - no trial holds every row with its margin, and the best trial was written to build/size/best_refused.toml
+   * - 2
+     - bad input or a failed run, with a message that names the file and the field
+
+Settings
+--------
+
+designs/spec.toml holds the settings. Paths in it are relative to the project folder. A key that the search does not read is refused, so a misspelt setting cannot be silently ignored.
+
+.. list-table:: Settings file
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - limits
+     - limits file whose binding rows and corners are scored (signoff/dist_amp.limits.toml)
+   * - template
+     - description that gives every part that the search does not vary (designs/start.toml)
+   * - design
+     - where the accepted design is written (designs/dist_amp.toml), in a folder that must exist
+   * - [study] seed, trials, accept, progress
+     - seed, trial count, number of best trials screened, and trials between progress lines
+   * - [margin]
+     - margin asked of each model row at its worst corner, beyond its limit, in the row's unit
+   * - [scale]
+     - shortfall of each row that counts as one unit of the score
+   * - [cost] power, area
+     - weights of the cost
+   * - [space]
+     - ranges of the variables
+   * - [screen] corner, bypass_loop_nh, rail_nh
+     - corner of the ngspice screen, and the wiring inductance added for it
+
+Each binding row of the limits file must name the figure and unit in which the search measures it. A limits file with a row in another unit is refused, because a bandwidth limit in MHz would otherwise be read as GHz.
+
+.. list-table:: Binding rows
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Unit
+   * - gain
+     - sp.s21_db
+     - dB
+   * - bandwidth
+     - sp.bw_ghz
+     - GHz
+   * - input_match
+     - sp.s11_max_db
+     - dB
+   * - output_match
+     - sp.s22_max_db
+     - dB
+   * - dc_power
+     - sp.pdc_mw
+     - mW
+   * - stability
+     - sp.mu_min
+     - none (the row has no unit key)
+
+The settings, the limits file, the template, the screen corner and the folder of the design are all checked before the first trial runs, so a fault in any of them costs you no study.
 
 .. list-table:: Variables
    :header-rows: 1
@@ -25,14 +97,37 @@ designs/spec.toml holds the settings: the limits file, the template that gives t
    * - coupling MIM side
      - 27 to 34 um, which holds the gate's high-pass corner below 10 MHz
 
-Each trial builds the description and refuses it when the description or the spiral range does. It then evaluates the cell-by-cell model at tt, slow_hot and fast_cold, with that corner's extracted cells and passives, the joints, stubs and area of the floorplan that the generator would draw, the stubs' and joints' own capacitance, and the bench's bond wire and VDD decoupling. Power comes from the extractor's current densities and the bias cell's own current. The score is 100 times the shortfall against the asked margins (each in units of its scale) plus the cost, power over 30 mW and 1.5 times the area over 0.8 mm2.
+Trials and score
+----------------
 
-The model is unilateral and cannot see instability, so the six best trials run the sp bench at fast_cold on a bench copy of the schematic with the floorplan's joints, each cell's stubs, 0.15 nH in each common-gate bypass loop and 0.05 nH of VDD rail to each cell. A trial is accepted only when every binding row holds in that run, mu included, and when the model left no shortfall. If none is, the search ends with exit code 1 and prints the best trial's margin of each row.
+Each trial builds the description and refuses it when the description or the spiral range does. It then evaluates the cell-by-cell model at tt, slow_hot and fast_cold, with that corner's extracted cells and passives, the joints, stubs and area of the floorplan that the generator would draw, the stubs' and joints' own capacitance, and the testbench's bond wire and VDD decoupling. Power comes from the extractor's current densities and the bias cell's own current.
+
+The model is evaluated on the sp testbench's own octave grid, 32 points an octave from 78.125 MHz to 40 GHz with 5 GHz and 40 GHz on the grid. Every frequency figure that the search scores is read on it, because the VDD resonance near 0.5 GHz is only about 0.1 GHz wide and a coarser grid can step over it.
+
+The score is 100 times the shortfall against the asked margins, each in units of its scale, plus the cost. The cost is the power weight times the worst-corner power over 30 mW, plus the area weight times the floorplan's area over 0.8 mm2.
+
+Screen
+------
+
+The model is unilateral and cannot see instability, so the six best trials are simulated with the sp testbench at fast_cold. The netlist is a testbench copy of the schematic with the floorplan's joints, each cell's stubs, 0.15 nH in each common-gate bypass loop and 0.05 nH of VDD rail to each cell. The testbench instantiates the amplifier by the template's own name, so a template that is not named dist_amp is screened the same way. A trial is accepted only when every binding row holds in that run, mu included, and when the model left no shortfall.
+
+When no trial is accepted, the run prints the best trial's margin for each row, writes that trial to build/size/best_refused.toml and ends with exit code 1. The file is an ordinary description whose header gives the seed, the trial, each row's worst-corner margin against the asked margin with its shortfall, and the screen's reasons for refusing it. You can generate and simulate it like any design, but it is not a design to sign off. A later run that accepts a design removes it.
+
+Stopping and resuming
+---------------------
+
+One run at a time can use a run folder. A run holds build/size/study.lock while it works, and a second ``wittaper size`` on the same folder is refused with exit code 2 and the process number of the run that holds it.
+
+The study is never deleted. A run that finds build/size/study.db carries on from the trials that it holds. Trials that an interrupted run left unfinished are marked failed and are not counted, and the run adds trials until the study holds ``trials`` finished ones. It then screens and writes the design as usual. To extend a study, raise ``trials`` and run again. A study that was run with another seed, other margins, scales, cost or variables, or another limits file or template, is refused, and you must delete build/size/study.db to start afresh.
+
+A resumed run gives the same design as one that ran straight through. The sampler is seeded again before every trial, from the seed and the number of trials already finished, so a trial's values depend only on the trials before it and not on when the process started. Only the trial numbers in the design's header can differ, by the trials that were cut off. ``wittaper size designs/spec.toml --out build/check.toml`` was stopped by SIGTERM after 209 trials and started again, and it wrote the same bytes as a run of the same settings straight through (both accepted trial 769).
+
+``--workers N`` runs N processes that share the study, each with a seed stream of its own. Which trials they draw then depends on how the processes interleave, so such a run is not repeatable. ``--storage URL`` points the study at an Optuna RDB server that you run, so that several machines can share it. Each machine must use a run folder of its own, and the run stops adding trials when the shared study holds ``trials`` finished ones.
 
 The accepted design
 -------------------
 
-``wittaper size designs/spec.toml`` ran 800 trials with seed 20261222 in 119 s and accepted trial 781.
+designs/dist_amp.toml was written by an earlier form of the search, which read the model on 20 points a decade from 0.1 GHz to 45 GHz and seeded the sampler once for the whole study. That run took 800 trials with seed 20261222 in 119 s and accepted trial 781.
 
 .. list-table::
    :header-rows: 1
@@ -54,14 +149,46 @@ The accepted design
    * - area of the floorplan
      - 1.05 mm2
 
-Its figures on the schematic and after extraction are in doc/postlayout.rst. On the schematic at fast_cold with the wiring, the screen gave mu 2.04, S21 11.36 dB and 27.80 mW.
+Its figures on the schematic and after extraction are given in Post-layout figures. On the schematic at fast_cold with the wiring, the screen gave mu 2.04, S21 11.36 dB and 27.80 mW.
+
+Note that the present search accepts another design from the same settings, because both the model's grid and the seeding have changed. ``wittaper size designs/spec.toml --out build/check.toml`` accepted trial 769 with a score of 2.911: N = 7, common-source widths of six cells at 40 um and the last at 30 um in 10 um fingers, 27 um coupling MIMs, gate rings 15 um wide and 106.5 um across, drain rings 15 um wide from 106 um down to 94.6 um across, and rppd terminations 4.15 and 4.0 um wide. Its screen at fast_cold gave mu 1.629, S21 11.31 dB and 27.25 mW, and its floorplan estimate is 1.07 mm2. designs/dist_amp.toml is kept as it is, because it is the signed-off design.
 
 Speed
 -----
 
-``PYTHONPATH=src .venv/bin/python -m wittaper.search --benchmark designs/spec.toml`` measures, in one run: 8.27 trials a second over 40 trials, 6.16 ms for the model at one corner, and 0.215 s for one ngspice sp run of the same design, so the model is 35 times faster than ngspice and a trial costs about 20 model corners, most of it in the floorplan.
+``PYTHONPATH=src .venv/bin/python -m wittaper.search --benchmark designs/spec.toml`` times the model at one corner, one ngspice sp run of the spec's design and a study of 40 trials, all in one run. ``--trials N`` sets the study's length and ``--folder DIR`` its run folder. Three runs of this search gave 9.4 to 9.7 trials a second, 9.0 to 9.5 ms for the model at one corner on 289 points and 0.28 to 0.30 s for one sp run. Six runs of the earlier search, on 76 points, gave 7.0 to 7.6 trials a second and 6.2 to 8.1 ms for the model, and three runs of the earlier search with only the grid changed gave 5.8 to 7.3 trials a second and 9.2 to 11.5 ms. The finer grid therefore costs about 3 ms a corner. Every run was made on the same 8-core machine while other jobs shared it. A trial costs more than the model because most of it is spent planning the floorplan, and the trials of each 40-trial study differ, which moves the rate by as much as the grid does.
 
 Tests
 -----
 
-tests/test_search.py runs a study of 60 trials twice with the same seed and holds the two designs to the same bytes, runs a specification whose S21 limit is 20 dB and holds the search to exit 1 with the margins printed, makes ngspice fail in the screen and holds the trial refused, and runs the sp bench on an unstable stand-in that the screen must refuse. It also runs three of the widest cells with the wiring of finding 6 of the plan's review (bypass MIM straight on the common-gate gate, damper in the DC feed); in the whole amplifier that case stays stable, mu 2.30 at fast_cold, because the drain line loads the cells.
+tests/test_search.py holds the search's tests. Its short studies use tests/cases/search/short.toml, the settings of designs/spec.toml with 20 trials and small margins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Checks
+   * - settings and limits
+     - unknown keys, a screen corner that is not a corner of the limits, counts below 1, a zero scale, a negative inductance, missing files, and limits rows in another unit or with another figure, each refused with the file and the field
+   * - outputs and workers
+     - a design path in a missing folder, an ``--out`` that is a folder and ``--workers`` 0 or -1, each refused before the study starts
+   * - model grid
+     - the model is read on the sp testbench's octave grid, with at least 31 points an octave and 15 points from 0.4 GHz to 0.6 GHz
+   * - screen
+     - an unstable stand-in is refused on stability, and three of the widest cells stay stable with the bypass MIM straight on the common-gate gate through 100 pH and the damper in the DC feed
+   * - same seed
+     - two runs of the short study write the same bytes
+   * - resume
+     - a run stopped by SIGTERM in its 13th evaluated trial and started again gives the same trials and design as a run straight through
+   * - lock and settings digest
+     - a second run on a held folder is refused, a study of other settings is not resumed, and more trials still resume
+   * - another name
+     - a short study on a template named wide_amp is screened and writes a design of that name
+   * - no design
+     - an S21 limit of 20 dB ends with exit code 1, its margins printed and the best trial written with its shortfall, and a trial that ngspice cannot simulate is refused
+   * - workers
+     - two workers share one study of 20 trials
+   * - module command line
+     - ``python -m wittaper.search --benchmark`` exits with 0 on designs/spec.toml, and with 2 and a message on a missing file
+
+The widest-cell case describes one cell's hazard. With the bypass MIM straight on the common-gate gate through 100 pH and the damper in the DC feed, the gate is inductive near 40 GHz and the common-gate drain shows a negative conductance there. The damper between the gate and the bypass MIM removes it. In the whole amplifier the drain line loads the cells, so that case stays stable, with mu 2.29 at fast_cold in the test.
