@@ -8,7 +8,8 @@ SPIRALS := designs/spirals.toml
 AMPLIFIER := designs/dist_amp.toml
 OSCILLATOR := designs/ring_vco.toml
 EDGE_CELLS := tests/cases/edge/edge_gain_cells.toml
-EDGE_AMPLIFIERS := tests/cases/edge/edge_one.toml tests/cases/edge/edge_many.toml tests/cases/edge/edge_large.toml
+EDGE_AMPLIFIERS := tests/cases/edge/edge_one.toml tests/cases/edge/edge_many.toml tests/cases/edge/edge_large.toml \
+                   tests/cases/edge/edge_parts.toml
 
 # Views build with plain python3 where there is no venv, as in signoff's fault copies
 ANY_PYTHON = $$(test -x $(VENV_PYTHON) && echo $(VENV_PYTHON) || echo python3)

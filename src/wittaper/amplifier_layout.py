@@ -14,21 +14,67 @@ SPACE = 2.0
 BAND_MARGIN = 1.0
 STUB_WIDTH = 6.0
 STUB_CLEARANCE = 5.0
+STUB_OVERLAP = 1.0
 EDGE = 1.0
 
-# Rails, strip and bus
+# Rails, strip and bus (um)
 VSS_WIDTH = 10.0
 VDD_WIDTH = 6.0
 VGB_WIDTH = 2.0
+VGB_OFFSET = 1.0
 RAIL_GAP = 2.0
+RAIL_OVERLAP = 1.0
 STRIP_WIDTH = 10.0
 BUS_WIDTH = 10.0
+BUS_OVERLAP = 1.0
+BUS_TOP_METAL_INSET = 0.75
 STACK = 2.2
 PIN_DEPTH = 3.0
+PIN_LENGTH = 2.0
+VSS_PIN_LENGTH = 4.0
 
-# Gate stack under the coupling plate, drain stack beside its pin
+# TopVia1 groups: along the rails, and over the bus, strip and terminations' returns (um)
+RAIL_CUT_PITCH = 20.0
+FILL_PITCH = 12.0
+CUT_GROUP = 4.0
+RAIL_CUT_LEAST = 2.0
+FILL_LEAST = 1.5
+
+# Gate stack under the coupling plate, drain stack beside its pin (um)
 STACK_DEPTH = 3.4
 DRAIN_GAP = 0.2
+DRAIN_STACK_GROWTH = 0.4
+
+# Straps from the gain cell to the rails (um)
+GROUND_STRAP_INSET = 6.0
+GROUND_STRAP_HALF = 2.0
+PLATE_OVERLAP = 1.0
+SUPPLY_STRAP_HALF = 0.5
+BIAS_PAD_HALF = (0.2, 0.3)
+BIAS_STRAP_HALF = 0.3
+
+# Terminations (um)
+TERMINATION_GAP = 3.0
+TERMINATION_DROP = 1.7
+TERMINAL_RISE = 0.18
+END_ROOM = 4.0
+
+# Decoupling array, its damper and the bias cell beside it (um)
+PLATE_GAP = 2 * kit.Mim_c
+ARRAY_GAP = 1.0
+JOIN_OVERLAP = 2.0
+JOIN_HALF = 5.0
+VDD_STACK_GAP = 1.5
+DAMPER_DROP = 3.0
+DAMPER_SPLIT = 1.0
+DAMPER_MARGIN = 1.0
+BIAS_GAP = 6.0
+BIAS_DROP = 1.0
+BIAS_LANE = 3.0
+LANE_WIDTH = 2.0
+TRACK_OVERLAP = 1.0
+IBIAS_DROP = 8.0
+IBIAS_HALF = 0.5
 
 # Block pins
 PORTS = {"RFIN": ("INPUT", "SIGNAL"), "RFOUT": ("OUTPUT", "SIGNAL"), "VDD": ("INOUT", "POWER"),
@@ -103,6 +149,7 @@ class GainProbe:
     supply: tuple
     bias: tuple
     loop: tuple
+    bypass: tuple
 
     @property
     def loop_length(self):
@@ -160,9 +207,11 @@ def probe_gain(layout_object, gain):
     # Take the common-gate gate's Metal2 line from the loop's second and third points
     loop = tuple(canvas.bypass_loop)
     (x1, y1), (x2, y2) = loop[1], loop[2]
-    supply = (min(x1, x2) - 0.3, y1 - 0.3, max(x1, x2) + 0.3, y1 + 0.3)
+    half = gain_layout.LINE_HALF_WIDTH
+    supply = (min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
     return GainProbe(name=gain.name, box=box(cell.dbbox().to_itype(scale)), gate_plate=box(gate),
-                     ground_plate=box(pieces[0]), drain=pins["D"], supply=supply, bias=pins["VGB"], loop=loop)
+                     ground_plate=box(pieces[0]), drain=pins["D"], supply=supply, bias=pins["VGB"], loop=loop,
+                     bypass=tuple(canvas.bypass_plate))
 
 
 # Floorplan
@@ -327,7 +376,7 @@ def _measure(plan_):
 
 def _tab_x(probe, gx):
     """x of the gate's stack under the coupling plate, at the slit where the plate reaches it."""
-    return min(-gx, probe.gate_plate[2] - STACK / 2 - 0.6) + gx
+    return min(-gx, probe.gate_plate[2] - STACK / 2 - kit.Mim_c) + gx
 
 
 # Drawing helpers
@@ -394,11 +443,11 @@ def unit_cell(plan_, name, index, gain_cells):
     # Run the stubs to both lines
     half = STUB_WIDTH / 2
     gate_band_top = placed["gate_left"].item.width / 2
-    canvas.rect("TopMetal2", -half, gate_band_top - 1.0, half, joins["gate"][3])
+    canvas.rect("TopMetal2", -half, gate_band_top - STUB_OVERLAP, half, joins["gate"][3])
     canvas.rect("TopMetal2", min(-half, joins["gate"][0]), joins["gate"][1], max(half, joins["gate"][2]),
                 joins["gate"][3])
     drain_band_bottom = plan_.drain_y - placed["drain_left"].item.width / 2
-    canvas.rect("TopMetal2", -half, joins["drain"][1], half, drain_band_bottom + 1.0)
+    canvas.rect("TopMetal2", -half, joins["drain"][1], half, drain_band_bottom + STUB_OVERLAP)
     canvas.rect("TopMetal2", min(-half, joins["drain"][0]), joins["drain"][1], max(half, joins["drain"][2]),
                 joins["drain"][3])
 
@@ -412,7 +461,7 @@ def unit_cell(plan_, name, index, gain_cells):
     canvas.pin("TopMetal2", "DR", *pads["drain_right", "LB"])
     for net in ("VGB", "VDD", "VSS"):
         metal, box = rails[net]
-        canvas.pin(metal, net, box[0], box[1], box[0] + 2.0, box[3])
+        canvas.pin(metal, net, box[0], box[1], box[0] + PIN_LENGTH, box[3])
     gate_pad = pads["gate_left", "LB"]
     _text(canvas, "TopMetal2", "G", (gate_pad[0] + gate_pad[2]) / 2, (gate_pad[1] + gate_pad[3]) / 2)
     drain_pad = pads["drain_left", "LB"]
@@ -429,17 +478,17 @@ def _rails(canvas, plan_, x1, x2):
     _along(canvas, "TopVia1", vss)
     vdd = (x1, y, x2, y + VDD_WIDTH)
     canvas.rect("Metal4", *vdd)
-    vgb = (x1, y + 1.0, x2, y + 1.0 + VGB_WIDTH)
+    vgb = (x1, y + VGB_OFFSET, x2, y + VGB_OFFSET + VGB_WIDTH)
     canvas.rect("Metal3", *vgb)
     return {"VSS": ("TopMetal1", vss), "VDD": ("Metal4", vdd), "VGB": ("Metal3", vgb)}
 
 
-def _along(canvas, via, box, pitch=20.0):
+def _along(canvas, via, box, pitch=RAIL_CUT_PITCH):
     """Cuts in short groups along a long box, so that the arrays stay small."""
     x1, y1, x2, y2 = box
     x = x1
-    while x + 2.0 <= x2:
-        canvas.cuts(via, x, y1, min(x + 4.0, x2), y2)
+    while x + RAIL_CUT_LEAST <= x2:
+        canvas.cuts(via, x, y1, min(x + CUT_GROUP, x2), y2)
         x += pitch
 
 
@@ -450,8 +499,8 @@ def _gain_joins(canvas, plan_, probe, gx, gy):
     # Stack the drain up to TopMetal2
     d1, d2, d3, d4 = probe.drain
     middle = (d2 + d4) / 2
-    stack = (gx + d3 + DRAIN_GAP, gy + middle - STACK / 2 - 0.4,
-             gx + d3 + DRAIN_GAP + STACK, gy + middle + STACK / 2 + 0.4)
+    stack = (gx + d3 + DRAIN_GAP, gy + middle - STACK / 2 - DRAIN_STACK_GROWTH,
+             gx + d3 + DRAIN_GAP + STACK, gy + middle + STACK / 2 + DRAIN_STACK_GROWTH)
     canvas.rect("Metal2", gx + d1, gy + d2, stack[2], gy + d4)
     canvas.stack("Metal2", "TopMetal2", *stack)
     drain = stack
@@ -464,25 +513,30 @@ def _gain_joins(canvas, plan_, probe, gx, gy):
     gate = (tab[0], tab[1], tab[2], tab[1] + STACK)
     canvas.stack("Metal5", "TopMetal2", *gate)
 
-    # Strap the bypass plate to VSS
+    # Strap the bypass plate to VSS, the strap kept on a narrow plate's own Metal5
     _, ground_bottom, ground_right, _ = probe.ground_plate
-    strap_x = gx + ground_right - 6.0
-    canvas.rect("Metal5", strap_x - 2.0, rail + 1.0, strap_x + 2.0, gy + ground_bottom + 1.0)
+    plate_left = probe.bypass[0] - kit.Mim_c
+    strap_x = gx + max(ground_right - GROUND_STRAP_INSET, plate_left + GROUND_STRAP_HALF)
+    canvas.rect("Metal5", strap_x - GROUND_STRAP_HALF, rail + RAIL_OVERLAP, strap_x + GROUND_STRAP_HALF,
+                gy + ground_bottom + PLATE_OVERLAP)
 
     # Strap the common-gate gate to VDD, clear of the top-plate island at the line's end
     _, line_bottom, line_right, line_top = probe.supply
-    supply_x = gx + line_right - 0.3 - 4.0
+    half = gain_layout.LINE_HALF_WIDTH
+    supply_x = gx + line_right - half - gain_layout.SUPPLY_TAP
     supply_y = gy + (line_bottom + line_top) / 2
-    canvas.rect("Metal2", supply_x - 0.3, supply_y - 0.3, supply_x + 0.3, supply_y + 0.3)
-    canvas.stack("Metal2", "Metal4", supply_x - 0.3, supply_y - 0.3, supply_x + 0.3, supply_y + 0.3)
-    canvas.rect("Metal4", supply_x - 0.5, rail + 1.0, supply_x + 0.5, supply_y + 0.3)
+    pad = (supply_x - half, supply_y - half, supply_x + half, supply_y + half)
+    canvas.rect("Metal2", *pad)
+    canvas.stack("Metal2", "Metal4", *pad)
+    canvas.rect("Metal4", supply_x - SUPPLY_STRAP_HALF, rail + RAIL_OVERLAP, supply_x + SUPPLY_STRAP_HALF, pad[3])
 
     # Strap the bias resistor to VGB
     b1, b2, b3, b4 = probe.bias
     bias_x, bias_y = gx + (b1 + b3) / 2, gy + (b2 + b4) / 2
-    pad = (bias_x - 0.2, bias_y - 0.3, bias_x + 0.2, bias_y + 0.3)
+    half_x, half_y = BIAS_PAD_HALF
+    pad = (bias_x - half_x, bias_y - half_y, bias_x + half_x, bias_y + half_y)
     canvas.stack("Metal1", "Metal3", *pad)
-    canvas.rect("Metal3", bias_x - 0.3, rail + 1.0, bias_x + 0.3, pad[3])
+    canvas.rect("Metal3", bias_x - BIAS_STRAP_HALF, rail + VGB_OFFSET, bias_x + BIAS_STRAP_HALF, pad[3])
     return {"gate": gate, "drain": drain}
 
 
@@ -513,15 +567,17 @@ def _outline(plan_, halves, offsets):
     left = strip_right - STRIP_WIDTH - EDGE
     left = min(left, first["drain_left"].x - first["drain_left"].half - SPACE)
 
-    # Place both terminations
+    # Place both terminations, a wide one's stacks kept TM1.b clear of the lead beside them
+    gate_half = _stack_half(plan_.layout, amplifier.termination.gate)
     gate_lead = last["gate_right"].lead("LB")
-    parts["gate_end"] = snap(plan_.slits[-1] + gate_lead[2] + 3.0 + STACK)
+    parts["gate_end"] = snap(plan_.slits[-1] + gate_lead[2] + max(TERMINATION_GAP + STACK, kit.TM1_b + gate_half))
+    drain_half = _stack_half(plan_.layout, amplifier.termination.drain)
     drain_lead = first["drain_left"].lead("LA")
     probe = plan_.probes[amplifier.cells[0].gain.name]
-    parts["drain_end"] = snap(min(drain_lead[0] - 3.0 - STACK,
-                                  plan_.gain_x[probe.name] + probe.box[0] - 3.0 - STACK))
+    reach = max(TERMINATION_GAP + STACK, kit.TM1_b + drain_half)
+    parts["drain_end"] = snap(min(drain_lead[0], plan_.gain_x[probe.name] + probe.box[0]) - reach)
     right = max(plan_.slits[-1] + spiral_.x + spiral_.half for spiral_ in last.values())
-    right = max(right, parts["gate_end"] + 4.0) + EDGE
+    right = max(right, parts["gate_end"] + max(END_ROOM, gate_half)) + EDGE
 
     # Place the VSS bus, the decoupling array and the bias cell
     lowest = min(cell["gate_left"].y - cell["gate_left"].half for cell in plan_.spirals)
@@ -529,27 +585,28 @@ def _outline(plan_, halves, offsets):
     parts["bus"] = (bus_top - BUS_WIDTH, bus_top)
     decoupling = amplifier.decoupling
     plate = decoupling.plate
-    pitch = (plate.width + 1.2, plate.length + 1.2)
-    grid_x = snap(strip_right + 1.0 + 0.6)
+    pitch = (plate.width + PLATE_GAP, plate.length + PLATE_GAP)
+    grid_x = snap(strip_right + ARRAY_GAP + kit.Mim_c)
     bias_canvas, _ = plan_.bias
     bias_box = bias_canvas.cell.dbbox()
     total = decoupling.direct + decoupling.damped
-    columns = _columns(total, decoupling.damped, right - grid_x - bias_box.width() - 8.0, pitch[0])
+    columns = _columns(total, decoupling.damped, right - grid_x - bias_box.width() - BIAS_GAP - 2 * EDGE, pitch[0])
     rows = math.ceil(total / columns)
-    parts["grid"] = (grid_x, bus_top - BUS_WIDTH - 0.6, columns, pitch)
+    parts["grid"] = (grid_x, bus_top - BUS_WIDTH - kit.Mim_c, columns, pitch)
     grid_bottom = bus_top - BUS_WIDTH - rows * pitch[1]
-    bias_x = snap(grid_x - 0.6 + columns * pitch[0] + 6.0 - bias_box.left)
-    bias_y = snap(bus_top - BUS_WIDTH - 1.0 - bias_box.top)
+    bias_x = snap(grid_x - kit.Mim_c + columns * pitch[0] + BIAS_GAP - bias_box.left)
+    bias_y = snap(bus_top - BUS_WIDTH - BIAS_DROP - bias_box.top)
     parts["bias_at"] = (bias_x, bias_y)
     right = max(right, bias_x + bias_box.right + EDGE)
-    parts["damper_y"] = snap(grid_bottom - 3.0)
+    parts["damper_y"] = snap(grid_bottom - DAMPER_DROP)
     parts["edges"] = (snap(left), snap_up(right))
 
     # Keep each half of the damper under its plate
     damper = decoupling.damper
-    if damper.width / 2 > plate.width + 0.6 - 1.0:
+    widest = 2 * (plate.width + kit.Mim_c - DAMPER_MARGIN)
+    if damper.width > widest + 1e-9:
         raise AssemblyError(f"decoupling.damper: {damper.width:g} um is wider than the two plates that it joins "
-                            f"allow ({2 * (plate.width - 0.4):g} um)")
+                            f"allow ({widest:g} um)")
 
     # Measure the end leads
     count = len(amplifier.cells)
@@ -567,22 +624,30 @@ def _outline(plan_, halves, offsets):
                             + abs(last["drain_right"].edge - plan_.drain_y)))
 
 
-def _fill(canvas, via, box, group=4.0, pitch=12.0):
+def _fill(canvas, via, box, group=CUT_GROUP, pitch=FILL_PITCH):
     """Cuts in small square groups over a large box."""
     x1, y1, x2, y2 = box
     x = x1
-    while x + 1.5 <= x2:
+    while x + FILL_LEAST <= x2:
         y = y1
-        while y + 1.5 <= y2:
+        while y + FILL_LEAST <= y2:
             canvas.cuts(via, x, y, min(x + group, x2), min(y + group, y2))
             y += pitch
         x += pitch
 
 
+def _stack_half(layout_object, spec):
+    """Half-width (um) of a termination's stacks: its terminal's, or a stack's where that is wider."""
+    scratch = Canvas(layout_object, "termination_scratch")
+    pins = gain_layout.resistor(scratch, spec, 0, 1, 0.0, 0.0)
+    layout_object.delete_cell(scratch.cell.cell_index())
+    return max(pins[1].width() / 2, STACK / 2)
+
+
 def _termination(canvas, spec, x, band_y, lower_top, down_to):
     """A termination resistor under its lead's stack at (x, band_y); its lower end is stacked from
     Metal1 up to the metal down_to names, and that stack's box is returned."""
-    pins = gain_layout.resistor(canvas, spec, 0, 1, x, band_y - STACK / 2 + 0.18)
+    pins = gain_layout.resistor(canvas, spec, 0, 1, x, band_y - STACK / 2 + TERMINAL_RISE)
     upper, lower = pins[1], pins[0]
     half = max(upper.width() / 2, STACK / 2)
     canvas.stack("Metal1", "TopMetal2", x - half, band_y - STACK / 2, x + half, band_y + STACK / 2)
@@ -633,9 +698,9 @@ def draw(plan_, unit_names):
     gate_end = parts["gate_end"]
     top.rect("TopMetal2", lead, -width / 2, gate_end + STACK, width / 2)
     _text(top, "TopMetal2", "gend", gate_end, 0.0)
-    sink = _termination(top, amplifier.termination.gate, gate_end, 0.0, -STACK / 2 - 1.7, "TopMetal1")
+    sink = _termination(top, amplifier.termination.gate, gate_end, 0.0, -STACK / 2 - TERMINATION_DROP, "TopMetal1")
     _, bus_top = parts["bus"]
-    _vertical(top, ("Metal5", "TopMetal1"), (sink[0], bus_top - 1.0, sink[2], sink[3]), fill_top=sink[1])
+    _vertical(top, ("Metal5", "TopMetal1"), (sink[0], bus_top - BUS_OVERLAP, sink[2], sink[3]), fill_top=sink[1])
 
     # Draw the output lead and drain termination
     width = last["drain_right"].item.width
@@ -648,17 +713,18 @@ def draw(plan_, unit_names):
     top.rect("TopMetal2", drain_end - STACK, plan_.drain_y - width / 2, entry, plan_.drain_y + width / 2)
     _text(top, "TopMetal2", "dstart", drain_end, plan_.drain_y)
     feed = _termination(top, amplifier.termination.drain, drain_end, plan_.drain_y,
-                        plan_.drain_y - STACK / 2 - 1.7, "Metal4")
-    top.rect("Metal4", feed[0], plan_.rail_y + 1.0, feed[2], feed[3])
+                        plan_.drain_y - STACK / 2 - TERMINATION_DROP, "Metal4")
+    top.rect("Metal4", feed[0], plan_.rail_y + RAIL_OVERLAP, feed[2], feed[3])
 
     # Feed the rails down the strip
     strip_left, strip_right = parts["strip"]
     _rails(top, plan_, strip_left, plan_.slits[0] - a)
-    _vertical(top, ("Metal5", "TopMetal1"), (strip_left, bus_top - 1.0, strip_right, plan_.rail_y))
+    _vertical(top, ("Metal5", "TopMetal1"), (strip_left, bus_top - BUS_OVERLAP, strip_right, plan_.rail_y))
     for metal in ("Metal5", "TopMetal1"):
         top.rect(metal, strip_left, plan_.rail_y, strip_right, plan_.rail_y + VSS_WIDTH)
     _bottom(top, plan_)
-    _text(top, "Metal3", "VGB", strip_left + 2.0, plan_.rail_y + 2.0)
+    lane = VGB_OFFSET + VGB_WIDTH / 2
+    _text(top, "Metal3", "VGB", strip_left + lane, plan_.rail_y + lane)
 
     # Move the outline to the origin
     box = top.cell.dbbox()
@@ -686,12 +752,13 @@ def _bottom(top, plan_):
     bus_bottom, bus_top = parts["bus"]
 
     # Keep the bus's TopMetal1 clear of the top plates below it
-    bus_right = parts["gate_end"] + STACK + 1.0
+    bus_right = parts["gate_end"] + STACK + BUS_OVERLAP
+    metal_bottom = bus_bottom + BUS_TOP_METAL_INSET
     top.rect("Metal5", strip_left, bus_bottom, bus_right, bus_top)
-    top.rect("TopMetal1", strip_left, bus_bottom + 0.75, bus_right, bus_top)
-    _fill(top, "TopVia1", (strip_left, bus_bottom + 0.75, bus_right, bus_top))
-    top.pin("TopMetal2", "VSS", x_left, bus_bottom + 0.75, strip_left + 4.0, bus_top)
-    top.cuts("TopVia2", strip_left, bus_bottom + 0.75, strip_left + 4.0, bus_top)
+    top.rect("TopMetal1", strip_left, metal_bottom, bus_right, bus_top)
+    _fill(top, "TopVia1", (strip_left, metal_bottom, bus_right, bus_top))
+    top.pin("TopMetal2", "VSS", x_left, metal_bottom, strip_left + VSS_PIN_LENGTH, bus_top)
+    top.cuts("TopVia2", strip_left, metal_bottom, strip_left + VSS_PIN_LENGTH, bus_top)
 
     # Abut the plates, and join top plates within each group
     grid_x, grid_top, columns, pitch = parts["grid"]
@@ -714,68 +781,70 @@ def _bottom(top, plan_):
             mate = boxes[other]
             if other == index + 1:
                 middle = (box[1] + box[3]) / 2
-                top.rect("TopMetal1", box[2] - 2.0, middle - 5.0, mate[0] + 2.0, middle + 5.0)
+                top.rect("TopMetal1", box[2] - JOIN_OVERLAP, middle - JOIN_HALF, mate[0] + JOIN_OVERLAP, middle + JOIN_HALF)
             else:
                 middle = (box[0] + box[2]) / 2
-                top.rect("TopMetal1", middle - 5.0, mate[3] - 2.0, middle + 5.0, box[1] + 2.0)
+                top.rect("TopMetal1", middle - JOIN_HALF, mate[3] - JOIN_OVERLAP, middle + JOIN_HALF, box[1] + JOIN_OVERLAP)
     first_damped = boxes[decoupling.direct]
     _text(top, "TopMetal1", "damped", (first_damped[0] + first_damped[2]) / 2, (first_damped[1] + first_damped[3]) / 2)
 
     # Stack VDD up to its pin and the first plate
-    stack = (strip_left, bus_bottom - 1.5 - 2 * STACK, strip_right, bus_bottom - 1.5)
+    stack = (strip_left, bus_bottom - VDD_STACK_GAP - 2 * STACK, strip_right, bus_bottom - VDD_STACK_GAP)
     top.stack("Metal4", "TopMetal2", *stack)
-    top.pin("TopMetal2", "VDD", x_left, stack[1], stack[0] + 2.0, stack[3])
+    top.pin("TopMetal2", "VDD", x_left, stack[1], stack[0] + PIN_LENGTH, stack[3])
     top.rect("TopMetal2", x_left, stack[1], stack[2], stack[3])
     first_box = boxes[0]
-    top.rect("TopMetal1", stack[0], stack[1], first_box[0] + 2.0, stack[3])
+    top.rect("TopMetal1", stack[0], stack[1], first_box[0] + JOIN_OVERLAP, stack[3])
 
     # Put the damper under the last direct and first damped plates
     damper = decoupling.damper
     direct_box, damped_box = boxes[decoupling.direct - 1], boxes[decoupling.direct]
     middle = (direct_box[2] + damped_box[0]) / 2
     damper_top = parts["damper_y"]
-    pins = gain_layout.resistor(top, damper, 0, 1, middle, damper_top - 0.18)
+    pins = gain_layout.resistor(top, damper, 0, 1, middle, damper_top - TERMINAL_RISE)
     upper, lower = pins[1], pins[0]
-    high = (upper.left, upper.bottom, middle - 1.0, upper.bottom + STACK)
+    high = (upper.left, upper.bottom, middle - DAMPER_SPLIT, upper.bottom + STACK)
     top.rect("Metal1", upper.left, upper.bottom, upper.right, upper.top)
     top.stack("Metal1", "TopMetal1", *high)
-    top.rect("TopMetal1", high[0], high[1], high[2], direct_box[1] + 2.0)
-    low = (middle + 1.0, lower.top - STACK, lower.right, lower.top)
+    top.rect("TopMetal1", high[0], high[1], high[2], direct_box[1] + JOIN_OVERLAP)
+    low = (middle + DAMPER_SPLIT, lower.top - STACK, lower.right, lower.top)
     top.rect("Metal1", lower.left, low[1], lower.right, lower.top)
     top.stack("Metal1", "TopMetal1", *low)
-    top.rect("TopMetal1", low[0], low[1], low[2], damped_box[1] + 2.0)
+    top.rect("TopMetal1", low[0], low[1], low[2], damped_box[1] + JOIN_OVERLAP)
 
     # Place the bias cell and lead its ports out on Metal4
     bias_canvas, ports = plan_.bias
     bias_x, bias_y = parts["bias_at"]
     top.place(bias_canvas.cell, bias_x, bias_y)
     moved = {net: (box[0] + bias_x, box[1] + bias_y, box[2] + bias_x, box[3] + bias_y) for net, box in ports.items()}
-    out = bias_x + bias_canvas.cell.dbbox().left - 3.0
+    out = bias_x + bias_canvas.cell.dbbox().left - BIAS_LANE
+    lane = out - LANE_WIDTH
     for net, box in moved.items():
-        top.rect("Metal4", out - 2.0, box[1], box[0] + 1.0, box[3])
+        top.rect("Metal4", lane, box[1], box[0] + TRACK_OVERLAP, box[3])
 
     # Strap VSS to the bus
     vss = moved["VSS"]
-    top.rect("Metal5", out - 2.0, vss[1], out, bus_bottom + 1.0)
-    top.cuts("Via4", out - 2.0, vss[1], out, vss[3])
+    top.rect("Metal5", lane, vss[1], out, bus_bottom + BUS_OVERLAP)
+    top.cuts("Via4", lane, vss[1], out, vss[3])
 
     # Run VDD and VGB under the array to the strip
     vdd = moved["VDD"]
-    top.rect("Metal4", strip_left, vdd[1], out - 2.0, vdd[3])
+    top.rect("Metal4", strip_left, vdd[1], lane, vdd[3])
     top.rect("Metal4", strip_left, vdd[1], strip_right, stack[3])
     vgb = moved["VGB"]
-    top.cuts("Via3", out - 2.0, vgb[1], out, vgb[3])
-    top.rect("Metal3", strip_left + 1.0, vgb[1], out, vgb[3])
-    top.rect("Metal3", strip_left + 1.0, vgb[1], strip_left + 1.0 + VGB_WIDTH, plan_.rail_y + 1.0 + VGB_WIDTH)
+    top.cuts("Via3", lane, vgb[1], out, vgb[3])
+    top.rect("Metal3", strip_left + VGB_OFFSET, vgb[1], out, vgb[3])
+    top.rect("Metal3", strip_left + VGB_OFFSET, vgb[1], strip_left + VGB_OFFSET + VGB_WIDTH,
+             plan_.rail_y + VGB_OFFSET + VGB_WIDTH)
 
     # Run IBIAS under the array to its pin
     ibias = moved["IBIAS"]
-    y = snap(vgb[1] - 8.0)
-    top.cuts("Via3", out - 2.0, ibias[1], out, ibias[3])
-    top.rect("Metal3", out - 2.0, y - 0.5, out, ibias[3])
-    top.rect("Metal3", x_left + 0.5, y - 0.5, out, y + 0.5)
-    pin = (x_left, y - STACK / 2, x_left + STACK + 0.5, y + STACK / 2)
-    top.stack("Metal3", "TopMetal2", pin[0] + 0.5, pin[1], pin[2], pin[3])
+    y = snap(vgb[1] - IBIAS_DROP)
+    top.cuts("Via3", lane, ibias[1], out, ibias[3])
+    top.rect("Metal3", lane, y - IBIAS_HALF, out, ibias[3])
+    top.rect("Metal3", x_left + IBIAS_HALF, y - IBIAS_HALF, out, y + IBIAS_HALF)
+    pin = (x_left, y - STACK / 2, x_left + STACK + IBIAS_HALF, y + STACK / 2)
+    top.stack("Metal3", "TopMetal2", pin[0] + IBIAS_HALF, pin[1], pin[2], pin[3])
     top.pin("TopMetal2", "IBIAS", *pin)
 
     # Extend the strip's VDD lane to the bias line

@@ -7,6 +7,52 @@ STRIPE_OFFSET = kit.MOS_STRIPE_OFFSET
 STRIPE_WIDTH = kit.MOS_STRIPE_WIDTH
 GATE_OFFSET = kit.MOS_GATE_OFFSET
 
+# Gate bars, their Metal1 and the spine that joins them (um)
+BAR_WIDTH = 0.42
+BAR_GAP = 0.34
+BAR_METAL_INSET = 0.05
+SPINE_OFFSET = 0.55
+SPINE_WIDTH = 0.3
+
+# Source and drain straps (um)
+STRAP_OFFSET = 0.3
+STRAP_BAND_MAX = 1.9
+STRAP_PAD_HALF = kit.least_cut_box("Via1") / 2
+
+# Tie ring (um)
+RING_WIDTH = 0.78
+
+# Rows from the bottom and the gaps between parts (um)
+ISLAND_RISE = 2.7
+RESISTOR_RISE = 3.3
+RING_RISE = 3.0
+DEVICE_RISE = 2.2
+DEVICE_X = 2.0
+DEVICE_GAP = 1.6
+RING_TOP_GAP = 1.0
+OUTPUT_REACH = 2.0
+CAP_GAP = 4.0
+RESISTOR_SPACE = 1.0
+ISLAND_SPACE = 0.5
+
+# Lines, pads and pins (um)
+LINE_HALF_WIDTH = 0.3
+PIN_LENGTH = 0.6
+PAD_GROWTH = 0.05
+DAMPER_DROP = 0.5
+VDD_DROP = 1.2
+ISLAND = 2.6
+TAP_OVERLAP = 1.0
+GATE_PIN = 2.0
+COLUMN_WIDTH = 2.0
+
+# The amplifier taps the VDD line this far left of the bypass island's centre (um)
+SUPPLY_TAP = 4.0
+
+
+class GainLayoutError(ValueError):
+    """A gain cell that this layout cannot draw; names the part."""
+
 
 class Mos:
     """One sg13_lv_nmos PCell with gate bars, strap pads and cuts, placed at (x, y)."""
@@ -31,27 +77,27 @@ class Mos:
         left = self.x + STRIPE_OFFSET + index * self.pitch
         return left, left + STRIPE_WIDTH
 
-    def gate_bars(self, bar_width=0.42):
+    def gate_bars(self):
         """Poly bars with contacts below and above the fingers, joined in Metal1 at the left."""
         canvas = self.canvas
         left = self.x + GATE_OFFSET
         right = self.x + GATE_OFFSET + (self.fingers - 1) * self.pitch + self.length
-        gap = 0.34
         bars = []
         for sign in (-1, 1):
             if sign < 0:
-                y1, y2 = self.y - gap - bar_width, self.y - gap
+                y1, y2 = self.y - BAR_GAP - BAR_WIDTH, self.y - BAR_GAP
             else:
-                y1, y2 = self.top + gap, self.top + gap + bar_width
+                y1, y2 = self.top + BAR_GAP, self.top + BAR_GAP + BAR_WIDTH
             for index in range(self.fingers):
                 x = self.x + GATE_OFFSET + index * self.pitch
                 canvas.rect("GatPoly", x, min(y1, self.y), x + self.length, max(y2, self.top))
             canvas.rect("GatPoly", left, y1, right, y2)
             canvas.cuts("Cont", left, y1, right, y2)
-            canvas.rect("Metal1", left - 0.05, y1 + 0.05, right + 0.05, y2 - 0.05)
-            bars.append((left - 0.05, y1 + 0.05, right + 0.05, y2 - 0.05))
-        spine = self.x - 0.55
-        canvas.rect("Metal1", spine, bars[0][1], spine + 0.3, bars[1][3])
+            bar = (left - BAR_METAL_INSET, y1 + BAR_METAL_INSET, right + BAR_METAL_INSET, y2 - BAR_METAL_INSET)
+            canvas.rect("Metal1", *bar)
+            bars.append(bar)
+        spine = self.x - SPINE_OFFSET
+        canvas.rect("Metal1", spine, bars[0][1], spine + SPINE_WIDTH, bars[1][3])
         canvas.rect("Metal1", spine, bars[0][1], left, bars[0][3])
         canvas.rect("Metal1", spine, bars[1][1], left, bars[1][3])
         return bars
@@ -63,7 +109,7 @@ class Mos:
         for index in range(parity, self.fingers + 1, 2):
             left, right = self.stripe(index)
             middle = (left + right) / 2
-            pad = (middle - 0.145, y1, middle + 0.145, y2)
+            pad = (middle - STRAP_PAD_HALF, y1, middle + STRAP_PAD_HALF, y2)
             canvas.rect("Metal1", *pad)
             canvas.cuts("Via1", *pad)
             xs.append(pad)
@@ -73,7 +119,7 @@ class Mos:
         return x1, y1, x2, y2
 
 
-def ring(canvas, x1, y1, x2, y2, width=0.78):
+def ring(canvas, x1, y1, x2, y2, width=RING_WIDTH):
     """Substrate tie ring: Activ, pSD, contacts and Metal1 on the band inside the box."""
     sides = [
         (x1, y1, x2, y1 + width),
@@ -89,10 +135,32 @@ def ring(canvas, x1, y1, x2, y2, width=0.78):
         canvas.cuts("Cont", side[0] + width, side[1], side[2] - width, side[3])
     for side in sides[2:]:
         canvas.cuts("Cont", *side)
-    canvas.rect("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y1 + width + 0.03)
-    canvas.rect("pSD", x1 - 0.03, y2 - width - 0.03, x2 + 0.03, y2 + 0.03)
-    canvas.rect("pSD", x1 - 0.03, y1 - 0.03, x1 + width + 0.03, y2 + 0.03)
-    canvas.rect("pSD", x2 - width - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    grow = kit.pSD_c1
+    canvas.rect("pSD", x1 - grow, y1 - grow, x2 + grow, y1 + width + grow)
+    canvas.rect("pSD", x1 - grow, y2 - width - grow, x2 + grow, y2 + grow)
+    canvas.rect("pSD", x1 - grow, y1 - grow, x1 + width + grow, y2 + grow)
+    canvas.rect("pSD", x2 - width - grow, y1 - grow, x2 + grow, y2 + grow)
+
+
+def _resistor_pins(canvas, spec, rotation):
+    """A kit resistor PCell and its Metal1 terminals after rotation, from the bottom, then from the left."""
+    import klayout.db as db
+
+    pcell = canvas.layout.create_cell(spec.kind, "SG13_dev", {
+        "w": f"{spec.width:.3f}u", "l": f"{spec.length:.3f}u", "b": 0})
+    index = canvas.layout.find_layer(*kit.layer("Metal1", "pin"))
+    turn = db.DCplxTrans(1.0, rotation, False, 0, 0)
+    pins = sorted((shape.dbbox().transformed(turn) for shape in pcell.shapes(index).each()),
+                  key=lambda box: (round(box.center().y, 3), box.center().x))
+    return pcell, turn, pins
+
+
+def resistor_reach(canvas, spec, rotation, pin):
+    """How far (um) a resistor placed as resistor() places it reaches left and right of its terminal's centre."""
+    pcell, turn, pins = _resistor_pins(canvas, spec, rotation)
+    box = pcell.dbbox().transformed(turn)
+    centre = pins[pin].center().x
+    return centre - box.left, box.right - centre
 
 
 def resistor(canvas, spec, rotation, pin, x, y):
@@ -102,12 +170,7 @@ def resistor(canvas, spec, rotation, pin, x, y):
     Return the placed terminals."""
     import klayout.db as db
 
-    pcell = canvas.layout.create_cell(spec.kind, "SG13_dev", {
-        "w": f"{spec.width:.3f}u", "l": f"{spec.length:.3f}u", "b": 0})
-    index = canvas.layout.find_layer(*kit.layer("Metal1", "pin"))
-    turn = db.DCplxTrans(1.0, rotation, False, 0, 0)
-    pins = sorted((shape.dbbox().transformed(turn) for shape in pcell.shapes(index).each()),
-                  key=lambda box: (round(box.center().y, 3), box.center().x))
+    pcell, _, pins = _resistor_pins(canvas, spec, rotation)
     dx = snap(x - pins[pin].center().x)
     dy = snap(y - pins[pin].center().y)
     canvas.place(pcell, dx, dy, rotation)
@@ -116,16 +179,20 @@ def resistor(canvas, spec, rotation, pin, x, y):
 
 def capacitor(canvas, spec, x, y):
     """Place a cap_cmim PCell with its MIM plate's lower left corner at (x, y)."""
+    least = kit.MIM_SIDE_DRAWN_MIN
+    if min(spec.width, spec.length) < least - 1e-9:
+        raise GainLayoutError(f"a cap_cmim of {spec.width:g} x {spec.length:g} um has a side under {least:g} um, "
+                              f"where the kit's PCell draws its top plate narrower than TM1.a")
     pcell = canvas.layout.create_cell("cmim", "SG13_dev", {
         "w": f"{spec.width:.3f}u", "l": f"{spec.length:.3f}u"})
     canvas.place(pcell, x, y)
     return x, y, x + spec.width, y + spec.length
 
 
-def top_plate_tap(canvas, plate, x, y, bottom="Metal2", size=2.6):
+def top_plate_tap(canvas, plate, x, y, bottom="Metal2", size=ISLAND):
     """Lead a MIM top plate up in TopMetal1 to an island at (x, y) and stack it down to a lower metal."""
     half = size / 2
-    canvas.rect("TopMetal1", x - half, plate[3] - 1.0, x + half, y + half)
+    canvas.rect("TopMetal1", x - half, plate[3] - TAP_OVERLAP, x + half, y + half)
     canvas.stack(bottom, "TopMetal1", x - half, y - half, x + half, y + half)
 
 
@@ -137,22 +204,22 @@ def gain_cell(layout, gain):
 
     # Rows from the bottom: capacitors, their top-plate islands, resistors, devices in their ring
     cap_top = max(gain.coupling.length, gain.bypass.length)
-    island_y = cap_top + 2.7
-    resistor_y = island_y + 3.3
-    ring_y1 = resistor_y + 3.0
-    origin_y = ring_y1 + 2.2
+    island_y = cap_top + ISLAND_RISE
+    resistor_y = island_y + RESISTOR_RISE
+    ring_y1 = resistor_y + RING_RISE
+    origin_y = ring_y1 + DEVICE_RISE
 
     # Place the devices side by side
-    cs = Mos(canvas, device.width, device.fingers, device.length, 2.0, origin_y)
+    cs = Mos(canvas, device.width, device.fingers, device.length, DEVICE_X, origin_y)
     cg = Mos(canvas, device.cascode_width, device.cascode_fingers, device.length,
-             snap_up(cs.right + 1.6), origin_y)
+             snap_up(cs.right + DEVICE_GAP), origin_y)
     cs_bars = cs.gate_bars()
     cg_bars = cg.gate_bars()
 
     # Strap sources and drains: lower band for CS source and CG drain, upper band for the middle node
-    band = min(1.9, finger / 2 - kit.STRAP_INSET)
-    lower = (origin_y + 0.3, origin_y + 0.3 + band)
-    upper = (origin_y + finger - 0.3 - band, origin_y + finger - 0.3)
+    band = min(STRAP_BAND_MAX, finger / 2 - kit.STRAP_INSET)
+    lower = (origin_y + STRAP_OFFSET, origin_y + STRAP_OFFSET + band)
+    upper = (origin_y + finger - STRAP_OFFSET - band, origin_y + finger - STRAP_OFFSET)
     vss_strap = cs.strap(0, *lower)
     mid_cs = cs.strap(1, *upper)
     mid_cg = cg.strap(0, *upper)
@@ -161,75 +228,86 @@ def gain_cell(layout, gain):
 
     # Tie the substrate around both devices
     ring_x1 = 0.0
-    ring_x2 = snap_up(cg.right + 1.6)
-    ring_y2 = snap_up(cs_bars[1][3] + 1.0)
+    ring_x2 = snap_up(cg.right + DEVICE_GAP)
+    ring_y2 = snap_up(cs_bars[1][3] + RING_TOP_GAP)
     ring(canvas, ring_x1, ring_y1, ring_x2, ring_y2)
-    canvas.cuts("Via1", ring_x1, lower[0], ring_x1 + 0.78, lower[1])
+    canvas.cuts("Via1", ring_x1, lower[0], ring_x1 + RING_WIDTH, lower[1])
     canvas.rect("Metal2", ring_x1, lower[0], vss_strap[2], lower[1])
-    canvas.pin("Metal1", "VSS", ring_x1, ring_y2 - 0.78, ring_x1 + 0.78, ring_y2)
+    canvas.pin("Metal1", "VSS", ring_x1, ring_y2 - RING_WIDTH, ring_x1 + RING_WIDTH, ring_y2)
 
     # Take the output to the right through the ring
-    out_right = ring_x2 + 2.0
+    out_right = ring_x2 + OUTPUT_REACH
     canvas.rect("Metal2", out_strap[0], lower[0], out_right, lower[1])
-    canvas.pin("Metal2", "D", out_right - 0.6, lower[0], out_right, lower[1])
+    canvas.pin("Metal2", "D", out_right - PIN_LENGTH, lower[0], out_right, lower[1])
 
-    # Capacitors: coupling under the common-source gate, bypass to its right
+    # Place the coupling under the common-source gate and the bypass to its right. The bypass sits far
+    # enough right that the damper over it keeps clear of the bias resistor, which ends at the gate, and
+    # that the VDD line has room for the amplifier's tap.
     cs_gate = snap((cs_bars[0][0] + cs_bars[0][2]) / 2)
     cg_gate = snap((cg_bars[0][0] + cg_bars[0][2]) / 2)
     coupling = capacitor(canvas, gain.coupling, cs_gate - snap(gain.coupling.width / 2), 0.0)
-    bypass = capacitor(canvas, gain.bypass, coupling[2] + 4.0, 0.0)
+    _, bias_right = resistor_reach(canvas, gain.bias_resistor, 90, 1)
+    damper_left, _ = resistor_reach(canvas, gain.damper, 0, 0)
+    least_x = max(cs_gate + bias_right + RESISTOR_SPACE + damper_left, cg_gate + SUPPLY_TAP)
+    bypass = capacitor(canvas, gain.bypass, max(coupling[2] + CAP_GAP, snap_up(least_x - gain.bypass.width / 2)), 0.0)
     bypass_x = snap((bypass[0] + bypass[2]) / 2)
 
     # Common-source gate: bar, bias resistor and coupling capacitor top plate, in Metal2
     def drop(bars, x, y_low):
         bar = bars[0]
-        canvas.rect("Metal1", x - 0.3, bar[1], x + 0.3, bar[3])
-        canvas.cuts("Via1", x - 0.3, bar[1], x + 0.3, bar[3])
-        canvas.rect("Metal2", x - 0.3, y_low, x + 0.3, bar[3])
+        canvas.rect("Metal1", x - LINE_HALF_WIDTH, bar[1], x + LINE_HALF_WIDTH, bar[3])
+        canvas.cuts("Via1", x - LINE_HALF_WIDTH, bar[1], x + LINE_HALF_WIDTH, bar[3])
+        canvas.rect("Metal2", x - LINE_HALF_WIDTH, y_low, x + LINE_HALF_WIDTH, bar[3])
 
     drop(cs_bars, cs_gate, island_y)
     top_plate_tap(canvas, coupling, cs_gate, island_y)
     bias_pins = resistor(canvas, gain.bias_resistor, 90, 1, cs_gate, resistor_y)
-    pad = bias_pins[1].enlarged(0.05, 0.05)
+    pad = bias_pins[1].enlarged(PAD_GROWTH, PAD_GROWTH)
     canvas.rect("Metal1", pad.left, pad.bottom, pad.right, pad.top)
     canvas.cuts("Via1", pad.left, pad.bottom, pad.right, pad.top)
     vgb = bias_pins[0]
     canvas.pin("Metal1", "VGB", vgb.left, vgb.bottom, vgb.right, vgb.top)
 
     # Common-gate gate on VDD, led right to the damper above the bypass capacitor
-    damper_pins = resistor(canvas, gain.damper, 0, 0, bypass_x, resistor_y - 0.5)
+    damper_pins = resistor(canvas, gain.damper, 0, 0, bypass_x, resistor_y - DAMPER_DROP)
     damper_low, damper_high = damper_pins
-    vdd_y = ring_y1 - 1.2
-    drop(cg_bars, cg_gate, vdd_y - 0.3)
-    canvas.rect("Metal2", cg_gate - 0.3, vdd_y - 0.3, bypass_x + 0.3, vdd_y + 0.3)
-    canvas.rect("Metal2", bypass_x - 0.3, damper_high.bottom, bypass_x + 0.3, vdd_y + 0.3)
+    vdd_y = ring_y1 - VDD_DROP
+    drop(cg_bars, cg_gate, vdd_y - LINE_HALF_WIDTH)
+    canvas.rect("Metal2", cg_gate - LINE_HALF_WIDTH, vdd_y - LINE_HALF_WIDTH, bypass_x + LINE_HALF_WIDTH,
+                vdd_y + LINE_HALF_WIDTH)
+    canvas.rect("Metal2", bypass_x - LINE_HALF_WIDTH, damper_high.bottom, bypass_x + LINE_HALF_WIDTH,
+                vdd_y + LINE_HALF_WIDTH)
     canvas.rect("Metal2", damper_high.left, damper_high.bottom, damper_high.right, damper_high.top)
     canvas.cuts("Via1", damper_high.left, damper_high.bottom, damper_high.right, damper_high.top)
-    canvas.pin("Metal2", "VDD", damper_high.right - 0.6, damper_high.bottom, damper_high.right,
+    canvas.pin("Metal2", "VDD", damper_high.right - PIN_LENGTH, damper_high.bottom, damper_high.right,
                damper_high.top)
 
     # Damper lower end to the bypass capacitor top plate
-    canvas.rect("Metal1", bypass_x - 1.3, island_y, bypass_x + 1.3, damper_low.top)
+    canvas.rect("Metal1", bypass_x - ISLAND / 2, island_y, bypass_x + ISLAND / 2, damper_low.top)
     top_plate_tap(canvas, bypass, bypass_x, island_y, bottom="Metal1")
 
     # Gate line node on the coupling capacitor bottom plate
-    canvas.pin("Metal5", "G", coupling[0] - 0.6, coupling[1], coupling[0] + 1.4, coupling[1] + 2.0)
+    plate_left = coupling[0] - kit.Mim_c
+    canvas.pin("Metal5", "G", plate_left, coupling[1], plate_left + GATE_PIN, coupling[1] + GATE_PIN)
 
-    # Bypass capacitor bottom plate to the ring in Metal5
-    column = bypass[2] + 0.6
-    canvas.rect("Metal5", column - 2.0, bypass[1], column, ring_y1 + 0.78)
-    canvas.rect("Metal5", ring_x2 - 0.78, ring_y1, column, ring_y1 + 0.78)
-    canvas.stack("Metal1", "Metal5", ring_x2 - 0.78, ring_y1, ring_x2, ring_y1 + 0.78)
+    # Bypass capacitor bottom plate to the ring in Metal5, the column clear of the plate's island
+    column = max(bypass[2] + kit.Mim_c, bypass_x + ISLAND / 2 + ISLAND_SPACE + COLUMN_WIDTH)
+    canvas.rect("Metal5", column - COLUMN_WIDTH, bypass[1], column, ring_y1 + RING_WIDTH)
+    canvas.rect("Metal5", ring_x2 - RING_WIDTH, ring_y1, column, ring_y1 + RING_WIDTH)
+    canvas.stack("Metal1", "Metal5", ring_x2 - RING_WIDTH, ring_y1, ring_x2, ring_y1 + RING_WIDTH)
+    canvas.bypass_plate = bypass
 
     # Record the common-gate bypass loop's centre line, from the gate bar through the damper and the
     # capacitor's centre to the common-source device's source strap
     middle = (bypass[1] + bypass[3]) / 2
     band_y = (lower[0] + lower[1]) / 2
+    foot = ring_y1 + RING_WIDTH / 2
+    side = ring_x1 + RING_WIDTH / 2
     canvas.bypass_loop = [
         (cg_gate, (cg_bars[0][1] + cg_bars[0][3]) / 2), (cg_gate, vdd_y), (bypass_x, vdd_y),
         (bypass_x, damper_high.center().y), (bypass_x, damper_low.center().y), (bypass_x, island_y),
-        (bypass_x, middle), (column - 1.0, middle), (column - 1.0, ring_y1 + 0.39),
-        (ring_x1 + 0.39, ring_y1 + 0.39), (ring_x1 + 0.39, band_y), ((vss_strap[0] + vss_strap[2]) / 2, band_y)]
+        (bypass_x, middle), (column - COLUMN_WIDTH / 2, middle), (column - COLUMN_WIDTH / 2, foot),
+        (side, foot), (side, band_y), ((vss_strap[0] + vss_strap[2]) / 2, band_y)]
     return canvas
 
 

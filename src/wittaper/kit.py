@@ -60,6 +60,9 @@ RESISTOR_LIMITS = {
 }
 RESISTOR_SIZE_MAX = 1000.0
 
+# The cmim PCell draws a side under 2.4 um with one Vmim under 1.26 um of TopMetal1, which fails TM1.a
+MIM_SIDE_DRAWN_MIN = 2.4
+
 # Cut rules: size, spacing, enclosure by the metal below and above (um)
 VIAS = {
     "Cont": (Cnt_a, Cnt_b, Cnt_c, M1_c1),

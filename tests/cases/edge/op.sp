@@ -20,11 +20,18 @@ Rin3 RFIN3 0 50
 Vout3 RFOUT3 0 {vdd}
 Iref3 VDD IBIAS3 100u
 
+* Two unit cells with passives at the ends of their ranges
+Xparts RFIN4 RFOUT4 VDD IBIAS4 0 edge_parts
+Rin4 RFIN4 0 50
+Vout4 RFOUT4 0 {vdd}
+Iref4 VDD IBIAS4 100u
+
 .control
 op
 let vgb_one = v(xone.vgb)
 let vgb_many = v(xmany.vgb)
 let vgb_large = v(xlarge.vgb)
-print vgb_one vgb_many vgb_large
+let vgb_parts = v(xparts.vgb)
+print vgb_one vgb_many vgb_large vgb_parts
 .endc
 .end
