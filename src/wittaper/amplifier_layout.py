@@ -49,7 +49,6 @@ DRAIN_STACK_GROWTH = 0.4
 GROUND_STRAP_INSET = 6.0
 GROUND_STRAP_HALF = 2.0
 PLATE_OVERLAP = 1.0
-SUPPLY_STRAP_HALF = 0.5
 BIAS_PAD_HALF = (0.2, 0.3)
 BIAS_STRAP_HALF = 0.3
 
@@ -528,7 +527,8 @@ def _gain_joins(canvas, plan_, probe, gx, gy):
     pad = (supply_x - half, supply_y - half, supply_x + half, supply_y + half)
     canvas.rect("Metal2", *pad)
     canvas.stack("Metal2", "Metal4", *pad)
-    canvas.rect("Metal4", supply_x - SUPPLY_STRAP_HALF, rail + RAIL_OVERLAP, supply_x + SUPPLY_STRAP_HALF, pad[3])
+    strap = gain_layout.SUPPLY_STRAP_HALF
+    canvas.rect("Metal4", supply_x - strap, rail + RAIL_OVERLAP, supply_x + strap, pad[3])
 
     # Strap the bias resistor to VGB
     b1, b2, b3, b4 = probe.bias

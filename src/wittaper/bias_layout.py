@@ -7,28 +7,45 @@ from dataclasses import dataclass, field
 from . import kit
 from .description import Capacitor, Resistor
 from .draw import Canvas, snap, snap_up
-from .gain_layout import capacitor, resistor, ring, top_plate_tap
+from .gain_layout import (BAR_GAP, BAR_METAL_INSET, BAR_WIDTH, ISLAND, SPINE_OFFSET, STRAP_BAND_MAX, STRAP_OFFSET,
+                          STRAP_PAD_HALF, capacitor, resistor, ring, top_plate_tap)
 
-# MOS PCell geometry; stripes repeat every gate length plus PITCH_EXTRA
-STRIPE_OFFSET = 0.07
-STRIPE_WIDTH = 0.16
-GATE_OFFSET = 0.34
-PITCH_EXTRA = 0.38
-BAR_GAP = 0.34
-BAR_WIDTH = 0.42
+STRIPE_OFFSET = kit.MOS_STRIPE_OFFSET
+STRIPE_WIDTH = kit.MOS_STRIPE_WIDTH
+GATE_OFFSET = kit.MOS_GATE_OFFSET
 
-# Risers, tracks and rows
-RISER_WIDTH = 0.2
-RISER_SPACE = 0.21
+# Each device's box reaches from its spine's Metal1 to the NWell's enclosure of its diffusion (um)
+SPINE_REACH = SPINE_OFFSET + BAR_METAL_INSET
+DEVICE_MARGIN = kit.NW_c
+GATE_RISER_OFFSET = 0.1
+
+# Risers, tracks and rows (um)
+RISER_WIDTH = kit.Mn_a
+RISER_SPACE = kit.Mn_b
 PAD_HALF_WIDTH = 0.15
 PAD_HALF_HEIGHT = 0.25
 TRACK_WIDTH = 0.6
 TRACK_PITCH = 1.4
+TRACK_GAP = 2.0
+TRACK_OVERHANG = 0.5
 DEVICE_GAP = 1.6
 RING_WIDTH = 0.78
 RING_CLEARANCE = 1.0
 GROUP_WIDTH = 160.0
+GROUP_GAP = 3.0
 ROW_GAP = 2.0
+
+# Resistors and capacitors in the row beside the devices (um)
+RESISTOR_INSET = 0.5
+RESISTOR_Y = 1.5
+TERMINAL_SIDES = (0.2, 0.8)
+TERMINAL_GROWTH = 0.02
+ISLAND_OFFSET = 3.0
+TAB_OFFSET = 2.0
+TAB_BOTTOM = 2.0
+TAB_HEIGHT = 2.0
+TAB_LEFT = 0.6
+TAB_RIGHT = 0.9
 PARAMETER = re.compile(r"^(\w+)=([-+0-9.eE]+)(u?)$")
 
 
@@ -120,7 +137,7 @@ def _pad_up(canvas, x, y, bottom):
 def mos_width(element):
     """Width (um) of a MOS from its gate spine to its PCell's right edge."""
     length, fingers = element.values["l"], int(element.values.get("ng", 1))
-    return fingers * (length + PITCH_EXTRA) + 2 * STRIPE_OFFSET + STRIPE_WIDTH + 0.91
+    return fingers * kit.mos_pitch(length) + 2 * STRIPE_OFFSET + STRIPE_WIDTH + SPINE_REACH + DEVICE_MARGIN
 
 
 def mos(canvas, element, x, y):
@@ -134,7 +151,7 @@ def mos(canvas, element, x, y):
         raise RuntimeError(f"the kit's {element.kind} PCell is not loaded")
     canvas.place(pcell, x, y)
     finger = width / fingers
-    pitch = length + PITCH_EXTRA
+    pitch = kit.mos_pitch(length)
     top = y + finger
     right = x + fingers * pitch + 2 * STRIPE_OFFSET + STRIPE_WIDTH
     drain, gate, source = element.nets[:3]
@@ -150,25 +167,27 @@ def mos(canvas, element, x, y):
         canvas.rect("GatPoly", gx, y, gx + length, bar[3])
     canvas.rect("GatPoly", *bar)
     canvas.cuts("Cont", *bar)
-    spine = x - 0.55
-    canvas.rect("Metal1", spine - 0.05, bar[1] + 0.05, bar[2] + 0.05, bar[3] - 0.05)
-    gate_x = spine + 0.1
+    spine = x - SPINE_OFFSET
+    canvas.rect("Metal1", spine - BAR_METAL_INSET, bar[1] + BAR_METAL_INSET, bar[2] + BAR_METAL_INSET,
+                bar[3] - BAR_METAL_INSET)
+    gate_x = spine + GATE_RISER_OFFSET
     _pad_up(canvas, gate_x, (bar[1] + bar[3]) / 2, "Metal1")
     terminals = [Terminal(gate, gate_x, (bar[1] + bar[3]) / 2)]
 
     # Strap sources low and drains high
-    band = min(1.9, finger / 2 - kit.STRAP_INSET)
+    band = min(STRAP_BAND_MAX, finger / 2 - kit.STRAP_INSET)
     if band < kit.least_cut_box("Via1"):
         raise BiasLayoutError(f"{element.name}: {finger:g} um fingers are too short for the source and drain straps")
-    for parity, net, (y1, y2) in ((0, source, (y + 0.3, y + 0.3 + band)), (1, drain, (top - 0.3 - band, top - 0.3))):
+    bands = ((y + STRAP_OFFSET, y + STRAP_OFFSET + band), (top - STRAP_OFFSET - band, top - STRAP_OFFSET))
+    for parity, net, (y1, y2) in ((0, source, bands[0]), (1, drain, bands[1])):
         stripes = list(range(parity, fingers + 1, 2))
         for index in stripes:
             middle = x + STRIPE_OFFSET + index * pitch + STRIPE_WIDTH / 2
-            canvas.rect("Metal1", middle - 0.145, y1, middle + 0.145, y2)
-            canvas.cuts("Via1", middle - 0.145, y1, middle + 0.145, y2)
+            canvas.rect("Metal1", middle - STRAP_PAD_HALF, y1, middle + STRAP_PAD_HALF, y2)
+            canvas.cuts("Via1", middle - STRAP_PAD_HALF, y1, middle + STRAP_PAD_HALF, y2)
         first = x + STRIPE_OFFSET + stripes[0] * pitch + STRIPE_WIDTH / 2
         last = x + STRIPE_OFFSET + stripes[-1] * pitch + STRIPE_WIDTH / 2
-        canvas.rect("Metal2", first - 0.145, y1, last + 0.145, y2)
+        canvas.rect("Metal2", first - STRAP_PAD_HALF, y1, last + STRAP_PAD_HALF, y2)
         riser = first if parity == 0 else last
         middle_y = (y1 + y2) / 2
         canvas.rect("Metal3", riser - PAD_HALF_WIDTH, middle_y - PAD_HALF_HEIGHT, riser + PAD_HALF_WIDTH,
@@ -176,7 +195,7 @@ def mos(canvas, element, x, y):
         canvas.cuts("Via2", riser - PAD_HALF_WIDTH, middle_y - PAD_HALF_WIDTH, riser + PAD_HALF_WIDTH,
                     middle_y + PAD_HALF_WIDTH)
         terminals.append(Terminal(net, riser, middle_y))
-    return Placed((spine - 0.05, y - 0.31, right + 0.31, bar[3]), terminals)
+    return Placed((spine - BAR_METAL_INSET, y - DEVICE_MARGIN, right + DEVICE_MARGIN, bar[3]), terminals)
 
 
 def ntap_ring(canvas, x1, y1, x2, y2, width=RING_WIDTH):
@@ -197,12 +216,12 @@ def group(canvas, elements, x, y, kind, row_width=GROUP_WIDTH):
     Each row starts a little to the right of the one below, so that the risers of a lower row pass
     between the terminals of the rows above."""
     terminals, boxes = [], []
-    start = x + RING_WIDTH + RING_CLEARANCE + 0.6
+    start = x + RING_WIDTH + RING_CLEARANCE + SPINE_REACH
     cursor = start
-    bottom = y + RING_WIDTH + RING_CLEARANCE + 0.31
+    bottom = y + RING_WIDTH + RING_CLEARANCE + DEVICE_MARGIN
 
     # Split into rows and stagger them
-    pitches = [mos_width(element) + DEVICE_GAP + 0.6 for element in elements]
+    pitches = [mos_width(element) + DEVICE_GAP + SPINE_REACH for element in elements]
     rows = max(1, math.ceil(sum(pitches) / row_width))
     per_row = math.ceil(len(elements) / rows)
     stagger = snap(sum(pitches) / len(pitches) / rows)
@@ -210,12 +229,12 @@ def group(canvas, elements, x, y, kind, row_width=GROUP_WIDTH):
     for index, element in enumerate(elements):
         if index and index % per_row == 0:
             row += 1
-            bottom = snap_up(max(box[3] for box in boxes) + ROW_GAP + 0.31)
+            bottom = snap_up(max(box[3] for box in boxes) + ROW_GAP + DEVICE_MARGIN)
             cursor = start + row * stagger
         placed = mos(canvas, element, cursor, bottom)
         terminals += placed.terminals
         boxes.append(placed.box)
-        cursor = snap_up(placed.box[2] + DEVICE_GAP + 0.6)
+        cursor = snap_up(placed.box[2] + DEVICE_GAP + SPINE_REACH)
     x2 = snap_up(max(box[2] for box in boxes) + RING_CLEARANCE + RING_WIDTH)
     y2 = snap_up(max(box[3] for box in boxes) + RING_CLEARANCE + RING_WIDTH)
     net = "VSS" if kind == "nmos" else "VDD"
@@ -223,7 +242,8 @@ def group(canvas, elements, x, y, kind, row_width=GROUP_WIDTH):
         ring(canvas, x, y, x2, y2)
     else:
         ntap_ring(canvas, x, y, x2, y2)
-        canvas.rect("NWell", x - 0.31, y - 0.31, x2 + 0.31, y2 + 0.31)
+        grow = kit.NW_c
+        canvas.rect("NWell", x - grow, y - grow, x2 + grow, y2 + grow)
 
     # Lead the ring up
     tie = x + RING_WIDTH / 2
@@ -260,33 +280,34 @@ def draw(layout, bias_text, name):
             continue
         box, found = group(canvas, members, x, 0.0, kind)
         terminals += found
-        x = box[2] + 3.0
+        x = box[2] + GROUP_GAP
         top = max(top, box[3])
     for element in resistors:
         spec = Resistor(element.model, element.values["w"], element.values["l"])
-        pins = resistor(canvas, spec, 0, 0, x + spec.width / 2 + 0.5, 1.5)
-        for pin, net, side in zip(pins, element.nets[:2], (0.2, 0.8)):
+        pins = resistor(canvas, spec, 0, 0, x + spec.width / 2 + RESISTOR_INSET, RESISTOR_Y)
+        for pin, net, side in zip(pins, element.nets[:2], TERMINAL_SIDES):
             px = snap(pin.left + side * pin.width())
             py = (pin.bottom + pin.top) / 2
-            canvas.rect("Metal1", pin.left, pin.bottom - 0.02, pin.right, pin.top + 0.02)
+            canvas.rect("Metal1", pin.left, pin.bottom - TERMINAL_GROWTH, pin.right, pin.top + TERMINAL_GROWTH)
             _pad_up(canvas, px, py, "Metal1")
             terminals.append(Terminal(net, px, py))
-        x = snap_up(pins[0].right + 3.0)
+        x = snap_up(pins[0].right + GROUP_GAP)
         top = max(top, pins[-1].top)
     for element in capacitors:
         spec = Capacitor(element.values["w"], element.values["l"])
-        plate = capacitor(canvas, spec, x + 0.6, 0.6)
-        island_x, island_y = snap(plate[0] + 3.0), snap(plate[3] + 3.0)
+        plate = capacitor(canvas, spec, x + kit.Mim_c, kit.Mim_c)
+        island_x, island_y = snap(plate[0] + ISLAND_OFFSET), snap(plate[3] + ISLAND_OFFSET)
         top_plate_tap(canvas, plate, island_x, island_y)
         terminals.append(Terminal(element.nets[0], island_x, island_y))
 
         # Stack the bottom plate up to Metal3
-        tab_x = plate[2] + 2.0
-        canvas.rect("Metal5", plate[2], plate[1] + 2.0, tab_x + 0.9, plate[1] + 4.0)
-        canvas.stack("Metal3", "Metal5", tab_x - 0.6, plate[1] + 2.0, tab_x + 0.9, plate[1] + 4.0)
-        terminals.append(Terminal(element.nets[1], tab_x + 0.15, plate[1] + 3.0))
-        x = snap_up(tab_x + 3.0)
-        top = max(top, island_y + 1.3)
+        tab_x = plate[2] + TAB_OFFSET
+        tab = (tab_x - TAB_LEFT, plate[1] + TAB_BOTTOM, tab_x + TAB_RIGHT, plate[1] + TAB_BOTTOM + TAB_HEIGHT)
+        canvas.rect("Metal5", plate[2], tab[1], tab[2], tab[3])
+        canvas.stack("Metal3", "Metal5", *tab)
+        terminals.append(Terminal(element.nets[1], (tab[0] + tab[2]) / 2, (tab[1] + tab[3]) / 2))
+        x = snap_up(tab_x + GROUP_GAP)
+        top = max(top, island_y + ISLAND / 2)
 
     # Check riser spacing; one net's risers may share a line
     terminals.sort(key=lambda terminal: terminal.x)
@@ -299,14 +320,14 @@ def draw(layout, bias_text, name):
 
     # Add one Metal4 track a net, ports first
     nets = list(ports) + sorted({terminal.net for terminal in terminals} - set(ports))
-    bottom = snap_up(top + 2.0)
+    bottom = snap_up(top + TRACK_GAP)
     tracks = {}
     for index, net in enumerate(nets):
         xs = [terminal.x for terminal in terminals if terminal.net == net]
         if not xs:
             raise BiasLayoutError(f"the port {net} reaches no device")
         y1 = bottom + index * TRACK_PITCH
-        tracks[net] = (snap(min(xs) - 0.5), y1, snap(max(xs) + 0.5), y1 + TRACK_WIDTH)
+        tracks[net] = (snap(min(xs) - TRACK_OVERHANG), y1, snap(max(xs) + TRACK_OVERHANG), y1 + TRACK_WIDTH)
         canvas.rect("Metal4", *tracks[net])
     for terminal in terminals:
         track = tracks[terminal.net]

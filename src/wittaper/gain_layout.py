@@ -46,8 +46,9 @@ TAP_OVERLAP = 1.0
 GATE_PIN = 2.0
 COLUMN_WIDTH = 2.0
 
-# The amplifier taps the VDD line this far left of the bypass island's centre (um)
+# The amplifier taps the VDD line this far left of its right end, with a Metal4 strap (um)
 SUPPLY_TAP = 4.0
+SUPPLY_STRAP_HALF = 0.5
 
 
 class GainLayoutError(ValueError):
@@ -240,16 +241,22 @@ def gain_cell(layout, gain):
     canvas.rect("Metal2", out_strap[0], lower[0], out_right, lower[1])
     canvas.pin("Metal2", "D", out_right - PIN_LENGTH, lower[0], out_right, lower[1])
 
-    # Place the coupling under the common-source gate and the bypass to its right. The bypass sits far
-    # enough right that the damper over it keeps clear of the bias resistor, which ends at the gate, and
-    # that the VDD line has room for the amplifier's tap.
+    # Place the coupling under the common-source gate and the bypass to its right, far enough that the
+    # damper over it keeps clear of the bias resistor, which ends at the gate
     cs_gate = snap((cs_bars[0][0] + cs_bars[0][2]) / 2)
     cg_gate = snap((cg_bars[0][0] + cg_bars[0][2]) / 2)
     coupling = capacitor(canvas, gain.coupling, cs_gate - snap(gain.coupling.width / 2), 0.0)
     _, bias_right = resistor_reach(canvas, gain.bias_resistor, 90, 1)
     damper_left, _ = resistor_reach(canvas, gain.damper, 0, 0)
-    least_x = max(cs_gate + bias_right + RESISTOR_SPACE + damper_left, cg_gate + SUPPLY_TAP)
-    bypass = capacitor(canvas, gain.bypass, max(coupling[2] + CAP_GAP, snap_up(least_x - gain.bypass.width / 2)), 0.0)
+    half = gain.bypass.width / 2
+    left = max(coupling[2] + CAP_GAP, snap_up(cs_gate + bias_right + RESISTOR_SPACE + damper_left - half))
+
+    # Move the bypass right of the common-gate gate where the amplifier's VDD tap would miss the line or
+    # meet the bypass island
+    clear = ISLAND / 2 + SUPPLY_STRAP_HALF + kit.Mn_b
+    if cg_gate - SUPPLY_TAP - clear < left + half < cg_gate + SUPPLY_TAP:
+        left = snap_up(cg_gate + SUPPLY_TAP - half)
+    bypass = capacitor(canvas, gain.bypass, left, 0.0)
     bypass_x = snap((bypass[0] + bypass[2]) / 2)
 
     # Common-source gate: bar, bias resistor and coupling capacitor top plate, in Metal2
