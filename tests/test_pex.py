@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from wittaper import draw, inductance, netlist, pex, spiral
+from wittaper import draw, inductance, kit, netlist, pex, spiral
 from wittaper.description import Spiral, SpiralCell
 
 # Capacitance to substrate from the kit's Magic extraction rules, topmetal->subs: aF/um2 and aF/um
@@ -182,3 +182,78 @@ def test_joined_netlist_is_the_same_in_any_order(order):
 def test_a_line_of_another_kind_fails():
     with pytest.raises(pex.ExtractionError, match="neither a device nor a capacitor"):
         pex.canonical(["R0 a b 5"])
+
+
+# Flattening a hierarchy
+
+COIL = "L1 LA LB VSS inductor2 w=10u s=2u d=60u nr_r=1"
+PAIR_SCHEMATIC = f""".subckt coil LA LB VSS
+{COIL}
+.ends coil
+.subckt pair A B C VSS
+Xfirst A B VSS coil
+Xsecond B C VSS coil
+.ends pair
+"""
+
+
+def label(cell, layout, name, text, x, y):
+    cell.shapes(layout.layer(*kit.layer(name, "text"))).insert(db.Text(text, db.Trans(db.Point(x, y))))
+
+
+def pair_gds(tmp_path, placed=(0, 200)):
+    """A cell pair that places the spiral cell coil at each x of placed (um), right-hand first, with a
+    ring of TopMetal2 inside an IND marking, a lead outside it, port labels and one inner label."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    coil = layout.create_cell("coil")
+    coil.shapes(layout.layer(*kit.layer("IND"))).insert(db.Box(0, 0, 100000, 100000))
+    coil.shapes(layout.layer(*kit.layer("TopMetal2"))).insert(db.Box(10000, 10000, 90000, 20000))
+    coil.shapes(layout.layer(*kit.layer("TopMetal2"))).insert(db.Box(40000, -30000, 50000, 10000))
+    label(coil, layout, "TopMetal2", "LA", 45000, -25000)
+    label(coil, layout, "TopMetal2", "inner", 50000, 15000)
+    pair = layout.create_cell("pair")
+    for x in sorted(placed, reverse=True):
+        pair.insert(db.CellInstArray(coil.cell_index(), db.Trans(db.Point(x * 1000, 0))))
+    for index, name in enumerate(("A", "B", "C")):
+        label(pair, layout, "TopMetal2", name, index * 100000, -40000)
+    path = tmp_path / "pair.gds"
+    layout.write(str(path))
+    return path
+
+
+def flat_labels(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("pair")
+    found = []
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.append(shape.text_string)
+    return sorted(found)
+
+
+def test_flatten_names_both_placements_of_a_spiral(tmp_path):
+    schematic = pex.subcircuits(PAIR_SCHEMATIC)
+    flat = tmp_path / "pair_flat.gds"
+    inductors = pex.flatten(pair_gds(tmp_path), "pair", schematic, flat)
+    print(f"flatten: inductors {inductors}, labels {flat_labels(flat)}")
+    parameters = COIL.split(" inductor2 ")[1]
+    assert inductors == [("xfirst_L1", "A", "B", "VSS", parameters), ("xsecond_L1", "B", "C", "VSS", parameters)]
+    assert flat_labels(flat) == ["A", "B", "C", "xfirst_inner", "xsecond_inner"]
+
+    # The ring inside each marking is cut away and the lead outside it stays
+    layout = db.Layout()
+    layout.read(str(flat))
+    metal = db.Region(layout.cell("pair").shapes(layout.find_layer(*kit.layer("TopMetal2"))))
+    print(f"flatten: TopMetal2 left {metal.area() * 1e-6:.0f} um2 in {metal.count()} shapes")
+    assert metal.area() * 1e-6 == pytest.approx(2 * 10 * 30)
+
+
+def test_flatten_refuses_a_count_the_schematic_does_not_place(tmp_path):
+    once = PAIR_SCHEMATIC.replace("Xsecond B C VSS coil\n", "")
+    with pytest.raises(pex.ExtractionError, match="pair places coil 2 times and its schematic 1 times"):
+        pex.flatten(pair_gds(tmp_path), "pair", pex.subcircuits(once), tmp_path / "flat.gds")
+    with pytest.raises(pex.ExtractionError, match="pair places coil 1 times and its schematic 2 times"):
+        pex.flatten(pair_gds(tmp_path, placed=(0,)), "pair", pex.subcircuits(PAIR_SCHEMATIC), tmp_path / "flat.gds")
