@@ -7,6 +7,7 @@ import pytest
 from wittaper import cli, description, gain_layout, headroom, reader, spiral, views
 
 CASES = Path(__file__).parent / "cases" / "cli"
+PEX = Path(__file__).parent / "cases" / "pex"
 AMPLIFIER = Path(__file__).parent / "cases" / "description" / "amplifier_good.toml"
 SPIRALS = Path(__file__).resolve().parents[1] / "designs" / "spirals.toml"
 
@@ -75,11 +76,6 @@ def test_binary_file_is_named(tmp_path, capsys):
     assert code == 2 and "binary.toml: not a text file" in err
 
 
-def test_amplifier_description_is_named(tmp_path, capsys):
-    code, _, err = run(["headroom", AMPLIFIER, "--out", tmp_path], capsys)
-    assert code == 2 and "describes an amplifier" in err
-
-
 def test_folder_as_description_is_named(tmp_path, capsys):
     code, _, err = run(["generate", tmp_path, "--out", tmp_path / "out"], capsys)
     assert code == 2 and "is a folder" in err
@@ -89,12 +85,47 @@ def test_folder_as_description_is_named(tmp_path, capsys):
 
 def test_pex_before_generate_fails(tmp_path, capsys):
     code, _, err = run(["pex", SPIRALS, "--out", tmp_path], capsys)
-    assert code == 2 and "no such file; run wittaper generate" in err and "Traceback" not in err
+    assert code == 2 and "Traceback" not in err
+    assert f"{tmp_path}: holds no views generated from {SPIRALS}; run wittaper generate {SPIRALS}" in err
 
 
 def test_pex_on_a_file_without_spirals_fails(tmp_path, capsys):
     code, _, err = run(["pex", CASES / "cells_a.toml", "--out", tmp_path], capsys)
-    assert code == 2 and "no spiral cell or amplifier to extract" in err
+    assert code == 2
+    assert f"{CASES / 'cells_a.toml'}: holds [[gain_cell]] tables, whose cells hold no spiral; pex reads " in err
+
+
+def generated(tmp_path, capsys, case):
+    """A copy of a case in a project folder, and its build folder with its views."""
+    (tmp_path / "designs").mkdir()
+    design = tmp_path / "designs" / case.name
+    design.write_text(case.read_text())
+    assert run(["generate", design, "--out", tmp_path / "build"], capsys)[0] == 0
+    return design, tmp_path / "build"
+
+
+def test_pex_of_views_of_more_cells_fails(tmp_path, capsys):
+    design, out = generated(tmp_path, capsys, PEX / "amp_two.toml")
+    design.write_text((PEX / "amp_one.toml").read_text())
+    code, _, err = run(["pex", design, "--out", out], capsys)
+    assert code == 2 and "Traceback" not in err
+    assert f"{design}: changed since its views in {out} were generated; run wittaper generate {design}" in err
+    assert not (out / "pex").exists()
+
+
+def test_pex_of_changed_spirals_fails(tmp_path, capsys):
+    design, out = generated(tmp_path, capsys, PEX / "coils.toml")
+    design.write_text(design.read_text().replace("diameter = 100.0", "diameter = 110.0"))
+    code, _, err = run(["pex", design, "--out", out], capsys)
+    assert code == 2 and f"{design}: changed since its views" in err
+    assert not (out / "pex").exists()
+
+
+def test_pex_of_an_edited_spiral_view_fails(tmp_path, capsys):
+    design, out = generated(tmp_path, capsys, PEX / "coils.toml")
+    (out / "gds" / "pex_coil_b.gds").write_bytes((out / "gds" / "pex_coil_a.gds").read_bytes())
+    code, _, err = run(["pex", design, "--out", out], capsys)
+    assert code == 2 and f"{out / 'gds' / 'pex_coil_b.gds'}: changed since generate wrote it" in err
 
 
 def test_headroom_of_an_unknown_cell_fails(tmp_path, capsys):
@@ -105,6 +136,51 @@ def test_headroom_of_an_unknown_cell_fails(tmp_path, capsys):
 def test_headroom_corners_naming_a_folder_fails(tmp_path, capsys):
     code, _, err = run(["headroom", CASES / "cells_a.toml", "--corners", tmp_path, "--out", tmp_path], capsys)
     assert code == 2 and "is a folder, not a limits file" in err
+
+
+@pytest.mark.parametrize("case, process", [("nokit_process", "nokit"), ("tf_process", "tf")])
+def test_headroom_of_an_unknown_process_fails_before_any_run(tmp_path, capsys, case, process):
+    limits = CASES / f"{case}.limits.toml"
+    code, _, err = run(["headroom", CASES / "cells_a.toml", "--corners", limits, "--out", tmp_path], capsys)
+    assert code == 2
+    assert f"{limits}: corner[1].process: '{process}' is not one of tt ss ff sf fs" in err
+    assert files(tmp_path) == []
+
+
+# Names and kinds of file
+
+def test_name_that_is_not_ascii_is_refused_by_generate(tmp_path, capsys):
+    code, _, err = run(["generate", CASES / "non_ascii_name.toml", "--out", tmp_path], capsys)
+    assert code == 2
+    assert "non_ascii_name.name: 'verstärker' is not a cell name, which must be a lower-case ASCII letter" in err
+    assert files(tmp_path) == []
+
+
+GENERATE_READS = "generate reads amplifier descriptions and files of [[gain_cell]] or [[spiral]] tables"
+PEX_READS = "pex reads amplifier descriptions and files of [[spiral]] tables"
+HEADROOM_READS = "headroom reads a file of [[gain_cell]] tables"
+
+
+@pytest.mark.parametrize("command, case, message", [
+    ("generate", "header_only", f"holds no [[cell]], [[gain_cell]] or [[spiral]] tables; {GENERATE_READS}"),
+    ("generate", "empty", f"holds no [[cell]], [[gain_cell]] or [[spiral]] tables; {GENERATE_READS}"),
+    ("generate", "both_kinds", f"holds [[gain_cell]] tables and [[spiral]] tables, and a file describes one "
+                               f"amplifier or one kind of cell; {GENERATE_READS}"),
+    ("pex", "header_only", f"holds no [[cell]], [[gain_cell]] or [[spiral]] tables; {PEX_READS}"),
+    ("pex", "empty", f"holds no [[cell]], [[gain_cell]] or [[spiral]] tables; {PEX_READS}"),
+    ("headroom", "empty", "empty.gain_cell: missing field; {path} holds no [[cell]], [[gain_cell]] or [[spiral]] "
+                          f"tables, and {HEADROOM_READS}"),
+    ("headroom", "header_only", "header_only.gain_cell: missing field; {path} holds no [[cell]], [[gain_cell]] or "
+                                f"[[spiral]] tables, and {HEADROOM_READS}"),
+    ("headroom", SPIRALS, f"holds [[spiral]] tables; {HEADROOM_READS}"),
+    ("headroom", AMPLIFIER, f"describes an amplifier; {HEADROOM_READS}"),
+])
+def test_file_of_another_kind_is_named(tmp_path, capsys, command, case, message):
+    path = case if isinstance(case, Path) else CASES / f"{case}.toml"
+    code, _, err = run([command, path, "--out", tmp_path], capsys)
+    assert code == 2 and "Traceback" not in err
+    assert (message.replace("{path}", str(path)) if "{path}" in message else f"{path}: {message}") in err
+    assert files(tmp_path) == []
 
 
 @pytest.mark.parametrize("command", ["generate", "pex", "continuity", "headroom"])

@@ -9,13 +9,14 @@ import pytest
 
 from wittaper import description, kit, spiral
 from wittaper.description import DescriptionError
-from wittaper.reader import read_amplifier, read_gain_cells
+from wittaper.reader import read_amplifier, read_cells, read_gain_cells, read_spirals
 
 CASES = Path(__file__).parent / "cases" / "description"
 GAIN_CELLS = CASES / "gain_cells_good.toml"
 AMPLIFIER = CASES / "amplifier_good.toml"
+SPIRALS = CASES / "spirals_good.toml"
 DESIGN = Path(__file__).parents[1] / "designs" / "gain_cells.toml"
-READERS = {GAIN_CELLS.name: read_gain_cells, AMPLIFIER.name: read_amplifier}
+READERS = {GAIN_CELLS.name: read_gain_cells, AMPLIFIER.name: read_amplifier, SPIRALS.name: read_spirals}
 REMOVE = object()
 STEP = 0.005
 
@@ -239,6 +240,7 @@ FAULTS = [
     fault(GAIN_CELLS, {"gain_cell[0].bias_resistor.kind": "rsil"}, "gain_cell[0].bias_resistor.kind",
           id="resistor-kind"),
     fault(GAIN_CELLS, {"gain_cell[0].name": "cascode w20"}, "gain_cell[0].name", id="cell-name"),
+    fault(SPIRALS, {"spiral[1].spiral.turns": 5}, "spiral[1].spiral.turns", id="spiral-cell-turns"),
     fault(AMPLIFIER, {"cell": []}, "cell", id="no-cells"),
 ]
 
@@ -334,3 +336,70 @@ def test_amplifier_toml_refuses_a_value_it_cannot_write():
                                       "name": amplifier.name, "port_impedance": [50.0]})
     with pytest.raises(TypeError):
         description.amplifier_toml(broken)
+
+
+# Names that become file and subcircuit names
+
+NAMES = [("name", AMPLIFIER), ("cell[1].gain.name", AMPLIFIER), ("gain_cell[0].name", GAIN_CELLS),
+         ("spiral[1].name", SPIRALS)]
+BAD_NAMES = {"not-ascii": "verstärker", "upper-case": "Dist_amp", "leading-digit": "2amp", "dash": "dist-amp",
+             "leading-underscore": "_amp", "empty": "", "space": "amp 2", "dot": "amp.v2", "model": "inductor2",
+             "kit-device": "rppd"}
+
+
+@pytest.mark.parametrize("field, base", NAMES, ids=[field for field, _ in NAMES])
+@pytest.mark.parametrize("name", ["a", "amp_2", "z9_", "inductor3"])
+def test_plain_name_reads(tmp_path, field, base, name):
+    changes = {field: name}
+    if field == "cell[1].gain.name":
+        changes["cell[0].gain.name"] = name
+    read(variant(tmp_path, base, changes))
+
+
+@pytest.mark.parametrize("field, base", NAMES, ids=[field for field, _ in NAMES])
+@pytest.mark.parametrize("name", BAD_NAMES.values(), ids=BAD_NAMES.keys())
+def test_name_that_a_tool_refuses_is_named(tmp_path, field, base, name):
+    message = expect_failure(variant(tmp_path, base, {field: name}), f"{base.stem}.{field}")
+    print(message)
+    assert repr(name) in message or f"'{name}'" in message
+
+
+# Files of another kind
+
+KIND_CASES = Path(__file__).parent / "cases" / "cli"
+NO_TABLES = "holds no [[cell]], [[gain_cell]] or [[spiral]] tables"
+
+
+@pytest.mark.parametrize("reader, path, message", [
+    (read_amplifier, GAIN_CELLS, "{path}: holds [[gain_cell]] tables; an amplifier description was expected"),
+    (read_amplifier, SPIRALS, "{path}: holds [[spiral]] tables; an amplifier description was expected"),
+    (read_gain_cells, SPIRALS, "{path}: holds [[spiral]] tables; a file of [[gain_cell]] tables was expected"),
+    (read_gain_cells, AMPLIFIER, "{path}: describes an amplifier; a file of [[gain_cell]] tables was expected"),
+    (read_spirals, GAIN_CELLS, "{path}: holds [[gain_cell]] tables; a file of [[spiral]] tables was expected"),
+    (read_cells, AMPLIFIER, "{path}: describes an amplifier; a file of [[gain_cell]] or [[spiral]] tables was "
+                            "expected"),
+    (read_amplifier, KIND_CASES / "header_only.toml", "header_only.cell: missing field; {path} " + NO_TABLES +
+     ", and an amplifier description was expected"),
+    (read_spirals, KIND_CASES / "empty.toml", "empty.spiral: missing field; {path} " + NO_TABLES + ", and a file "
+                                              "of [[spiral]] tables was expected"),
+    (read_cells, KIND_CASES / "empty.toml", "{path}: " + NO_TABLES + "; a file of [[gain_cell]] or [[spiral]] "
+                                            "tables was expected"),
+    (read_cells, KIND_CASES / "both_kinds.toml", "{path}: holds [[gain_cell]] tables and [[spiral]] tables, and a "
+                                                 "file describes one amplifier or one kind of cell"),
+])
+def test_file_of_another_kind_says_what_was_expected(reader, path, message):
+    with pytest.raises(DescriptionError) as caught:
+        reader(path)
+    print(caught.value)
+    assert str(caught.value).startswith(message.replace("{path}", str(path)))
+
+
+def test_amplifier_tables_beside_spirals_are_named(tmp_path):
+    path = tmp_path / "mixed.toml"
+    path.write_text(AMPLIFIER.read_text() + "\n" + SPIRALS.read_text().split("\n", 2)[2])
+    with pytest.raises(DescriptionError, match=r"mixed.toml: holds an amplifier's tables and \[\[spiral\]\] tables"):
+        read_amplifier(path)
+
+
+def test_spirals_good_reads():
+    assert [name for name, _ in read_spirals(SPIRALS)] == ["spiral_small", "spiral_large"]

@@ -167,12 +167,17 @@ def read_report(path, amplifier):
             raise JointsError(f"{path}: {where}: {value!r} is not a length")
         return float(value)
 
+    def tables(name):
+        found = data.get(name, [])
+        if not isinstance(found, list) or not all(isinstance(table, dict) for table in found):
+            raise JointsError(f"{path}: {name}: not an array of tables ([[{name}]])")
+        return found
+
     if data.get("amplifier") != amplifier.name:
         raise JointsError(f"{path}: amplifier: {data.get('amplifier')!r} is not {amplifier.name!r}")
-    cells = data.get("cell")
-    if not isinstance(cells, list) or len(cells) != len(amplifier.cells):
-        count = len(cells) if isinstance(cells, list) else 0
-        raise JointsError(f"{path}: cell: {count} [[cell]] tables for {len(amplifier.cells)} cells")
+    cells = tables("cell")
+    if len(cells) != len(amplifier.cells):
+        raise JointsError(f"{path}: cell: {len(cells)} [[cell]] tables for {len(amplifier.cells)} cells")
     lengths = []
     for index, table in enumerate(cells):
         found = {}
@@ -182,9 +187,11 @@ def read_report(path, amplifier):
             found[segment] = number(table[segment], f"cell[{index}].{segment}")
         lengths.append(found)
     loops = {}
-    for index, table in enumerate(data.get("loop", [])):
+    for index, table in enumerate(tables("loop")):
         if "gain" not in table or "length" not in table:
             raise JointsError(f"{path}: loop[{index}]: needs gain and length")
+        if not isinstance(table["gain"], str) or table["gain"] in loops:
+            raise JointsError(f"{path}: loop[{index}].gain: {table['gain']!r} is not a gain cell of its own")
         loops[table["gain"]] = number(table["length"], f"loop[{index}].length")
     missing = [gain.name for gain in amplifier.gain_cells() if gain.name not in loops]
     if missing:

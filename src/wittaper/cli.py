@@ -10,6 +10,8 @@ from . import corners, description, reader
 EXIT_CODES = """exit codes:
   0  done
   2  bad input (a file, field or cell is named) or a run that failed"""
+PEX_READS = "pex reads amplifier descriptions and files of [[spiral]] tables"
+HEADROOM_READS = "headroom reads a file of [[gain_cell]] tables"
 
 
 def generate(arguments):
@@ -20,29 +22,40 @@ def generate(arguments):
 
 def pex(arguments):
     from . import pex as extraction
+    from . import views
 
     out = Path(arguments.out)
-    found = 0
+
+    # Check every description's views before the first extraction
+    designs = []
     for design in arguments.design:
-        if reader.holds_amplifier(design):
-            for cell, total, netlist in extraction.extract_amplifier(reader.read_amplifier(design), out):
-                found += 1
+        kind, item = reader.read_any(design, PEX_READS)
+        if kind == "gain_cell":
+            raise description.DescriptionError(f"{design}: holds [[gain_cell]] tables, whose cells hold no "
+                                               f"spiral; {PEX_READS}")
+        if kind == "amplifier":
+            needed = [out / "netlists" / f"{item.name}.spice", out / "gds" / f"{item.name}.gds"]
+        else:
+            needed = [out / folder / f"{cell.name}{suffix}" for cell in item
+                      for folder, suffix in (("netlists", ".spice"), ("gds", ".gds"))]
+        views.generated(design, out, needed)
+        designs.append((design, item))
+
+    # Extract, and record the netlists beside the views
+    for design, item in designs:
+        netlists = []
+        if isinstance(item, description.Amplifier):
+            for cell, total, netlist in extraction.extract_amplifier(item, out):
                 print(f"pex: {cell}: spirals {total:.3f} fF from Magic, {netlist}", flush=True)
-            continue
-        for cell in reader.read_cells(design):
-            if not isinstance(cell, description.SpiralCell):
-                continue
-            found += 1
-            gds = out / "gds" / f"{cell.name}.gds"
-            schematic = out / "netlists" / f"{cell.name}.spice"
-            for path in (gds, schematic):
-                if not path.is_file():
-                    raise extraction.ExtractionError(f"{path}: no such file; run wittaper generate {design} first")
-            netlist = out / "pex" / f"{cell.name}.spice"
-            total = extraction.extract(gds, cell.name, schematic, out / "pex" / cell.name, netlist)
-            print(f"pex: {cell.name}: spiral {total:.3f} fF from Magic, {netlist}", flush=True)
-    if not found:
-        raise extraction.ExtractionError(f"{', '.join(arguments.design)}: no spiral cell or amplifier to extract")
+                netlists.append((cell, netlist))
+        else:
+            for cell in item:
+                netlist = out / "pex" / f"{cell.name}.spice"
+                total = extraction.extract(out / "gds" / f"{cell.name}.gds", cell.name,
+                                           out / "netlists" / f"{cell.name}.spice", out / "pex" / cell.name, netlist)
+                print(f"pex: {cell.name}: spiral {total:.3f} fF from Magic, {netlist}", flush=True)
+                netlists.append((cell.name, netlist))
+        views.record_extracted(design, out, netlists)
 
 
 def continuity(arguments):
@@ -54,7 +67,7 @@ def continuity(arguments):
 def headroom(arguments):
     from . import headroom as check
 
-    cells = reader.read_gain_cells(arguments.design)
+    cells = reader.read_gain_cells(arguments.design, HEADROOM_READS)
     corners.read_corners(arguments.corners)
     names = [gain.name for gain in cells]
     unknown = [name for name in arguments.cell or [] if name not in names]
@@ -106,16 +119,20 @@ def main(argv=None):
                                    formatter_class=argparse.RawDescriptionHelpFormatter)
 
     command = add("generate", "write the netlist and GDS of every cell in cell files and amplifier descriptions, "
-                  "to OUT/netlists and OUT/gds, and each amplifier's LEF to OUT/lef and joints report to OUT/netlists")
+                  "to OUT/netlists and OUT/gds, and each amplifier's LEF to OUT/lef and joints report to OUT/netlists; "
+                  "OUT/manifests lists what each description wrote, and the views of cells that it no longer has "
+                  "are removed")
     command.add_argument("design", nargs="+", help="cell files of [[gain_cell]] or [[spiral]] tables, or amplifier "
-                         "descriptions; every file is read and checked before any view is written, and a failed run "
-                         "leaves the earlier views")
+                         "descriptions; every file is read and checked before any view is written, a failed run "
+                         "leaves the earlier views, and a view of another description is written over only where both "
+                         "describe the same gain or bias cell")
     command.add_argument("--out", default="build", help="build folder (default: build)")
     command.set_defaults(run=generate)
 
     command = add("pex", "write the project's extracted netlist of every spiral cell and amplifier to OUT/pex")
-    command.add_argument("design", nargs="+", help="cell files and amplifier descriptions whose views were "
-                         "generated into OUT")
+    command.add_argument("design", nargs="+", help="files of [[spiral]] tables and amplifier descriptions whose "
+                         "views were generated into OUT; their manifests must show that neither the file nor its "
+                         "views have changed since")
     command.add_argument("--out", default="build", help="build folder that holds gds/ and netlists/ (default: build)")
     command.set_defaults(run=pex)
 

@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,6 +18,11 @@ GRID = 0.005
 SEGMENTS = ("gate_left", "gate_right", "drain_left", "drain_right")
 MIRROR_RATIO = (1, 15)
 
+# A cell name is a file name and a SPICE subcircuit name. ngspice folds case where Magic, KLayout and
+# netgen do not, so names are kept to lower case, and the models that the netlists call are left free.
+CELL_NAME = re.compile(r"[a-z][a-z0-9_]*")
+MODEL_NAMES = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", *kit.RESISTOR_LIMITS, "inductor2")
+
 
 class DescriptionError(ValueError):
     """A description value that the kit or the amplifier cannot take; names the field."""
@@ -24,6 +30,14 @@ class DescriptionError(ValueError):
 
 def fail(where, message):
     raise DescriptionError(f"{where}: {message}")
+
+
+def check_name(where, name):
+    if not CELL_NAME.fullmatch(name):
+        fail(where, f"{name!r} is not a cell name, which must be a lower-case ASCII letter followed by lower-case "
+             f"letters, digits and underscores")
+    if name in MODEL_NAMES:
+        fail(where, f"'{name}' is the name of a model that the netlists call")
 
 
 def on_grid(where, value):
@@ -144,8 +158,7 @@ class SpiralCell:
     spiral: Spiral
 
     def check(self, where):
-        if not self.name.isidentifier():
-            fail(f"{where}.name", f"'{self.name}' is not a cell name")
+        check_name(f"{where}.name", self.name)
         self.spiral.check(f"{where}.spiral")
 
 
@@ -174,8 +187,7 @@ class GainCell:
         return (self.coupling, self.bypass)
 
     def check(self, where):
-        if not self.name.isidentifier():
-            fail(f"{where}.name", f"'{self.name}' is not a cell name")
+        check_name(f"{where}.name", self.name)
         self.device.check(f"{where}.device")
         self.coupling.check(f"{where}.coupling")
         self.bias_resistor.check(f"{where}.bias_resistor")
@@ -298,8 +310,7 @@ class Amplifier:
     def check(self, where="amplifier"):
         if self.kit != kit.NAME:
             fail(f"{where}.kit", f"'{self.kit}' is not a kit that wittaper supports ({kit.NAME})")
-        if not self.name.isidentifier():
-            fail(f"{where}.name", f"'{self.name}' is not a cell name")
+        check_name(f"{where}.name", self.name)
         if not self.cells:
             fail(f"{where}.cell", "an amplifier needs at least one unit cell")
         for index, cell in enumerate(self.cells):

@@ -461,7 +461,8 @@ def extract_hierarchy(gds, cell, schematic_text, bodies, folder, out):
     for name, one, two, substrate, parameters in inductors:
         key = " ".join(word for word in parameters.split() if not word.startswith("lj="))
         if key not in bodies:
-            raise ExtractionError(f"{cell}: no body capacitance for the spiral {name} ({key})")
+            raise ExtractionError(f"{cell}: the spiral {name} ({key}) is none of the description's spirals, so the "
+                                  f"views are of another description; run wittaper generate")
         value = bodies[key]
         total += value
         lines.append(f"X{name} {one} {two} {substrate} inductor2 {parameters} cp=0")
@@ -502,7 +503,8 @@ def extract_amplifier(amplifier, out):
     gds_folder = out / "gds"
     for path in (schematic, gds_folder / f"{amplifier.name}.gds"):
         if not path.is_file():
-            raise ExtractionError(f"{path}: no such file; run wittaper generate on {amplifier.name}'s description first")
+            raise ExtractionError(f"{path}: no such file; run wittaper generate on {amplifier.name}'s description "
+                                  f"first")
     text = schematic.read_text()
     spirals = [getattr(cell, name).spiral for cell in amplifier.cells for name in SEGMENTS]
     bodies = body_capacitances(spirals, out / "pex" / f"{amplifier.name}_bodies")

@@ -1,4 +1,4 @@
-# One gain cell and one spiral that generate cleanly
+# One gain cell that generates cleanly
 kit = "ihp-sg13g2"
 
 [[gain_cell]]
