@@ -197,6 +197,106 @@ def test_termination_return_keeps_its_cuts_apart():
     assert not odd and close == 0
 
 
+# Decoupling array and rails
+
+def _plates(plan, top):
+    """Boxes (um) of the decoupling plates in the top cell, in the order they were drawn: rows from the top,
+    each from the left."""
+    plate = plan.amplifier.decoupling.plate
+    found = []
+    for instance in top.cell.each_inst():
+        if instance.is_pcell() and instance.cell.name.startswith("cmim") and \
+                instance.pcell_parameter("w") == f"{plate.width:.3f}u":
+            box = instance.dbbox()
+            found.append((box.left + kit.Mim_c, box.bottom + kit.Mim_c, box.right - kit.Mim_c, box.top - kit.Mim_c))
+    return sorted(found, key=lambda box: (-round(box[1], 3), box[0]))
+
+
+def test_damper_lies_between_the_last_direct_and_first_damped_plates(drawn):
+    plan, _, top = drawn
+    decoupling = plan.amplifier.decoupling
+    plates = _plates(plan, top)
+    dampers = [instance.dbbox() for instance in top.cell.each_inst() if instance.is_pcell()
+               and instance.cell.name.startswith("rppd") and instance.pcell_parameter("w") == f"{decoupling.damper.width:.3f}u"]
+    direct, damped = plates[decoupling.direct - 1], plates[decoupling.direct]
+    gap = (direct[2] + damped[0]) / 2
+    print(f"{len(plates)} plates, damper centre at x = {dampers[0].center().x:.3f} um, gap between plates "
+          f"{decoupling.direct} and {decoupling.direct + 1} at {gap:.3f} um")
+    assert len(plates) == decoupling.direct + decoupling.damped and len(dampers) == 1
+    assert direct[1] == pytest.approx(damped[1], abs=1e-3)
+    assert dampers[0].center().x == pytest.approx(gap, abs=0.01)
+    assert dampers[0].top < min(direct[1], damped[1])
+
+
+def test_each_decoupling_group_is_one_top_plate(drawn):
+    import klayout.db as db
+
+    plan, _, top = drawn
+    decoupling = plan.amplifier.decoupling
+    layout = plan.layout
+    metal = db.Region(top.cell.begin_shapes_rec(layout.layer(*kit.layer("TopMetal1"))))
+    pieces = list(metal.merged().each())
+
+    def piece(box):
+        spot = db.Point(round((box[0] + box[2]) / 2 / layout.dbu), round((box[1] + box[3]) / 2 / layout.dbu))
+        return [index for index, polygon in enumerate(pieces) if polygon.inside(spot)]
+
+    found = [piece(box) for box in _plates(plan, top)]
+    direct, damped = found[:decoupling.direct], found[decoupling.direct:]
+    print(f"TopMetal1 pieces under the direct plates {direct}, under the damped plates {damped}")
+    assert all(len(item) == 1 for item in found)
+    assert len({item[0] for item in direct}) == 1 and len({item[0] for item in damped}) == 1
+    assert direct[0] != damped[0]
+
+
+def test_rails_reach_the_first_gain_cell(drawn):
+    import klayout.db as db
+
+    plan, _, top = drawn
+    copy = plan.layout.dup()
+    flat = copy.cell(top.cell.name)
+    flat.flatten(True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(copy, flat, []))
+    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+    cuts = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+    regions = {name: l2n.make_layer(copy.layer(*kit.layer(name)), name) for name in metals + cuts}
+    for name in metals:
+        l2n.connect(regions[name])
+    for below, cut, above in zip(metals, cuts, metals[1:]):
+        l2n.connect(regions[below], regions[cut])
+        l2n.connect(regions[cut], regions[above])
+    l2n.extract_netlist()
+
+    def labels(cell_name, metal):
+        """{text: (x, y)} of the leftmost label of each net on a metal in the named cell, in the top's frame."""
+        found = {}
+        iterator = top.cell.begin_shapes_rec(plan.layout.layer(*kit.layer(metal, "text")))
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if iterator.cell().name == cell_name and shape.is_text():
+                spot = iterator.dtrans() * shape.dtext.position()
+                name = shape.dtext.string
+                if name not in found or spot.x < found[name].x:
+                    found[name] = spot
+            iterator.next()
+        return found
+
+    gain = plan.amplifier.cells[0].gain.name
+    ends = {"VDD": (("TopMetal2", labels(top.cell.name, "TopMetal2")["VDD"]), ("Metal2", labels(gain, "Metal2")["VDD"])),
+            "VSS": (("TopMetal2", labels(top.cell.name, "TopMetal2")["VSS"]), ("Metal1", labels(gain, "Metal1")["VSS"])),
+            "VGB": (("Metal4", labels(bias.NAME, "Metal4")["VGB"]), ("Metal1", labels(gain, "Metal1")["VGB"]))}
+    nets = {}
+    for net, ((first_metal, first), (second_metal, second)) in ends.items():
+        start = l2n.probe_net(regions[first_metal], first)
+        end = l2n.probe_net(regions[second_metal], second)
+        print(f"{net}: {first_metal} at ({first.x:.2f}, {first.y:.2f}) to {second_metal} at ({second.x:.2f}, "
+              f"{second.y:.2f}): {'joined' if start and end and start.cluster_id == end.cluster_id else 'open'}")
+        assert start is not None and end is not None
+        assert start.cluster_id == end.cluster_id
+        nets[net] = start.cluster_id
+    assert len(set(nets.values())) == 3
+
+
 # Joints report
 
 def test_report_reads_back(design, drawn, tmp_path):
