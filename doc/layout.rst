@@ -107,6 +107,58 @@ The figures below were printed by ``wittaper generate designs/dist_amp.toml`` fo
 
 The two joints of each line differ by twice the 6.36 um by which the outer spirals sit before the stubs, which keeps each stub 5 um clear of the neighbouring lead.
 
+Layout rules and clearances
+---------------------------
+
+Every DRC rule that the drawing code relies on is a constant of ``wittaper.kit`` named as the kit's deck names it, with the dot written as an underscore, so TV1.a (the TopVia1 width) is ``kit.TV1_a``. The cut table ``kit.VIAS`` is built from them. Every clearance that the generator chooses is a named constant, in um, at the top of the module that draws it: ``amplifier_layout`` for the floorplan, stubs, rails, decoupling and terminations, ``gain_layout`` for the gain cell and ``bias_layout`` for the bias cell. When you add a shape, give each new number a name in one of these places.
+
+.. list-table:: Rules that the drawing code uses
+   :header-rows: 1
+
+   * - Rule
+     - Meaning
+     - Value
+   * - Cnt.a, Cnt.b, Cnt.c
+     - Cont width, space, Activ enclosure
+     - 0.16, 0.18, 0.07 um
+   * - M1.a, M1.c1
+     - Metal1 width, endcap enclosure of Cont
+     - 0.16, 0.05 um
+   * - V1.a, V1.b1, V1.c1
+     - Via1 width, space in an array, Metal1 endcap enclosure
+     - 0.19, 0.29, 0.05 um
+   * - Vn.a, Vn.b1, Vn.c1
+     - Via2 to Via4 width, space in an array, endcap enclosure by the metal below
+     - 0.19, 0.29, 0.05 um
+   * - Mn.a, Mn.b, Mn.c1
+     - Metal2 to Metal5 width, space, endcap enclosure of the via below
+     - 0.2, 0.21, 0.05 um
+   * - TV1.a, TV1.b, TV1.c, TV1.d
+     - TopVia1 width, space, Metal5 and TopMetal1 enclosure
+     - 0.42, 0.42, 0.1, 0.42 um
+   * - TM1.a, TM1.b
+     - TopMetal1 width, space
+     - 1.64 um
+   * - TV2.a, TV2.b, TV2.c, TV2.d
+     - TopVia2 width, space, TopMetal1 and TopMetal2 enclosure
+     - 0.9, 1.06, 0.5, 0.5 um
+   * - TM2.a, TM2.b
+     - TopMetal2 width, space
+     - 2.0 um
+   * - pSD.c1, NW.c
+     - pSD enclosure of a substrate tie, NWell enclosure of P+ Activ
+     - 0.03, 0.31 um
+   * - MIM.a, MIM.c, MIM.f, MIM.g, MIM.gR
+     - MIM width, Metal5 enclosure, least and most area of one device, most area of the chip
+     - 1.14 um, 0.6 um, 1.3 um2, 5,625 um2, 174,800 um2
+   * - GFil.i
+     - side of a GatPoly nofill area
+     - 400 um
+
+Two arrays of one cut layer must never overlap or touch, because the merged cuts then fail both the width and the space rule. Each array is therefore drawn inside its own box, inset by the rule's enclosure, and two boxes that carry cuts are kept apart. The gate termination's return to the VSS bus is one such place. Its Metal5 and TopMetal1 run from the bus up to the termination's lower stack, and their TopVia1 groups stop where that stack begins, because the stack carries TopVia1 cuts of its own. Before this was done, widening one gate ring of the signed-off design from 90 to 100 um moved the bus so that a group touched the stack's cuts, and DRC found TV1.a and TV1.b errors at (1311.38, 250.96).
+
+The generator refuses what it cannot draw clean, and names the part. The gain cell's layout refuses a MIM with a side under 2.4 um, because the kit's cmim PCell then draws one Vmim under 1.26 um of TopMetal1, which fails TM1.a. The floorplan refuses a decoupling damper wider than the two plates that it joins.
+
 Sign-off
 --------
 
@@ -115,3 +167,36 @@ Sign-off
 The amplifier and its unit cells hold spirals, which Magic cannot extract, so their pex and every row of the specification wait for the project's own extracted netlist of the whole amplifier.
 
 Two planted faults in tests/faults/ must fail LVS. drain_via_removed draws the last unit cell's drain stack without its vias, outside any marking. cs_width_halved draws the last unit cell with a copy of its gain cell whose common-source device has half its fingers.
+
+Edge cases
+----------
+
+The descriptions in tests/cases/edge/ lie at the ends of the ranges that the description, the search and the spiral model allow. ``make edge`` generates them into build/edge, one ``wittaper generate`` run for each amplifier because each writes a bias_cell of its own, extracts the amplifiers with ``wittaper pex`` and traces their spirals with ``wittaper continuity``. ``make signoff`` then runs ``signoff run signoff/edge_cases.toml`` beside the amplifier's own configuration, so that every landing checks DRC, LVS, the extracted netlist and the LEF of every edge cell. The configuration's only specification rows are the gate bias VGB of each amplifier, measured at its operating point by tests/cases/edge/op.sp, which must lie between 0.6 and 0.8 V at every corner.
+
+.. list-table:: Edge cases
+   :header-rows: 1
+
+   * - Description
+     - Cells
+     - Holds
+   * - edge_one
+     - 1
+     - the fewest cells, the one-turn ring of least inductance (15 um wide, 80.34 um across) on the gate line, the smallest marking (two turns of 2 um at 8 um, 79.11 um across) on the drain line, three fingers of 2.5 um, 3 um terminations
+   * - edge_many
+     - 12
+     - the search's smallest rings, gain cells of 3 x 5 um, 32 x 10 um, 64 x 2.5 um and 64 x 10 um, couplings of 27 and 34 um, 6 um terminations
+   * - edge_large
+     - 2
+     - four and three turns of 20 um at 2 um, 300 um across, in the first cell, one turn of 20 um and two turns at 10 um spacing, 300 um across, in the second, gain cells of 3 x 10 um and 10 x 7.5 um
+   * - edge_parts
+     - 2
+     - MIM squares of 2.4 and 75 um in the gain cells, dampers of about 10 and 30 ohm, a 0.5 um gate termination and a 20 um drain termination, one decoupling plate on each side of the damper
+   * - edge_gain_cells
+     - 
+     - stand-alone gain cells of 2 x 1.48 um, 64 x 1.48 um, 2 x 10 um and 64 x 10 um
+
+The description sets no upper bound on the number of cells, so edge_many takes twelve, four more than the search's settings allow. ``wittaper generate`` refuses an amplifier whose fingers are narrower than 2.5 um or number fewer than three, where the Verilog-A view has no fit, so the least finger width and count are held by the stand-alone gain cells, which have no Verilog-A view.
+
+Signoff places every listed cell in one layout for DRC, so the MIM area of all of them is held to MIM.gR together. The edge cases therefore use 20 um decoupling plates, and their cells hold about 58,850 um2 of MIM in all. Keep this sum under 174,800 um2 when you add a case.
+
+On this machine, at commit 5f75880 and held to two cores with ``taskset -c 0,1``, ``make edge`` took 35 s and a whole run of ``signoff run signoff/edge_cases.toml`` took 37 s. On eight cores the same run took 26 s, of which DRC took 26 s and LVS 10 s side by side.
