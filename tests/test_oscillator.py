@@ -134,6 +134,11 @@ def test_load_that_is_not_rppd_fails():
     fails(ring(load=description.Resistor("rhigh", 1.0, 7.4)), "ring.load.kind")
 
 
+@pytest.mark.parametrize("name", ["ring_vcö", "Ring_vco", "1ring", "inductor2"])
+def test_ring_name_that_a_flow_tool_would_misread_fails(name):
+    fails(ring(name=name), "ring.name")
+
+
 @pytest.mark.parametrize("case, field", [("unknown_field.toml", "ring_vco.control.step"),
                                          ("unknown_field.toml", "unknown field"),
                                          ("missing_field.toml", "missing_field.delayed"),

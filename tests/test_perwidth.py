@@ -458,9 +458,17 @@ def test_missing_ngspice_fails(monkeypatch, tmp_path):
         perwidth.extract("tt", folder=tmp_path / "extract", workers=CI_WORKERS)
 
 
-def test_ngspice_error_fails(tmp_path):
-    with pytest.raises(spice.SpiceError, match="ngspice reported: .*mos_nokit"):
+def test_unknown_process_is_refused_before_any_run(tmp_path):
+    with pytest.raises(corners.CornerError, match=r"corner\[0\]\.process: 'nokit'"):
         perwidth.extract("tt", folder=tmp_path / "extract", limits=CASES / "nokit_corners.toml", workers=CI_WORKERS)
+    assert not (tmp_path / "extract").exists()
+
+
+def test_ngspice_error_fails(tmp_path):
+    # Run a deck of the extraction's kind with a process section the kit lacks
+    deck = "nokit section\n.lib cornerMOSlv.lib mos_nokit\n.op\n.end\n"
+    with pytest.raises(spice.SpiceError, match="ngspice reported: .*mos_nokit"):
+        spice.run(deck, tmp_path, name="nokit")
 
 
 @pytest.mark.parametrize("options, message", [

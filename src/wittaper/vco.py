@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
-from .description import Resistor, build, fail, load, on_grid, within
+from .description import Resistor, build, check_name, fail, load, on_grid, within
 
 STAGES = (3, 8)
 CONTROL_POINTS = (5, 21)
@@ -98,8 +98,7 @@ class RingOscillator:
     def check(self, where="ring"):
         if self.kit != kit.NAME:
             fail(f"{where}.kit", f"'{self.kit}' is not a kit that wittaper supports ({kit.NAME})")
-        if not self.name.isidentifier():
-            fail(f"{where}.name", f"'{self.name}' is not a cell name")
+        check_name(f"{where}.name", self.name)
         if not isinstance(self.stages, int) or isinstance(self.stages, bool):
             fail(f"{where}.stages", f"{self.stages!r} is not a whole number")
         within(f"{where}.stages", self.stages, *STAGES, unit="stages")
