@@ -37,7 +37,7 @@ Plan review
    * - With the local bypass capacitor directly on the common-gate gate, its wiring leaves the gate inductive near 40 GHz, and a wide cell shows negative drain conductance.
      - high
      - 10 to 30 ohm of rppd sits in series between the bypass capacitor and the common-gate gate. The description refuses a damper outside that range.
-     - tests/test_description.py (damper just past each limit), tests/test_gain_cell_stability.py at fast_cold, the search's ngspice screen at fast_cold with the wiring inductance (tests/test_search.py, three of the widest cells with this case's wiring, mu 2.30), and the stability row on the extracted amplifier, mu at least 1.66 at every corner and 1.58 with the wiring (doc/postlayout.rst).
+     - tests/test_description.py (damper just past each limit), tests/test_gain_cell_stability.py at fast_cold, the search's ngspice screen at fast_cold with the wiring inductance (tests/test_search.py, three of the widest cells with this case's wiring, mu 2.29 on the octave grid), and the stability row on the extracted amplifier, mu at least 1.66 at every corner and 1.58 with the wiring (doc/postlayout.rst).
    * - Two 100 pF arrays and a 100 pF VDD array exceed the kit's total MIM area of 174,800 um2.
      - high
      - Reading a description checks each MIM device against 5,625 um2 and all MIM against 174,800 um2.
