@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from wittaper import amplifier_layout, amplifier_netlist, bias, bias_layout, description, inductance, kit, lef, reader, views
+from wittaper import (amplifier_layout, amplifier_netlist, bias, bias_layout, description, gain_layout, inductance, kit, lef,
+                      reader, views)
 from wittaper.description import SEGMENTS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -295,6 +296,76 @@ def test_rails_reach_the_first_gain_cell(drawn):
         assert start.cluster_id == end.cluster_id
         nets[net] = start.cluster_id
     assert len(set(nets.values())) == 3
+
+
+# Gain cell and termination clearances
+
+@pytest.mark.parametrize("width, length, refused", [(2.395, 10.0, True), (10.0, 2.395, True), (2.4, 2.4, False)])
+def test_mim_side_under_the_drawn_least_is_refused(width, length, refused):
+    from wittaper.draw import Canvas, new_layout
+
+    canvas = Canvas(new_layout(), "plate")
+    spec = description.Capacitor(width, length)
+    print(f"cap_cmim {width} x {length} um: {'refused' if refused else 'drawn'}")
+    if refused:
+        with pytest.raises(gain_layout.GainLayoutError, match="under 2.4 um"):
+            gain_layout.capacitor(canvas, spec, 0.0, 0.0)
+    else:
+        assert gain_layout.capacitor(canvas, spec, 0.0, 0.0) == (0.0, 0.0, width, length)
+
+
+def _variant(design, **changes):
+    gain = design.cells[0].gain
+    device = changes.pop("device", gain.device)
+    return dataclasses.replace(gain, name="variant", device=device, **changes)
+
+
+# Narrow plates with the widest damper set the bypass by the damper's clearance, and with the narrowest one
+# by the VDD tap's, right of the common-gate gate; the 640 um device leaves the bypass to that gate's left
+@pytest.mark.parametrize("case", ["hand", "narrow", "short", "wide"])
+def test_damper_and_supply_tap_keep_clear(design, case):
+    from wittaper.draw import new_layout
+
+    plates = {"coupling": description.Capacitor(2.4, 2.4), "bypass": description.Capacitor(2.4, 2.4)}
+    changes = {"narrow": {**plates, "damper": description.Resistor("rppd", 19.95, 0.5)},
+               "short": {**plates, "damper": description.Resistor("rppd", 6.7, 0.5)},
+               "wide": {"device": description.Device(640.0, 10.0)}, "hand": {}}[case]
+    gain = _variant(design, **changes)
+    layout = new_layout()
+    probe = amplifier_layout.probe_gain(layout, gain)
+    cell = layout.cell("variant")
+    boxes = {instance.cell.name[:4]: instance.dbbox() for instance in cell.each_inst() if instance.is_pcell()
+             and instance.cell.name.startswith(("rppd", "rhig"))}
+    gap = boxes["rppd"].left - boxes["rhig"].right
+    half = gain_layout.LINE_HALF_WIDTH
+    line_left, _, line_right, _ = probe.supply
+    tap = line_right - half - gain_layout.SUPPLY_TAP
+    bypass_x = (probe.bypass[0] + probe.bypass[2]) / 2
+    clear = gain_layout.ISLAND / 2 + gain_layout.SUPPLY_STRAP_HALF + kit.Mn_b
+    print(f"{case}: damper {gap:.3f} um from the bias resistor, VDD tap at {tap:.3f} um on a line from "
+          f"{line_left:.3f} to {line_right:.3f} um, {abs(tap - bypass_x):.3f} um from the bypass island")
+    assert gap >= gain_layout.RESISTOR_SPACE - 0.005
+    assert line_left - 1e-6 <= tap - half and tap + half <= line_right + 1e-6
+    assert abs(tap - bypass_x) >= clear - 0.005
+
+
+@pytest.mark.parametrize("width", [5.15, 20.0])
+def test_termination_stacks_keep_clear_of_their_leads(design, width):
+    termination = description.Termination(description.Resistor("rppd", width, 0.5),
+                                          description.Resistor("rppd", width, 0.5))
+    changed = dataclasses.replace(design, termination=termination)
+    plan = amplifier_layout.plan(changed, bias.subcircuit(changed.bias), bias.NAME)
+    half = amplifier_layout._stack_half(plan.layout, termination.gate)
+    gate_lead = plan.slits[-1] + plan.spirals[-1]["gate_right"].lead("LB")[2]
+    drain_lead = plan.spirals[0]["drain_left"].lead("LA")[0]
+    gate_space = plan.parts["gate_end"] - half - gate_lead
+    drain_space = drain_lead - plan.parts["drain_end"] - half
+    print(f"{width} um terminations: stacks {half:.3f} um half-wide, {gate_space:.3f} um and {drain_space:.3f} um "
+          f"from their leads")
+    assert min(gate_space, drain_space) >= kit.TM1_b - 0.005
+    if width < 2 * amplifier_layout.STACK:
+        step = amplifier_layout.TERMINATION_GAP + amplifier_layout.STACK
+        assert plan.parts["gate_end"] - gate_lead == pytest.approx(step, abs=0.005)
 
 
 # Joints report

@@ -64,3 +64,28 @@ def test_resistance_against_ngspice(tmp_path):
         print(f"{kind} {width:g} x {length:g} um: {kit.resistance(kind, width, length):.2f} ohm "
               f"against {simulated:.2f} ohm in ngspice")
         assert kit.resistance(kind, width, length) == pytest.approx(simulated, rel=0.01, abs=0)
+
+
+# MOS and MIM PCell facts that the layouts rely on
+
+@pytest.mark.parametrize("length", [0.13, 1.0])
+def test_mos_pitch_matches_the_pcell(length):
+    from wittaper.draw import new_layout
+
+    layout = new_layout()
+    pcell = layout.create_cell("nmos", "SG13_dev", {"w": "4.000u", "l": f"{length:.3f}u", "ng": 2})
+    gates = sorted(shape.dbbox().left for shape in pcell.shapes(layout.layer(*kit.layer("GatPoly"))).each())
+    print(f"L = {length} um: gates at {gates}, pitch {kit.mos_pitch(length):.3f} um")
+    assert gates[1] - gates[0] == pytest.approx(kit.mos_pitch(length), abs=1e-6)
+    assert gates[0] == pytest.approx(kit.MOS_GATE_OFFSET, abs=1e-6)
+
+
+@pytest.mark.parametrize("side, clean", [(kit.MIM_SIDE_DRAWN_MIN - 0.005, False), (kit.MIM_SIDE_DRAWN_MIN, True)])
+def test_least_drawn_mim_side_is_where_the_top_plate_meets_tm1a(side, clean):
+    from wittaper.draw import new_layout
+
+    layout = new_layout()
+    pcell = layout.create_cell("cmim", "SG13_dev", {"w": f"{side:.3f}u", "l": f"{side:.3f}u"})
+    plate = [shape.dbbox() for shape in pcell.shapes(layout.layer(*kit.layer("TopMetal1"))).each()][0]
+    print(f"{side:.3f} um MIM: top plate {plate.width():.3f} um wide against TM1.a {kit.TM1_a} um")
+    assert (plate.width() >= kit.TM1_a - 1e-9) == clean
