@@ -100,7 +100,7 @@ The settings, the limits file, the template, the screen corner and the folder of
 Trials and score
 ----------------
 
-Each trial builds the description and refuses it when the description or the spiral range does. It then evaluates the cell-by-cell model at tt, slow_hot and fast_cold, with that corner's extracted cells and passives, the joints, stubs and area of the floorplan that the generator would draw, the stubs' and joints' own capacitance, and the testbench's bond wire and VDD decoupling. Power comes from the extractor's current densities and the bias cell's own current.
+Each trial builds the description and refuses it when the description or the spiral range does. A drain ring that the taper would take past the description's 300 um is refused in this way, and so is a gain cell outside the geometry of the per-width fit. It then evaluates the cell-by-cell model at tt, slow_hot and fast_cold, with that corner's extracted cells and passives, the joints, stubs and area of the floorplan that the generator would draw, the stubs' and joints' own capacitance, and the testbench's bond wire and VDD decoupling. Power comes from the extractor's current densities and the bias cell's own current.
 
 The model is evaluated on the sp testbench's own octave grid, 32 points an octave from 78.125 MHz to 40 GHz with 5 GHz and 40 GHz on the grid. Every frequency figure that the search scores is read on it, because the VDD resonance near 0.5 GHz is only about 0.1 GHz wide and a coarser grid can step over it.
 
@@ -149,7 +149,7 @@ designs/dist_amp.toml was written by an earlier form of the search, which read t
    * - area of the floorplan
      - 1.05 mm2
 
-Its figures on the schematic and after extraction are given in Post-layout figures. On the schematic at fast_cold with the wiring, the screen gave mu 2.04, S21 11.36 dB and 27.80 mW.
+Its figures on the schematic and after extraction are given in Post-layout figures. On the schematic at fast_cold with the wiring, that search's screen gave mu 2.04, S21 11.36 dB and 27.80 mW on its grid of 20 points a decade. The same screen on the octave grid gives mu 2.02.
 
 Note that the present search accepts another design from the same settings, because both the model's grid and the seeding have changed. ``wittaper size designs/spec.toml --out build/check.toml`` accepted trial 769 with a score of 2.911: N = 7, common-source widths of six cells at 40 um and the last at 30 um in 10 um fingers, 27 um coupling MIMs, gate rings 15 um wide and 106.5 um across, drain rings 15 um wide from 106 um down to 94.6 um across, and rppd terminations 4.15 and 4.0 um wide. Its screen at fast_cold gave mu 1.629, S21 11.31 dB and 27.25 mW, and its floorplan estimate is 1.07 mm2. designs/dist_amp.toml is kept as it is, because it is the signed-off design.
 

@@ -91,6 +91,15 @@ def full_gain_cells(count):
             for index in range(count)]
 
 
+AMP_DEVICE = "cell[0].gain.device"
+OWN_GAIN = {"cell[0].gain.name": "cascode_first"}
+
+
+def amplifier_cells(count):
+    cell = tomllib.loads(AMPLIFIER.read_text())["cell"][0]
+    return [cell] * count
+
+
 # Check each limit just inside and just past
 
 def limit(base, key, inside, past, error=None, also=None, id=None):
@@ -118,6 +127,17 @@ LIMITS = [
     limit(AMPLIFIER, "decoupling.plate", plate(75.0, 75.0), plate(75.0, 75.0 + STEP), id="mim-decoupling"),
     limit(AMPLIFIER, "cell[1].gain.coupling", plate(75.0, 75.0), plate(75.0, 75.0 + STEP),
           also={"cell[1].gain.name": "cascode_w20_wide"}, id="mim-amplifier-coupling"),
+
+    # Least MIM side that the kit's PCell draws clean
+    limit(GAIN_CELLS, "gain_cell[0].coupling", plate(kit.MIM_SIDE_DRAWN_MIN, 26.0),
+          plate(kit.MIM_SIDE_DRAWN_MIN - STEP, 26.0), error="gain_cell[0].coupling.width", id="mim-side-drawn"),
+
+    # Gain devices of an amplifier inside the per-width fit
+    limit(AMPLIFIER, f"{AMP_DEVICE}.width", 15.0, 10.0, also=OWN_GAIN, id="fitted-fingers-min"),
+    limit(AMPLIFIER, f"{AMP_DEVICE}.length", description.FITTED_LENGTH, description.FITTED_LENGTH + STEP,
+          also=OWN_GAIN, id="fitted-length"),
+    limit(AMPLIFIER, "cell", amplifier_cells(description.CELLS_MAX), amplifier_cells(description.CELLS_MAX + 1),
+          id="cells-max"),
 
     # All MIM together
     limit(AMPLIFIER, "bias.filter", plate(50.0, 66.92), plate(50.0, 66.925), also=FULL_DECOUPLING,
@@ -182,6 +202,26 @@ def test_drawn_finger_just_inside_and_just_past(tmp_path):
     message = expect_failure(variant(tmp_path, GAIN_CELLS, past), f"gain_cells_good.{DEVICE}.finger")
     print(f"finger {least - STEP:g} um: {message}")
     assert "Via1" in message
+
+
+@pytest.mark.parametrize("finger, fails", [(description.FITTED_FINGER[0], False),
+                                           (description.FITTED_FINGER[0] - STEP, True),
+                                           (description.FITTED_FINGER[1], False)])
+def test_amplifier_finger_inside_the_fit(tmp_path, finger, fails):
+    path = variant(tmp_path, AMPLIFIER, {f"{AMP_DEVICE}.finger": finger, f"{AMP_DEVICE}.width": round(3 * finger, 3),
+                                         **OWN_GAIN})
+    if not fails:
+        read(path)
+        return
+    message = expect_failure(path, f"amplifier_good.{AMP_DEVICE}.finger")
+    print(f"finger {finger:g} um: {message}")
+
+
+def test_fitted_range_is_the_extraction_geometry():
+    from wittaper import cellfit, perwidth
+
+    assert description.FITTED_FINGER == (min(perwidth.FINGERS), max(perwidth.FINGERS))
+    assert description.FITTED_FINGERS_MIN == cellfit.FINGERS_MIN
 
 
 def test_damper_of_another_kind_is_named(tmp_path):

@@ -17,6 +17,13 @@ SPIRAL_TURNS = (1, 4)
 GRID = 0.005
 SEGMENTS = ("gate_left", "gate_right", "drain_left", "drain_right")
 MIRROR_RATIO = (1, 15)
+CELLS_MAX = 12
+
+# Gain cells of an amplifier stay where the per-width model was fitted, because the model, the search
+# and the Verilog-A view all read it there
+FITTED_FINGER = (2.5, 10.0)
+FITTED_FINGERS_MIN = 3
+FITTED_LENGTH = kit.MOS_LENGTH_MIN
 
 # A cell name is a file name and a SPICE subcircuit name. ngspice folds case where Magic, KLayout and
 # netgen do not, so names are kept to lower case, and the models that the netlists call are left free.
@@ -102,7 +109,7 @@ class Capacitor:
     def check(self, where):
         for name in ("width", "length"):
             value = getattr(self, name)
-            within(f"{where}.{name}", value, kit.MIM_SIDE_MIN, kit.MIM_AREA_MAX / kit.MIM_SIDE_MIN)
+            within(f"{where}.{name}", value, kit.MIM_SIDE_DRAWN_MIN, kit.MIM_AREA_MAX / kit.MIM_SIDE_DRAWN_MIN)
             on_grid(f"{where}.{name}", value)
         if self.area > kit.MIM_AREA_MAX:
             fail(where, f"{self.area:g} um2 of MIM is more than the {kit.MIM_AREA_MAX:g} um2 of one device")
@@ -311,10 +318,11 @@ class Amplifier:
         if self.kit != kit.NAME:
             fail(f"{where}.kit", f"'{self.kit}' is not a kit that wittaper supports ({kit.NAME})")
         check_name(f"{where}.name", self.name)
-        if not self.cells:
-            fail(f"{where}.cell", "an amplifier needs at least one unit cell")
+        if not 1 <= len(self.cells) <= CELLS_MAX:
+            fail(f"{where}.cell", f"{len(self.cells)} unit cells; an amplifier has 1 to {CELLS_MAX}")
         for index, cell in enumerate(self.cells):
             cell.check(f"{where}.cell[{index}]")
+            fitted(f"{where}.cell[{index}].gain.device", cell.gain.device)
         self.termination.check(f"{where}.termination")
         self.bias.check(f"{where}.bias")
         self.decoupling.check(f"{where}.decoupling")
@@ -324,6 +332,16 @@ class Amplifier:
                 fail(f"{where}.cell[{index}].gain.name", f"'{cell.gain.name}' names two different gain cells")
         within(f"{where}.port_impedance", self.port_impedance, 1.0, 1000.0, unit="ohm")
         check_mim_total(self.capacitors(), where)
+
+
+def fitted(where, device):
+    """Refuse an amplifier's gain device outside the geometry of the per-width fit."""
+    within(f"{where}.finger", device.finger, *FITTED_FINGER)
+    if device.fingers < FITTED_FINGERS_MIN:
+        fail(f"{where}.width", f"{device.fingers} fingers; the per-width model was fitted on {FITTED_FINGERS_MIN} "
+             f"or more")
+    if abs(device.length - FITTED_LENGTH) > 1e-9:
+        fail(f"{where}.length", f"{device.length:g} um; the per-width model was fitted at {FITTED_LENGTH:g} um")
 
 
 def check_mim_total(capacitors, where):
