@@ -166,9 +166,10 @@ def main(argv=None):
     command = add("size", "search N, cell widths and line segments against the specification with Optuna, "
                   "screen the best trials with the sp bench, and write the accepted design",
                   EXIT_CODES.replace("  2", "  1  no trial meets every row with its margin; the best margins are "
-                                            "printed\n  2"))
+                                            "printed and the best trial is written to\n"
+                                            "     build/size/best_refused.toml\n  2"))
     command.add_argument("spec", help="search settings, e.g. designs/spec.toml, which names the limits file")
-    command.add_argument("--workers", type=int, default=1, help="processes sharing the study (default: 1)")
+    command.add_argument("--workers", type=int, default=1, help="processes sharing the study, 1 or more (default: 1)")
     command.add_argument("--storage", help="Optuna RDB storage URL of a server you run (default: a SQLite file "
                          "under build/size)")
     command.add_argument("--out", help="where to write the design (default: the spec's design)")

@@ -13,21 +13,23 @@ Two commands set up and check the project:
     make amplifier
     make check
 
-`make amplifier` installs the package and its dependencies into `.venv`, sizes the amplifier with `wittaper size designs/spec.toml` (about two minutes), generates every view and extracts the amplifier, printing what it did. `make check` installs, runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make amplifier` installs the package and its dependencies into `.venv`, sizes the amplifier with `wittaper size designs/spec.toml` (about two minutes), generates every view and extracts the amplifier, printing what it did. Note that the present search accepts another design than the signed-off designs/dist_amp.toml, which an earlier form of the search wrote (doc/search.rst, section "The accepted design"), so `make amplifier` replaces it with a design that is not signed off. `make check` installs, generates and extracts every view, runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 Every command writes under build/, and `wittaper COMMAND --help` explains its arguments and exit codes. A command given bad input names the file and the field or cell, and exits with 2.
 
 | step | command | writes |
 | --- | --- | --- |
 | per-width parameters | `wittaper extract` | build/extract/ (cached by kit, corner and geometry) |
-| search | `wittaper size designs/spec.toml` | designs/dist_amp.toml, build/size/study.db |
-| views | `wittaper generate FILE ...` | build/netlists/CELL.spice, build/gds/CELL.gds, build/lef/dist_amp.lef, build/netlists/dist_amp.joints.toml, build/veriloga/CELL.va and .osdi |
+| search | `wittaper size designs/spec.toml` | designs/dist_amp.toml, build/size/study.db (resumed by the next run), build/size/best_refused.toml when no trial is accepted |
+| views | `wittaper generate FILE ...` | build/netlists/CELL.spice, build/gds/CELL.gds, build/lef/dist_amp.lef, build/netlists/dist_amp.joints.toml, build/veriloga/CELL.va and .osdi, build/manifests/ |
 | extracted netlists | `wittaper pex FILE ...` | build/pex/CELL.spice |
 | headroom | `wittaper headroom designs/gain_cells.toml` | build/headroom/CELL/ |
 | sign-off | `signoff run signoff/dist_amp.toml` | build/signoff/dist_amp/report.json and spec/table.md |
 | datasheet | `wittaper datasheet` | doc/datasheet.rst |
 
-`wittaper generate` reads and checks every file it is given before it writes anything, and writes each view under a temporary name that it renames only when every view of the run is written. A run that fails leaves the earlier views as they were.
+`wittaper generate` reads and checks every file it is given before it writes anything, and writes each view under a temporary name that it renames only when every view of the run is written. A run that fails leaves the earlier views as they were. For each description it writes a manifest under build/manifests/ that holds the description's digest and every file written. When you generate a description again, the views of cells that it no longer has are removed, and a view that another description's manifest holds is never written over. `wittaper pex` checks the description and its views against the manifest before it runs Magic, and tells you to run generate when they differ. A build folder made before manifests existed must be deleted once, because its files are in no manifest.
+
+Every name that becomes a file or a subcircuit (the amplifier's, each gain cell's and each spiral's) must be a lower-case ASCII letter followed by lower-case letters, digits and underscores, because ngspice folds case where Magic, KLayout and netgen do not.
 
 ## Gain cell
 
@@ -48,7 +50,7 @@ Each gain cell contains a cascode of two sg13_lv_nmos devices (L = 0.13 um, rfmo
 | damper, common-gate gate to bypass capacitor | rppd | 10 to 30 ohm |
 | bypass capacitor, damper to VSS | cap_cmim | about 1 pF |
 
-The common-gate gate sits on VDD, and its bypass capacitor returns through the damper, which damps the resonance of the capacitor with its wiring. A description is checked against the PDK's limits when it is read (finger width and count, length, resistor sizes, each MIM device at most 5,625 um2 and all MIM together at most 174,800 um2), and an error names the field.
+The common-gate gate sits on VDD, and its bypass capacitor returns through the damper, which damps the resonance of the capacitor with its wiring. A description is checked against the PDK's limits when it is read (finger width and count, length, resistor sizes, each MIM side at least 2.4 um, which the PDK's cmim PCell draws clean, each MIM device at most 5,625 um2 and all MIM together at most 174,800 um2), and an error names the field. In an amplifier each gain cell must also lie where the per-width model was fitted: finger widths of 2.5 to 10 um, three fingers or more and L = 0.13 um. An amplifier has 1 to 12 unit cells.
 
 The gain cells signed off on every landing are in designs/gain_cells.toml. `wittaper generate` writes their netlists to build/netlists and their GDS to build/gds, and the committed copies in netlists/ must equal the built ones.
 
@@ -89,7 +91,8 @@ The amplifier's design is described in these documents:
 | doc/extractor.rst | the per-width cell model and its fit |
 | doc/model.rst | the cell-by-cell model and its agreement with ngspice |
 | doc/bias.rst | the replica bias cell |
-| doc/benches.rst | the noise, compression and two-tone benches |
+| doc/flow.rst | the path from a specification to a signed-off GDS, step by step |
+| doc/benches.rst | the sp, noise, compression and two-tone benches |
 | doc/veriloga.rst | the Verilog-A view |
 | doc/starting_design.rst | the hand-sized design that came before the search |
 | doc/oscillator.rst | the ring oscillator and its frequency prediction |
@@ -99,7 +102,9 @@ The amplifier's design is described in these documents:
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command installed on the machine; only a run whose last line is `SIGNOFF PASS` is signed off. signoff/dist_amp.toml configures it for the amplifier and all its cells, and includes the locked specification in signoff/dist_amp.limits.toml. signoff/ring_vco.toml does the same for the ring oscillator. signoff/pending holds every row of the specification, cell, view and planted fault that is not met or not built yet, with its best figure.
+The project's sign-off is the `signoff` command installed on the machine; only a run whose last line is `SIGNOFF PASS` is signed off. signoff/dist_amp.toml configures it for the amplifier and all its cells, and includes the locked specification in signoff/dist_amp.limits.toml. signoff/ring_vco.toml does the same for the ring oscillator. signoff/edge_cases.toml holds the layout generator to DRC and LVS on the descriptions at the ends of every range it accepts (tests/cases/edge/), which `make edge` generates into build/edge.
+
+The sp bench sweeps 32 points an octave through 5 GHz and 40 GHz, from 78.125 MHz to 40 GHz, and reads every figure of a band at the band's own edges. Doubling the points moves no figure by more than 1 ps, 0.05 dB or 0.5% (tests/test_spbench.py). signoff/pending holds every row of the specification, cell, view and planted fault that is not met or not built yet, with its best figure.
 
 Planted faults are patches in tests/faults/ that signoff applies to a copy of the project. Each one must make a check fail.
 
