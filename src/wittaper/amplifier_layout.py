@@ -33,19 +33,19 @@ PIN_DEPTH = 3.0
 PIN_LENGTH = 2.0
 VSS_PIN_LENGTH = 4.0
 
-# TopVia1 groups: along the rails, and over the bus, strip and terminations' returns (um)
+# TopVia1 cut groups (um)
 RAIL_CUT_PITCH = 20.0
 FILL_PITCH = 12.0
 CUT_GROUP = 4.0
 RAIL_CUT_LEAST = 2.0
 FILL_LEAST = 1.5
 
-# Gate stack under the coupling plate, drain stack beside its pin (um)
+# Gate and drain stacks (um)
 STACK_DEPTH = 3.4
 DRAIN_GAP = 0.2
 DRAIN_STACK_GROWTH = 0.4
 
-# Straps from the gain cell to the rails (um)
+# Gain cell straps (um)
 GROUND_STRAP_INSET = 6.0
 GROUND_STRAP_HALF = 2.0
 PLATE_OVERLAP = 1.0
@@ -58,7 +58,7 @@ TERMINATION_DROP = 1.7
 TERMINAL_RISE = 0.18
 END_ROOM = 4.0
 
-# Decoupling array, its damper and the bias cell beside it (um)
+# Decoupling and bias cell (um)
 PLATE_GAP = 2 * kit.Mim_c
 ARRAY_GAP = 1.0
 JOIN_OVERLAP = 2.0
@@ -79,11 +79,11 @@ IBIAS_HALF = 0.5
 PORTS = {"RFIN": ("INPUT", "SIGNAL"), "RFOUT": ("OUTPUT", "SIGNAL"), "VDD": ("INOUT", "POWER"),
          "IBIAS": ("INPUT", "SIGNAL"), "VSS": ("INOUT", "GROUND")}
 
-# Line and side of each segment; the spirals below their line are drawn upside down
+# Line and side of each segment
 ROWS = {"gate_left": ("gate", -1), "gate_right": ("gate", 1), "drain_left": ("drain", 1),
         "drain_right": ("drain", -1)}
 
-# Joints inside a unit cell, and to the next one
+# Joints within and between cells
 INNER = {"gate_left": "gate_right", "drain_left": "drain_right"}
 NEXT = {"gate_right": "gate_left", "drain_right": "drain_left"}
 
@@ -92,7 +92,7 @@ class AssemblyError(ValueError):
     """An amplifier that this floorplan cannot draw; names the part."""
 
 
-# Spirals
+# Placed spirals
 
 @dataclass(frozen=True)
 class Placed:
@@ -196,7 +196,7 @@ def probe_gain(layout_object, gain):
         spot = db.Region(db.Box(round(x1 / scale), round(y1 / scale), round(x2 / scale), round(y2 / scale)))
         return region(name).merged().interacting(spot)
 
-    # Take the largest Metal5 off the gate's net as the bypass plate
+    # Find both Metal5 plates
     metal5 = region("Metal5").merged()
     gate = touching("Metal5", "G")
     pieces = sorted((metal5 - gate).each(), key=lambda polygon: polygon.area(), reverse=True)
@@ -213,7 +213,7 @@ def probe_gain(layout_object, gain):
                      bypass=tuple(canvas.bypass_plate))
 
 
-# Floorplan
+# Floorplan and joints
 
 @dataclass
 class Wire:
@@ -288,7 +288,7 @@ def plan(amplifier, bias_text, bias_name, cache=None):
             cache[key] = draw_bias(layout_object, bias_text, bias_name)
         bias_canvas, bias_ports = cache[key]
 
-    # Size each line's band for its widest spiral
+    # Size the line bands
     widths = {line: max(getattr(cell, name).spiral.width for cell in amplifier.cells for name in SEGMENTS
                         if ROWS[name][0] == line) for line in ("gate", "drain")}
     bands = {line: widths[line] / 2 + BAND_MARGIN for line in widths}
@@ -306,7 +306,7 @@ def plan(amplifier, bias_text, bias_name, cache=None):
         gap = max(_gap(getattr(cell, name).spiral) for cell in amplifier.cells)
         offsets[name] = snap_up(max(slit - gap, gap - STUB_WIDTH / 2, 0.0))
 
-    # Stack rails and gain cells in the channel
+    # Stack rails and gain cells
     rail_y = snap_up(bands["gate"] + 2 * halves["gate_right"] + SPACE)
     drop = max(probe.gate_plate[1] for probe in probes.values()) - STACK_DEPTH
     gain_y = snap_up(rail_y + VSS_WIDTH + RAIL_GAP - drop)
@@ -314,7 +314,7 @@ def plan(amplifier, bias_text, bias_name, cache=None):
     channel_top = gain_y + top + SPACE
     drain_y = snap_up(channel_top + SPACE + 2 * halves["drain_right"] + bands["drain"])
 
-    # Place the spirals of every cell
+    # Place every cell's spirals
     spirals = []
     for cell in amplifier.cells:
         placed = {}
@@ -328,7 +328,7 @@ def plan(amplifier, bias_text, bias_name, cache=None):
             placed[name] = Placed(name, item, x, y, side < 0, half, leads)
         spirals.append(placed)
 
-    # Centre each gain cell's drain stack on the slit
+    # Centre drain stacks on slits
     gain_x = {name: -snap(probe.drain[2] + DRAIN_GAP + STACK / 2) for name, probe in probes.items()}
     slits = [2 * half_pitch * index for index in range(len(amplifier.cells))]
     result = Plan(amplifier, probes, spirals, slits, half_pitch, bands["gate"], bands["drain"], drain_y, rail_y,
@@ -420,7 +420,7 @@ def unit_cell(plan_, name, index, gain_cells):
     probe = plan_.probes[cell.gain.name]
     a = plan_.half_pitch
 
-    # Draw spirals, leads and inner joints
+    # Draw spirals, leads, joints
     pads = {}
     for segment, item in placed.items():
         _copy_spiral(canvas, item)
@@ -495,7 +495,7 @@ def _gain_joins(canvas, plan_, probe, gx, gy):
     """Stacks and straps from a placed gain cell to the stubs and rails; return the stub pads."""
     rail = plan_.rail_y
 
-    # Stack the drain up to TopMetal2
+    # Stack the drain to TopMetal2
     d1, d2, d3, d4 = probe.drain
     middle = (d2 + d4) / 2
     stack = (gx + d3 + DRAIN_GAP, gy + middle - STACK / 2 - DRAIN_STACK_GROWTH,
@@ -512,7 +512,7 @@ def _gain_joins(canvas, plan_, probe, gx, gy):
     gate = (tab[0], tab[1], tab[2], tab[1] + STACK)
     canvas.stack("Metal5", "TopMetal2", *gate)
 
-    # Strap the bypass plate to VSS, the strap kept on a narrow plate's own Metal5
+    # Strap the bypass plate to VSS, inside a narrow plate's Metal5
     _, ground_bottom, ground_right, _ = probe.ground_plate
     plate_left = probe.bypass[0] - kit.Mim_c
     strap_x = gx + max(ground_right - GROUND_STRAP_INSET, plate_left + GROUND_STRAP_HALF)
@@ -530,7 +530,7 @@ def _gain_joins(canvas, plan_, probe, gx, gy):
     strap = gain_layout.SUPPLY_STRAP_HALF
     canvas.rect("Metal4", supply_x - strap, rail + RAIL_OVERLAP, supply_x + strap, pad[3])
 
-    # Strap the bias resistor to VGB
+    # Strap bias resistor to VGB
     b1, b2, b3, b4 = probe.bias
     bias_x, bias_y = gx + (b1 + b3) / 2, gy + (b2 + b4) / 2
     half_x, half_y = BIAS_PAD_HALF
@@ -540,7 +540,7 @@ def _gain_joins(canvas, plan_, probe, gx, gy):
     return {"gate": gate, "drain": drain}
 
 
-# Block outline: strip, terminations and the bottom region
+# Block outline
 
 def _columns(total, damped, width, pitch):
     """Plates a row of the decoupling array, the most that fit the width: the damped plates all in the last
@@ -561,13 +561,13 @@ def _outline(plan_, halves, offsets):
     first, last = plan_.spirals[0], plan_.spirals[-1]
     parts = plan_.parts
 
-    # Place the strip left of the first outer gate spiral
+    # Place the strip
     strip_right = snap(first["gate_left"].x - first["gate_left"].half - SPACE)
     parts["strip"] = (strip_right - STRIP_WIDTH, strip_right)
     left = strip_right - STRIP_WIDTH - EDGE
     left = min(left, first["drain_left"].x - first["drain_left"].half - SPACE)
 
-    # Place both terminations, a wide one's stacks kept TM1.b clear of the lead beside them
+    # Place both terminations, keeping a wide one's stacks TM1.b clear of the lead beside them
     gate_half = _stack_half(plan_.layout, amplifier.termination.gate)
     gate_lead = last["gate_right"].lead("LB")
     parts["gate_end"] = snap(plan_.slits[-1] + gate_lead[2] + max(TERMINATION_GAP + STACK, kit.TM1_b + gate_half))
@@ -579,7 +579,7 @@ def _outline(plan_, halves, offsets):
     right = max(plan_.slits[-1] + spiral_.x + spiral_.half for spiral_ in last.values())
     right = max(right, parts["gate_end"] + max(END_ROOM, gate_half)) + EDGE
 
-    # Place the VSS bus, the decoupling array and the bias cell
+    # Place the bottom region
     lowest = min(cell["gate_left"].y - cell["gate_left"].half for cell in plan_.spirals)
     bus_top = snap(lowest - SPACE)
     parts["bus"] = (bus_top - BUS_WIDTH, bus_top)
@@ -601,7 +601,7 @@ def _outline(plan_, halves, offsets):
     parts["damper_y"] = snap(grid_bottom - DAMPER_DROP)
     parts["edges"] = (snap(left), snap_up(right))
 
-    # Keep each half of the damper under its plate
+    # Check the damper's width
     damper = decoupling.damper
     widest = 2 * (plate.width + kit.Mim_c - DAMPER_MARGIN)
     if damper.width > widest + 1e-9:
@@ -673,7 +673,7 @@ def draw(plan_, unit_names):
     count = len(amplifier.cells)
     a = plan_.half_pitch
 
-    # Place unit cells and join them
+    # Place and join unit cells
     for index, name in enumerate(unit_names):
         top.place(units[name].cell, plan_.slits[index], 0.0)
     for index in range(count - 1):
@@ -687,7 +687,7 @@ def draw(plan_, unit_names):
             top.rect("TopMetal2", x1, band_y - height / 2, x2, band_y + height / 2)
             _text(top, "TopMetal2", net, (x1 + x2) / 2, band_y)
 
-    # Draw the input lead and gate termination
+    # Draw the gate line's ends
     first, last = plan_.spirals[0], plan_.spirals[-1]
     width = first["gate_left"].item.width
     entry = first["gate_left"].lead("LA")[2]
@@ -702,7 +702,7 @@ def draw(plan_, unit_names):
     _, bus_top = parts["bus"]
     _vertical(top, ("Metal5", "TopMetal1"), (sink[0], bus_top - BUS_OVERLAP, sink[2], sink[3]), fill_top=sink[1])
 
-    # Draw the output lead and drain termination
+    # Draw the drain line's ends
     width = last["drain_right"].item.width
     lead = plan_.slits[-1] + last["drain_right"].lead("LB")[0]
     top.rect("TopMetal2", lead, plan_.drain_y - width / 2, x_right, plan_.drain_y + width / 2)
@@ -716,7 +716,7 @@ def draw(plan_, unit_names):
                         plan_.drain_y - STACK / 2 - TERMINATION_DROP, "Metal4")
     top.rect("Metal4", feed[0], plan_.rail_y + RAIL_OVERLAP, feed[2], feed[3])
 
-    # Feed the rails down the strip
+    # Feed rails down the strip
     strip_left, strip_right = parts["strip"]
     _rails(top, plan_, strip_left, plan_.slits[0] - a)
     _vertical(top, ("Metal5", "TopMetal1"), (strip_left, bus_top - BUS_OVERLAP, strip_right, plan_.rail_y))
@@ -726,7 +726,7 @@ def draw(plan_, unit_names):
     lane = VGB_OFFSET + VGB_WIDTH / 2
     _text(top, "Metal3", "VGB", strip_left + lane, plan_.rail_y + lane)
 
-    # Move the outline to the origin
+    # Move to the origin
     box = top.cell.dbbox()
     top.cell.transform(top.db.DTrans(-box.left, -box.bottom))
     return top
@@ -751,7 +751,7 @@ def _bottom(top, plan_):
     strip_left, strip_right = parts["strip"]
     bus_bottom, bus_top = parts["bus"]
 
-    # Keep the bus's TopMetal1 clear of the top plates below it
+    # Draw the VSS bus, its TopMetal1 inset to stay clear of the top plates below
     bus_right = parts["gate_end"] + STACK + BUS_OVERLAP
     metal_bottom = bus_bottom + BUS_TOP_METAL_INSET
     top.rect("Metal5", strip_left, bus_bottom, bus_right, bus_top)
@@ -760,7 +760,7 @@ def _bottom(top, plan_):
     top.pin("TopMetal2", "VSS", x_left, metal_bottom, strip_left + VSS_PIN_LENGTH, bus_top)
     top.cuts("TopVia2", strip_left, metal_bottom, strip_left + VSS_PIN_LENGTH, bus_top)
 
-    # Abut the plates, and join top plates within each group
+    # Draw and join the plates
     grid_x, grid_top, columns, pitch = parts["grid"]
     plate = decoupling.plate
     total = decoupling.direct + decoupling.damped
@@ -788,7 +788,7 @@ def _bottom(top, plan_):
     first_damped = boxes[decoupling.direct]
     _text(top, "TopMetal1", "damped", (first_damped[0] + first_damped[2]) / 2, (first_damped[1] + first_damped[3]) / 2)
 
-    # Stack VDD up to its pin and the first plate
+    # Stack VDD to its pin
     stack = (strip_left, bus_bottom - VDD_STACK_GAP - 2 * STACK, strip_right, bus_bottom - VDD_STACK_GAP)
     top.stack("Metal4", "TopMetal2", *stack)
     top.pin("TopMetal2", "VDD", x_left, stack[1], stack[0] + PIN_LENGTH, stack[3])
@@ -796,7 +796,7 @@ def _bottom(top, plan_):
     first_box = boxes[0]
     top.rect("TopMetal1", stack[0], stack[1], first_box[0] + JOIN_OVERLAP, stack[3])
 
-    # Put the damper under the last direct and first damped plates
+    # Place the damper
     damper = decoupling.damper
     direct_box, damped_box = boxes[decoupling.direct - 1], boxes[decoupling.direct]
     middle = (direct_box[2] + damped_box[0]) / 2
@@ -812,10 +812,12 @@ def _bottom(top, plan_):
     top.stack("Metal1", "TopMetal1", *low)
     top.rect("TopMetal1", low[0], low[1], low[2], damped_box[1] + JOIN_OVERLAP)
 
-    # Place the bias cell and lead its ports out on Metal4
+    # Place the bias cell
     bias_canvas, ports = plan_.bias
     bias_x, bias_y = parts["bias_at"]
     top.place(bias_canvas.cell, bias_x, bias_y)
+
+    # Lead ports out on Metal4
     moved = {net: (box[0] + bias_x, box[1] + bias_y, box[2] + bias_x, box[3] + bias_y) for net, box in ports.items()}
     out = bias_x + bias_canvas.cell.dbbox().left - BIAS_LANE
     lane = out - LANE_WIDTH
@@ -827,7 +829,7 @@ def _bottom(top, plan_):
     top.rect("Metal5", lane, vss[1], out, bus_bottom + BUS_OVERLAP)
     top.cuts("Via4", lane, vss[1], out, vss[3])
 
-    # Run VDD and VGB under the array to the strip
+    # Run VDD and VGB
     vdd = moved["VDD"]
     top.rect("Metal4", strip_left, vdd[1], lane, vdd[3])
     top.rect("Metal4", strip_left, vdd[1], strip_right, stack[3])
@@ -837,7 +839,7 @@ def _bottom(top, plan_):
     top.rect("Metal3", strip_left + VGB_OFFSET, vgb[1], strip_left + VGB_OFFSET + VGB_WIDTH,
              plan_.rail_y + VGB_OFFSET + VGB_WIDTH)
 
-    # Run IBIAS under the array to its pin
+    # Run IBIAS to its pin
     ibias = moved["IBIAS"]
     y = snap(vgb[1] - IBIAS_DROP)
     top.cuts("Via3", lane, ibias[1], out, ibias[3])
@@ -847,5 +849,5 @@ def _bottom(top, plan_):
     top.stack("Metal3", "TopMetal2", pin[0] + IBIAS_HALF, pin[1], pin[2], pin[3])
     top.pin("TopMetal2", "IBIAS", *pin)
 
-    # Extend the strip's VDD lane to the bias line
+    # Extend the strip's VDD lane
     top.rect("Metal4", strip_left, vdd[1], strip_right, plan_.rail_y + VDD_WIDTH)

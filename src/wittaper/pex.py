@@ -31,6 +31,8 @@ def magic(gds, cell, folder):
     executable = shutil.which("magic")
     if executable is None:
         raise ExtractionError("magic is not on PATH; extraction needs it")
+
+    # Write the extraction script
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / "extract.tcl"
@@ -48,6 +50,8 @@ def magic(gds, cell, folder):
         f"ext2spice -p {folder.resolve()} -o {output.resolve()}",
         "quit -noprompt",
     ]) + "\n")
+
+    # Run Magic and keep its log
     result = subprocess.run([executable, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script.resolve())],
                             cwd=folder, capture_output=True, text=True)
     (folder / "magic.out").write_text(result.stdout + result.stderr)
@@ -78,12 +82,15 @@ def body_copy(gds, cell, path):
     block layers of the marking are left out, as is everything else."""
     import klayout.db as db
 
+    # Read and flatten the cell
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.cell(cell)
     if top is None:
         raise ExtractionError(f"{gds} has no cell {cell}")
     layout.flatten(top.cell_index(), -1, True)
+
+    # Keep spiral metal inside IND
     marking_layer = layout.find_layer(*IND)
     if marking_layer is None:
         raise ExtractionError(f"{cell} has no IND marking, so it holds no spiral")
@@ -96,6 +103,8 @@ def body_copy(gds, cell, path):
             top.shapes(index).insert(metal)
         elif (info.layer, info.datatype) != IND:
             top.shapes(index).clear()
+
+    # Drop other cells and write
     for other in [item for item in layout.each_cell() if item.cell_index() != top.cell_index()]:
         layout.delete_cell(other.cell_index())
     layout.write(str(path))
@@ -129,7 +138,7 @@ def extract(gds, cell, schematic, folder, out):
     return extract_hierarchy(gds, cell, text, {key: total}, folder, out)
 
 
-# Cells that hold spirals in sub-cells
+# Hierarchical cells
 
 @dataclass(frozen=True)
 class Subcircuit:
@@ -195,6 +204,7 @@ def flatten(gds, cell, schematic, path, strip_spirals=True):
     the whole hierarchy as (name, net, net, substrate net, parameters) in the flat copy's net names."""
     import klayout.db as db
 
+    # Read the source cell
     source = db.Layout()
     source.read(str(gds))
     top = source.cell(cell)
@@ -202,6 +212,8 @@ def flatten(gds, cell, schematic, path, strip_spirals=True):
         raise ExtractionError(f"{gds} has no cell {cell}")
     if cell not in schematic:
         raise ExtractionError(f"the schematic has no subcircuit {cell}")
+
+    # Start the flat copy
     flat = db.Layout()
     flat.dbu = source.dbu
     flat_top = flat.create_cell(cell)
@@ -212,7 +224,7 @@ def flatten(gds, cell, schematic, path, strip_spirals=True):
     def place(item, transform, nets, prefix):
         subcircuit = schematic.get(item.name)
 
-        # Copy the shapes and the net labels of this level; other texts name no net and are left out
+        # Copy shapes and net labels
         for index in source.layer_indexes():
             for shape in item.shapes(index).each():
                 if not shape.is_text():
@@ -225,13 +237,13 @@ def flatten(gds, cell, schematic, path, strip_spirals=True):
                 text.string = f"{prefix}{name}" if prefix else name
                 flat_top.shapes(layers[index]).insert(text)
 
-        # Name this level's inductors by the parent's nets
+        # Rename inductors by parent nets
         if subcircuit is not None:
             for name, one, two, substrate, parameters in subcircuit.inductors():
                 ends = [nets.get(net, f"{prefix}{net}") for net in (one, two, substrate)]
                 inductors.append((f"{prefix}{name}", *ends, parameters))
 
-        # Walk the children, matching each subcircuit's instances in order of place
+        # Walk children in place order
         children = {}
         for instance in item.each_inst():
             for member in instance.cell_inst.each_cplx_trans():
@@ -257,6 +269,7 @@ def flatten(gds, cell, schematic, path, strip_spirals=True):
                            for port, net in zip(child_subcircuit.ports, instance_nets)}
                 place(child, whole, mapping, f"{prefix}{instance_name.lower()}_")
 
+    # Flatten from the top cell
     place(top, db.ICplxTrans(), {port: port for port in schematic[cell].ports}, "")
 
     # Cut the spiral bodies away
@@ -295,6 +308,7 @@ def merge_fingers(lines, rf_sizes):
     The devices keep the kit's pre_layout=1. With pre_layout=0 the kit's model leaves out its own
     overlap and fringe capacitance, which Magic's rules do not put back: on a 35 um device Cgg falls
     from 45.4 fF to 29.1 fF, and Magic restores about 2 fF of it."""
+    # Group the one-finger devices
     groups, others = {}, []
     for line in lines:
         match = DEVICE.match(line.strip())
@@ -313,14 +327,16 @@ def merge_fingers(lines, rf_sizes):
         key = (model, gate, bulk, round(values["l"] * 1e9), frozenset((drain, source)))
         groups.setdefault(key, []).append((drain, source, values))
 
+    # Sort the groups, so that the numbering does not hang on the hashing of the diffusion pairs
     merged = []
-    # Number the joined devices in an order that does not hang on the hashing of the diffusion pairs
     ordered = sorted(groups.items(), key=lambda item: (*item[0][:4], *sorted(item[0][4])))
     for index, ((model, gate, bulk, _, _), fingers) in enumerate(ordered):
-        # Take as drain the net that more fingers name so, whatever order Magic lists them in
+        # Take as drain the net that most fingers name as drain, whatever order Magic lists them in
         pair = sorted({fingers[0][0], fingers[0][1]})
         votes = sum(1 if finger_drain == pair[0] else -1 for finger_drain, _, _ in fingers)
         drain, source = (pair[0], pair[-1]) if votes >= 0 else (pair[-1], pair[0])
+
+        # Sum widths and diffusions
         width = sum(values["w"] for _, _, values in fingers)
         area = {drain: 0.0, source: 0.0}
         edge = {drain: 0.0, source: 0.0}
@@ -329,6 +345,8 @@ def merge_fingers(lines, rf_sizes):
             edge[finger_drain] += values["pd"]
             area[finger_source] += values["as"]
             edge[finger_source] += values["ps"]
+
+        # Write the joined device
         length = fingers[0][2]["l"]
         count = len(fingers)
         rf = (model, round(width * 1e9), round(length * 1e9), count) in rf_sizes
@@ -369,6 +387,7 @@ def drop_gate_overlaps(lines, ports, supplies=("VDD", "VSS")):
     already holds as overlap and fringe. Where the gate or that drain or source is a port or a supply,
     other wiring meets it too (a source on VSS takes the gate's wiring to the substrate), so those
     capacitors stay. Return the lines and how many were left out."""
+    # Find gate-to-diffusion pairs
     pairs = set()
     for line in lines:
         match = DEVICE.match(line.strip())
@@ -378,6 +397,8 @@ def drop_gate_overlaps(lines, ports, supplies=("VDD", "VSS")):
         if gate in ports or gate in supplies:
             continue
         pairs.update(frozenset((gate, net)) for net in (drain, source) if net not in ports and net not in supplies)
+
+    # Drop their capacitors
     kept, dropped = [], 0
     for line in lines:
         words = line.split()
@@ -390,11 +411,14 @@ def drop_gate_overlaps(lines, ports, supplies=("VDD", "VSS")):
 
 def drop_floating(lines, ports):
     """Leave out the capacitors of nets that touch only capacitors; return the lines and those nets."""
+    # Find nets on a device or port
     touched = set(ports)
     for line in lines:
         words = line.split()
         if words and words[0][0] in "Xx":
             touched.update(word for word in words[1:] if "=" not in word)
+
+    # Drop capacitors of the rest
     kept, floating = [], set()
     for line in lines:
         words = line.split()
@@ -427,6 +451,7 @@ def extract_hierarchy(gds, cell, schematic_text, bodies, folder, out):
     body's own capacitance (fF). Magic extracts a flat copy with the spiral bodies cut away and the
     sub-cells' labels named by the schematic; one inductor2 goes between each spiral's lead nets,
     with half the body's capacitance at each end. Returns the total body capacitance (fF)."""
+    # Extract the stripped flat copy
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     schematic = subcircuits(schematic_text)
@@ -434,20 +459,22 @@ def extract_hierarchy(gds, cell, schematic_text, bodies, folder, out):
     inductors = flatten(gds, cell, schematic, stripped)
     text = magic(stripped, cell, folder / "stripped")
 
-    # Keep Magic's devices and capacitors, with the fingers joined
+    # Keep Magic's devices and capacitors
     body = []
     for line in text.splitlines():
         words = line.split()
         if not words or line.startswith("*") or words[0].lower() in (".subckt", ".ends"):
             continue
         body.append(line)
+
+    # Check lines and join fingers
     capacitors(text)
     body = merge_fingers(body, rf_sizes(schematic))
     body, floating = drop_floating(body, schematic[cell].ports)
     body, overlaps = drop_gate_overlaps(body, schematic[cell].ports)
     body = canonical(body)
 
-    # Add every spiral
+    # Start the deck with its header
     lines = [f"* {cell}: extracted by wittaper.pex from {gds}",
              "* Magic's devices and capacitance with the spiral bodies cut away and the fingers of each device",
              "* joined, one inductor2 per spiral with its joint, and each spiral body's own capacitance from",
@@ -457,6 +484,8 @@ def extract_hierarchy(gds, cell, schematic_text, bodies, folder, out):
              f"{overlaps} from MOS gates to their own",
              "* drains and sources, which the kit's model holds with pre_layout=1.",
              f".subckt {cell} {' '.join(schematic[cell].ports)}", *body]
+
+    # Add every spiral
     total = 0.0
     for name, one, two, substrate, parameters in inductors:
         key = " ".join(word for word in parameters.split() if not word.startswith("lj="))
@@ -468,6 +497,8 @@ def extract_hierarchy(gds, cell, schematic_text, bodies, folder, out):
         lines.append(f"X{name} {one} {two} {substrate} inductor2 {parameters} cp=0")
         lines.append(f"C{name}_a {one} {substrate} {value / 2:.6g}f")
         lines.append(f"C{name}_b {two} {substrate} {value / 2:.6g}f")
+
+    # Close and write the deck
     lines.append(f".ends {cell}")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines) + "\n")
@@ -498,6 +529,7 @@ def extract_amplifier(amplifier, out):
     Returns (cell, total body capacitance in fF, netlist path) for each."""
     from .description import SEGMENTS
 
+    # Check the generated views
     out = Path(out)
     schematic = out / "netlists" / f"{amplifier.name}.spice"
     gds_folder = out / "gds"
@@ -505,9 +537,13 @@ def extract_amplifier(amplifier, out):
         if not path.is_file():
             raise ExtractionError(f"{path}: no such file; run wittaper generate on {amplifier.name}'s description "
                                   f"first")
+
+    # Measure the spiral bodies
     text = schematic.read_text()
     spirals = [getattr(cell, name).spiral for cell in amplifier.cells for name in SEGMENTS]
     bodies = body_capacitances(spirals, out / "pex" / f"{amplifier.name}_bodies")
+
+    # Extract each cell with spirals
     cells = [name for name, item in subcircuits(text).items() if item.inductors()] + [amplifier.name]
     results = []
     for cell in cells:

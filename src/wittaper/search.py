@@ -26,6 +26,7 @@ REFUSED_FILE = "best_refused.toml"
 # The sp bench's own octave grid, which resolves the VDD resonance near 0.5 GHz
 FREQUENCY = figures.octave_grid()
 
+# Scored rows and their figures
 MODEL_ROWS = ("gain", "bandwidth", "input_match", "output_match", "dc_power")
 SCREEN_ROWS = MODEL_ROWS + ("stability",)
 FIGURES = {"gain": "s21_db", "bandwidth": "bw_ghz", "input_match": "s11_max_db", "output_match": "s22_max_db",
@@ -34,7 +35,7 @@ UNITS = {"gain": "dB", "bandwidth": "GHz", "input_match": "dB", "output_match": 
          "stability": None}
 DEFICIT_WEIGHT = 100.0
 
-# Keys of a settings file, by table
+# Settings file keys
 KEYS = {
     "": ("limits", "template", "design", "study", "margin", "scale", "cost", "space", "screen"),
     "study": ("seed", "trials", "accept", "progress"),
@@ -51,7 +52,7 @@ class SearchError(RuntimeError):
     """A search that cannot run or found no design; names what is missing."""
 
 
-# Settings
+# Settings files
 
 @dataclass(frozen=True)
 class Row:
@@ -154,6 +155,8 @@ def read_rows(path, named_by=None):
     """The binding rows of a limits file that the search scores, each in the unit the search measures."""
     missing = f"no such file; {named_by} names it as its limits" if named_by else "no such file"
     data = tomlfile.load(path, SearchError, "a limits file", missing)
+
+    # Keep each binding row
     tables = data.get("spec", [])
     if not isinstance(tables, list):
         raise SearchError(f"{path}: spec: expected [[spec]] tables")
@@ -180,6 +183,8 @@ def read_rows(path, named_by=None):
         if "min" not in spec and "max" not in spec:
             raise SearchError(f"{where}: no min or max")
         found[name] = Row(name, figure, spec.get("min"), spec.get("max"))
+
+    # Require every screen row
     absent = [name for name in SCREEN_ROWS if name not in found]
     if absent:
         raise SearchError(f"{path}: no binding row {absent[0]}")
@@ -188,6 +193,7 @@ def read_rows(path, named_by=None):
 
 def read_settings(path):
     """Read and check a settings file, its limits file and its screen corner."""
+    # Read the tables
     path = Path(path)
     data = _read(path, "no such file")
     check_keys(data, path)
@@ -198,7 +204,7 @@ def read_settings(path):
     scales = _table(data, "scale", path)
     cost = _table(data, "cost", path)
 
-    # Numbers of each table
+    # Check the numbers
     for table, name in ((margins, "margin"), (scales, "scale")):
         for row in MODEL_ROWS:
             if not is_number(table.get(row)):
@@ -223,7 +229,7 @@ def read_settings(path):
             raise SearchError(f"{path}: screen.{name}: expected an inductance (nH) of 0 or more, found "
                               f"{screen.get(name)!r}")
 
-    # Named files and the screen corner
+    # Check named files and corner
     limits = _path(data, "limits", "signoff/dist_amp.limits.toml", path)
     template = _path(data, "template", "designs/dist_amp.toml", path)
     out = _path(data, "design", "designs/dist_amp.toml", path)
@@ -236,6 +242,7 @@ def read_settings(path):
         raise SearchError(f"{path}: screen.corner: {corner!r} is not a corner of {limits} "
                           f"(there are {', '.join(names)})")
 
+    # Build the settings
     where = f"{path}: space"
     return Settings(
         seed=study["seed"], trials=study["trials"], accept=study["accept"], progress=study["progress"],
@@ -286,6 +293,7 @@ def ring(width, diameter):
 
 def design(values, template, bias_for):
     """An amplifier description from one trial's values, with the template's fixed parts."""
+    # Build each unit cell
     count = values["cells"]
     cells = []
     for index in range(count):
@@ -306,6 +314,7 @@ def design(values, template, bias_for):
         name = names.setdefault(key, f"amp_cascode_{len(names) + 1}")
         cells[index] = dataclasses.replace(cell, gain=dataclasses.replace(cell.gain, name=name))
 
+    # Add terminations and bias
     termination = Termination(
         gate=Resistor("rppd", snap(values["gate_termination_width"]), template.termination.gate.length),
         drain=Resistor("rppd", snap(values["drain_termination_width"]), template.termination.drain.length))
@@ -334,7 +343,7 @@ def suggest(trial, settings):
     }
 
 
-# Scores
+# Model scores
 
 @dataclass(frozen=True)
 class Evaluation:
@@ -389,7 +398,10 @@ def drawn_wiring(amplifier, cache):
     drawn block."""
     from . import amplifier_layout, bias
 
+    # Plan the floorplan
     planned = amplifier_layout.plan(amplifier, bias.subcircuit(amplifier.bias), bias.NAME, cache=cache)
+
+    # Measure stubs and joints
     metal = "TopMetal2"
     stubs = []
     for index, (taps, lengths) in enumerate(zip(planned.taps, planned.lengths())):
@@ -401,6 +413,8 @@ def drawn_wiring(amplifier, cache):
         found["joints"] = {name: inductance.bar_capacitance(lengths[name], getattr(cell, name).spiral.width, metal)
                            for name in description.SEGMENTS}
         stubs.append(found)
+
+    # Measure the block's area
     left, right = planned.parts["edges"]
     top = max(item.y + item.half for cell in planned.spirals for item in cell.values())
     bottom = planned.parts["damper_y"]
@@ -410,9 +424,13 @@ def drawn_wiring(amplifier, cache):
 def model_figures(amplifier, values, corner, densities, wiring=None):
     joints, stubs = (wiring.joints, wiring.stubs) if wiring else (None, None)
     result = predict.response(FREQUENCY, amplifier, values, joints=joints, stubs=stubs)
+
+    # Pack the S-parameters
     s = numpy.zeros((len(FREQUENCY), 2, 2), dtype=complex)
     s[:, 0, 0], s[:, 1, 0], s[:, 1, 1] = result.s11, result.s21, result.s22
     sweep = figures.Sweep(FREQUENCY, s, source="model")
+
+    # Measure the model rows
     return {"gain": figures.s21_db(sweep), "bandwidth": figures.bandwidth(sweep).width / 1e9,
             "input_match": figures.largest_db(sweep, 1, 1), "output_match": figures.largest_db(sweep, 2, 2),
             "dc_power": power(amplifier, corner, densities)}
@@ -420,10 +438,13 @@ def model_figures(amplifier, values, corner, densities, wiring=None):
 
 def evaluate(amplifier, settings, context):
     """Worst-corner margins of every model row, their deficit against the asked margins, and the cost."""
+    # Model every corner
     wiring = drawn_wiring(amplifier, context["drawn"])
     per_corner = {corner.name: model_figures(amplifier, context["values"][corner.name], corner, context["densities"],
                                              wiring)
                   for corner in context["corners"]}
+
+    # Take each row's worst corner
     margins, worst = {}, {}
     for row in settings.rows:
         if row.name not in MODEL_ROWS:
@@ -432,6 +453,8 @@ def evaluate(amplifier, settings, context):
         margin, name = min(found)
         margins[row.name] = margin
         worst[row.name] = (per_corner[name][row.name], name)
+
+    # Score deficit and cost
     deficit = sum(max(0.0, settings.margins[name] - margin) / settings.scales[name] for name, margin in margins.items())
     fast = max(per_corner[name]["dc_power"] for name in per_corner)
     cost = settings.cost.get("power", 0.0) * fast / 30.0 + settings.cost.get("area", 0.0) * wiring.area_mm2 / 0.8
@@ -483,11 +506,14 @@ def screen(amplifier, corner, folder, bypass_loop=0.0, rail=0.0, wiring=None, ng
         body = with_wiring("\n".join(lines), bypass_loop, rail, stubs).rstrip("\n")
         return f".subckt {name} {' '.join(ports)}\n{body}\n.ends {name}"
 
+    # Copy the other subcircuits
     found = subcircuits(text)
     top = found[amplifier.name]
     units = {words[-1] for words in (line.split() for line in top.lines) if words and words[0].startswith("Xu")}
     blocks = [block(name, item.ports, item.lines) for name, item in found.items()
               if name != amplifier.name and name not in units]
+
+    # Give each unit cell its stubs
     calls = []
     for line in top.lines:
         words = line.split()
@@ -499,6 +525,8 @@ def screen(amplifier, corner, folder, bypass_loop=0.0, rail=0.0, wiring=None, ng
             calls.append(" ".join(words[:-1] + [copy]))
         else:
             calls.append(line)
+
+    # Close the top and run
     blocks.append(f".subckt {top.name} {' '.join(top.ports)}\n" + "\n".join(calls) + f"\n.ends {top.name}")
     return spbench.run("\n".join(blocks) + "\n", corner, folder, ngspice=ngspice, name=amplifier.name).figures
 
@@ -513,7 +541,7 @@ def refusals(found, rows):
     return missed
 
 
-# Study
+# Optuna study
 
 FINISHED = ("COMPLETE", "PRUNED")
 
@@ -667,9 +695,12 @@ def open_study(settings, storage, study_name, own_file):
     """Create the study, or load it to resume, refusing one that was run with other settings."""
     import optuna
 
+    # Create or load the study
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = optuna.create_study(study_name=study_name, storage=storage, sampler=sampler_for(settings.seed),
                                 direction="minimize", load_if_exists=True)
+
+    # Refuse other settings
     stamp = fingerprint(settings)
     if not study.trials:
         study.set_user_attr("settings", stamp)
@@ -703,6 +734,7 @@ def run(spec, storage=None, workers=1, out=None, study_name="dist_amp", folder=N
 def run_locked(settings, storage, workers, target, study_name, folder):
     import optuna
 
+    # Open the study and context
     own_file = storage is None
     storage = storage or f"sqlite:///{folder / STUDY_FILE}"
     study = open_study(settings, storage, study_name, own_file)
@@ -763,6 +795,7 @@ def run_locked(settings, storage, workers, target, study_name, folder):
         print(f"size: wrote the best trial, refused, to {refused_path}", flush=True)
         return 1
 
+    # Write the accepted design
     trial, amplifier, found = accepted
     header = (f"Generated by `wittaper size {Path(settings.spec).as_posix()}`; do not edit.",
               f"Optuna TPE, seed {settings.seed}, {settings.trials} trials, accepted trial {trial.number}.")
@@ -805,7 +838,7 @@ def _worker(spec, storage, study_name, index, count, folder):
 
     settings = read_settings(spec)
 
-    # Size bias cells in a folder of this worker's own, so that two workers never write one folder
+    # Size bias cells in a folder per worker, so that no two workers write the same folder
     context = context_for(settings, Path(folder) / f"worker{index}")
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     sampler = sampler_for(settings.seed, index + 1)
@@ -818,7 +851,10 @@ def run_workers(settings, storage, study_name, workers, trials, folder):
     """Run trials in several processes that share one study, each on a seed stream of its own."""
     import multiprocessing
 
+    # Split the trials
     shares = [trials // workers + (index < trials % workers) for index in range(workers)]
+
+    # Run the workers
     processes = [multiprocessing.Process(target=_worker, args=(settings.spec, storage, study_name, index, share,
                                                                folder))
                  for index, share in enumerate(shares)]
@@ -826,6 +862,8 @@ def run_workers(settings, storage, study_name, workers, trials, folder):
         process.start()
     for process in processes:
         process.join()
+
+    # Report a failed worker
     failed = [index for index, process in enumerate(processes) if process.exitcode != 0]
     if failed:
         raise SearchError(f"search worker {failed[0]} exited with {processes[failed[0]].exitcode}")
@@ -838,6 +876,8 @@ def benchmark(spec, trials=40, folder=None):
 
     if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
         raise SearchError(f"--trials: {trials!r}; give 1 or more")
+
+    # Load the design and context
     settings = read_settings(spec)
     folder = Path(folder) if folder else FOLDER / "benchmark"
     context = context_for(settings, folder)
@@ -846,7 +886,7 @@ def benchmark(spec, trials=40, folder=None):
     values = context["values"][corner.name]
     wiring = drawn_wiring(design_, context["drawn"])
 
-    # Time the model at one corner, then one sp bench run
+    # Time the model and ngspice
     repeats = 20
     start = time.perf_counter()
     for _ in range(repeats):
@@ -857,7 +897,7 @@ def benchmark(spec, trials=40, folder=None):
                 name=design_.name)
     spice_seconds = time.perf_counter() - start
 
-    # Time a short study in this process
+    # Time a short study
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = optuna.create_study(sampler=sampler_for(settings.seed), direction="minimize")
     start = time.perf_counter()

@@ -45,10 +45,13 @@ def deck(netlist_text, corner, bench=BENCH, models=MODELS, name=NAME, points_per
 
     The bench instantiates the subcircuit name, which the netlist must define. points_per_octave
     replaces the bench's own grid, for a longer form."""
+    # Check the subcircuit name
     if not isinstance(name, str) or not SUBCIRCUIT_NAME.match(name):
         raise BenchError(f"{bench}: {name!r} is not a subcircuit name")
     if not re.search(rf"^\.subckt\s+{re.escape(name)}\s", netlist_text, re.IGNORECASE | re.MULTILINE):
         raise BenchError(f"{bench}: the netlist defines no subcircuit {name}, which the bench instantiates")
+
+    # Fill in the bench
     lines = Path(bench).read_text().splitlines()
     title, body = lines[0], "\n".join(lines[1:])
     body = replace_once(INSTANCE_LINE, body, lambda match: f"{match[1]} {name}", bench, "'Xdut RFIN RFOUT VDD IBIAS VSS'")
@@ -58,6 +61,8 @@ def deck(netlist_text, corner, bench=BENCH, models=MODELS, name=NAME, points_per
         except figures.FigureError as error:
             raise BenchError(f"{bench}: {error}") from None
         body = replace_once(POINTS_LINE, body, f".param sp_points = {points_per_octave}", bench, "'.param sp_points'")
+
+    # Prepend the corner and netlist
     header = [title, *corner.library_lines(), f".temp {corner.temp:g}", f".param vdd = {corner.vdd:g}",
               f".include {models}", simulated(netlist_text)]
     return "\n".join(header) + "\n" + body.replace("{vdd}", f"{corner.vdd:g}") + "\n"
@@ -65,9 +70,12 @@ def deck(netlist_text, corner, bench=BENCH, models=MODELS, name=NAME, points_per
 
 def run(netlist_text, corner, folder, bench=BENCH, ngspice="ngspice", name=NAME, points_per_octave=None):
     """Run the sp bench on a netlist at one corner in its own folder and measure every figure."""
+    # Run ngspice
     folder = Path(folder)
     spice.run(deck(netlist_text, corner, bench, name=name, points_per_octave=points_per_octave), folder, ngspice,
               name="sp")
+
+    # Measure the sweep and supplies
     try:
         sweep = figures.read_touchstone(folder / "sp.s2p")
         supplies = figures.read_supplies(folder / "sp_dc.txt", SUPPLIES)

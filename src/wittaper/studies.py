@@ -1,4 +1,4 @@
-# Studies outside CI: wiring inductance, corner crossings, ripple and group delay
+# Studies outside CI
 
 import dataclasses
 import re
@@ -10,6 +10,8 @@ from . import amplifier_netlist, corners, reader, search, spbench
 ROOT = Path(__file__).resolve().parents[2]
 CROSSINGS = ROOT / "benches" / "crossings.toml"
 JOINTS = ROOT / "netlists" / "dist_amp.joints.toml"
+
+# Netlist line patterns
 BOND_WIRE = re.compile(r"^(Lbondvdd \S+ \S+) 1n$", re.MULTILINE)
 GATE_PLATE = re.compile(r"^(X\S+) (\S+) (xu(\d+)_G) cap_cmim\b(.*)$")
 CASCODE = re.compile(r"^(XM\S+) (\S+) VDD (\S+) (\S+ sg13_lv_nmos\b.*)$")
@@ -21,8 +23,8 @@ TERMINATION = re.compile(r"^(X\S+) dstart VDD VSS rppd (.*)$")
 # capacitor's high-pass corner from about 5 MHz to about 0.3 MHz
 BIAS_SCALE = 20
 
-# The drain termination returns to the decoupling over about 305 um of the floorplan; as a lone strip
-# that is 0.23 to 0.38 nH, and the study takes 0.3 nH
+# The drain termination returns to the decoupling over about 305 um of the floorplan. As a lone strip
+# that is 0.23 to 0.38 nH, and the study takes 0.3 nH.
 TERMINATION_RETURN = 0.3e-9
 
 
@@ -40,6 +42,7 @@ def with_extracted_wiring(text, amplifier, wiring, bypass_loop, rail, terminatio
     dampers = {(gain.damper.width, gain.damper.length) for gain in amplifier.gain_cells()}
     lines, counts = [], {"gate": 0, "drain": 0, "loop": 0}
     for line in text.splitlines():
+        # Classify the line
         gate = GATE_PLATE.match(line)
         cascode = CASCODE.match(line)
         drain = None
@@ -48,6 +51,8 @@ def with_extracted_wiring(text, amplifier, wiring, bypass_loop, rail, terminatio
             drain = next((net for net in ends if DRAIN_NET.match(net)), None)
         damper = DAMPER.match(line)
         termination = TERMINATION.match(line)
+
+        # Splice in the inductor
         if gate:
             index = int(gate[4])
             lines += [f"Lgate_stub{index} {gate[3]} {gate[3]}_stub {wiring.stubs[index - 1]['gate']:.4g}",
@@ -69,6 +74,8 @@ def with_extracted_wiring(text, amplifier, wiring, bypass_loop, rail, terminatio
             counts["loop"] += 1
         else:
             lines.append(line)
+
+    # Check the counts per cell
     count = len(amplifier.cells)
     if counts != {"gate": count, "drain": count, "loop": count}:
         raise StudyError(f"{amplifier.name}: found {counts} stubs and loops for {count} cells in the extracted "
@@ -78,11 +85,14 @@ def with_extracted_wiring(text, amplifier, wiring, bypass_loop, rail, terminatio
 
 def wiring_study(design, extracted, spec, folder):
     """mu_min and every sp figure of the extracted amplifier at each corner, without and with the wiring."""
+    # Add the drawn wiring
     amplifier = reader.read_amplifier(design)
     settings = search.read_settings(spec)
     wiring = search.drawn_wiring(amplifier, {})
     text = Path(extracted).read_text()
     wired = with_extracted_wiring(text, amplifier, wiring, settings.bypass_loop, settings.rail)
+
+    # Run both at each corner
     rows = []
     for corner in corners.read_corners():
         plain = spbench.run(text, corner, Path(folder) / f"{corner.name}_plain", name=amplifier.name).figures
@@ -130,6 +140,7 @@ def ideal_supply_bench(folder, bench=spbench.BENCH):
 def delay_study(design, folder, joints_report=JOINTS):
     """Ripple and group-delay spread of the schematic at each corner, as drawn, with long gate bias
     resistors, with an ideal VDD supply, and with both."""
+    # Build the four variants
     amplifier = reader.read_amplifier(design)
     joints = amplifier_netlist.read_report(joints_report, amplifier)[0]
     plain = amplifier_netlist.netlist_text(amplifier, "wittaper.studies", joints)
@@ -137,6 +148,8 @@ def delay_study(design, folder, joints_report=JOINTS):
     ideal = ideal_supply_bench(folder)
     variants = (("as drawn", plain, spbench.BENCH), (f"bias resistors x{BIAS_SCALE}", long, spbench.BENCH),
                 ("ideal VDD", plain, ideal), ("both", long, ideal))
+
+    # Run every variant and corner
     rows = []
     for corner in corners.read_corners():
         for index, (label, text, bench) in enumerate(variants):
