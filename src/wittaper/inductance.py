@@ -1,4 +1,4 @@
-# Spiral inductance, resistance and shunt capacitance
+# Spiral electrical model
 
 import math
 import sys
@@ -96,7 +96,7 @@ def angled_mutual(start_a, end_a, start_b, end_b):
     if abs(cosine) < 1e-12:
         return 0.0
 
-    # Find the crossing point as signed distances along each filament
+    # Find the crossing point
     dx, dy = start_b[0] - start_a[0], start_b[1] - start_a[1]
     along_a = (dx * ub[1] - dy * ub[0]) / cross
     along_b = (dx * ua[1] - dy * ua[0]) / cross
@@ -107,6 +107,7 @@ def angled_mutual(start_a, end_a, start_b, end_b):
         sign = math.copysign(1.0, t_a) * math.copysign(1.0, t_b)
         return sign * _ray_integral(abs(t_a), abs(t_b), sign * cosine)
 
+    # Sum the four ray pairs
     total = rays(ends_a[1], ends_b[1]) - rays(ends_a[1], ends_b[0]) - rays(ends_a[0], ends_b[1]) \
         + rays(ends_a[0], ends_b[0])
     return MU0 / (4 * math.pi) * cosine * total * 1e-6
@@ -141,7 +142,7 @@ def mutual(first, second):
     if abs(cross) > 1e-9:
         return angled_mutual(first.start, first.end, second.start, second.end)
 
-    # Put both filaments on the first one's axis
+    # Project onto the first axis
     ux, uy = ax / length_a, ay / length_a
     direction = 1.0 if ax * bx + ay * by > 0 else -1.0
     b_start = (second.start[0] - first.start[0]) * ux + (second.start[1] - first.start[1]) * uy
@@ -238,7 +239,7 @@ def shunt(total):
     return total / 2, total / 2
 
 
-# Report
+# Model report
 
 @dataclass(frozen=True)
 class Model:
@@ -348,6 +349,7 @@ def smallest(held, turns):
     return min((row for row in held if row[0].turns == turns), key=lambda row: row[1], default=None)
 
 
+# Sweep grid (um)
 SWEEP_WIDTHS = (2, 3, 4, 5, 6, 8, 10, 12, 15, 18, 20)
 SWEEP_SPACINGS = (2, 3, 5, 10)
 SWEEP_DIAMETERS = (60, 100, 150, 200, 300)
@@ -372,6 +374,8 @@ def sweep(widths=SWEEP_WIDTHS, spacings=SWEEP_SPACINGS, diameters=SWEEP_DIAMETER
                     tried += 1
                     if abs(error) <= bound:
                         held.append((item, summed, error))
+
+        # Report the least L
         pick = smallest(held, count)
         text = "none" if pick is None else (
             f"smallest L {pick[1] * 1e9:.3f} nH at w {pick[0].width:g}, s {pick[0].spacing:g}, "

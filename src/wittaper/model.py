@@ -27,7 +27,7 @@ def _number(where, value, least=None, above=None):
         _fail(where, f"{value:g} is less than {least:g}")
 
 
-# Inputs
+# Model inputs
 
 @dataclass(frozen=True)
 class Line:
@@ -389,6 +389,7 @@ def response(frequency, amplifier):
     port = amplifier.port_impedance
     pieces = [intrinsic(omega, cell) for cell in cells]
 
+    # Build segments and stubs
     gate_left = [cell.gate_left.abcd(omega) for cell in cells]
     gate_right = [cell.gate_right.abcd(omega) for cell in cells]
     drain_left = [cell.drain_left.abcd(omega) for cell in cells]
@@ -399,7 +400,7 @@ def response(frequency, amplifier):
     gate_shunt = [admittance for admittance, _ in gate_stubs]
     drain_impedance = [1 / admittance for admittance, _ in drain_stubs]
 
-    # Load the gate segments from the termination back to RFIN
+    # Load the gate segments
     gate_termination = numpy.full(omega.shape, amplifier.gate_termination, dtype=complex)
     load_gate_left = [None] * count
     load_gate_right = [None] * count
@@ -429,7 +430,7 @@ def response(frequency, amplifier):
         # Take Id = gm Vgs, equation (10)
         drain_currents[n] = pieces[n].transconductance * gate_voltages[n]
 
-    # Look left from each drain node toward the termination and VDD
+    # Look left from each drain
     termination = amplifier.drain_termination + supply_impedance(omega, amplifier.supply)
     equivalent_left = [None] * count
     input_left = [None] * count
@@ -442,7 +443,7 @@ def response(frequency, amplifier):
         else:
             output_total = back_impedance(drain_right[n], node)
 
-    # Look right from each drain node toward RFOUT
+    # Look right toward RFOUT
     equivalent_right = [None] * count
     input_right = [None] * count
     equivalent_right[-1] = numpy.full(omega.shape, port, dtype=complex)
@@ -477,14 +478,14 @@ def response(frequency, amplifier):
                 product = product * split_through[i] * transmission_drain_left[i] * transmission_drain_right[i]
         output_current = output_current - drain_currents[n] * drain_stubs[n][1] * product
 
-    # Normalise to the incident wave at RFIN
+    # Normalise to the incident wave
     s21 = port * output_current / (source / 2)
     s11 = (input_total - port) / (input_total + port)
     s22 = (output_total - port) / (output_total + port)
     return Response(frequency, s21, s11, s22, input_total, output_total, gate_voltages, drain_currents)
 
 
-# Nodal solution of the same network
+# Nodal solution
 
 class _Network:
     """Admittance matrix (frequency, nodes, nodes) built by stamping; None is VSS."""
@@ -565,7 +566,7 @@ def nodal_response(frequency, amplifier, reverse=False):
                   for index, branch in enumerate(supply.decoupling)]
     network = _Network(omega, len(names))
 
-    # Lines, gain cells and terminations; each gain cell enters through the same unilateral pieces
+    # Stamp lines, gain cells and terminations, each gain cell through the model's own unilateral pieces
     pieces = [intrinsic(omega, cell) for cell in cells]
     for n, cell in enumerate(cells):
         piece = pieces[n]
@@ -590,7 +591,7 @@ def nodal_response(frequency, amplifier, reverse=False):
     network.admittance(gate_ends[-1], None, 1 / amplifier.gate_termination)
     network.admittance(drain_ends[0], vdd, 1 / amplifier.drain_termination)
 
-    # VDD network
+    # Stamp the VDD network
     if supply is not None:
         network.admittance(vdd, None, 1 / (supply.bond_resistance + 1j * omega * supply.bond_inductance))
         for branch, inner in zip(supply.decoupling, damped):
@@ -598,7 +599,7 @@ def nodal_response(frequency, amplifier, reverse=False):
                 network.admittance(vdd, inner, 1 / branch.damping)
             network.admittance(inner, None, 1j * omega * (branch.capacitance + branch.bottom_plate))
 
-    # Ports: a 2 V source behind the port impedance at each in turn
+    # Drive each port in turn with 2 V behind the port impedance
     rfin, rfout = gate_ends[0], drain_ends[-1]
     network.admittance(rfin, None, 1 / port)
     network.admittance(rfout, None, 1 / port)
@@ -607,6 +608,7 @@ def nodal_response(frequency, amplifier, reverse=False):
     drive[:, rfout, 1] = 2 / port
     voltages = numpy.linalg.solve(network.matrix, drive)
 
+    # Read S and the cell figures
     s11 = voltages[:, rfin, 0] - 1
     s21 = voltages[:, rfout, 0]
     s22 = voltages[:, rfout, 1] - 1
@@ -632,6 +634,7 @@ def closed_form(frequency, amplifier):
     cells = amplifier.cells
     count = len(cells)
 
+    # Measure each loaded cell
     transconductance = []
     gate_impedance = []
     drain_impedance = []
@@ -651,13 +654,14 @@ def closed_form(frequency, amplifier):
             impedances.append(numpy.abs(numpy.sqrt(near * far)))
             attenuations.append(-numpy.log(numpy.abs(decay)))
 
+    # Average over the cells
     transconductance = numpy.mean(transconductance, axis=0)
     gate_impedance = numpy.mean(gate_impedance, axis=0)
     drain_impedance = numpy.mean(drain_impedance, axis=0)
     gate_attenuation = numpy.mean(gate_attenuation, axis=0)
     drain_attenuation = numpy.mean(drain_attenuation, axis=0)
 
-    # Lossless and lossy artificial-line gain
+    # Take lossless and lossy gain
     resistance = numpy.sqrt(gate_impedance * drain_impedance)
     lossless = count * transconductance * resistance / 2
     half_difference = count * (drain_attenuation - gate_attenuation) / 2

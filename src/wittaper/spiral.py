@@ -61,7 +61,7 @@ def geometry(spiral, margin=MARGIN):
     marking = outer + units(margin)
     shape = Geometry(spiral.turns, width, spacing, inner, pitch, end, pad, lead_gap, outer, marking)
 
-    # Keep every cut on the flats of the ring it cuts
+    # Keep cuts on the flats
     need = lead_gap + width
     if spiral.turns > 1:
         need = max(need, end + pad)
@@ -164,7 +164,7 @@ def shapes(spiral):
     metal1 = db.Region()
     vias = db.Region()
 
-    # Rings, each cut where it meets a crossover or the leads
+    # Draw rings with their gaps
     for ring in range(shape.turns):
         inner = shape.ring_inner(ring)
         (inner_half, inner_q), (outer_half, outer_q) = edges[ring]
@@ -180,8 +180,8 @@ def shapes(spiral):
             body -= db.Region(box(db, -end, 0, pitch // 2, side * big))
         metal2 += body
 
-    # Crossovers: a TopMetal2 jog from the inner left end to the outer right end,
-    # and a TopMetal1 bridge with TopVia2 pads from the outer left end to the inner right end
+    # Draw each crossover as a TopMetal2 jog from the inner left end to the outer right end, and a
+    # TopMetal1 bridge with TopVia2 pads from the outer left end to the inner right end
     for ring in range(shape.turns - 1):
         side = shape.crossover_side(ring)
         low = shape.ring_inner(ring)
@@ -218,21 +218,24 @@ def draw(canvas, spiral):
     """Draw one spiral with its marking, pins and texts into a canvas; return its lead boxes in um."""
     import klayout.db as db
 
+    # Draw the metal
     shape, regions, leads = shapes(spiral)
     scale = db.ICplxTrans(GRID / canvas.layout.dbu)
     for name, region in regions.items():
         canvas.cell.shapes(canvas.layer(name)).insert(region.transformed(scale))
 
-    # Mark the device as the kit's LVS deck expects it
-    # Leave GatPoly nofill out of markings wider than 400 um, where the kit's rule GFil.i refuses it.
+    # Mark the device for LVS
     marking = db.Region(octagon(db, shape.marking)).transformed(scale)
     layers = [("IND", "drawing"), ("PWell", "block")] + [(name, "nofill") for name in kit.NOFILL_LAYERS]
+    # Leave GatPoly nofill out of markings wider than 400 um, where the kit's rule GFil.i refuses it
     if 2 * shape.marking * GRID > kit.GFil_i:
         layers.remove(("GatPoly", "nofill"))
     for name, purpose in layers:
         canvas.cell.shapes(canvas.layer(name, purpose)).insert(marking)
     text = db.Text("inductor2", db.Trans(0, 0))
     canvas.cell.shapes(canvas.layer("TEXT")).insert(text)
+
+    # Add lead pins and labels
     edge = -shape.marking
     placed = {}
     for name, (x1, y1, x2, y2) in leads.items():
@@ -321,6 +324,7 @@ def path(spiral, margin=MARGIN):
         return [(x_from, y0), (side_x * c, y0), (side_x * h, math.copysign(c, y0)),
                 (side_x * h, math.copysign(c, y1)), (side_x * c, y1), (x_to, y1)]
 
+    # Start on the LA lead
     points = [((-lead, bottom), "TopMetal1"), ((-lead, -centre(0)), "TopMetal1")]
 
     def extend(new, layer):
@@ -354,28 +358,28 @@ def path(spiral, margin=MARGIN):
         y_end = crossover * centre(ring)
         extend(half(ring, side_x, going_up, x_start, -pitch / 2 if left else end), "TopMetal2")
         if left:
-            # Jog from this ring's left end to the next ring's right end
+            # Jog to the next ring
             extend([(pitch / 2, crossover * centre(ring + 1))], "TopMetal2")
             x_start = pitch / 2
         else:
-            # Bridge from this ring's right end to the next ring's left end
+            # Bridge to the next ring
             extend([(pitch / 2, y_end), (-pitch / 2, crossover * centre(ring + 1)),
                      (-end, crossover * centre(ring + 1))], "TopMetal1")
             x_start = -end
 
-    # Walk inward on the halves not yet used
+    # Walk inward on unused halves
     for ring in range(n - 2, -1, -1):
         crossover = shape.crossover_side(ring)
         left_used = ring % 2 == 0
         y_outer = crossover * centre(ring + 1)
         y_inner = crossover * centre(ring)
         if left_used:
-            # Arrive on the outer ring's left half, bridge to this ring's right half
+            # Bridge to the right half
             extend([(-end, y_outer)], "TopMetal2")
             extend([(-pitch / 2, y_outer), (pitch / 2, y_inner), (end, y_inner)], "TopMetal1")
             side_x, going_up, x_from = 1, crossover < 0, end
         else:
-            # Arrive on the outer ring's right half, jog to this ring's left half
+            # Jog to the left half
             extend([(pitch / 2, y_outer), (-pitch / 2, y_inner)], "TopMetal2")
             side_x, going_up, x_from = -1, crossover < 0, -pitch / 2
         target = lead if ring == 0 else None
@@ -387,6 +391,7 @@ def path(spiral, margin=MARGIN):
             extend(points_half[:-1], "TopMetal2")
     extend([(lead, bottom)], "TopMetal1")
 
+    # Split the path into segments
     segments = []
     for (start, _), (stop, layer) in zip(points, points[1:]):
         segments.append(Segment(start, stop, w, layer))
