@@ -35,7 +35,7 @@ GROUP_WIDTH = 160.0
 GROUP_GAP = 3.0
 ROW_GAP = 2.0
 
-# Resistors and capacitors in the row beside the devices (um)
+# Resistors and capacitors (um)
 RESISTOR_INSET = 0.5
 RESISTOR_Y = 1.5
 TERMINAL_SIDES = (0.2, 0.8)
@@ -144,6 +144,7 @@ def mos(canvas, element, x, y):
     """Draw one MOS with a gate bar above its fingers and Metal2 straps; return its terminals.
 
     The gate bar is widened to hold a contact where the fingers alone are too narrow."""
+    # Place the PCell
     width, length, fingers = element.values["w"], element.values["l"], int(element.values.get("ng", 1))
     pcell = canvas.layout.create_cell(element.kind, "SG13_dev", {
         "w": f"{width:.3f}u", "l": f"{length:.3f}u", "ng": fingers})
@@ -156,7 +157,7 @@ def mos(canvas, element, x, y):
     right = x + fingers * pitch + 2 * STRIPE_OFFSET + STRIPE_WIDTH
     drain, gate, source = element.nets[:3]
 
-    # Join the gates with a contacted bar above the fingers
+    # Join gates in a bar
     left_gate = x + GATE_OFFSET
     right_gate = left_gate + (fingers - 1) * pitch + length
     least = kit.least_cut_box("Cont")
@@ -167,6 +168,8 @@ def mos(canvas, element, x, y):
         canvas.rect("GatPoly", gx, y, gx + length, bar[3])
     canvas.rect("GatPoly", *bar)
     canvas.cuts("Cont", *bar)
+
+    # Lead the gate to Metal3
     spine = x - SPINE_OFFSET
     canvas.rect("Metal1", spine - BAR_METAL_INSET, bar[1] + BAR_METAL_INSET, bar[2] + BAR_METAL_INSET,
                 bar[3] - BAR_METAL_INSET)
@@ -174,7 +177,7 @@ def mos(canvas, element, x, y):
     _pad_up(canvas, gate_x, (bar[1] + bar[3]) / 2, "Metal1")
     terminals = [Terminal(gate, gate_x, (bar[1] + bar[3]) / 2)]
 
-    # Strap sources low and drains high
+    # Strap sources and drains
     band = min(STRAP_BAND_MAX, finger / 2 - kit.STRAP_INSET)
     if band < kit.least_cut_box("Via1"):
         raise BiasLayoutError(f"{element.name}: {finger:g} um fingers are too short for the source and drain straps")
@@ -220,7 +223,7 @@ def group(canvas, elements, x, y, kind, row_width=GROUP_WIDTH):
     cursor = start
     bottom = y + RING_WIDTH + RING_CLEARANCE + DEVICE_MARGIN
 
-    # Split into rows and stagger them
+    # Place devices in rows
     pitches = [mos_width(element) + DEVICE_GAP + SPINE_REACH for element in elements]
     rows = max(1, math.ceil(sum(pitches) / row_width))
     per_row = math.ceil(len(elements) / rows)
@@ -235,6 +238,8 @@ def group(canvas, elements, x, y, kind, row_width=GROUP_WIDTH):
         terminals += placed.terminals
         boxes.append(placed.box)
         cursor = snap_up(placed.box[2] + DEVICE_GAP + SPINE_REACH)
+
+    # Draw the tie ring
     x2 = snap_up(max(box[2] for box in boxes) + RING_CLEARANCE + RING_WIDTH)
     y2 = snap_up(max(box[3] for box in boxes) + RING_CLEARANCE + RING_WIDTH)
     net = "VSS" if kind == "nmos" else "VDD"
@@ -256,6 +261,8 @@ def draw(layout, bias_text, name):
     """Draw the bias cell from its netlist. Return the canvas and each port's track box (um)."""
     ports, elements = parse(bias_text, name)
     canvas = Canvas(layout, name)
+
+    # Sort and check the devices
     nmos = [element for element in elements if element.kind == "nmos"]
     pmos = [element for element in elements if element.kind == "pmos"]
     resistors = [element for element in elements if element.kind == "resistor"]
@@ -271,7 +278,7 @@ def draw(layout, bias_text, name):
         if element.kind == "pmos" and element.nets[3] != "VDD":
             raise BiasLayoutError(f"{element.name}: the layout ties every PMOS body to VDD")
 
-    # Place NMOS, PMOS, resistors and capacitors side by side
+    # Place the MOS groups
     terminals = []
     x = 0.0
     top = 0.0
@@ -282,6 +289,8 @@ def draw(layout, bias_text, name):
         terminals += found
         x = box[2] + GROUP_GAP
         top = max(top, box[3])
+
+    # Place the resistors
     for element in resistors:
         spec = Resistor(element.model, element.values["w"], element.values["l"])
         pins = resistor(canvas, spec, 0, 0, x + spec.width / 2 + RESISTOR_INSET, RESISTOR_Y)
@@ -293,6 +302,8 @@ def draw(layout, bias_text, name):
             terminals.append(Terminal(net, px, py))
         x = snap_up(pins[0].right + GROUP_GAP)
         top = max(top, pins[-1].top)
+
+    # Place the capacitors
     for element in capacitors:
         spec = Capacitor(element.values["w"], element.values["l"])
         plate = capacitor(canvas, spec, x + kit.Mim_c, kit.Mim_c)
@@ -300,7 +311,7 @@ def draw(layout, bias_text, name):
         top_plate_tap(canvas, plate, island_x, island_y)
         terminals.append(Terminal(element.nets[0], island_x, island_y))
 
-        # Stack the bottom plate up to Metal3
+        # Stack the bottom plate
         tab_x = plate[2] + TAB_OFFSET
         tab = (tab_x - TAB_LEFT, plate[1] + TAB_BOTTOM, tab_x + TAB_RIGHT, plate[1] + TAB_BOTTOM + TAB_HEIGHT)
         canvas.rect("Metal5", plate[2], tab[1], tab[2], tab[3])
@@ -309,7 +320,7 @@ def draw(layout, bias_text, name):
         x = snap_up(tab_x + GROUP_GAP)
         top = max(top, island_y + ISLAND / 2)
 
-    # Check riser spacing; one net's risers may share a line
+    # Check riser spacing, letting one net's risers share a line
     terminals.sort(key=lambda terminal: terminal.x)
     for first, second in zip(terminals, terminals[1:]):
         if first.net == second.net and abs(second.x - first.x) < 1e-6:
@@ -318,7 +329,7 @@ def draw(layout, bias_text, name):
             raise BiasLayoutError(f"risers of {first.net} and {second.net} at x = {first.x:.3f} and "
                                   f"{second.x:.3f} um are too close")
 
-    # Add one Metal4 track a net, ports first
+    # Add Metal4 net tracks
     nets = list(ports) + sorted({terminal.net for terminal in terminals} - set(ports))
     bottom = snap_up(top + TRACK_GAP)
     tracks = {}
@@ -329,6 +340,8 @@ def draw(layout, bias_text, name):
         y1 = bottom + index * TRACK_PITCH
         tracks[net] = (snap(min(xs) - TRACK_OVERHANG), y1, snap(max(xs) + TRACK_OVERHANG), y1 + TRACK_WIDTH)
         canvas.rect("Metal4", *tracks[net])
+
+    # Run risers to the tracks
     for terminal in terminals:
         track = tracks[terminal.net]
         canvas.rect("Metal3", terminal.x - RISER_WIDTH / 2, terminal.y, terminal.x + RISER_WIDTH / 2, track[3])

@@ -1,4 +1,4 @@
-# Gain cell element fit and per-width laws
+# Gain cell element fit
 
 import dataclasses
 import math
@@ -17,15 +17,14 @@ ROLES = ("common_source", "common_gate")
 # The kit's rfmode=1 model takes another effective length below three fingers, so the laws stop there
 FINGERS_MIN = 3
 
-# Source and drain diffusion lengths (um) of the kit's sg13_lv_nmos subcircuit, z1 at the ends and z2 between
-# fingers
+# Diffusion lengths (um) of the kit's sg13_lv_nmos, z1 at the ends and z2 between fingers
 END_DIFFUSION = 0.34
 SHARED_DIFFUSION = 0.38
 
-# Elements fitted to the S-parameters; the rest come from the kit's operating point
+# Elements fitted to the S-parameters. The rest come from the kit's operating point.
 FITTED = ("rg", "cgs", "cgd", "tau")
 
-# Starting values of the fitted elements, per um of the device's own width where extensive
+# Starting values, per um of device width where extensive
 START_CGS = 0.8e-15
 START_CGD = 0.45e-15
 START_TAU = 0.3e-12
@@ -89,7 +88,7 @@ def embed(frequency, parameters, network, impedance=PORT_IMPEDANCE):
     return y_to_s(y, impedance)
 
 
-# Figures of the fit and of its judgement
+# Stability and gain figures
 
 def stability(s):
     """Rollett's K of S matrices (frequency, 2, 2)."""
@@ -152,6 +151,7 @@ def fit_cell(frequency, s, network, known, widths, gate_resistances, impedance=P
     known maps each role to its operating-point elements (operating_elements), widths to the device
     width (um) and gate_resistances to the kit's gate resistance, which starts the fit. The fit takes
     the magnitude and phase of every S-parameter in dB and K and MAG as goals, each scaled to its bound."""
+    # Check the measured cell
     s = numpy.asarray(s, dtype=complex)
     if not numpy.all(numpy.isfinite(s)):
         raise FitError("the S-parameters hold a value that is not finite")
@@ -162,7 +162,8 @@ def fit_cell(frequency, s, network, known, widths, gate_resistances, impedance=P
         raise FitError("the measured cell has no finite K or MAG; without reverse transmission it cannot be fitted")
     if numpy.any(s == 0):
         raise FitError("an S-parameter is zero, so its error in dB is not finite")
-    # Start from the kit's gate resistance and capacitances typical per um
+
+    # Take the starting values
     start = {role: {"rg": gate_resistances[role], "cgs": START_CGS * widths[role],
                     "cgd": START_CGD * widths[role]} for role in ROLES}
 
@@ -179,6 +180,7 @@ def fit_cell(frequency, s, network, known, widths, gate_resistances, impedance=P
     def residuals(x):
         return _residuals(embed(frequency, cell(x), network, impedance), s, k_reference, mag_reference)
 
+    # Run the least-squares fit
     x0 = numpy.array([0.0, 0.0, 0.0, 1.0] * len(ROLES))
     with numpy.errstate(all="ignore"):
         found = least_squares(residuals, x0, method="lm", x_scale="jac", max_nfev=EVALUATIONS_MAX)

@@ -7,7 +7,7 @@ STRIPE_OFFSET = kit.MOS_STRIPE_OFFSET
 STRIPE_WIDTH = kit.MOS_STRIPE_WIDTH
 GATE_OFFSET = kit.MOS_GATE_OFFSET
 
-# Gate bars, their Metal1 and the spine that joins them (um)
+# Gate bars and spine (um)
 BAR_WIDTH = 0.42
 BAR_GAP = 0.34
 BAR_METAL_INSET = 0.05
@@ -22,7 +22,7 @@ STRAP_PAD_HALF = kit.least_cut_box("Via1") / 2
 # Tie ring (um)
 RING_WIDTH = 0.78
 
-# Rows from the bottom and the gaps between parts (um)
+# Rows and gaps (um)
 ISLAND_RISE = 2.7
 RESISTOR_RISE = 3.3
 RING_RISE = 3.0
@@ -97,6 +97,8 @@ class Mos:
             bar = (left - BAR_METAL_INSET, y1 + BAR_METAL_INSET, right + BAR_METAL_INSET, y2 - BAR_METAL_INSET)
             canvas.rect("Metal1", *bar)
             bars.append(bar)
+
+        # Join the bars at the left
         spine = self.x - SPINE_OFFSET
         canvas.rect("Metal1", spine, bars[0][1], spine + SPINE_WIDTH, bars[1][3])
         canvas.rect("Metal1", spine, bars[0][1], left, bars[0][3])
@@ -122,6 +124,7 @@ class Mos:
 
 def ring(canvas, x1, y1, x2, y2, width=RING_WIDTH):
     """Substrate tie ring: Activ, pSD, contacts and Metal1 on the band inside the box."""
+    # Draw the four sides
     sides = [
         (x1, y1, x2, y1 + width),
         (x1, y2 - width, x2, y2),
@@ -132,10 +135,14 @@ def ring(canvas, x1, y1, x2, y2, width=RING_WIDTH):
         canvas.rect("Activ", *side)
         canvas.rect("Substrate", *side)
         canvas.rect("Metal1", *side)
+
+    # Cut contacts on every side
     for side in sides[:2]:
         canvas.cuts("Cont", side[0] + width, side[1], side[2] - width, side[3])
     for side in sides[2:]:
         canvas.cuts("Cont", *side)
+
+    # Grow pSD over the ring
     grow = kit.pSD_c1
     canvas.rect("pSD", x1 - grow, y1 - grow, x2 + grow, y1 + width + grow)
     canvas.rect("pSD", x1 - grow, y2 - width - grow, x2 + grow, y2 + grow)
@@ -203,14 +210,14 @@ def gain_cell(layout, gain):
     device = gain.device
     finger = device.finger
 
-    # Rows from the bottom: capacitors, their top-plate islands, resistors, devices in their ring
+    # Set rows from the bottom
     cap_top = max(gain.coupling.length, gain.bypass.length)
     island_y = cap_top + ISLAND_RISE
     resistor_y = island_y + RESISTOR_RISE
     ring_y1 = resistor_y + RING_RISE
     origin_y = ring_y1 + DEVICE_RISE
 
-    # Place the devices side by side
+    # Place both devices
     cs = Mos(canvas, device.width, device.fingers, device.length, DEVICE_X, origin_y)
     cg = Mos(canvas, device.cascode_width, device.cascode_fingers, device.length,
              snap_up(cs.right + DEVICE_GAP), origin_y)
@@ -227,7 +234,7 @@ def gain_cell(layout, gain):
     canvas.rect("Metal2", mid_cs[0], upper[0], mid_cg[2], upper[1])
     out_strap = cg.strap(1, *lower)
 
-    # Tie the substrate around both devices
+    # Tie the substrate
     ring_x1 = 0.0
     ring_x2 = snap_up(cg.right + DEVICE_GAP)
     ring_y2 = snap_up(cs_bars[1][3] + RING_TOP_GAP)
@@ -236,7 +243,7 @@ def gain_cell(layout, gain):
     canvas.rect("Metal2", ring_x1, lower[0], vss_strap[2], lower[1])
     canvas.pin("Metal1", "VSS", ring_x1, ring_y2 - RING_WIDTH, ring_x1 + RING_WIDTH, ring_y2)
 
-    # Take the output to the right through the ring
+    # Lead the output right
     out_right = ring_x2 + OUTPUT_REACH
     canvas.rect("Metal2", out_strap[0], lower[0], out_right, lower[1])
     canvas.pin("Metal2", "D", out_right - PIN_LENGTH, lower[0], out_right, lower[1])
@@ -259,7 +266,7 @@ def gain_cell(layout, gain):
     bypass = capacitor(canvas, gain.bypass, left, 0.0)
     bypass_x = snap((bypass[0] + bypass[2]) / 2)
 
-    # Common-source gate: bar, bias resistor and coupling capacitor top plate, in Metal2
+    # Wire the common-source gate
     def drop(bars, x, y_low):
         bar = bars[0]
         canvas.rect("Metal1", x - LINE_HALF_WIDTH, bar[1], x + LINE_HALF_WIDTH, bar[3])
@@ -275,7 +282,7 @@ def gain_cell(layout, gain):
     vgb = bias_pins[0]
     canvas.pin("Metal1", "VGB", vgb.left, vgb.bottom, vgb.right, vgb.top)
 
-    # Common-gate gate on VDD, led right to the damper above the bypass capacitor
+    # Tie the CG gate to VDD
     damper_pins = resistor(canvas, gain.damper, 0, 0, bypass_x, resistor_y - DAMPER_DROP)
     damper_low, damper_high = damper_pins
     vdd_y = ring_y1 - VDD_DROP
@@ -289,15 +296,15 @@ def gain_cell(layout, gain):
     canvas.pin("Metal2", "VDD", damper_high.right - PIN_LENGTH, damper_high.bottom, damper_high.right,
                damper_high.top)
 
-    # Damper lower end to the bypass capacitor top plate
+    # Join damper to bypass plate
     canvas.rect("Metal1", bypass_x - ISLAND / 2, island_y, bypass_x + ISLAND / 2, damper_low.top)
     top_plate_tap(canvas, bypass, bypass_x, island_y, bottom="Metal1")
 
-    # Gate line node on the coupling capacitor bottom plate
+    # Pin the gate node
     plate_left = coupling[0] - kit.Mim_c
     canvas.pin("Metal5", "G", plate_left, coupling[1], plate_left + GATE_PIN, coupling[1] + GATE_PIN)
 
-    # Bypass capacitor bottom plate to the ring in Metal5, the column clear of the plate's island
+    # Run the bypass bottom plate to the ring in Metal5, the column clear of the plate's island
     column = max(bypass[2] + kit.Mim_c, bypass_x + ISLAND / 2 + ISLAND_SPACE + COLUMN_WIDTH)
     canvas.rect("Metal5", column - COLUMN_WIDTH, bypass[1], column, ring_y1 + RING_WIDTH)
     canvas.rect("Metal5", ring_x2 - RING_WIDTH, ring_y1, column, ring_y1 + RING_WIDTH)

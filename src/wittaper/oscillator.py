@@ -1,4 +1,4 @@
-# Ring oscillator netlist, frequency prediction and tuning bench
+# Ring oscillator
 
 import argparse
 import cmath
@@ -30,13 +30,13 @@ BALANCE_TOLERANCE = 1e-3
 QUANTITIES = ("gm", "gds", "cgg", "cgd", "cdg", "cdd")
 ROLES = ("direct", "delayed")
 
-# Transient: a fixed count of predicted periods at a fixed largest step
+# Transient length and step
 PERIODS = 16
 STEP = 4e-12
 KICK = "pulse(0 100u 10p 5p 5p 10p)"
 WAVEFORM = "waveform.txt"
 
-# Measurement
+# Measurement limits
 SETTLED_CYCLES = 6
 SETTLE_TOLERANCE = 0.02
 SWING_MIN = 0.02
@@ -48,7 +48,7 @@ class OscillatorError(RuntimeError):
     """An oscillator run, prediction or measurement that failed; says which and why."""
 
 
-# Netlist
+# Ring netlist
 
 def stage_name(ring):
     return f"{ring.name}_stage"
@@ -294,6 +294,7 @@ def read_devices(text, count):
     def admittance(vector):
         return -complex(values[f"real({vector})"], values[f"imag({vector})"])
 
+    # Read each device's values
     rows = []
     for index in range(1, count + 1):
         found = {}
@@ -308,6 +309,8 @@ def read_devices(text, count):
                 found[role].append(DeviceValues(gm=ydg.real, gds=ydd.real, cgg=ygg.imag / omega, cgd=-ygd.imag / omega,
                                                 cdg=-ydg.imag / omega, cdd=ydd.imag / omega))
         rows.append(found)
+
+    # Take the resistors' capacitances
     capacitances = {name: (admittance(f"i(va{name})") + admittance(f"i(vb{name})")).imag / omega
                     for name in ("load", "delay")}
     return rows, capacitances
@@ -326,10 +329,13 @@ def extraction_key(ring, corner, controls):
 
 def extract(ring, corner, folder, cache_folder=CACHE, ngspice="ngspice"):
     """Operating points of every control voltage and per-width values there, cached by corner and design."""
+    # Look up the cache
     controls = ring.control.values()
     wanted = extraction_key(ring, corner, controls)
     file = cache.path("ring", corner.name, wanted, cache_folder)
     data = cache.load(file, wanted)
+
+    # Extract on a cache miss
     if data is None:
         folder = Path(folder)
         text = spice.run(operating_deck(ring, corner, controls), folder / "operating", ngspice, name="operating")
@@ -345,6 +351,7 @@ def extract(ring, corner, folder, cache_folder=CACHE, ngspice="ngspice"):
         cache.store(file, wanted, data)
         print(f"oscillator: {corner.name}: {len(controls)} operating points extracted, cached in {file}", flush=True)
 
+    # Fit per-width values
     widths = [fingers * ring.finger for fingers in WIDTH_FINGERS]
     points = []
     for control, item in zip(controls, data["points"]):
@@ -354,6 +361,8 @@ def extract(ring, corner, folder, cache_folder=CACHE, ngspice="ngspice"):
                             delayed_source=found["delayed_source"], direct_current=found["direct_current"],
                             delayed_current=found["delayed_current"], supply_current=data["supply"],
                             direct=fits["direct"], delayed=fits["delayed"]))
+
+    # Add the resistors
     values = passives.passives(corner, cache.FOLDER, ngspice)
     return Extraction(corner=corner, kit=wanted["kit"], load_resistance=values.resistance(ring.load),
                       delay_resistance=values.resistance(ring.delay),
@@ -361,7 +370,7 @@ def extract(ring, corner, folder, cache_folder=CACHE, ngspice="ngspice"):
                       points=tuple(points))
 
 
-# Prediction
+# Frequency prediction
 
 @dataclass(frozen=True)
 class Paths:
@@ -402,6 +411,8 @@ def paths(stages, direct, delayed, load_resistance, load_capacitance, delay_resi
     # Output node: load, both pairs' drains, the next direct gate and the next delay element
     admittance = (1 / load_resistance + s * load_capacitance / 2 + direct.gds + delayed.gds
                   + s * (direct.cdd + delayed.cdd) + s * (direct.cgg + lam * direct.cgd) + element_admittance)
+
+    # Take each path's phase
     direct_top = direct.gm - s * direct.cdg
     delayed_top = delayed.gm - s * delayed.cdg
     direct_phase = cmath.phase(direct_top) - cmath.phase(admittance)
@@ -428,6 +439,7 @@ def solve_frequency(stages, *elements, low=1e6, high=1e12, count=400):
     def excess(frequency):
         return 2 * stages * frequency * stage_delay(stages, frequency, *elements)[3] - 1
 
+    # Bracket the root on a log grid
     grid = numpy.geomspace(low, high, count)
     signs = [excess(frequency) for frequency in grid]
     for index in range(1, count):
@@ -557,7 +569,7 @@ def measure(times, values, cycles_min=SETTLED_CYCLES, tolerance=SETTLE_TOLERANCE
         raise OscillatorError(f"does not oscillate: no zero crossing in the last {quiet * 1e9:.3g} ns, more than "
                               f"two periods of {periods[-1] * 1e12:.4g} ps")
 
-    # Count the settled cycles back from the last
+    # Count settled cycles backward
     settled = 0
     for period, swing in zip(periods[::-1], swings[::-1]):
         if abs(period / periods[-1] - 1) > tolerance or abs(swing / swings[-1] - 1) > tolerance:
@@ -571,7 +583,7 @@ def measure(times, values, cycles_min=SETTLED_CYCLES, tolerance=SETTLE_TOLERANCE
                        settled_at=float(start))
 
 
-# Figures
+# Tuning figures
 
 @dataclass(frozen=True)
 class Figures:
@@ -588,6 +600,7 @@ class Figures:
 
 def figures(controls, predicted, simulated, central=CENTRAL, points_min=POINTS_MIN):
     """Largest prediction error, tuning range and linearity over the central part of the control range (%)."""
+    # Check the inputs
     controls = numpy.asarray(controls, dtype=float)
     predicted = numpy.asarray(predicted, dtype=float)
     simulated = numpy.asarray(simulated, dtype=float)
@@ -602,6 +615,7 @@ def figures(controls, predicted, simulated, central=CENTRAL, points_min=POINTS_M
             and numpy.all(simulated > 0) and numpy.all(predicted > 0)):
         raise OscillatorError("every predicted and simulated frequency must be finite and positive")
 
+    # Find the error and range
     errors = numpy.abs(predicted - simulated) / simulated
     worst = int(numpy.argmax(errors))
     highest, lowest = simulated.max(), simulated.min()
@@ -610,7 +624,7 @@ def figures(controls, predicted, simulated, central=CENTRAL, points_min=POINTS_M
         raise OscillatorError(f"the frequency stays at {highest:.6g} Hz over the control range, so the ring does "
                               f"not tune and its linearity is undefined")
 
-    # Fit a line over the central part of the control range
+    # Fit the central line
     middle = (controls[0] + controls[-1]) / 2
     half = central * (controls[-1] - controls[0]) / 2
     inside = numpy.abs(controls - middle) <= half * (1 + 1e-9)
@@ -663,12 +677,14 @@ def simulate(ring, corner, prediction, header, cells, folder, ngspice="ngspice")
 
 def tune(ring, corner, header, cells, folder, cache_folder=CACHE, ngspice="ngspice"):
     """Predict and simulate every control point at one corner, and work out the figures."""
+    # Extract and predict
     folder = Path(folder)
     extraction = extract(ring, corner, folder / "extract", cache_folder, ngspice)
     predictions = predict(ring, extraction)
     print(f"tune: {corner.name}: load {extraction.load_resistance:.1f} ohm, delay element "
           f"{extraction.delay_resistance:.1f} ohm, {ring.stages} stages, {len(predictions)} control points", flush=True)
 
+    # Simulate every control point
     oscillations = []
     for index, prediction in enumerate(predictions, 1):
         oscillation = simulate(ring, corner, prediction, header, cells, folder / f"control{index}", ngspice)
@@ -677,6 +693,8 @@ def tune(ring, corner, header, cells, folder, cache_folder=CACHE, ngspice="ngspi
               f"{prediction.frequency / 1e9:.4f} GHz, transient {oscillation.frequency / 1e9:.4f} GHz "
               f"({(prediction.frequency / oscillation.frequency - 1) * 100:+.2f}%) over {oscillation.cycles} cycles "
               f"of {oscillation.swing * 1e3:.0f} mV", flush=True)
+
+    # Work out the figures
     result = figures([item.control for item in predictions], [item.frequency for item in predictions],
                      [item.frequency for item in oscillations])
     return TuneReport(corner=corner.name, predictions=predictions, oscillations=tuple(oscillations), figures=result)
@@ -766,6 +784,7 @@ def _tune(arguments):
     ring = vco.read_ring(arguments.design)
     environment = os.environ
     if environment.get("SIGNOFF_NETLIST"):
+        # Take signoff's corner and files
         if arguments.corner:
             raise OscillatorError("--corner is for runs outside signoff, which names the corner itself")
         corner = environment_corner(environment)
@@ -775,6 +794,7 @@ def _tune(arguments):
             raise OscillatorError("SIGNOFF_HEADER is not set; signoff sets it for a command bench")
         reports = [tune(ring, corner, header, cells, folder / "tune")]
     else:
+        # Write each corner's own files
         reports = []
         for name in arguments.corner or [corner.name for corner in read_corners(arguments.corners)]:
             corner = find_corner(name, arguments.corners)
@@ -784,6 +804,8 @@ def _tune(arguments):
             (folder / "cells.spice").write_text(netlist_text(ring, arguments.design))
             reports.append(tune(ring, corner, folder / "header.spice", folder / "cells.spice", folder,
                                 Path(arguments.out) / "oscillator"))
+
+    # Print the tables and figures
     for report in reports:
         print(table(report))
     if len(reports) == 1:
@@ -803,6 +825,7 @@ def main(argv=None):
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     commands = parser.add_subparsers(dest="command", required=True)
 
+    # Add the commands
     command = commands.add_parser("generate", help="write OUT/netlists/NAME.spice from a ring description")
     command.add_argument("design", help="a ring description, e.g. designs/ring_vco.toml")
     command.add_argument("--out", default="build", help="build folder (default: build)")
@@ -819,6 +842,7 @@ def main(argv=None):
         command.add_argument("--out", default="build", help="build folder (default: build)")
         command.set_defaults(run=run)
 
+    # Run the command
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
