@@ -39,7 +39,7 @@ class BiasError(RuntimeError):
     """A bias cell that cannot be sized or did not reach its operating point."""
 
 
-# Netlist
+# Bias netlist
 
 def _unit(name, drain, gate, source, unit):
     body = "VDD" if unit.model.endswith("pmos") else "VSS"
@@ -62,7 +62,7 @@ def subcircuit(bias, source="wittaper.bias", name=NAME):
         f".subckt {name} {' '.join(PORTS)}",
     ]
 
-    # Copy the reference into the PMOS mirror and the level-shift sink
+    # Mirror the reference
     lines += [_unit("Mref", "IBIAS", "IBIAS", "VSS", NMOS_UNIT),
               _unit("Mcopy", "pgate", "IBIAS", "VSS", NMOS_UNIT),
               _unit("Msink", "VGB", "IBIAS", "VSS", NMOS_UNIT),
@@ -71,7 +71,7 @@ def subcircuit(bias, source="wittaper.bias", name=NAME):
     # Feed the replica one unit more than its share, since the sink takes one back
     lines += [_unit(f"Mpout{index}", "top", "pgate", "VDD", PMOS_UNIT) for index in range(1, bias.mirror_ratio + 2)]
 
-    # Place the replica cascode with its common-gate drain one shift above VGB
+    # Add the replica and filter
     lines += [netlist.resistor("Rshift", "top", "VGB", SHIFT),
               netlist.mos("Mrcg", "top", "VDD", "mid", cascode.width, cascode.length, cascode.fingers),
               netlist.mos("Mrcs", "mid", "VGB", "VSS", replica.width, replica.length, replica.fingers),
@@ -80,7 +80,7 @@ def subcircuit(bias, source="wittaper.bias", name=NAME):
     return "\n".join(lines) + "\n"
 
 
-# Sizing
+# Replica sizing
 
 def _density_deck(finger, fingers, corner, gate_voltage, reference):
     """Replica cascode held at the gate voltage, its common-gate drain one shift above."""
@@ -145,7 +145,7 @@ def size(finger, folder, capacitor=FILTER, gate_voltage=0.7, reference_ua=100.0,
     # Give the replica at least the fingers that the gain cell's layout needs to contact a gate bar
     fingers_min = kit.least_barred_fingers(kit.MOS_LENGTH_MIN)
 
-    # Find the replica's density at the gate voltage
+    # Measure the replica's density
     text = spice.run(_density_deck(finger, fingers_min, typical, gate_voltage, reference), folder / "density",
                      ngspice)
     current = spice.parse(text, ["@n.xmrcs.nsg13_lv_nmos[ids]"])["@n.xmrcs.nsg13_lv_nmos[ids]"]
@@ -156,7 +156,7 @@ def size(finger, folder, capacitor=FILTER, gate_voltage=0.7, reference_ua=100.0,
     print(f"bias: one {finger:g} um finger draws {density * finger * 1e6:.1f} uA at VGB = {gate_voltage:g} V "
           f"({density * 1e6:.2f} uA/um), {ratio:.3f} times the reference", flush=True)
 
-    # Try the pairs in order of current until VGB lands within the tolerance
+    # Try pairs, least current first
     tried = []
     for mirror, fingers in candidates(ratio, fingers_min):
         bias = description.Bias(replica=description.Device(width=fingers * finger, finger=finger), filter=capacitor,
@@ -172,7 +172,7 @@ def size(finger, folder, capacitor=FILTER, gate_voltage=0.7, reference_ua=100.0,
                     f"puts VGB within {GATE_TOLERANCE * 1e3:.0f} mV of {gate_voltage:g} V: tried {tried}")
 
 
-# Operating point with one gain cell
+# Gain cell operating point
 
 CELL_SOURCE = "x1.xmcs"
 CELL_GATE = "x1.xmcg"
@@ -297,6 +297,8 @@ def operating_points(gain, bias, folder, limits=LIMITS, ngspice="ngspice"):
     if bias.replica.finger != gain.device.finger:
         raise BiasError(f"the replica's {bias.replica.finger:g} um fingers differ from {gain.name}'s "
                         f"{gain.device.finger:g} um, so their densities would not match")
+
+    # Run every corner
     points = []
     for corner in read_corners(limits):
         text = spice.run(deck(gain, bias, corner), folder / corner.name, ngspice)

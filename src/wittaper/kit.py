@@ -7,7 +7,7 @@ from pathlib import Path
 
 NAME = "ihp-sg13g2"
 
-# Layout rules of the kit's DRC deck, by rule name
+# DRC deck rules by name
 Cnt_a = 0.16        # Cont width (um)
 Cnt_b = 0.18        # Cont space (um)
 Cnt_c = 0.07        # Activ enclosure of Cont (um)
@@ -43,7 +43,7 @@ Mim_g = 5625.0      # MIM area of one device, most (um2)
 Mim_gR = 174800.0   # MIM area of the chip, most (um2)
 GFil_i = 400.0      # side of a GatPoly nofill area, most (um)
 
-# Limits of the kit's models, PCells and DRC deck (um, um2, ohm)
+# Kit limits (um, um2, ohm)
 MOS_LENGTH_MIN = 0.13
 MOS_LENGTH_MAX = 10.0
 MOS_FINGER_MIN = 0.15
@@ -75,7 +75,7 @@ VIAS = {
     "TopVia2": (TV2_a, TV2_b, TV2_c, TV2_d),
 }
 
-# MOS PCell geometry: stripes and gates repeat every gate length plus MOS_PITCH_EXTRA (um)
+# MOS PCell geometry (um)
 MOS_STRIPE_OFFSET = 0.07
 MOS_STRIPE_WIDTH = 0.16
 MOS_GATE_OFFSET = 0.34
@@ -118,7 +118,8 @@ def resistance(kind, width, length):
     facts = RESISTOR_LIMITS[kind]
     return facts["sheet"] * length / (width + facts["width_bias"]) + 2 * facts["head"] / width
 
-# Layers by the kit's layer table: drawing layer numbers, and the datatype of each purpose
+
+# Layer numbers and purpose datatypes
 LAYERS = {
     "Activ": 1,
     "GatPoly": 5,
@@ -206,6 +207,8 @@ def load_pcells():
 
     if "SG13_dev" in db.Library.library_names():
         return
+
+    # Add the library's Python paths
     base = klayout_path()
     os.environ.setdefault("KLAYOUT_PATH", str(base))
     for folder in (base / "python", base / "python" / "pycell4klayout-api" / "source" / "python"):

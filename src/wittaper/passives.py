@@ -13,7 +13,7 @@ FORMAT = 1
 TEST_VOLTAGE = 0.01
 TEST_FREQUENCY = 1e9
 
-# Test devices (w, l in um): three MIM plates of different aspect, two widths and two lengths a resistor
+# Test devices (w, l in um)
 MIM_PLATES = ((10.0, 10.0), (70.0, 70.0), (70.0, 10.0))
 RESISTOR_SIZES = {"rppd": ((1.0, 4.0), (2.0, 8.0)), "rhigh": ((0.5, 2.0), (4.0, 16.0))}
 
@@ -77,7 +77,7 @@ class Passives:
         return cls(**values)
 
 
-# Bottom plate from the kit's Magic rules
+# Magic bottom plate rules
 
 def magic_plate(cap_corner, rules=None):
     """Metal5-to-substrate area (F/um2) and perimeter (F/um) coefficients of Magic's variant for a cap corner."""
@@ -90,7 +90,7 @@ def magic_plate(cap_corner, rules=None):
     except OSError as error:
         raise PassiveError(f"{rules}: cannot be read ({error.strerror})") from None
 
-    # Find the variant's block and its Metal5-to-substrate lines
+    # Read the variant's Metal5 lines
     found = {}
     current = None
     for line in lines:
@@ -120,7 +120,7 @@ def plate_margin(tech=None):
     return float(value)
 
 
-# Bench
+# Passives bench
 
 def _um(value):
     return f"{value:g}u"
@@ -130,7 +130,7 @@ def deck(corner):
     """Bench of the test devices at one corner: resistances at DC, capacitances at 1 GHz."""
     lines = [f"passives at {corner.name}", *corner.library_lines(), f".temp {corner.temp:g}"]
 
-    # Place the MIM plates and the resistors, each on its own source
+    # Place plates and resistors
     for index, (width, length) in enumerate(MIM_PLATES):
         lines += [f"XC{index} c{index} 0 cap_cmim w={_um(width)} l={_um(length)}",
                   f"VC{index} c{index} 0 dc 0 ac 1"]
@@ -140,6 +140,7 @@ def deck(corner):
                 name = _resistor_name(kind, width, length)
                 lines += [f"X{name} n{name} 0 0 {kind} w={_um(width)} l={_um(length)}",
                           f"V{name} n{name} 0 {TEST_VOLTAGE:g}"]
+
     # Print every resistance and capacitance
     lines += [".control", "op"]
     for kind, (widths, lengths) in RESISTOR_SIZES.items():
@@ -166,7 +167,7 @@ def names():
     return found
 
 
-# Fits
+# Passive law fits
 
 def fit_mim(values):
     """Area (F/um2) and perimeter (F/um) terms of cap_cmim from the measured plates."""
@@ -188,6 +189,7 @@ def fit_resistor(kind, values):
     def measured(width, length):
         return values[_resistor_name(kind, width, length)]
 
+    # Solve slopes, bias and head
     slope_narrow = (measured(narrow, long) - measured(narrow, short)) / (long - short)
     slope_wide = (measured(wide, long) - measured(wide, short)) / (long - short)
     if not (slope_narrow > slope_wide > 0):
@@ -228,6 +230,8 @@ def passives(corner, folder=cache.FOLDER, ngspice="ngspice"):
     data = cache.load(file, wanted)
     if data is not None:
         return Passives.from_dict(data)
+
+    # Measure and cache
     result = measure(corner, Path(folder) / "runs" / corner.name / "passives", ngspice)
     cache.store(file, wanted, result.as_dict())
     print(f"extract: {corner.name}: passives at {corner.temp:g} C: cap_cmim "

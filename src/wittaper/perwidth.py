@@ -21,12 +21,12 @@ CELLS = ROOT / "designs" / "gain_cells.toml"
 FORMAT = 2
 BIAS_FORMAT = 1
 
-# Geometries (um): three widths in the ratio 1:2:3 at three finger widths, and one left out of the fit
+# Fitted and held-out geometries (um)
 WIDTHS = (30.0, 60.0, 90.0)
 FINGERS = (2.5, 5.0, 10.0)
 HELD_OUT = ((45.0, 7.5),)
 
-# Sweep
+# Bench sweep and runs
 START = 0.1e9
 STOP = 40e9
 POINTS_PER_DECADE = 20
@@ -39,7 +39,7 @@ STOP_FILE = "stop.txt"
 S_VECTORS = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
 EFFECTIVE_FREQUENCY = 5e9
 
-# Operating point of each device, and of the bias cell's replica
+# Operating point vectors
 INSTANCES = {"common_source": bias_cell.CELL_SOURCE, "common_gate": bias_cell.CELL_GATE}
 QUANTITIES = ("ids", "gm", "gmb", "gds", "rg", "cjs", "cjd", "lp_rwell", "vds", "vdss")
 REPLICA_CURRENT = bias_cell.device_vector(bias_cell.REPLICA_SOURCE, "ids")
@@ -79,7 +79,7 @@ def cell(base, geometry):
     return gain
 
 
-# Bias
+# Bias cells
 
 def finger_name(finger):
     return f"f{finger:g}".replace(".", "p")
@@ -100,6 +100,7 @@ def bias_from_dict(data):
 
 def bias_cells(folder, limits=LIMITS, workers=WORKERS, ngspice="ngspice"):
     """The project's bias cell for each finger width of the geometries, sized at the typical corner and cached."""
+    # Look up the cache
     fingers = sorted({item.finger for item in geometries()})
     typical = find_corner(TYPICAL_CORNER, limits)
     wanted = json.loads(json.dumps(bias_key(fingers, typical)))
@@ -108,7 +109,7 @@ def bias_cells(folder, limits=LIMITS, workers=WORKERS, ngspice="ngspice"):
     if data is not None:
         return {float(finger): bias_from_dict(item) for finger, item in data.items()}
 
-    # Size one bias cell a finger width, each in its own folder
+    # Size bias cells in parallel
     runs = Path(folder) / "runs" / "bias"
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {finger: pool.submit(bias_cell.size, finger, runs / finger_name(finger), limits=limits,
@@ -121,7 +122,7 @@ def bias_cells(folder, limits=LIMITS, workers=WORKERS, ngspice="ngspice"):
     return found
 
 
-# Bench
+# Sp bench
 
 def deck(gain, corner, bias, points_per_decade=POINTS_PER_DECADE):
     """S-parameter bench of one cell, biased by the bias cell: port 1 on G, port 2 on D through an ideal
@@ -164,6 +165,8 @@ def read_sweep(path):
     path = Path(path)
     if not path.exists():
         raise spice.SpiceError(f"{path} was not written; ngspice stopped before its sweep")
+
+    # Read each line's S matrix
     frequency = []
     s = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
@@ -201,7 +204,7 @@ def read_results(folder):
     return frequency, s
 
 
-# Measurements
+# Cell measurements
 
 @dataclass(frozen=True)
 class Measurement:
@@ -244,6 +247,8 @@ def measure(gain, geometry, corner, bias, folder, points_per_decade=POINTS_PER_D
     text = spice.run(deck(gain, corner, bias, points_per_decade), folder, ngspice, name="sp")
     values = spice.parse(text, OPERATING)
     frequency, s = read_results(folder)
+
+    # Collect the measurement
     operating = {role: {quantity: values[bias_cell.device_vector(instance, quantity)] for quantity in QUANTITIES}
                  for role, instance in INSTANCES.items()}
     current = operating["common_source"]["ids"]
@@ -341,10 +346,13 @@ def passives(corner, folder=cache.FOLDER, ngspice="ngspice", limits=LIMITS):
 def extract(corner, folder=cache.FOLDER, limits=LIMITS, points_per_decade=POINTS_PER_DECADE, workers=WORKERS,
             cells=CELLS, ngspice="ngspice"):
     """Extraction of one corner (a Corner or its name), from the cache or run and cached."""
+    # Check the options
     if not 1 <= workers <= WORKERS_MAX:
         raise ExtractError(f"{workers} workers; run 1 to {WORKERS_MAX} ngspice processes at once")
     if not 1 <= points_per_decade <= 1000:
         raise ExtractError(f"{points_per_decade} points a decade; the sweep needs 1 to 1000")
+
+    # Key the cache
     corner = find_corner(corner, limits)
     base = template(cells)
     biases = bias_cells(folder, limits, workers, ngspice)
@@ -352,6 +360,7 @@ def extract(corner, folder=cache.FOLDER, limits=LIMITS, points_per_decade=POINTS
     file = cache.path("cell", corner.name, wanted, folder)
     values = passives(corner, folder, ngspice, limits)
 
+    # Load or run the cells
     data = cache.load(file, wanted)
     if data is not None:
         measurements = tuple(Measurement.from_dict(item) for item in data["measurements"])
@@ -359,7 +368,7 @@ def extract(corner, folder=cache.FOLDER, limits=LIMITS, points_per_decade=POINTS
     else:
         runs = Path(folder) / "runs" / corner.name
 
-        # Run one geometry a worker, each in its own folder
+        # Run geometries in parallel
         with ThreadPoolExecutor(max_workers=workers) as pool:
             futures = [pool.submit(measure, cell(base, item), item, corner, biases[item.finger], runs / item.name,
                                    points_per_decade, ngspice) for item in geometries()]
@@ -374,7 +383,7 @@ def per_width(corner, **options):
     return extract(corner, **options).per_width()
 
 
-# Tables
+# Report tables
 
 def _label(geometry):
     return f"W {geometry.width:g} F {geometry.finger:g}"
@@ -487,10 +496,13 @@ def run(corners=None, out=ROOT / "build", limits=LIMITS, points_per_decade=POINT
     names = corners or [corner.name for corner in read_corners(limits)]
     results = []
     for name in names:
+        # Extract and fit the corner
         extraction = extract(name, folder, limits, points_per_decade, workers, cells, ngspice)
         fits = extraction.cells()
         model = extraction.per_width([fit for item, fit in zip(extraction.measurements, fits)
                                       if not item.geometry.held_out])
+
+        # Print the tables
         print(f"{extraction.corner.name}: {passive_values.describe(extraction.passives)}")
         print(element_table(extraction, fits))
         print(effective_table(extraction, fits))

@@ -112,7 +112,7 @@ class Intercept:
         return sum(self.sides_dbm) / 2
 
 
-# Powers
+# Power levels
 
 def dbm(watts):
     if not watts > 0:
@@ -151,6 +151,8 @@ def noise_figure_db(noise, standard=STANDARD_TEMPERATURE):
     kelvin = noise.temperature + KELVIN
     if not kelvin > 0:
         raise FigureError(f"{where}: the source resistor sits at {noise.temperature:g} C")
+
+    # Rescale to the standard temperature
     source = noise.source ** 2
     added = noise.total ** 2 - source
     return 10 * math.log10(1 + added / (source * standard / kelvin))
@@ -194,10 +196,11 @@ def check_contributions(path):
     return count
 
 
-# Tones
+# Tone amplitudes
 
 def amplitude(waveform, frequency):
     """Amplitude (V) of one frequency by a single-bin DFT over the record's whole periods."""
+    # Check periods and sampling
     periods = frequency * waveform.duration
     if round(periods) < 1 or abs(periods - round(periods)) > PERIOD_SLACK:
         raise FigureError(f"{waveform.source}: the record of {waveform.duration * 1e9:.6g} ns holds "
@@ -234,7 +237,7 @@ def read_waveform(path, least=3):
     return Waveform(time=data[:, 0], value=data[:, 1], source=str(path))
 
 
-# Compression
+# Compression point
 
 def compression_point(steps, drop_db=COMPRESSION_DB):
     """Input and output power where the gain has fallen by the drop below that of the lowest step.
@@ -242,6 +245,7 @@ def compression_point(steps, drop_db=COMPRESSION_DB):
     The gain is taken as linear in input power between neighbouring steps, and the first fall past
     the drop counts, so a later recovery of the gain is ignored.
     """
+    # Sort and check the steps
     for step in steps:
         if not (math.isfinite(step.input_dbm) and math.isfinite(step.output_dbm)):
             raise FigureError(f"the step at {step.input_dbm:g} dBm has an output of {step.output_dbm:g} dBm")
@@ -252,7 +256,7 @@ def compression_point(steps, drop_db=COMPRESSION_DB):
         if second.input_dbm - first.input_dbm < LEVEL_SLACK_DB:
             raise FigureError(f"two steps at {first.input_dbm:g} dBm")
 
-    # Walk up from the small-signal gain to the first step past the drop
+    # Walk up to the drop
     reference = steps[0].gain_db
     target = reference - drop_db
     for below, above in zip(steps, steps[1:]):
@@ -275,6 +279,8 @@ def read_steps(path):
     lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
     if not lines or lines[0].lower() != STEPS_HEADER:
         raise FigureError(f"{path}: garbled, its first line is not '{STEPS_HEADER}'")
+
+    # Read and check each step
     steps = []
     for number, line in enumerate(lines[1:], 2):
         try:
@@ -314,7 +320,7 @@ def compression_sweep(folder, steps_name="p1db_steps.txt", record="p1db_{}.txt")
     return steps
 
 
-# Intercept
+# Third-order intercept
 
 def intercept(waveform, low, high):
     """Tones and third-order products of a two-tone record, with the floor at the tones' midpoint.
@@ -328,12 +334,14 @@ def intercept(waveform, low, high):
     if not lower_product > 0:
         raise FigureError(f"tones at {low / 1e9:g} and {high / 1e9:g} GHz put a third-order product at "
                           f"{lower_product / 1e9:g} GHz")
+
+    # Measure tones, products and floor
     power = {frequency: delivered_dbm(amplitude(waveform, frequency))
              for frequency in (lower_product, low, (low + high) / 2, high, upper_product)}
     result = Intercept(tones_dbm=(power[low], power[high]), products_dbm=(power[lower_product],
                        power[upper_product]), floor_dbm=power[(low + high) / 2])
 
-    # Hold each side to both rules
+    # Check both sides' margins
     for side, tone, product in zip(("lower", "upper"), result.tones_dbm, result.products_dbm):
         if tone - product < SUPPRESSION_MIN_DB:
             raise FigureError(f"{waveform.source}: the {side} third-order product lies {tone - product:.2f} dB "
