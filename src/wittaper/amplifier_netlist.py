@@ -45,6 +45,8 @@ def units(amplifier, joints):
     for index, cell in enumerate(amplifier.cells):
         extra = {name: joints.inductance(index, name, getattr(cell, name).spiral.width) for name in SEGMENTS}
         key = (cell, tuple(round(extra[name] * 1e15) for name in SEGMENTS))
+
+        # Reuse an equal unit cell
         for name, other, other_extra, other_key in found:
             if other_key == key:
                 names.append(name)
@@ -86,7 +88,7 @@ def top(amplifier, unit_names, source):
              f".subckt {amplifier.name} {' '.join(TOP_PORTS)}",
              f"Xbias IBIAS VGB VDD VSS {bias.NAME}"]
 
-    # Chain the unit cells along both lines
+    # Chain the unit cells
     for index, name in enumerate(unit_names, 1):
         gate_left = "RFIN" if index == 1 else f"g{index - 1}"
         gate_right = "gend" if index == count else f"g{index}"
@@ -94,11 +96,11 @@ def top(amplifier, unit_names, source):
         drain_right = "RFOUT" if index == count else f"d{index}"
         lines.append(f"Xu{index} {gate_left} {gate_right} {drain_left} {drain_right} VGB VDD VSS {name}")
 
-    # Terminate the gate line to VSS and the drain line to VDD
+    # Terminate both lines
     lines.append(netlist.resistor("Rgate", "gend", "VSS", amplifier.termination.gate))
     lines.append(netlist.resistor("Rdrain", "dstart", "VDD", amplifier.termination.drain))
 
-    # Decouple VDD, one array straight and one behind the damper; bottom plates on VSS
+    # Decouple VDD with one array straight and one behind the damper, bottom plates on VSS
     for index in range(1, decoupling.direct + 1):
         lines.append(netlist.cmim(f"Cdirect{index}", "VDD", "VSS", decoupling.plate))
     lines.append(netlist.resistor("Rdamp", "VDD", "damped", decoupling.damper))
@@ -132,7 +134,7 @@ def cell_netlists(amplifier, source, joints):
     return found
 
 
-# Joints report: the layout's drawn line wiring, gain cell taps and common-gate bypass loops
+# Joints report
 
 def report_text(amplifier, source, unit_names, lengths, taps, wires, loops):
     """Text of the joints report. lengths and taps are one dict a cell, wires (cell, segment, from, to,
@@ -140,6 +142,8 @@ def report_text(amplifier, source, unit_names, lengths, taps, wires, loops):
     lines = [f"# {amplifier.name}: drawn line wiring by segment, gain cell taps and common-gate bypass loops (um)",
              f"# Written by wittaper generate from {source}; do not edit.",
              f'amplifier = "{amplifier.name}"', ""]
+
+    # List cells, wires and loops
     for index, (name, length, tap) in enumerate(zip(unit_names, lengths, taps), 1):
         lines += ["[[cell]]", f"index = {index}", f'unit = "{name}"']
         lines += [f"{segment} = {length[segment]:.3f}" for segment in SEGMENTS]
@@ -173,11 +177,14 @@ def read_report(path, amplifier):
             raise JointsError(f"{path}: {name}: not an array of tables ([[{name}]])")
         return found
 
+    # Check amplifier and cell count
     if data.get("amplifier") != amplifier.name:
         raise JointsError(f"{path}: amplifier: {data.get('amplifier')!r} is not {amplifier.name!r}")
     cells = tables("cell")
     if len(cells) != len(amplifier.cells):
         raise JointsError(f"{path}: cell: {len(cells)} [[cell]] tables for {len(amplifier.cells)} cells")
+
+    # Read each cell's lengths
     lengths = []
     for index, table in enumerate(cells):
         found = {}
@@ -186,6 +193,8 @@ def read_report(path, amplifier):
                 raise JointsError(f"{path}: cell[{index}].{segment}: missing field")
             found[segment] = number(table[segment], f"cell[{index}].{segment}")
         lengths.append(found)
+
+    # Read the bypass loops
     loops = {}
     for index, table in enumerate(tables("loop")):
         if "gain" not in table or "length" not in table:

@@ -88,14 +88,14 @@ def landing(metal1, metal2, spot):
 
 def apart(pieces, first, second, dbu):
     """Say why two groups of pieces are on different nets."""
-    # Name a piece with no cut at all
+    # Name an uncut piece
     for index in first + second:
         piece = pieces[index]
         if piece.cuts == 0:
             other = METALS[1 - METALS.index(piece.layer)]
             return f"{piece.layer} piece at {position(piece.region.bbox(), dbu)} has no TopVia2 to {other}"
 
-    # Find where one group's TopMetal1 lies on the other's TopMetal2 with no cut
+    # Find an uncut metal overlap
     spots = []
     for group, rest in ((first, second), (second, first)):
         for upper in group:
@@ -123,7 +123,7 @@ def check_spiral(layout, top, marking, layers, texts):
     area = db.Region(marking)
     head = f"{top.name}, spiral at {position(marking.bbox(), dbu)}"
 
-    # Split the metal inside the marking into pieces
+    # Split the metal into pieces
     pieces = []
     for name in METALS:
         for polygon in (layers[name] & area).each():
@@ -134,7 +134,7 @@ def check_spiral(layout, top, marking, layers, texts):
     def fail(reason):
         return False, f"{head}: fail: {reason}"
 
-    # Join the pieces that each cut overlaps
+    # Join pieces through each cut
     nets = Nets(len(pieces))
     for cut in (layers["TopVia2"] & area).each():
         cut = db.Region(cut)
@@ -145,7 +145,7 @@ def check_spiral(layout, top, marking, layers, texts):
             for index in hits[1:]:
                 nets.join(hits[0], index)
 
-    # Find each lead end from its pin and text
+    # Find each lead's pieces
     ends = {}
     pins = [polygon for polygon in texts["pins"] if marking.bbox().overlaps(polygon.bbox())
             and not (db.Region(polygon) & area).is_empty()]
@@ -165,13 +165,17 @@ def check_spiral(layout, top, marking, layers, texts):
             return fail(f"{lead} pin at {position(under[0].bbox(), dbu)} is on no TopMetal1 or TopMetal2")
         ends[lead] = touching
 
-    # Compare the nets of LA, LB and every other piece
+    # Group pieces by net
     groups = {}
     for index in range(len(pieces)):
         groups.setdefault(nets.find(index), []).append(index)
+
+    # Compare LA and LB
     first, second = nets.find(ends["LA"][0]), nets.find(ends["LB"][0])
     if first != second:
         return fail(f"LA and LB are on different nets: {apart(pieces, groups[first], groups[second], dbu)}")
+
+    # Refuse pieces off that net
     for lead, touching in ends.items():
         for index in touching:
             if nets.find(index) != first:
@@ -218,7 +222,7 @@ def check(path):
     if not tops:
         return unusable("no cell")
 
-    # Check each marking of each top cell
+    # Check every marking
     passed = []
     for top in tops:
         layers = {name: layer_region(layout, top, kit.layer(name)) for name in METALS + ("TopVia2",)}

@@ -1,4 +1,4 @@
-# S-parameter figures of the sp bench
+# Sp bench figures
 
 import math
 import sys
@@ -85,7 +85,7 @@ class Figures:
     notes: list = field(default_factory=list)
 
 
-# Helpers
+# Grid helpers
 
 def decibels(values):
     with numpy.errstate(divide="ignore"):
@@ -161,7 +161,7 @@ def value_at(sweep, values_db, frequency):
     return float(numpy.interp(math.log10(frequency), numpy.log10(sweep.frequency), values_db))
 
 
-# Figures
+# Sweep figures
 
 def s21_db(sweep, frequency=CENTRE):
     return value_at(sweep, decibels(sweep.parameter(2, 1)), frequency)
@@ -217,6 +217,7 @@ def bandwidth(sweep, centre=CENTRE, drop_db=DROP_DB, band=SWEEP):
 def group_delay(sweep, band=FLAT_BAND):
     """Group delay of S21 (s) over a band: between neighbouring points at their geometric means, and at
     both ends linear in log frequency between the means around them."""
+    # Pair the points around the band
     within(sweep, band)
     middle = numpy.sqrt(sweep.frequency[1:] * sweep.frequency[:-1])
     pairs = covering(middle, band)
@@ -224,6 +225,8 @@ def group_delay(sweep, band=FLAT_BAND):
         low, high = band
         raise FigureError(f"{sweep.source}: the group delay at {low / 1e9:g} and {high / 1e9:g} GHz needs a point "
                           f"beyond each end of the band")
+
+    # Unwrap the phase steps
     frequency = sweep.frequency[pairs.start:pairs.stop + 1]
     response = sweep.parameter(2, 1)[pairs.start:pairs.stop + 1]
     steps = numpy.angle(response[1:] / response[:-1])
@@ -276,6 +279,7 @@ def dc_power(supplies):
 
 def measure(sweep, supplies):
     """Every figure of the sp bench, in the order of the specification."""
+    # Measure every figure
     check_grid(sweep)
     result = Figures()
     band = bandwidth(sweep)
@@ -287,11 +291,13 @@ def measure(sweep, supplies):
     result.values["mu_min"] = mu_min(sweep)
     result.values["ripple_db"] = ripple_db(sweep)
     result.values["gd_spread_ps"] = group_delay_spread(sweep) * 1e12
+
+    # Refuse a figure that is not finite
     for name, value in result.values.items():
         if not math.isfinite(value):
             raise FigureError(f"{sweep.source}: {name} is {value}")
 
-    # Say where the band runs into an end of the sweep
+    # Note an open band edge
     if band.lower_open:
         result.notes.append(f"S21 stays within {DROP_DB:g} dB of its {CENTRE / 1e9:g} GHz value down to the "
                             f"sweep's start at {band.lower / 1e9:g} GHz, so bw_ghz counts from there")
@@ -319,7 +325,7 @@ def unconverged(coarse, fine, limits=CONVERGENCE):
     return misses
 
 
-# Reading result files
+# Result files
 
 def read_touchstone(path, port_impedance=PORT_IMPEDANCE):
     """A two-port Touchstone file as written by the bench's wrs2p."""

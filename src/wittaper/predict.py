@@ -1,4 +1,4 @@
-# Amplifier prediction from a description
+# Amplifier prediction
 
 import argparse
 import dataclasses
@@ -20,7 +20,7 @@ INVARIANTS = invariants.FILE
 BENCH = ROOT / "benches" / "sp.sp"
 MODELS = ROOT / "models" / "wittaper.lib"
 
-# The sp bench's bond wire on VDD
+# Sp bench VDD bond wire
 BOND_INDUCTANCE = 1e-9
 BOND_RESISTANCE = 0.5
 
@@ -119,6 +119,8 @@ def amplifier_input(amplifier, values, joints=None, bottom_plates=True, stubs=No
     if len(joints.lengths) != count:
         raise PredictError(f"{amplifier.name}: {len(joints.lengths)} joint sets for {count} unit cells")
     passives = values.passives
+
+    # Build each unit cell
     cells = []
     for index, cell in enumerate(amplifier.cells):
         gain = cell.gain
@@ -135,6 +137,8 @@ def amplifier_input(amplifier, values, joints=None, bottom_plates=True, stubs=No
                                      bias_resistance=network.bias_resistance, gate_tap=taps["gate"],
                                      drain_tap=taps["drain"], drain_plate=taps.get("drain_capacitance", 0.0),
                                      **lines))
+
+    # Add terminations and supply
     return model.AmplifierInput(tuple(cells), gate_termination=passives.resistance(amplifier.termination.gate),
                                 drain_termination=passives.resistance(amplifier.termination.drain),
                                 supply=supply(amplifier, passives), port_impedance=amplifier.port_impedance)
@@ -189,7 +193,7 @@ def cutoff(network, probe=CUTOFF_PROBE):
     return Cutoff(gate=min(gate), drain=min(drain))
 
 
-# Bounds
+# Agreement bounds
 
 @dataclasses.dataclass(frozen=True)
 class Bounds:
@@ -206,7 +210,7 @@ def read_bounds(path=INVARIANTS):
         raise PredictError(str(error)) from None
 
 
-# ngspice sp bench of the same netlist
+# Sp bench runs
 
 def spiral_instances(text):
     """Netlist with every inductor2 line called as the subcircuit it is in models/wittaper.lib."""
@@ -228,6 +232,8 @@ def bench_body(name, points_per_decade, bench=BENCH):
         lines = Path(bench).read_text().splitlines()
     except OSError as error:
         raise PredictError(f"{bench}: cannot be read ({error.strerror})") from None
+
+    # Set instance and sweep
     body = []
     found = {"instance": 0, "points": 0, "sweep": 0}
     for line in lines[1:]:
@@ -245,6 +251,8 @@ def bench_body(name, points_per_decade, bench=BENCH):
                 line = DECADE_SWEEP
             found["sweep"] += 1
         body.append(line)
+
+    # Require one of each line
     for item, count in found.items():
         if count != 1:
             raise PredictError(f"{bench}: expected one {item} line ('{BENCH_INSTANCE.strip()}', "
@@ -287,7 +295,7 @@ def simulate(amplifier, corner, folder, joints=None, points_per_decade=POINTS_PE
     return run_bench(deck(amplifier, corner, joints, points_per_decade), folder, amplifier.port_impedance, ngspice)
 
 
-# Comparison
+# Model comparison
 
 @dataclasses.dataclass(frozen=True)
 class Worst:
@@ -391,10 +399,14 @@ def agreement(amplifier, corner, folder, joints=None, points_per_decade=POINTS_P
     the bottom plates out too."""
     values = values or corner_values(corner)
     sweep, spice_seconds = simulate(amplifier, values.corner, folder, joints, points_per_decade, ngspice)
+
+    # Time the model
     start = time.perf_counter()
     network = amplifier_input(amplifier, values, joints, bottom_plates=False)
     found = model.response(sweep.frequency, network)
     model_seconds = time.perf_counter() - start
+
+    # Compare with ngspice
     reverse = model.nodal_response(sweep.frequency, network, reverse=True)
     result = compare(amplifier.name, values.corner.name, sweep, found, cutoff(network), reverse)
     return dataclasses.replace(result, model_seconds=model_seconds, spice_seconds=spice_seconds)
@@ -426,10 +438,14 @@ def benchmark(amplifier, corner, folder, repeats, points_per_decade=POINTS_PER_D
     """Model and ngspice times on one amplifier from one run: the first model call, the mean of repeats, ngspice."""
     values = corner_values(corner)
     sweep, spice_seconds = simulate(amplifier, values.corner, folder, None, points_per_decade, ngspice)
+
+    # Time a cold first call
     spiral_model.cache_clear()
     start = time.perf_counter()
     response(sweep.frequency, amplifier, values, bottom_plates=False)
     first = time.perf_counter() - start
+
+    # Time the repeated calls
     start = time.perf_counter()
     for _ in range(repeats):
         response(sweep.frequency, amplifier, values, bottom_plates=False)
@@ -475,6 +491,8 @@ def main(argv=None):
         bounds = read_bounds()
         for name in names:
             corner_values(name)
+
+        # Compare every design and corner
         jobs = [(item, name) for item in designs for name in names]
         with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
             futures = [pool.submit(agreement, item, name, out / item.name / name, None, arguments.points)

@@ -1,4 +1,4 @@
-# Generated views of cell files and amplifiers
+# Generated views
 
 import hashlib
 import json
@@ -50,6 +50,8 @@ def read_designs(paths):
             names.append((bias.NAME, item.bias, "amplifier"))
         else:
             names = [(cell.name, cell, "" if isinstance(cell, SpiralCell) else "cells") for cell in item]
+
+        # Refuse a reused cell name
         for name, value, kind in names:
             if name in seen:
                 other, other_value, other_kind = seen[name]
@@ -126,6 +128,7 @@ def _gds_writer(layout_object, name):
 
 def amplifier_views(amp, source, folders):
     """Plan and draw an amplifier, and return the views of its cells, abstract and joints report."""
+    # Plan and draw the layout
     netlist_folder, gds_folder, lef_folder = folders
     bias_text = bias.subcircuit(amp.bias, source)
     plan = amplifier_layout.plan(amp, bias_text, bias.NAME)
@@ -134,13 +137,13 @@ def amplifier_views(amp, source, folders):
     _, unit_names = amplifier_netlist.units(amp, joints)
     top = amplifier_layout.draw(plan, unit_names)
 
-    # Write every signed-off cell's netlist and layout
+    # Add cell netlists and layouts
     views = []
     for name, text in amplifier_netlist.cell_netlists(amp, source, joints).items():
         views.append(View((netlist_folder / f"{name}.spice",), name, _text_writer(text), str(source)))
         views.append(View((gds_folder / f"{name}.gds",), name, _gds_writer(plan.layout, name), str(source)))
 
-    # Write the abstract and joints report
+    # Add abstract and joints report
     abstract = lef.text(plan.layout, top.cell, amplifier_layout.PORTS)
     views.append(View((lef_folder / f"{amp.name}.lef",), amp.name, _text_writer(abstract), str(source)))
     wires = [(wire.cell, wire.segment, wire.start, wire.end, wire.length) for wire in plan.wires]
@@ -176,6 +179,7 @@ def generate(paths, out):
     """Write the views of every cell file and amplifier; on any failure the earlier views stay. Each
     description's manifest then lists what it wrote, and the files that its earlier run wrote and this one
     did not are removed."""
+    # Read descriptions and manifests
     designs, shared = read_designs(paths)
     folders = (out_folder(out, "netlists"), out_folder(out, "gds"), out_folder(out, "lef"))
     model_folder = out_folder(out, veriloga.FOLDER)
@@ -224,7 +228,7 @@ def generate(paths, out):
             os.replace(staged(path), path)
         print(f"generate: {view.cell}: {', '.join(str(path) for path in view.paths)}", flush=True)
 
-    # Record what each description wrote, and remove what it no longer writes
+    # Update manifests, removing stale files
     _record(designs, owned, records, taken, out)
     return [view.cell for view in views]
 
@@ -245,7 +249,7 @@ def _unique(views, shared):
     return kept
 
 
-# Manifests of the views of each description
+# View manifests
 
 @dataclass(frozen=True)
 class Entry:
@@ -402,6 +406,7 @@ def _record(designs, owned, records, taken, out):
     """Write the manifest of every description of this run, and remove the files of its earlier run that
     no description lists now. Extracted netlists are kept only while the description is unchanged and
     still has their cells. A shared view that another description lists gets its new digest there too."""
+    # Write each description's manifest
     written = {}
     earlier = {}
     for source, _ in designs:
@@ -420,6 +425,8 @@ def _record(designs, owned, records, taken, out):
         for old in earlier[name]:
             if old.path != record.path:
                 old.path.unlink(missing_ok=True)
+
+    # Update shared views elsewhere
     for other in {id(record): record for record, _ in taken}.values():
         for record, relative in taken:
             if record is other:
@@ -427,6 +434,7 @@ def _record(designs, owned, records, taken, out):
                                               other.views[relative].value)
         write_manifest(other)
 
+    # Remove files no longer listed
     kept = set().union(*(record.files() for record in written.values()),
                        *(record.files() for record in _others(records, [source for source, _ in designs], out)))
     for name, record in written.items():
@@ -440,6 +448,7 @@ def _record(designs, owned, records, taken, out):
 def generated(design, out, needed=()):
     """The manifest of a description's views in a build folder, once the description and every view it lists
     are as generate left them; needed are files that must be among those views."""
+    # Check the manifest
     again = f"run wittaper generate {design} --out {out}"
     path = manifest_path(design, out)
     if not path.is_file():
@@ -449,6 +458,8 @@ def generated(design, out, needed=()):
         raise ViewError(f"{path}: lists the views of {shown(record.source, out)}, not of {design}; {again}")
     if record.digest != digest(design):
         raise ViewError(f"{design}: changed since its views in {out} were generated; {again}")
+
+    # Check every listed view
     for relative, entry in sorted(record.views.items()):
         view = Path(out) / relative
         if not view.is_file():
@@ -469,6 +480,8 @@ def record_extracted(design, out, netlists):
     earlier = set(record.extracted)
     record.extracted = {from_out(path, out): Entry(cell, digest(path)) for cell, path in netlists}
     write_manifest(record)
+
+    # Remove unlisted extractions
     kept = set().union(record.files(), *(other.files() for other in _others(manifests(out), [design], out)))
     for relative in sorted(earlier - kept):
         path = Path(out) / relative
