@@ -1,3 +1,3 @@
-# wittaper
+# wittaper package
 
 __version__ = "0.1.0"

@@ -9,7 +9,7 @@ from . import kit
 ROOT = Path(__file__).resolve().parents[2]
 FOLDER = ROOT / "build" / "extract"
 
-# Kit files that the extraction benches read
+# Kit files the benches read
 KIT_FILES = ("libs.tech/ngspice/models", "libs.tech/ngspice/osdi", "libs.tech/ngspice/.spiceinit",
              "libs.tech/magic/ihp-sg13g2-extract.tech",
              "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json")

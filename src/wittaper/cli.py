@@ -41,7 +41,7 @@ def pex(arguments):
         views.generated(design, out, needed)
         designs.append((design, item))
 
-    # Extract, and record the netlists beside the views
+    # Extract and record netlists
     for design, item in designs:
         netlists = []
         if isinstance(item, description.Amplifier):
@@ -118,6 +118,7 @@ def main(argv=None):
         return commands.add_parser(name, help=help, description=help, epilog=epilog,
                                    formatter_class=argparse.RawDescriptionHelpFormatter)
 
+    # Add the commands
     command = add("generate", "write the netlist and GDS of every cell in cell files and amplifier descriptions, "
                   "to OUT/netlists and OUT/gds, and each amplifier's LEF to OUT/lef and joints report to OUT/netlists; "
                   "OUT/manifests lists what each description wrote, and the views of cells that it no longer has "
@@ -182,6 +183,7 @@ def main(argv=None):
     command.add_argument("--out", default="doc/datasheet.rst", help="where to write it (default: doc/datasheet.rst)")
     command.set_defaults(run=datasheet)
 
+    # Run the command
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0

@@ -58,6 +58,7 @@ def sections(library, prefix):
 
 def check(table, where):
     """Build one corner from its table, naming the first field the kit cannot take."""
+    # Check the fields
     if not isinstance(table, dict):
         raise CornerError(f"{where}: not a table")
     unknown = sorted(set(table) - set(FIELDS))
@@ -74,7 +75,7 @@ def check(table, where):
     if table["process"] not in PROCESSES:
         raise CornerError(f"{where}.process: {table['process']!r} is not one of {' '.join(PROCESSES)}")
 
-    # Passive corners, as the kit's libraries name them
+    # Check the passive corners
     for field, library in (("res", "cornerRES.lib"), ("cap", "cornerCAP.lib"), ("hbt", "cornerHBT.lib")):
         if field not in table:
             continue

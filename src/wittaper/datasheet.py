@@ -68,7 +68,7 @@ def check_design(report, amplifier, path, design):
         raise DatasheetError(f"{path}: name {report['name']!r} is not {amplifier.name!r}, the amplifier that "
                              f"{design} describes")
 
-    # Top, bias and gain cells
+    # Check the named cells
     cells = report_cells(report, path)
     wanted = [amplifier.name, bias.NAME, *[gain.name for gain in amplifier.gain_cells()]]
     missing = [cell for cell in wanted if cell not in cells or f"{cell}.area_um2" not in report["figures"]]
@@ -76,7 +76,7 @@ def check_design(report, amplifier, path, design):
         raise DatasheetError(f"{path}: no lvs item or area figure of {', '.join(missing)}, which {design} "
                              f"describes")
 
-    # Unit cells, at least one for each distinct cell and at most one for each cell
+    # Check the unit cell count
     pattern = re.compile(rf"{re.escape(amplifier.name)}_unit([1-9][0-9]*)")
     numbers = sorted(int(found.group(1)) for cell in cells if (found := pattern.fullmatch(cell)))
     low, high = len(set(amplifier.cells)), len(amplifier.cells)
@@ -120,6 +120,7 @@ def shown(path):
 
 
 def text(folder=REPORT, design=DESIGN):
+    # Read report, design and values
     report = read_report(folder)
     path = Path(folder) / "report.json"
     amplifier = reader.read_amplifier(design)
@@ -132,7 +133,7 @@ def text(folder=REPORT, design=DESIGN):
     low, high, count = mismatch(values)
     widths = ", ".join(f"{cell.gain.device.width:g}" for cell in amplifier.cells)
 
-    # Warn first when the run is not signed off
+    # Warn when not signed off
     verdict = f"SIGNOFF {report['verdict']}"
     lines = [] if report["verdict"] == "PASS" else [
         f".. warning:: Not signed off. The verdict of this signoff run was {verdict}, and only SIGNOFF PASS signs "
@@ -160,6 +161,8 @@ def text(folder=REPORT, design=DESIGN):
               "passives, fast_cold 1.32 V and -40 C with ff devices and best-case passives.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Figure", "     - Unit", *[f"     - {corner}" for corner in CORNERS]]
+
+    # Fill the figure table
     for row, label, unit, digits in ROWS:
         cells = []
         for corner in CORNERS:
@@ -171,6 +174,8 @@ def text(folder=REPORT, design=DESIGN):
                                      f"prints {row} in {unit!r}")
             cells.append(f"{found[0]:.{digits}f}")
         lines += [f"   * - {label}", f"     - {unit}", *[f"     - {cell}" for cell in cells]]
+
+    # Close with mismatch and area
     lines += ["", f"Over {count} mismatch samples at tt, S21 at 5 GHz runs from {low:.2f} dB to {high:.2f} dB. "
               f"The block measures {area / 1e6:.3f} mm2.", "",
               ".. image:: dist_amp_layout.png", "   :width: 100%", ""]

@@ -412,6 +412,8 @@ def amplifier_from(data, path):
     where = Path(path).stem
     if not is_amplifier(data) and ("gain_cell" in data or "spiral" in data):
         fail(where, f"{path} is a file of stand-alone cells, and this reads an amplifier description")
+
+    # Check the top-level fields
     known = {"name", "kit", "cell", "termination", "bias", "decoupling", "port_impedance"}
     unknown = sorted(set(data) - known)
     if unknown:
@@ -419,6 +421,8 @@ def amplifier_from(data, path):
     for name in ("name", "cell", "termination", "bias", "decoupling"):
         if name not in data:
             fail(f"{where}.{name}", "missing field")
+
+    # Build and check the amplifier
     cells = data["cell"]
     if not isinstance(cells, list):
         fail(f"{where}.cell", "expected an array of tables ([[cell]])")
@@ -478,6 +482,8 @@ def cells_from(data, path, table):
     where = Path(path).stem
     if is_amplifier(data):
         fail(where, f"{path} describes an amplifier, and this reads a file of [[{table}]] tables")
+
+    # Check the file's fields
     unknown = sorted(set(data) - {"kit", table})
     if unknown:
         fail(f"{where}.{unknown[0]}", "unknown field")
@@ -487,12 +493,16 @@ def cells_from(data, path, table):
     cells = data.get(table)
     if not isinstance(cells, list) or not cells:
         fail(f"{where}.{table}", f"missing field ([[{table}]] tables)")
+
+    # Build and check each cell
     built = []
     for index, cell in enumerate(cells):
         here = f"{where}.{table}[{index}]"
         item = build(cls, cell, here)
         item.check(here)
         built.append(item)
+
+    # Refuse a name used twice
     names = [cell.name for cell in built]
     for index, name in enumerate(names):
         if name in names[:index]:

@@ -1,4 +1,4 @@
-# Sp bench figures
+# sp bench figures
 
 import math
 import sys

@@ -36,7 +36,7 @@ def read_bounds(path=INVARIANTS):
         raise FitCheckError(str(error)) from None
 
 
-# Figures
+# Fit figures
 
 def network(frequency, s, impedance=PORT_IMPEDANCE):
     return skrf.Network(frequency=skrf.Frequency.from_f(numpy.asarray(frequency, dtype=float), unit="hz"),

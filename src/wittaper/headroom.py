@@ -97,7 +97,7 @@ class HeadroomReport:
         return "\n".join(lines)
 
 
-# Benches
+# Operating point benches
 
 def device_vector(device, quantity):
     return f"@n.x1.{device}.nsg13_lv_nmos[{quantity}]"
@@ -126,8 +126,8 @@ def deck(gain, corner, bias_cell, gate_voltage=None):
              "Vgate G VSS 0",
              f"Iref VDD IBIAS {bias_cell.reference_current_ua * 1e-6:.6e}"]
 
-    # Hold VGB for the density step
-    # The bias cell stays in that bench too, so that both benches print the same vectors.
+    # Hold VGB for the density step. The bias cell stays in that bench too, so that both benches
+    # print the same vectors.
     if gate_voltage is not None:
         lines.append(f"Vgb VGB VSS {gate_voltage:g}")
 
@@ -155,7 +155,7 @@ def run(gain, folder, limits=LIMITS, ngspice="ngspice"):
     typical = next(corner for corner in corners if corner.name == TYPICAL_CORNER)
     gate_voltage = description.Bias.gate_voltage
 
-    # Size the bias cell for the cell's fingers
+    # Size the bias cell
     sizing = bias.size(gain.device.finger, folder / "bias", gate_voltage=gate_voltage, limits=limits,
                        ngspice=ngspice)
     replica_width = sizing.bias.replica.width
@@ -170,7 +170,7 @@ def run(gain, folder, limits=LIMITS, ngspice="ngspice"):
     print(f"headroom: {gain.name} density at {TYPICAL_CORNER}: Id = {current * 1e3:.3f} mA at "
           f"VGB = {gate_voltage:g} V, {density * 1e6:.2f} uA/um", flush=True)
 
-    # Bias the cell from the replica at every corner
+    # Run every corner
     points = []
     for corner in corners:
         text = spice.run(deck(gain, corner, sizing.bias), folder / corner.name, ngspice)

@@ -53,6 +53,7 @@ def _rect(box):
 
 def text(layout, cell, ports):
     """LEF of a block whose outline starts at the origin. ports maps each port to (direction, use)."""
+    # Check the outline and pins
     box = cell.dbbox()
     if abs(box.left) > 1e-6 or abs(box.bottom) > 1e-6:
         raise AbstractError(f"{cell.name}: the outline starts at ({box.left:g}, {box.bottom:g}), not at the origin")
@@ -60,6 +61,8 @@ def text(layout, cell, ports):
     missing = [name for name in ports if name not in found]
     if missing:
         raise AbstractError(f"{cell.name}: no {PIN_METAL} pin labelled {', '.join(missing)}")
+
+    # Write the macro header
     lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {cell.name}",
              "  CLASS BLOCK ;",
@@ -67,11 +70,15 @@ def text(layout, cell, ports):
              "  ORIGIN 0 0 ;",
              f"  SIZE {box.width():.3f} BY {box.height():.3f} ;",
              "  SYMMETRY X Y ;"]
+
+    # Add the pins
     for name, (direction, use) in ports.items():
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT",
                   f"      LAYER {PIN_METAL} ;"]
         lines += [f"        {_rect(item)}" for item in found[name]]
         lines += ["    END", f"  END {name}"]
+
+    # Add the obstructions
     lines.append("  OBS")
     keep_off = [item for boxes in found.values() for item in boxes]
     for metal, boxes in obstructions(layout, cell, keep_off).items():

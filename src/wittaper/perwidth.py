@@ -122,7 +122,7 @@ def bias_cells(folder, limits=LIMITS, workers=WORKERS, ngspice="ngspice"):
     return found
 
 
-# Sp bench
+# sp bench
 
 def deck(gain, corner, bias, points_per_decade=POINTS_PER_DECADE):
     """S-parameter bench of one cell, biased by the bias cell: port 1 on G, port 2 on D through an ideal

@@ -20,7 +20,7 @@ INVARIANTS = invariants.FILE
 BENCH = ROOT / "benches" / "sp.sp"
 MODELS = ROOT / "models" / "wittaper.lib"
 
-# Sp bench VDD bond wire
+# sp bench VDD bond wire
 BOND_INDUCTANCE = 1e-9
 BOND_RESISTANCE = 0.5
 
@@ -210,7 +210,7 @@ def read_bounds(path=INVARIANTS):
         raise PredictError(str(error)) from None
 
 
-# Sp bench runs
+# sp bench runs
 
 def spiral_instances(text):
     """Netlist with every inductor2 line called as the subcircuit it is in models/wittaper.lib."""

@@ -5,7 +5,7 @@ from pathlib import Path
 from . import description, inductance
 from .description import SEGMENTS, DescriptionError
 
-# The tables that tell the kinds of file apart
+# Tables that tell files apart
 KINDS = {"amplifier": "cell", "gain_cell": "gain_cell", "spiral": "spiral"}
 ANY_TABLES = "[[cell]], [[gain_cell]] or [[spiral]]"
 EXPECTED = {"amplifier": "an amplifier description was expected",

@@ -156,6 +156,7 @@ class Cascode:
                 for name, value, least in getattr(self, role).elements()]
 
     def _solve(self, omega):
+        # Stamp both devices
         omega = numpy.asarray(omega, dtype=float)
         nodes = _Nodes(omega, 7)
         nodes.device(self.common_source, GATE, INNER_SOURCE_GATE, MIDDLE, None, SOURCE_BODY)

@@ -61,7 +61,7 @@ def run(deck, folder, ngspice="ngspice", name="deck"):
     path = folder / f"{name}.cir"
     path.write_text(deck)
 
-    # Run without a time-out; the deck's itl1 bounds the solver by iteration count instead.
+    # Run without a time-out. The deck's itl1 bounds the solver by iteration count instead.
     result = subprocess.run([executable, "-b", path.name], cwd=folder, env=environment,
                             capture_output=True, text=True)
     (folder / f"{name}.out").write_text(result.stdout + result.stderr)

@@ -1,4 +1,4 @@
-# Verilog-A small-signal models of the gain cells
+# Verilog-A gain cell models
 
 import argparse
 import math
@@ -21,7 +21,7 @@ OPENVAF = "openvaf"
 PORTS = ("G", "D", "VGB", "VDD", "VSS")
 PREFIXES = {"common_source": "cs", "common_gate": "cg"}
 
-# Agreement of the compiled model with smallsignal.two_port, over the extraction's band
+# Agreement with smallsignal.two_port over the extraction's band
 MAGNITUDE_BOUND_DB = 0.1
 PHASE_BOUND_DEGREES = 1.0
 POINTS_PER_DECADE = 20
@@ -112,6 +112,7 @@ def device_lines(prefix, gate, drain, source):
 
 def text(model, command):
     """Verilog-A source of one cell's module, named after the cell, with its values as parameter defaults."""
+    # Write the header and ports
     rows = checked(model)
     fingers = round(model.width / model.finger)
     groups = {"": "Gate network", "cs": f"Common-source device, {model.width:g} um in {fingers} fingers",
@@ -127,6 +128,8 @@ def text(model, command):
              f"    electrical {', '.join(PORTS)};",
              "    electrical gate, middle, " + ", ".join(f"{prefix}_{node}" for prefix in PREFIXES.values()
                                                           for node in ("gate", "body", "delayed")) + ";"]
+
+    # Add the parameters by group
     group = None
     for name, value, least in rows:
         prefix, _, element = name.partition("_")
@@ -137,6 +140,7 @@ def text(model, command):
             lines += ["", f"    // {groups[prefix]}"]
         lines.append(f"    parameter real {name} = {value:.12g}{RANGES[least]};  // {UNITS[element]}")
 
+    # Add the analog block
     body = ["// Gate network",
             "I(G, gate) <+ coupling * ddt(V(G, gate));",
             "I(G, VSS) <+ bottom_plate * ddt(V(G, VSS));",
@@ -153,7 +157,7 @@ def text(model, command):
     return "\n".join(lines)
 
 
-# Compilation
+# OpenVAF compilation
 
 def compile_model(source, output, name, openvaf=OPENVAF):
     """Compile one Verilog-A file with OpenVAF into an .osdi file.
@@ -178,7 +182,7 @@ def write(model, command, source, output, openvaf=OPENVAF):
     compile_model(source, output, model.name, openvaf)
 
 
-# Agreement with the small-signal model
+# Small-signal model agreement
 
 def deck(name, osdi, points_per_decade=POINTS_PER_DECADE):
     """S-parameter bench of one compiled cell, port 1 on G and port 2 on D, the other pins on ground."""
@@ -264,6 +268,8 @@ def compare(name, corner, frequency, found, expected):
     if not numpy.all(numpy.isfinite(ratio)) or numpy.any(ratio == 0):
         raise VerilogAError(f"Verilog-A model of {name}: an S-parameter is zero or not finite, so it has no "
                             f"magnitude in dB or phase")
+
+    # Find the worst differences
     magnitude = numpy.abs(20 * numpy.log10(numpy.abs(ratio)))
     phase = numpy.abs(numpy.degrees(numpy.angle(ratio)))
 
@@ -326,7 +332,7 @@ def main(argv=None):
         print(f"veriloga: {error}", file=sys.stderr)
         return 2
 
-    # Print the table of worst differences
+    # Print the worst differences
     print(f"{'cell':<16} {'corner':<10} {'|dS| dB':>9} {'in':>4} {'GHz':>6} {'phase':>9} {'in':>4} {'GHz':>6}  "
           f"verdict ({MAGNITUDE_BOUND_DB:g} dB, {PHASE_BOUND_DEGREES:g} degrees)")
     for item in results:
