@@ -1,4 +1,4 @@
-# noise bench figure from the run folder
+# noise bench figure
 
 import os
 import sys
@@ -13,6 +13,7 @@ CONTRIBUTIONS = "noise_contributions.txt"
 
 
 def main():
+    # Find the run folder
     folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
     if not folder:
         print("noise_post: give the run folder as SIGNOFF_DIR or as the argument", file=sys.stderr)
@@ -28,6 +29,7 @@ def main():
         print(f"noise_post: {error}", file=sys.stderr)
         return 1
 
+    # Print the figure
     print(f"nf_db = {value:.6g}")
     print(f"noise_post: {count} noise entries, all finite; source resistor at {noise.temperature:g} C, "
           f"its noise taken at {rf.STANDARD_TEMPERATURE:g} K")

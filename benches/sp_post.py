@@ -1,4 +1,4 @@
-# sp bench figures from the run folder
+# sp bench figures
 
 import os
 import sys
@@ -14,6 +14,7 @@ SUPPLIES = (("v(supply)", "i(vdd)"), ("v(drainfeed)", "i(vdrain)"), ("v(reffeed)
 
 
 def main():
+    # Find the run folder
     folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
     if not folder:
         print("sp_post: give the run folder as SIGNOFF_DIR or as the argument", file=sys.stderr)
@@ -29,6 +30,7 @@ def main():
         print(f"sp_post: {error}", file=sys.stderr)
         return 1
 
+    # Print figures and notes
     for name, value in result.values.items():
         print(f"{name} = {value:.6g}")
     for note in result.notes:

@@ -1,4 +1,4 @@
-# Tuning bench of the ring oscillator
+# Ring oscillator tuning bench
 
 import sys
 from pathlib import Path

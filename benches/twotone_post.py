@@ -1,4 +1,4 @@
-# twotone bench figure from the run folder
+# twotone bench figure
 
 import os
 import sys
@@ -13,12 +13,13 @@ TONES = "twotone_tones.txt"
 
 
 def main():
+    # Find the run folder
     folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
     if not folder:
         print("twotone_post: give the run folder as SIGNOFF_DIR or as the argument", file=sys.stderr)
         return 2
 
-    # Read the tones and the record, then measure
+    # Measure the intercept
     folder = Path(folder)
     try:
         low, high, amplitude = rf.read_tones(folder / TONES)
@@ -27,6 +28,7 @@ def main():
         print(f"twotone_post: {error}", file=sys.stderr)
         return 1
 
+    # Print the figure
     lower, upper = result.sides_dbm
     print(f"oip3_dbm = {result.output_dbm:.6g}")
     print(f"twotone_post: {rf.available_dbm(amplitude):.2f} dBm a tone in; tones {result.tones_dbm[0]:.3f} and "
