@@ -8,8 +8,13 @@ Distributed amplifier S-parameters, bias tee at RFOUT and bond wires on the supp
 .csparam sp_points = {sp_points}
 .csparam Rbase = 50
 
+* Reference current into IBIAS, and the common inductance between every VSS pin and the bench
+* ground, which 0 ties straight to the ground
+.param iref = 100u
+.param lvss = 0
+
 Xdut RFIN RFOUT VDD IBIAS VSS dist_amp
-Vss VSS 0 0
+Lvss VSS 0 {lvss}
 
 * Ports
 Vport1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
@@ -27,7 +32,7 @@ Rbondvdd vddwire VDD 0.5
 
 * Reference current from the supply through its bond wire
 Vref reffeed 0 {vdd}
-Iref reffeed refwire 100u
+Iref reffeed refwire {iref}
 Lbondref refwire refpad 1n
 Rbondref refpad IBIAS 0.5
 

@@ -556,3 +556,77 @@ def test_twotone_bench_on_a_pad_fails_clearly(tmp_path):
     assert done.returncode == 1
     assert "=" not in done.stdout
     assert "too weak for an intercept" in done.stderr
+
+
+# sp bench parameters
+
+PAD_6DB = ROOT / "tests" / "cases" / "figures" / "pad_dist_amp.spice"
+
+
+def sp_deck(at, parameters=None, bench_text=None):
+    """The sp bench around the 6 dB pad as signoff runs it, each parameter set by a .param line after the
+    title and another at the end, as signoff does for a row's at."""
+    lines = (bench_text or (BENCHES / "sp.sp").read_text()).splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    settings = [f".param {name}={value}" for name, value in (parameters or {}).items()]
+    return "\n".join([f"sp bench at {at.name}", *at.library_lines(), f".temp {at.temp:g}", f".param vdd={at.vdd:g}",
+                      *settings, PAD_6DB.read_text(), *body, *settings, ".end"]) + "\n"
+
+
+def sp_figures(folder, at, parameters=None, bench_text=None):
+    spice.run(sp_deck(at, parameters, bench_text), folder, name="sp")
+    done = post("sp", folder)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    return spice.parse(done.stdout, ["s21_db", "pdc_mw", "mu_min", "s11_max_db"])
+
+
+def test_sp_bench_defaults_are_100_ua_and_vss_tied_to_the_bench_ground(tmp_path):
+    text = (BENCHES / "sp.sp").read_text()
+    lines = text.splitlines()
+    assert lines.count(".param iref = 100u") == 1 and lines.count(".param lvss = 0") == 1
+    assert "Iref reffeed refwire {iref}" in lines
+
+    # VSS meets the bench at one node, through the inductance alone
+    on_vss = [line for line in lines if line and not line.startswith(("*", ".")) and "VSS" in line.split()[1:]]
+    print(f"sp bench: on VSS: {on_vss}")
+    assert on_vss == ["Xdut RFIN RFOUT VDD IBIAS VSS dist_amp", "Lvss VSS 0 {lvss}"]
+
+    # The zero default runs, and gives exactly what a 0 V source from VSS to ground gives
+    tied = text.replace("Lvss VSS 0 {lvss}", "Vss VSS 0 0")
+    default = sp_figures(tmp_path / "default", corner("tt"))
+    source = sp_figures(tmp_path / "tied", corner("tt"), bench_text=tied)
+    print(f"sp bench: 0 nH {default}, 0 V source {source}")
+    assert default == source
+
+
+def test_sp_bench_reference_current_by_hand(tmp_path):
+    # The reference is fed from {vdd}, so 10 uA more adds 1.2 V x 10 uA = 0.012 mW at tt, and the pad
+    # itself does not move
+    nominal = sp_figures(tmp_path / "nominal", corner("tt"))
+    high = sp_figures(tmp_path / "high", corner("tt"), {"iref": "110u"})
+    step = high["pdc_mw"] - nominal["pdc_mw"]
+    print(f"sp bench: {nominal['pdc_mw']:.5f} mW at 100 uA, {high['pdc_mw']:.5f} mW at 110 uA, step {step:.5f} mW, "
+          f"by hand 0.01200 mW")
+    assert step == pytest.approx(0.012, abs=2e-4)
+    assert high["s21_db"] == nominal["s21_db"]
+
+
+def test_sp_bench_ground_inductance_by_hand(tmp_path):
+    # The pad's shunt arm of 200/3 ohm returns through VSS, which reaches AC ground through lvss and, in
+    # parallel, through the VDD load of 599.5 ohm, the bond wire's 0.5 ohm and 1 nH. S21 of the T at
+    # 5 GHz from its ABCD matrix, between 50 ohm ports.
+    inductance = 1e-9
+    omega = 2 * math.pi * 5e9
+    ground = 1 / (1 / (1j * omega * inductance) + 1 / (600 + 1j * omega * 1e-9))
+    series, shunt = 50 / 3, 200 / 3 + ground
+    a, b = 1 + series / shunt, 2 * series + series ** 2 / shunt
+    c, d = 1 / shunt, 1 + series / shunt
+    expected = 20 * math.log10(abs(2 / (a + b / 50 + c * 50 + d)))
+
+    tied = sp_figures(tmp_path / "tied", corner("tt"))
+    found = sp_figures(tmp_path / "inductance", corner("tt"), {"lvss": "1n"})
+    print(f"sp bench: S21 at 5 GHz {tied['s21_db']:.4f} dB tied, {found['s21_db']:.4f} dB with 1 nH, by hand "
+          f"{expected:.4f} dB")
+    assert found["s21_db"] == pytest.approx(expected, abs=0.01)
+    assert found["s21_db"] - tied["s21_db"] > 0.4
