@@ -1,6 +1,7 @@
 # Study tests
 
 import dataclasses
+import json
 from pathlib import Path
 
 import pytest
@@ -96,3 +97,130 @@ def test_a_bench_without_the_vdd_bond_wire_fails(tmp_path, edit):
     with pytest.raises(studies.StudyError, match="no VDD bond wire") as caught:
         studies.ideal_supply_bench(tmp_path / "out", bench)
     print(f"refused: {caught.value}")
+
+
+# Common ground inductance
+
+LEAST = 1.001
+
+
+def table(rows, order=("tt", "slow_hot", "fast_cold")):
+    """Steps {pH: {corner: mu_min}} from rows of (pH, tt, slow_hot, fast_cold), corners in the given order."""
+    names = ("tt", "slow_hot", "fast_cold")
+    return {row[0]: {name: dict(zip(names, row[1:]))[name] for name in order} for row in rows}
+
+
+MONOTONE = [(0, 1.68, 1.70, 1.66), (10, 1.40, 1.50, 1.30), (20, 1.10, 1.30, 1.002), (30, 0.90, 1.20, 0.80),
+            (40, 0.70, 1.10, 0.50)]
+
+
+@pytest.mark.parametrize("order", [("tt", "slow_hot", "fast_cold"), ("fast_cold", "slow_hot", "tt")])
+def test_largest_passing_on_a_monotone_table(order):
+    found = studies.largest_passing(table(MONOTONE, order), LEAST)
+    print(f"ground: {found}")
+    assert found == studies.GroundFigure(20, "fast_cold", 30)
+
+
+@pytest.mark.parametrize("order", [("tt", "slow_hot", "fast_cold"), ("fast_cold", "slow_hot", "tt")])
+def test_a_step_that_holds_again_above_a_failure_does_not_count(order):
+    rows = [(0, 1.6, 1.7, 1.6), (10, 1.2, 1.5, 1.3), (20, 0.95, 1.4, 1.1), (30, 1.05, 1.3, 1.02), (40, 1.2, 1.2, 1.1)]
+    found = studies.largest_passing(table(rows, order), LEAST)
+    print(f"ground: {found}")
+    assert found == studies.GroundFigure(10, "tt", 20)
+
+
+@pytest.mark.parametrize("order", [("tt", "slow_hot", "fast_cold"), ("fast_cold", "slow_hot", "tt")])
+@pytest.mark.parametrize("worse, bound", [((0.99, 0.97), "fast_cold"), ((0.97, 0.99), "tt")])
+def test_the_bound_is_the_least_corner_at_the_first_failure(order, worse, bound):
+    rows = [(0, 1.6, 1.7, 1.6), (10, worse[0], 1.5, worse[1])]
+    assert studies.largest_passing(table(rows, order), LEAST) == studies.GroundFigure(0, bound, 10)
+
+
+@pytest.mark.parametrize("mu, holds", [(1.001, True), (1.0009, False)])
+def test_largest_passing_just_at_and_past_the_limit(mu, holds):
+    found = studies.largest_passing(table([(0, 1.6, 1.7, 1.6), (10, 1.5, 1.5, mu)]), LEAST)
+    assert (found.largest_ph == 10) is holds
+
+
+@pytest.mark.parametrize("order", [("tt", "slow_hot", "fast_cold"), ("fast_cold", "slow_hot", "tt")])
+def test_a_sweep_that_never_fails_is_bounded_by_its_least_corner_at_the_top(order):
+    rows = [(0, 1.6, 1.7, 1.65), (250, 1.5, 1.4, 1.45), (500, 1.3, 1.35, 1.2)]
+    assert studies.largest_passing(table(rows, order), LEAST) == studies.GroundFigure(500, "fast_cold")
+
+
+def test_steps_in_any_order_give_the_same_figure():
+    steps = table(MONOTONE)
+    shuffled = dict(reversed(list(steps.items())))
+    assert studies.largest_passing(shuffled, LEAST) == studies.largest_passing(steps, LEAST)
+
+
+@pytest.mark.parametrize("steps, message", [
+    ({}, "holds no step"),
+    ({10: {"tt": 1.5}}, "starts at 10 pH, not at 0"),
+    ({0: {"tt": 0.9, "fast_cold": 1.2}}, "mu_min is 0.9 at tt with no ground inductance"),
+    ({0: {}}, "holds no corner at 0 pH"),
+])
+def test_a_table_without_a_figure_fails(steps, message):
+    with pytest.raises(studies.StudyError, match=message):
+        studies.largest_passing(steps, LEAST)
+
+
+@pytest.mark.parametrize("step, top, message", [(0, 500, "give a step above 0"), (10, 5, "give a step above 0"),
+                                                (30, 500, "not a whole number of 30 pH steps")])
+def test_a_bad_grid_fails(step, top, message):
+    with pytest.raises(studies.StudyError, match=message):
+        studies.ground_grid(step, top)
+
+
+def test_a_missing_netlist_fails_and_leaves_no_result(tmp_path):
+    out = tmp_path / "ground.json"
+    out.write_text("{}\n")
+    with pytest.raises(studies.StudyError, match="missing.spice: no such file; the ground sweep runs on the "
+                                                 "extracted amplifier") as caught:
+        studies.ground_study(tmp_path / "missing.spice", out, tmp_path / "runs")
+    print(f"ground: {caught.value}")
+    assert not out.exists()
+
+
+def test_a_failed_run_fails_and_leaves_no_result(tmp_path):
+    netlist = tmp_path / "dist_amp.spice"
+    netlist.write_text("* no amplifier here\n")
+    out = tmp_path / "ground.json"
+    with pytest.raises(studies.StudyError, match="ground: tt at 0 pH: .*defines no subcircuit dist_amp") as caught:
+        studies.ground_study(netlist, out, tmp_path / "runs")
+    print(f"ground: {caught.value}")
+    assert not out.exists()
+
+
+def test_the_command_fails_with_a_message_on_a_missing_netlist(tmp_path, capsys):
+    from wittaper import cli
+
+    code = cli.main(["ground", "--netlist", str(tmp_path / "missing.spice"), "--out", str(tmp_path / "g.json")])
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 2 and error.startswith("wittaper ground: ") and "missing.spice: no such file" in error
+
+
+def test_short_sweep_against_a_run_with_the_parameter_set_in_the_deck(tmp_path):
+    # Sweep 0 and 200 pH, halved once to 100 pH, on the extracted amplifier that make pex writes. The
+    # deck beside it sets lvss as signoff does for a row's at, with a .param line after the title and
+    # another at the end, and leaves the bench's own default line in place.
+    extracted = ROOT / "build" / "pex" / "dist_amp.spice"
+    if not extracted.is_file():
+        pytest.fail(f"{extracted}: no such file; run make pex first")
+    out = tmp_path / "ground.json"
+    figure = studies.ground_study(extracted, out, tmp_path / "sweep", step_ph=200, top_ph=200, resolution_ph=100)
+    data = json.loads(out.read_text())
+    assert [step["inductance_ph"] for step in data["steps"]] == [0, 100, 200]
+    assert figure == studies.GroundFigure(100, "fast_cold", 200)
+
+    # Run fast_cold at 200 pH directly
+    lines = studies.spbench.BENCH.read_text().splitlines()
+    bench = tmp_path / "direct.sp"
+    bench.write_text("\n".join([lines[0], ".param lvss=200p", *lines[1:], ".param lvss=200p"]) + "\n")
+    at = next(corner for corner in studies.corners.read_corners() if corner.name == "fast_cold")
+    direct = studies.spbench.run(extracted.read_text(), at, tmp_path / "direct", bench=bench).figures["mu_min"]
+    swept = data["steps"][2]["mu_min"]["fast_cold"]
+    print(f"ground: fast_cold at 200 pH: mu_min {swept:.6f} swept, {direct:.6f} with the parameter in the deck")
+    assert swept == pytest.approx(direct, rel=1e-9, abs=0)
+    assert swept < LEAST

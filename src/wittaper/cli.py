@@ -103,6 +103,13 @@ def datasheet(arguments):
     print(f"datasheet: wrote {arguments.out}", flush=True)
 
 
+def ground(arguments):
+    from . import studies
+
+    studies.ground_study(arguments.netlist, arguments.out, Path(arguments.out).parent / "ground",
+                         step_ph=arguments.step, top_ph=arguments.top, resolution_ph=arguments.resolution)
+
+
 def size(arguments):
     from . import search
 
@@ -175,6 +182,19 @@ def main(argv=None):
                          "under build/size)")
     command.add_argument("--out", help="where to write the design (default: the spec's design)")
     command.set_defaults(run=size)
+
+    command = add("ground", "sweep the common inductance between the extracted amplifier's VSS pins and the bench "
+                  "ground with the sp bench at every corner, and write the largest for which mu holds at every "
+                  "corner, with mu_min at each step and corner, to OUT")
+    command.add_argument("--netlist", default="build/pex/dist_amp.spice", help="the extracted amplifier (default: "
+                         "build/pex/dist_amp.spice, which wittaper pex writes)")
+    command.add_argument("--out", default="build/studies/ground.json", help="where to write the result (default: "
+                         "build/studies/ground.json); the runs go to the folder ground beside it")
+    command.add_argument("--step", type=float, default=10.0, help="step of the grid (pH, default: 10)")
+    command.add_argument("--top", type=float, default=500.0, help="last inductance of the grid (pH, default: 500)")
+    command.add_argument("--resolution", type=float, default=2.5, help="gap (pH) to which the bisection halves the "
+                         "step between the last inductance that holds and the first that fails (default: 2.5)")
+    command.set_defaults(run=ground)
 
     command = add("datasheet", "write the amplifier's datasheet from signoff's report of its extracted netlist")
     command.add_argument("--report", default="build/signoff/dist_amp", help="signoff's run folder of the amplifier "

@@ -1,15 +1,28 @@
 # Studies outside CI
 
 import dataclasses
+import hashlib
+import json
+import math
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import amplifier_netlist, corners, reader, search, spbench
+from . import amplifier_netlist, corners, reader, search, spbench, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 CROSSINGS = ROOT / "benches" / "crossings.toml"
 JOINTS = ROOT / "netlists" / "dist_amp.joints.toml"
+EXTRACTED = ROOT / "build" / "pex" / "dist_amp.spice"
+GROUND_FILE = ROOT / "build" / "studies" / "ground.json"
+GROUND_FOLDER = ROOT / "build" / "studies" / "ground"
+
+# Common ground inductance swept between every VSS pin and the bench ground (pH), and the bisection's
+# last step between the last inductance that holds and the first that fails
+GROUND_STEP_PH = 10.0
+GROUND_TOP_PH = 500.0
+GROUND_RESOLUTION_PH = 2.5
 
 # Netlist line patterns
 BOND_WIRE = re.compile(r"^(Lbondvdd \S+ \S+) 1n$", re.MULTILINE)
@@ -159,6 +172,126 @@ def delay_study(design, folder, joints_report=JOINTS):
             print(f"delay: {corner.name}: {label}: ripple {found['ripple_db']:.2f} dB, group-delay spread "
                   f"{found['gd_spread_ps']:.1f} ps, S21 {found['s21_db']:.2f} dB, mu {found['mu_min']:.3f}", flush=True)
     return rows
+
+
+
+# Common ground inductance
+
+@dataclass(frozen=True)
+class GroundFigure:
+    """The largest swept inductance up to which every step holds mu at every corner."""
+
+    largest_ph: float
+    bound_by: str
+    first_failure_ph: float = None
+
+
+def largest_passing(steps, least):
+    """The figure of a table of steps {inductance (pH): {corner: mu_min}}, in any order.
+
+    Every step up to the figure must hold mu_min >= least at every corner, so a step that holds again
+    above a failing one does not count. The corner that bounds it is the one with the least mu at the
+    first failing step, or at the last step when none fails."""
+    if not steps:
+        raise StudyError("the ground sweep holds no step")
+    ordered = sorted(steps.items())
+    if ordered[0][0] != 0:
+        raise StudyError(f"the ground sweep starts at {ordered[0][0]:g} pH, not at 0")
+
+    # Walk up to the first failing step
+    largest = None
+    for inductance, by_corner in ordered:
+        if not by_corner:
+            raise StudyError(f"the ground sweep holds no corner at {inductance:g} pH")
+        mu, corner = min((value, name) for name, value in by_corner.items())
+        if not mu >= least:
+            if largest is None:
+                raise StudyError(f"mu_min is {mu:.4g} at {corner} with no ground inductance, below {least:g}")
+            return GroundFigure(largest, corner, inductance)
+        largest = inductance
+    return GroundFigure(largest, corner)
+
+
+def ground_grid(step_ph, top_ph):
+    if not (math.isfinite(step_ph) and step_ph > 0 and math.isfinite(top_ph) and top_ph >= step_ph):
+        raise StudyError(f"a ground sweep of {step_ph:g} pH steps to {top_ph:g} pH; give a step above 0 and a top "
+                         f"of one step or more")
+    count = round(top_ph / step_ph)
+    if abs(count * step_ph - top_ph) > 1e-9 * top_ph:
+        raise StudyError(f"{top_ph:g} pH is not a whole number of {step_ph:g} pH steps")
+    return [index * step_ph for index in range(count + 1)]
+
+
+def ground_step(text, inductance_ph, corner_list, folder, name):
+    """mu_min at each corner with the inductance between VSS and the bench ground."""
+    label = f"{inductance_ph:g}".replace(".", "p")
+    bench = search.bench_at({"lvss": inductance_ph * 1e-12}, Path(folder) / f"sp_{label}ph.sp")
+    found = {}
+    for corner in corner_list:
+        try:
+            result = spbench.run(text, corner, Path(folder) / f"{corner.name}_{label}ph", bench=bench, name=name)
+        except (spice.SpiceError, spbench.BenchError) as error:
+            raise StudyError(f"ground: {corner.name} at {inductance_ph:g} pH: {error}") from None
+        found[corner.name] = result.figures["mu_min"]
+    print(f"ground: {inductance_ph:g} pH: " + ", ".join(f"{corner} mu_min {mu:.4f}" for corner, mu in found.items()),
+          flush=True)
+    return found
+
+
+def ground_study(netlist=EXTRACTED, out=GROUND_FILE, folder=GROUND_FOLDER, step_ph=GROUND_STEP_PH,
+                 top_ph=GROUND_TOP_PH, resolution_ph=GROUND_RESOLUTION_PH, corner_list=None, name=spbench.NAME):
+    """Sweep the common ground inductance of the extracted amplifier at every corner and write the figure.
+
+    The grid runs from 0 to top_ph in step_ph, and the gap between the last step that holds and the
+    first that fails is then halved down to resolution_ph. The file is removed first, so a run that
+    fails leaves none."""
+    # Check the inputs
+    out = Path(out)
+    out.unlink(missing_ok=True)
+    grid = ground_grid(step_ph, top_ph)
+    if not (math.isfinite(resolution_ph) and resolution_ph > 0):
+        raise StudyError(f"a bisection to {resolution_ph:g} pH; give a step above 0")
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise StudyError(f"{netlist}: no such file; the ground sweep runs on the extracted amplifier, which "
+                         f"wittaper pex writes")
+    text = netlist.read_text()
+    corner_list = list(corner_list or corners.read_corners())
+    least = next(row.low for row in search.read_rows(corners.LIMITS) if row.name == "stability")
+
+    # Run the grid
+    steps = {}
+    for inductance in grid:
+        steps[inductance] = ground_step(text, inductance, corner_list, folder, name)
+    figure = largest_passing(steps, least)
+
+    # Halve the gap after the last step that holds
+    while figure.first_failure_ph is not None and figure.first_failure_ph - figure.largest_ph > resolution_ph:
+        middle = (figure.largest_ph + figure.first_failure_ph) / 2
+        steps[middle] = ground_step(text, middle, corner_list, folder, name)
+        figure = largest_passing(steps, least)
+
+    # Write the figure
+    data = {"design": name, "netlist": shown(netlist), "netlist_sha256": hashlib.sha256(text.encode()).hexdigest(),
+            "least_mu": least, "step_ph": step_ph, "top_ph": top_ph, "resolution_ph": resolution_ph,
+            "corners": [corner.name for corner in corner_list],
+            "steps": [{"inductance_ph": inductance, "mu_min": steps[inductance]} for inductance in sorted(steps)],
+            "largest_ph": figure.largest_ph, "bound_by": figure.bound_by,
+            "first_failure_ph": figure.first_failure_ph}
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_name(out.name + ".partial")
+    partial.write_text(json.dumps(data, indent=1) + "\n")
+    partial.replace(out)
+    beyond = (f", first failing at {figure.first_failure_ph:g} pH" if figure.first_failure_ph is not None
+              else f", and none of the sweep to {top_ph:g} pH fails")
+    print(f"ground: mu_min holds {least:g} at every corner up to {figure.largest_ph:g} pH, bounded by "
+          f"{figure.bound_by}{beyond}; wrote {out}", flush=True)
+    return figure
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 if __name__ == "__main__":
