@@ -17,6 +17,9 @@ CASES = ROOT / "tests" / "cases" / "datasheet"
 FIXTURE = ROOT / "tests" / "fixtures" / "datasheet"
 DESIGN = FIXTURE / "dist_amp.toml"
 
+# Written by wittaper ground on the extracted dist_amp built at commit bde27e2
+GROUND = ROOT / "tests" / "cases" / "ground" / "ground.json"
+
 # Unit and decimals of each row, as the datasheet prints them
 FORMATS = {"gain": ("dB", 2), "bandwidth": ("GHz", 2), "input_match": ("dB", 2), "output_match": ("dB", 2),
            "dc_power": ("mW", 2), "stability": ("", 3), "gain_ripple": ("dB", 2), "noise_figure": ("dB", 2),
@@ -49,7 +52,7 @@ def table_rows(text):
 
 
 def test_datasheet_holds_every_row_at_every_corner():
-    text = datasheet.text(FIXTURE, DESIGN)
+    text = datasheet.text(FIXTURE, DESIGN, GROUND)
     values = datasheet.read_values(FIXTURE)
     print(text[:600])
     for corner in datasheet.CORNERS:
@@ -62,7 +65,7 @@ def test_datasheet_holds_every_row_at_every_corner():
 
 
 def test_every_row_has_its_unit_and_decimals():
-    text = datasheet.text(FIXTURE, DESIGN)
+    text = datasheet.text(FIXTURE, DESIGN, GROUND)
     values = datasheet.read_values(FIXTURE)
     rows = table_rows(text)
     assert {row for row, *_ in datasheet.ROWS} == set(FORMATS)
@@ -81,7 +84,7 @@ def test_a_row_in_another_unit_fails(tmp_path):
     path = folder / "spec" / "values.csv"
     path.write_text(path.read_text().replace("bandwidth,slow_hot,15.2142,GHz", "bandwidth,slow_hot,15214.2,MHz"))
     with pytest.raises(datasheet.DatasheetError, match=r"values\.csv: unit of bandwidth at slow_hot is 'MHz'") as error:
-        datasheet.text(folder, DESIGN)
+        datasheet.text(folder, DESIGN, GROUND)
     print(error.value)
 
 
@@ -99,7 +102,7 @@ def test_least_mismatch_sample_in_both_orders(values, found):
 def test_a_run_that_is_not_signed_off_says_so_in_the_first_line(tmp_path, verdict):
     folder = copy(tmp_path)
     edit_report(folder, verdict=verdict)
-    first = datasheet.text(folder, DESIGN).splitlines()[0]
+    first = datasheet.text(folder, DESIGN, GROUND).splitlines()[0]
     print(first)
     assert first.startswith(".. warning:: Not signed off.") and f"SIGNOFF {verdict}," in first
 
@@ -109,7 +112,7 @@ def test_a_verdict_that_is_not_signoffs_fails(tmp_path, verdict):
     folder = copy(tmp_path)
     edit_report(folder, verdict=verdict)
     with pytest.raises(datasheet.DatasheetError, match="verdict") as error:
-        datasheet.text(folder, DESIGN)
+        datasheet.text(folder, DESIGN, GROUND)
     print(error.value)
 
 
@@ -124,18 +127,19 @@ def test_a_verdict_that_is_not_signoffs_fails(tmp_path, verdict):
 ])
 def test_a_report_of_another_design_fails(report, design, words):
     with pytest.raises(datasheet.DatasheetError, match=re.escape(words)) as error:
-        datasheet.text(report, design)
+        datasheet.text(report, design, GROUND)
     print(error.value)
 
 
 def test_the_command_refuses_another_design_and_writes_the_signed_off_one(tmp_path, capsys):
     out = tmp_path / "datasheet.rst"
     assert cli.main(["datasheet", "--report", str(FIXTURE), "--design", str(CASES / "other_gain.toml"),
-                     "--out", str(out)]) == 2
+                     "--ground", str(GROUND), "--out", str(out)]) == 2
     assert "amp_cascode_w60" in capsys.readouterr().err and not out.exists()
-    assert cli.main(["datasheet", "--report", str(FIXTURE), "--design", str(DESIGN), "--out", str(out)]) == 0
+    assert cli.main(["datasheet", "--report", str(FIXTURE), "--design", str(DESIGN), "--ground", str(GROUND),
+                     "--out", str(out)]) == 0
     print(capsys.readouterr().out)
-    assert out.read_text() == datasheet.text(FIXTURE, DESIGN)
+    assert out.read_text() == datasheet.text(FIXTURE, DESIGN, GROUND)
 
 
 def cells_dropped(folder, *names):
@@ -155,14 +159,14 @@ def test_a_report_without_one_of_the_cells_fails(tmp_path, dropped, words):
     folder = copy(tmp_path)
     cells_dropped(folder, *dropped)
     with pytest.raises(datasheet.DatasheetError, match=re.escape(words)) as error:
-        datasheet.text(folder, DESIGN)
+        datasheet.text(folder, DESIGN, GROUND)
     print(error.value)
 
 
 def test_a_report_of_three_unit_cells_one_to_three_passes(tmp_path):
     folder = copy(tmp_path)
     cells_dropped(folder, "dist_amp_unit4")
-    assert "dist_amp datasheet" in datasheet.text(folder, DESIGN)
+    assert "dist_amp datasheet" in datasheet.text(folder, DESIGN, GROUND)
 
 
 def test_a_cell_without_its_area_fails(tmp_path):
@@ -171,7 +175,7 @@ def test_a_cell_without_its_area_fails(tmp_path):
     del report["figures"]["amp_cascode_3.area_um2"]
     (folder / "report.json").write_text(json.dumps(report))
     with pytest.raises(datasheet.DatasheetError, match="area figure of amp_cascode_3"):
-        datasheet.text(folder, DESIGN)
+        datasheet.text(folder, DESIGN, GROUND)
 
 
 @pytest.mark.parametrize("checks, words", [({}, "checks.lvs has no items"),
@@ -181,14 +185,14 @@ def test_a_report_without_lvs_items_fails(tmp_path, checks, words):
     folder = copy(tmp_path)
     edit_report(folder, checks=checks)
     with pytest.raises(datasheet.DatasheetError, match=words):
-        datasheet.text(folder, DESIGN)
+        datasheet.text(folder, DESIGN, GROUND)
 
 
 # Missing and garbled input
 
 def test_missing_report_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no such file; run signoff"):
-        datasheet.text(tmp_path, DESIGN)
+        datasheet.text(tmp_path, DESIGN, GROUND)
 
 
 @pytest.mark.parametrize("text, words", [("{", "not a signoff report"), ("[]", "not a signoff report"),
@@ -197,7 +201,7 @@ def test_garbled_report_fails(tmp_path, text, words):
     folder = copy(tmp_path)
     (folder / "report.json").write_text(text)
     with pytest.raises(datasheet.DatasheetError, match=words):
-        datasheet.text(folder, DESIGN)
+        datasheet.text(folder, DESIGN, GROUND)
 
 
 def test_garbled_values_fail(tmp_path):
@@ -205,7 +209,7 @@ def test_garbled_values_fail(tmp_path):
     path = folder / "spec" / "values.csv"
     path.write_text(path.read_text().replace("8.71157", "eight", 1))
     with pytest.raises(datasheet.DatasheetError, match="has no number"):
-        datasheet.text(folder, DESIGN)
+        datasheet.text(folder, DESIGN, GROUND)
 
 
 def test_a_corner_without_its_row_fails(tmp_path):
@@ -214,4 +218,80 @@ def test_a_corner_without_its_row_fails(tmp_path):
     path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("bandwidth,tt,"))
                     + "\n")
     with pytest.raises(datasheet.DatasheetError, match="no bandwidth at tt"):
-        datasheet.text(folder, DESIGN)
+        datasheet.text(folder, DESIGN, GROUND)
+
+
+# Common ground inductance
+
+def ground_copy(tmp_path, edit=None):
+    data = json.loads(GROUND.read_text())
+    if edit:
+        edit(data)
+    path = tmp_path / "ground.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_datasheet_states_the_ground_inductance_and_its_corner():
+    text = datasheet.text(FIXTURE, DESIGN, GROUND)
+    sentence = next(line for line in text.splitlines() if "common inductance" in line)
+    print(sentence)
+    assert "up to 140 pH of common inductance between the VSS pins and the bench ground" in sentence
+    assert "fast_cold bounds it, and mu falls below 1 there at 142.5 pH" in sentence
+    assert "a sweep of 0 to 500 pH in 10 pH steps" in sentence
+
+
+def test_a_sweep_in_which_nothing_fails_states_its_top(tmp_path):
+    def lift(data):
+        for step in data["steps"]:
+            step["mu_min"] = {corner: 2.0 - step["inductance_ph"] / 1000 + offset
+                              for corner, offset in (("tt", 0.01), ("slow_hot", 0.02), ("fast_cold", 0.0))}
+        data.update(largest_ph=500.0, bound_by="fast_cold", first_failure_ph=None)
+
+    sentence = datasheet.ground_sentence(*datasheet.read_ground(ground_copy(tmp_path, lift),
+                                                                datasheet.reader.read_amplifier(DESIGN)))
+    print(sentence)
+    assert "up to 500 pH" in sentence and "the whole of a sweep of 0 to 500 pH" in sentence
+    assert "at fast_cold" in sentence
+
+
+def test_a_missing_ground_sweep_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="ground.json: no such file; run wittaper ground first"):
+        datasheet.text(FIXTURE, DESIGN, tmp_path / "ground.json")
+
+
+def drop_step(data):
+    data["steps"] = [step for step in data["steps"] if step["inductance_ph"] != 250]
+
+
+def drop_corner(data):
+    del data["steps"][3]["mu_min"]["slow_hot"]
+
+
+def word_for_number(data):
+    data["steps"][3]["mu_min"]["tt"] = "1.5"
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda data: data.update(largest_ph=150.0), "states 150 pH bounded by fast_cold, and its steps give 140 pH"),
+    (lambda data: data.update(bound_by="tt"), "states 140 pH bounded by tt, and its steps give 140 pH bounded by "
+                                              "fast_cold"),
+    (lambda data: data.update(design="dist_amp_b"), "design 'dist_amp_b' is not 'dist_amp'"),
+    (lambda data: data.update(top_ph="500"), "top_ph is '500', not a number"),
+    (lambda data: data.update(steps=[]), "no steps"),
+    (drop_step, "no step at 250 pH of the sweep from 0 to 500 pH"),
+    (drop_corner, "steps[3] at 30 pH gives mu_min"),
+    (word_for_number, "steps[3] at 30 pH gives mu_min"),
+])
+def test_a_garbled_ground_sweep_fails(tmp_path, edit, words):
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(words)) as error:
+        datasheet.text(FIXTURE, DESIGN, ground_copy(tmp_path, edit))
+    print(error.value)
+
+
+@pytest.mark.parametrize("text, words", [("{", "not a ground sweep"), ("[]", "not a ground sweep (no table")])
+def test_a_ground_sweep_that_is_not_json_fails(tmp_path, text, words):
+    path = tmp_path / "ground.json"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(words)):
+        datasheet.text(FIXTURE, DESIGN, path)

@@ -99,7 +99,7 @@ def extract(arguments):
 def datasheet(arguments):
     from . import datasheet as sheet
 
-    Path(arguments.out).write_text(sheet.text(arguments.report, arguments.design))
+    Path(arguments.out).write_text(sheet.text(arguments.report, arguments.design, arguments.ground))
     print(f"datasheet: wrote {arguments.out}", flush=True)
 
 
@@ -200,6 +200,8 @@ def main(argv=None):
     command.add_argument("--report", default="build/signoff/dist_amp", help="signoff's run folder of the amplifier "
                          "(default: build/signoff/dist_amp)")
     command.add_argument("--design", default="designs/dist_amp.toml", help="the amplifier's description")
+    command.add_argument("--ground", default="build/studies/ground.json", help="the common ground inductance "
+                         "sweep that wittaper ground writes (default: build/studies/ground.json)")
     command.add_argument("--out", default="doc/datasheet.rst", help="where to write it (default: doc/datasheet.rst)")
     command.set_defaults(run=datasheet)
 

@@ -2,16 +2,18 @@
 
 import csv
 import json
+import math
 import re
 import sys
 from pathlib import Path
 
-from . import bias, reader
+from . import bias, reader, studies
 
 ROOT = Path(__file__).resolve().parents[2]
 REPORT = ROOT / "build" / "signoff" / "dist_amp"
 DESIGN = ROOT / "designs" / "dist_amp.toml"
 OUT = ROOT / "doc" / "datasheet.rst"
+GROUND = studies.GROUND_FILE
 CORNERS = ("tt", "slow_hot", "fast_cold")
 VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL", "ERROR")
 ROWS = (("gain", "S21 at 5 GHz", "dB", 2), ("bandwidth", "-3 dB bandwidth around 5 GHz", "GHz", 2),
@@ -114,17 +116,94 @@ def mismatch(values):
     return min(samples), max(samples), len(samples)
 
 
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def read_ground(path, amplifier):
+    """The common ground inductance figure of wittaper ground's file, checked against its own steps."""
+    # Read the file
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no such file; run wittaper ground first") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path}: not a ground sweep ({error})") from None
+    if not isinstance(data, dict):
+        raise DatasheetError(f"{path}: not a ground sweep (no table at its top)")
+
+    # Check the fields
+    for key in ("least_mu", "step_ph", "top_ph", "resolution_ph", "largest_ph"):
+        if not is_number(data.get(key)):
+            raise DatasheetError(f"{path}: {key} is {data.get(key)!r}, not a number")
+    if data.get("first_failure_ph") is not None and not is_number(data["first_failure_ph"]):
+        raise DatasheetError(f"{path}: first_failure_ph is {data['first_failure_ph']!r}, not a number")
+    if data.get("design") != amplifier.name:
+        raise DatasheetError(f"{path}: design {data.get('design')!r} is not {amplifier.name!r}")
+    if not isinstance(data.get("bound_by"), str):
+        raise DatasheetError(f"{path}: bound_by is {data.get('bound_by')!r}, not a corner")
+
+    # Read every step at every corner
+    if not isinstance(data.get("steps"), list) or not data["steps"]:
+        raise DatasheetError(f"{path}: no steps")
+    steps = {}
+    for index, step in enumerate(data["steps"]):
+        inductance = step.get("inductance_ph") if isinstance(step, dict) else None
+        by_corner = step.get("mu_min") if isinstance(step, dict) else None
+        if not is_number(inductance) or not isinstance(by_corner, dict):
+            raise DatasheetError(f"{path}: steps[{index}] has no inductance_ph and mu_min")
+        if sorted(by_corner) != sorted(CORNERS) or not all(is_number(value) for value in by_corner.values()):
+            raise DatasheetError(f"{path}: steps[{index}] at {inductance:g} pH gives mu_min {by_corner}, and the "
+                                 f"datasheet needs a number at each of {', '.join(CORNERS)}")
+        steps[inductance] = by_corner
+
+    # Require the whole grid
+    try:
+        grid = studies.ground_grid(data["step_ph"], data["top_ph"])
+    except studies.StudyError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    missing = [inductance for inductance in grid if inductance not in steps]
+    if missing:
+        raise DatasheetError(f"{path}: no step at {missing[0]:g} pH of the sweep from 0 to {data['top_ph']:g} pH")
+
+    # Hold the figure to the steps
+    try:
+        figure = studies.largest_passing(steps, data["least_mu"])
+    except studies.StudyError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    stated = studies.GroundFigure(data["largest_ph"], data["bound_by"], data.get("first_failure_ph"))
+    if stated != figure:
+        raise DatasheetError(f"{path}: states {stated.largest_ph:g} pH bounded by {stated.bound_by}, and its steps "
+                             f"give {figure.largest_ph:g} pH bounded by {figure.bound_by}")
+    return figure, data
+
+
+def ground_sentence(figure, data):
+    sweep = (f"a sweep of 0 to {data['top_ph']:g} pH in {data['step_ph']:g} pH steps with the sp testbench on the "
+             f"extracted netlist")
+    if figure.first_failure_ph is None:
+        return (f"mu stays above 1 at every corner with up to {figure.largest_ph:g} pH of common inductance between "
+                f"the VSS pins and the bench ground, the whole of {sweep}. Its least value there is at "
+                f"{figure.bound_by}.")
+    return (f"mu stays above 1 at every corner with up to {figure.largest_ph:g} pH of common inductance between the "
+            f"VSS pins and the bench ground, such as a package or a shared pad adds. {figure.bound_by} bounds it, "
+            f"and mu falls below 1 there at {figure.first_failure_ph:g} pH. The figure is from {sweep}, refined "
+            f"to {data['resolution_ph']:g} pH at the bound.")
+
+
 def shown(path):
     path = Path(path)
     return str(path.relative_to(ROOT)) if path.is_absolute() and path.is_relative_to(ROOT) else str(path)
 
 
-def text(folder=REPORT, design=DESIGN):
-    # Read report, design and values
+def text(folder=REPORT, design=DESIGN, ground=GROUND):
+    # Read report, design, values and ground sweep
     report = read_report(folder)
     path = Path(folder) / "report.json"
     amplifier = reader.read_amplifier(design)
     check_design(report, amplifier, path, shown(design))
+    ground_figure, ground_data = read_ground(ground, amplifier)
     values_path = Path(folder) / "spec" / "values.csv"
     values = read_values(folder)
     area = report["figures"][f"{amplifier.name}.area_um2"]
@@ -177,7 +256,7 @@ def text(folder=REPORT, design=DESIGN):
 
     # Close with mismatch and area
     lines += ["", f"Over {count} mismatch samples at tt, S21 at 5 GHz runs from {low:.2f} dB to {high:.2f} dB. "
-              f"The block measures {area / 1e6:.3f} mm2.", "",
+              f"The block measures {area / 1e6:.3f} mm2.", "", ground_sentence(ground_figure, ground_data), "",
               ".. image:: dist_amp_layout.png", "   :width: 100%", ""]
     return "\n".join(lines)
 
