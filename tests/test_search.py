@@ -1,5 +1,6 @@
 # Search tests
 
+import dataclasses
 import math
 import os
 import sqlite3
@@ -10,10 +11,14 @@ from pathlib import Path
 import numpy
 import pytest
 
-from wittaper import corners, figures, predict, reader, search, spbench, spice
+from wittaper import bias, corners, figures, perwidth, predict, reader, search, spbench, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "search"
+REFERENCE_CASES = Path(__file__).parent / "cases" / "reference"
+
+# The short study that runs to a design, on a seed that accepts one with the reference runs scored
+SHORT = REFERENCE_CASES / "short.toml"
 SPEC = ROOT / "designs" / "spec.toml"
 LIMITS = ROOT / "signoff" / "dist_amp.limits.toml"
 
@@ -24,6 +29,10 @@ def rows():
 
 def fast_cold():
     return next(item for item in corners.read_corners() if item.name == "fast_cold")
+
+
+def corner(name):
+    return next(item for item in corners.read_corners() if item.name == name)
 
 
 def python(*arguments, **options):
@@ -209,6 +218,81 @@ def test_power_by_hand():
     print(f"search: power {found:.3f} mW against 29.964 mW")
     assert found == pytest.approx(29.964, rel=1e-6, abs=0)
 
+    # With 110 uA into IBIAS every current is 1.1 times as large: 32.960 mW
+    high = search.power(amplifier, fast_cold(), Flat(), 1.1)
+    print(f"search: power at 110 uA {high:.3f} mW against 32.960 mW")
+    assert high == pytest.approx(32.9604, rel=1e-6, abs=0)
+
+
+def test_cells_follow_the_reference_within_the_power_scaling(tmp_path):
+    # One operating point of the bias cell driving the design's first gain cell at fast_cold, at 100 uA
+    # and at 110 uA. The model scales every current by 1.1, which must stay within 2% of ngspice and on
+    # the high side, so that the power row is not passed by the scaling.
+    amplifier = reader.read_amplifier(ROOT / "designs" / "dist_amp.toml")
+    gain = amplifier.gain_cells()[0]
+    currents = {}
+    for current in (100.0, 110.0):
+        feed = dataclasses.replace(amplifier.bias, reference_current_ua=current)
+        text = spice.run(bias.deck(gain, feed, fast_cold()), tmp_path / f"{current:g}ua")
+        currents[current] = spice.parse(text, bias.vectors(feed))[bias.device_vector(bias.CELL_SOURCE, "ids")]
+    ratio = currents[110.0] / currents[100.0]
+    error = 1.1 / ratio - 1
+    print(f"search: {gain.name} at fast_cold draws {currents[100.0] * 1e3:.4f} mA at 100 uA and "
+          f"{currents[110.0] * 1e3:.4f} mA at 110 uA, {ratio:.4f} times; the scaling by 1.1 is {error * 100:+.2f}% high")
+    assert 0 <= error < 0.02
+
+
+@pytest.mark.parametrize("found", [
+    [(29.0, "tt"), (29.5, "fast_cold"), (30.2, "fast_cold at 110 uA")],
+    [(30.2, "fast_cold at 110 uA"), (29.5, "fast_cold"), (29.0, "tt")],
+])
+def test_worst_power_includes_the_reference_run_in_either_order(found):
+    row = search.Row("dc_power", "sp.pdc_mw", high=30.0)
+    margin, value, where = search.worst(row, found)
+    assert (value, where) == (30.2, "fast_cold at 110 uA") and margin == pytest.approx(-0.2)
+
+
+@pytest.mark.parametrize("found", [
+    [(6.6, "slow_hot"), (6.2, "slow_hot at 90 uA"), (9.9, "fast_cold")],
+    [(9.9, "fast_cold"), (6.2, "slow_hot at 90 uA"), (6.6, "slow_hot")],
+])
+def test_worst_gain_includes_the_reference_run_in_either_order(found):
+    row = search.Row("gain", "sp.s21_db", low=6.0)
+    assert search.worst(row, found)[1:] == (6.2, "slow_hot at 90 uA")
+
+
+def test_model_scores_both_reference_rows(tmp_path):
+    settings = search.read_settings(SPEC)
+    context = search.context_for(settings, tmp_path)
+    amplifier = reader.read_amplifier(ROOT / "designs" / "dist_amp.toml")
+    result = search.evaluate(amplifier, settings, context)
+    print(f"search: worst by the model: {result.figures}")
+    assert result.figures["dc_power"][1] == "fast_cold at 110 uA"
+    assert result.figures["gain"][1] == "slow_hot at 90 uA"
+    nominal = search.power(amplifier, fast_cold(), context["densities"])
+    assert result.figures["dc_power"][0] == pytest.approx(1.1 * nominal, rel=1e-9)
+
+
+def test_model_gain_at_90_ua_against_ngspice(tmp_path):
+    # The per-width parameters extracted with 90 uA into every bias cell against the sp bench at 90 uA,
+    # on the schematic with the floorplan's joints and stubs. Only the step from 100 uA is compared,
+    # because the model's own offset from ngspice is the gain margin's business.
+    amplifier = reader.read_amplifier(ROOT / "designs" / "dist_amp.toml")
+    at = corner("slow_hot")
+    wiring = search.drawn_wiring(amplifier, {})
+    densities = search.Densities([at.name])
+    nominal = search.model_figures(amplifier, predict.corner_values(at.name), at, densities, wiring)["gain"]
+    low = search.model_figures(amplifier, search.reference_values(perwidth.find_corner(at.name), 90.0), at,
+                               densities, wiring, 0.9)["gain"]
+    text = search.screen_netlist(amplifier, 0.0, 0.0, wiring)
+    before = spbench.run(text, at, tmp_path / "nominal").figures["s21_db"]
+    bench = search.bench_at({"iref": 90e-6}, tmp_path / "sp_90ua.sp")
+    after = spbench.run(text, at, tmp_path / "low", bench=bench).figures["s21_db"]
+    print(f"search: S21 at slow_hot from 100 to 90 uA: model {nominal:.3f} to {low:.3f} dB ({low - nominal:+.3f}), "
+          f"ngspice {before:.3f} to {after:.3f} dB ({after - before:+.3f})")
+    assert after < before and low < nominal
+    assert (low - nominal) == pytest.approx(after - before, abs=0.05)
+
 
 # The model's grid
 
@@ -267,20 +351,87 @@ def test_widest_three_cells_stay_stable_with_the_bypass_straight_on_the_common_g
     assert found["mu_min"] > 1
 
 
+# The screen's reference runs
+
+def test_bench_at_sets_only_the_named_parameters(tmp_path):
+    path = search.bench_at({"iref": 110e-6, "lvss": 0.2e-9}, tmp_path / "sp.sp")
+    before = spbench.BENCH.read_text().splitlines()
+    after = path.read_text().splitlines()
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    print(f"search: {changed}")
+    assert len(before) == len(after)
+    assert changed == [(".param iref = 100u", ".param iref = 0.00011"), (".param lvss = 0", ".param lvss = 2e-10")]
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"ibias": 110e-6}, "ibias is no parameter"),
+    ({"iref": -1e-6}, "give a number of 0 or more"),
+    ({"lvss": math.nan}, "give a number of 0 or more"),
+])
+def test_bench_at_refuses_a_bad_parameter(tmp_path, values, message):
+    with pytest.raises(search.SearchError, match=message):
+        search.bench_at(values, tmp_path / "sp.sp")
+
+
+def test_bench_without_the_parameter_line_fails(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text(spbench.BENCH.read_text().replace(".param iref = 100u\n", ""))
+    with pytest.raises(search.SearchError, match="expected one '.param iref = ...' line, found 0"):
+        search.bench_at({"iref": 110e-6}, tmp_path / "sp.sp", bench)
+
+
+def test_limits_without_a_reference_corner_fail(tmp_path):
+    limits = edited(tmp_path, LIMITS, 'name = "slow_hot"', 'name = "slow_warm"', "limits.toml")
+    spec = edited(tmp_path, CASES / "short.toml", 'limits = "signoff/dist_amp.limits.toml"', f'limits = "{limits}"')
+    with pytest.raises(search.SearchError) as caught:
+        search.read_settings(spec)
+    print(f"search: {caught.value}")
+    assert "has no corner slow_hot, where gain is screened with 90 uA into IBIAS" in str(caught.value)
+
+
+def screened_stand_in(name, tmp_path):
+    text = (REFERENCE_CASES / f"{name}_dist_amp.spice").read_text()
+    nominal = spbench.run(text, fast_cold(), tmp_path / "nominal").figures
+    references = search.screen_references(text, "dist_amp", corners.read_corners(), tmp_path / "reference")
+    shown = ", ".join(f"{run.row} {found[search.FIGURES[run.row]]:.3f} at {run.label}"
+                      for run, found in references.items())
+    print(f"search: {name} stand-in: {nominal['pdc_mw']:.3f} mW and S21 {nominal['s21_db']:.3f} dB at fast_cold; "
+          f"{shown}")
+    return nominal, references
+
+
+def test_screen_refuses_power_past_its_limit_at_110_ua(tmp_path):
+    nominal, references = screened_stand_in("power", tmp_path)
+    assert nominal["pdc_mw"] < 30 and search.refusals(nominal, rows()) == []
+    assert search.reference_refusals(references, rows()) == ["dc_power 31.94 outside its limit at fast_cold at 110 uA"]
+
+
+def test_screen_refuses_gain_past_its_limit_at_90_ua(tmp_path):
+    nominal, references = screened_stand_in("gain", tmp_path)
+    assert nominal["s21_db"] > 6 and search.refusals(nominal, rows()) == []
+    missed = search.reference_refusals(references, rows())
+    assert len(missed) == 1 and missed[0].startswith("gain 5.") and missed[0].endswith("at slow_hot at 90 uA")
+
+
+def test_screen_reference_run_that_ngspice_cannot_simulate_names_its_run(tmp_path):
+    with pytest.raises(spbench.BenchError, match="at fast_cold at 110 uA: .*defines no subcircuit dist_amp"):
+        search.screen_references("* no amplifier\n", "dist_amp", corners.read_corners(), tmp_path)
+
+
 # Short studies
 
 @pytest.fixture(scope="module")
 def straight(tmp_path_factory):
     """A short study run straight through: its exit code, design and run folder."""
     folder = tmp_path_factory.mktemp("straight")
-    code = search.run(CASES / "short.toml", out=folder / "design.toml", folder=folder / "size")
+    code = search.run(SHORT, out=folder / "design.toml", folder=folder / "size")
     return code, folder / "design.toml", folder / "size"
 
 
 def test_same_seed_gives_the_same_design(tmp_path, straight):
     code, first, _ = straight
     second = tmp_path / "design.toml"
-    codes = [code, search.run(CASES / "short.toml", out=second, folder=tmp_path / "size")]
+    codes = [code, search.run(SHORT, out=second, folder=tmp_path / "size")]
     print(f"search: exit codes {codes}")
     assert codes == [0, 0]
     assert first.read_bytes() == second.read_bytes()
@@ -292,7 +443,7 @@ def test_two_workers_share_one_study(tmp_path):
     import optuna
 
     storage = f"sqlite:///{tmp_path / 'shared.db'}"
-    code = search.run(CASES / "short.toml", workers=2, out=tmp_path / "design.toml", storage=storage,
+    code = search.run(SHORT, workers=2, out=tmp_path / "design.toml", storage=storage,
                       folder=tmp_path / "size")
     trials = optuna.load_study(study_name="dist_amp", storage=storage).trials
     print(f"search: two workers, exit {code}, {len(trials)} trials")
@@ -301,7 +452,7 @@ def test_two_workers_share_one_study(tmp_path):
 
 
 def test_another_amplifier_name_is_screened_by_its_own_name(tmp_path, capsys):
-    code = search.run(CASES / "renamed.toml", out=tmp_path / "design.toml", folder=tmp_path / "size")
+    code = search.run(REFERENCE_CASES / "renamed.toml", out=tmp_path / "design.toml", folder=tmp_path / "size")
     text = capsys.readouterr().out
     print(text)
     assert "failed in ngspice" not in text and "mu_min" in text
@@ -399,7 +550,7 @@ search.run(sys.argv[1], out=sys.argv[2], folder=sys.argv[3])
 
 
 def test_study_cut_off_by_sigterm_resumes_to_the_same_design(tmp_path, capsys, straight):
-    spec = CASES / "short.toml"
+    spec = SHORT
     code, design, folder = straight
     resumed = tmp_path / "resumed"
 

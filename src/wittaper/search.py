@@ -5,15 +5,18 @@ import dataclasses
 import hashlib
 import math
 import os
+import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
 from . import corners as corner_file
-from . import amplifier_netlist, description, figures, inductance, perwidth, predict, reader, spbench, spice, tomlfile
+from . import (amplifier_netlist, cache, description, figures, inductance, perwidth, predict, reader, spbench, spice,
+               tomlfile)
 from .description import (Amplifier, Capacitor, DescriptionError, Device, Resistor, Segment, Spiral,
                           Termination, UnitCell)
 
@@ -34,6 +37,10 @@ FIGURES = {"gain": "s21_db", "bandwidth": "bw_ghz", "input_match": "s11_max_db",
 UNITS = {"gain": "dB", "bandwidth": "GHz", "input_match": "dB", "output_match": "dB", "dc_power": "mW",
          "stability": None}
 DEFICIT_WEIGHT = 100.0
+
+# Bench parameters, each set on its own default line of the sp bench
+BENCH_PARAMETERS = ("iref", "lvss")
+NOMINAL_REFERENCE_UA = 100.0
 
 # Settings file keys
 KEYS = {
@@ -74,6 +81,28 @@ class Row:
 
 
 @dataclass(frozen=True)
+class ReferenceRun:
+    """One row held with the reference current into IBIAS off nominal, at the corner where it is tightest."""
+
+    row: str
+    corner: str
+    current_ua: float
+
+    @property
+    def label(self):
+        return f"{self.corner} at {self.current_ua:g} uA"
+
+    @property
+    def scale(self):
+        return self.current_ua / NOMINAL_REFERENCE_UA
+
+
+# An untrimmed reference varies by about 10%, so the power is held 10% high at fast_cold and the gain
+# 10% low at slow_hot
+REFERENCE_RUNS = (ReferenceRun("dc_power", "fast_cold", 110.0), ReferenceRun("gain", "slow_hot", 90.0))
+
+
+@dataclass(frozen=True)
 class Settings:
     seed: int
     trials: int
@@ -99,6 +128,7 @@ class Settings:
     template: Path
     out: Path
     spec: Path = None
+    references: tuple = REFERENCE_RUNS
 
 
 def is_number(value):
@@ -241,6 +271,10 @@ def read_settings(path):
     if corner not in names:
         raise SearchError(f"{path}: screen.corner: {corner!r} is not a corner of {limits} "
                           f"(there are {', '.join(names)})")
+    for run in REFERENCE_RUNS:
+        if run.corner not in names:
+            raise SearchError(f"{path}: limits: {limits} has no corner {run.corner}, where {run.row} is screened "
+                              f"with {run.current_ua:g} uA into IBIAS (there are {', '.join(names)})")
 
     # Build the settings
     where = f"{path}: space"
@@ -266,7 +300,7 @@ def read_settings(path):
 # Settings that shape the trials' values and scores. The trial count, the screen and the design's
 # path are left out, so that a study can be resumed with more trials or screened afresh.
 SHAPING = ("seed", "cells", "fingers", "finger_widths", "taper", "ring_widths", "ring_diameters", "segment_taper",
-           "termination_widths", "coupling_sides", "margins", "scales", "cost", "rows")
+           "termination_widths", "coupling_sides", "margins", "scales", "cost", "rows", "references")
 
 
 def fingerprint(settings):
@@ -374,12 +408,56 @@ class Densities:
         return float(numpy.interp(finger, [point[0] for point in points], [point[1] for point in points]))
 
 
-def power(amplifier, corner, densities):
-    """DC power (mW) of the cells, the bias cell and the reference at the corner's supply."""
+def power(amplifier, corner, densities, scale=1.0):
+    """DC power (mW) of the cells, the bias cell and the reference at the corner's supply.
+
+    scale is the reference current over its nominal. Every cell's current follows IBIAS through the
+    replica mirror, so each term is scaled with it."""
     cells = sum(densities.density(corner.name, cell.gain.device.finger) * cell.gain.device.width
                 for cell in amplifier.cells)
     bias_cell = (amplifier.bias.mirror_ratio + 3) * amplifier.bias.reference_current_ua * 1e-6
-    return (cells + bias_cell + amplifier.bias.reference_current_ua * 1e-6) * corner.vdd * 1e3
+    return scale * (cells + bias_cell + amplifier.bias.reference_current_ua * 1e-6) * corner.vdd * 1e3
+
+
+_reference_values = {}
+
+
+def reference_values(corner, current_ua, folder=cache.FOLDER, workers=perwidth.WORKERS):
+    """A corner's per-width model and passives with every bias cell fed current_ua, extracted once and cached.
+
+    The extraction is the extractor's own with the reference current changed in each bias cell, so the
+    per-width parameters describe the bias point that the cells take at that current."""
+    key = (corner, float(current_ua), str(folder))
+    if key in _reference_values:
+        return _reference_values[key]
+
+    # Feed every bias cell the current
+    base = perwidth.template()
+    biases = {finger: dataclasses.replace(item, reference_current_ua=float(current_ua))
+              for finger, item in perwidth.bias_cells(folder, workers=workers).items()}
+    wanted = perwidth.key(corner, base, perwidth.POINTS_PER_DECADE, biases)
+    label = f"{corner.name}_{current_ua:g}ua"
+    file = cache.path("cell", label, wanted, folder)
+
+    # Load or run the cells
+    data = cache.load(file, wanted)
+    if data is not None:
+        measurements = tuple(perwidth.Measurement.from_dict(item) for item in data["measurements"])
+    else:
+        runs = Path(folder) / "runs" / label
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            futures = [pool.submit(perwidth.measure, perwidth.cell(base, item), item, corner, biases[item.finger],
+                                   runs / item.name) for item in perwidth.geometries()]
+            measurements = tuple(future.result() for future in futures)
+        cache.store(file, wanted, {"measurements": [item.as_dict() for item in measurements]})
+        print(f"size: {corner.name} at {current_ua:g} uA: {len(measurements)} cells cached in {file}", flush=True)
+
+    # Fit the per-width model
+    passives = perwidth.passives(corner, folder)
+    extraction = perwidth.Extraction(corner=corner, kit=wanted["kit"], passives=passives, base=base,
+                                     measurements=measurements)
+    _reference_values[key] = predict.CornerValues(corner, extraction.per_width(), passives)
+    return _reference_values[key]
 
 
 @dataclass(frozen=True)
@@ -421,7 +499,7 @@ def drawn_wiring(amplifier, cache):
     return Wiring(amplifier_netlist.Joints(tuple(planned.lengths())), stubs, (right - left) * (top - bottom) * 1e-6)
 
 
-def model_figures(amplifier, values, corner, densities, wiring=None):
+def model_figures(amplifier, values, corner, densities, wiring=None, scale=1.0):
     joints, stubs = (wiring.joints, wiring.stubs) if wiring else (None, None)
     result = predict.response(FREQUENCY, amplifier, values, joints=joints, stubs=stubs)
 
@@ -433,7 +511,12 @@ def model_figures(amplifier, values, corner, densities, wiring=None):
     # Measure the model rows
     return {"gain": figures.s21_db(sweep), "bandwidth": figures.bandwidth(sweep).width / 1e9,
             "input_match": figures.largest_db(sweep, 1, 1), "output_match": figures.largest_db(sweep, 2, 2),
-            "dc_power": power(amplifier, corner, densities)}
+            "dc_power": power(amplifier, corner, densities, scale)}
+
+
+def worst(row, found):
+    """(margin, value, where) of the value furthest outside or least inside a row's limit, of (value, where) pairs."""
+    return min((row.margin(value), value, where) for value, where in found)
 
 
 def evaluate(amplifier, settings, context):
@@ -444,21 +527,33 @@ def evaluate(amplifier, settings, context):
                                              wiring)
                   for corner in context["corners"]}
 
+    # Model the reference runs
+    by_name = {corner.name: corner for corner in context["corners"]}
+    extra = {}
+    for run in settings.references:
+        corner = by_name[run.corner]
+        if run.row == "dc_power":
+            value = power(amplifier, corner, context["densities"], run.scale)
+        else:
+            value = model_figures(amplifier, context["references"][run], corner, context["densities"], wiring,
+                                  run.scale)[run.row]
+        extra.setdefault(run.row, []).append((value, run.label))
+
     # Take each row's worst corner
-    margins, worst = {}, {}
+    margins, at_worst = {}, {}
     for row in settings.rows:
         if row.name not in MODEL_ROWS:
             continue
-        found = [(row.margin(per_corner[name][row.name]), name) for name in per_corner]
-        margin, name = min(found)
+        found = [(per_corner[name][row.name], name) for name in per_corner] + extra.get(row.name, [])
+        margin, value, name = worst(row, found)
         margins[row.name] = margin
-        worst[row.name] = (per_corner[name][row.name], name)
+        at_worst[row.name] = (value, name)
 
     # Score deficit and cost
     deficit = sum(max(0.0, settings.margins[name] - margin) / settings.scales[name] for name, margin in margins.items())
     fast = max(per_corner[name]["dc_power"] for name in per_corner)
     cost = settings.cost.get("power", 0.0) * fast / 30.0 + settings.cost.get("area", 0.0) * wiring.area_mm2 / 0.8
-    return Evaluation(worst, margins, deficit, cost)
+    return Evaluation(at_worst, margins, deficit, cost)
 
 
 # Screen by ngspice
@@ -491,7 +586,13 @@ def with_wiring(text, bypass_loop, rail, stubs=None):
 
 
 def screen(amplifier, corner, folder, bypass_loop=0.0, rail=0.0, wiring=None, ngspice="ngspice"):
-    """Every sp figure of a design at one corner by ngspice, with its joints and the wiring inductance.
+    """Every sp figure of a design at one corner by ngspice, with its joints and the wiring inductance."""
+    return spbench.run(screen_netlist(amplifier, bypass_loop, rail, wiring), corner, folder, ngspice=ngspice,
+                       name=amplifier.name).figures
+
+
+def screen_netlist(amplifier, bypass_loop=0.0, rail=0.0, wiring=None):
+    """The screen's copy of a design's netlist, with its joints and the wiring inductance.
 
     With wiring, the joints are the floorplan's, and every unit cell instance gets a copy of its
     subcircuit, named UNIT_cK for cell K, that carries that cell's own stubs."""
@@ -499,8 +600,7 @@ def screen(amplifier, corner, folder, bypass_loop=0.0, rail=0.0, wiring=None, ng
 
     text = amplifier_netlist.netlist_text(amplifier, "wittaper.search", wiring.joints if wiring else None)
     if wiring is None:
-        return spbench.run(with_wiring(text, bypass_loop, rail), corner, folder, ngspice=ngspice,
-                           name=amplifier.name).figures
+        return with_wiring(text, bypass_loop, rail)
 
     def block(name, ports, lines, stubs=None):
         body = with_wiring("\n".join(lines), bypass_loop, rail, stubs).rstrip("\n")
@@ -526,9 +626,43 @@ def screen(amplifier, corner, folder, bypass_loop=0.0, rail=0.0, wiring=None, ng
         else:
             calls.append(line)
 
-    # Close the top and run
+    # Close the top
     blocks.append(f".subckt {top.name} {' '.join(top.ports)}\n" + "\n".join(calls) + f"\n.ends {top.name}")
-    return spbench.run("\n".join(blocks) + "\n", corner, folder, ngspice=ngspice, name=amplifier.name).figures
+    return "\n".join(blocks) + "\n"
+
+
+def bench_at(values, path, bench=spbench.BENCH):
+    """A copy of the sp bench at path with some of its parameters set (SI units, by name)."""
+    text = Path(bench).read_text()
+    for name, value in values.items():
+        if name not in BENCH_PARAMETERS:
+            raise SearchError(f"{bench}: {name} is no parameter of the sp bench (there are "
+                              f"{', '.join(BENCH_PARAMETERS)})")
+        if not is_number(value) or value < 0:
+            raise SearchError(f"{bench}: {name} = {value!r}; give a number of 0 or more")
+        pattern = re.compile(rf"^\.param {name} = \S+$", re.MULTILINE)
+        text, count = pattern.subn(f".param {name} = {value:.6g}", text)
+        if count != 1:
+            raise SearchError(f"{bench}: expected one '.param {name} = ...' line, found {count}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def screen_references(text, name, corners, folder, runs=REFERENCE_RUNS, ngspice="ngspice"):
+    """Every sp figure of a screen netlist by ngspice in each reference run, by run."""
+    by_name = {corner.name: corner for corner in corners}
+    found = {}
+    for run in runs:
+        where = Path(folder) / f"{run.corner}_{run.current_ua:g}ua"
+        bench = bench_at({"iref": run.current_ua * 1e-6}, Path(folder) / f"sp_{run.current_ua:g}ua.sp")
+        try:
+            found[run] = spbench.run(text, by_name[run.corner], where, bench=bench, ngspice=ngspice,
+                                     name=name).figures
+        except (spice.SpiceError, spbench.BenchError) as error:
+            raise type(error)(f"at {run.label}: {error}") from None
+    return found
 
 
 def refusals(found, rows):
@@ -538,6 +672,18 @@ def refusals(found, rows):
         value = found.get(FIGURES[row.name])
         if value is None or not row.margin(value) >= 0:
             missed.append(f"{row.name} {value if value is None else f'{value:.4g}'} outside its limit")
+    return missed
+
+
+def reference_refusals(found, rows):
+    """Why a screened design is refused: each reference run whose row its ngspice figure misses."""
+    by_name = {row.name: row for row in rows}
+    missed = []
+    for run, figures_found in found.items():
+        value = figures_found.get(FIGURES[run.row])
+        if value is None or not by_name[run.row].margin(value) >= 0:
+            shown = value if value is None else f"{value:.4g}"
+            missed.append(f"{run.row} {shown} outside its limit at {run.label}")
     return missed
 
 
@@ -648,9 +794,13 @@ def bias_sizer(folder):
 def context_for(settings, folder):
     corners = corner_file.read_corners(settings.limits)
     template = reader.read_amplifier(settings.template)
+
+    # Extract the S-parameter rows' reference runs; the power needs only the nominal densities
+    references = {run: reference_values(perwidth.find_corner(run.corner), run.current_ua)
+                  for run in settings.references if run.row != "dc_power"}
     return {"corners": corners, "template": template, "bias_for": bias_sizer(folder), "drawn": {},
             "values": {corner.name: predict.corner_values(corner.name) for corner in corners},
-            "densities": Densities([corner.name for corner in corners])}
+            "densities": Densities([corner.name for corner in corners]), "references": references}
 
 
 def check_outputs(settings, out, folder):
@@ -766,19 +916,27 @@ def run_locked(settings, storage, workers, target, study_name, folder):
     accepted, screened = None, {}
     for position, trial in enumerate(ranked[:settings.accept], 1):
         amplifier = design(trial.params, context["template"], context["bias_for"])
+        folder_of_trial = folder / f"screen_{trial.number}"
+        text = screen_netlist(amplifier, settings.bypass_loop, settings.rail, drawn_wiring(amplifier, context["drawn"]))
         try:
-            found = screen(amplifier, screen_corner, folder / f"screen_{trial.number}", settings.bypass_loop,
-                           settings.rail, drawn_wiring(amplifier, context["drawn"]))
+            try:
+                found = spbench.run(text, screen_corner, folder_of_trial, name=amplifier.name).figures
+            except (spice.SpiceError, spbench.BenchError) as error:
+                raise type(error)(f"at {screen_corner.name}: {error}") from None
+            references = screen_references(text, amplifier.name, context["corners"], folder_of_trial / "reference",
+                                           settings.references)
         except (spice.SpiceError, spbench.BenchError) as error:
-            screened[trial.number] = [f"failed in ngspice at {screen_corner.name}: {error}"]
+            screened[trial.number] = [f"failed in ngspice {error}"]
             print(f"size: screen {position}, trial {trial.number}: failed in ngspice, so refused: {error}", flush=True)
             continue
-        missed = refusals(found, settings.rows)
+        missed = refusals(found, settings.rows) + reference_refusals(references, settings.rows)
         if trial.user_attrs["deficit"] > 0:
             missed.append(f"the model leaves a shortfall of {trial.user_attrs['deficit']:.3f} against the margins")
         screened[trial.number] = missed
+        shifted = "".join(f", {run.row} {figures_found[FIGURES[run.row]]:.4g} at {run.label}"
+                          for run, figures_found in references.items())
         print(f"size: screen {position}, trial {trial.number}: mu_min {found['mu_min']:.3f}, "
-              f"S21 {found['s21_db']:.2f} dB, {found['pdc_mw']:.2f} mW at {screen_corner.name}: "
+              f"S21 {found['s21_db']:.2f} dB, {found['pdc_mw']:.2f} mW at {screen_corner.name}{shifted}: "
               f"{'refused, ' + '; '.join(missed) if missed else 'accepted'}", flush=True)
         if not missed and accepted is None:
             accepted = (trial, amplifier, found)
