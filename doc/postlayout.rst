@@ -133,3 +133,84 @@ The stretch rows of gain ripple (1 dB) and group-delay spread (10 ps) are not me
      - 2.33 / 26.0
 
 Neither change alone narrows the spread much, because each leaves the other's delay peak at the bottom of the band. Together they bring it to 16 to 26 ps, which still misses 10 ps. S21 and mu move by less than 0.05 dB and 0.05. The ripple does not move with either, because it comes from the lines: S21 falls across the band without line shaping. Both rows therefore need shaped lines as well as a lower high-pass corner and a quieter supply, and they stay in signoff/pending with the extracted figures.
+
+Reference current and common ground
+-----------------------------------
+
+Two inputs of the sp testbench are set by parameters, so that a row can run at another value with signoff's ``at``. ``iref`` is the reference current into IBIAS (100u by default) and ``lvss`` is the inductance between the block's VSS pin and the bench ground (0 by default, which ties VSS to the bench ground). The extracted netlist has one VSS port, so every VSS pin of the block reaches the bench ground through ``lvss``.
+
+An untrimmed reference varies by about 10%, and a package or a shared pad puts inductance in series with the ground. The project therefore adds four rows that only tighten the specification's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Condition
+     - Limit
+     - Figure
+     - Status
+   * - stability_ground
+     - 0.2 nH between VSS and the bench ground, every corner
+     - mu 1.001 or more
+     - tt 0.769, slow_hot 1.269, fast_cold 0.515
+     - missed at tt and fast_cold
+   * - gain_mismatch_slow_hot
+     - 30 mismatch samples at slow_hot
+     - 6 dB or more
+     - 6.41 to 6.77 dB
+     - met
+   * - dc_power_high_reference
+     - 110 uA into IBIAS, fast_cold
+     - 30 mW or less
+     - 30.25 mW
+     - missed
+   * - gain_low_reference
+     - 90 uA into IBIAS, slow_hot
+     - 6 dB or more
+     - 6.22 dB
+     - met
+
+The figures are from ``signoff run signoff/dist_amp.toml --only spec`` with all four rows written into a copy of signoff/dist_amp.toml, on the build of ``make views pex`` at commit bde27e2, whose nominal figures are those of the first table above. Only gain_mismatch_slow_hot and gain_low_reference are in signoff/dist_amp.toml, because a row that the layout misses would fail CI. ``signoff run signoff/dist_amp.toml`` with both ended in SIGNOFF PASS on the same build. The other two rows will be added with the redesigned layout, whose ground mesh and ground pins beside RFIN and RFOUT are drawn for them. The two rows add 31 sp runs to signoff's spec step, about 37 s of processor time. On this 8-core machine the step took 31 s and 35 s with them, against 26 s and 29 s without.
+
+The power row misses by 0.25 mW. At fast_cold the cells' current rises 8.8% for 10% more reference (the bias cell's operating point, Search, section "Reference current"), and the whole block goes from 27.80 mW to 30.25 mW. The gain row holds by 0.22 dB at 90 uA, against 0.58 dB at 100 uA.
+
+Common ground inductance
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``wittaper ground`` runs the sp testbench on build/pex/dist_amp.spice at every corner with ``lvss`` from 0 to 500 pH in 10 pH steps, then halves the step between the last inductance that holds and the first that fails down to 2.5 pH. It writes mu_min at each step and corner, and the largest inductance up to which every step holds mu at every corner, to build/studies/ground.json, which ``wittaper datasheet`` reads. A step that holds again above a failing one does not raise the figure. The command fails with exit code 2 on a missing netlist or a failed run, and leaves no file.
+
+On the build above it ran 53 steps in 55 s. mu holds 1.001 at every corner up to 140 pH, and fast_cold bounds it:
+
+.. list-table:: mu_min with inductance between VSS and the bench ground
+   :header-rows: 1
+
+   * - Inductance (pH)
+     - tt
+     - slow_hot
+     - fast_cold
+   * - 0
+     - 1.677
+     - 1.704
+     - 1.661
+   * - 100
+     - 1.413
+     - 1.422
+     - 1.407
+   * - 140
+     - 1.280
+     - 1.353
+     - 1.014
+   * - 142.5
+     - 1.252
+     - 1.349
+     - 0.985
+   * - 200
+     - 0.769
+     - 1.269
+     - 0.515
+   * - 500
+     - 0.045
+     - 0.520
+     - -0.134
+
+tt falls below 1.001 at 170 pH and slow_hot at 270 pH. With 140 pH or more in the ground, the least mu sits near 19.6 GHz at every corner rather than at 40 GHz. ``signoff sim signoff/dist_amp.toml sp --corner fast_cold --samples 0 --at lvss=140p,142.5p,200p`` on the same build gave mu_min 1.0137, 0.98453 and 0.51499, which equal the sweep's figures to the digits that signoff prints.
