@@ -75,7 +75,7 @@ Each binding row of the limits file must name the figure and unit in which the s
      - sp.mu_min
      - none (the row has no unit key)
 
-The settings, the limits file, the template, the screen corner and the folder of the design are all checked before the first trial runs, so a fault in any of them costs you no study.
+The settings, the limits file, the template, the screen corner and the folder of the design are all checked before the first trial runs, so a fault in any of them costs you no study. The limits file must also have the corners fast_cold and slow_hot, where the reference current's rows are scored (section "Reference current").
 
 .. list-table:: Variables
    :header-rows: 1
@@ -106,10 +106,30 @@ The model is evaluated on the sp testbench's own octave grid, 32 points an octav
 
 The score is 100 times the shortfall against the asked margins, each in units of its scale, plus the cost. The cost is the power weight times the worst-corner power over 30 mW, plus the area weight times the floorplan's area over 0.8 mm2.
 
+Reference current
+-----------------
+
+The reference current into IBIAS is an input, and an untrimmed reference varies by about 10%. The search therefore holds two more figures to the power and gain rows: the power at fast_cold with 110 uA and S21 at slow_hot with 90 uA. Each is scored as one more corner of its row, with the row's own limit, margin and scale, so the row's margin is the worse of the nominal corners and the reference run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Model
+     - Screen
+   * - power at fast_cold, 110 uA
+     - the power at fast_cold with every current scaled by 1.1, because the bias cell is a replica mirror and each cell's current follows IBIAS
+     - the sp testbench at fast_cold with ``iref`` set to 110u
+   * - S21 at slow_hot, 90 uA
+     - the model with per-width parameters extracted at slow_hot with 90 uA fed to every bias cell, extracted once and cached in build/extract beside the others
+     - the sp testbench at slow_hot with ``iref`` set to 90u
+
+Both were compared with ngspice once, and tests/test_search.py repeats each comparison. The bias cell driving the first gain cell of designs/dist_amp.toml at fast_cold gives the cell 2.2720 mA at 100 uA and 2.4725 mA at 110 uA, 1.088 times, so the scaling by 1.1 reads the cells' current 1.08% high. On the whole schematic with the floorplan's joints and stubs, the model gives 27.88 mW and 30.67 mW at fast_cold, and ngspice 27.80 mW and 30.25 mW, so the model's power at 110 uA is 1.4% high, on the safe side of the row. From 100 uA to 90 uA at slow_hot the model's S21 falls from 7.182 dB to 6.822 dB (0.360 dB), and ngspice's from 8.008 dB to 7.651 dB (0.357 dB) on the same netlist. The model reads about 0.8 dB below ngspice on this netlist at both currents, so the comparison judges the step.
+
 Screen
 ------
 
-The model is unilateral and cannot see instability, so the six best trials are simulated with the sp testbench at fast_cold. The netlist is a testbench copy of the schematic with the floorplan's joints, each cell's stubs, 0.15 nH in each common-gate bypass loop and 0.05 nH of VDD rail to each cell. The testbench instantiates the amplifier by the template's own name, so a template that is not named dist_amp is screened the same way. A trial is accepted only when every binding row holds in that run, mu included, and when the model left no shortfall.
+The model is unilateral and cannot see instability, so the six best trials are simulated with the sp testbench at fast_cold. The netlist is a testbench copy of the schematic with the floorplan's joints, each cell's stubs, 0.15 nH in each common-gate bypass loop and 0.05 nH of VDD rail to each cell. The testbench instantiates the amplifier by the template's own name, so a template that is not named dist_amp is screened the same way. Each of the six is also simulated at fast_cold with 110 uA into IBIAS and at slow_hot with 90 uA (section "Reference current"). A trial is accepted only when every binding row holds in the first run, mu included, the power row holds at 110 uA, the gain row holds at 90 uA, and the model left no shortfall. Each run that misses is named in the refusal, for example ``dc_power 30.25 outside its limit at fast_cold at 110 uA``.
 
 When no trial is accepted, the run prints the best trial's margin for each row, writes that trial to build/size/best_refused.toml and ends with exit code 1. The file is an ordinary description whose header gives the seed, the trial, each row's worst-corner margin against the asked margin with its shortfall, and the screen's reasons for refusing it. You can generate and simulate it like any design, but it is not a design to sign off. A later run that accepts a design removes it.
 
@@ -118,7 +138,7 @@ Stopping and resuming
 
 One run at a time can use a run folder. A run holds build/size/study.lock while it works, and a second ``wittaper size`` on the same folder is refused with exit code 2 and the process number of the run that holds it.
 
-The study is never deleted. A run that finds build/size/study.db carries on from the trials that it holds. Trials that an interrupted run left unfinished are marked failed and are not counted, and the run adds trials until the study holds ``trials`` finished ones. It then screens and writes the design as usual. To extend a study, raise ``trials`` and run again. A study that was run with another seed, other margins, scales, cost or variables, or another limits file or template, is refused, and you must delete build/size/study.db to start afresh.
+The study is never deleted. A run that finds build/size/study.db carries on from the trials that it holds. Trials that an interrupted run left unfinished are marked failed and are not counted, and the run adds trials until the study holds ``trials`` finished ones. It then screens and writes the design as usual. To extend a study, raise ``trials`` and run again. A study that was run with another seed, other margins, scales, cost or variables, or another limits file or template, is refused, and you must delete build/size/study.db to start afresh. A study from before the reference runs were scored is refused in the same way, because its scores were taken without them.
 
 A resumed run gives the same design as one that ran straight through. The sampler is seeded again before every trial, from the seed and the number of trials already finished, so a trial's values depend only on the trials before it and not on when the process started. Only the trial numbers in the design's header can differ, by the trials that were cut off. ``wittaper size designs/spec.toml --out build/check.toml`` was stopped by SIGTERM after 209 trials and started again, and it wrote the same bytes as a run of the same settings straight through (both accepted trial 769).
 
@@ -151,17 +171,17 @@ designs/dist_amp.toml was written by an earlier form of the search, which read t
 
 Its figures on the schematic and after extraction are given in Post-layout figures. On the schematic at fast_cold with the wiring, that search's screen gave mu 2.04, S21 11.36 dB and 27.80 mW on its grid of 20 points a decade. The same screen on the octave grid gives mu 2.02.
 
-Note that the present search accepts another design from the same settings, because both the model's grid and the seeding have changed. ``wittaper size designs/spec.toml --out build/check.toml`` accepted trial 769 with a score of 2.911: N = 7, common-source widths of six cells at 40 um and the last at 30 um in 10 um fingers, 27 um coupling MIMs, gate rings 15 um wide and 106.5 um across, drain rings 15 um wide from 106 um down to 94.6 um across, and rppd terminations 4.15 and 4.0 um wide. Its screen at fast_cold gave mu 1.629, S21 11.31 dB and 27.25 mW, and its floorplan estimate is 1.07 mm2. designs/dist_amp.toml is kept as it is, because it is the signed-off design.
+Note that the present search accepts another design from the same settings, because the model's grid, the seeding and the reference runs have changed. ``wittaper size designs/spec.toml --out build/check.toml`` ran 800 trials in 138 s and accepted trial 781 with a score of 5.275: N = 8, common-source widths of 40 um in the first cell and 30 um in the others in 10 um fingers, 33.5 um coupling MIMs, gate rings 16 um wide and 157 um across, drain rings 19 um wide from 158 um up to 179.4 um across, and rppd terminations 3.0 and 3.35 um wide. The model's worst figures were S21 7.11 dB at slow_hot with 90 uA and 27.98 mW at fast_cold with 110 uA. Its screen gave mu 1.043, S21 11.49 dB and 25.40 mW at fast_cold, 27.65 mW at fast_cold with 110 uA and S21 7.82 dB at slow_hot with 90 uA. Its floorplan estimate is 2.36 mm2, against 1.07 mm2 for trial 769, which the same settings accepted before the reference runs were scored (N = 7, 27.25 mW at fast_cold in its screen). designs/dist_amp.toml is kept as it is, because it is the signed-off design. Its extracted netlist draws 30.25 mW at fast_cold with 110 uA, which misses the power row (Post-layout figures).
 
 Speed
 -----
 
-``PYTHONPATH=src .venv/bin/python -m wittaper.search --benchmark designs/spec.toml`` times the model at one corner, one ngspice sp run of the spec's design and a study of 40 trials, all in one run. ``--trials N`` sets the study's length and ``--folder DIR`` its run folder. Three runs of this search gave 9.4 to 9.7 trials a second, 9.0 to 9.5 ms for the model at one corner on 289 points and 0.28 to 0.30 s for one sp run. Six runs of the earlier search, on 76 points, gave 7.0 to 7.6 trials a second and 6.2 to 8.1 ms for the model, and three runs of the earlier search with only the grid changed gave 5.8 to 7.3 trials a second and 9.2 to 11.5 ms. The finer grid therefore costs about 3 ms a corner. Every run was made on the same 8-core machine while other jobs shared it. A trial costs more than the model because most of it is spent planning the floorplan, and the trials of each 40-trial study differ, which moves the rate by as much as the grid does.
+``PYTHONPATH=src .venv/bin/python -m wittaper.search --benchmark designs/spec.toml`` times the model at one corner, one ngspice sp run of the spec's design and a study of 40 trials, all in one run. ``--trials N`` sets the study's length and ``--folder DIR`` its run folder. Three runs of this search gave 9.4 to 9.7 trials a second, 9.0 to 9.5 ms for the model at one corner on 289 points and 0.28 to 0.30 s for one sp run. Six runs of the earlier search, on 76 points, gave 7.0 to 7.6 trials a second and 6.2 to 8.1 ms for the model, and three runs of the earlier search with only the grid changed gave 5.8 to 7.3 trials a second and 9.2 to 11.5 ms. The finer grid therefore costs about 3 ms a corner. Every run was made on the same 8-core machine while other jobs shared it. A trial costs more than the model because most of it is spent planning the floorplan, and the trials of each 40-trial study differ, which moves the rate by as much as the grid does. The reference runs add one model corner to each trial (S21 at slow_hot with 90 uA) and two sp runs to each screened trial. Three runs of the search with them gave 4.6 to 5.9 trials a second, and two runs of the search without them, in the same hour on the same loaded machine, 5.6 and 6.4.
 
 Tests
 -----
 
-tests/test_search.py holds the search's tests. Its short studies use tests/cases/search/short.toml, the settings of designs/spec.toml with 20 trials and small margins.
+tests/test_search.py holds the search's tests. Its short studies use tests/cases/search/short.toml, the settings of designs/spec.toml with 20 trials and small margins. The studies that must accept a design use tests/cases/reference/short.toml and renamed.toml, the same settings with seed 20261227, because 20 trials of seed 20261222 accept no design once the power is held at 110 uA.
 
 .. list-table::
    :header-rows: 1
@@ -188,6 +208,10 @@ tests/test_search.py holds the search's tests. Its short studies use tests/cases
      - an S21 limit of 20 dB ends with exit code 1, its margins printed and the best trial written with its shortfall, and a trial that ngspice cannot simulate is refused
    * - workers
      - two workers share one study of 20 trials
+   * - reference runs
+     - the testbench copy sets ``iref`` and ``lvss`` on their own lines and refuses an unknown parameter, a negative or NaN value and a testbench without the line, a limits file without slow_hot is refused, a stand-in that meets the power row at 100 uA and misses it at 110 uA is refused (tests/cases/reference/power_dist_amp.spice), and so is one that meets S21 at 100 uA and misses it at 90 uA, and a reference run that ngspice cannot simulate is named in the error
+   * - model at the reference currents
+     - the power at 110 uA by hand, the worst of each row with the reference run in both orders, the model's worst power and gain on designs/dist_amp.toml are the reference runs, the scaling by 1.1 against the bias cell's operating point (within 2% and high), and S21 from 100 to 90 uA against ngspice within 0.05 dB
    * - module command line
      - ``python -m wittaper.search --benchmark`` exits with 0 on designs/spec.toml, and with 2 and a message on a missing file
 

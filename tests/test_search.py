@@ -276,7 +276,7 @@ def test_model_scores_both_reference_rows(tmp_path):
 def test_model_gain_at_90_ua_against_ngspice(tmp_path):
     # The per-width parameters extracted with 90 uA into every bias cell against the sp bench at 90 uA,
     # on the schematic with the floorplan's joints and stubs. Only the step from 100 uA is compared,
-    # because the model's own offset from ngspice is the gain margin's business.
+    # because the model's offset from ngspice on this netlist, about 0.8 dB, is the same at both currents.
     amplifier = reader.read_amplifier(ROOT / "designs" / "dist_amp.toml")
     at = corner("slow_hot")
     wiring = search.drawn_wiring(amplifier, {})
