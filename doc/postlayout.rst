@@ -213,4 +213,4 @@ On the build above it ran 53 steps in 55 s. mu holds 1.001 at every corner up to
      - 0.520
      - -0.134
 
-tt falls below 1.001 at 170 pH and slow_hot at 270 pH. With 140 pH or more in the ground, the least mu sits near 19.6 GHz at every corner rather than at 40 GHz. ``signoff sim signoff/dist_amp.toml sp --corner fast_cold --samples 0 --at lvss=140p,142.5p,200p`` on the same build gave mu_min 1.0137, 0.98453 and 0.51499, which equal the sweep's figures to the digits that signoff prints.
+tt falls below 1.001 at 170 pH and slow_hot at 270 pH. Without inductance the least mu of every corner is at 40 GHz. At 200 pH it is at 19.6 to 20 GHz at every corner, and at 140 pH already so at tt and fast_cold. ``signoff sim signoff/dist_amp.toml sp --corner fast_cold --samples 0 --at lvss=140p,142.5p,200p`` on the same build gave mu_min 1.0137, 0.98453 and 0.51499, which equal the sweep's figures to the digits that signoff prints.
