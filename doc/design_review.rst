@@ -150,7 +150,7 @@ Found sound by the same review: the bias cell's DC point and loop stability (pha
 Review of the changes after the first signed-off amplifier
 ----------------------------------------------------------
 
-The first amplifier was signed off on an sp grid of 20 points a decade. One reviewer who had no part in the changes that followed read the requirements and the changed plan, and worked the cases with copies of the signed-off decks and the extracted netlist. The plan's review record gives the whole review, and its finding on the sp grid is copied below with what covers it here.
+The first amplifier was signed off on an sp grid of 20 points a decade. One reviewer who had no part in the changes that followed read the requirements and the changed plan, and worked the cases with copies of the signed-off decks and the extracted netlist. The plan's review record gives the whole review, and its findings on inductors in the extracted netlist and on the sp grid are copied below with what covers them here.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,37 @@ The first amplifier was signed off on an sp grid of 20 points a decade. One revi
      - Severity
      - Fix
      - Covered by
+   * - signoff's pex check refuses any inductor in a netlist named as extracted. A 50 pH wire inductor added to the passing netlist of a test spiral, as an element, inside a subcircuit or from spice.include, fails with "is no kit device, resistor or capacitor" or "is not defined", so the wiring's inductance cannot go into the signed-off netlist. Summing partial selfs also doubles a loop: two 60 um return bars 10 um apart have 40.6 pH self each and 19.7 pH mutual, 81 pH summed against 42 pH as a loop.
+     - high
+     - The signed-off netlist carries Magic's R and C and one inductor2 a spiral, with the wiring in series with a spiral folded into its lj. The stubs, bypass loops, VSS and VDD networks and the drain termination's return go into the project's own post-layout bench as loops with their mutual terms, which reports every binding row beside signoff's and holds them in CI. The layout keeps that wiring short until the two netlists agree within 0.2 dB in S21, 1 dB in S11 and S22 and 0.05 in mu, and a pending row whose reason starts with 'tool:' states any larger gap.
+     - Not built yet: the redesigned layout and the post-layout bench, which another part builds. Until then the wiring study adds the stubs, bypass loops, rail and termination return as ideal inductors without mutual terms to a copy of the extracted netlist outside signoff, mu 1.58 at worst (Post-layout figures, section "What the extracted netlist leaves out").
    * - Doubling the grid hides mu's band-edge error, and no log grid from 0.1 GHz holds 5 and 40 GHz. On the fast_cold extracted deck mu_min reads 1.6856 at 100, 200 and 400 points a decade and 1.6703 at 800, because mu falls toward 40 GHz and is read at 39.81 GHz.
      - low
      - An octave grid through 5 GHz and 40 GHz with 31 points an octave or more, and band-edge figures taken at the edge itself. The sp bench runs 32 points an octave from 5 GHz / 2^6 to 40 GHz, the coarsest grid on which every figure converged, and its post script refuses a coarser grid. At a band edge that is no grid point, each figure is interpolated in log frequency.
      - tests/test_spbench.py: test_doubling_the_points_moves_no_figure (32 against 64 points an octave on the extracted amplifier at every corner, largest move 0.24 ps of group-delay spread at fast_cold) and test_figures_against_a_dense_second_simulation (a deck of its own at 1000 points a decade). tests/test_figures.py: test_mu_min_reads_40_ghz_itself_on_a_decade_grid (the same mu at 100, 200, 400 and 800 points a decade), test_mu_min_reads_0_1_ghz_itself, test_largest_match_reads_both_band_edges, test_ripple_in_both_orders, test_group_delay_reads_both_band_edges and test_grid_too_coarse_or_too_short_fails. mu_min at fast_cold is now 1.6606, read at 40 GHz itself (Post-layout figures).
+
+Review of the ground, supply and current density section
+--------------------------------------------------------
+
+A second reviewer read the plan's section on ground, supply and current density alone, with the layout, the kit's table of current densities and signoff runs on a test spiral. Its findings on the reference current, the ground pins and the common ground inductance are copied below with what covers them here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The reference current at IBIAS is an input that varies by about 10% untrimmed, and the specification's rows hold only 100 uA. signoff's own fast_cold operating point on the extracted netlist gives 27.80 mW at 100 uA and 30.25 mW at 110 uA, and at slow_hot 90 uA leaves S21 at 6.22 dB. The search scored the nominal current only.
+     - high
+     - Two rows that only tighten the specification's, the power at fast_cold with 110 uA and S21 at slow_hot with 90 uA, set through the sp testbench's ``iref``. The search scores both in its model and its screen.
+     - gain_low_reference in signoff/dist_amp.toml, 6.22 dB at slow_hot, met. The power row misses at 30.25 mW and is not added until the redesigned layout meets it (Post-layout figures, section "Reference current and common ground"). tests/test_benches.py holds ``iref`` to a hand calculation of the power on a pad. tests/test_search.py refuses stand-ins that miss either row only at the shifted current, holds the model's scaling by 1.1 to the bias cell's operating point (1.08% high) and its S21 step at 90 uA to ngspice's (0.360 against 0.357 dB).
+   * - No ground-signal-ground pin fits beside RFOUT on the first floorplan. RFOUT is at y = 620.92 um and the last lower drain ring's IND marking runs to y = 611.42 um, so a ground pin at a 100 um or 150 um pitch falls inside that marking, 11 um from the ring. At RFIN a 150 um pitch puts the ground pin 16.7 um from the VDD pin.
+     - medium
+     - A band of about 180 um each side of each RF pin is kept free of spirals and DC pins, and the generator checks every ground pin against every IND marking.
+     - Not built yet: the redesigned layout, with its ground pins beside RFIN and RFOUT, the generator's pin check and its test, which another part builds.
+   * - One point at 0.1 nH of common ground inductance proves little about stability. 0.2 nH took the first amplifier's mu below 1, a bond wire is 0.5 to 1 nH, and in a ladder mu went 2.58, 1.92, 1.11 and 0.41 at 0, 25, 50 and 100 pH.
+     - medium
+     - The datasheet gives the largest inductance between VSS and the bench ground for which mu stays above 1 at every corner, from a sweep of 0 to 500 pH, and the project adds a stability row at 0.2 nH, set through the sp testbench's ``lvss``.
+     - ``wittaper ground`` and tests/test_studies.py (the largest passing inductance on monotone and non-monotone tables in both corner orders, a missing netlist and a failed run, and a short sweep against a run with ``lvss`` set in the deck), and the datasheet's reader in tests/test_datasheet.py (a missing or garbled file fails). On this layout mu holds to 140 pH, bounded by fast_cold. The row at 0.2 nH misses (mu 0.515 at fast_cold, 0.769 at tt) and is not added until the redesigned layout meets it (Post-layout figures).
