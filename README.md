@@ -25,7 +25,8 @@ Every command writes under build/, and `wittaper COMMAND --help` explains its ar
 | extracted netlists | `wittaper pex FILE ...` | build/pex/CELL.spice |
 | headroom | `wittaper headroom designs/gain_cells.toml` | build/headroom/CELL/ |
 | sign-off | `signoff run signoff/dist_amp.toml` | build/signoff/dist_amp/report.json and spec/table.md |
-| datasheet | `wittaper datasheet` | doc/datasheet.rst |
+| common ground inductance | `wittaper ground` | build/studies/ground.json, the largest inductance between VSS and the bench ground for which mu stays above 1 at every corner |
+| datasheet | `wittaper datasheet` (after `wittaper ground`) | doc/datasheet.rst |
 
 `wittaper generate` reads and checks every file it is given before it writes anything, and writes each view under a temporary name that it renames only when every view of the run is written. A run that fails leaves the earlier views as they were. For each description it writes a manifest under build/manifests/ that holds the description's digest and every file written. When you generate a description again, the views of cells that it no longer has are removed, and a view that another description's manifest holds is never written over. `wittaper pex` checks the description and its views against the manifest before it runs Magic, and tells you to run generate when they differ. A build folder made before manifests existed must be deleted once, because its files are in no manifest.
 
