@@ -11,8 +11,29 @@ from . import kit
 SPIRAL_METALS = [kit.layer(name) for name in kit.SPIRAL_METALS]
 IND = kit.layer("IND")
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([afpnu]?)F?\s*(\$.*)?$", re.IGNORECASE)
+RESISTOR = re.compile(r"^R\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)(meg|[munpk]?)\s*(\$.*)?$", re.IGNORECASE)
 SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "": 1e15}
+OHMS = {"": 1.0, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 INDUCTOR = re.compile(r"^(L\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+inductor2\s+(.*)$", re.IGNORECASE)
+NODE_SUFFIX = re.compile(r"\.[tn]\d+$")
+
+# Lead markers (um): lead metal kept inside the marking, MIM, Vmim, Metal5 plate, TopVia2 and its pad
+LEAD_RIM = 3.0
+MARKER = "pexlead"
+MARKER_MODELS = ("cap_cmim", "cap_rfcmim")
+MARKER_MIM = 1.2
+MARKER_CUT = 0.42
+MARKER_PLATE = 2.4
+MARKER_VIA = 0.9
+MARKER_PAD = 2.0
+
+# Leave out a coupling of the reduced wiring whose conductance g times the resistance R between its
+# nodes is below this. It moves no resistance between any two nodes by more than g R / (1 - g R).
+NEGLIGIBLE = 1e-6
+
+# Keep the substrate and wells out of the resistance network, because Magic models them as a sheet of
+# 3 kohm per square. Device bulks then sit on their net's own node.
+RESISTANCE_SKIPPED = ("pwell", "nwell")
 
 
 class ExtractionError(RuntimeError):
@@ -26,39 +47,70 @@ def magicrc():
     return path
 
 
-def magic(gds, cell, folder):
-    """Extract one cell of a GDS file with Magic (capacitance only) and return the SPICE text."""
+def _run_magic(gds, cell, folder, commands, outputs):
+    """Run Magic on one cell of a GDS file with extraction commands, and return the text of each output."""
     executable = shutil.which("magic")
     if executable is None:
         raise ExtractionError("magic is not on PATH; extraction needs it")
 
-    # Write the extraction script
+    # Write the script
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / "extract.tcl"
-    output = folder / f"{cell}.spice"
-    output.unlink(missing_ok=True)
+    for output in outputs:
+        output.unlink(missing_ok=True)
     script.write_text("\n".join([
         "gds readonly true",
         f"gds read {Path(gds).resolve()}",
         f"load {cell}",
         "select top cell",
         f"extract path {folder.resolve()}",
-        "extract all",
-        "ext2spice lvs",
-        "ext2spice cthresh 0",
-        f"ext2spice -p {folder.resolve()} -o {output.resolve()}",
+        *commands,
         "quit -noprompt",
     ]) + "\n")
 
     # Run Magic and keep its log
     result = subprocess.run([executable, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script.resolve())],
                             cwd=folder, capture_output=True, text=True)
-    (folder / "magic.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not output.is_file():
+    log = result.stdout + result.stderr
+    (folder / "magic.out").write_text(log)
+    if result.returncode != 0 or not all(output.is_file() for output in outputs):
         raise ExtractionError(f"Magic did not extract {cell} from {gds} (exit {result.returncode}); "
                               f"see {folder / 'magic.out'}")
-    return output.read_text()
+    failed = re.findall(r"Error in extracting node (\S+)", log)
+    if failed:
+        raise ExtractionError(f"Magic could not extract the resistance of {', '.join(failed)} in {cell}; "
+                              f"see {folder / 'magic.out'}")
+    return [output.read_text() for output in outputs]
+
+
+def magic(gds, cell, folder):
+    """Extract one cell of a GDS file with Magic (capacitance only) and return the SPICE text."""
+    folder = Path(folder).resolve()
+    output = folder / f"{cell}.spice"
+    commands = ["extract all", "ext2spice lvs", "ext2spice cthresh 0", f"ext2spice -p {folder} -o {output}"]
+    return _run_magic(gds, cell, folder, commands, [output])[0]
+
+
+def magic_wiring(gds, cell, folder):
+    """Extract one cell with Magic's resistance extraction of every net.
+
+    Returns the SPICE text with the wiring's resistors and the capacitance-only text of the same
+    extraction."""
+    folder = Path(folder).resolve()
+    wiring = folder / f"{cell}_wiring.spice"
+    capacitance = folder / f"{cell}.spice"
+    commands = ["extract all",
+                *[f"extresist skip {layer}" for layer in RESISTANCE_SKIPPED],
+                "extresist simplify off",
+                "extresist all",
+                "ext2spice lvs",
+                "ext2spice cthresh 0",
+                "ext2spice extresist on",
+                f"ext2spice -p {folder} -o {wiring}",
+                "ext2spice extresist off",
+                f"ext2spice -p {folder} -o {capacitance}"]
+    return _run_magic(gds, cell, folder, commands, [wiring, capacitance])
 
 
 def capacitors(text):
@@ -90,7 +142,7 @@ def body_copy(gds, cell, path):
         raise ExtractionError(f"{gds} has no cell {cell}")
     layout.flatten(top.cell_index(), -1, True)
 
-    # Keep spiral metal inside IND
+    # Keep spiral metal inside IND, but for the lead ends, which the extracted cell keeps with its leads
     marking_layer = layout.find_layer(*IND)
     if marking_layer is None:
         raise ExtractionError(f"{cell} has no IND marking, so it holds no spiral")
@@ -98,9 +150,10 @@ def body_copy(gds, cell, path):
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         if (info.layer, info.datatype) in SPIRAL_METALS:
-            metal = db.Region(top.shapes(index)) & markings
+            metal = db.Region(top.shapes(index))
+            ends = lead_ends(metal, markings, markings, layout.dbu)
             top.shapes(index).clear()
-            top.shapes(index).insert(metal)
+            top.shapes(index).insert((metal & markings) - ends)
         elif (info.layer, info.datatype) != IND:
             top.shapes(index).clear()
 
@@ -200,8 +253,9 @@ def flatten(gds, cell, schematic, path, strip_spirals=True):
     A label that names a port of its sub-cell's subcircuit is dropped, since the parent names that net.
     Any other label gets its instance's path as a prefix, each layout instance of a subcircuit taken
     to be that subcircuit's next instance in the schematic, in order of x and then y. With
-    strip_spirals the spiral metal inside every IND marking is left out. Returns the inductors of
-    the whole hierarchy as (name, net, net, substrate net, parameters) in the flat copy's net names."""
+    strip_spirals the spiral metal inside every IND marking is left out but for the lead ends, which
+    get a lead marker each (mark_leads). Returns the inductors of the whole hierarchy as (name, net,
+    net, substrate net, parameters) in the flat copy's net names, and the lead markers."""
     import klayout.db as db
 
     # Read the source cell
@@ -273,22 +327,133 @@ def flatten(gds, cell, schematic, path, strip_spirals=True):
     place(top, db.ICplxTrans(), {port: port for port in schematic[cell].ports}, "")
 
     # Cut the spiral bodies away
+    leads = {}
     if strip_spirals:
         marking_layer = flat.find_layer(*IND)
         markings = db.Region(flat_top.shapes(marking_layer)) if marking_layer is not None else db.Region()
+        cut = {}
         for index in flat.layer_indexes():
             info = flat.get_info(index)
             if (info.layer, info.datatype) in SPIRAL_METALS:
-                metal = db.Region(flat_top.shapes(index)) - markings
+                cut[index] = db.Region(flat_top.shapes(index))
                 flat_top.shapes(index).clear()
-                flat_top.shapes(index).insert(metal)
+                flat_top.shapes(index).insert(cut[index] - markings)
+        leads = mark_leads(flat, flat_top, cut)
     flat.write(str(path))
-    return inductors
+    return inductors, leads
 
 
-# Devices of Magic's netlist
+def lead_ends(metal, marking, markings, dbu):
+    """The metal of each lead inside one marking, to LEAD_RIM deep, as one polygon a lead: the pieces
+    that touch metal outside every marking (markings)."""
+    rim = marking - marking.sized(-round(LEAD_RIM / dbu))
+    return ((metal & rim).merged()).interacting(metal - markings)
 
-DEVICE = re.compile(r"^(X\S+)\s+(.*?)\s+(sg13_lv_nmos|sg13_lv_pmos)\s+(.*)$")
+
+def mark_leads(layout, top, metals):
+    """Keep each spiral lead's end inside its IND marking and put a lead marker under it.
+
+    Magic's resistance extraction makes nodes only at device terminals and pins, so a lead that ends
+    at a cut would hang off its net with no node. A marker is a small MIM whose top plate joins the
+    lead end through Vmim (and TopVia2 for a TopMetal2 lead) and whose Metal5 plate carries the text
+    pexlead_K_J, for lead J of marking K. metals holds each spiral layer's metal before the cut.
+    Returns each marker's place, (x um, y um, lead layer), by its name."""
+    import klayout.db as db
+
+    # Find the markings in a fixed order
+    marking_layer = layout.find_layer(*IND)
+    if marking_layer is None:
+        return {}
+    scale = 1.0 / layout.dbu
+    markings = sorted((db.Region(shape.polygon) for shape in top.shapes(marking_layer).each()
+                       if not shape.is_text()), key=lambda region: (region.bbox().left, region.bbox().bottom))
+    everywhere = db.Region()
+    for region in markings:
+        everywhere += region
+
+    # Note what lies where a marker goes
+    def layer(name, purpose="drawing"):
+        return layout.layer(*kit.layer(name, purpose))
+
+    occupied = {name: db.Region(top.shapes(layer(name)))
+                for name in ("Metal5", "MIM", "Vmim", "TopVia1", "TopVia2", "TopMetal1")}
+    lead_layers = {kit.layer(name): name for name in ("TopMetal1", "TopMetal2")}
+
+    # Find the lead ends of each marking
+    names = {}
+    for number, marking in enumerate(markings):
+        ends = []
+        for index, metal in metals.items():
+            info = layout.get_info(index)
+            name = lead_layers.get((info.layer, info.datatype))
+            if name is None:
+                continue
+            for polygon in lead_ends(metal, marking, everywhere, layout.dbu).each():
+                centre = polygon.bbox().center()
+                if not polygon.inside(centre):
+                    raise ExtractionError(f"{top.name}: the lead end at {centre.x * layout.dbu:.3f}, "
+                                          f"{centre.y * layout.dbu:.3f} um has no metal at its centre, so it "
+                                          f"gets no marker")
+                ends.append((centre.x, centre.y, name, polygon))
+
+        # Draw one marker per lead end
+        for lead, (x, y, name, polygon) in enumerate(sorted(ends, key=lambda end: (end[0], end[1]))):
+            top.shapes(layer(name)).insert(polygon)
+            boxes = {"MIM": MARKER_MIM, "Vmim": MARKER_CUT, "Metal5": MARKER_PLATE}
+            if name == "TopMetal2":
+                boxes.update({"TopVia2": MARKER_VIA, "TopMetal1": MARKER_PAD})
+            for shape_layer, side in boxes.items():
+                half = round(side / 2 * scale)
+                box = db.Region(db.Box(x - half, y - half, x + half, y + half))
+                if not occupied[shape_layer].interacting(box).is_empty():
+                    raise ExtractionError(f"{top.name}: {shape_layer} lies where the lead marker of the spiral "
+                                          f"lead at {x * layout.dbu:.3f}, {y * layout.dbu:.3f} um goes")
+                top.shapes(layer(shape_layer)).insert(box)
+                occupied[shape_layer] += box
+            label = f"{MARKER}_{number}_{lead}"
+            top.shapes(layer("Metal5", "text")).insert(db.Text(label, db.Trans(db.Point(x, y))))
+            names[label] = (x * layout.dbu, y * layout.dbu, name)
+    return names
+
+
+def drive_leads(path, cell, places):
+    """Pin one lead end of each net given, at places (net: (x um, y um, layer)), in a flat copy.
+
+    Magic's resistance extraction starts a net at a device's source or drain or at a pin, and a MIM's
+    top plate is neither, so a net that joins only spiral leads would stay one node. A pin of the
+    net's own name starts it at that lead end."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell)
+    half = round(MARKER_CUT / 2 / layout.dbu)
+    for name, (x, y, layer) in sorted(places.items()):
+        point = db.Point(round(x / layout.dbu), round(y / layout.dbu))
+        top.shapes(layout.layer(*kit.layer(layer, "pin"))).insert(db.Box(point, point).enlarged(half, half))
+        top.shapes(layout.layer(*kit.layer(layer, "text"))).insert(db.Text(name, db.Trans(point)))
+    layout.write(str(path))
+
+
+def loose_leads(text):
+    """Nets of Magic's netlist that only lead markers touch, each with its first marker's name: their
+    lead nodes carry the bare net name and no resistor does."""
+    devices, resistors, _ = read_magic(text)
+    wired = {net(node) for one, two, _ in resistors for node in (one, two)}
+    found = {}
+    for device in devices:
+        for node in device.nodes:
+            if net(node).startswith(f"{MARKER}_"):
+                lead = next(item for item in device.nodes if item != node)
+                if lead == net(lead) and lead not in wired:
+                    found.setdefault(lead, []).append(net(node))
+    return {name: min(markers, key=lambda item: tuple(int(part) for part in item.split("_")[1:]))
+            for name, markers in found.items()}
+
+
+# Magic's netlist
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 MOS_PARAMETER = re.compile(r"(\w+)=([-+0-9.eE]+)([fpnum]?)")
 SI = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -300,133 +465,261 @@ def _si(text):
     return float(match[1]) * SI[match[2]]
 
 
-def merge_fingers(lines, rf_sizes):
-    """Join Magic's one-finger MOS devices that share gate, bulk, length and both diffusion nets into one
-    device of ng fingers, as the schematic draws them, with the drawn diffusions, and rfmode=1 where the
-    schematic has a device of that model and size with rfmode=1.
+def net(node):
+    """The net of one of Magic's nodes: VSS of VSS.t3 and VSS.n12, a_1_2 of a_1_2# and a_1_2.n0."""
+    return NODE_SUFFIX.sub("", node).rstrip("#")
+
+
+@dataclass(frozen=True)
+class Device:
+    nodes: tuple
+    model: str
+    parameters: str
+
+
+def joined_lines(text):
+    """(number, line) of a netlist with each continuation line (+) joined to the line it continues."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+") and found:
+            found[-1] = (found[-1][0], f"{found[-1][1]} {line[1:].strip()}")
+        else:
+            found.append((number, line))
+    return found
+
+
+def read_magic(text):
+    """Devices, wiring resistors (node, node, ohm) and capacitors (node, node, fF) of Magic's netlist.
+
+    Any line that is none of these, a comment or the subcircuit's own lines fails."""
+    devices, resistors, found_capacitors = [], [], []
+    for number, line in joined_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].lower() in (".subckt", ".ends"):
+            continue
+        kind = words[0][0].upper()
+        if kind == "X":
+            split = next((index for index, word in enumerate(words) if "=" in word), len(words))
+            if split < 3:
+                raise ExtractionError(f"line {number} is not a device Magic would write: {line.strip()!r}")
+            devices.append(Device(tuple(words[1:split - 1]), words[split - 1], " ".join(words[split:])))
+        elif kind == "R":
+            match = RESISTOR.match(line.strip())
+            if match is None:
+                raise ExtractionError(f"line {number} is not a resistor Magic would write: {line.strip()!r}")
+            ohms = float(match[3]) * OHMS[match[4].lower()]
+            if ohms <= 0:
+                raise ExtractionError(f"line {number}: Magic wrote a resistor of {ohms:g} ohm: {line.strip()!r}")
+            resistors.append((match[1], match[2], ohms))
+        elif kind == "C":
+            found_capacitors += capacitors(line)
+        else:
+            raise ExtractionError(f"line {number} is neither a device, a resistor nor a capacitor: {line.strip()!r}")
+    return devices, resistors, found_capacitors
+
+
+def magic_ports(text):
+    """The ports of the subcircuit of Magic's netlist."""
+    for _, line in joined_lines(text):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            return words[2:]
+    raise ExtractionError("Magic's netlist has no .subckt line")
+
+
+class Joins:
+    """Nodes joined into one, each group named by its bare net name where it holds one."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, node):
+        root = node
+        while self.parent.get(root, root) != root:
+            root = self.parent[root]
+        while self.parent.get(node, node) != root:
+            self.parent[node], node = root, self.parent[node]
+        return root
+
+    def join(self, nodes):
+        roots = sorted({self.find(node) for node in nodes}, key=lambda node: (node != net(node), node))
+        for other in roots[1:]:
+            self.parent[other] = roots[0]
+
+
+def merge_fingers(devices, rf_sizes, joins=None):
+    """Join Magic's one-finger MOS devices that share model, length, and the nets of gate, bulk and both
+    diffusions into one device of ng fingers, as the schematic draws them, with the drawn diffusions,
+    and rfmode=1 where the schematic has a device of that model and size with rfmode=1. Each finger's
+    terminal nodes of one net are joined (joins), so a device sits on one node per terminal. Returns the
+    joined devices, their order fixed by their nets, followed by every other device.
 
     The devices keep the kit's pre_layout=1. With pre_layout=0 the kit's model leaves out its own
     overlap and fringe capacitance, which Magic's rules do not put back: on a 35 um device Cgg falls
     from 45.4 fF to 29.1 fF, and Magic restores about 2 fF of it."""
+    joins = Joins() if joins is None else joins
+
     # Group the one-finger devices
     groups, others = {}, []
-    for line in lines:
-        match = DEVICE.match(line.strip())
-        if match is None:
-            others.append(line)
+    for device in devices:
+        if device.model not in MOS_MODELS:
+            others.append(device)
             continue
-        name, nets, model, rest = match.groups()
-        words = nets.split()
-        if len(words) != 4:
-            raise ExtractionError(f"MOS line with {len(words)} nets: {line.strip()!r}")
-        drain, gate, source, bulk = words
-        values = {key: _si(value + unit) for key, value, unit in MOS_PARAMETER.findall(rest)}
+        if len(device.nodes) != 4:
+            raise ExtractionError(f"MOS with {len(device.nodes)} nodes: {' '.join(device.nodes)} {device.model}")
+        drain, gate, source, bulk = device.nodes
+        values = {key: _si(value + unit) for key, value, unit in MOS_PARAMETER.findall(device.parameters)}
         for key in ("w", "l", "ad", "as", "pd", "ps"):
             if key not in values:
-                raise ExtractionError(f"MOS line without {key}: {line.strip()!r}")
-        key = (model, gate, bulk, round(values["l"] * 1e9), frozenset((drain, source)))
-        groups.setdefault(key, []).append((drain, source, values))
+                raise ExtractionError(f"MOS without {key}: {' '.join(device.nodes)} {device.model} {device.parameters}")
+        key = (device.model, net(gate), net(bulk), round(values["l"] * 1e9), frozenset((net(drain), net(source))))
+        groups.setdefault(key, []).append((drain, gate, source, bulk, values))
 
-    # Sort the groups, so that the numbering does not hang on the hashing of the diffusion pairs
+    # Join each group's terminals
+    for (_, _, _, _, pair), fingers in groups.items():
+        for side in pair:
+            joins.join([node for drain, _, source, _, _ in fingers for node in (drain, source) if net(node) == side])
+        joins.join([finger[1] for finger in fingers])
+        joins.join([finger[3] for finger in fingers])
+
+    # Sort the groups, so that the numbering does not hang on Magic's order or node numbers
     merged = []
     ordered = sorted(groups.items(), key=lambda item: (*item[0][:4], *sorted(item[0][4])))
-    for index, ((model, gate, bulk, _, _), fingers) in enumerate(ordered):
+    for (model, _, _, _, _), fingers in ordered:
         # Take as drain the net that most fingers name as drain, whatever order Magic lists them in
-        pair = sorted({fingers[0][0], fingers[0][1]})
-        votes = sum(1 if finger_drain == pair[0] else -1 for finger_drain, _, _ in fingers)
-        drain, source = (pair[0], pair[-1]) if votes >= 0 else (pair[-1], pair[0])
+        pair = sorted({net(fingers[0][0]), net(fingers[0][2])})
+        votes = sum(1 if net(finger[0]) == pair[0] else -1 for finger in fingers)
+        drain_net, source_net = (pair[0], pair[-1]) if votes >= 0 else (pair[-1], pair[0])
+        ends = {joins.find(node) for finger in fingers for node in (finger[0], finger[2])}
+        drain = next(node for node in sorted(ends) if net(node) == drain_net)
+        source = next(node for node in sorted(ends) if net(node) == source_net and (node != drain or
+                                                                                      drain_net == source_net))
 
         # Sum widths and diffusions
-        width = sum(values["w"] for _, _, values in fingers)
-        area = {drain: 0.0, source: 0.0}
-        edge = {drain: 0.0, source: 0.0}
-        for finger_drain, finger_source, values in fingers:
-            area[finger_drain] += values["ad"]
-            edge[finger_drain] += values["pd"]
-            area[finger_source] += values["as"]
-            edge[finger_source] += values["ps"]
+        width = sum(values["w"] for *_, values in fingers)
+        area = {drain_net: 0.0, source_net: 0.0}
+        edge = {drain_net: 0.0, source_net: 0.0}
+        for finger_drain, _, finger_source, _, values in fingers:
+            area[net(finger_drain)] += values["ad"]
+            edge[net(finger_drain)] += values["pd"]
+            area[net(finger_source)] += values["as"]
+            edge[net(finger_source)] += values["ps"]
 
         # Write the joined device
-        length = fingers[0][2]["l"]
+        length = fingers[0][4]["l"]
         count = len(fingers)
         rf = (model, round(width * 1e9), round(length * 1e9), count) in rf_sizes
-        if drain == source:
-            area_d = area_s = area[drain] / 2
-            edge_d = edge_s = edge[drain] / 2
+        if drain_net == source_net:
+            area_d = area_s = area[drain_net] / 2
+            edge_d = edge_s = edge[drain_net] / 2
         else:
-            area_d, area_s, edge_d, edge_s = area[drain], area[source], edge[drain], edge[source]
-        merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={width * 1e6:.6g}u l={length * 1e6:.6g}u "
-                      f"ng={count} ad={area_d * 1e12:.6g}p as={area_s * 1e12:.6g}p pd={edge_d * 1e6:.6g}u "
-                      f"ps={edge_s * 1e6:.6g}u" + (" rfmode=1" if rf else ""))
+            area_d, area_s = area[drain_net], area[source_net]
+            edge_d, edge_s = edge[drain_net], edge[source_net]
+        gate, bulk = joins.find(fingers[0][1]), joins.find(fingers[0][3])
+        merged.append(Device((drain, gate, source, bulk), model,
+                             f"w={width * 1e6:.6g}u l={length * 1e6:.6g}u ng={count} ad={area_d * 1e12:.6g}p "
+                             f"as={area_s * 1e12:.6g}p pd={edge_d * 1e6:.6g}u ps={edge_s * 1e6:.6g}u"
+                             + (" rfmode=1" if rf else "")))
     return merged + others
 
 
-def canonical(lines):
-    """Magic's lines in an order and with names that do not change from run to run.
-
-    Magic lists the same devices and capacitors in another order on every run, and a mismatch sample
-    follows the order of the devices, so the joined MOS devices keep their own order and every other
-    device and capacitor is sorted on its nets and values and numbered again."""
-    mos = [line for line in lines if line.startswith("XM")]
-    groups = {"X": [], "C": []}
-    for line in lines:
-        if line.startswith("XM"):
-            continue
-        words = line.split()
-        kind = words[0][0].upper()
-        if kind not in groups:
-            raise ExtractionError(f"a line that is neither a device nor a capacitor: {line.strip()!r}")
-        groups[kind].append(" ".join(words[1:]))
-    devices = [f"XD{index} {rest}" for index, rest in enumerate(sorted(groups["X"]))]
-    capacitors = [f"C{index} {rest}" for index, rest in enumerate(sorted(groups["C"]))]
-    return mos + devices + capacitors
-
-
-def drop_gate_overlaps(lines, ports, supplies=("VDD", "VSS")):
+def drop_gate_overlaps(found_capacitors, devices, ports, supplies=("VDD", "VSS")):
     """Leave out the capacitors from each MOS's gate to its own drain or source, which the kit's model
     already holds as overlap and fringe. Where the gate or that drain or source is a port or a supply,
     other wiring meets it too (a source on VSS takes the gate's wiring to the substrate), so those
-    capacitors stay. Return the lines and how many were left out."""
+    capacitors stay. Capacitors and devices are taken by net. Return the capacitors and how many were
+    left out."""
     # Find gate-to-diffusion pairs
     pairs = set()
-    for line in lines:
-        match = DEVICE.match(line.strip())
-        if match is None:
+    for device in devices:
+        if device.model not in MOS_MODELS:
             continue
-        drain, gate, source, _ = match[2].split()
+        drain, gate, source = (net(node) for node in device.nodes[:3])
         if gate in ports or gate in supplies:
             continue
-        pairs.update(frozenset((gate, net)) for net in (drain, source) if net not in ports and net not in supplies)
+        pairs.update(frozenset((gate, item)) for item in (drain, source) if item not in ports and item not in supplies)
 
     # Drop their capacitors
-    kept, dropped = [], 0
-    for line in lines:
-        words = line.split()
-        if words and words[0][0] in "Cc" and frozenset(words[1:3]) in pairs:
-            dropped += 1
-            continue
-        kept.append(line)
-    return kept, dropped
+    kept = [capacitor for capacitor in found_capacitors if frozenset(net(node) for node in capacitor[:2]) not in pairs]
+    return kept, len(found_capacitors) - len(kept)
 
 
-def drop_floating(lines, ports):
-    """Leave out the capacitors of nets that touch only capacitors; return the lines and those nets."""
-    # Find nets on a device or port
-    touched = set(ports)
-    for line in lines:
-        words = line.split()
-        if words and words[0][0] in "Xx":
-            touched.update(word for word in words[1:] if "=" not in word)
-
-    # Drop capacitors of the rest
+def drop_floating(found_capacitors, touched):
+    """Leave out the capacitors of nets that touch no device, port or spiral; return the capacitors and
+    those nets."""
     kept, floating = [], set()
-    for line in lines:
-        words = line.split()
-        if words and words[0][0] in "Cc" and not (words[1] in touched and words[2] in touched):
-            floating.update(word for word in words[1:3] if word not in touched)
-            continue
-        kept.append(line)
+    for one, two, value in found_capacitors:
+        ends = [net(one), net(two)]
+        if all(end in touched for end in ends):
+            kept.append((one, two, value))
+        else:
+            floating.update(end for end in ends if end not in touched)
     return kept, sorted(floating)
+
+
+def reduce_wiring(resistors, kept):
+    """Magic's wiring reduced exactly to the nodes in kept: each connected network of resistors becomes
+    the network between its kept nodes that draws the same currents at the same voltages (the Schur
+    complement of its conductance matrix). A network with no kept node carries nothing and is left
+    out. Returns (node, node, ohm) with parallel resistors joined."""
+    import numpy as np
+    from scipy.sparse import coo_matrix
+    from scipy.sparse.csgraph import connected_components
+    from scipy.sparse.linalg import splu
+
+    # Number the nodes and find the networks
+    nodes = sorted({node for one, two, _ in resistors for node in (one, two)})
+    index = {node: number for number, node in enumerate(nodes)}
+    rows = [index[one] for one, two, _ in resistors if one != two]
+    columns = [index[two] for one, two, _ in resistors if one != two]
+    conductance = [1.0 / ohms for one, two, ohms in resistors if one != two]
+    size = len(nodes)
+    links = coo_matrix((conductance, (rows, columns)), shape=(size, size)).tocsr()
+    links = links + links.T
+    count, labels = connected_components(links, directed=False)
+    laplacian = (coo_matrix((np.asarray(links.sum(axis=1)).ravel(), (range(size), range(size))), shape=(size, size))
+                 - links).tocsc()
+
+    # Reduce each network to its kept nodes
+    reduced = {}
+    for network in range(count):
+        members = np.flatnonzero(labels == network)
+        outer = [number for number in members if nodes[number] in kept]
+        inner = [number for number in members if nodes[number] not in kept]
+        if len(outer) < 2:
+            continue
+        matrix = laplacian[outer][:, outer].toarray()
+        if inner:
+            coupling = laplacian[inner][:, outer].toarray()
+            matrix -= laplacian[outer][:, inner] @ splu(laplacian[inner][:, inner]).solve(coupling)
+
+        # Leave out each coupling that moves no resistance between two nodes by more than NEGLIGIBLE
+        inverse = np.linalg.pinv(matrix)
+        diagonal = np.diag(inverse)
+        for first in range(len(outer)):
+            for second in range(first + 1, len(outer)):
+                value = -matrix[first, second]
+                between = diagonal[first] + diagonal[second] - 2 * inverse[first, second]
+                if value * between > NEGLIGIBLE:
+                    pair = tuple(sorted((nodes[outer[first]], nodes[outer[second]])))
+                    reduced[pair] = reduced.get(pair, 0.0) + value
+    return sorted((one, two, 1.0 / value) for (one, two), value in reduced.items())
+
+
+def canonical(devices, resistors, found_capacitors):
+    """Netlist lines in an order and with names that do not change from run to run.
+
+    Magic lists the same devices and capacitors in another order, and numbers the nodes of a net
+    otherwise, on every run, and a mismatch sample follows the order of the devices, so the joined MOS
+    devices keep their own order and every other device is sorted on its model, sizes and nets."""
+    mos = [item for item in devices if item.model in MOS_MODELS]
+    others = sorted((item for item in devices if item.model not in MOS_MODELS),
+                    key=lambda item: (item.model, item.parameters, tuple(net(node) for node in item.nodes), item.nodes))
+    lines = [f"XM{index} {' '.join(item.nodes)} {item.model} {item.parameters}" for index, item in enumerate(mos)]
+    lines += [f"XD{index} {' '.join(item.nodes)} {item.model} {item.parameters}" for index, item in enumerate(others)]
+    lines += [f"R{index} {one} {two} {ohms:.6g}" for index, (one, two, ohms) in enumerate(sorted(resistors))]
+    lines += [f"C{index} {one} {two} {value:.6g}f" for index, (one, two, value) in enumerate(sorted(found_capacitors))]
+    return lines
 
 
 def rf_sizes(schematic):
@@ -435,7 +728,7 @@ def rf_sizes(schematic):
     for subcircuit in schematic.values():
         for line in subcircuit.lines:
             words = line.split()
-            if len(words) < 6 or words[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            if len(words) < 6 or words[5] not in MOS_MODELS:
                 continue
             values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
             if values.get("rfmode") == "1":
@@ -444,56 +737,164 @@ def rf_sizes(schematic):
     return found
 
 
+def lead_nodes(devices, joins):
+    """Split off the lead markers: return the other devices and, for each marking, its lead nodes by
+    marker number. Lead ends of one marking on one net are joined, because the spiral's body joins them."""
+    kept, leads = [], {}
+    for device in devices:
+        islands = [node for node in device.nodes if net(node).startswith(f"{MARKER}_")]
+        if not islands:
+            kept.append(device)
+            continue
+        if device.model not in MARKER_MODELS or len(device.nodes) != 2 or len(islands) != 1:
+            raise ExtractionError(f"a lead marker that Magic did not read as one MIM: {' '.join(device.nodes)} "
+                                  f"{device.model}")
+        _, marking, lead = net(islands[0]).split("_")
+        leads.setdefault(int(marking), {})[int(lead)] = next(node for node in device.nodes if node != islands[0])
+
+    # Join a marking's lead ends by net
+    for ends in leads.values():
+        by_net = {}
+        for node in ends.values():
+            by_net.setdefault(net(node), []).append(node)
+        for nodes in by_net.values():
+            joins.join(nodes)
+    return kept, leads
+
+
+def place_inductors(cell, inductors, markings):
+    """Each inductor between the lead nodes of the marking whose leads lie on its two nets. markings
+    maps each marking's number to its lead nodes by net."""
+    # Pair the markings by their nets
+    pairs = {}
+    for number, ends in sorted(markings.items()):
+        if len(ends) != 2:
+            raise ExtractionError(f"{cell}: spiral marking {number} has leads on {len(ends)} nets "
+                                  f"({', '.join(sorted(ends))}); a spiral has two")
+        pairs.setdefault(frozenset(ends), []).append((number, ends))
+
+    # Take one marking per inductor
+    placed = []
+    for name, one, two, substrate, parameters in inductors:
+        found = pairs.get(frozenset((one, two)), [])
+        if not found:
+            raise ExtractionError(f"{cell}: no spiral's leads lie on {one} and {two}, the nets of {name}; the layout "
+                                  f"and the schematic name the nets otherwise")
+        _, ends = found.pop(0)
+        placed.append((name, ends[one], ends[two], substrate, parameters))
+    left = sorted(number for items in pairs.values() for number, _ in items)
+    if left:
+        raise ExtractionError(f"{cell}: spiral markings {left} hold no inductor of the schematic")
+    return placed
+
+
 def extract_hierarchy(gds, cell, schematic_text, bodies, folder, out):
     """The project's extracted netlist of a cell whose spirals may sit in sub-cells.
 
     bodies maps each inductor's parameters, as the schematic writes them without lj, to the spiral
     body's own capacitance (fF). Magic extracts a flat copy with the spiral bodies cut away and the
-    sub-cells' labels named by the schematic; one inductor2 goes between each spiral's lead nets,
-    with half the body's capacitance at each end. Returns the total body capacitance (fF)."""
+    sub-cells' labels named by the schematic, with the resistance of every net's wiring; one inductor2
+    goes between each spiral's lead nodes, with half the body's capacitance at each end. Returns the
+    total body capacitance (fF)."""
     # Extract the stripped flat copy
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     schematic = subcircuits(schematic_text)
+    ports = schematic[cell].ports
     stripped = folder / f"{cell}_stripped.gds"
-    inductors = flatten(gds, cell, schematic, stripped)
-    text = magic(stripped, cell, folder / "stripped")
+    inductors, markers = flatten(gds, cell, schematic, stripped)
+    wiring_text, capacitance_text = magic_wiring(stripped, cell, folder / "stripped")
 
-    # Keep Magic's devices and capacitors
-    body = []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or line.startswith("*") or words[0].lower() in (".subckt", ".ends"):
-            continue
-        body.append(line)
+    # Extract again with a pin on each net that only spiral leads join
+    loose = loose_leads(wiring_text)
+    if loose:
+        drive_leads(stripped, cell, {name: markers[label] for name, label in loose.items()})
+        wiring_text, capacitance_text = magic_wiring(stripped, cell, folder / "stripped")
+        left = sorted(loose_leads(wiring_text))
+        if left:
+            raise ExtractionError(f"{cell}: Magic's resistance extraction left {', '.join(left)} as one node each")
 
-    # Check lines and join fingers
-    capacitors(text)
-    body = merge_fingers(body, rf_sizes(schematic))
-    body, floating = drop_floating(body, schematic[cell].ports)
-    body, overlaps = drop_gate_overlaps(body, schematic[cell].ports)
-    body = canonical(body)
+    # Read Magic's devices, wiring and capacitance
+    devices, resistors, wiring_capacitors = read_magic(wiring_text)
+    found_capacitors = capacitors(capacitance_text)
+    joins = Joins()
+    devices = merge_fingers(devices, rf_sizes(schematic), joins)
+    devices, leads = lead_nodes(devices, joins)
+    devices = [Device(tuple(joins.find(node) for node in item.nodes), item.model, item.parameters) for item in devices]
+    placed = place_inductors(cell, inductors, {number: {net(node): joins.find(node) for node in ends.values()}
+                                               for number, ends in leads.items()})
+    resistors = [item for item in resistors if not net(item[0]).startswith(f"{MARKER}_")]
+    found_capacitors = [item for item in found_capacitors
+                        if not any(net(node).startswith(f"{MARKER}_") for node in item[:2])]
 
-    # Start the deck with its header
-    lines = [f"* {cell}: extracted by wittaper.pex from {gds}",
-             "* Magic's devices and capacitance with the spiral bodies cut away and the fingers of each device",
-             "* joined, one inductor2 per spiral with its joint, and each spiral body's own capacitance from",
-             "* Magic split half to each end.",
-             f"* Capacitors to {len(floating)} nets with no device or port, such as resistor bodies, are left",
-             "* out, because ngspice finds no DC path to them, and so are the "
-             f"{overlaps} from MOS gates to their own",
-             "* drains and sources, which the kit's model holds with pre_layout=1.",
-             f".subckt {cell} {' '.join(schematic[cell].ports)}", *body]
+    # Drop floating nets and gate overlaps
+    touched = {net(node) for item in devices for node in item.nodes}
+    touched.update(ports)
+    touched.update(net(node) for _, one, two, _, _ in placed for node in (one, two))
+    found_capacitors, floating = drop_floating(found_capacitors, touched)
+    found_capacitors, overlaps = drop_gate_overlaps(found_capacitors, devices, ports)
 
-    # Add every spiral
-    total = 0.0
-    for name, one, two, substrate, parameters in inductors:
+    # Anchor each net's capacitance where Magic's resistance extraction put most of it
+    resistors = [(joins.find(one), joins.find(two), ohms) for one, two, ohms in resistors]
+    weight = {}
+    for one, two, value in wiring_capacitors:
+        for node in (joins.find(one), joins.find(two)):
+            weight[node] = weight.get(node, 0.0) + value
+    present = {node for item in devices for node in item.nodes}
+    present.update(node for one, two, _ in resistors for node in (one, two))
+    present.update(node for _, one, two, _, _ in placed for node in (one, two))
+    anchors = {}
+    for node in sorted(present, key=lambda item: (-weight.get(item, 0.0), item)):
+        anchors.setdefault(net(node), node)
+    pins = magic_ports(wiring_text)
+    for port in ports:
+        if port not in pins:
+            raise ExtractionError(f"{cell}: Magic found no pin of port {port}; label it on metal in {gds}")
+        anchors[port] = port
+    missing = sorted({net(node) for one, two, _ in found_capacitors for node in (one, two)} - set(anchors))
+    if missing:
+        raise ExtractionError(f"{cell}: capacitance on {', '.join(missing)}, which Magic's resistance extraction "
+                              f"does not name")
+    found_capacitors = [(anchors[net(one)], anchors[net(two)], value) for one, two, value in found_capacitors]
+
+    # Add every spiral with its body's capacitance
+    spirals, total = [], 0.0
+    for name, one, two, substrate, parameters in placed:
         key = " ".join(word for word in parameters.split() if not word.startswith("lj="))
         if key not in bodies:
             raise ExtractionError(f"{cell}: the spiral {name} ({key}) is none of the description's spirals, so the "
                                   f"views are of another description; run wittaper generate")
+        if substrate not in anchors:
+            raise ExtractionError(f"{cell}: the substrate net {substrate} of {name} is not in Magic's extraction")
         value = bodies[key]
         total += value
+        spirals.append((name, one, two, anchors[substrate], parameters, value))
+
+    # Reduce the wiring to the nodes that matter
+    kept = set(anchors.values())
+    kept.update(node for item in devices for node in item.nodes)
+    kept.update(node for _, one, two, _, _, _ in spirals for node in (one, two))
+    before = len(resistors)
+    resistors = reduce_wiring(resistors, kept)
+    print(f"pex: {cell}: {len(resistors)} wiring resistors ({before} from Magic), "
+          f"{len(found_capacitors)} capacitors", flush=True)
+
+    # Start the deck with its header
+    lines = [f"* {cell}: extracted by wittaper.pex from {gds}",
+             "* Magic's devices, wiring resistance and capacitance with the spiral bodies cut away and the fingers",
+             "* of each device joined, one inductor2 per spiral between its lead ends with its joint, and each",
+             "* spiral body's own capacitance from Magic split half to each end.",
+             f"* The {len(resistors)} wiring resistors are Magic's resistance extraction, reduced exactly to the nodes",
+             "* of devices, pins, spiral leads and capacitance. Every pin of a port is the port's node, and each",
+             "* net's capacitance sits on the node where Magic's resistance extraction puts most of it.",
+             f"* Capacitors to {len(floating)} nets with no device or port, such as resistor bodies, are left",
+             "* out, because ngspice finds no DC path to them, and so are the "
+             f"{overlaps} from MOS gates to their own",
+             "* drains and sources, which the kit's model holds with pre_layout=1.",
+             f".subckt {cell} {' '.join(ports)}", *canonical(devices, resistors, found_capacitors)]
+
+    # Add every spiral
+    for name, one, two, substrate, parameters, value in spirals:
         lines.append(f"X{name} {one} {two} {substrate} inductor2 {parameters} cp=0")
         lines.append(f"C{name}_a {one} {substrate} {value / 2:.6g}f")
         lines.append(f"C{name}_b {two} {substrate} {value / 2:.6g}f")
