@@ -194,3 +194,45 @@ A second reviewer read the plan's section on ground, supply and current density 
      - medium
      - The datasheet gives the largest inductance between VSS and the bench ground for which mu stays above 1 at every corner, from a sweep of 0 to 500 pH, and the project adds a stability row at 0.2 nH, set through the sp testbench's ``lvss``.
      - ``wittaper ground`` and tests/test_studies.py (the largest passing inductance on monotone and non-monotone tables in both corner orders, a missing netlist and a failed run, and a short sweep against a run with ``lvss`` set in the deck), and the datasheet's reader in tests/test_datasheet.py (a missing or garbled file fails). On this layout mu holds to 140 pH, bounded by fast_cold. The row at 0.2 nH misses (mu 0.515 at fast_cold, 0.769 at tt) and is not added until the redesigned layout meets it (Post-layout figures).
+
+Review of a single-row floorplan
+--------------------------------
+
+To shorten the stubs, a change was proposed that put the gate line and the drain line on either side of one channel of gain cells, with every gate ring below the gate line and every drain ring above the drain line. One reviewer who had no part in the proposal read the requirements and the plan with the proposal, wrote a schematic-level netlist of the proposed floorplan from the sized cells, and ran it on the project's sp bench at every corner with the project's own partial-inductance code. The change was rejected, and the ground and supply networks are drawn into the two-row floorplan instead (Amplifier layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A bench that adds the mesh and the VDD rail but keeps each joint inside its spiral's lj cannot couple the joints to a rail 14.5 um beside them (67.9 pH mutual against 80.1 pH self). It reports mu of 0.15, 0.44 and 0.02 and S11 of -4.9 dB, where the same wiring with every mutual term gives mu of 2.18, 2.45 and 1.98 and S11 of -11.6 dB.
+     - high
+     - The post-layout bench carries every partial self inductance together with its mutual terms to the conductors beside it, joints included wherever they run beside other wiring, and its matrix is checked to be positive definite.
+     - Not built yet: the post-layout bench, which another part builds.
+   * - Even with every mutual term the proposed floorplan misses the agreement goal by 1.0 to 1.4 dB in S21, because the block is about twice as long (2.4 to 2.7 mm) and every cell's ground returns over up to 1.1 mm of mesh to pins at the ends. The VDD rail's loop to the middle cell is 0.78 nH and costs 0.8 in mu.
+     - high
+     - The proposal is rejected and the two-row floorplan, 1.36 mm long, is kept. A pending row whose reason starts with 'tool:' states the gap that remains between signoff's netlist and the post-layout bench.
+     - Not built yet: the post-layout bench and its comparison with signoff's netlist.
+   * - The row at 0.2 nH of common ground inductance fails on today's schematic (mu 0.87 at fast_cold) and worse on the proposal (0.48). The largest inductance with mu above 1 falls from 182 pH to 111 pH. A decoupling plate at every cell or a bypass capacitor four times larger does not recover it.
+     - high
+     - A change to the circuit, sized against 0.2 nH on the post-layout bench and scored by the search. Until it holds, the row is measured and not added.
+     - ``wittaper ground`` on the extracted amplifier gives 140 pH, bounded by fast_cold (Post-layout figures). The circuit change is not built yet.
+   * - Magic's resistance extraction of every net of the top cell gives 8,739 resistors and 323 one-finger devices without rfmode=1, puts 179 ohm of poly on each common-source gate (which rfmode=1 already models) and substrate resistors of up to 313 kohm on VSS, and takes S21 from 8.71, 6.58 and 9.91 dB to 4.90, 3.11 and 5.65 dB.
+     - high
+     - The resistance is extracted on the wiring only, each device's fingers are merged before their terminals are joined, and tests refuse a gain device without rfmode=1 and a resistor on a gate net.
+     - The project's extraction with resistance, src/wittaper/pex.py and tests/test_pex.py (Post-layout figures, section on the extracted netlist).
+   * - Rings side by side in one row lower each other's inductance. Each inner ring loses 9.9 pH, so the model reads 14.7% above the Greenhouse sum against the 10% bound, while a ring alone reads 8.6%.
+     - medium
+     - Not needed on the two-row floorplan, whose alternate rows change a ring by 0.72 pH. A one-row layout considered for the area row must run the inductance check over a ring with its neighbours.
+     - The record of attempts at the area row, which is not built yet.
+   * - The CI budget is not recomputed for a netlist with resistance. On the top cell with every net's resistance, p1db runs 209 s against 22 s and twotone 154 s against 11 s.
+     - medium
+     - The resistance network is kept to the wiring, and the CI run's steps are measured again with it.
+     - The time of the whole CI run on a clean clone with the extraction's resistance.
+   * - The proposal's area leaves out the decoupling, which takes another 229 um of length, so the block would measure 1.04 to 1.20 mm2.
+     - low
+     - A floorplan's area is computed from its markings, arrays and launches before it is drawn.
+     - The rejected floorplan was not drawn. The area row's attempts, which are not built yet.
