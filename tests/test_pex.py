@@ -134,6 +134,18 @@ def test_failing_magic_fails(tmp_path, monkeypatch, script, message):
     print(f"{script}: {error.value}")
 
 
+def test_failed_extraction_leaves_no_netlist(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    shutil.copy(CASES / "magic_crash", folder / "magic")
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    out = tmp_path / "pair_extracted.spice"
+    out.write_text("* an earlier run's netlist\n")
+    with pytest.raises(pex.ExtractionError, match="Magic did not extract pair"):
+        pex.extract_hierarchy(pair_gds(tmp_path), "pair", PAIR_SCHEMATIC, {}, tmp_path / "run", out)
+    assert not out.exists()
+
+
 def test_cell_without_marking_fails(tmp_path):
     gds = tmp_path / "plain.gds"
     plain = draw.new_layout()

@@ -796,7 +796,8 @@ def extract_hierarchy(gds, cell, schematic_text, bodies, folder, out):
     sub-cells' labels named by the schematic, with the resistance of every net's wiring; one inductor2
     goes between each spiral's lead nodes, with half the body's capacitance at each end. Returns the
     total body capacitance (fF)."""
-    # Extract the stripped flat copy
+    # Extract the stripped flat copy, leaving no earlier netlist behind should this one fail
+    Path(out).unlink(missing_ok=True)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     schematic = subcircuits(schematic_text)
