@@ -3,6 +3,167 @@ Post-layout figures
 
 The amplifier is signed off on the project's extracted netlist of the laid-out block (``wittaper pex designs/dist_amp.toml``, described in the README). These figures are those of designs/dist_amp.toml, the search's design of eight cells, and ``signoff run signoff/dist_amp.toml`` ends in SIGNOFF PASS on it.
 
+Extracted netlist
+-----------------
+
+``wittaper pex`` writes the extracted netlist of every cell that holds spirals, the amplifier and each unit cell, from a flat copy of the cell's layout in which every sub-cell's nets carry the schematic's names and the spiral bodies are cut away. Magic extracts the copy with the resistance of every net's wiring, so the netlist carries the lines' leads and joints, the stubs, the rails and straps, the VSS and VDD networks and the terminations' leads as resistors, beside the devices and the capacitance. One ``inductor2`` goes between the two lead ends of each spiral, with its joint and half of the spiral body's own capacitance at each end. The netlist keeps the schematic's ports in the schematic's order, and every drawn pin of a port is the port's own node, so a testbench that ties VSS to its ground ties every VSS pin.
+
+Magic runs these commands on the flat copy, and the last two write the netlist with the wiring and the capacitance of the same extraction::
+
+    extract all
+    extresist skip pwell
+    extresist skip nwell
+    extresist simplify off
+    extresist all
+    ext2spice extresist on
+    ext2spice extresist off
+
+The substrate and the wells stay out of the resistance network, because Magic models them as a sheet of 3 kohm per square, which would put kilohms in series with every bulk. Each device's bulk therefore sits on its net's own node, which for the gain cells is the VSS port, where the substrate capacitance returns as well.
+
+Magic makes a node only at a device terminal or a pin, so a lead that ends where a spiral body is cut away would hang off its net without one. The last 3 um of each lead inside the IND marking therefore stay in the copy, with a lead marker under them. The marker is a MIM 1.2 um square whose top plate meets the lead through Vmim and whose Metal5 plate is a net of its own. The spiral goes between the two marker nodes, and the markers are left out of the netlist. Magic starts a net's network only at a source, a drain or a pin, and the top plate of a MIM is neither, so a net that only spiral leads join (each joint between two unit cells) gets a pin of its own name at one lead end, and Magic extracts the copy a second time. These 3 um are left out of the spiral body's own extraction, so their capacitance is counted once.
+
+The capacitors are those of the capacitance extraction, as before. Magic's resistance output spreads each net's capacitance over the net's nodes, but it puts each coupling capacitor to ground as well (on a unit cell it put 51.7 fF from VGB to VSS, where the capacitance extraction gives 18.7 fF, and kept the 31.1 fF from VGB to VDD besides). Each net's capacitance is therefore placed on the node where Magic's resistance output puts most of that net's capacitance, and a port's on the port.
+
+No resistance is merged by a tolerance. Magic's own simplification is turned off, and with it on, at Magic 8.3.629's threshold of 0, the amplifier's first extraction gave the same 7,067 resistors. The fingers of each device are joined into the schematic's device, with the nodes of their terminals, and each net's network is then reduced exactly to the nodes that matter (device terminals, pins, lead ends and the node that carries the net's capacitance), so that the reduced network draws the same currents at the same voltages. A coupling of the reduced network is left out only where its conductance times the resistance between its two nodes is below 1e-6, which moves no resistance between any two nodes by more than one part in a million, far inside the kit's own spread of sheet resistance.
+
+.. list-table:: Wiring resistors, printed by ``make views pex`` at commit 5babb9e
+   :header-rows: 1
+
+   * - Cell
+     - Resistors in the netlist
+     - Resistors from Magic
+   * - dist_amp
+     - 687
+     - 9,257
+   * - dist_amp_unit1 to dist_amp_unit4, each
+     - 27
+     - 856 to 868
+   * - each test spiral
+     - 2
+     - 2
+
+Extraction fails and leaves no netlist where Magic is missing, crashes or cannot extract a net, where a port has no drawn pin, or where a spiral's marking and the schematic's inductor do not share their two nets.
+
+The wiring that matters most is each gain cell's source return. The unit cell straps VSS to the bypass capacitor's Metal5 plate, so the sources reach VSS through the gain cell's Metal1 substrate ring and the stack of 2 by 2 cuts at the ring's corner. A hand count gives about 15 ohm, of which 9 ohm are in the stack (four levels of 9 ohm cuts, four in parallel), 1.8 ohm in the plate's Metal5 column, 1.7 ohm in the ring and 2.5 ohm in the Via1 cuts, contacts and strap. The extracted unit cell gives 16.3 ohm from the common-source device's source to the VSS port, and the top cell 17.0 to 18.2 ohm to its VSS pin. The drain termination meets the drain line through 3.3 ohm and VDD through 10.4 ohm, and the gate termination meets the gate line through 2.7 ohm and VSS through 3.8 ohm. A joint between two spirals is about 0.05 ohm.
+
+Figures with the wiring
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Both columns are from ``signoff run signoff/dist_amp.toml`` on the build of ``make views pex``, before at commit 8162bf2, whose extraction carried capacitance only, and with the wiring at commit 5babb9e (build/signoff/dist_amp/spec/values.csv). The run with the wiring ended in SIGNOFF FAIL on the rows gain, gain_mismatch, gain_mismatch_slow_hot and gain_low_reference. Every check of the extracted netlists themselves (pex and lvs) passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt before / with wiring
+     - slow_hot before / with wiring
+     - fast_cold before / with wiring
+   * - gain (dB)
+     - 6 or more
+     - 8.71 / 4.48
+     - 6.58 / 2.67
+     - 9.91 / 5.25
+   * - gain_mismatch, least of 30 (dB)
+     - 6 or more
+     - 8.43 / 4.30
+     -
+     -
+   * - gain_mismatch_slow_hot, least of 30 (dB)
+     - 6 or more
+     -
+     - 6.41 / 2.58
+     -
+   * - gain_low_reference, 90 uA (dB)
+     - 6 or more
+     -
+     - 6.22 / 2.55
+     -
+   * - bandwidth (GHz)
+     - 10 or more
+     - 15.59 / 14.68
+     - 15.22 / 14.07
+     - 15.64 / 14.77
+   * - input_match (dB)
+     - -10 or less
+     - -20.33 / -23.70
+     - -21.30 / -23.43
+     - -19.15 / -23.33
+   * - output_match (dB)
+     - -10 or less
+     - -23.32 / -15.77
+     - -22.35 / -15.29
+     - -24.01 / -16.33
+   * - dc_power (mW)
+     - 30 or less
+     - 23.66 / 18.92
+     - 20.02 / 15.22
+     - 27.80 / 21.59
+   * - stability (mu)
+     - above 1
+     - 1.68 / 1.90
+     - 1.70 / 1.93
+     - 1.66 / 1.89
+
+The gain falls by about 4 dB at every corner. To find where from, the sp testbench (``spbench.run``) was run on the netlist with the wiring with some of its resistors shorted, at commit 5babb9e:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - S21 at slow_hot (dB)
+     - largest S22 at slow_hot (dB)
+     - DC power at fast_cold (mW)
+   * - before (capacitance only)
+     - 6.58
+     - -22.35
+     - 27.80
+   * - with the wiring, every resistor shorted
+     - 6.29
+     - -22.23
+     - 27.80
+   * - VSS wiring only
+     - 3.38
+     - -22.09
+     - 22.58
+   * - VDD wiring only
+     - 5.80
+     - -17.58
+     - 26.36
+   * - wiring of every other net only
+     - 6.01
+     - -19.33
+     - 28.05
+   * - with the wiring
+     - 2.67
+     - -15.29
+     - 21.59
+
+The capacitance alone costs 0.28 dB, mostly because the capacitance extraction dropped each joint between two unit cells (about 13 fF to VSS) as a net with no device, and the lead markers now give those nets a node. The source return costs 2.9 dB. About 17 ohm under each common-source device degenerates it (gm times 17 ohm is about 0.3) and lowers its current, so the DC power falls by a fifth. The VDD network costs 0.5 dB and most of the rise in S22, because the drain termination returns to VDD through it. The layout must therefore strap VSS at the gain cells' sources and shorten the terminations' returns before the amplifier is signed off again on this netlist. The figures in the sections below are of the extraction with capacitance only.
+
+On 2 cores (``taskset -c 0,1`` on this machine, at commits 8162bf2 and 5babb9e) the wiring costs CI about 2 minutes in all, because ``make check`` runs ``make pex`` twice:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Before (s)
+     - With the wiring (s)
+   * - ``make pex`` (views included)
+     - 14
+     - 27
+   * - ``make edge``
+     - 34
+     - 67
+   * - signoff's spec step
+     - 69
+     - 93
+   * - tests/test_pex.py
+     - 1.6
+     - 19.7
+
+The spec step grows because the amplifier's netlist holds 896 nodes where it held 148. The tests extract today's amplifier once, which takes most of their time.
+
 Schematic and extracted netlist
 -------------------------------
 
