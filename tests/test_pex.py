@@ -374,7 +374,19 @@ def test_nets_of_spiral_leads_alone_are_found():
     text = (".subckt cell A\nX0 g1 pexlead_0_1 cap_rfcmim l=1.2u w=1.2u\nX1 g1 pexlead_2_0 cap_rfcmim l=1.2u w=1.2u\n"
             "X2 A.t0 pexlead_0_0 cap_rfcmim l=1.2u w=1.2u\nR0 A A.t0 0.1\n.ends\n")
     assert pex.loose_leads(text) == {"g1": "pexlead_0_1"}
+    swapped = text.replace("pexlead_0_1", "swap").replace("pexlead_2_0", "pexlead_0_1").replace("swap", "pexlead_2_0")
+    assert pex.loose_leads(swapped) == {"g1": "pexlead_0_1"}
     assert pex.loose_leads(text.replace("R0 A A.t0", "R0 g1 g1.t0")) == {}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_capacitance_goes_where_magic_puts_most_of_it(order):
+    spread = [("D", "VSS", 30.0), ("D.n2", "VSS", 0.5), ("D.t0", "D.n2", 0.25), ("G.t1", "VSS", 2.0),
+              ("G.t2", "VSS", 3.0), ("VSS.t4", "D", 1.0)][::order]
+    nodes = ["D", "D.n2", "D.t0", "G.t1", "G.t2", "VSS.t4", "VSS", "Q.t0"][::order]
+    anchors = pex.anchor_nodes(nodes, spread, ["VSS"])
+    print(anchors)
+    assert anchors == {"D": "D", "G": "G.t2", "VSS": "VSS", "Q": "Q.t0"}
 
 
 @pytest.mark.parametrize("markings, message", [

@@ -788,6 +788,20 @@ def place_inductors(cell, inductors, markings):
     return placed
 
 
+def anchor_nodes(nodes, spread, ports):
+    """The node of each net that takes the net's capacitance: a port's own node, and for any other net
+    the node of nodes to which spread, Magic's capacitors of its resistance output, give the most."""
+    weight = {}
+    for one, two, value in spread:
+        for node in (one, two):
+            weight[node] = weight.get(node, 0.0) + value
+    anchors = {}
+    for node in sorted(nodes, key=lambda item: (-weight.get(item, 0.0), item)):
+        anchors.setdefault(net(node), node)
+    anchors.update({port: port for port in ports})
+    return anchors
+
+
 def extract_hierarchy(gds, cell, schematic_text, bodies, folder, out):
     """The project's extracted netlist of a cell whose spirals may sit in sub-cells.
 
@@ -837,21 +851,15 @@ def extract_hierarchy(gds, cell, schematic_text, bodies, folder, out):
 
     # Anchor each net's capacitance where Magic's resistance extraction put most of it
     resistors = [(joins.find(one), joins.find(two), ohms) for one, two, ohms in resistors]
-    weight = {}
-    for one, two, value in wiring_capacitors:
-        for node in (joins.find(one), joins.find(two)):
-            weight[node] = weight.get(node, 0.0) + value
     present = {node for item in devices for node in item.nodes}
     present.update(node for one, two, _ in resistors for node in (one, two))
     present.update(node for _, one, two, _, _ in placed for node in (one, two))
-    anchors = {}
-    for node in sorted(present, key=lambda item: (-weight.get(item, 0.0), item)):
-        anchors.setdefault(net(node), node)
     pins = magic_ports(wiring_text)
     for port in ports:
         if port not in pins:
             raise ExtractionError(f"{cell}: Magic found no pin of port {port}; label it on metal in {gds}")
-        anchors[port] = port
+    anchors = anchor_nodes(present, [(joins.find(one), joins.find(two), value)
+                                     for one, two, value in wiring_capacitors], ports)
     missing = sorted({net(node) for one, two, _ in found_capacitors for node in (one, two)} - set(anchors))
     if missing:
         raise ExtractionError(f"{cell}: capacitance on {', '.join(missing)}, which Magic's resistance extraction "
