@@ -242,6 +242,8 @@ def gain_cell(layout, gain):
     canvas.cuts("Via1", ring_x1, lower[0], ring_x1 + RING_WIDTH, lower[1])
     canvas.rect("Metal2", ring_x1, lower[0], vss_strap[2], lower[1])
     canvas.pin("Metal1", "VSS", ring_x1, ring_y2 - RING_WIDTH, ring_x1 + RING_WIDTH, ring_y2)
+    canvas.ring = (ring_x1, ring_y1, ring_x2, ring_y2)
+    canvas.source = (ring_x1, lower[0], vss_strap[2], lower[1])
 
     # Lead the output right
     out_right = ring_x2 + OUTPUT_REACH
