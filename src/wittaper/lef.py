@@ -71,12 +71,12 @@ def text(layout, cell, ports):
              f"  SIZE {box.width():.3f} BY {box.height():.3f} ;",
              "  SYMMETRY X Y ;"]
 
-    # Add the pins
+    # Add the pins, one port for each pin shape so that a ground beside each RF pin shows as its own
     for name, (direction, use) in ports.items():
-        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT",
-                  f"      LAYER {PIN_METAL} ;"]
-        lines += [f"        {_rect(item)}" for item in found[name]]
-        lines += ["    END", f"  END {name}"]
+        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        for item in sorted(found[name], key=lambda box: (box.left, box.bottom)):
+            lines += ["    PORT", f"      LAYER {PIN_METAL} ;", f"        {_rect(item)}", "    END"]
+        lines.append(f"  END {name}")
 
     # Add the obstructions
     lines.append("  OBS")
@@ -87,3 +87,41 @@ def text(layout, cell, ports):
             lines += [f"      {_rect(item)}" for item in boxes]
     lines += ["  END", f"END {cell.name}", "", "END LIBRARY"]
     return "\n".join(lines) + "\n"
+
+
+def read_pins(text, source="LEF"):
+    """{pin: [(left, bottom, right, top) of each port]} of a LEF macro's pins (um)."""
+    found = {}
+    pin = port = None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            if pin is not None or len(words) != 2:
+                raise AbstractError(f"{source}, line {number}: a PIN where none may start")
+            pin = words[1]
+            found.setdefault(pin, [])
+        elif words[0] == "PORT" and pin is not None:
+            port = []
+        elif words[0] == "RECT" and port is not None:
+            try:
+                left, bottom, right, top = (float(word) for word in words[1:5])
+            except ValueError:
+                raise AbstractError(f"{source}, line {number}: RECT needs four numbers, not {' '.join(words[1:])!r}") \
+                    from None
+            if len(words) != 6 or words[5] != ";" or not (right > left and top > bottom):
+                raise AbstractError(f"{source}, line {number}: {line.strip()!r} is no rectangle")
+            port.append((left, bottom, right, top))
+        elif words[0] == "END" and port is not None:
+            if len(port) != 1:
+                raise AbstractError(f"{source}, line {number}: a port of {pin} has {len(port)} rectangles, not one")
+            found[pin].append(port[0])
+            port = None
+        elif words[0] == "END" and pin is not None and words[1:] == [pin]:
+            pin = None
+    if pin is not None or port is not None:
+        raise AbstractError(f"{source}: the pin {pin} does not end")
+    if not found:
+        raise AbstractError(f"{source}: no PIN")
+    return found
