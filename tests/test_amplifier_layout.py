@@ -33,6 +33,14 @@ def drawn(design):
     return build(design)
 
 
+@pytest.fixture(scope="module", params=["hand", "chosen"])
+def blocks(request, drawn):
+    """The hand design's drawn block, and the signed-off design's."""
+    if request.param == "hand":
+        return drawn
+    return build(reader.read_amplifier(ROOT / "designs" / "dist_amp.toml"))
+
+
 # Pins and outline
 
 def test_pins_lie_on_the_block_edge(drawn):
@@ -250,10 +258,10 @@ def test_each_decoupling_group_is_one_top_plate(drawn):
     assert direct[0] != damped[0]
 
 
-def test_rails_reach_the_first_gain_cell(drawn):
+def _extract(plan, top):
+    """Nets of a drawn top cell traced through every metal and cut, with one region for each layer."""
     import klayout.db as db
 
-    plan, _, top = drawn
     copy = plan.layout.dup()
     flat = copy.cell(top.cell.name)
     flat.flatten(True)
@@ -267,25 +275,32 @@ def test_rails_reach_the_first_gain_cell(drawn):
         l2n.connect(regions[below], regions[cut])
         l2n.connect(regions[cut], regions[above])
     l2n.extract_netlist()
+    return l2n, regions
 
-    def labels(cell_name, metal):
-        """{text: (x, y)} of the leftmost label of each net on a metal in the named cell, in the top's frame."""
-        found = {}
-        iterator = top.cell.begin_shapes_rec(plan.layout.layer(*kit.layer(metal, "text")))
-        while not iterator.at_end():
-            shape = iterator.shape()
-            if iterator.cell().name == cell_name and shape.is_text():
-                spot = iterator.dtrans() * shape.dtext.position()
-                name = shape.dtext.string
-                if name not in found or spot.x < found[name].x:
-                    found[name] = spot
-            iterator.next()
-        return found
+
+def _labels(plan, top, cell_name, metal):
+    """{text: [(x, y)]} of the labels on a metal in the named cell, in the top's frame."""
+    found = {}
+    iterator = top.cell.begin_shapes_rec(plan.layout.layer(*kit.layer(metal, "text")))
+    while not iterator.at_end():
+        shape = iterator.shape()
+        if iterator.cell().name == cell_name and shape.is_text():
+            found.setdefault(shape.dtext.string, []).append(iterator.dtrans() * shape.dtext.position())
+        iterator.next()
+    return found
+
+
+def test_rails_reach_the_first_gain_cell(drawn):
+    plan, _, top = drawn
+    l2n, regions = _extract(plan, top)
+
+    def leftmost(cell_name, metal, net):
+        return min(_labels(plan, top, cell_name, metal)[net], key=lambda spot: spot.x)
 
     gain = plan.amplifier.cells[0].gain.name
-    ends = {"VDD": (("TopMetal2", labels(top.cell.name, "TopMetal2")["VDD"]), ("Metal2", labels(gain, "Metal2")["VDD"])),
-            "VSS": (("TopMetal2", labels(top.cell.name, "TopMetal2")["VSS"]), ("Metal1", labels(gain, "Metal1")["VSS"])),
-            "VGB": (("Metal4", labels(bias.NAME, "Metal4")["VGB"]), ("Metal1", labels(gain, "Metal1")["VGB"]))}
+    ends = {"VDD": (("TopMetal2", leftmost(top.cell.name, "TopMetal2", "VDD")), ("Metal2", leftmost(gain, "Metal2", "VDD"))),
+            "VSS": (("TopMetal2", leftmost(top.cell.name, "TopMetal2", "VSS")), ("Metal1", leftmost(gain, "Metal1", "VSS"))),
+            "VGB": (("Metal4", leftmost(bias.NAME, "Metal4", "VGB")), ("Metal1", leftmost(gain, "Metal1", "VGB")))}
     nets = {}
     for net, ((first_metal, first), (second_metal, second)) in ends.items():
         start = l2n.probe_net(regions[first_metal], first)
@@ -296,6 +311,342 @@ def test_rails_reach_the_first_gain_cell(drawn):
         assert start.cluster_id == end.cluster_id
         nets[net] = start.cluster_id
     assert len(set(nets.values())) == 3
+
+
+# Ground and supply networks
+
+def _gain_spots(plan, top, box_of):
+    """The centre of one box, given in a gain cell's own frame, in each placed gain cell, in the top's frame."""
+    import klayout.db as db
+
+    found = []
+    names = {cell.gain.name for cell in plan.amplifier.cells}
+    iterator = top.cell.begin_instances_rec()
+    while not iterator.at_end():
+        instance = iterator.current_inst_element().inst()
+        if instance.cell.name in names:
+            transform = iterator.dtrans() * instance.dcplx_trans
+            x1, y1, x2, y2 = box_of(plan.probes[instance.cell.name])
+            found.append(transform * db.DPoint((x1 + x2) / 2, (y1 + y2) / 2))
+        iterator.next()
+    return sorted(found, key=lambda spot: spot.x)
+
+
+def test_every_source_reaches_every_ground_pin(blocks):
+    plan, _, top = blocks
+    l2n, regions = _extract(plan, top)
+    pins = amplifier_layout.drawn_pins(plan, top)
+    grounds = [box for net, box in pins if net == "VSS"]
+    sources = _gain_spots(plan, top, lambda probe: probe.source)
+    found = {l2n.probe_net(regions["TopMetal2"], top.db.DPoint(*amplifier_layout._centre(box))).cluster_id
+             for box in grounds}
+    found |= {l2n.probe_net(regions["Metal2"], spot).cluster_id for spot in sources}
+    others = {net: l2n.probe_net(regions["TopMetal2"], top.db.DPoint(*amplifier_layout._centre(box))).cluster_id
+              for net, box in pins if net != "VSS"}
+    print(f"{len(grounds)} VSS pins and {len(sources)} sources on nets {sorted(found)}; other pins on {others}")
+    assert len(grounds) == 6 and len(sources) == len(plan.amplifier.cells)
+    assert len(found) == 1
+    assert not found & set(others.values())
+
+
+def test_both_supply_pins_reach_every_common_gate_network(blocks):
+    plan, _, top = blocks
+    l2n, regions = _extract(plan, top)
+    pins = [box for net, box in amplifier_layout.drawn_pins(plan, top) if net == "VDD"]
+    taps = _gain_spots(plan, top, lambda probe: probe.supply)
+    found = {l2n.probe_net(regions["TopMetal2"], top.db.DPoint(*amplifier_layout._centre(box))).cluster_id
+             for box in pins}
+    found |= {l2n.probe_net(regions["Metal2"], spot).cluster_id for spot in taps}
+    print(f"{len(pins)} VDD pins and {len(taps)} common-gate lines on nets {sorted(found)}")
+    assert len(pins) == 2 and len(taps) == len(plan.amplifier.cells)
+    assert len(found) == 1
+
+
+def test_no_ground_or_supply_metal_lies_inside_a_marking(blocks):
+    import klayout.db as db
+
+    plan, _, top = blocks
+    l2n, regions = _extract(plan, top)
+    markings = db.Region(top.cell.begin_shapes_rec(plan.layout.layer(*kit.layer("IND")))).merged()
+    pins = amplifier_layout.drawn_pins(plan, top)
+    found = {}
+    for net in ("VSS", "VDD"):
+        box = next(item for name, item in pins if name == net)
+        cluster = l2n.probe_net(regions["TopMetal2"], top.db.DPoint(*amplifier_layout._centre(box)))
+        for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
+            inside = l2n.shapes_of_net(cluster, regions[metal], True) & markings
+            found[net, metal] = inside.area() * plan.layout.dbu ** 2
+    print(f"{markings.count()} markings; um2 of each net's metal inside them: {found}")
+    assert not any(found.values())
+
+
+# Launches and pins
+
+LAUNCH = CASES / "launch_pins.toml"
+
+
+def _launch(**changes):
+    """The outline, pins and markings of the launch case, with pins and markings added or replaced."""
+    import tomllib
+
+    with open(LAUNCH, "rb") as stream:
+        data = tomllib.load(stream)
+    pins = [(item["net"], tuple(item["box"])) for item in data["pin"]]
+    markings = [(item["name"], [tuple(point) for point in item["points"]]) for item in data["marking"]]
+    for index, pin in changes.get("replace", {}).items():
+        pins[index] = pin
+    pins += changes.get("pins", [])
+    markings += changes.get("markings", [])
+    return tuple(data["outline"]), pins, markings
+
+
+def _square(name, x, y, side=100.0):
+    return (name, [(x, y), (x + side, y), (x + side, y + side), (x, y + side)])
+
+
+def test_launch_case_passes():
+    outline, pins, markings = _launch()
+    amplifier_layout.check_pins(outline, pins, markings)
+    print(f"{len(pins)} pins and {len(markings)} marking pass")
+
+
+def test_drawn_launches(blocks):
+    plan, _, top = blocks
+    pins = amplifier_layout.drawn_pins(plan, top)
+    outline = amplifier_layout.drawn_outline(top)
+    for signal, edge in (("RFIN", outline[0]), ("RFOUT", outline[2])):
+        box = next(item for net, item in pins if net == signal)
+        y = (box[1] + box[3]) / 2
+        grounds = sorted(round((item[1] + item[3]) / 2 - y, 3) for net, item in pins
+                         if net == "VSS" and edge in (item[0], item[2]))
+        print(f"{signal} at y = {y:.2f} um: VSS pins on its edge at {grounds} um from it")
+        assert -amplifier_layout.LAUNCH_PITCH in grounds and amplifier_layout.LAUNCH_PITCH in grounds
+    supplies = [net for net, _ in pins]
+    assert supplies.count("VSS") == 6 and supplies.count("VDD") == 2 and supplies.count("IBIAS") == 1
+
+
+# A ground pin on the bottom edge lies outside both bands, so only the clearance rule applies to it
+BOTTOM_GROUND = ("VSS", (100.0, 0.0, 110.0, 3.0))
+
+
+@pytest.mark.parametrize("gap, refused", [(49.99, True), (50.0, False)])
+def test_ground_pin_clearance(gap, refused):
+    outline, pins, markings = _launch(pins=[BOTTOM_GROUND], markings=[_square("cell 2 gate_right", 90.0, 3.0 + gap)])
+    print(f"marking {gap} um above a ground pin: {'refused' if refused else 'accepted'}")
+    if refused:
+        message = "the VSS pin at (105.00, 1.50) is 49.99 um from cell 2 gate_right's IND marking"
+        with pytest.raises(amplifier_layout.AssemblyError, match=re.escape(message)):
+            amplifier_layout.check_pins(outline, pins, markings)
+    else:
+        amplifier_layout.check_pins(outline, pins, markings)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_ground_pin_names_the_nearest_marking(order):
+    near = _square("cell 3 drain_left", 90.0, 3.0 + 20.0, side=80.0)
+    far = _square("cell 4 drain_right", 90.0, 3.0 + 40.0, side=80.0)
+    outline, pins, markings = _launch(pins=[BOTTOM_GROUND], markings=[near, far] if order == 0 else [far, near])
+    with pytest.raises(amplifier_layout.AssemblyError, match="20.00 um from cell 3 drain_left") as caught:
+        amplifier_layout.check_pins(outline, pins, markings)
+    print(caught.value)
+
+
+def test_ground_pin_inside_a_marking_fails():
+    outline, pins, markings = _launch(pins=[("VSS", (397.0, 20.0, 400.0, 30.0))],
+                                      markings=[_square("cell 5 gate_right", 330.0, 0.0)])
+    message = "the VSS pin at (398.50, 25.00) lies inside cell 5 gate_right's IND marking"
+    with pytest.raises(amplifier_layout.AssemblyError, match=re.escape(message)) as caught:
+        amplifier_layout.check_pins(outline, pins, markings)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("depth, refused", [(59.99, True), (60.0, False)])
+def test_marking_in_a_band(depth, refused):
+    # RFIN's band runs 60 um in from the left edge and 180 um to each side of y = 300 um
+    outline, pins, markings = _launch(markings=[("cell 1 gate_right", [(depth, 380.0), (depth + 80.0, 380.0),
+                                                                       (depth + 80.0, 420.0), (depth, 420.0)])])
+    print(f"marking {depth} um from the left edge: {'refused' if refused else 'accepted'}")
+    if refused:
+        with pytest.raises(amplifier_layout.AssemblyError, match="cell 1 gate_right's IND marking reaches into RFIN's "
+                                                                 "band"):
+            amplifier_layout.check_pins(outline, pins, markings)
+    else:
+        amplifier_layout.check_pins(outline, pins, markings)
+
+
+@pytest.mark.parametrize("bottom, refused", [(479.99, True), (480.0, False)])
+def test_supply_pin_in_a_band(bottom, refused):
+    # The VDD pin sits 25 um above RFIN's upper ground, which ends at 455 um
+    outline, pins, markings = _launch(replace={3: ("VDD", (0.0, bottom, 2.0, bottom + 4.4))})
+    print(f"VDD pin from {bottom} um, RFIN's band to 480 um: {'refused' if refused else 'accepted'}")
+    if refused:
+        with pytest.raises(amplifier_layout.AssemblyError, match=re.escape("the VDD pin at (1.00, 482.19) lies in "
+                                                                           "RFIN's band")):
+            amplifier_layout.check_pins(outline, pins, markings)
+    else:
+        amplifier_layout.check_pins(outline, pins, markings)
+
+
+@pytest.mark.parametrize("shift, refused", [(0.005, True), (0.0, False)])
+def test_ground_pin_off_the_probe_pitch(shift, refused):
+    outline, pins, markings = _launch(replace={2: ("VSS", (0.0, 445.0 + shift, 3.0, 455.0 + shift))})
+    print(f"RFIN's upper ground {shift} um off its pitch: {'refused' if refused else 'accepted'}")
+    if refused:
+        with pytest.raises(amplifier_layout.AssemblyError, match="RFIN has no VSS pin 150 um above it on the left "
+                                                                 "edge"):
+            amplifier_layout.check_pins(outline, pins, markings)
+    else:
+        amplifier_layout.check_pins(outline, pins, markings)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pins_too_close_name_the_closest_pair(order):
+    # Two IBIAS pins on the bottom edge, 19.9 and 19.5 um right of a ground pin
+    close = ("IBIAS", (129.9, 0.0, 131.9, 3.0))
+    closer = ("IBIAS", (129.5, 0.0, 131.5, 3.0))
+    outline, pins, markings = _launch(pins=[BOTTOM_GROUND] + ([close, closer] if order == 0 else [closer, close]))
+    message = "the VSS pin at (105.00, 1.50) is 19.50 um from the IBIAS pin at (130.50, 1.50)"
+    with pytest.raises(amplifier_layout.AssemblyError, match=re.escape(message)) as caught:
+        amplifier_layout.check_pins(outline, pins, markings)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("space, refused", [(19.99, True), (20.0, False)])
+def test_pin_space(space, refused):
+    outline, pins, markings = _launch(pins=[BOTTOM_GROUND, ("IBIAS", (110.0 + space, 0.0, 112.0 + space, 3.0))])
+    print(f"IBIAS pin {space} um from a ground pin: {'refused' if refused else 'accepted'}")
+    if refused:
+        with pytest.raises(amplifier_layout.AssemblyError, match="closer than 20 um"):
+            amplifier_layout.check_pins(outline, pins, markings)
+    else:
+        amplifier_layout.check_pins(outline, pins, markings)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"pins": [("VCC", (0.0, 760.0, 2.0, 764.4))]}, "labelled 'VCC' at (1.00, 762.20) is no port"),
+    ({"pins": [("VSS", (50.0, 760.0, 53.0, 770.0))]}, "VSS pin at (51.50, 765.00) is not on the block's edge"),
+    ({"pins": [("VSS", (0.0, 770.0, 0.0, 780.0))]}, "VSS pin at (0.00, 775.00) has an empty box"),
+    ({"replace": {4: ("VSS", (397.0, 760.0, 400.0, 770.0))}}, "the block has no RFOUT pin"),
+    ({"markings": [("cell 6 drain_left", [(100.0, 100.0), (200.0, 100.0)])]}, "cell 6 drain_left's IND marking has 2 "
+                                                                               "points")])
+def test_garbled_launch_input_fails(change, message):
+    outline, pins, markings = _launch(**change)
+    with pytest.raises(amplifier_layout.AssemblyError, match=re.escape(message)):
+        amplifier_layout.check_pins(outline, pins, markings)
+    print(message)
+
+
+def test_empty_outline_fails():
+    _, pins, markings = _launch()
+    with pytest.raises(amplifier_layout.AssemblyError, match="outline .* is empty"):
+        amplifier_layout.check_pins((0.0, 0.0, 0.0, 800.0), pins, markings)
+
+
+def test_generator_refuses_a_ground_pin_near_a_marking(design, monkeypatch):
+    monkeypatch.setattr(amplifier_layout, "GROUND_CLEARANCE", 1000.0)
+    with pytest.raises(amplifier_layout.AssemblyError, match=r"VSS pin at \(.*\) is .* um from cell \d+ \w+'s IND "
+                                                             r"marking") as caught:
+        build(design)
+    print(caught.value)
+
+
+# Abstract
+
+def test_abstract_shows_every_ground_and_supply_pin(drawn):
+    plan, _, top = drawn
+    text = lef.text(plan.layout, top.cell, amplifier_layout.PORTS)
+    found = lef.read_pins(text)
+    drawn_pins = amplifier_layout.drawn_pins(plan, top)
+    for net in amplifier_layout.PORTS:
+        wanted = sorted(box for name, box in drawn_pins if name == net)
+        print(f"{net}: {len(found[net])} ports in the abstract, {len(wanted)} drawn")
+        assert len(found[net]) == len(wanted)
+        for port, box in zip(sorted(found[net]), wanted):
+            assert port == pytest.approx(box, abs=1e-3)
+    assert len(found["VSS"]) == 6 and len(found["VDD"]) == 2
+
+
+@pytest.mark.parametrize("text, message", [
+    ("MACRO a\n  PIN VSS\n    PORT\n      RECT 0 0 1 ;\n    END\n  END VSS\nEND a\n", "RECT needs four numbers"),
+    ("MACRO a\n  PIN VSS\n    PORT\n      RECT 0 0 1 1 ;\n    END\n", "the pin VSS does not end"),
+    ("MACRO a\n  PIN VSS\n    PORT\n      RECT 0 0 x 1 ;\n    END\n  END VSS\n", "RECT needs four numbers"),
+    ("MACRO a\nEND a\n", "no PIN")])
+def test_garbled_abstract_fails(text, message):
+    with pytest.raises(lef.AbstractError, match=message):
+        lef.read_pins(text)
+    print(message)
+
+
+# Wiring export
+
+def test_wiring_lower_rail_against_the_drawn_metal(drawn):
+    import klayout.db as db
+
+    plan, _, top = drawn
+    pieces = [piece for piece in amplifier_layout.wiring(plan) if piece.role == "mesh lower rail"]
+    total = sum(piece.length for piece in pieces)
+    y = pieces[0].start[1]
+    dbu = plan.layout.dbu
+    box = top.cell.dbbox()
+    line = db.Region(db.DBox(box.left, y - 0.05, box.right, y + 0.05).to_itype(dbu))
+    for metal in ("Metal5", "TopMetal1"):
+        drawn_metal = db.Region(top.cell.begin_shapes_rec(plan.layout.layer(*kit.layer(metal)))).merged()
+        covered = (drawn_metal & line).area() * dbu * dbu / 0.1
+        print(f"mesh lower rail: {len(pieces)} pieces, {total:.3f} um; {metal} drawn along y = {y:.2f} um: "
+              f"{covered:.3f} um")
+        assert covered == pytest.approx(total, abs=0.01)
+
+
+def test_wiring_pieces_by_role(drawn):
+    plan, _, top = drawn
+    pieces = amplifier_layout.wiring(plan)
+    box = top.cell.dbbox()
+    roles = {}
+    for piece in pieces:
+        roles.setdefault(piece.role, []).append(piece)
+    count = len(plan.amplifier.cells)
+    print({role: len(items) for role, items in roles.items()})
+    for role in ("mesh strap", "source strap", "bypass strap", "column strap", "vdd strap"):
+        assert sorted(piece.cell for piece in roles[role]) == list(range(1, count + 1))
+    assert len(roles["launch ground"]) == 4 and len(roles["gate termination return"]) == 1
+    assert len(roles["drain termination return"]) == 1 and {piece.net for piece in roles["lead"]} == {"RFIN", "RFOUT"}
+    for piece in pieces:
+        x1, y1, x2, y2 = piece.box
+        assert box.left - 1e-6 <= x1 and x2 <= box.right + 1e-6 and box.bottom - 1e-6 <= y1 and y2 <= box.top + 1e-6
+
+
+def test_wiring_leads_equal_the_joints_report(drawn):
+    plan, _, _ = drawn
+    pieces = amplifier_layout.wiring(plan)
+    wires = {(wire.start, wire.end): wire.length for wire in plan.wires}
+    for net, start in (("RFIN", "RFIN pin"), ("RFOUT", "RFOUT pin")):
+        length = sum(piece.length for piece in pieces if piece.role == "lead" and piece.net == net)
+        report = next(value for (one, two), value in wires.items() if start in (one, two))
+        print(f"{net} lead: {length:.3f} um in the wiring, {report:.3f} um in the joints report")
+        assert length == pytest.approx(report, abs=1e-6)
+
+
+def test_wiring_text_reads_back(drawn):
+    import tomllib
+
+    plan, _, top = drawn
+    data = tomllib.loads(amplifier_layout.wiring_text(plan, "hand.toml"))
+    pieces = amplifier_layout.wiring(plan)
+    pins = amplifier_layout.drawn_pins(plan, top)
+    print(f"{len(data['piece'])} pieces and {len(data['pin'])} pins written")
+    assert len(data["piece"]) == len(pieces) and len(data["pin"]) == len(pins)
+    for record, piece in zip(data["piece"], pieces):
+        assert record["role"] == piece.role and tuple(record["layers"]) == piece.layers
+        assert record["start"] == pytest.approx(list(piece.start), abs=1e-3)
+        assert record.get("cell") == piece.cell
+    for record in data["pin"]:
+        assert any(name == record["net"] and box[0] <= record["at"][0] <= box[2] and box[1] <= record["at"][1] <= box[3]
+                   for name, box in pins)
+
+
+def test_diagonal_piece_fails():
+    with pytest.raises(amplifier_layout.AssemblyError, match="neither horizontal nor vertical"):
+        amplifier_layout.Piece("VSS", ("Metal5",), 1.0, (0.0, 0.0), (1.0, 1.0), "mesh strap")
 
 
 # Gain cell and termination clearances
