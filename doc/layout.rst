@@ -11,9 +11,13 @@ The picture is made by ``python3 doc/layout_image.py`` from build/gds/dist_amp.g
 Floorplan
 ---------
 
-Each line runs horizontally, with its spirals alternately below and above it. Both leads of a one-turn ring leave through the same edge of its marking, so each LB lead faces the LA lead of the next spiral across the line, and the joint between them is about half a marking long instead of a whole one. The gate line lies at the bottom and the drain line at the top. Their inner spirals stand in two rows, one over the other, with a channel between them that holds the gain cells and, under the gain cells, the rails of VSS (TopMetal1 and Metal5), VDD (Metal4) and VGB (Metal3).
+Each line runs horizontally, with its spirals alternately below and above it. Both leads of a one-turn ring leave through the same edge of its marking, so each LB lead faces the LA lead of the next spiral across the line, and the joint between them is about half a marking long instead of a whole one. The gate line lies at the bottom and the drain line at the top. Their inner spirals stand in two rows, one over the other, with a channel between them. From the bottom up the channel holds the lower VSS rail, the row of gain cells, the upper VSS rail, and the VDD rail (Metal4) with the VGB rail (Metal3) beside it.
 
-Each gain cell sits over the gap between two inner spirals. A TopMetal2 stub from its coupling capacitor runs down the gap to the gate line, and another from its drain runs up to the drain line. The stubs are as long as a spiral row is high, and no netlist carries their inductance. The joints report gives their lengths, so that a model can add them.
+Each gain cell sits over the gap between two inner spirals. A TopMetal2 stub from its coupling capacitor runs down the gap to the gate line, and another from its drain runs up to the drain line, over the rails. The stubs are as long as a spiral row is high, and no netlist carries their inductance. The joints report gives their lengths, so that a model can add them.
+
+Both ends of the block are launches for ground-signal-ground probes. RFIN enters the gate line at the left edge and RFOUT leaves the drain line at the right edge, each with a VSS pin 150 um above and 150 um below it on the same edge. The end spirals stand back from the edges to leave room for them, and the leads between the pins and the end spirals are longer by that much.
+
+A VSS strip of Metal5 and TopMetal1 runs up each end of the block, and a VSS bus of the same metals runs along the bottom under the lower gate row from one strip to the other. The decoupling array lies under that bus, its bottom plates on VSS, eight top plates on VDD and four behind the damper, with the bias cell beside it.
 
 .. list-table:: Cells
    :header-rows: 1
@@ -21,53 +25,165 @@ Each gain cell sits over the gap between two inner spirals. A TopMetal2 stub fro
    * - Cell
      - Holds
    * - dist_amp
-     - the unit cells, the joints between them, the terminations, the input and output leads, the VSS strip and bus, the VDD decoupling array with its damper, the bias cell and the pins
-   * - dist_amp_unit1 to dist_amp_unit3
-     - the four spirals of one cell, drawn in place with their leads and the joint inside the cell on each line, the gain cell with its stubs, and the channel's rails
-   * - amp_cascode_w60
-     - the gain cell
+     - the unit cells, the joints between them, the terminations and their returns, the input and output leads, both launches, the strips and the bus, the ends of the rails, the VDD decoupling array with its damper, the bias cell and the pins
+   * - dist_amp_unit1 to dist_amp_unit4
+     - the four spirals of one cell, drawn in place with their leads and the joint inside the cell on each line, the gain cell with its stubs and its straps, and the channel's rails across the cell
+   * - amp_cascode_1 to amp_cascode_3
+     - the gain cells
    * - bias_cell
      - the bias cell, drawn from its netlist by ``bias_layout``: NMOS and PMOS in their tie rings, the resistor and the filter capacitor in a row, each terminal led up on Metal3 to one Metal4 track a net
 
-The unit cells differ only in the joints that their netlists carry: the first cell's also carry the input lead and the drain termination's lead, and the last cell's end at the gate termination and the output pin. A tapered description gives one unit cell for each distinct cell. The names that ``wittaper generate`` prints must each be listed in signoff/dist_amp.toml.
+The unit cells differ only in the joints that their netlists carry and in their gain cells: the first cell's also carry the input lead and the drain termination's lead, and the last cell's end at the gate termination and the output pin. A tapered description gives one unit cell for each distinct cell. The names that ``wittaper generate`` prints must each be listed in signoff/dist_amp.toml.
 
-A strip on the left feeds the channel's rails from the VSS bus under the lower gate row. The decoupling array lies under that bus, its bottom plates on VSS, eight top plates on VDD and four behind the damper, with the bias cell beside it. The gate termination at the right end of the gate line returns to the VSS bus, and the drain termination at the left end of the drain line to the VDD rail.
+Launches
+--------
+
+Each RF pin has a TopMetal2 ground on each side of its lead, 20 um from the lead's edge, running from the lead gap to 5 um past the ground pin. Each ground is 30 um deep from the edge, so that none is a plate larger than 35 um by 35 um, for which the layout rules (Slt.i) ask for slits. Under each pair of grounds the block's strip runs, 10 um in from the edge, and TopVia2 groups join the grounds to it. The lower ground of RFIN also lies over the left end of the bus, and the upper one over the left end of the lower rail.
+
+The ground pins are 150 um from the RF pin. At 150 um the pins beside RFIN land on the bus and on the lower rail, which lie about 150 um from the gate line, and the grounds stay outside the ring rows. A 100 um pitch would put both grounds halfway along a ring row, with longer TopMetal2 runs to the mesh and no gain in the block's size, which the end rings set.
+
+Along its edge, 180 um to each side of each RF pin and 60 um in from the edge, the band beside the pin holds no spiral marking and no VDD or IBIAS pin. Every ground pin stays at least 50 um from every IND marking. The end rings move inward to keep their markings out of the bands, so the input lead grows from 83.36 um to 130.36 um and the output lead from 72.36 um to 131.36 um. Both leads stay in series with their end spirals, and the joints report carries them into those spirals' lj as before.
+
+Ground mesh
+-----------
+
+The lower and upper VSS rails run the length of the channel, 10 um wide, in Metal1 to TopMetal1 with cut groups between each pair of metals every 20 um. Where a strap of another net crosses the upper rail, the rail leaves out that strap's metal over 1 um on each side of it (Metal3 for the VGB strap, Metal4 for the VDD strap). A vertical strap of the same metals, 10 um wide, joins the rails at the right edge of each unit cell, between neighbouring gain cells. At the left end the rails meet the left strip, and at the right end the right strip, in Metal5 and TopMetal1.
+
+Each gain cell is strapped to the mesh on the shortest paths:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strap
+     - From
+     - To
+     - Metals
+   * - source strap
+     - the common-source device's source band, up the left side of its tie ring
+     - the upper rail
+     - Metal1 and Metal2, 3.78 um wide
+   * - bypass strap
+     - the bottom of the bypass capacitor's Metal5 plate
+     - the lower rail
+     - Metal5, 4 um wide
+   * - column strap
+     - the foot of the bypass plate's Metal5 column, or the tie ring's lower right corner where the column would meet the drain's stack
+     - the upper rail
+     - Metal5, 2 um wide
+
+The gate termination at the right end of the gate line returns to the right strip through 10 um of Metal5 and TopMetal1. The mesh has a VSS pin of its own at each end: the upper rail's left end and the lower rail's right end reach the block's edges. No ground or supply metal lies inside an IND marking, because the spiral model assumes none within the marking's clearance.
+
+Supply
+------
+
+The VDD rail runs the length of the channel above the upper VSS rail, 6 um of Metal4, with VGB's 2 um of Metal3 under it. Each gain cell's common-gate network reaches the VDD rail through a Metal4 strap from a pad on the common-gate gate's line. The pad sits 4.3 um inside the line's right end, and moves along the line where the strap would otherwise meet the tie ring's corner stack or the drain's stack. The bias resistor's VGB terminal reaches the VGB rail through a Metal3 strap beside it.
+
+At the left end the VDD rail meets a Metal4 riser under the left strip, which runs down to the decoupling array's stack under the bus and up to the left VDD pin. At the right end a Metal4 drop under the right strip leads the rail down to the right VDD pin, below RFOUT's band. The drain termination at the left end of the drain line returns straight down to the VDD rail through 154.59 um of Metal3 and Metal4, 10 um wide, from its lower stack's centre to the rail's centre line. Before the mesh it ran 215.53 um of Metal4, 4.06 um wide, to a VDD rail under the gain cells. The decoupling array lies where it was under the bus, and starts 38 um further left because the strip above it moved with the launch.
 
 Pins
 ----
 
-Every pin is a TopMetal2 shape at the block's edge, labelled in the top cell.
+Every pin is a TopMetal2 shape at the block's edge, labelled in the top cell. The positions are those of designs/dist_amp.toml in the block's frame, whose outline starts at (0, 0), from ``wittaper generate designs/dist_amp.toml`` at the commit that drew the launches.
 
 .. list-table::
    :header-rows: 1
 
    * - Pin
      - Edge
+     - Centre (um)
      - Metal under it
+   * - VSS
+     - left, 150 um below RFIN
+     - (1.50, 99.33)
+     - RFIN's lower ground
    * - RFIN
      - left, on the gate line
+     - (1.50, 249.33)
      - the input lead to the first gate spiral
+   * - VSS
+     - left, 150 um above RFIN
+     - (1.50, 399.33)
+     - RFIN's upper ground
+   * - VSS
+     - left, the mesh's end
+     - (2.00, 474.27)
+     - the upper rail's TopMetal1, TopVia2
+   * - VDD
+     - left
+     - (1.00, 514.27)
+     - a stack down to the riser's Metal4
+   * - VSS
+     - right, the mesh's end
+     - (1467.28, 407.33)
+     - the lower rail's TopMetal1, TopVia2
+   * - VDD
+     - right
+     - (1468.28, 437.55)
+     - a stack down to the drop's Metal4
+   * - VSS
+     - right, 150 um below RFOUT
+     - (1467.78, 492.76)
+     - RFOUT's lower ground
    * - RFOUT
      - right, on the drain line
+     - (1467.78, 642.76)
      - the output lead from the last drain spiral
    * - VSS
-     - left, at the VSS bus
-     - TopMetal1 bus, TopVia2
-   * - VDD
-     - left, under the VSS bus
-     - a stack down to the strip's Metal4
+     - right, 150 um above RFOUT
+     - (1467.78, 792.76)
+     - RFOUT's upper ground
    * - IBIAS
-     - left, under the VDD pin
-     - a stack down to the bias cell's track on Metal3
+     - bottom, under the bias cell
+     - (937.40, 1.50)
+     - a stack down to the bias cell's Metal3 lane
 
-build/lef/dist_amp.lef gives these pins and covers every other metal of the block with OBS rectangles.
+build/lef/dist_amp.lef gives every pin shape as a port of its own, so that each VSS and VDD pin shows, and covers every other metal of the block with OBS rectangles.
+
+Checks
+------
+
+``amplifier_layout.draw`` checks the drawn block before it returns it, and refuses it with a message that names the pin and the marking or pin that it meets:
+
+- every pin lies on the block's edge and is a port of the block,
+- no IND marking reaches into either RF pin's band (180 um to each side of the pin along its edge, 60 um deep),
+- no VDD or IBIAS pin lies in a band,
+- each RF pin has a VSS pin exactly 150 um to each side of it on its edge,
+- every VSS pin is at least 50 um from every IND marking, and the message names the nearest,
+- pins of different nets are at least 20 um apart, and the message names the closest pair.
+
+The same run checks that the drawn outline is the one that the plan computed. tests/test_amplifier_layout.py holds each rule to a case just past its limit, traces every gain cell's source to every VSS pin with klayout.db's net extraction, and reads the pins back from the LEF.
+
+Wiring export
+-------------
+
+``amplifier_layout.wiring(plan)`` returns every drawn piece of wiring that carries DC or return current, and each line's joints, stubs and leads, as ``Piece`` records in the block's frame. ``amplifier_layout.wiring_text(plan, source)`` writes them as TOML, one ``[[piece]]`` table a piece and one ``[[pin]]`` table with each pin's centre.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+   * - net
+     - the net as the cell that holds the piece names it (VSS, VDD, RFIN, G and D inside a unit cell, g1 and d1 between cells)
+   * - layers
+     - the metals that carry the piece side by side
+   * - width
+     - its width across its centre line (um)
+   * - start, end
+     - the ends of its centre line (um); pieces that meet share an end point on each other's centre line
+   * - role
+     - what the piece is, from the table below
+   * - cell
+     - the number, from 1, of the amplifier's cell that the piece belongs to, where it belongs to one
+
+The roles are mesh lower rail, mesh upper rail, mesh strap, source strap, bypass strap, column strap, vss strip, vss bus, launch ground, gate termination return, vdd rail, vdd strap, vdd riser, vdd pin lead, drain termination return, decoupling lead, bias ground, bias supply, ibias lead, gate stub, drain stub, gate joint, drain joint, lead, gate termination lead and drain termination lead. The joints and leads are already in each spiral's lj, so a bench that adds their inductance must take them out of lj first.
 
 Joints, taps and loops
 ----------------------
 
 Every length is measured along the centre line, in um, and written to build/netlists/dist_amp.joints.toml, of which netlists/dist_amp.joints.toml is the committed copy. A joint runs from the LB lead at its marking's edge to the next LA lead at its marking's edge. The wiring of each segment is the sum of the joint at its LB lead and, in the end cells, the lead to the pin or termination, and the netlist gives each spiral its partial inductance as lj. ``amplifier.read_report`` reads the report back for the model and the benches.
 
-The figures below were printed by ``wittaper generate designs/dist_amp.toml`` for the starting design.
+The figures below were written by ``wittaper generate designs/dist_amp.toml`` with the launches drawn.
 
 .. list-table:: Line wiring by segment (um)
    :header-rows: 1
@@ -78,20 +194,20 @@ The figures below were printed by ``wittaper generate designs/dist_amp.toml`` fo
      - drain_left
      - drain_right
    * - 1
-     - 155.78 (input lead 77.53, joint 78.25)
-     - 65.53
-     - 104.65 (termination lead 26.40, joint 78.25)
-     - 65.53
-   * - 2 to 4
-     - 78.25
-     - 65.53
-     - 78.25
-     - 65.53
-   * - 5
-     - 78.25
-     - 21.20 (to the termination)
-     - 78.25
-     - 65.53 (to RFOUT)
+     - 215.435 (input lead 130.36, joint 85.075)
+     - 72.355
+     - 115.25 (termination lead 30.175, joint 85.075)
+     - 72.355
+   * - 2 to 7
+     - 85.075
+     - 72.355
+     - 85.075
+     - 72.355
+   * - 8
+     - 85.075
+     - 22.2 (to the termination)
+     - 85.075
+     - 131.355 (to RFOUT)
 
 .. list-table:: Taps and loops (um)
    :header-rows: 1
@@ -99,13 +215,13 @@ The figures below were printed by ``wittaper generate designs/dist_amp.toml`` fo
    * - Figure
      - Length
    * - gate stub, from the gate line to the coupling capacitor
-     - 149.14
+     - 159.575 (cells 1 to 3), 160.85 (cells 4 to 7), 162.125 (cell 8)
    * - drain stub, from the drain to the drain line
-     - 145.83
-   * - common-gate bypass loop of amp_cascode_w60, from the gate through the damper and the bypass capacitor's centre to the common-source device's source
-     - 134.39
+     - 172.48
+   * - common-gate bypass loop, from the gate through the damper and the bypass capacitor's centre to the common-source device's source
+     - 148.88 (amp_cascode_1 and amp_cascode_2), 148.37 (amp_cascode_3)
 
-The two joints of each line differ by twice the 6.36 um by which the outer spirals sit before the stubs, which keeps each stub 5 um clear of the neighbouring lead.
+The drain stub is 18 um longer than before the mesh, because the upper VSS rail and the VDD rail lie between the gain cells and the drain row. The two joints of each line differ by twice the 6.36 um by which the outer spirals sit before the stubs, which keeps each stub 5 um clear of the neighbouring lead.
 
 Layout rules and clearances
 ---------------------------
@@ -154,8 +270,11 @@ Every DRC rule that the drawing code relies on is a constant of ``wittaper.kit``
    * - GFil.i
      - side of a GatPoly nofill area
      - 400 um
+   * - Slt.i
+     - slits required in a metal plate larger than 35 um by 35 um (not run by the kit's KLayout deck)
+     - 35 um
 
-Two arrays of one cut layer must never overlap or touch, because the merged cuts then fail both the width and the space rule. Each array is therefore drawn inside its own box, inset by the rule's enclosure, and two boxes that carry cuts are kept apart. The gate termination's return to the VSS bus is one such place. Its Metal5 and TopMetal1 run from the bus up to the termination's lower stack, and their TopVia1 groups stop where that stack begins, because the stack carries TopVia1 cuts of its own. Before this was done, widening one gate ring of the signed-off design from 90 to 100 um moved the bus so that a group touched the stack's cuts, and DRC found TV1.a and TV1.b errors at (1311.38, 250.96).
+Two arrays of one cut layer must never overlap or touch, because the merged cuts then fail both the width and the space rule. Each array is therefore drawn inside its own box, inset by the rule's enclosure, and two boxes that carry cuts are kept apart. Every rail, strap and strip draws its cuts in groups along its own length, at least 1 um (``CUT_MARGIN``) from its ends and from the pieces that cross it, so the junctions of the mesh carry no cuts. The terminations' returns start their groups beside their lower stacks, which carry cuts of their own. An earlier floorplan returned the gate termination down to the bus, and there, before its groups stopped short of the stack, widening one gate ring of the signed-off design from 90 to 100 um made a group touch the stack's cuts, and DRC found TV1.a and TV1.b errors at (1311.38, 250.96).
 
 The generator refuses what it cannot draw clean, and names the part. The gain cell's layout refuses a MIM with a side under 2.4 um, because the kit's cmim PCell then draws one Vmim under 1.26 um of TopMetal1, which fails TM1.a. The floorplan refuses a decoupling damper wider than the two plates that it joins.
 
