@@ -256,7 +256,7 @@ Where the misses come from
 
 The misses come from the cells' reverse transfer, which the reference's unilateral form leaves out. A cascode's reverse admittance grows with frequency through the node between its two devices. The fitted cell of 50 um in 5 um fingers shows about 1.1 fF from drain to gate at 1 GHz and 6.6 fF at 40 GHz at tt. Through it, the wave on the drain line feeds back onto the gate line and lowers the gain toward 40 GHz, which is why the model reads high there.
 
-``model.nodal_response(frequency, network, reverse=True)`` solves the same network with each gain cell as its whole two-port, Cgd included. ``python -m wittaper.predict`` prints its worst errors beside the model's, but only the model is judged. The table below is that command's output for the first three designs, and the chosen design's figures are from ``pytest -s tests/test_agreement.py -k chosen``, which passes the drawn joints.
+``model.nodal_response(frequency, network, reverse=True)`` solves the same network with each gain cell as its whole two-port, Cgd included. ``python -m wittaper.predict`` prints its worst errors beside the model's, but only the model is judged. The table below is that command's output for the first three designs, and the chosen design's figures are from ``pytest -s tests/test_agreement.py -k chosen``, which passes the drawn joints, at commit b83a8e5, with the joints of the floorplan that has launches at both ends. There the unilateral model misses S21 by 0.79, 0.61 and 0.95 dB at tt, slow_hot and fast_cold, each at 31.6 GHz, and S11 by 2.65 dB at tt (6.31 GHz, -25.4 dB) and 3.31 dB at fast_cold (14.1 GHz, -23.0 dB). At slow_hot it meets S11, at 1.75 dB.
 
 .. list-table:: Worst errors with the reverse transfer, nodal solution against the sp bench
    :header-rows: 1
@@ -280,7 +280,7 @@ The misses come from the cells' reverse transfer, which the reference's unilater
    * - chosen design
      - tt / slow_hot / fast_cold
      - 0.32 at 0.501 GHz / 0.30 at 0.447 GHz / 0.34 at 0.501 GHz
-     - 0.30 at 0.447 GHz / 0.29 at 0.398 GHz / 0.39 at 14.1 GHz
+     - 0.30 at 0.447 GHz / 0.36 at 7.08 GHz / 0.29 at 0.447 GHz
 
 With the reverse transfer every case meets the S21 bound at every corner, and its largest error moves down to the VDD resonance near 0.5 GHz. S11 then meets its bound everywhere except on the uniform case, the tapered case and the starting design at fast_cold, each near the VDD resonance. There the cells' own response to a moving VDD, which the extraction holds at an ideal supply, still reaches RFIN. The invariant therefore stays open in signoff/pending for the model in the reference's form. The reverse transfer is not added to the model or to the search here, because the plan keeps the reference's unilateral form for both.
 

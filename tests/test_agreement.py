@@ -36,12 +36,11 @@ MISSES = {
     ("dist_amp", "slow_hot", "S11"): "3.91 dB at 14.1 GHz (ngspice -38.0 dB)",
     ("dist_amp", "fast_cold", "S21"): "1.14 dB at 39.8 GHz (ngspice -13.7 dB)",
     ("dist_amp", "fast_cold", "S11"): "13.39 dB at 0.501 GHz (ngspice -41.4 dB)",
-    ("chosen", "tt", "S21"): "1.15 dB at 35.5 GHz (ngspice -8.2 dB)",
-    ("chosen", "tt", "S11"): "2.19 dB at 7.08 GHz (ngspice -29.2 dB)",
-    ("chosen", "slow_hot", "S21"): "0.86 dB at 35.5 GHz (ngspice -9.5 dB)",
-    ("chosen", "slow_hot", "S11"): "4.83 dB at 7.08 GHz (ngspice -35.8 dB)",
-    ("chosen", "fast_cold", "S21"): "0.96 dB at 31.6 GHz (ngspice -3.8 dB)",
-    ("chosen", "fast_cold", "S11"): "3.11 dB at 14.1 GHz (ngspice -30.0 dB)",
+    ("chosen", "tt", "S21"): "0.79 dB at 31.6 GHz (ngspice -4.6 dB)",
+    ("chosen", "tt", "S11"): "2.65 dB at 6.31 GHz (ngspice -25.4 dB)",
+    ("chosen", "slow_hot", "S21"): "0.61 dB at 31.6 GHz (ngspice -6.2 dB)",
+    ("chosen", "fast_cold", "S21"): "0.95 dB at 31.6 GHz (ngspice -4.1 dB)",
+    ("chosen", "fast_cold", "S11"): "3.31 dB at 14.1 GHz (ngspice -23.0 dB)",
 }
 
 # The linear stand-in differs from the model where VGB is not RF ground and where the kit's passives
