@@ -56,7 +56,7 @@ def test_manifest_of_an_amplifier_lists_its_models(tmp_path, monkeypatch):
     record = views.read_manifest(views.manifest_path("designs/amp_two.toml", "build"))
     print(f"manifest: {sorted(record.views)}")
     assert {"veriloga/pex_gain_a.va", "veriloga/pex_gain_b.osdi", "netlists/pex_amp.joints.toml",
-            "lef/pex_amp.lef", "gds/pex_amp_unit2.gds", "netlists/bias_cell.spice"} <= set(record.views)
+            "netlists/pex_amp.wiring.toml", "lef/pex_amp.lef", "gds/pex_amp_unit2.gds", "netlists/bias_cell.spice"} <= set(record.views)
     assert record.views["veriloga/pex_gain_b.va"].cell == "pex_gain_b"
     assert record.views["veriloga/pex_gain_b.va"].value == record.views["gds/pex_gain_b.gds"].value != ""
     assert not record.views["gds/pex_amp.gds"].value

@@ -127,7 +127,8 @@ def _gds_writer(layout_object, name):
 
 
 def amplifier_views(amp, source, folders):
-    """Plan and draw an amplifier, and return the views of its cells, abstract and joints report."""
+    """Plan and draw an amplifier, and return the views of its cells, abstract, joints report and wiring
+    export."""
     # Plan and draw the layout
     netlist_folder, gds_folder, lef_folder = folders
     bias_text = bias.subcircuit(amp.bias, source)
@@ -143,7 +144,7 @@ def amplifier_views(amp, source, folders):
         views.append(View((netlist_folder / f"{name}.spice",), name, _text_writer(text), str(source)))
         views.append(View((gds_folder / f"{name}.gds",), name, _gds_writer(plan.layout, name), str(source)))
 
-    # Add abstract and joints report
+    # Add abstract, joints report and wiring export
     abstract = lef.text(plan.layout, top.cell, amplifier_layout.PORTS)
     views.append(View((lef_folder / f"{amp.name}.lef",), amp.name, _text_writer(abstract), str(source)))
     wires = [(wire.cell, wire.segment, wire.start, wire.end, wire.length) for wire in plan.wires]
@@ -151,6 +152,8 @@ def amplifier_views(amp, source, folders):
     report = amplifier_netlist.report_text(amp, source, unit_names, lengths, plan.taps, wires, loops)
     views.append(View((amplifier_netlist.report_path(netlist_folder, amp),), amp.name, _text_writer(report),
                       str(source)))
+    wiring = amplifier_layout.wiring_text(plan, source)
+    views.append(View((netlist_folder / f"{amp.name}.wiring.toml",), amp.name, _text_writer(wiring), str(source)))
     box = top.cell.dbbox()
     print(f"generate: {amp.name}: {len(amp.cells)} unit cells ({', '.join(dict.fromkeys(unit_names))}), "
           f"{box.width():.2f} x {box.height():.2f} um = {box.width() * box.height() / 1e6:.4f} mm2", flush=True)
