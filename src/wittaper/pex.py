@@ -1,5 +1,7 @@
 # Extracted netlists with spirals
 
+import hashlib
+import json
 import re
 import shutil
 import subprocess
@@ -812,6 +814,7 @@ def extract_hierarchy(gds, cell, schematic_text, bodies, folder, out):
     total body capacitance (fF)."""
     # Extract the stripped flat copy, leaving no earlier netlist behind should this one fail
     Path(out).unlink(missing_ok=True)
+    wiring_path(out).unlink(missing_ok=True)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     schematic = subcircuits(schematic_text)
@@ -851,6 +854,7 @@ def extract_hierarchy(gds, cell, schematic_text, bodies, folder, out):
 
     # Anchor each net's capacitance where Magic's resistance extraction put most of it
     resistors = [(joins.find(one), joins.find(two), ohms) for one, two, ohms in resistors]
+    raw = list(resistors)
     present = {node for item in devices for node in item.nodes}
     present.update(node for one, two, _ in resistors for node in (one, two))
     present.update(node for _, one, two, _, _ in placed for node in (one, two))
@@ -911,8 +915,50 @@ def extract_hierarchy(gds, cell, schematic_text, bodies, folder, out):
     # Close and write the deck
     lines.append(f".ends {cell}")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    Path(out).write_text(text)
+    write_wiring(out, text, raw, magic_nodes(folder / "stripped" / f"{cell}.res.ext"))
     return total
+
+
+def magic_nodes(path):
+    """Position (um) of every node of Magic's resistance extraction, from its .res.ext file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ExtractionError(f"{path}: cannot read Magic's resistance extraction ({error.strerror})") from None
+    scale, found = None, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if words[:1] == ["scale"] and len(words) == 4:
+            scale = float(words[3]) / 100
+        elif words[:1] == ["rnode"]:
+            if scale is None or len(words) < 6 or not words[1].startswith('"'):
+                raise ExtractionError(f"{path}: line {number} is no node Magic would write: {line.strip()!r}")
+            found[words[1].strip('"')] = (int(words[4]) * scale, int(words[5]) * scale)
+    if scale is None:
+        raise ExtractionError(f"{path}: no scale line")
+    return found
+
+
+def wiring_path(netlist):
+    """The side file of an extracted netlist that holds Magic's wiring before its reduction."""
+    return Path(netlist).with_suffix(".wiring.json")
+
+
+def write_wiring(netlist, text, resistors, positions):
+    """Write Magic's wiring resistors, with the fingers of each device joined as the netlist joins them,
+    and the position (um, block frame) of every node that Magic placed, beside the netlist. It is read by
+    the post-layout bench, never by signoff, and names the netlist it belongs to by its digest."""
+    nodes = sorted({node for one, two, _ in resistors for node in (one, two)}
+                   | {word for line in text.splitlines() if not line.startswith("*") for word in line.split()})
+    data = {"netlist": Path(netlist).name, "netlist_sha256": hashlib.sha256(text.encode()).hexdigest(),
+            "nodes": {node: [round(value, 4) for value in positions[node]] for node in nodes if node in positions},
+            "resistors": [[one, two, ohms] for one, two, ohms in resistors]}
+    path = wiring_path(netlist)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps(data, indent=0) + "\n")
+    partial.replace(path)
 
 
 def body_capacitances(items, folder):
