@@ -9,12 +9,14 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import amplifier_netlist, corners, reader, search, spbench, spice
+from . import amplifier_netlist, corners, reader, search, spbench, spice, wiring
 
 ROOT = Path(__file__).resolve().parents[2]
 CROSSINGS = ROOT / "benches" / "crossings.toml"
 JOINTS = ROOT / "netlists" / "dist_amp.joints.toml"
 EXTRACTED = ROOT / "build" / "pex" / "dist_amp.spice"
+VALUES = ROOT / "build" / "signoff" / "dist_amp" / "spec" / "values.csv"
+POSTLAYOUT_FOLDER = ROOT / "build" / "studies" / "postlayout"
 GROUND_FILE = ROOT / "build" / "studies" / "ground.json"
 GROUND_FOLDER = ROOT / "build" / "studies" / "ground"
 
@@ -26,18 +28,20 @@ GROUND_RESOLUTION_PH = 2.5
 
 # Netlist line patterns
 BOND_WIRE = re.compile(r"^(Lbondvdd \S+ \S+) 1n$", re.MULTILINE)
-GATE_PLATE = re.compile(r"^(X\S+) (\S+) (xu(\d+)_G) cap_cmim\b(.*)$")
-CASCODE = re.compile(r"^(XM\S+) (\S+) VDD (\S+) (\S+ sg13_lv_nmos\b.*)$")
-DRAIN_NET = re.compile(r"^xu(\d+)_D$")
-DAMPER = re.compile(r"^(X\S+) VDD (\S+) VSS rppd (.*)$")
-TERMINATION = re.compile(r"^(X\S+) dstart VDD VSS rppd (.*)$")
 
 # The delay study lengthens each gate bias resistor by this factor, which lowers the coupling
 # capacitor's high-pass corner from about 5 MHz to about 0.3 MHz
 BIAS_SCALE = 20
 
-# The drain termination returns to the decoupling over about 305 um of the floorplan. As a lone strip
-# that is 0.23 to 0.38 nH, and the study takes 0.3 nH.
+# Largest difference of the post-layout bench from the extracted netlist that signoff judges, by figure
+AGREEMENT = {"s21_db": 0.2, "s11_max_db": 1.0, "s22_max_db": 1.0, "mu_min": 0.05}
+
+# Reference current 10% low, as the gain_low_reference row sets it
+LOW_REFERENCE = 90e-6
+
+# The former wiring study's fixed inductances: 0.15 nH in each bypass loop with 0.05 nH of rail to each
+# cell, and 0.3 nH of drain termination return
+LOOP = 0.2e-9
 TERMINATION_RETURN = 0.3e-9
 
 
@@ -45,75 +49,172 @@ class StudyError(RuntimeError):
     """A study that could not be run on the netlist it was given."""
 
 
-def with_extracted_wiring(text, amplifier, wiring, bypass_loop, rail, termination_return=TERMINATION_RETURN):
-    """A bench copy of the extracted amplifier with ideal inductors for the wiring it does not carry.
+# Post-layout bench
 
-    Each cell's gate stub goes between its gate-line tap and its coupling MIM's bottom plate, each
-    drain stub between its drain-line tap and its common-gate drain, and the bypass loop and rail
-    between VDD and each damper of the gain cells' size, and termination_return between the drain
-    termination and VDD. The joints are already in the netlist."""
-    dampers = {(gain.damper.width, gain.damper.length) for gain in amplifier.gain_cells()}
-    lines, counts = [], {"gate": 0, "drain": 0, "loop": 0}
-    for line in text.splitlines():
-        # Classify the line
-        gate = GATE_PLATE.match(line)
-        cascode = CASCODE.match(line)
-        drain = None
-        if cascode:
-            ends = [cascode[2], cascode[3]]
-            drain = next((net for net in ends if DRAIN_NET.match(net)), None)
-        damper = DAMPER.match(line)
-        termination = TERMINATION.match(line)
+def read_values(path, rows, corner_names):
+    """signoff's figure of each binding row at each corner, {(row, corner): value}, from its values.csv.
+    A missing file, a garbled line or a missing row fails."""
+    import csv
 
-        # Splice in the inductor
-        if gate:
-            index = int(gate[4])
-            lines += [f"Lgate_stub{index} {gate[3]} {gate[3]}_stub {wiring.stubs[index - 1]['gate']:.4g}",
-                      f"{gate[1]} {gate[2]} {gate[3]}_stub cap_cmim{gate[5]}"]
-            counts["gate"] += 1
-        elif drain:
-            index = int(DRAIN_NET.match(drain)[1])
-            ends = [f"{net}_stub" if net == drain else net for net in (cascode[2], cascode[3])]
-            lines += [f"Ldrain_stub{index} {drain} {drain}_stub {wiring.stubs[index - 1]['drain']:.4g}",
-                      f"{cascode[1]} {ends[0]} VDD {ends[1]} {cascode[4]}"]
-            counts["drain"] += 1
-        elif termination and termination_return > 0:
-            lines += [f"Ltermination_return VDD termination_return {termination_return:.4g}",
-                      f"{termination[1]} dstart termination_return VSS rppd {termination[2]}"]
-        elif damper and any(f"w={width:g}u" in damper[3] and f"l={length:g}u" in damper[3]
-                            for width, length in dampers):
-            node = f"{damper[1].lower()}_loop"
-            lines += [f"L{node} VDD {node} {bypass_loop + rail:.4g}", f"{damper[1]} {node} {damper[2]} VSS rppd {damper[3]}"]
-            counts["loop"] += 1
-        else:
-            lines.append(line)
-
-    # Check the counts per cell
-    count = len(amplifier.cells)
-    if counts != {"gate": count, "drain": count, "loop": count}:
-        raise StudyError(f"{amplifier.name}: found {counts} stubs and loops for {count} cells in the extracted "
-                         f"netlist; the study needs one of each a cell")
-    return "\n".join(lines) + "\n"
+    path = Path(path)
+    try:
+        with open(path, newline="") as stream:
+            lines = list(csv.reader(stream))
+    except OSError as error:
+        raise StudyError(f"{path}: cannot be read ({error.strerror}); signoff run signoff/dist_amp.toml writes it") from None
+    if not lines or lines[0][:3] != ["row", "where", "value"]:
+        raise StudyError(f"{path}: not signoff's values (its header is not row,where,value,...)")
+    found = {}
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) < 3:
+            raise StudyError(f"{path}: line {number} has {len(line)} fields: {','.join(line)!r}")
+        try:
+            found[line[0], line[1]] = float(line[2])
+        except ValueError:
+            raise StudyError(f"{path}: line {number}: {line[2]!r} is not a number") from None
+    missing = [f"{row} at {corner}" for row in rows for corner in corner_names if (row, corner) not in found]
+    if missing:
+        raise StudyError(f"{path}: no figure of {', '.join(missing)}")
+    return {key: found[key] for key in found if key[0] in rows and key[1] in corner_names}
 
 
-def wiring_study(design, extracted, spec, folder):
-    """mu_min and every sp figure of the extracted amplifier at each corner, without and with the wiring."""
-    # Add the drawn wiring
+@dataclass(frozen=True)
+class BenchRow:
+    """One binding row at one corner: signoff's figure, the post-layout bench's, and whether the bench holds it."""
+
+    row: object
+    corner: str
+    signoff: float
+    bench: float
+
+    @property
+    def difference(self):
+        return self.bench - self.signoff
+
+    @property
+    def held(self):
+        return self.row.margin(self.bench) >= 0
+
+
+def bench_rows(plain, wired, rows, signoff=None):
+    """The binding rows at every corner from the runs {corner: figures} of the extracted netlist (plain) and
+    the post-layout bench (wired); signoff's own figures, {(row, corner): value}, stand in for plain's."""
+    found = []
+    for row in rows:
+        for corner in plain:
+            figure = search.FIGURES[row.name]
+            if figure not in plain[corner] or figure not in wired.get(corner, {}):
+                raise StudyError(f"no {figure} at {corner} in both runs")
+            theirs = signoff[row.name, corner] if signoff is not None else plain[corner][figure]
+            found.append(BenchRow(row, corner, theirs, wired[corner][figure]))
+    return found
+
+
+def agreement(plain, wired, bounds=AGREEMENT):
+    """(figure, corner, extracted, bench, difference, bound) of each figure that the agreement goal bounds."""
+    found = []
+    for corner in plain:
+        for figure, bound in bounds.items():
+            found.append((figure, corner, plain[corner][figure], wired[corner][figure],
+                          wired[corner][figure] - plain[corner][figure], bound))
+    return found
+
+
+def postlayout_runs(design, extracted, folder, corner_list=None, parts=wiring.PARTS):
+    """sp figures of the extracted amplifier and of its post-layout bench at each corner, {corner: figures}
+    each, and the bench's counts."""
     amplifier = reader.read_amplifier(design)
-    settings = search.read_settings(spec)
-    wiring = search.drawn_wiring(amplifier, {})
+    try:
+        bench, counts = wiring.post_layout_bench(amplifier, extracted, parts)
+    except wiring.WiringError as error:
+        raise StudyError(f"postlayout: {error}") from None
     text = Path(extracted).read_text()
-    wired = with_extracted_wiring(text, amplifier, wiring, settings.bypass_loop, settings.rail)
+    plain, wired = {}, {}
+    for corner in corner_list or corners.read_corners():
+        try:
+            plain[corner.name] = spbench.run(text, corner, Path(folder) / f"{corner.name}_extracted",
+                                             name=amplifier.name).figures
+            wired[corner.name] = spbench.run(bench, corner, Path(folder) / f"{corner.name}_bench",
+                                             name=amplifier.name).figures
+        except (spice.SpiceError, spbench.BenchError) as error:
+            raise StudyError(f"postlayout: {corner.name}: {error}") from None
+        print(f"postlayout: {corner.name}: extracted / bench: " + ", ".join(
+            f"{name} {plain[corner.name][name]:.3f} / {wired[corner.name][name]:.3f}" for name in plain[corner.name]),
+              flush=True)
+    return plain, wired, counts
+
+
+def postlayout_study(design, extracted=EXTRACTED, folder=POSTLAYOUT_FOLDER, values=None):
+    """Run the post-layout bench at every corner and print every binding row beside signoff's figure,
+    from signoff's values.csv where given and from a run of the extracted netlist otherwise."""
+    plain, wired, counts = postlayout_runs(design, extracted, folder)
+    rows = [row for row in search.read_rows(corners.LIMITS) if row.name in search.SCREEN_ROWS]
+    signoff = read_values(values, [row.name for row in rows], list(plain)) if values else None
+    print(f"postlayout: {counts['inductors']} inductors and {counts['couplings']} K elements; "
+          f"{counts['replaced_resistors']} of Magic's supply resistors replaced by the drawn networks, "
+          f"{counts['crossing_resistors']} meeting them", flush=True)
+
+    # Print every binding row
+    source = f"signoff's {values}" if values else "the extracted netlist's own run"
+    print(f"postlayout: {'row':<13} {'corner':<10} {'signoff':>9} {'bench':>9} {'difference':>10}  (signoff from "
+          f"{source})", flush=True)
+    found = bench_rows(plain, wired, rows, signoff)
+    for item in found:
+        print(f"postlayout: {item.row.name:<13} {item.corner:<10} {item.signoff:>9.3f} {item.bench:>9.3f} "
+              f"{item.difference:>+10.3f}  {'held' if item.held else 'MISSED'}", flush=True)
+    for figure, corner, theirs, ours, difference, bound in agreement(plain, wired):
+        print(f"postlayout: agreement {figure} at {corner}: {difference:+.3f} against {bound:g}"
+              f"{'' if abs(difference) <= bound else ', outside'}", flush=True)
+
+    # Run the bench with the reference current 10% low
+    amplifier = reader.read_amplifier(design)
+    bench, _ = wiring.post_layout_bench(amplifier, extracted)
+    deck = search.bench_at({"iref": LOW_REFERENCE}, Path(folder) / "sp_low.sp")
+    corner = next(item for item in corners.read_corners() if item.name == "slow_hot")
+    low = spbench.run(bench, corner, Path(folder) / "slow_hot_low", bench=deck, name=amplifier.name).figures
+    print(f"postlayout: gain_low_reference at slow_hot: bench {low['s21_db']:.3f} dB", flush=True)
+    return found
+
+
+# The former wiring study: fixed inductances at the stubs, loops and termination
+
+def read_taps(path):
+    """Each cell's gate and drain tap (um) from a joints report, in cell order."""
+    import tomllib
+
+    try:
+        cells = tomllib.loads(Path(path).read_text())["cell"]
+        return [{"gate": float(cell["gate_tap"]), "drain": float(cell["drain_tap"])} for cell in cells]
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"{path}: not a joints report with each cell's taps ({error})") from None
+
+
+def lumped_study(design, extracted, joints_report, folder):
+    """sp figures of an extracted amplifier without and with the former study's fixed inductances: each
+    stub as a TopMetal2 bar of its tap's length, LOOP in series with each gain cell's damper and
+    TERMINATION_RETURN at the drain termination's VDD end."""
+    from . import amplifier_layout, inductance
+
+    amplifier = reader.read_amplifier(design)
+    stubs = tuple({name: inductance.bar_self(length, amplifier_layout.STUB_WIDTH, inductance.THICKNESS["TopMetal2"])
+                   for name, length in taps.items()} for taps in read_taps(joints_report))
+    text = Path(extracted).read_text()
+    try:
+        lumped, counts = wiring.lumped_bench(text, amplifier, wiring.Lumped(stubs, LOOP, TERMINATION_RETURN))
+    except wiring.WiringError as error:
+        raise StudyError(f"lumped: {error}") from None
+    print(f"lumped: {counts['inductors']} inductors; stubs {stubs[0]['gate'] * 1e12:.1f} and "
+          f"{stubs[0]['drain'] * 1e12:.1f} pH in cell 1", flush=True)
 
     # Run both at each corner
-    rows = []
+    found = {}
     for corner in corners.read_corners():
         plain = spbench.run(text, corner, Path(folder) / f"{corner.name}_plain", name=amplifier.name).figures
-        drawn = spbench.run(wired, corner, Path(folder) / f"{corner.name}_wired", name=amplifier.name).figures
-        rows.append((corner.name, plain, drawn))
-        print(f"wiring: {corner.name}: without / with: " + ", ".join(
-            f"{name} {plain[name]:.3f} / {drawn[name]:.3f}" for name in plain), flush=True)
-    return rows
+        wired = spbench.run(lumped, corner, Path(folder) / f"{corner.name}_lumped", name=amplifier.name).figures
+        found[corner.name] = plain, wired
+        print(f"lumped: {corner.name}: without / with: " + ", ".join(
+            f"{name} {plain[name]:.3f} / {wired[name]:.3f}" for name in plain), flush=True)
+    return found
 
 
 def crossing_study(extracted, folder, crossings=CROSSINGS):
@@ -296,13 +397,24 @@ def shown(path):
 
 if __name__ == "__main__":
     command = sys.argv[1:2]
-    if command == ["wiring"]:
-        wiring_study(ROOT / "designs" / "dist_amp.toml", ROOT / "build" / "pex" / "dist_amp.spice",
-                     ROOT / "designs" / "spec.toml", ROOT / "build" / "studies" / "wiring")
+    if command == ["postlayout"] and len(sys.argv) in (2, 3):
+        try:
+            postlayout_study(ROOT / "designs" / "dist_amp.toml", values=sys.argv[2] if len(sys.argv) == 3 else None)
+        except StudyError as error:
+            print(f"postlayout: {error}", file=sys.stderr)
+            sys.exit(2)
+    elif command == ["lumped"] and len(sys.argv) in (2, 4):
+        netlist, report = sys.argv[2:4] if len(sys.argv) == 4 else (EXTRACTED, JOINTS)
+        try:
+            lumped_study(ROOT / "designs" / "dist_amp.toml", netlist, report, ROOT / "build" / "studies" / "lumped")
+        except StudyError as error:
+            print(f"lumped: {error}", file=sys.stderr)
+            sys.exit(2)
     elif command == ["crossings"]:
         crossing_study(ROOT / "build" / "pex" / "dist_amp.spice", ROOT / "build" / "studies" / "crossings")
     elif command == ["delay"]:
         delay_study(ROOT / "designs" / "dist_amp.toml", ROOT / "build" / "studies" / "delay")
     else:
-        print("usage: python -m wittaper.studies wiring|crossings|delay", file=sys.stderr)
+        print("usage: python -m wittaper.studies postlayout [VALUES.csv] | lumped [EXTRACTED JOINTS] | crossings | delay",
+              file=sys.stderr)
         sys.exit(2)
