@@ -284,7 +284,7 @@ def test_model_gain_at_90_ua_against_ngspice(tmp_path):
     nominal = search.model_figures(amplifier, predict.corner_values(at.name), at, densities, wiring)["gain"]
     low = search.model_figures(amplifier, search.reference_values(perwidth.find_corner(at.name), 90.0), at,
                                densities, wiring, 0.9)["gain"]
-    text = search.screen_netlist(amplifier, 0.0, 0.0, wiring)
+    text = search.screen_netlist(amplifier, parts=("stubs",))
     before = spbench.run(text, at, tmp_path / "nominal").figures["s21_db"]
     bench = search.bench_at({"iref": 90e-6}, tmp_path / "sp_90ua.sp")
     after = spbench.run(text, at, tmp_path / "low", bench=bench).figures["s21_db"]

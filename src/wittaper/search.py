@@ -558,77 +558,25 @@ def evaluate(amplifier, settings, context):
 
 # Screen by ngspice
 
-def with_wiring(text, bypass_loop, rail, stubs=None):
-    """A bench copy of a netlist with ideal inductors for the wiring that the netlist leaves out.
-
-    bypass_loop (H) goes between every gain cell's VDD pin and its damper, rail (H) between the
-    amplifier's VDD and every unit cell's gain cell, which the common-gate gate sits on, and stubs
-    ({"gate": H, "drain": H}) between each unit cell's line taps and its gain cell."""
-    lines = []
-    for line in text.splitlines():
-        words = line.split()
-        if bypass_loop > 0 and words[:1] == ["XRdamp"] and words[1] == "VDD" and words[2] == "bypass":
-            lines.append(f"Lbypass_loop VDD bypass_loop {bypass_loop:.4g}")
-            lines.append(line.replace(" VDD ", " bypass_loop ", 1))
-        elif words[:1] == ["Xgain"]:
-            nets = words[1:6]
-            if rail > 0:
-                lines.append(f"Lrail VDD vdd_rail {rail:.4g}")
-                nets[3] = "vdd_rail"
-            if stubs:
-                lines.append(f"Lgate_stub G gate_stub {stubs['gate']:.4g}")
-                lines.append(f"Ldrain_stub D drain_stub {stubs['drain']:.4g}")
-                nets[0], nets[1] = "gate_stub", "drain_stub"
-            lines.append(" ".join([words[0], *nets, *words[6:]]))
-        else:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
+def screen(amplifier, corner, folder, cache=None, ngspice="ngspice"):
+    """Every sp figure of a design at one corner by ngspice, with the drawn wiring of its floorplan."""
+    return spbench.run(screen_netlist(amplifier, cache), corner, folder, ngspice=ngspice, name=amplifier.name).figures
 
 
-def screen(amplifier, corner, folder, bypass_loop=0.0, rail=0.0, wiring=None, ngspice="ngspice"):
-    """Every sp figure of a design at one corner by ngspice, with its joints and the wiring inductance."""
-    return spbench.run(screen_netlist(amplifier, bypass_loop, rail, wiring), corner, folder, ngspice=ngspice,
-                       name=amplifier.name).figures
+def screen_netlist(amplifier, cache=None, parts=None):
+    """The screen's copy of a design's netlist: its schematic with the joints, stubs, bypass loops and VSS
+    and VDD networks of the floorplan that the generator would draw, as the post-layout bench adds them,
+    every inductance with its mutual terms. No extraction runs for a trial, so each piece's resistance
+    and capacitance come from the project's own estimate. cache keeps the drawn cells between plans, and
+    parts leaves some of the wiring out (wiring.PARTS)."""
+    from . import amplifier_layout, bias, wiring
 
-
-def screen_netlist(amplifier, bypass_loop=0.0, rail=0.0, wiring=None):
-    """The screen's copy of a design's netlist, with its joints and the wiring inductance.
-
-    With wiring, the joints are the floorplan's, and every unit cell instance gets a copy of its
-    subcircuit, named UNIT_cK for cell K, that carries that cell's own stubs."""
-    from .pex import subcircuits
-
-    text = amplifier_netlist.netlist_text(amplifier, "wittaper.search", wiring.joints if wiring else None)
-    if wiring is None:
-        return with_wiring(text, bypass_loop, rail)
-
-    def block(name, ports, lines, stubs=None):
-        body = with_wiring("\n".join(lines), bypass_loop, rail, stubs).rstrip("\n")
-        return f".subckt {name} {' '.join(ports)}\n{body}\n.ends {name}"
-
-    # Copy the other subcircuits
-    found = subcircuits(text)
-    top = found[amplifier.name]
-    units = {words[-1] for words in (line.split() for line in top.lines) if words and words[0].startswith("Xu")}
-    blocks = [block(name, item.ports, item.lines) for name, item in found.items()
-              if name != amplifier.name and name not in units]
-
-    # Give each unit cell its stubs
-    calls = []
-    for line in top.lines:
-        words = line.split()
-        if words and words[0].startswith("Xu"):
-            index = int(words[0][2:])
-            unit = found[words[-1]]
-            copy = f"{unit.name}_c{index}"
-            blocks.append(block(copy, unit.ports, unit.lines, wiring.stubs[index - 1]))
-            calls.append(" ".join(words[:-1] + [copy]))
-        else:
-            calls.append(line)
-
-    # Close the top
-    blocks.append(f".subckt {top.name} {' '.join(top.ports)}\n" + "\n".join(calls) + f"\n.ends {top.name}")
-    return "\n".join(blocks) + "\n"
+    planned = amplifier_layout.plan(amplifier, bias.subcircuit(amplifier.bias), bias.NAME,
+                                    cache={} if cache is None else cache)
+    joints = amplifier_netlist.Joints(tuple(planned.lengths()))
+    text = amplifier_netlist.netlist_text(amplifier, "wittaper.search", joints)
+    return wiring.schematic_bench(text, wiring.from_plan(planned), amplifier, planned.lengths(),
+                                  parts=wiring.PARTS if parts is None else parts)[0]
 
 
 def bench_at(values, path, bench=spbench.BENCH):
@@ -917,7 +865,7 @@ def run_locked(settings, storage, workers, target, study_name, folder):
     for position, trial in enumerate(ranked[:settings.accept], 1):
         amplifier = design(trial.params, context["template"], context["bias_for"])
         folder_of_trial = folder / f"screen_{trial.number}"
-        text = screen_netlist(amplifier, settings.bypass_loop, settings.rail, drawn_wiring(amplifier, context["drawn"]))
+        text = screen_netlist(amplifier, context["drawn"])
         try:
             try:
                 found = spbench.run(text, screen_corner, folder_of_trial, name=amplifier.name).figures
