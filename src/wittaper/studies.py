@@ -176,6 +176,21 @@ def postlayout_study(design, extracted=EXTRACTED, folder=POSTLAYOUT_FOLDER, valu
     return found
 
 
+def parts_study(design, extracted=EXTRACTED, folder=POSTLAYOUT_FOLDER):
+    """S21, the largest S22 and mu of the post-layout bench at every corner with each part of the wiring
+    alone, beside the extracted netlist and the whole bench."""
+    subsets = [("stubs",), ("loops",), ("supplies",), ("supplies", "mutual"), wiring.PARTS]
+    found = {}
+    for parts in subsets:
+        plain, wired, counts = postlayout_runs(design, extracted, Path(folder) / "_".join(parts), parts=parts)
+        found[parts] = wired
+        for corner in wired:
+            print(f"parts: {'+'.join(parts)}: {corner}: " + ", ".join(
+                f"{figure} {wired[corner][figure]:.3f} ({wired[corner][figure] - plain[corner][figure]:+.3f})"
+                for figure in AGREEMENT), flush=True)
+    return found
+
+
 # The former wiring study: fixed inductances at the stubs, loops and termination
 
 def read_taps(path):
@@ -410,11 +425,13 @@ if __name__ == "__main__":
         except StudyError as error:
             print(f"lumped: {error}", file=sys.stderr)
             sys.exit(2)
+    elif command == ["parts"]:
+        parts_study(ROOT / "designs" / "dist_amp.toml")
     elif command == ["crossings"]:
         crossing_study(ROOT / "build" / "pex" / "dist_amp.spice", ROOT / "build" / "studies" / "crossings")
     elif command == ["delay"]:
         delay_study(ROOT / "designs" / "dist_amp.toml", ROOT / "build" / "studies" / "delay")
     else:
-        print("usage: python -m wittaper.studies postlayout [VALUES.csv] | lumped [EXTRACTED JOINTS] | crossings | delay",
+        print("usage: python -m wittaper.studies postlayout [VALUES.csv] | parts | lumped [EXTRACTED JOINTS] | crossings | delay",
               file=sys.stderr)
         sys.exit(2)
