@@ -312,3 +312,16 @@ def test_the_bench_draws_its_wiring_in_place_of_magics(bench):
     assert not supply_resistors
     assert counts["couplings"] > counts["inductors"] > 0
     assert text.rstrip().endswith(wiring.SOLVER)
+
+
+def test_every_supply_pin_of_the_drawing_is_its_port(drawn):
+    # Each drawn VSS and VDD pin is cut into the network as the port's own node, where the sp bench ties
+    # VSS to its ground through Lvss and VDD to its supply
+    network = wiring.Network("t")
+    network.mesh(drawn.pieces, [(net, net, at) for net, at in drawn.pins], [net for net, _ in drawn.pins])
+    for net, at in drawn.pins:
+        ends = [(item.one, item.two) for item in network.elements
+                if any(piece.reach(at) <= piece.width / 2 + wiring.REACH for piece in item.pieces)]
+        print(f"pin: {net} at ({at[0]:.2f}, {at[1]:.2f}) um on {len(ends)} parts, {ends[:2]}")
+        assert ends and all(net in pair for pair in ends)
+    assert sorted(net for net, _ in drawn.pins) == ["VDD"] * 2 + ["VSS"] * 6
