@@ -224,40 +224,208 @@ Over the 30 mismatch samples at tt, S21 at 5 GHz of the extracted netlist runs f
 
 The extracted netlist loses about 1.3 dB at 5 GHz against the schematic. It carries the coupling MIMs' bottom plates, which the kit's cap_cmim does not simulate, the stubs' and joints' capacitance, and every cell's own wiring. Its devices keep the kit's pre_layout=1, and the capacitors from each gate to its own drain and source are left out because the kit's model holds them (the review of the build's changes, doc/design_review.rst).
 
-What the extracted netlist leaves out
--------------------------------------
+Post-layout bench
+-----------------
 
-Each gain cell reaches its lines through TopMetal2 stubs 6 um wide, about 150 um to each line, about 0.12 nH each. No netlist carries them, because the schematic joins the gain cell's G and D to the line taps directly. Neither does any netlist carry the common-gate bypass loops, the VDD rail to each cell or the drain termination's return to the decoupling. The wiring study adds them as ideal inductors in a bench copy of the extracted netlist: the stubs from the floorplan, 0.15 nH in each bypass loop, 0.05 nH of rail to each cell and 0.3 nH of termination return. It was run with ``PYTHONPATH=src .venv/bin/python -m wittaper.studies wiring`` on the build above:
+signoff accepts no inductor in the extracted netlist, so that netlist carries the wiring's resistance and none of its inductance. The post-layout bench is a copy of the extracted netlist with the rest of the wiring's inductance added, every part with its mutual terms. You build and run it at every corner with::
+
+    PYTHONPATH=src .venv/bin/python -m wittaper.studies postlayout build/signoff/dist_amp/spec/values.csv
+
+which prints every binding row from the bench beside signoff's figure. Without the file, the extracted netlist's own sp run stands in for signoff's figures. The bench is built in memory from ``amplifier_layout.wiring``, the same description of the drawn wiring that ``wittaper generate`` writes to build/netlists/dist_amp.wiring.toml, and from Magic's raw wiring with its node positions, which ``wittaper pex`` writes beside the extracted netlist (build/pex/dist_amp.wiring.json). The search's screen puts the same wiring into the schematic through the same builder (Search), with each piece's resistance from the kit's sheet resistance and its capacitance from the kit's Magic rules, because no extraction runs for a trial.
+
+What the bench adds
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: The post-layout bench of designs/dist_amp.toml
+   :header-rows: 1
+
+   * - Part
+     - Where it goes
+     - Inductors
+   * - gate and drain stubs
+     - in series at the coupling capacitor's plate and at the common-gate drain, from the line's band edge to the device
+     - 16
+   * - common-gate bypass loops
+     - in series at the damper's VDD end (the gate's Metal2 line), at the bypass capacitor's top plate (the damper's island) and at its bottom plate (the plate, the column and the ring to the common-source source), from the gain cell's record of the loop
+     - 24
+   * - VSS and VDD networks
+     - in place of Magic's supply wiring: the mesh, straps, strips, bus, launch grounds, the gate termination's return, the VDD rail, straps, riser, drop and pin leads, the drain termination's return and the bias cell's leads
+     - 195
+
+Each supply piece is cut where another piece of its net ends on it and where Magic's wiring leaves it for a device, and each part is a resistor of the kit's sheet resistance (the typical ITF stack) in series with its inductor. Every VSS pin is the VSS port's own node and every VDD pin the VDD port's, so the sp bench's ``Lvss`` and supply bond wire reach every pin. Of Magic's 14,539 raw supply resistors, 13,255 lie on the drawn pieces and are replaced. The 159 that leave the pieces meet them at the nearest point, less the pieces' own resistance between the two ends, and the cells' own supply wiring is reduced as the extraction reduces it, to 394 resistors. The 700 supply resistors of the extracted netlist give way to these 394 and the 195 of the drawn parts, and the other 249 resistors stay as they are.
+
+Each piece's partial self inductance is Grover's formula for a rectangular bar, and a piece of several metals is taken as one bar with the geometric mean distance of its metals, each weighted by its share of the current. Parallel pieces couple at the geometric mean distance of their cross-sections, and pieces at right angles do not couple. The matrix of all 235 inductors is refused unless it is positive definite, and it is written as 16,371 K elements. The lines' joints and leads are not added, because the generator already folds them into each spiral's lj. The deck ends in ``.options klu``, ngspice's sparse solver.
+
+The bench's figures rest on these hand calculations (tests/test_wiring.py, ``PYTHONPATH=src .venv/bin/python -m pytest tests/test_wiring.py -s`` at commit 7d716ee):
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - mu_min without / with
-     - S21 (dB) without / with
-     - S22 max (dB) without / with
-     - bandwidth (GHz) without / with
-     - ripple (dB) without / with
-   * - tt
-     - 1.68 / 1.58
-     - 8.71 / 9.01
-     - -23.32 / -15.34
-     - 15.59 / 18.14
-     - 1.28 / 1.07
-   * - slow_hot
-     - 1.70 / 1.58
-     - 6.58 / 6.86
-     - -22.35 / -16.25
-     - 15.22 / 17.55
-     - 1.46 / 1.08
-   * - fast_cold
-     - 1.66 / 1.58
-     - 9.91 / 10.23
-     - -24.01 / -14.51
-     - 15.64 / 18.18
-     - 1.26 / 1.59
+   * - Figure
+     - Bench
+     - By hand
+   * - cell 1's gate stub, 158.1 um of TopMetal2, 6 um wide
+     - 128.97 pH
+     - 128.8 pH (Grover's bar)
+   * - the lower VSS rail's right end, 132.0 um of Metal5 and TopMetal1, 10 um wide
+     - 92.50 pH
+     - 95.3 pH (TopMetal1 alone as Grover's bar)
+   * - two TopMetal1 bars 60 um long, 5 um wide and 10 um apart as a go-and-return loop, measured by ngspice
+     - 41.30 pH
+     - 2 (40.41 - 19.74) = 41.34 pH, where the selfs alone sum to 80.8 pH
+   * - the drain termination's return, 154.59 um of Metal3 and Metal4, 10 um wide
+     - 0.6802 ohm
+     - 0.6802 ohm (sheet resistance)
+   * - each gain cell's common-source source to the VSS port, through the drawn network
+     - 1.19 to 1.40 ohm
+     - Magic's wiring gives 1.22 to 1.42 ohm, and the two agree within 2.4%
 
-The wiring raises S21 by about 0.3 dB and the bandwidth by about 2.5 GHz, raises S22 by up to 9.5 dB (the termination's return), and lowers mu to 1.58. Every binding row still holds, so leaving the wiring out of the signed-off netlist hides no failure, but S22 holds 4.5 dB inside its limit rather than 12 dB.
+Binding rows on the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The signoff column is from ``signoff run signoff/dist_amp.toml`` on the build of ``make install views pex`` at commit b83a8e5, with the extraction's side file of commit daa546e, which leaves the netlist as it was (build/signoff/dist_amp/spec/values.csv). That run ended in SIGNOFF FAIL on the rows gain, dc_power, gain_mismatch_slow_hot and gain_low_reference. The bench column was printed by ``PYTHONPATH=src .venv/bin/python -m wittaper.studies postlayout`` with that file, at commit 7d716ee, on the same extracted netlist.
+
+.. list-table:: Binding rows, signoff / bench
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_hot
+     - fast_cold
+   * - gain (dB)
+     - 6 or more
+     - 8.17 / 7.54
+     - 5.57 / 5.18
+     - 9.35 / 8.60
+   * - gain_mismatch, least of 30 (dB)
+     - 6 or more
+     - 7.94 / not run
+     -
+     -
+   * - gain_mismatch_slow_hot, least of 30 (dB)
+     - 6 or more
+     -
+     - 5.44 / not run
+     -
+   * - gain_low_reference, 90 uA (dB)
+     - 6 or more
+     -
+     - 5.42 / 5.05
+     -
+   * - bandwidth (GHz)
+     - 10 or more
+     - 14.19 / 16.61
+     - 13.72 / 15.82
+     - 14.21 / 16.72
+   * - input_match (dB)
+     - -10 or less
+     - -22.05 / -22.98
+     - -21.72 / -23.51
+     - -22.02 / -23.01
+   * - output_match (dB)
+     - -10 or less
+     - -19.73 / -18.58
+     - -18.65 / -18.85
+     - -21.03 / -18.28
+   * - dc_power (mW)
+     - 30 or less
+     - 26.21 / 26.36
+     - 19.77 / 19.88
+     - 30.85 / 31.05
+   * - stability (mu)
+     - above 1
+     - 1.605 / 1.552
+     - 1.632 / 1.552
+     - 1.593 / 1.555
+
+The bench misses the same rows as signoff, by more: the gain at slow_hot by 0.82 dB, the gain at 90 uA by 0.95 dB and the DC power at fast_cold by 1.05 mW. The 30 mismatch samples, the noise figure, P1dB and the two-tone rows were not run on the bench.
+
+Agreement with the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The goal is that the bench and the extracted netlist that signoff judges agree within 0.2 dB in S21, 1 dB in the largest S11 and S22 and 0.05 in mu at every corner. They do not. The differences below (bench less extracted netlist) are from the same run, and the part-by-part columns were printed by ``PYTHONPATH=src .venv/bin/python -m wittaper.studies parts`` at commit 7d716ee, which builds the bench with one part at a time.
+
+.. list-table:: Bench less extracted netlist, tt / slow_hot / fast_cold
+   :header-rows: 1
+
+   * - Wiring added
+     - S21 (dB)
+     - largest S11 (dB)
+     - largest S22 (dB)
+     - mu
+   * - stubs, without mutual terms
+     - +0.14 / +0.13 / +0.14
+     - +0.11 / +0.15 / -0.04
+     - 0.00 / 0.00 / 0.00
+     - -0.094 / -0.121 / -0.081
+   * - bypass loops, without mutual terms
+     - +0.01 / +0.01 / +0.01
+     - 0.00 / -0.01 / +0.02
+     - 0.00 / 0.00 / 0.00
+     - -0.001 / -0.001 / -0.001
+   * - VSS and VDD networks, without mutual terms
+     - -0.35 / -0.23 / -0.42
+     - -2.03 / -2.08 / -1.75
+     - +0.09 / -0.25 / +0.96
+     - +0.031 / +0.024 / +0.034
+   * - VSS and VDD networks
+     - -0.84 / -0.57 / -0.98
+     - -1.77 / -2.56 / -1.89
+     - +1.37 / -0.12 / +3.00
+     - +0.037 / +0.030 / +0.040
+   * - the whole bench
+     - -0.63 / -0.38 / -0.76
+     - -0.93 / -1.78 / -0.99
+     - +1.16 / -0.20 / +2.75
+     - -0.052 / -0.080 / -0.038
+   * - bound
+     - 0.2
+     - 1
+     - 1
+     - 0.05
+
+The supply networks set most of the gap. Their inductance lies between each common-source source and the VSS pins, where it degenerates the gain cells, and their mutual terms more than double the loss of S21. The supplies also lower the largest S11 by about 2 dB, and the stubs lower mu. S21 at every corner, S11 at slow_hot, S22 at tt and fast_cold, and mu at tt and slow_hot lie outside the goal, so signoff, which cannot simulate the inductance, does not judge this wiring. signoff/pending holds the row ``wittaper:postlayout:agreement`` with a reason that starts with 'tool:', and ``signoff run signoff/dist_amp.toml --only lock`` accepts the file with it.
+
+Checks in CI
+~~~~~~~~~~~~
+
+tests/test_postlayout.py builds the bench from build/pex/dist_amp.spice and fails when the netlist is missing. It runs the sp bench on the extracted netlist and on the bench at the three corners, and on the bench at slow_hot with 90 uA, seven runs that took 48 s on this machine at commit b27a2f7 (``PYTHONPATH=src .venv/bin/python -m pytest tests/test_postlayout.py``). It holds every binding row of the sp bench at every corner and gain_low_reference on the bench, and holds the bench to the agreement goal. The rows and figures that miss are listed as strict expected failures with their figures, so a change that meets one of them fails the test until the list is updated. The same file checks that the extracted netlist's VSS is a network of resistors from each common-source source to the VSS port, not one node. The mismatch rows, noise, P1dB and two-tone benches are not run on the bench in CI.
+
+The former wiring study
+~~~~~~~~~~~~~~~~~~~~~~~
+
+An earlier study added fixed inductors to the extracted netlist of the layout before the mesh: each stub as a TopMetal2 bar of its tap's length, 0.15 nH of bypass loop and 0.05 nH of rail in series with each gain cell's damper, and 0.3 nH at the drain termination's VDD end. The bench keeps that form in ``wiring.lumped_bench``. On the extracted netlist of commit 47cb546, rebuilt with ``make views pex`` at that commit, ``PYTHONPATH=src .venv/bin/python -m wittaper.studies lumped EXTRACTED JOINTS`` at commit 7d716ee, with that build's extracted netlist and joints report, reproduces every figure of the study's table to its last printed digit:
+
+.. list-table:: Former study, without / with the fixed inductors, reproduced
+   :header-rows: 1
+
+   * - Corner
+     - mu_min
+     - S21 (dB)
+     - largest S22 (dB)
+     - bandwidth (GHz)
+     - ripple (dB)
+   * - tt
+     - 1.677 / 1.579
+     - 8.712 / 9.014
+     - -23.316 / -15.339
+     - 15.59 / 18.14
+     - 1.276 / 1.072
+   * - slow_hot
+     - 1.704 / 1.577
+     - 6.577 / 6.861
+     - -22.345 / -16.245
+     - 15.22 / 17.55
+     - 1.464 / 1.077
+   * - fast_cold
+     - 1.661 / 1.580
+     - 9.912 / 10.233
+     - -24.010 / -14.512
+     - 15.64 / 18.18
+     - 1.259 / 1.588
+
+On today's extracted netlist the same fixed inductors (``python -m wittaper.studies lumped``) raise S21 by 0.21 to 0.24 dB and the largest S22 by 2.5 to 5.8 dB, and lower mu to 1.51, where the bench lowers S21 by 0.38 to 0.76 dB. The fixed study put no inductance between the sources and the VSS pins, which costs the most gain on the bench, and its 0.3 nH of termination return was taken for a return of about 305 um that is now 154.59 um of Metal3 and Metal4, 10 um wide, in the VDD network.
 
 Model beside the extracted netlist
 ----------------------------------

@@ -19,7 +19,7 @@ LOW_REFERENCE = 90e-6
 MISSED = {
     ("gain", "slow_hot"): "gain 5.18 dB at slow_hot on the bench (signoff 5.57 dB), below 6 dB",
     ("dc_power", "fast_cold"): "dc_power 31.05 mW at fast_cold on the bench (signoff 30.85 mW), above 30 mW",
-    ("gain_low_reference", "slow_hot"): "gain_low_reference below 6 dB at slow_hot on the bench (signoff 5.42 dB)",
+    ("gain_low_reference", "slow_hot"): "gain_low_reference 5.05 dB at slow_hot on the bench (signoff 5.42 dB), below 6 dB",
 }
 
 # Figures where the bench parts from the extracted netlist by more than studies.AGREEMENT allows
