@@ -71,7 +71,7 @@ These cases were found by reading the plan and the specification. Each was run w
    * - The signed-off netlist carries no inductance in the common-gate bypass loop, so a cell whose damper is too small for its wiring would pass the stability row and oscillate. The case holds for the plan: with the damper shorted, cascode_w60 at fast_cold shows a drain conductance of -1.4 mS with 50 pH of loop inductance and -0.32 mS with 200 pH.
      - high
      - With its 20 ohm damper the cell keeps a positive drain conductance from 0.25 GHz to 60 GHz for loop inductances of 50 pH to 1 nH. The loop drawn in cascode_w60 runs about 120 um, which at about 1 pH/um is near 0.1 nH. That is an estimate from the drawn length, not an extraction. No ideal inductor is put into the signed-off netlists.
-     - tests/test_gain_cell_stability.py, both gain cells at fast_cold, with the shorted damper as the control that must go negative. The search's screen puts 0.15 nH in every bypass loop, and the wiring study does the same on the extracted amplifier at every corner (doc/search.rst, doc/postlayout.rst).
+     - tests/test_gain_cell_stability.py, both gain cells at fast_cold, with the shorted damper as the control that must go negative. The search's screen and the post-layout bench put each cell's drawn bypass loop, with its mutual terms, into the schematic and into the extracted amplifier at every corner (Search, and Post-layout figures, section "Post-layout bench").
    * - The search varies the finger width, but parameters fitted against total width alone give two trials of equal width the same gain, with about 1 dB of error on the gain row.
      - high
      - The extractor must extract at several finger widths, fit Rg against finger width and count, put the geometry into its cache key, and be judged at one geometry not used for fitting.
@@ -126,8 +126,8 @@ The bias cell, the cell model, the joints, the floorplan, the extraction and the
      - tests/test_pex.py (joined fingers keep the kit's pre_layout, and which capacitors go), and signoff's spec rows on the extracted netlist, where the gain at slow_hot is 6.58 dB against 7.90 dB on the schematic (doc/postlayout.rst).
    * - The stubs from the lines to each gain cell (0.12 nH and 0.17 nH), the bypass loops, the VDD rail and the drain termination's return to VDD (0.23 to 0.38 nH over about 305 um) are in no signed-off netlist. Together they move S22 and the ripple and lower mu.
      - medium
-     - The wiring study adds all of them, the return as 0.3 nH, to a bench copy of the extracted netlist at all three corners, and doc/postlayout.rst states the shortfall beside the signed-off figures. The gain cells were not moved to the taps.
-     - ``python -m wittaper.studies wiring`` and tests/test_studies.py. With the wiring, S22 rises from -22.3 to -14.5 dB at worst and mu falls from 1.66 to 1.58; every binding row holds.
+     - The post-layout bench adds all of them as drawn, with their mutual terms, to a copy of the extracted netlist at all three corners, and Post-layout figures gives its binding rows beside signoff's. The gain cells were not moved to the taps.
+     - ``python -m wittaper.studies postlayout`` and tests/test_postlayout.py. On the bench the largest S22 is -18.28 dB and mu 1.552 at worst, and the bench misses the gain at slow_hot, the gain at 90 uA and the DC power at fast_cold, which the extracted netlist misses as well.
    * - A drain-ring taper moves the drain taps away from the gate taps, so fixed stub and joint lengths would be wrong.
      - low
      - None needed: the search measures every trial's joints, stubs and area on the floorplan that the generator would draw, and its screen gives each cell its own stubs.
@@ -163,7 +163,7 @@ The first amplifier was signed off on an sp grid of 20 points a decade. One revi
    * - signoff's pex check refuses any inductor in a netlist named as extracted. A 50 pH wire inductor added to the passing netlist of a test spiral, as an element, inside a subcircuit or from spice.include, fails with "is no kit device, resistor or capacitor" or "is not defined", so the wiring's inductance cannot go into the signed-off netlist. Summing partial selfs also doubles a loop: two 60 um return bars 10 um apart have 40.6 pH self each and 19.7 pH mutual, 81 pH summed against 42 pH as a loop.
      - high
      - The signed-off netlist carries Magic's R and C and one inductor2 a spiral, with the wiring in series with a spiral folded into its lj. The stubs, bypass loops, VSS and VDD networks and the drain termination's return go into the project's own post-layout bench as loops with their mutual terms, which reports every binding row beside signoff's and holds them in CI. The layout keeps that wiring short until the two netlists agree within 0.2 dB in S21, 1 dB in S11 and S22 and 0.05 in mu, and a pending row whose reason starts with 'tool:' states any larger gap.
-     - Not built yet: the redesigned layout and the post-layout bench, which another part builds. Until then the wiring study adds the stubs, bypass loops, rail and termination return as ideal inductors without mutual terms to a copy of the extracted netlist outside signoff, mu 1.58 at worst (Post-layout figures, section "What the extracted netlist leaves out").
+     - tests/test_postlayout.py holds the binding rows on the bench and the bench's agreement with the extracted netlist. The two part by up to 0.76 dB in S21 and 2.75 dB in S22, which the test lists as expected failures and signoff/pending states in a 'tool:' row (Post-layout figures, section "Post-layout bench").
    * - Doubling the grid hides mu's band-edge error, and no log grid from 0.1 GHz holds 5 and 40 GHz. On the fast_cold extracted deck mu_min reads 1.6856 at 100, 200 and 400 points a decade and 1.6703 at 800, because mu falls toward 40 GHz and is read at 39.81 GHz.
      - low
      - An octave grid through 5 GHz and 40 GHz with 31 points an octave or more, and band-edge figures taken at the edge itself. The sp bench runs 32 points an octave from 5 GHz / 2^6 to 40 GHz, the coarsest grid on which every figure converged, and its post script refuses a coarser grid. At a band edge that is no grid point, each figure is interpolated in log frequency.
