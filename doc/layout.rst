@@ -156,7 +156,7 @@ The same run checks that the drawn outline is the one that the plan computed. te
 Wiring export
 -------------
 
-``amplifier_layout.wiring(plan)`` returns every drawn piece of wiring that carries DC or return current, and each line's joints, stubs and leads, as ``Piece`` records in the block's frame. ``amplifier_layout.wiring_text(plan, source)`` writes them as TOML, one ``[[piece]]`` table a piece and one ``[[pin]]`` table with each pin's centre.
+``amplifier_layout.wiring(plan)`` returns every drawn piece of wiring that carries DC or return current, and each line's joints, stubs and leads, as ``Piece`` records in the block's frame. ``amplifier_layout.wiring_text(plan, source)`` writes them as TOML, one ``[[piece]]`` table a piece and one ``[[pin]]`` table with each pin's centre, and ``wittaper generate`` writes that text beside the joints report (build/netlists/dist_amp.wiring.toml). The post-layout bench takes the same pieces from ``amplifier_layout.wiring`` (Post-layout figures, section "Post-layout bench").
 
 .. list-table::
    :header-rows: 1

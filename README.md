@@ -21,8 +21,9 @@ Every command writes under build/, and `wittaper COMMAND --help` explains its ar
 | --- | --- | --- |
 | per-width parameters | `wittaper extract` | build/extract/ (cached by kit, corner and geometry) |
 | search | `wittaper size designs/spec.toml` | designs/dist_amp.toml, build/size/study.db (resumed by the next run), build/size/best_refused.toml when no trial is accepted |
-| views | `wittaper generate FILE ...` | build/netlists/CELL.spice, build/gds/CELL.gds, build/lef/dist_amp.lef, build/netlists/dist_amp.joints.toml, build/veriloga/CELL.va and .osdi, build/manifests/ |
-| extracted netlists | `wittaper pex FILE ...` | build/pex/CELL.spice |
+| views | `wittaper generate FILE ...` | build/netlists/CELL.spice, build/gds/CELL.gds, build/lef/dist_amp.lef, build/netlists/dist_amp.joints.toml, build/netlists/dist_amp.wiring.toml, build/veriloga/CELL.va and .osdi, build/manifests/ |
+| extracted netlists | `wittaper pex FILE ...` | build/pex/CELL.spice, and beside it CELL.wiring.json with Magic's wiring before reduction |
+| post-layout bench | `PYTHONPATH=src .venv/bin/python -m wittaper.studies postlayout [build/signoff/dist_amp/spec/values.csv]` | build/studies/postlayout/, and prints every binding row from the bench beside signoff's figure |
 | headroom | `wittaper headroom designs/gain_cells.toml` | build/headroom/CELL/ |
 | sign-off | `signoff run signoff/dist_amp.toml` | build/signoff/dist_amp/report.json and spec/table.md |
 | common ground inductance | `wittaper ground` | build/studies/ground.json, the largest inductance between VSS and the bench ground for which mu stays above 1 at every corner |
@@ -87,7 +88,7 @@ The amplifier's design is described in these documents:
 | doc/datasheet.rst | the signed-off figures, generated from signoff's report |
 | doc/search.rst | the search, its settings and the accepted design |
 | doc/layout.rst | the floorplan, joints and stubs |
-| doc/postlayout.rst | schematic against extracted netlist, and the wiring that no netlist carries |
+| doc/postlayout.rst | schematic against extracted netlist, and the post-layout bench with the wiring's inductance |
 | doc/crossings.rst | the corner crossings |
 | doc/extractor.rst | the per-width cell model and its fit |
 | doc/model.rst | the cell-by-cell model and its agreement with ngspice |
@@ -99,7 +100,7 @@ The amplifier's design is described in these documents:
 | doc/oscillator.rst | the ring oscillator and its frequency prediction |
 | doc/design_review.rst | the reviews of the plan and what covers each finding |
 
-`wittaper pex designs/dist_amp.toml` writes the project's extracted netlist of the amplifier and of each unit cell, because Magic cannot extract an `inductor2`. It flattens each cell with every sub-cell's nets named as the schematic names them, has Magic extract it with the spiral bodies cut away, joins each device's fingers as the schematic draws them, and adds one `inductor2` per spiral with its joint and its body's own capacitance.
+`wittaper pex designs/dist_amp.toml` writes the project's extracted netlist of the amplifier and of each unit cell, because Magic cannot extract an `inductor2`. It flattens each cell with every sub-cell's nets named as the schematic names them, has Magic extract it with the spiral bodies cut away, joins each device's fingers as the schematic draws them, and adds one `inductor2` per spiral with its joint and its body's own capacitance. signoff accepts no other inductor in an extracted netlist, so the inductance of the stubs, the bypass loops and the VSS and VDD networks goes into the project's own post-layout bench, a copy of the extracted netlist that `PYTHONPATH=src .venv/bin/python -m wittaper.studies postlayout` builds and runs at every corner (Post-layout figures, section "Post-layout bench").
 
 ## Sign-off
 
