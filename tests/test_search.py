@@ -102,7 +102,7 @@ def test_missing_settings_fail(tmp_path):
     ("trials = 20", "trails = 20", "study.trails"),
     ("gain = 0.5\nbandwidth = 0.0", "gain_db = 0.5\ngain = 0.5\nbandwidth = 0.0", "margin.gain_db"),
     ("[cost]\n", "[cost]\nnoise = 1.0\n", "cost.noise"),
-    ("rail_nh = 0.05", "rail_nh = 0.05\ncorners = \"tt\"", "screen.corners"),
+    ('corner = "fast_cold"', 'corner = "fast_cold"\ncorners = "tt"', "screen.corners"),
 ])
 def test_unknown_key_fails(tmp_path, old, new, field):
     path = edited(tmp_path, CASES / "short.toml", old, new)
@@ -117,7 +117,6 @@ def test_unknown_key_fails(tmp_path, old, new, field):
     ("trials = 20", "trials = 0", "study.trials"),
     ("accept = 2", "accept = 0", "study.accept"),
     ("scale]\ngain = 0.5", "scale]\ngain = 0.0", "scale.gain"),
-    ("rail_nh = 0.05", "rail_nh = -0.05", "screen.rail_nh"),
     ('limits = "signoff/dist_amp.limits.toml"', 'limits = "signoff/none.limits.toml"', "limits"),
     ('template = "designs/start.toml"', 'template = "designs/none.toml"', "template"),
 ])

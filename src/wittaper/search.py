@@ -51,7 +51,7 @@ KEYS = {
     "cost": ("power", "area"),
     "space": ("cells", "fingers", "finger_widths", "taper", "ring_widths", "ring_diameters", "segment_taper",
               "termination_widths", "coupling_sides"),
-    "screen": ("corner", "bypass_loop_nh", "rail_nh"),
+    "screen": ("corner",),
 }
 
 
@@ -121,8 +121,6 @@ class Settings:
     scales: dict
     cost: dict
     screen_corner: str
-    bypass_loop: float
-    rail: float
     rows: tuple
     limits: Path
     template: Path
@@ -254,10 +252,6 @@ def read_settings(path):
     widths = space.get("finger_widths")
     if not (isinstance(widths, list) and widths and all(is_number(item) and item > 0 for item in widths)):
         raise SearchError(f"{path}: space.finger_widths: expected a list of widths (um), found {widths!r}")
-    for name in ("bypass_loop_nh", "rail_nh"):
-        if not is_number(screen.get(name, 0.0)) or screen.get(name, 0.0) < 0:
-            raise SearchError(f"{path}: screen.{name}: expected an inductance (nH) of 0 or more, found "
-                              f"{screen.get(name)!r}")
 
     # Check named files and corner
     limits = _path(data, "limits", "signoff/dist_amp.limits.toml", path)
@@ -292,8 +286,6 @@ def read_settings(path):
         scales={row: float(scales[row]) for row in MODEL_ROWS},
         cost={name: float(value) for name, value in cost.items()},
         screen_corner=corner,
-        bypass_loop=float(screen.get("bypass_loop_nh", 0.0)) * 1e-9,
-        rail=float(screen.get("rail_nh", 0.0)) * 1e-9,
         rows=rows, limits=limits, template=template, out=out, spec=path)
 
 

@@ -44,8 +44,6 @@ segment_taper = [0.95, 1.1]
 termination_widths = [3.0, 6.0]
 coupling_sides = [27.0, 34.0]
 
-# Wiring of the sp screen, as in designs/spec.toml
+# Corner of the sp screen, as in designs/spec.toml
 [screen]
 corner = "fast_cold"
-bypass_loop_nh = 0.15
-rail_nh = 0.05
