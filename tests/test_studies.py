@@ -196,3 +196,72 @@ def test_short_sweep_against_a_run_with_the_parameter_set_in_the_deck(tmp_path):
     swept = table[200]["fast_cold"]
     print(f"ground: fast_cold at 200 pH: mu_min {swept:.6f} swept, {direct:.6f} with the parameter in the deck")
     assert swept == pytest.approx(direct, rel=1e-9, abs=0)
+
+
+# Post-layout bench rows
+
+VALUES = Path(__file__).parent / "cases" / "studies" / "values.csv"
+
+
+def limit_rows():
+    return {row.name: row for row in search.read_rows(ROOT / "signoff" / "dist_amp.limits.toml")}
+
+
+def test_signoffs_values_read_for_the_rows_asked():
+    found = studies.read_values(VALUES, ["gain", "stability"], ["tt", "slow_hot"])
+    print(f"values: {found}")
+    assert found == {("gain", "tt"): 8.16539, ("gain", "slow_hot"): 5.56528, ("stability", "tt"): 1.60509,
+                     ("stability", "slow_hot"): 1.63223}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: None, "cannot be read"),
+    (lambda text: text.replace("row,where,value", "row;where;value"), "not signoff's values"),
+    (lambda text: text.replace("gain,tt,8.16539", "gain,tt,8.1.6"), "line 2: '8.1.6' is not a number"),
+    (lambda text: text.replace("stability,tt,1.60509,,layout", "stability"), "line 5 has 1 fields"),
+    (lambda text: text.replace("gain,slow_hot,5.56528,dB,layout\n", ""), "no figure of gain at slow_hot"),
+])
+def test_missing_or_garbled_values_fail(tmp_path, edit, message):
+    path = tmp_path / "values.csv"
+    text = edit(VALUES.read_text())
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(studies.StudyError, match=message) as caught:
+        studies.read_values(path, ["gain", "stability"], ["tt", "slow_hot"])
+    print(f"refused: {caught.value}")
+
+
+@pytest.mark.parametrize("name, value, held", [("gain", 6.001, True), ("gain", 5.999, False),
+                                               ("dc_power", 29.999, True), ("dc_power", 30.001, False)])
+def test_a_bench_row_just_past_its_limit_is_missed(name, value, held):
+    figure = search.FIGURES[name]
+    found = studies.bench_rows({"tt": {figure: 7.0}}, {"tt": {figure: value}}, [limit_rows()[name]])
+    print(f"bench row: {name} {value} held {found[0].held}, {found[0].difference:+.3f} from the extracted netlist")
+    assert [item.held for item in found] == [held]
+    assert found[0].difference == pytest.approx(value - 7.0)
+
+
+def test_signoffs_figure_stands_in_for_the_extracted_run():
+    found = studies.bench_rows({"tt": {"s21_db": 7.0}}, {"tt": {"s21_db": 8.0}}, [limit_rows()["gain"]],
+                               {("gain", "tt"): 8.5})
+    assert (found[0].signoff, found[0].bench, found[0].difference) == (8.5, 8.0, -0.5)
+
+
+@pytest.mark.parametrize("plain, wired", [(5.0, 5.3), (5.3, 5.0)])
+def test_the_agreement_keeps_the_sign_of_the_difference(plain, wired):
+    figures = {name: 0.0 for name in studies.AGREEMENT}
+    found = studies.agreement({"tt": {**figures, "s21_db": plain}}, {"tt": {**figures, "s21_db": wired}})
+    row = next(item for item in found if item[0] == "s21_db")
+    print(f"agreement: {row}")
+    assert row[4] == pytest.approx(wired - plain) and row[5] == 0.2
+
+
+def test_a_joints_report_without_taps_fails(tmp_path):
+    taps = studies.read_taps(ROOT / "netlists" / "dist_amp.joints.toml")
+    assert len(taps) == 8 and taps[0] == {"gate": 159.575, "drain": 172.48}
+    path = tmp_path / "joints.toml"
+    path.write_text("[[cell]]\nindex = 1\ngate_tap = 159.575\n")
+    with pytest.raises(studies.StudyError, match="not a joints report with each cell's taps"):
+        studies.read_taps(path)
+    with pytest.raises(studies.StudyError, match="not a joints report"):
+        studies.read_taps(tmp_path / "missing.toml")
