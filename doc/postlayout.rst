@@ -227,11 +227,11 @@ The extracted netlist loses about 1.3 dB at 5 GHz against the schematic. It carr
 Post-layout bench
 -----------------
 
-signoff accepts no inductor in the extracted netlist, so that netlist carries the wiring's resistance and none of its inductance. The post-layout bench is a copy of the extracted netlist with the rest of the wiring's inductance added, every part with its mutual terms. You build and run it at every corner with::
+signoff accepts no inductor in the extracted netlist but each spiral's ``inductor2``, so that netlist carries the wiring's resistance and, beyond the joints and leads in each spiral's lj, none of its inductance. The post-layout bench is a copy of the extracted netlist with the rest of the wiring's inductance added, every part with its mutual terms. You build and run it at every corner with::
 
     PYTHONPATH=src .venv/bin/python -m wittaper.studies postlayout build/signoff/dist_amp/spec/values.csv
 
-which prints every binding row from the bench beside signoff's figure. Without the file, the extracted netlist's own sp run stands in for signoff's figures. The bench is built in memory from ``amplifier_layout.wiring``, the same description of the drawn wiring that ``wittaper generate`` writes to build/netlists/dist_amp.wiring.toml, and from Magic's raw wiring with its node positions, which ``wittaper pex`` writes beside the extracted netlist (build/pex/dist_amp.wiring.json). The search's screen puts the same wiring into the schematic through the same builder (Search), with each piece's resistance from the kit's sheet resistance and its capacitance from the kit's Magic rules, because no extraction runs for a trial.
+which prints every binding row from the bench beside signoff's figure and keeps the runs in build/studies/postlayout. Without the file, the extracted netlist's own sp run stands in for signoff's figures. The bench is built in memory from ``amplifier_layout.wiring``, the same description of the drawn wiring that ``wittaper generate`` writes to build/netlists/dist_amp.wiring.toml, and from Magic's raw wiring with its node positions, which ``wittaper pex`` writes beside the extracted netlist (build/pex/dist_amp.wiring.json). The search's screen puts the same wiring into the schematic through the same builder (Search), with each piece's resistance from the kit's sheet resistance and its capacitance from the kit's Magic rules, because no extraction runs for a trial.
 
 What the bench adds
 ~~~~~~~~~~~~~~~~~~~
