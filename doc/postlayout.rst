@@ -283,7 +283,7 @@ The bench's figures rest on these hand calculations (tests/test_wiring.py, ``PYT
 Binding rows on the bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The signoff column is from ``signoff run signoff/dist_amp.toml`` on the build of ``make install views pex`` at commit b83a8e5, with the extraction's side file of commit daa546e, which leaves the netlist as it was (build/signoff/dist_amp/spec/values.csv). That run ended in SIGNOFF FAIL on the rows gain, dc_power, gain_mismatch_slow_hot and gain_low_reference. The bench column was printed by ``PYTHONPATH=src .venv/bin/python -m wittaper.studies postlayout`` with that file, at commit 7d716ee, on the same extracted netlist.
+The signoff column is from ``signoff run signoff/dist_amp.toml`` on the build of ``make install views pex`` at commit b83a8e5, with the extraction's side file of commit daa546e, which leaves the netlist as it was (build/signoff/dist_amp/spec/values.csv). A run at commit a9144be, with the row of signoff/pending below, gave the same values. Both runs ended in SIGNOFF FAIL on the rows gain, dc_power, gain_mismatch_slow_hot and gain_low_reference. The bench column was printed by ``PYTHONPATH=src .venv/bin/python -m wittaper.studies postlayout`` with that file, at commit 7d716ee, on the same extracted netlist.
 
 .. list-table:: Binding rows, signoff / bench
    :header-rows: 1
