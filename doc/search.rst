@@ -129,7 +129,7 @@ Both were compared with ngspice once, and tests/test_search.py repeats each comp
 Screen
 ------
 
-The model is unilateral and cannot see instability, so the six best trials are simulated with the sp testbench at fast_cold. The netlist is a testbench copy of the schematic with the floorplan's joints and with the wiring that the generator would draw, built as the post-layout bench builds it (Post-layout figures, section "Post-layout bench"): each cell's stubs and common-gate bypass loop in series at their devices, and the VSS and VDD networks from every device's supply terminal to the pins, every piece with its resistance, its capacitance to the substrate and its inductance with the mutual terms. The testbench instantiates the amplifier by the template's own name, so a template that is not named dist_amp is screened the same way. Each of the six is also simulated at fast_cold with 110 uA into IBIAS and at slow_hot with 90 uA (section "Reference current"). A trial is accepted only when every binding row holds in the first run, mu included, the power row holds at 110 uA, the gain row holds at 90 uA, and the model left no shortfall. Each run that misses is named in the refusal, for example ``dc_power 30.25 outside its limit at fast_cold at 110 uA``. The wiring makes the screen's netlist of designs/dist_amp.toml 187 inductors and 10,761 K elements. One sp run of it at fast_cold took 9.6 s on this machine, where the schematic with its joints alone took 0.28 s (``spbench.run`` on ``search.screen_netlist`` at commit 18f4a08), so the 18 runs of a screen of six trials take about three minutes.
+The model is unilateral and cannot see instability, so the six best trials are simulated with the sp testbench at fast_cold. The netlist is a testbench copy of the schematic with the floorplan's joints and with the wiring that the generator would draw, built as the post-layout bench builds it (Post-layout figures, section "Post-layout bench"): each cell's stubs and common-gate bypass loop in series at their devices, and the VSS and VDD networks from every device's supply terminal to the pins, every piece with its resistance, its capacitance to the substrate and its inductance with the mutual terms. The testbench instantiates the amplifier by the template's own name, so a template that is not named dist_amp is screened the same way. Each of the six is also simulated at fast_cold with 110 uA into IBIAS and at slow_hot with 90 uA (section "Reference current"). A trial is accepted only when every binding row holds in the first run, mu included, the power row holds at 110 uA, the gain row holds at 90 uA, and the model left no shortfall. Each run that misses is named in the refusal, for example ``dc_power 30.25 outside its limit at fast_cold at 110 uA``. The wiring makes the screen's netlist of designs/dist_amp.toml 187 inductors and 10,761 K elements. One sp run of it at fast_cold took 9.6 s on this machine, where the schematic with its joints alone took 0.28 s (``spbench.run`` on ``search.screen_netlist`` at commit 18f4a08), so the 18 runs of a screen of six trials take about three minutes. ``wittaper size designs/spec.toml --out build/check.toml`` at commit 27a6137 ran 800 trials in 199 s and took 6 min 3 s in all. Its screen with the wiring accepted trial 700 with mu 1.033, S21 9.65 dB and 25.26 mW at fast_cold, 27.50 mW at fast_cold with 110 uA and S21 6.35 dB at slow_hot with 90 uA.
 
 When no trial is accepted, the run prints the best trial's margin for each row, writes that trial to build/size/best_refused.toml and ends with exit code 1. The file is an ordinary description whose header gives the seed, the trial, each row's worst-corner margin against the asked margin with its shortfall, and the screen's reasons for refusing it. You can generate and simulate it like any design, but it is not a design to sign off. A later run that accepts a design removes it.
 
