@@ -339,7 +339,7 @@ The signoff column is from ``signoff run signoff/dist_amp.toml`` on the build of
      - 1.632 / 1.552
      - 1.593 / 1.555
 
-The bench misses the same rows as signoff, by more: the gain at slow_hot by 0.82 dB, the gain at 90 uA by 0.95 dB and the DC power at fast_cold by 1.05 mW. The 30 mismatch samples, the noise figure, P1dB and the two-tone rows were not run on the bench.
+The bench misses the same rows as signoff, by more: the gain at slow_hot by 0.82 dB, the gain at 90 uA by 0.95 dB and the DC power at fast_cold by 1.05 mW. The 30 mismatch samples were not run on the bench, because the project has no mismatch run of its own and signoff samples mismatch only on the netlists that it judges. The noise figure, P1dB and two-tone rows, which are stretch rows, were not run on the bench either.
 
 Agreement with the extracted netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
