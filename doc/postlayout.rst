@@ -390,7 +390,7 @@ The supply networks set most of the gap. Their inductance lies between each comm
 Checks in CI
 ~~~~~~~~~~~~
 
-tests/test_postlayout.py builds the bench from build/pex/dist_amp.spice and fails when the netlist is missing. It runs the sp bench on the extracted netlist and on the bench at the three corners, and on the bench at slow_hot with 90 uA, seven runs that took 48 s on this machine at commit b27a2f7 (``PYTHONPATH=src .venv/bin/python -m pytest tests/test_postlayout.py``). It holds every binding row of the sp bench at every corner and gain_low_reference on the bench, and holds the bench to the agreement goal. The rows and figures that miss are listed as strict expected failures with their figures, so a change that meets one of them fails the test until the list is updated. The same file checks that the extracted netlist's VSS is a network of resistors from each common-source source to the VSS port, not one node. The mismatch rows, noise, P1dB and two-tone benches are not run on the bench in CI.
+tests/test_postlayout.py builds the bench from build/pex/dist_amp.spice and fails when the netlist is missing. It runs the sp bench on the extracted netlist and on the bench at the three corners, and on the bench at slow_hot with 90 uA, seven runs that took 48 s on this machine at commit b27a2f7 (``PYTHONPATH=src .venv/bin/python -m pytest tests/test_postlayout.py``) and 71 s within the whole test suite at commit a8bbe0d, which took 11 min 11 s in all. It holds every binding row of the sp bench at every corner and gain_low_reference on the bench, and holds the bench to the agreement goal. The rows and figures that miss are listed as strict expected failures with their figures, so a change that meets one of them fails the test until the list is updated. The same file checks that the extracted netlist's VSS is a network of resistors from each common-source source to the VSS port, not one node. The mismatch rows, noise, P1dB and two-tone benches are not run on the bench in CI.
 
 The former wiring study
 ~~~~~~~~~~~~~~~~~~~~~~~
