@@ -102,7 +102,7 @@ def test_missing_settings_fail(tmp_path):
     ("trials = 20", "trails = 20", "study.trails"),
     ("gain = 0.5\nbandwidth = 0.0", "gain_db = 0.5\ngain = 0.5\nbandwidth = 0.0", "margin.gain_db"),
     ("[cost]\n", "[cost]\nnoise = 1.0\n", "cost.noise"),
-    ("rail_nh = 0.05", "rail_nh = 0.05\ncorners = \"tt\"", "screen.corners"),
+    ('corner = "fast_cold"', 'corner = "fast_cold"\ncorners = "tt"', "screen.corners"),
 ])
 def test_unknown_key_fails(tmp_path, old, new, field):
     path = edited(tmp_path, CASES / "short.toml", old, new)
@@ -117,7 +117,6 @@ def test_unknown_key_fails(tmp_path, old, new, field):
     ("trials = 20", "trials = 0", "study.trials"),
     ("accept = 2", "accept = 0", "study.accept"),
     ("scale]\ngain = 0.5", "scale]\ngain = 0.0", "scale.gain"),
-    ("rail_nh = 0.05", "rail_nh = -0.05", "screen.rail_nh"),
     ('limits = "signoff/dist_amp.limits.toml"', 'limits = "signoff/none.limits.toml"', "limits"),
     ('template = "designs/start.toml"', 'template = "designs/none.toml"', "template"),
 ])
@@ -284,7 +283,7 @@ def test_model_gain_at_90_ua_against_ngspice(tmp_path):
     nominal = search.model_figures(amplifier, predict.corner_values(at.name), at, densities, wiring)["gain"]
     low = search.model_figures(amplifier, search.reference_values(perwidth.find_corner(at.name), 90.0), at,
                                densities, wiring, 0.9)["gain"]
-    text = search.screen_netlist(amplifier, 0.0, 0.0, wiring)
+    text = search.screen_netlist(amplifier, parts=("stubs",))
     before = spbench.run(text, at, tmp_path / "nominal").figures["s21_db"]
     bench = search.bench_at({"iref": 90e-6}, tmp_path / "sp_90ua.sp")
     after = spbench.run(text, at, tmp_path / "low", bench=bench).figures["s21_db"]

@@ -9,42 +9,12 @@ import pytest
 from wittaper import description, reader, search, studies
 
 ROOT = Path(__file__).resolve().parents[1]
-CASE = Path(__file__).parent / "cases" / "studies" / "extracted_two_cells.spice"
 
 
 @pytest.fixture(scope="module")
 def two_cells():
     design = reader.read_amplifier(ROOT / "designs" / "start.toml")
     return dataclasses.replace(design, cells=design.cells[:2])
-
-
-def wiring(count):
-    stubs = [{"gate": 100e-12 + 10e-12 * index, "drain": 150e-12} for index in range(count)]
-    return search.Wiring(joints=None, stubs=stubs, area_mm2=0.5)
-
-
-def test_every_stub_and_loop_goes_in(two_cells):
-    text = studies.with_extracted_wiring(CASE.read_text(), two_cells, wiring(2), 0.15e-9, 0.05e-9)
-    print(text)
-    assert "Lgate_stub1 xu1_G xu1_G_stub 1e-10" in text and "Lgate_stub2 xu2_G xu2_G_stub 1.1e-10" in text
-    assert "X3 plate1 xu1_G_stub cap_cmim" in text
-    assert "Ldrain_stub1 xu1_D xu1_D_stub 1.5e-10" in text and "XM1 xu1_D_stub VDD mid1 VSS" in text
-    assert "XM2 mid2 VDD xu2_D_stub VSS" in text
-    assert text.count("2e-10") == 2 and "X5 x5_loop bypass1 VSS rppd" in text
-    assert "Ltermination_return VDD termination_return 3e-10" in text
-    assert "X7 dstart termination_return VSS rppd" in text
-
-
-def test_a_missing_stub_fails(two_cells):
-    text = "\n".join(line for line in CASE.read_text().splitlines() if not line.startswith("X4 "))
-    with pytest.raises(studies.StudyError, match="'gate': 1"):
-        studies.with_extracted_wiring(text, two_cells, wiring(2), 0.15e-9, 0.05e-9)
-
-
-def test_a_cell_more_than_the_netlist_fails(two_cells):
-    three = dataclasses.replace(two_cells, cells=two_cells.cells + two_cells.cells[:1])
-    with pytest.raises(studies.StudyError, match="for 3 cells"):
-        studies.with_extracted_wiring(CASE.read_text(), three, wiring(3), 0.15e-9, 0.05e-9)
 
 
 def test_area_estimate_against_the_drawn_block():
@@ -226,3 +196,72 @@ def test_short_sweep_against_a_run_with_the_parameter_set_in_the_deck(tmp_path):
     swept = table[200]["fast_cold"]
     print(f"ground: fast_cold at 200 pH: mu_min {swept:.6f} swept, {direct:.6f} with the parameter in the deck")
     assert swept == pytest.approx(direct, rel=1e-9, abs=0)
+
+
+# Post-layout bench rows
+
+VALUES = Path(__file__).parent / "cases" / "studies" / "values.csv"
+
+
+def limit_rows():
+    return {row.name: row for row in search.read_rows(ROOT / "signoff" / "dist_amp.limits.toml")}
+
+
+def test_signoffs_values_read_for_the_rows_asked():
+    found = studies.read_values(VALUES, ["gain", "stability"], ["tt", "slow_hot"])
+    print(f"values: {found}")
+    assert found == {("gain", "tt"): 8.16539, ("gain", "slow_hot"): 5.56528, ("stability", "tt"): 1.60509,
+                     ("stability", "slow_hot"): 1.63223}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: None, "cannot be read"),
+    (lambda text: text.replace("row,where,value", "row;where;value"), "not signoff's values"),
+    (lambda text: text.replace("gain,tt,8.16539", "gain,tt,8.1.6"), "line 2: '8.1.6' is not a number"),
+    (lambda text: text.replace("stability,tt,1.60509,,layout", "stability"), "line 5 has 1 fields"),
+    (lambda text: text.replace("gain,slow_hot,5.56528,dB,layout\n", ""), "no figure of gain at slow_hot"),
+])
+def test_missing_or_garbled_values_fail(tmp_path, edit, message):
+    path = tmp_path / "values.csv"
+    text = edit(VALUES.read_text())
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(studies.StudyError, match=message) as caught:
+        studies.read_values(path, ["gain", "stability"], ["tt", "slow_hot"])
+    print(f"refused: {caught.value}")
+
+
+@pytest.mark.parametrize("name, value, held", [("gain", 6.001, True), ("gain", 5.999, False),
+                                               ("dc_power", 29.999, True), ("dc_power", 30.001, False)])
+def test_a_bench_row_just_past_its_limit_is_missed(name, value, held):
+    figure = search.FIGURES[name]
+    found = studies.bench_rows({"tt": {figure: 7.0}}, {"tt": {figure: value}}, [limit_rows()[name]])
+    print(f"bench row: {name} {value} held {found[0].held}, {found[0].difference:+.3f} from the extracted netlist")
+    assert [item.held for item in found] == [held]
+    assert found[0].difference == pytest.approx(value - 7.0)
+
+
+def test_signoffs_figure_stands_in_for_the_extracted_run():
+    found = studies.bench_rows({"tt": {"s21_db": 7.0}}, {"tt": {"s21_db": 8.0}}, [limit_rows()["gain"]],
+                               {("gain", "tt"): 8.5})
+    assert (found[0].signoff, found[0].bench, found[0].difference) == (8.5, 8.0, -0.5)
+
+
+@pytest.mark.parametrize("plain, wired", [(5.0, 5.3), (5.3, 5.0)])
+def test_the_agreement_keeps_the_sign_of_the_difference(plain, wired):
+    figures = {name: 0.0 for name in studies.AGREEMENT}
+    found = studies.agreement({"tt": {**figures, "s21_db": plain}}, {"tt": {**figures, "s21_db": wired}})
+    row = next(item for item in found if item[0] == "s21_db")
+    print(f"agreement: {row}")
+    assert row[4] == pytest.approx(wired - plain) and row[5] == 0.2
+
+
+def test_a_joints_report_without_taps_fails(tmp_path):
+    taps = studies.read_taps(ROOT / "netlists" / "dist_amp.joints.toml")
+    assert len(taps) == 8 and taps[0] == {"gate": 159.575, "drain": 172.48}
+    path = tmp_path / "joints.toml"
+    path.write_text("[[cell]]\nindex = 1\ngate_tap = 159.575\n")
+    with pytest.raises(studies.StudyError, match="not a joints report with each cell's taps"):
+        studies.read_taps(path)
+    with pytest.raises(studies.StudyError, match="not a joints report"):
+        studies.read_taps(tmp_path / "missing.toml")
