@@ -887,6 +887,9 @@ def _outline(plan_):
     parts["bias_at"] = (bias_x, bias_y)
     parts["ports"] = {net: (box[0] + bias_x, box[1] + bias_y, box[2] + bias_x, box[3] + bias_y)
                       for net, box in bias_ports.items()}
+    ground = bias_canvas.ground
+    parts["bias_ground"] = None if ground is None else (ground[0] + bias_x, ground[1] + bias_y, ground[2] + bias_x,
+                                                          ground[3] + bias_y)
     out = bias_x + bias_box.left - BIAS_LANE
     parts["lane"] = (out - LANE_WIDTH, out)
     right = max(right, bias_x + bias_box.right + EDGE)
@@ -1071,6 +1074,10 @@ def _top_pieces(plan_):
     vss, vdd, ibias = ports["VSS"], ports["VDD"], ports["IBIAS"]
     pieces.append(Piece("VSS", ("Metal5",), LANE_WIDTH, (middle, (vss[1] + vss[3]) / 2), (middle, bus),
                         "bias ground"))
+    plate = parts["bias_ground"]
+    if plate is not None:
+        x = (plate[0] + plate[2]) / 2
+        pieces.append(Piece("VSS", ("Metal5",), plate[2] - plate[0], (x, plate[3]), (x, bus), "bias ground"))
     pieces.append(Piece("VDD", ("Metal4",), vdd[3] - vdd[1], (vdd[0], (vdd[1] + vdd[3]) / 2),
                         (left_x, (vdd[1] + vdd[3]) / 2), "bias supply"))
     pieces.append(Piece("IBIAS", ("Metal4",), ibias[3] - ibias[1], (ibias[0], (ibias[1] + ibias[3]) / 2),
@@ -1325,10 +1332,13 @@ def _bottom(top, plan_):
     for net, box in moved.items():
         top.rect("Metal4", lane, box[1], box[0] + TRACK_OVERLAP, box[3])
 
-    # Strap VSS to the bus
+    # Strap VSS to the bus, from the lane and from the bias cell's ground plate
     vss = moved["VSS"]
     top.rect("Metal5", lane, vss[1], out, bus_bottom + BUS_OVERLAP)
     top.cuts("Via4", lane, vss[1], out, vss[3])
+    plate = parts["bias_ground"]
+    if plate is not None:
+        top.rect("Metal5", plate[0], plate[3] - TRACK_OVERLAP, plate[2], bus_bottom + BUS_OVERLAP)
 
     # Run VDD to the riser and VGB up the strip to its rail
     vdd = moved["VDD"]

@@ -31,6 +31,10 @@ TRACK_OVERHANG = 0.5
 DEVICE_GAP = 1.6
 RING_WIDTH = 0.78
 RING_CLEARANCE = 1.0
+WIDE_RISER = 0.8
+WIDE_TRACK = 2.0
+ARRAY_GAP = 0.3
+FOOT_REACH = min(DEVICE_GAP, RING_CLEARANCE) - ARRAY_GAP
 GROUP_WIDTH = 160.0
 GROUP_GAP = 3.0
 ROW_GAP = 2.0
@@ -46,6 +50,13 @@ TAB_BOTTOM = 2.0
 TAB_HEIGHT = 2.0
 TAB_LEFT = 0.6
 TAB_RIGHT = 0.9
+# A MOS this short copies a gain cell's device and runs at its current density, many mirror units,
+# so its drain and source leave through wide risers with cut arrays (um)
+REPLICA_LENGTH_MAX = 0.5
+
+# The project holds DC paths to half the kit's electromigration limits, for 125 C
+DERATING = 0.5
+
 PARAMETER = re.compile(r"^(\w+)=([-+0-9.eE]+)(u?)$")
 
 
@@ -109,17 +120,38 @@ def parse(text, name):
 
 @dataclass
 class Terminal:
-    """Where a net leaves a device on Metal3, at x, from height y up."""
+    """Where a net leaves a device on Metal3, at x, from height y up, on a riser from left to right."""
 
     net: str
     x: float
     y: float
+    left: float = None
+    right: float = None
+    joint: str = None
+
+    def __post_init__(self):
+        if self.left is None:
+            self.left, self.right = self.x - RISER_WIDTH / 2, self.x + RISER_WIDTH / 2
+
+    @property
+    def wide(self):
+        return self.right - self.left > RISER_WIDTH + 1e-9
+
+
+@dataclass(frozen=True)
+class Joint:
+    """Cuts of one DC path: the box that holds its cuts at each via level (um)."""
+
+    name: str
+    net: str
+    boxes: tuple
 
 
 @dataclass
 class Placed:
     box: tuple
     terminals: list = field(default_factory=list)
+    joints: list = field(default_factory=list)
 
 
 def _pad_up(canvas, x, y, bottom):
@@ -140,10 +172,12 @@ def mos_width(element):
     return fingers * kit.mos_pitch(length) + 2 * STRIPE_OFFSET + STRIPE_WIDTH + SPINE_REACH + DEVICE_MARGIN
 
 
-def mos(canvas, element, x, y):
+def mos(canvas, element, x, y, ground=None):
     """Draw one MOS with a gate bar above its fingers and Metal2 straps; return its terminals.
 
-    The gate bar is widened to hold a contact where the fingers alone are too narrow."""
+    The gate bar is widened to hold a contact where the fingers alone are too narrow. An NMOS source
+    on VSS is stacked from Metal2 to Metal5 down to the tie ring's outer edge at ground, where one is
+    given, in place of a riser."""
     # Place the PCell
     width, length, fingers = element.values["w"], element.values["l"], int(element.values.get("ng", 1))
     pcell = canvas.layout.create_cell(element.kind, "SG13_dev", {
@@ -176,29 +210,73 @@ def mos(canvas, element, x, y):
     gate_x = spine + GATE_RISER_OFFSET
     _pad_up(canvas, gate_x, (bar[1] + bar[3]) / 2, "Metal1")
     terminals = [Terminal(gate, gate_x, (bar[1] + bar[3]) / 2)]
+    joints = []
+    box = (spine - BAR_METAL_INSET, y - DEVICE_MARGIN, right + DEVICE_MARGIN, bar[3])
 
     # Strap sources and drains
     band = min(STRAP_BAND_MAX, finger / 2 - kit.STRAP_INSET)
     if band < kit.least_cut_box("Via1"):
         raise BiasLayoutError(f"{element.name}: {finger:g} um fingers are too short for the source and drain straps")
     bands = ((y + STRAP_OFFSET, y + STRAP_OFFSET + band), (top - STRAP_OFFSET - band, top - STRAP_OFFSET))
+    wide = element.kind == "nmos" and length <= REPLICA_LENGTH_MAX
+    footed = source == "VSS" and element.kind == "nmos" and ground is not None
+    drains = [x + STRIPE_OFFSET + index * pitch + STRIPE_WIDTH / 2 for index in range(1, fingers + 1, 2)]
+    drain_metal = (drains[0] - STRAP_PAD_HALF, drains[-1] + STRAP_PAD_HALF)
     for parity, net, (y1, y2) in ((0, source, bands[0]), (1, drain, bands[1])):
         stripes = list(range(parity, fingers + 1, 2))
+        pads = []
         for index in stripes:
             middle = x + STRIPE_OFFSET + index * pitch + STRIPE_WIDTH / 2
-            canvas.rect("Metal1", middle - STRAP_PAD_HALF, y1, middle + STRAP_PAD_HALF, y2)
-            canvas.cuts("Via1", middle - STRAP_PAD_HALF, y1, middle + STRAP_PAD_HALF, y2)
+            pad = (middle - STRAP_PAD_HALF, y1, middle + STRAP_PAD_HALF, y2)
+
+            # Run a footed source's pad up the whole finger where no drain metal lies over it
+            clear = (pad[0] - drain_metal[1] >= RISER_SPACE - 1e-9 or drain_metal[0] - pad[2] >= RISER_SPACE - 1e-9)
+            if footed and clear:
+                pad = (pad[0], y1, pad[2], top - STRAP_OFFSET)
+                canvas.rect("Metal2", *pad)
+            pads.append(pad)
+            canvas.rect("Metal1", *pad)
+            canvas.cuts("Via1", *pad)
         first = x + STRIPE_OFFSET + stripes[0] * pitch + STRIPE_WIDTH / 2
         last = x + STRIPE_OFFSET + stripes[-1] * pitch + STRIPE_WIDTH / 2
         canvas.rect("Metal2", first - STRAP_PAD_HALF, y1, last + STRAP_PAD_HALF, y2)
-        riser = first if parity == 0 else last
+        label = f"X{element.name} {'source' if parity == 0 else 'drain'}"
+        straps = tuple(("Via1", pad) for pad in pads)
         middle_y = (y1 + y2) / 2
+
+        # Stack a source on VSS down to the ring
+        if parity == 0 and footed:
+            foot = (box[0], ground, box[2] + FOOT_REACH, y2)
+            for metal in ("Metal2", "Metal3", "Metal4"):
+                canvas.rect(metal, *foot)
+            cuts = (foot[0], ground + RING_WIDTH + ARRAY_GAP, foot[2], y2)
+            canvas.stack("Metal2", "Metal5", *cuts)
+            joints.append(Joint(label, net, straps + tuple((via, cuts) for via in ("Via2", "Via3", "Via4"))))
+            continue
+
+        # Lead a replica's strap up on a wide riser
+        if wide:
+            riser = first if parity == 0 else last
+            left = riser - PAD_HALF_WIDTH if parity == 0 else riser + PAD_HALF_WIDTH - WIDE_RISER
+            pad = (snap(left), y1, snap(left + WIDE_RISER), y2)
+            canvas.rect("Metal3", *pad)
+
+            # Keep the cuts on the strap's own Metal2, which leaves the sources' pads room beside it
+            cuts = (max(pad[0], first - STRAP_PAD_HALF), y1, min(pad[2], last + STRAP_PAD_HALF), y2)
+            canvas.cuts("Via2", *cuts)
+            terminals.append(Terminal(net, (pad[0] + pad[2]) / 2, middle_y, pad[0], pad[2], label))
+            joints.append(Joint(label, net, straps + (("Via2", cuts),)))
+            continue
+
+        # Lead a mirror's strap up on one cut
+        riser = first if parity == 0 else last
+        pad = (riser - PAD_HALF_WIDTH, middle_y - PAD_HALF_WIDTH, riser + PAD_HALF_WIDTH, middle_y + PAD_HALF_WIDTH)
         canvas.rect("Metal3", riser - PAD_HALF_WIDTH, middle_y - PAD_HALF_HEIGHT, riser + PAD_HALF_WIDTH,
                     middle_y + PAD_HALF_HEIGHT)
-        canvas.cuts("Via2", riser - PAD_HALF_WIDTH, middle_y - PAD_HALF_WIDTH, riser + PAD_HALF_WIDTH,
-                    middle_y + PAD_HALF_WIDTH)
-        terminals.append(Terminal(net, riser, middle_y))
-    return Placed((spine - BAR_METAL_INSET, y - DEVICE_MARGIN, right + DEVICE_MARGIN, bar[3]), terminals)
+        canvas.cuts("Via2", *pad)
+        terminals.append(Terminal(net, riser, middle_y, joint=label))
+        joints.append(Joint(label, net, straps + (("Via2", pad),)))
+    return Placed(box, terminals, joints)
 
 
 def ntap_ring(canvas, x1, y1, x2, y2, width=RING_WIDTH):
@@ -213,12 +291,24 @@ def ntap_ring(canvas, x1, y1, x2, y2, width=RING_WIDTH):
         canvas.cuts("Cont", *side)
 
 
+def _ring_sides(canvas, x1, y1, x2, y2, top, sides):
+    """Stack a tie ring's sides from Metal1 to the top metal, cuts along their length; return the boxes.
+
+    The bottom side stops short of the upright ones, so that no two cut arrays meet."""
+    width = RING_WIDTH
+    boxes = {"left": (x1, y1, x1 + width, y2), "right": (x2 - width, y1, x2, y2),
+             "bottom": (x1 + width + ARRAY_GAP, y1, x2 - width - ARRAY_GAP, y1 + width)}
+    for side in sides:
+        canvas.stack("Metal1", top, *boxes[side])
+    return [boxes[side] for side in sides]
+
+
 def group(canvas, elements, x, y, kind, row_width=GROUP_WIDTH):
-    """MOS devices of one kind in rows inside their tie ring; return the ring box and the terminals.
+    """MOS devices of one kind in rows inside their tie ring; return the ring box, the terminals and the joints.
 
     Each row starts a little to the right of the one below, so that the risers of a lower row pass
     between the terminals of the rows above."""
-    terminals, boxes = [], []
+    terminals, boxes, joints = [], [], []
     start = x + RING_WIDTH + RING_CLEARANCE + SPINE_REACH
     cursor = start
     bottom = y + RING_WIDTH + RING_CLEARANCE + DEVICE_MARGIN
@@ -234,15 +324,16 @@ def group(canvas, elements, x, y, kind, row_width=GROUP_WIDTH):
             row += 1
             bottom = snap_up(max(box[3] for box in boxes) + ROW_GAP + DEVICE_MARGIN)
             cursor = start + row * stagger
-        placed = mos(canvas, element, cursor, bottom)
+        ground = y if kind == "nmos" and row == 0 else None
+        placed = mos(canvas, element, cursor, bottom, ground)
         terminals += placed.terminals
+        joints += placed.joints
         boxes.append(placed.box)
         cursor = snap_up(placed.box[2] + DEVICE_GAP + SPINE_REACH)
 
     # Draw the tie ring
     x2 = snap_up(max(box[2] for box in boxes) + RING_CLEARANCE + RING_WIDTH)
     y2 = snap_up(max(box[3] for box in boxes) + RING_CLEARANCE + RING_WIDTH)
-    net = "VSS" if kind == "nmos" else "VDD"
     if kind == "nmos":
         ring(canvas, x, y, x2, y2)
     else:
@@ -250,11 +341,20 @@ def group(canvas, elements, x, y, kind, row_width=GROUP_WIDTH):
         grow = kit.NW_c
         canvas.rect("NWell", x - grow, y - grow, x2 + grow, y2 + grow)
 
-    # Lead the ring up
-    tie = x + RING_WIDTH / 2
-    _pad_up(canvas, tie, y2 - RING_WIDTH / 2, "Metal1")
-    terminals.append(Terminal(net, tie, y2 - RING_WIDTH / 2))
-    return (x, y, x2, y2), terminals
+    # Stack the NMOS ring into the ground plate above it
+    if kind == "nmos":
+        for side, box in zip(("left", "right", "bottom"), _ring_sides(canvas, x, y, x2, y2, "Metal5",
+                                                                     ("left", "right", "bottom"))):
+            joints.append(Joint(f"VSS ring {side}", "VSS", tuple((via, box) for via in ("Via1", "Via2", "Via3",
+                                                                                        "Via4"))))
+        return (x, y, x2, y2), terminals, joints
+
+    # Lead the PMOS ring's upright sides up to the track
+    for side, box in zip(("left", "right"), _ring_sides(canvas, x, y, x2, y2, "Metal3", ("left", "right"))):
+        label = f"VDD ring {side}"
+        joints.append(Joint(label, "VDD", (("Via1", box), ("Via2", box))))
+        terminals.append(Terminal("VDD", (box[0] + box[2]) / 2, y, box[0], box[2], label))
+    return (x, y, x2, y2), terminals, joints
 
 
 def draw(layout, bias_text, name):
@@ -279,14 +379,18 @@ def draw(layout, bias_text, name):
             raise BiasLayoutError(f"{element.name}: the layout ties every PMOS body to VDD")
 
     # Place the MOS groups
-    terminals = []
+    terminals, joints = [], []
     x = 0.0
     top = 0.0
+    ground = None
     for kind, members in (("nmos", nmos), ("pmos", pmos)):
         if not members:
             continue
-        box, found = group(canvas, members, x, 0.0, kind)
+        box, found, linked = group(canvas, members, x, 0.0, kind)
         terminals += found
+        joints += linked
+        if kind == "nmos":
+            ground = box
         x = box[2] + GROUP_GAP
         top = max(top, box[3])
 
@@ -325,28 +429,57 @@ def draw(layout, bias_text, name):
     for first, second in zip(terminals, terminals[1:]):
         if first.net == second.net and abs(second.x - first.x) < 1e-6:
             continue
-        if second.x - first.x < RISER_WIDTH / 2 + RISER_SPACE + PAD_HALF_WIDTH:
+        if first.wide or second.wide:
+            close = second.left - first.right < RISER_SPACE - 1e-9
+        else:
+            close = second.x - first.x < RISER_WIDTH / 2 + RISER_SPACE + PAD_HALF_WIDTH
+        if close:
             raise BiasLayoutError(f"risers of {first.net} and {second.net} at x = {first.x:.3f} and "
                                   f"{second.x:.3f} um are too close")
 
-    # Add Metal4 net tracks
+    # Add Metal4 net tracks, wide for the supplies and for every net on a wide riser
     nets = list(ports) + sorted({terminal.net for terminal in terminals} - set(ports))
-    bottom = snap_up(top + TRACK_GAP)
+    y1 = snap_up(top + TRACK_GAP)
     tracks = {}
-    for index, net in enumerate(nets):
-        xs = [terminal.x for terminal in terminals if terminal.net == net]
-        if not xs:
+    for net in nets:
+        found = [terminal for terminal in terminals if terminal.net == net]
+        if not found:
             raise BiasLayoutError(f"the port {net} reaches no device")
-        y1 = bottom + index * TRACK_PITCH
-        tracks[net] = (snap(min(xs) - TRACK_OVERHANG), y1, snap(max(xs) + TRACK_OVERHANG), y1 + TRACK_WIDTH)
+        xs = [terminal.left for terminal in found] + [terminal.right for terminal in found]
+        if net == "VSS" and ground is not None:
+            xs += [ground[0], ground[2]]
+        wide = net in ("VSS", "VDD") or any(terminal.wide for terminal in found)
+        height = WIDE_TRACK if wide else TRACK_WIDTH
+        tracks[net] = (snap(min(xs) - TRACK_OVERHANG), y1, snap(max(xs) + TRACK_OVERHANG), y1 + height)
         canvas.rect("Metal4", *tracks[net])
+        y1 = snap(y1 + height + TRACK_PITCH - TRACK_WIDTH)
 
     # Run risers to the tracks
     for terminal in terminals:
         track = tracks[terminal.net]
-        canvas.rect("Metal3", terminal.x - RISER_WIDTH / 2, terminal.y, terminal.x + RISER_WIDTH / 2, track[3])
-        canvas.rect("Metal3", terminal.x - PAD_HALF_WIDTH, track[1], terminal.x + PAD_HALF_WIDTH, track[3])
-        canvas.cuts("Via3", terminal.x - PAD_HALF_WIDTH, track[1], terminal.x + PAD_HALF_WIDTH, track[3])
+        if terminal.wide:
+            canvas.rect("Metal3", terminal.left, terminal.y, terminal.right, track[3])
+            cuts = (terminal.left, track[1], terminal.right, track[3])
+        else:
+            canvas.rect("Metal3", terminal.x - RISER_WIDTH / 2, terminal.y, terminal.x + RISER_WIDTH / 2, track[3])
+            canvas.rect("Metal3", terminal.x - PAD_HALF_WIDTH, track[1], terminal.x + PAD_HALF_WIDTH, track[3])
+            cuts = (terminal.x - PAD_HALF_WIDTH, track[1], terminal.x + PAD_HALF_WIDTH, track[3])
+        canvas.cuts("Via3", *cuts)
+        if terminal.joint is not None:
+            joints.append(Joint(f"{terminal.joint} track", terminal.net, (("Via3", cuts),)))
+
+    # Lay the ground plate over the NMOS group, up to the cell's top and onto the VSS track
+    if ground is not None and "VSS" in tracks:
+        ceiling = max(track[3] for track in tracks.values())
+        canvas.ground = (ground[0], ground[1], ground[2], ceiling)
+        canvas.rect("Metal5", *canvas.ground)
+        vss = tracks["VSS"]
+        cuts = (ground[0], vss[1], ground[2], vss[3])
+        canvas.cuts("Via4", *cuts)
+        joints.append(Joint("VSS plate track", "VSS", (("Via4", cuts),)))
+    else:
+        canvas.ground = None
+    canvas.joints = joints
 
     # Label ports and inner nets
     for net, track in tracks.items():
@@ -356,3 +489,36 @@ def draw(layout, bias_text, name):
             text = canvas.db.DText(net, canvas.db.DTrans((track[0] + track[2]) / 2, (track[1] + track[3]) / 2))
             canvas.cell.shapes(canvas.layer("Metal4", "text")).insert(text)
     return canvas, {net: tracks[net] for net in ports}
+
+
+def cut_loads(cell, joints, currents, derating=DERATING):
+    """Cuts counted in the drawn cell at each via level of every joint that carries a current, as rows
+    (joint, via, cuts, current a cut in A). Fail where a joint is missing or has no cut at a level, or
+    where a cut carries more than the derated limit."""
+    import klayout.db as db
+
+    layout = cell.layout()
+    by_name = {joint.name: joint for joint in joints}
+    missing = sorted(set(currents) - set(by_name))
+    if missing:
+        raise BiasLayoutError(f"no joint drawn for {', '.join(missing)}")
+    rows = []
+    for name, current in currents.items():
+        counts = {}
+        for via, box in by_name[name].boxes:
+            index = layout.find_layer(*kit.layer(via))
+            if index is None:
+                raise BiasLayoutError(f"{name}: the cell holds no {via}")
+            region = db.Region(cell.begin_shapes_rec(index))
+            area = db.Region(db.Box(*[round(value / layout.dbu) for value in box]))
+            counts[via] = counts.get(via, 0) + region.inside(area).count()
+        for via, cuts in counts.items():
+            if cuts == 0:
+                raise BiasLayoutError(f"{name}: no {via} cut")
+            load = current / cuts
+            limit = derating * kit.CUT_CURRENT_MAX[via]
+            if load > limit * (1 + 1e-9):
+                raise BiasLayoutError(f"{name}: {current * 1e3:.3f} mA on {cuts} {via} cut(s) is "
+                                      f"{load * 1e3:.3f} mA a cut, above {limit * 1e3:.3f} mA")
+            rows.append((name, via, cuts, load))
+    return rows

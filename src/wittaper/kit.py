@@ -75,6 +75,20 @@ VIAS = {
     "TopVia2": (TV2_a, TV2_b, TV2_c, TV2_d),
 }
 
+# Electromigration limits for 11 years at 105 C, from the process specification, section "Maximum
+# Current Densities": current a cut (A), and a line's current as the most below a width and the
+# density above it (A, um, A/um)
+CUT_CURRENT_MAX = {"Cont": 0.3e-3, "Via1": 0.4e-3, "Via2": 0.4e-3, "Via3": 0.4e-3, "Via4": 0.4e-3,
+                   "TopVia1": 1.4e-3, "TopVia2": 10e-3}
+LINE_CURRENT_MAX = {"Metal1": (0.36e-3, 0.36, 1e-3), "Metal2": (0.6e-3, 0.3, 2e-3), "Metal3": (0.6e-3, 0.3, 2e-3),
+                    "Metal4": (0.6e-3, 0.3, 2e-3), "Metal5": (0.6e-3, 0.3, 2e-3), "TopMetal1": (0.0, 0.0, 15e-3),
+                    "TopMetal2": (0.0, 0.0, 16e-3)}
+
+# Typical sheet resistance (ohm a square) and cut resistance (ohm a cut), process specification
+SHEET_RESISTANCE = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
+                    "TopMetal1": 0.018, "TopMetal2": 0.011}
+CUT_RESISTANCE = {"Cont": 17.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
+
 # MOS PCell geometry (um)
 MOS_STRIPE_OFFSET = 0.07
 MOS_STRIPE_WIDTH = 0.16
@@ -95,6 +109,14 @@ def least_cut_box(via):
 def least_strapped_finger():
     """Smallest finger width (um) whose source and drain strap bands hold a Via1 pad."""
     return 2 * STRAP_INSET + 2 * least_cut_box("Via1")
+
+
+def line_current_max(metal, width):
+    """Largest DC current (A) of a line of a metal at a width (um), 105 C."""
+    narrow, threshold, density = LINE_CURRENT_MAX[metal]
+    if width <= threshold + 1e-9:
+        return narrow
+    return density * width
 
 
 def mos_pitch(length):
