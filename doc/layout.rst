@@ -31,7 +31,7 @@ A VSS strip of Metal5 and TopMetal1 runs up each end of the block, and a VSS bus
    * - amp_cascode_1 to amp_cascode_3
      - the gain cells
    * - bias_cell
-     - the bias cell, drawn from its netlist by ``bias_layout``: NMOS and PMOS in their tie rings, the resistor and the filter capacitor in a row, each terminal led up on Metal3 to one Metal4 track a net
+     - the bias cell, drawn from its netlist by ``bias_layout``: NMOS and PMOS in their tie rings, the resistor and the filter capacitor in a row, each terminal led up on Metal3 to one Metal4 track a net, and a Metal5 ground plate over the NMOS ring that takes every NMOS source on VSS (Bias cell supply)
 
 The unit cells differ only in the joints that their netlists carry and in their gain cells: the first cell's also carry the input lead and the drain termination's lead, and the last cell's end at the gate termination and the output pin. A tapered description gives one unit cell for each distinct cell. The names that ``wittaper generate`` prints must each be listed in signoff/dist_amp.toml.
 
@@ -79,6 +79,89 @@ Supply
 The VDD rail runs the length of the channel above the upper VSS rail, 6 um of Metal4, with VGB's 2 um of Metal3 under it. Each gain cell's common-gate network reaches the VDD rail through a Metal4 strap from a pad on the common-gate gate's line. The pad sits 4.3 um inside the line's right end, and moves along the line where the strap would otherwise meet the tie ring's corner stack or the drain's stack. The bias resistor's VGB terminal reaches the VGB rail through a Metal3 strap beside it.
 
 At the left end the VDD rail meets a Metal4 riser under the left strip, which runs down to the decoupling array's stack under the bus and up to the left VDD pin. At the right end a Metal4 drop under the right strip leads the rail down to the right VDD pin, below RFOUT's band. The drain termination at the left end of the drain line returns straight down to the VDD rail through 154.59 um of Metal3 and Metal4, 10 um wide, from its lower stack's centre to the rail's centre line. Before the mesh it ran 215.53 um of Metal4, 4.06 um wide, to a VDD rail under the gain cells. The decoupling array lies where it was under the bus, and starts 38 um further left because the strip above it moved with the launch.
+
+Bias cell supply
+----------------
+
+The replica in the bias cell must sit at the same ground as the gain cells, because VGB sets their current. Every NMOS source on VSS is therefore stacked from its Metal2 strap through Metal3 and Metal4 down to the tie ring's outer edge, with Via2, Via3 and Via4 arrays across the device's width, and the stack reaches a Metal5 plate that covers the NMOS ring and runs up to the cell's top edge. Where no drain metal lies beside it, a source stripe carries Via1 cuts along its whole finger. The NMOS ring's two upright sides and its bottom side are stacked from Metal1 to Metal5 with cut arrays along their length, and the PMOS ring's upright sides from Metal1 to Metal3, each led up on a Metal3 riser as wide as the ring to the VDD track. The plate meets the VSS track through a Via4 array, and in the amplifier a Metal5 strap as wide as the plate joins its top to the VSS bus (the second "bias ground" piece) beside the lead from the lane.
+
+A MOS no longer than 0.5 um copies a gain cell's device and carries many mirror units, so its drain and a source off VSS leave on 0.8 um Metal3 risers with cut arrays. The VSS and VDD tracks and every track that such a riser reaches are 2 um of Metal4, and the others stay at 0.6 um. The amplifier's VSS and VDD leads from the bias cell take the tracks' height.
+
+Every DC path is held to half of the kit's limits for 11 years at 105 C (process specification, section "Maximum Current Densities"), for operation at 125 C. That is 0.2 mA a cut for Via1 to Via4, 0.15 mA a contact, and 1 mA/um for Metal2 to Metal5 above 0.3 um (0.3 mA at and below it). ``kit.CUT_CURRENT_MAX`` and ``kit.line_current_max`` give the kit's figures, and ``bias_layout.DERATING`` the factor. At the 100 uA reference and mirror ratio 6 of designs/dist_amp.toml, the replica pair carries 0.6 mA and the cell draws 0.9 mA from VSS and 0.8 mA from VDD.
+
+.. list-table:: Bias cell DC paths (drawn cell, tests/test_bias_layout.py)
+   :header-rows: 1
+
+   * - Path
+     - Current (mA)
+     - Fewest cuts at a level
+     - Most current a cut (mA)
+   * - replica source (XMrcs) to the ground plate
+     - 0.6
+     - 18 Via1, 42 each of Via2 to Via4
+     - 0.033
+   * - replica drain and common-gate source (mid), each end
+     - 0.6
+     - 4 Via1 and 4 Via2 at XMrcs, 8 Via3
+     - 0.150
+   * - common-gate drain (top)
+     - 0.6
+     - 8
+     - 0.075
+   * - ground plate to the VSS track
+     - 0.9
+     - 220 Via4
+     - 0.004
+   * - each mirror or PMOS unit
+     - 0.1
+     - 1 Via2 and 1 Via3
+     - 0.100
+
+The replica's source reaches the VSS track through 1.258 ohm by hand at 9 ohm a cut and 0.088 ohm a square: 18 Via1 (0.500 ohm), 42 each of Via2, Via3 and Via4 (0.643 ohm), and 1.305 squares of the 26.21 um plate (0.115 ohm). tests/test_bias_layout.py counts the cuts of each path from the cell's GDS with ``bias_layout.cut_loads``, which refuses a path past the limit, and holds the replica's path to 1.3 ohm.
+
+Before this layout every terminal left through one Via2 cut, a 0.2 um Metal3 riser and one Via3 cut to a 0.6 um track, and each ring through one such pad at its top left corner, so the replica's 0.6 mA ran at three times the cut limit. You can repeat the figures below with ``make pex`` and then, on build/pex/dist_amp.spice, an operating point (``op``) of the deck that ``spbench.deck`` builds at fast_cold, and ``spbench.run(text, corner, folder).figures`` at each corner. The voltages are above the VSS port, and the VSS track's is read at the filter capacitor's bottom plate, which carries no DC. The first column is commit af15858, the second commit d5ff63e, and the schematic column is the extracted netlist with capacitance only (Post-layout figures).
+
+.. list-table:: Bias cell ground and power, extracted amplifier
+   :header-rows: 1
+
+   * - Figure
+     - af15858
+     - d5ff63e
+     - Capacitance only
+   * - replica source at fast_cold (mV)
+     - 25.75
+     - 1.70
+     -
+   * - bias cell's VSS track at fast_cold (mV)
+     - 5.64
+     - 0.69
+     -
+   * - IBIAS mirror sources at fast_cold (mV)
+     - 7.32 to 8.52
+     - 1.02 to 1.03
+     -
+   * - gain cells' common-source sources at fast_cold (mV)
+     - 4.64 to 6.16
+     - 3.97 to 5.27
+     -
+   * - DC power at tt (mW)
+     - 26.21
+     - 22.84
+     - 23.66
+   * - DC power at slow_hot (mW)
+     - 19.77
+     - 19.20
+     - 20.02
+   * - DC power at fast_cold (mW)
+     - 30.85
+     - 26.63
+     - 27.80
+   * - S21 at 5 GHz at slow_hot (dB)
+     - 5.565
+     - 5.435
+     -
+
+The replica now sits 1.00 mV above its own VSS track and the track 0.69 mV above the VSS port, but the gain cells' sources sit 4 to 5.3 mV above the port on their own mesh. The cells are therefore degenerated a little more than the replica, and the power at fast_cold is 4.2% under the 27.80 mW of the netlist without wiring resistance, outside the 3% that was aimed for. Closing that gap needs the replica's ground taken from the mesh beside the gain cells' sources rather than from the bus, which this layout does not do.
 
 Pins
 ----
