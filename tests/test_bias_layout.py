@@ -35,7 +35,7 @@ def currents(bias_description):
 
     Each mirror unit carries the reference. The PMOS feed mirror_ratio + 1 units into the replica's
     common-gate drain and the sink takes one back, so the replica pair carries mirror_ratio units.
-    Every track joint of VSS is held to the cell's whole ground current."""
+    The ground plate's joint to the VSS track is held to the cell's whole ground current."""
     unit = bias_description.reference_current_ua * 1e-6
     replica = bias_description.mirror_ratio * unit
     ground = (3 + bias_description.mirror_ratio) * unit
