@@ -1057,7 +1057,12 @@ def _top_pieces(plan_):
     stack_y = bus_bottom - VDD_STACK_GAP - STACK
     pieces.append(Piece("VDD", ("Metal4",), VDD_WIDTH, (left_x, supply), (-a, supply), "vdd rail"))
     pieces.append(Piece("VDD", ("Metal4",), VDD_WIDTH, (end, supply), (right_x, supply), "vdd rail"))
-    pieces.append(Piece("VDD", ("Metal4",), STRIP_WIDTH, (left_x, stack_y), (left_x, parts["vdd_left"]),
+
+    # Start the left riser at the decoupling's stack or at the bias cell's VDD track, whichever is lower,
+    # as the drawing does
+    track = parts["ports"]["VDD"]
+    riser_bottom = min(stack_y, (track[1] + track[3]) / 2)
+    pieces.append(Piece("VDD", ("Metal4",), STRIP_WIDTH, (left_x, riser_bottom), (left_x, parts["vdd_left"]),
                         "vdd riser"))
     pieces.append(Piece("VDD", ("Metal4",), STRIP_WIDTH, (right_x, supply), (right_x, parts["vdd_right"]),
                         "vdd riser"))
