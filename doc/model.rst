@@ -256,7 +256,7 @@ Where the misses come from
 
 The misses come from the cells' reverse transfer, which the reference's unilateral form leaves out. A cascode's reverse admittance grows with frequency through the node between its two devices. The fitted cell of 50 um in 5 um fingers shows about 1.1 fF from drain to gate at 1 GHz and 6.6 fF at 40 GHz at tt. Through it, the wave on the drain line feeds back onto the gate line and lowers the gain toward 40 GHz, which is why the model reads high there.
 
-``model.nodal_response(frequency, network, reverse=True)`` solves the same network with each gain cell as its whole two-port, Cgd included. ``python -m wittaper.predict`` prints its worst errors beside the model's, but only the model is judged. The table below is that command's output for the first three designs, and the chosen design's figures are from ``pytest -s tests/test_agreement.py -k chosen``, which passes the drawn joints, at commit b83a8e5, with the joints of the floorplan that has launches at both ends. There the unilateral model misses S21 by 0.79, 0.61 and 0.95 dB at tt, slow_hot and fast_cold, each at 31.6 GHz, and S11 by 2.65 dB at tt (6.31 GHz, -25.4 dB) and 3.31 dB at fast_cold (14.1 GHz, -23.0 dB). At slow_hot it meets S11, at 1.75 dB.
+``model.nodal_response(frequency, network, reverse=True)`` solves the same network with each gain cell as its whole two-port, Cgd included. ``python -m wittaper.predict`` prints its worst errors beside the model's, but only the model is judged. The table below is that command's output for the first three designs, and the chosen design's figures are from ``pytest -s tests/test_agreement.py -k chosen``, which passes the drawn joints, on the six-cell design that the search accepts with the margins of its present settings. Its band is lower than the test cases', with the lines' cut-off near 20.6 GHz. There the unilateral model misses S21 by 0.72, 0.59 and 0.80 dB at tt, slow_hot and fast_cold, each at 20 GHz, and S11 by 3.29, 2.03 and 2.78 dB, each at 11.2 GHz, where ngspice's S11 lies 23 to 28 dB down.
 
 .. list-table:: Worst errors with the reverse transfer, nodal solution against the sp bench
    :header-rows: 1
@@ -279,10 +279,10 @@ The misses come from the cells' reverse transfer, which the reference's unilater
      - 0.78 at 0.447 GHz / 0.37 at 14.1 GHz / 8.56 at 0.501 GHz
    * - chosen design
      - tt / slow_hot / fast_cold
-     - 0.32 at 0.501 GHz / 0.30 at 0.447 GHz / 0.34 at 0.501 GHz
-     - 0.30 at 0.447 GHz / 0.36 at 7.08 GHz / 0.29 at 0.447 GHz
+     - 0.58 at 0.501 GHz / 0.49 at 0.501 GHz / 0.60 at 0.501 GHz
+     - 0.35 at 0.447 GHz / 0.32 at 0.447 GHz / 0.39 at 0.501 GHz
 
-With the reverse transfer every case meets the S21 bound at every corner, and its largest error moves down to the VDD resonance near 0.5 GHz. S11 then meets its bound everywhere except on the uniform case, the tapered case and the starting design at fast_cold, each near the VDD resonance. There the cells' own response to a moving VDD, which the extraction holds at an ideal supply, still reaches RFIN. The invariant therefore stays open in signoff/pending for the model in the reference's form. The reverse transfer is not added to the model or to the search here, because the plan keeps the reference's unilateral form for both.
+With the reverse transfer every case meets the S21 bound at every corner except the chosen design at tt and fast_cold (0.58 and 0.60 dB against 0.5 dB), and the largest error moves down to the VDD resonance near 0.5 GHz. S11 then meets its bound everywhere except on the uniform case, the tapered case and the starting design at fast_cold, each near the VDD resonance. There the cells' own response to a moving VDD, which the extraction holds at an ideal supply, still reaches RFIN. The invariant therefore stays open in signoff/pending for the model in the reference's form. The reverse transfer is not added to the model or to the search here, because the plan keeps the reference's unilateral form for both.
 
 tests/test_agreement.py checks the reverse transfer with a second simulation. It gives linear cells 0.04 fF of Cgd per um, which ngspice simulates as a capacitor from the common-source gate to the drain. The nodal solution with the reverse transfer then meets ngspice within 0.011 as complex numbers on both test cases, and without it misses by up to 0.050.
 

@@ -36,11 +36,12 @@ MISSES = {
     ("dist_amp", "slow_hot", "S11"): "3.91 dB at 14.1 GHz (ngspice -38.0 dB)",
     ("dist_amp", "fast_cold", "S21"): "1.14 dB at 39.8 GHz (ngspice -13.7 dB)",
     ("dist_amp", "fast_cold", "S11"): "13.39 dB at 0.501 GHz (ngspice -41.4 dB)",
-    ("chosen", "tt", "S21"): "0.79 dB at 31.6 GHz (ngspice -4.6 dB)",
-    ("chosen", "tt", "S11"): "2.65 dB at 6.31 GHz (ngspice -25.4 dB)",
-    ("chosen", "slow_hot", "S21"): "0.61 dB at 31.6 GHz (ngspice -6.2 dB)",
-    ("chosen", "fast_cold", "S21"): "0.95 dB at 31.6 GHz (ngspice -4.1 dB)",
-    ("chosen", "fast_cold", "S11"): "3.31 dB at 14.1 GHz (ngspice -23.0 dB)",
+    ("chosen", "tt", "S21"): "0.72 dB at 20 GHz (ngspice 3.4 dB)",
+    ("chosen", "tt", "S11"): "3.29 dB at 11.2 GHz (ngspice -26.3 dB)",
+    ("chosen", "slow_hot", "S21"): "0.59 dB at 20 GHz (ngspice 1.3 dB)",
+    ("chosen", "slow_hot", "S11"): "2.03 dB at 11.2 GHz (ngspice -23.0 dB)",
+    ("chosen", "fast_cold", "S21"): "0.80 dB at 20 GHz (ngspice 4.4 dB)",
+    ("chosen", "fast_cold", "S11"): "2.78 dB at 11.2 GHz (ngspice -28.3 dB)",
 }
 
 # The linear stand-in differs from the model where VGB is not RF ground and where the kit's passives

@@ -13,7 +13,7 @@ Two commands set up and check the project:
     make amplifier
     make check
 
-`make amplifier` installs the package and its dependencies into `.venv`, sizes the amplifier with `wittaper size designs/spec.toml` (about two minutes), generates every view and extracts the amplifier, printing what it did. Note that the present search accepts another design than the signed-off designs/dist_amp.toml, which an earlier form of the search wrote (doc/search.rst, section "The accepted design"), so `make amplifier` replaces it with a design that is not signed off. `make check` installs, generates and extracts every view, runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make amplifier` installs the package and its dependencies into `.venv`, sizes the amplifier with `wittaper size designs/spec.toml` (about five minutes), generates every view and extracts the amplifier, printing what it did. The search writes designs/dist_amp.toml as it is committed (trial 562 of seed 20261222). `make check` installs, generates and extracts every view, runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 Every command writes under build/, and `wittaper COMMAND --help` explains its arguments and exit codes. A command given bad input names the file and the field or cell, and exits with 2.
 
