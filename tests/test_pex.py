@@ -591,7 +591,8 @@ def test_gain_cell_sources_reach_vss_through_wiring(amplifier):
                    for node in (words[1], words[3]) if pex.net(node) == "VSS"]
         print(f"{cell}: sources on VSS " + ", ".join(
             f"{node} {resistance_between(resistors, node, 'VSS'):.3f} ohm" for node in sources))
-        assert len(sources) == (8 if cell == "dist_amp" else 1) and all(node != "VSS" for node in sources)
+        count = len(reader.read_amplifier(ROOT / "designs" / "dist_amp.toml").cells) if cell == "dist_amp" else 1
+        assert len(sources) == count and all(node != "VSS" for node in sources)
         assert all(resistance_between(resistors, node, "VSS") > 0.01 for node in sources)
 
 

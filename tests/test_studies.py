@@ -258,7 +258,8 @@ def test_the_agreement_keeps_the_sign_of_the_difference(plain, wired):
 
 def test_a_joints_report_without_taps_fails(tmp_path):
     taps = studies.read_taps(ROOT / "netlists" / "dist_amp.joints.toml")
-    assert len(taps) == 8 and taps[0] == {"gate": 159.575, "drain": 172.48}
+    count = len(reader.read_amplifier(ROOT / "designs" / "dist_amp.toml").cells)
+    assert len(taps) == count and taps[0] == {"gate": 224.875, "drain": 236.49}
     path = tmp_path / "joints.toml"
     path.write_text("[[cell]]\nindex = 1\ngate_tap = 159.575\n")
     with pytest.raises(studies.StudyError, match="not a joints report with each cell's taps"):

@@ -222,6 +222,13 @@ def mos(canvas, element, x, y, ground=None):
     footed = source == "VSS" and element.kind == "nmos" and ground is not None
     drains = [x + STRIPE_OFFSET + index * pitch + STRIPE_WIDTH / 2 for index in range(1, fingers + 1, 2)]
     drain_metal = (drains[0] - STRAP_PAD_HALF, drains[-1] + STRAP_PAD_HALF)
+
+    # Lead a replica's source up from its last stripe, past the drain's riser, where the device is too
+    # narrow for both risers to lie between its first source and last drain stripes
+    source_first = x + STRIPE_OFFSET + STRIPE_WIDTH / 2
+    crowded = wide and not footed and drains[-1] - source_first + 2 * PAD_HALF_WIDTH - 2 * WIDE_RISER < RISER_SPACE - 1e-9
+    if crowded and fingers % 2:
+        raise BiasLayoutError(f"{element.name}: one finger is too narrow for the replica's source and drain risers")
     for parity, net, (y1, y2) in ((0, source, bands[0]), (1, drain, bands[1])):
         stripes = list(range(parity, fingers + 1, 2))
         pads = []
@@ -233,6 +240,12 @@ def mos(canvas, element, x, y, ground=None):
             clear = (pad[0] - drain_metal[1] >= RISER_SPACE - 1e-9 or drain_metal[0] - pad[2] >= RISER_SPACE - 1e-9)
             if footed and clear:
                 pad = (pad[0], y1, pad[2], top - STRAP_OFFSET)
+                canvas.rect("Metal2", *pad)
+
+            # Run a replica's drain pad down the finger to the source strap's spacing, for cuts enough
+            # to carry the replica's whole current
+            if wide and parity == 1:
+                pad = (pad[0], bands[0][1] + RISER_SPACE, pad[2], y2)
                 canvas.rect("Metal2", *pad)
             pads.append(pad)
             canvas.rect("Metal1", *pad)
@@ -257,12 +270,20 @@ def mos(canvas, element, x, y, ground=None):
         # Lead a replica's strap up on a wide riser
         if wide:
             riser = first if parity == 0 else last
+            outward = parity == 0 and crowded
+            if outward:
+                riser = last
             left = riser - PAD_HALF_WIDTH if parity == 0 else riser + PAD_HALF_WIDTH - WIDE_RISER
-            pad = (snap(left), y1, snap(left + WIDE_RISER), y2)
+            low = y1 if parity == 0 else bands[0][1] + RISER_SPACE
+            pad = (snap(left), low, snap(left + WIDE_RISER), y2)
             canvas.rect("Metal3", *pad)
 
-            # Keep the cuts on the strap's own Metal2, which leaves the sources' pads room beside it
-            cuts = (max(pad[0], first - STRAP_PAD_HALF), y1, min(pad[2], last + STRAP_PAD_HALF), y2)
+            # Keep the cuts on the strap's own Metal2, which leaves the sources' pads room beside it; an
+            # outward riser carries the strap's Metal2 out under it
+            cuts = (max(pad[0], first - STRAP_PAD_HALF), low, min(pad[2], last + STRAP_PAD_HALF), y2)
+            if outward:
+                canvas.rect("Metal2", *pad)
+                cuts = pad
             canvas.cuts("Via2", *cuts)
             terminals.append(Terminal(net, (pad[0] + pad[2]) / 2, middle_y, pad[0], pad[2], label))
             joints.append(Joint(label, net, straps + (("Via2", cuts),)))
