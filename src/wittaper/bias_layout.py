@@ -280,13 +280,24 @@ def mos(canvas, element, x, y, ground=None):
 
             # Keep the cuts on the strap's own Metal2, which leaves the sources' pads room beside it; an
             # outward riser carries the strap's Metal2 out under it
-            cuts = (max(pad[0], first - STRAP_PAD_HALF), low, min(pad[2], last + STRAP_PAD_HALF), y2)
+            cuts = (max(pad[0], first - STRAP_PAD_HALF), y1, min(pad[2], last + STRAP_PAD_HALF), y2)
             if outward:
                 canvas.rect("Metal2", *pad)
                 cuts = pad
             canvas.cuts("Via2", *cuts)
+            boxes = [("Via2", cuts)]
+
+            # Add a Via2 column down each drain pad under the riser, an endcap inside the pad's foot and a cut
+            # space below the strap's own cuts, because the pad is only a cut and two enclosures wide
+            if parity == 1:
+                for drain_pad in pads:
+                    column = (max(pad[0], drain_pad[0]), low + kit.Vn_c1, min(pad[2], drain_pad[2]),
+                              y1 - kit.Vn_b1)
+                    if column[2] - column[0] >= drain_pad[2] - drain_pad[0] - 1e-9 and column[3] > column[1]:
+                        canvas.cuts("Via2", *column)
+                        boxes.append(("Via2", column))
             terminals.append(Terminal(net, (pad[0] + pad[2]) / 2, middle_y, pad[0], pad[2], label))
-            joints.append(Joint(label, net, straps + (("Via2", cuts),)))
+            joints.append(Joint(label, net, straps + tuple(boxes)))
             continue
 
         # Lead a mirror's strap up on one cut
