@@ -15,23 +15,22 @@ CORNERS = ("tt", "slow_hot", "fast_cold")
 LOW_REFERENCE = 90e-6
 
 # Binding rows that the bench misses on the layout of designs/dist_amp.toml, with the bench's figure.
-# signoff misses the same rows on the extracted netlist (Post-layout figures).
+# signoff meets every one of them on the extracted netlist (Post-layout figures).
 MISSED = {
-    ("gain", "slow_hot"): "gain 5.18 dB at slow_hot on the bench (signoff 5.57 dB), below 6 dB",
-    ("dc_power", "fast_cold"): "dc_power 31.05 mW at fast_cold on the bench (signoff 30.85 mW), above 30 mW",
-    ("gain_low_reference", "slow_hot"): "gain_low_reference 5.05 dB at slow_hot on the bench (signoff 5.42 dB), below 6 dB",
+    ("gain_low_reference", "slow_hot"): "gain_low_reference 5.73 dB at slow_hot on the bench (signoff 6.04 dB), below 6 dB",
 }
 
 # Figures where the bench parts from the extracted netlist by more than studies.AGREEMENT allows
 APART = {
-    ("s21_db", "tt"): "S21 0.63 dB lower on the bench at tt",
-    ("s21_db", "slow_hot"): "S21 0.38 dB lower on the bench at slow_hot",
-    ("s21_db", "fast_cold"): "S21 0.76 dB lower on the bench at fast_cold",
-    ("s11_max_db", "slow_hot"): "largest S11 1.78 dB lower on the bench at slow_hot",
-    ("s22_max_db", "tt"): "largest S22 1.16 dB higher on the bench at tt",
-    ("s22_max_db", "fast_cold"): "largest S22 2.75 dB higher on the bench at fast_cold",
-    ("mu_min", "tt"): "mu 0.052 lower on the bench at tt",
-    ("mu_min", "slow_hot"): "mu 0.080 lower on the bench at slow_hot",
+    ("s21_db", "tt"): "S21 0.51 dB lower on the bench at tt",
+    ("s21_db", "slow_hot"): "S21 0.33 dB lower on the bench at slow_hot",
+    ("s21_db", "fast_cold"): "S21 0.63 dB lower on the bench at fast_cold",
+    ("s11_max_db", "tt"): "largest S11 2.41 dB higher on the bench at tt",
+    ("s11_max_db", "slow_hot"): "largest S11 2.76 dB higher on the bench at slow_hot",
+    ("s11_max_db", "fast_cold"): "largest S11 1.89 dB higher on the bench at fast_cold",
+    ("s22_max_db", "tt"): "largest S22 2.91 dB higher on the bench at tt",
+    ("s22_max_db", "slow_hot"): "largest S22 2.34 dB higher on the bench at slow_hot",
+    ("s22_max_db", "fast_cold"): "largest S22 3.39 dB higher on the bench at fast_cold",
 }
 
 
@@ -110,5 +109,5 @@ def test_the_extracted_vss_is_a_network_of_resistors():
     found = wiring.dc_resistance(text, pairs, "dist_amp")
     print(f"postlayout: {len(resistors)} VSS resistors; sources to the VSS port: "
           + ", ".join(f"{node} {ohms:.3f} ohm" for (node, _), ohms in zip(pairs, found)))
-    assert len(nodes) >= 8 and len(resistors) >= len(nodes)
+    assert len(nodes) >= len(reader.read_amplifier(DESIGN).cells) + 1 and len(resistors) >= len(nodes)
     assert all(ohms > 0.1 for ohms in found)
