@@ -147,7 +147,7 @@ A resumed run gives the same design as one that ran straight through. The sample
 The accepted design
 -------------------
 
-designs/dist_amp.toml was written by an earlier form of the search, which read the model on 20 points a decade from 0.1 GHz to 45 GHz and seeded the sampler once for the whole study. That run took 800 trials with seed 20261222 in 119 s and accepted trial 781.
+designs/dist_amp.toml was written by ``PYTHONPATH=src .venv/bin/python -m wittaper size designs/spec.toml`` with the code of commit 834a3eb and the margins of commit 68edaaa (2.1 dB of gain, -0.3 mW of power and 3 dB of match). The run took 800 trials with seed 20261222 on one worker, evaluated in 164.2 s and 4 min 39 s in all on 2 shared cores, and accepted trial 562 with a score of 3.944. The committed design is the file that this run wrote.
 
 .. list-table::
    :header-rows: 1
@@ -155,23 +155,21 @@ designs/dist_amp.toml was written by an earlier form of the search, which read t
    * - Part
      - Value
    * - unit cells
-     - 8, common-source widths 35, 35, 35, 40, 40, 40, 40, 45 um in 5 um fingers
+     - 6, common-source widths 67.5, 60, 52.5, 45, 37.5, 37.5 um in 7.5 um fingers
    * - coupling MIMs
-     - 31 x 31 um, about 1.6 pF
+     - 33.5 x 33.5 um
    * - gate segments
-     - one-turn rings 16 um wide and 90 um across
+     - one-turn rings 17 um wide and 152 um across, the same in every cell
    * - drain segments
-     - one-turn rings 17 um wide and 89.99 um across, the same in every cell
+     - one-turn rings 15.5 um wide, 154.5, 151.685, 148.92, 146.205, 143.54 and 140.925 um across from the input end
    * - terminations
-     - rppd 5.15 x 0.5 um to VSS on the gate line and 4.1 x 0.5 um to VDD on the drain line
+     - rppd 4.85 x 0.5 um to VSS on the gate line and 4.4 x 0.5 um to VDD on the drain line
    * - bias cell
-     - replica of two 5 um fingers on 6 x 100 uA
-   * - area of the floorplan
-     - 1.05 mm2
+     - replica of two 7.5 um fingers, mirror ratio 9 on the 100 uA reference (VGB 0.697 V)
+   * - block
+     - 1546.32 x 1051.77 um, 1.626 mm2
 
-Its figures on the schematic and after extraction are given in Post-layout figures. On the schematic at fast_cold with the wiring, that search's screen gave mu 2.04, S21 11.36 dB and 27.80 mW on its grid of 20 points a decade. The same screen on the octave grid gives mu 2.02.
-
-Note that the present search accepts another design from the same settings, because the model's grid, the seeding and the reference runs have changed. ``wittaper size designs/spec.toml --out build/check.toml`` ran 800 trials in 138 s and accepted trial 781 with a score of 5.275: N = 8, common-source widths of 40 um in the first cell and 30 um in the others in 10 um fingers, 33.5 um coupling MIMs, gate rings 16 um wide and 157 um across, drain rings 19 um wide from 158 um up to 179.4 um across, and rppd terminations 3.0 and 3.35 um wide. The model's worst figures were S21 7.11 dB at slow_hot with 90 uA and 27.98 mW at fast_cold with 110 uA. Its screen gave mu 1.043, S21 11.49 dB and 25.40 mW at fast_cold, 27.65 mW at fast_cold with 110 uA and S21 7.82 dB at slow_hot with 90 uA. Its floorplan estimate is 2.36 mm2, against 1.07 mm2 for trial 769, which the same settings accepted before the reference runs were scored (N = 7, 27.25 mW at fast_cold in its screen). designs/dist_amp.toml is kept as it is, because it is the signed-off design. Its extracted netlist draws 30.25 mW at fast_cold with 110 uA, which misses the power row (Post-layout figures).
+The model's worst margins of trial 562 were +2.10 dB of gain, +6.37 GHz of bandwidth, +3.73 dB of input match, +3.08 dB of output match and -0.20 mW of power, each at its worst corner or reference run. Its screen gave mu 1.087, S21 11.00 dB and 27.19 mW at fast_cold, 29.61 mW at fast_cold with 110 uA and S21 7.82 dB at slow_hot with 90 uA. The log shows six screened trials, each accepted, and the design written is trial 562, the first of them. The figures of the design on the schematic and after extraction are given in Post-layout figures.
 
 Speed
 -----
