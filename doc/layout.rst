@@ -6,7 +6,7 @@ Amplifier layout
 .. image:: dist_amp_layout.png
    :width: 100%
 
-The picture is made by ``python3 doc/layout_image.py`` from build/gds/dist_amp.gds.
+The picture is made by ``python3 doc/layout_image.py`` from build/gds/dist_amp.gds, and the one shown is of ``make views`` at commit 68edaaa.
 
 Floorplan
 ---------
@@ -42,7 +42,7 @@ Each RF pin has a TopMetal2 ground on each side of its lead, 20 um from the lead
 
 The ground pins are 150 um from the RF pin. At 150 um the pins beside RFIN land on the bus and on the lower rail, which lie about 150 um from the gate line, and the grounds stay outside the ring rows. A 100 um pitch would put both grounds halfway along a ring row, with longer TopMetal2 runs to the mesh and no gain in the block's size, which the end rings set.
 
-Along its edge, 180 um to each side of each RF pin and 60 um in from the edge, the band beside the pin holds no spiral marking and no VDD or IBIAS pin. Every ground pin stays at least 50 um from every IND marking. The end rings move inward to keep their markings out of the bands, so the input lead grows from 83.36 um to 130.36 um and the output lead from 72.36 um to 131.36 um. Both leads stay in series with their end spirals, and the joints report carries them into those spirals' lj as before.
+Along its edge, 180 um to each side of each RF pin and 60 um in from the edge, the band beside the pin holds no spiral marking and no VDD or IBIAS pin. Every ground pin stays at least 50 um from every IND marking. The end rings move inward to keep their markings out of the bands, so the input lead of designs/dist_amp.toml is 162.36 um and the output lead 155.32 um. Both leads stay in series with their end spirals, and the joints report carries them into those spirals' lj as before.
 
 Ground mesh
 -----------
@@ -78,7 +78,7 @@ Supply
 
 The VDD rail runs the length of the channel above the upper VSS rail, 6 um of Metal4, with VGB's 2 um of Metal3 under it. Each gain cell's common-gate network reaches the VDD rail through a Metal4 strap from a pad on the common-gate gate's line. The pad sits 4.3 um inside the line's right end, and moves along the line where the strap would otherwise meet the tie ring's corner stack or the drain's stack. The bias resistor's VGB terminal reaches the VGB rail through a Metal3 strap beside it.
 
-At the left end the VDD rail meets a Metal4 riser under the left strip, which runs down to the decoupling array's stack under the bus and up to the left VDD pin. At the right end a Metal4 drop under the right strip leads the rail down to the right VDD pin, below RFOUT's band. The drain termination at the left end of the drain line returns straight down to the VDD rail through 154.59 um of Metal3 and Metal4, 10 um wide, from its lower stack's centre to the rail's centre line. Before the mesh it ran 215.53 um of Metal4, 4.06 um wide, to a VDD rail under the gain cells. The decoupling array lies where it was under the bus, and starts 38 um further left because the strip above it moved with the launch.
+At the left end the VDD rail meets a Metal4 riser under the left strip, which runs down to the decoupling array's stack under the bus and up to the left VDD pin. At the right end a Metal4 drop under the right strip leads the rail down to the right VDD pin, below RFOUT's band. The drain termination at the left end of the drain line returns straight down to the VDD rail through 215.35 um of Metal3 and Metal4, 10 um wide (designs/dist_amp.toml at commit 68edaaa), from its lower stack's centre to the rail's centre line. Before the mesh it ran 215.53 um of Metal4, 4.06 um wide, to a VDD rail under the gain cells. The decoupling array lies where it was under the bus, and starts 38 um further left because the strip above it moved with the launch.
 
 Bias cell supply
 ----------------
@@ -166,7 +166,7 @@ The replica now sits 1.00 mV above its own VSS track and the track 0.69 mV above
 Pins
 ----
 
-Every pin is a TopMetal2 shape at the block's edge, labelled in the top cell. The positions are those of designs/dist_amp.toml in the block's frame, whose outline starts at (0, 0), from ``wittaper generate designs/dist_amp.toml`` at the commit that drew the launches.
+Every pin is a TopMetal2 shape at the block's edge, labelled in the top cell. The positions are those of designs/dist_amp.toml in the block's frame, whose outline starts at (0, 0), from ``make views`` at commit 68edaaa, as build/lef/dist_amp.lef gives them.
 
 .. list-table::
    :header-rows: 1
@@ -177,43 +177,43 @@ Every pin is a TopMetal2 shape at the block's edge, labelled in the top cell. Th
      - Metal under it
    * - VSS
      - left, 150 um below RFIN
-     - (1.50, 99.33)
+     - (1.50, 163.83)
      - RFIN's lower ground
    * - RFIN
      - left, on the gate line
-     - (1.50, 249.33)
+     - (1.50, 313.83)
      - the input lead to the first gate spiral
    * - VSS
      - left, 150 um above RFIN
-     - (1.50, 399.33)
+     - (1.50, 463.83)
      - RFIN's upper ground
    * - VSS
      - left, the mesh's end
-     - (2.00, 474.27)
+     - (2.00, 608.27)
      - the upper rail's TopMetal1, TopVia2
    * - VDD
      - left
-     - (1.00, 514.27)
+     - (1.00, 648.27)
      - a stack down to the riser's Metal4
    * - VSS
      - right, the mesh's end
-     - (1467.28, 407.33)
+     - (1544.32, 536.33)
      - the lower rail's TopMetal1, TopVia2
    * - VDD
      - right
-     - (1468.28, 437.55)
+     - (1545.32, 599.42)
      - a stack down to the drop's Metal4
    * - VSS
      - right, 150 um below RFOUT
-     - (1467.78, 492.76)
+     - (1544.82, 687.52)
      - RFOUT's lower ground
    * - RFOUT
      - right, on the drain line
-     - (1467.78, 642.76)
+     - (1544.82, 837.52)
      - the output lead from the last drain spiral
    * - VSS
      - right, 150 um above RFOUT
-     - (1467.78, 792.76)
+     - (1544.82, 987.52)
      - RFOUT's upper ground
    * - IBIAS
      - bottom, under the bias cell
@@ -266,7 +266,7 @@ Joints, taps and loops
 
 Every length is measured along the centre line, in um, and written to build/netlists/dist_amp.joints.toml, of which netlists/dist_amp.joints.toml is the committed copy. A joint runs from the LB lead at its marking's edge to the next LA lead at its marking's edge. The wiring of each segment is the sum of the joint at its LB lead and, in the end cells, the lead to the pin or termination, and the netlist gives each spiral its partial inductance as lj. ``amplifier.read_report`` reads the report back for the model and the benches.
 
-The figures below were written by ``wittaper generate designs/dist_amp.toml`` with the launches drawn.
+The figures below were written by ``wittaper generate designs/dist_amp.toml`` (``make views``) at commit 68edaaa, and the taps are those of the generator's plan (``amplifier_layout.plan``).
 
 .. list-table:: Line wiring by segment (um)
    :header-rows: 1
@@ -277,20 +277,20 @@ The figures below were written by ``wittaper generate designs/dist_amp.toml`` wi
      - drain_left
      - drain_right
    * - 1
-     - 215.435 (input lead 130.36, joint 85.075)
-     - 72.355
-     - 115.25 (termination lead 30.175, joint 85.075)
-     - 72.355
-   * - 2 to 7
-     - 85.075
-     - 72.355
-     - 85.075
-     - 72.355
-   * - 8
-     - 85.075
-     - 22.2 (to the termination)
-     - 85.075
-     - 131.355 (to RFOUT)
+     - 278.44 (input lead 162.36, joint 116.08)
+     - 103.36
+     - 150.055 (termination lead 33.975, joint 116.08)
+     - 103.36
+   * - 2 to 5
+     - 116.08
+     - 103.36
+     - 116.08
+     - 103.36
+   * - 6
+     - 116.08
+     - 23.2 (to the termination)
+     - 116.08
+     - 155.32 (to RFOUT)
 
 .. list-table:: Taps and loops (um)
    :header-rows: 1
@@ -298,13 +298,13 @@ The figures below were written by ``wittaper generate designs/dist_amp.toml`` wi
    * - Figure
      - Length
    * - gate stub, from the gate line to the coupling capacitor
-     - 159.575 (cells 1 to 3), 160.85 (cells 4 to 7), 162.125 (cell 8)
+     - 224.875 (cell 1), 223.6 (cell 2), 222.325 (cell 3), 222.1 (cells 4 to 6)
    * - drain stub, from the drain to the drain line
-     - 172.48
+     - 236.49
    * - common-gate bypass loop, from the gate through the damper and the bypass capacitor's centre to the common-source device's source
-     - 148.88 (amp_cascode_1 and amp_cascode_2), 148.37 (amp_cascode_3)
+     - 155.87 (amp_cascode_1), 156.38 (amp_cascode_2 and amp_cascode_3), 156.89 (amp_cascode_4 and amp_cascode_5)
 
-The drain stub is 18 um longer than before the mesh, because the upper VSS rail and the VDD rail lie between the gain cells and the drain row. The two joints of each line differ by twice the 6.36 um by which the outer spirals sit before the stubs, which keeps each stub 5 um clear of the neighbouring lead.
+The drain stub is longer than the gate stub, because the upper VSS rail and the VDD rail lie between the gain cells and the drain row. Each gate stub is 222.1 um of TopMetal2 from the gate line's band edge, and in cells 1 to 3 a short jog of 2.775, 1.5 and 0.225 um leads it to the coupling capacitor. The two joints of each line differ by twice the 6.36 um by which the outer spirals sit before the stubs, which keeps each stub 5 um clear of the neighbouring lead.
 
 Layout rules and clearances
 ---------------------------
