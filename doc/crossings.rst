@@ -45,7 +45,7 @@ The amplifier's shortest bench is the sp bench, run on the extracted netlist of 
 
     PYTHONPATH=src .venv/bin/python -m wittaper.studies crossings
 
-The figures below are from that run at commit 47cb546, on the sp bench's grid of 32 points an octave.
+The figures below are from that run on the build of ``make views pex`` at commit 68edaaa, the six-cell design, on the sp bench's grid of 32 points an octave. The run also repeats tt, whose figures equal signoff's, and took 3.5 s on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -59,31 +59,31 @@ The figures below are from that run at commit 47cb546, on the sp bench's grid of
      - mu_min
    * - slow_cold
      - ss, 1.08 V, -40 C, wcs
-     - 8.40
-     - 15.84
-     - -22.83 / -20.65
-     - 19.29
-     - 1.67
+     - 8.09
+     - 12.83
+     - -19.87 / -17.43
+     - 17.95
+     - 1.030
    * - fast_hot_low
      - ff, 1.08 V, 125 C, bcs
-     - 7.54
-     - 14.67
-     - -17.89 / -22.87
-     - 21.49
-     - 1.69
+     - 7.16
+     - 12.31
+     - -16.59 / -19.43
+     - 20.36
+     - 1.030
    * - slow_hot_fast_passives
      - ss, 1.08 V, 125 C, bcs
-     - 6.69
-     - 14.75
-     - -17.61 / -22.48
-     - 20.10
-     - 1.71
+     - 6.38
+     - 12.39
+     - -16.38 / -18.99
+     - 18.95
+     - 1.029
    * - fast_cold_slow_passives
      - ff, 1.32 V, -40 C, wcs
-     - 9.81
-     - 16.00
-     - -23.24 / -20.09
-     - 27.73
-     - 1.66
+     - 9.38
+     - 12.88
+     - -20.13 / -16.97
+     - 25.79
+     - 1.031
 
-Every binding row holds at every crossing. The gain is lowest at slow_hot_fast_passives, 0.69 dB above its limit, and S11 is highest there too, 7.6 dB inside its limit.
+Every binding row holds at every crossing. The gain is lowest at slow_hot_fast_passives, 0.38 dB above its limit, and S11 is highest there too, 6.4 dB inside its limit. mu stays at 1.029 to 1.031, 0.028 or more above 1.001, as at the specification's corners.
