@@ -1,7 +1,7 @@
 Post-layout figures
 ===================
 
-The amplifier is signed off on the project's extracted netlist of the laid-out block (``wittaper pex designs/dist_amp.toml``, described in the README). These figures are those of designs/dist_amp.toml, the search's design of six cells (trial 562 of seed 20261222). ``signoff run signoff/dist_amp.toml`` on the build of ``make views pex`` at commit 68edaaa met every row of the specification and the project's four rows at every corner and over mismatch. It ended in SIGNOFF FAIL on its faults step alone, because one listed miss of the model's tests had changed, and commit 68edaaa brings that list up to date. signoff has not been run again on this page's build.
+The amplifier is judged by signoff on the project's extracted netlist of the laid-out block (``wittaper pex designs/dist_amp.toml``, described in the README). These figures are those of designs/dist_amp.toml, the search's design of six cells (trial 562 of seed 20261222). ``signoff run signoff/dist_amp.toml`` on the build of ``make views pex`` at commit 68edaaa met every binding row of the specification and the project's four rows at every corner and over mismatch, and missed the stretch rows of ripple, group-delay spread and area. It ended in SIGNOFF FAIL on its faults step alone, because one listed miss of the model's tests had changed, and commit 68edaaa brings that list up to date. signoff has not been run again on this page's build.
 
 Extracted netlist
 -----------------
@@ -444,7 +444,7 @@ On the eight-cell design's extracted netlist with the mesh, at commit 7d716ee, t
 Model beside the extracted netlist
 ----------------------------------
 
-The search's model, with the floorplan's joints, stubs and their capacitance, reads the gain about 2 dB above the extracted netlist. The search's log (``PYTHONPATH=src .venv/bin/python -m wittaper size designs/spec.toml`` with the code of commit 834a3eb, 4 min 39 s on 2 shared cores) gives trial 562 a gain margin of +2.10 dB over the 6 dB row. The model's worst gain over the three corners and the run at slow_hot with 90 uA is therefore 8.10 dB, and its S21 at slow_hot with 90 uA is at least that. The log's screen line, an ngspice sp run of the schematic with the floorplan's wiring, gives 7.82 dB at slow_hot with 90 uA. The extracted netlist gives 6.04 dB there (gain_low_reference), at least 2.06 dB under the model and 1.78 dB under the screen. The cells' own wiring and its resistance are in the extraction and not in the model. The search's gain margin of 2.1 dB covers the gap, and the extracted gain at 90 uA is 0.04 dB above its limit.
+The search's model, with the floorplan's joints, stubs and their capacitance, reads the gain about 2 dB above the extracted netlist. The search's log (``PYTHONPATH=src .venv/bin/python -m wittaper size designs/spec.toml`` with the code of commit 834a3eb, 4 min 39 s on 2 shared cores) gives trial 562 a gain margin of +2.10 dB over the 6 dB row. The model's worst gain over the three corners and the run at slow_hot with 90 uA is therefore 8.10 dB, and its S21 at slow_hot with 90 uA is at least that. The log's screen line, an ngspice sp run of the schematic with the floorplan's wiring, gives 7.82 dB at slow_hot with 90 uA. The extracted netlist gives 6.04 dB there (gain_low_reference), at least 2.06 dB under the model and 1.78 dB under the screen. The wiring inside each gain cell and unit cell, with its resistance, is in the extraction and in neither the model nor the screen. The search's gain margin of 2.1 dB covers the gap, and the extracted gain at 90 uA is 0.04 dB above its limit.
 
 The power goes the other way. The model's worst power is 30.20 mW (a margin of -0.20 mW over 30 mW) and the screen's at fast_cold with 110 uA is 29.61 mW, where the extracted netlist draws 28.06 mW, because the wiring degenerates the cells.
 
