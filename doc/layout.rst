@@ -38,9 +38,9 @@ The unit cells differ only in the joints that their netlists carry and in their 
 Launches
 --------
 
-Each RF pin has a TopMetal2 ground on each side of its lead, 20 um from the lead's edge, running from the lead gap to 5 um past the ground pin. Each ground is 30 um deep from the edge, so that none is a plate larger than 35 um by 35 um, for which the layout rules (Slt.i) ask for slits. Under each pair of grounds the block's strip runs, 10 um in from the edge, and TopVia2 groups join the grounds to it. The lower ground of RFIN also lies over the left end of the bus, and the upper one over the left end of the lower rail.
+Each RF pin has a TopMetal2 ground on each side of its lead, 20 um from the lead's edge, running from the lead gap to 5 um past the ground pin. Each ground is 30 um deep from the edge, so that none is a plate larger than 35 um by 35 um, for which the layout rules (Slt.i) ask for slits. Under each pair of grounds the block's strip runs, 10 um in from the edge, and TopVia2 groups join the grounds to it.
 
-The ground pins are 150 um from the RF pin. At 150 um the pins beside RFIN land on the bus and on the lower rail, which lie about 150 um from the gate line, and the grounds stay outside the ring rows. A 100 um pitch would put both grounds halfway along a ring row, with longer TopMetal2 runs to the mesh and no gain in the block's size, which the end rings set.
+The ground pins are 150 um from the RF pin, and the grounds stay outside the ring rows. On the eight-cell design the pins beside RFIN landed on the bus and on the lower rail, about 150 um from the gate line. The six cells' larger rings put the bus 222.5 um below the gate line and the lower rail 222.5 um above it (``amplifier_layout.plan`` at commit 68edaaa), so RFIN's grounds now reach both through the left strip. A 100 um pitch would put both grounds halfway along a ring row, with longer TopMetal2 runs to the mesh and no gain in the block's size, which the end rings set.
 
 Along its edge, 180 um to each side of each RF pin and 60 um in from the edge, the band beside the pin holds no spiral marking and no VDD or IBIAS pin. Every ground pin stays at least 50 um from every IND marking. The end rings move inward to keep their markings out of the bands, so the input lead of designs/dist_amp.toml is 162.36 um and the output lead 155.32 um. Both leads stay in series with their end spirals, and the joints report carries them into those spirals' lj as before.
 
