@@ -123,7 +123,7 @@ The bias cell, the cell model, the joints, the floorplan, the extraction and the
    * - With pre_layout=0 on the extracted devices the kit's model drops its own overlap and fringe capacitance, and Magic's rules put back about 2 fF of it. A 35 um device loses 28% of Cgg and 25% of Cgd, so the extracted netlist reads S21 about 1.5 dB high at 10 GHz and the bandwidth 9 GHz wide, more than the search's gain margin.
      - high
      - The extracted devices keep pre_layout=1, and the capacitors from each MOS gate to its own drain or source, which the model already holds, are left out; the gate's wiring to ports and supplies stays. The search's model now carries the stubs' and joints' own capacitance, and the design was sized again with it.
-     - tests/test_pex.py (joined fingers keep the kit's pre_layout, and which capacitors go), and signoff's spec rows on the extracted netlist, where the gain at slow_hot is 6.58 dB against 7.90 dB on the schematic (doc/postlayout.rst).
+     - tests/test_pex.py (joined fingers keep the kit's pre_layout, and which capacitors go), and signoff's spec rows on the extracted netlist, where the gain at slow_hot is 6.35 dB against 8.96 dB on the schematic for the six-cell design (Post-layout figures, section "Schematic and extracted netlist").
    * - The stubs from the lines to each gain cell (0.12 nH and 0.17 nH), the bypass loops, the VDD rail and the drain termination's return to VDD (0.23 to 0.38 nH over about 305 um) are in no signed-off netlist. Together they move S22 and the ripple and lower mu.
      - medium
      - The post-layout bench adds all of them as drawn, with their mutual terms, to a copy of the extracted netlist at all three corners, and Post-layout figures gives its binding rows beside signoff's. The gain cells were not moved to the taps.

@@ -85,9 +85,9 @@ Bias cell supply
 
 The replica in the bias cell must sit at the same ground as the gain cells, because VGB sets their current. Every NMOS source on VSS is therefore stacked from its Metal2 strap through Metal3 and Metal4 down to the tie ring's outer edge, with Via2, Via3 and Via4 arrays across the device's width, and the stack reaches a Metal5 plate that covers the NMOS ring and runs up to the cell's top edge. Where no drain metal lies beside it, a source stripe carries Via1 cuts along its whole finger. The NMOS ring's two upright sides and its bottom side are stacked from Metal1 to Metal5 with cut arrays along their length, and the PMOS ring's upright sides from Metal1 to Metal3, each led up on a Metal3 riser as wide as the ring to the VDD track. The plate meets the VSS track through a Via4 array, and in the amplifier a Metal5 strap as wide as the plate joins its top to the VSS bus (the second "bias ground" piece) beside the lead from the lane.
 
-A MOS no longer than 0.5 um copies a gain cell's device and carries many mirror units, so its drain and a source off VSS leave on 0.8 um Metal3 risers with cut arrays. The VSS and VDD tracks and every track that such a riser reaches are 2 um of Metal4, and the others stay at 0.6 um. The amplifier's VSS and VDD leads from the bias cell take the tracks' height.
+A MOS no longer than 0.5 um copies a gain cell's device and carries many mirror units, so its drain and a source off VSS leave on 0.8 um Metal3 risers with cut arrays. Its drain pads run down the finger to the source strap's spacing, with Via1 along them and a Via2 column under the riser, so that the drain's cuts carry the whole replica current. Where a device is too narrow for both risers between its first source and last drain stripes, the source riser leaves from the last source stripe instead. The VSS and VDD tracks and every track that such a riser reaches are 2 um of Metal4, and the others stay at 0.6 um. The amplifier's VSS and VDD leads from the bias cell take the tracks' height.
 
-Every DC path is held to half of the kit's limits for 11 years at 105 C (process specification, section "Maximum Current Densities"), for operation at 125 C. That is 0.2 mA a cut for Via1 to Via4, 0.15 mA a contact, and 1 mA/um for Metal2 to Metal5 above 0.3 um (0.3 mA at and below it). ``kit.CUT_CURRENT_MAX`` and ``kit.line_current_max`` give the kit's figures, and ``bias_layout.DERATING`` the factor. At the 100 uA reference and mirror ratio 6 of designs/dist_amp.toml, the replica pair carries 0.6 mA and the cell draws 0.9 mA from VSS and 0.8 mA from VDD.
+Every DC path is held to half of the kit's limits for 11 years at 105 C (process specification, section "Maximum Current Densities"), for operation at 125 C. That is 0.2 mA a cut for Via1 to Via4, 0.15 mA a contact, and 1 mA/um for Metal2 to Metal5 above 0.3 um (0.3 mA at and below it). ``kit.CUT_CURRENT_MAX`` and ``kit.line_current_max`` give the kit's figures, and ``bias_layout.DERATING`` the factor. At the 100 uA reference and mirror ratio 9 of designs/dist_amp.toml, the replica pair carries 0.9 mA and the cell draws 1.2 mA from VSS and 1.1 mA from VDD. The 0.8 um risers are rated for 0.8 mA at half the kit's 2 mA/um, so the replica's 0.9 mA on them is a listed miss in tests/test_bias_layout.py. A wider riser meets the gate risers beside it.
 
 .. list-table:: Bias cell DC paths (drawn cell, tests/test_bias_layout.py)
    :header-rows: 1
@@ -97,29 +97,29 @@ Every DC path is held to half of the kit's limits for 11 years at 105 C (process
      - Fewest cuts at a level
      - Most current a cut (mA)
    * - replica source (XMrcs) to the ground plate
-     - 0.6
-     - 18 Via1, 42 each of Via2 to Via4
-     - 0.033
-   * - replica drain and common-gate source (mid), each end
-     - 0.6
-     - 4 Via1 and 4 Via2 at XMrcs, 8 Via3
-     - 0.150
-   * - common-gate drain (top)
-     - 0.6
-     - 8
-     - 0.075
-   * - ground plate to the VSS track
      - 0.9
+     - 28 Via1, 42 each of Via2 to Via4
+     - 0.032
+   * - replica drain and common-gate source (mid), each end
+     - 0.9
+     - 10 Via1 and 9 Via2 at XMrcs, 8 Via2 and 8 Via3 at the common-gate source
+     - 0.113
+   * - common-gate drain (top)
+     - 0.9
+     - 13 Via2, 8 Via3
+     - 0.113
+   * - ground plate to the VSS track
+     - 1.2
      - 220 Via4
-     - 0.004
+     - 0.005
    * - each mirror or PMOS unit
      - 0.1
      - 1 Via2 and 1 Via3
      - 0.100
 
-The replica's source reaches the VSS track through 1.258 ohm by hand at 9 ohm a cut and 0.088 ohm a square: 18 Via1 (0.500 ohm), 42 each of Via2, Via3 and Via4 (0.643 ohm), and 1.305 squares of the 26.21 um plate (0.115 ohm). tests/test_bias_layout.py counts the cuts of each path from the cell's GDS with ``bias_layout.cut_loads``, which refuses a path past the limit, and holds the replica's path to 1.3 ohm.
+The replica's source reaches the VSS track through 1.079 ohm by hand at 9 ohm a cut and 0.088 ohm a square: 28 Via1 (0.321 ohm), 42 each of Via2, Via3 and Via4 (0.643 ohm), and 1.305 squares of the 26.21 um plate (0.115 ohm). tests/test_bias_layout.py counts the cuts of each path from the cell's GDS with ``bias_layout.cut_loads``, which refuses a path past the limit, and holds the replica's path to 1.3 ohm.
 
-Before this layout every terminal left through one Via2 cut, a 0.2 um Metal3 riser and one Via3 cut to a 0.6 um track, and each ring through one such pad at its top left corner, so the replica's 0.6 mA ran at three times the cut limit. You can repeat the figures below with ``make pex`` and then, on build/pex/dist_amp.spice, an operating point (``op``) of the deck that ``spbench.deck`` builds at fast_cold, and ``spbench.run(text, corner, folder).figures`` at each corner. The voltages are above the VSS port, and the VSS track's is read at the filter capacitor's bottom plate, which carries no DC. The first column is commit af15858, the second commit d5ff63e, and the schematic column is the extracted netlist with capacitance only (Post-layout figures).
+Before this layout every terminal left through one Via2 cut, a 0.2 um Metal3 riser and one Via3 cut to a 0.6 um track, and each ring through one such pad at its top left corner, so the replica's current ran at three times the cut limit or more. You can repeat the figures below with ``make pex`` and then, on build/pex/dist_amp.spice, an operating point (``op``) of the deck that ``spbench.deck`` builds at fast_cold, and ``spbench.run(text, corner, folder).figures`` at each corner. The voltages are above the VSS port, and the VSS track's is read at the filter capacitor's bottom plate, which carries no DC. The first column is commit af15858, the second commit d5ff63e, both on the eight-cell design with mirror ratio 6 that was then designs/dist_amp.toml, and the last column is that design's extracted netlist with capacitance only (Post-layout figures). The six-cell design's own figures are in Post-layout figures.
 
 .. list-table:: Bias cell ground and power, extracted amplifier
    :header-rows: 1
