@@ -293,7 +293,8 @@ def mos(canvas, element, x, y, ground=None):
                 for drain_pad in pads:
                     column = (max(pad[0], drain_pad[0]), low + kit.Vn_c1, min(pad[2], drain_pad[2]),
                               y1 - kit.Vn_b1)
-                    if column[2] - column[0] >= drain_pad[2] - drain_pad[0] - 1e-9 and column[3] > column[1]:
+                    if column[2] - column[0] >= drain_pad[2] - drain_pad[0] - 1e-9 and \
+                            column[3] - column[1] >= kit.Vn_a + 2 * max(kit.Vn_c1, kit.Mn_c1) - 1e-9:
                         canvas.cuts("Via2", *column)
                         boxes.append(("Via2", column))
             terminals.append(Terminal(net, (pad[0] + pad[2]) / 2, middle_y, pad[0], pad[2], label))
