@@ -285,7 +285,7 @@ def supply_ends(text):
     return [next(node for node in pair if node) for pair in sources], gates
 
 
-@pytest.mark.xfail(reason="the bias replica's source (VSS.t15) reads 2.097 ohm to the VSS pin on the bench against "
+@pytest.mark.xfail(reason="the bias replica's source reads 2.097 ohm to the VSS pin on the bench against "
                           "Magic's 1.826 ohm (+14.8%), outside 5%", strict=True)
 def test_the_benchs_supply_resistance_against_magics(bench):
     # Each common-source source to the VSS pin, and each common-gate gate to the VDD pin, through the drawn
