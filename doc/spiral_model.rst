@@ -51,6 +51,8 @@ R is the DC resistance of the drawn path, leads included. Each segment adds its 
      - 1.1 ohm per cut
      - The same two sources, TopVia2 via and the nominal contact values
 
+R is the value at 27 C at every corner.
+
 The kit's KLayout cross-section script for EM gives the same 3.0 um and 2.0 um thicknesses.
 
 R does not include the skin effect. With the resistivity that the sheet resistance and thickness imply, 33 nohm m for TopMetal2, the skin depth sqrt(rho / (pi f mu0)) is 0.91 um at 10 GHz and 0.46 um at 40 GHz. If the current flowed in a shell of that depth around the section, R of a 3 um thick line would rise by a factor of 1.03 at 2 um width and 1.47 at 10 um width at 10 GHz, and by 1.61 and 2.72 at 40 GHz. Crowding toward the inner turns adds to this and is not estimated. Take R as a lower bound above a few GHz.

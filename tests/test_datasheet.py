@@ -239,6 +239,15 @@ def test_datasheet_states_the_ground_inductance_and_its_corner():
     assert "up to 140 pH of common inductance between the VSS pins and the bench ground" in sentence
     assert "fast_cold bounds it, and mu falls below 1 there at 142.5 pH" in sentence
     assert "a sweep of 0 to 500 pH in 10 pH steps" in sentence
+    assert sentence.endswith("With 0.2 nH of common ground the input match, the output match and the bandwidth "
+                             "fail their rows.")
+
+
+def test_datasheet_says_the_metal_keeps_its_resistance_at_27_c():
+    text = datasheet.text(FIXTURE, DESIGN, GROUND)
+    sentence = next(line for line in text.splitlines() if line.startswith("tt is 1.2 V and 27 C"))
+    assert "keep the resistance of their metal at 27 C" in sentence
+    assert "leave out the rise of that resistance at 125 C" in sentence
 
 
 def test_a_sweep_in_which_nothing_fails_states_its_top(tmp_path):

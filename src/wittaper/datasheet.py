@@ -179,6 +179,12 @@ def read_ground(path, amplifier):
     return figure, data
 
 
+# The sp testbench with 0.2 nH between VSS and the bench ground misses the match and bandwidth rows
+GROUND_CAVEAT = ("The other figures need the VSS pins at the bench ground, as with ground-signal-ground probes on the "
+                 "launches. With 0.2 nH of common ground the input match, the output match and the bandwidth fail "
+                 "their rows.")
+
+
 def ground_sentence(figure, data):
     sweep = (f"a sweep of 0 to {data['top_ph']:g} pH in {data['step_ph']:g} pH steps with the sp testbench on the "
              f"extracted netlist")
@@ -237,7 +243,10 @@ def text(folder=REPORT, design=DESIGN, ground=GROUND):
     lines += ["", "Pins are labelled on TopMetal2 at the block edge. Pads are not part of the block.", "",
               "Figures", "-------", "",
               "tt is 1.2 V and 27 C with typical passives, slow_hot 1.08 V and 125 C with ss devices and worst-case "
-              "passives, fast_cold 1.32 V and -40 C with ff devices and best-case passives.", "",
+              "passives, fast_cold 1.32 V and -40 C with ff devices and best-case passives. At every corner the "
+              "wiring and the spirals keep the resistance of their metal at 27 C, because neither the extraction "
+              "nor the spiral model carries a temperature coefficient, so the slow_hot figures leave out the rise "
+              "of that resistance at 125 C.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Figure", "     - Unit", *[f"     - {corner}" for corner in CORNERS]]
 
@@ -256,7 +265,8 @@ def text(folder=REPORT, design=DESIGN, ground=GROUND):
 
     # Close with mismatch and area
     lines += ["", f"Over {count} mismatch samples at tt, S21 at 5 GHz runs from {low:.2f} dB to {high:.2f} dB. "
-              f"The block measures {area / 1e6:.3f} mm2.", "", ground_sentence(ground_figure, ground_data), "",
+              f"The block measures {area / 1e6:.3f} mm2.", "",
+              f"{ground_sentence(ground_figure, ground_data)} {GROUND_CAVEAT}", "",
               ".. image:: dist_amp_layout.png", "   :width: 100%", ""]
     return "\n".join(lines)
 

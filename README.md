@@ -2,7 +2,7 @@
 
 wittaper sizes, generates and signs off cascode distributed amplifiers on the IHP SG13G2 PDK. You describe an amplifier of N unit cells in a TOML file, and wittaper writes its ngspice netlists and its layout, drawn with klayout.db, and hands them to `signoff`.
 
-This release sizes, lays out and signs off one amplifier, designs/dist_amp.toml, and proves the flow on a ring oscillator sized from the same kind of per-width parameters. The amplifier is six cascode cells between lines of one-turn spirals, 1.55 by 1.05 mm. Its extracted netlist meets every binding row of the specification and the project's four rows (mismatch at slow_hot, 10% less and 10% more reference current, and 0.2 nH of common ground) at every corner and over mismatch. The post-layout bench, which adds the wiring's inductance, misses the gain at 90 uA and parts from the extracted netlist by more than its goal, and signoff/pending holds those misses. The oscillator is schematic only in this release. signoff/pending lists everything that is not met.
+This release sizes, lays out and signs off one amplifier, designs/dist_amp.toml, and proves the flow on a ring oscillator sized from the same kind of per-width parameters. The amplifier is six cascode cells between lines of one-turn spirals, 1.55 by 1.05 mm. Its extracted netlist meets every binding row of the specification and the project's four rows (mismatch at slow_hot, 10% less and 10% more reference current, and 0.2 nH of common ground, for mu alone) at every corner and over mismatch. The post-layout bench, which adds the wiring's inductance, misses the gain at 90 uA and parts from the extracted netlist by more than its goal, and signoff/pending holds those misses. The oscillator is schematic only in this release. signoff/pending lists everything that is not met.
 
 ## Setting up
 
