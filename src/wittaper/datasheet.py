@@ -179,12 +179,6 @@ def read_ground(path, amplifier):
     return figure, data
 
 
-# The sp testbench with 0.2 nH between VSS and the bench ground misses the match and bandwidth rows
-GROUND_CAVEAT = ("The other figures need the VSS pins at the bench ground, as with ground-signal-ground probes on the "
-                 "launches. With 0.2 nH of common ground the input match, the output match and the bandwidth fail "
-                 "their rows.")
-
-
 def ground_sentence(figure, data):
     sweep = (f"a sweep of 0 to {data['top_ph']:g} pH in {data['step_ph']:g} pH steps with the sp testbench on the "
              f"extracted netlist")
@@ -266,7 +260,9 @@ def text(folder=REPORT, design=DESIGN, ground=GROUND):
     # Close with mismatch and area
     lines += ["", f"Over {count} mismatch samples at tt, S21 at 5 GHz runs from {low:.2f} dB to {high:.2f} dB. "
               f"The block measures {area / 1e6:.3f} mm2.", "",
-              f"{ground_sentence(ground_figure, ground_data)} {GROUND_CAVEAT}", "",
+              f"{ground_sentence(ground_figure, ground_data)} The other figures need the VSS pins at the bench "
+              f"ground, as with ground-signal-ground probes on the launches. With 0.2 nH of common ground the input "
+              f"match, the output match and the bandwidth fail their rows.", "",
               ".. image:: dist_amp_layout.png", "   :width: 100%", ""]
     return "\n".join(lines)
 
