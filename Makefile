@@ -44,11 +44,13 @@ edge:
 	done
 	PYTHONPATH=src $(ANY_PYTHON) -m wittaper pex $(EDGE_AMPLIFIERS) --out build/edge
 	PYTHONPATH=src $(ANY_PYTHON) -m wittaper continuity $(patsubst tests/cases/edge/%.toml,build/edge/gds/%.gds,$(EDGE_AMPLIFIERS))
+	PYTHONPATH=src $(ANY_PYTHON) -m wittaper widespace build/edge/gds/*.gds
 
 test: install views pex
 	PYTHONPATH=src $(VENV_PYTHON) -m pytest -v -s -r xX
 	PYTHONPATH=src $(VENV_PYTHON) -m wittaper headroom $(CELLS)
 	PYTHONPATH=src $(VENV_PYTHON) -m wittaper continuity build/gds/spiral_*.gds build/gds/dist_amp.gds
+	PYTHONPATH=src $(VENV_PYTHON) -m wittaper widespace build/gds/*.gds
 
 # signoff runs each bench's post script as python3, which must be the venv's to import scikit-rf
 signoff: views pex edge

@@ -83,9 +83,9 @@ At the left end the VDD rail meets a Metal4 riser under the left strip, which ru
 Bias cell supply
 ----------------
 
-The replica in the bias cell must sit at the same ground as the gain cells, because VGB sets their current. Every NMOS source on VSS is therefore stacked from its Metal2 strap through Metal3 and Metal4 down to the tie ring's outer edge, with Via2, Via3 and Via4 arrays across the device's width, and the stack reaches a Metal5 plate that covers the NMOS ring and runs up to the cell's top edge. Where no drain metal lies beside it, a source stripe carries Via1 cuts along its whole finger. The NMOS ring's two upright sides and its bottom side are stacked from Metal1 to Metal5 with cut arrays along their length, and the PMOS ring's upright sides from Metal1 to Metal3, each led up on a Metal3 riser as wide as the ring to the VDD track. The plate meets the VSS track through a Via4 array, and in the amplifier a Metal5 strap as wide as the plate joins its top to the VSS bus (the second "bias ground" piece) beside the lead from the lane.
+The replica in the bias cell must sit at the same ground as the gain cells, because VGB sets their current. Every NMOS source on VSS is therefore stacked from its Metal2 strap through Metal3 and Metal4 down to the tie ring's outer edge, with Via2, Via3 and Via4 arrays across the device's width, and the stack reaches a Metal5 plate that covers the NMOS ring and runs up to the cell's top edge. Where no drain metal lies beside it, a source stripe carries Via1 cuts along its whole finger. Beside a drain strap wider than 0.39 um both ways and taller than 1 um, that means no drain metal within the wide-line space of 0.24 um (M2.e), and elsewhere within the ordinary 0.21 um. The NMOS ring's two upright sides and its bottom side are stacked from Metal1 to Metal5 with cut arrays along their length, and the PMOS ring's upright sides from Metal1 to Metal3, each led up on a Metal3 riser as wide as the ring to the VDD track. The plate meets the VSS track through a Via4 array, and in the amplifier a Metal5 strap as wide as the plate joins its top to the VSS bus (the second "bias ground" piece) beside the lead from the lane.
 
-A MOS no longer than 0.5 um copies a gain cell's device and carries many mirror units, so its drain and a source off VSS leave on 0.8 um Metal3 risers with cut arrays. Its drain pads run down the finger to the source strap's spacing, with Via1 along them and a Via2 column under the riser, so that the drain's cuts carry the whole replica current. Where a device is too narrow for both risers between its first source and last drain stripes, the source riser leaves from the last source stripe instead. The VSS and VDD tracks and every track that such a riser reaches are 2 um of Metal4, and the others stay at 0.6 um. The amplifier's VSS and VDD leads from the bias cell take the tracks' height.
+A MOS no longer than 0.5 um copies a gain cell's device and carries many mirror units, so its drain and a source off VSS leave on 0.8 um Metal3 risers with cut arrays. Its drain pads run down the finger to the source strap's spacing, with Via1 along them and a Via2 column under the riser, so that the drain's cuts carry the whole replica current. The two risers run side by side up to the tracks, so they keep the wide-line space of 0.24 um (M3.e) between them, and a narrow riser's pad keeps the same space from a wide riser. Where the source riser on the first stripe would come closer to the drain riser, it steps out toward the gate's riser by the shortfall, as long as it stays 0.24 um from the gate's pad, which leaves it 0.06 um to step. The design's replica, two 7.5 um fingers at 0.13 um, has a common-gate device of four fingers whose risers would stand 0.23 um apart, so its source riser steps 0.01 um. Where the step would be longer, the source riser leaves from the last source stripe instead, 0.24 um clear of the drain riser. The VSS and VDD tracks and every track that such a riser reaches are 2 um of Metal4, and the others stay at 0.6 um. The amplifier's VSS and VDD leads from the bias cell take the tracks' height.
 
 Every DC path is held to half of the kit's limits for 11 years at 105 C (process specification, section "Maximum Current Densities"), for operation at 125 C. That is 0.2 mA a cut for Via1 to Via4, 0.15 mA a contact, and 1 mA/um for Metal2 to Metal5 above 0.3 um (0.3 mA at and below it). ``kit.CUT_CURRENT_MAX`` and ``kit.line_current_max`` give the kit's figures, and ``bias_layout.DERATING`` the factor. At the 100 uA reference and mirror ratio 9 of designs/dist_amp.toml, the replica pair carries 0.9 mA and the cell draws 1.2 mA from VSS and 1.1 mA from VDD. The 0.8 um risers are rated for 0.8 mA at half the kit's 2 mA/um, so the replica's 0.9 mA on them is a listed miss in tests/test_bias_layout.py. A wider riser meets the gate risers beside it.
 
@@ -364,9 +364,11 @@ The generator refuses what it cannot draw clean, and names the part. The gain ce
 Sign-off
 --------
 
-``signoff run signoff/dist_amp.toml`` checks DRC on the kit's full deck, LVS with the kit's KLayout deck for every cell that holds a spiral, and the LEF. ``wittaper continuity build/gds/dist_amp.gds`` traces every spiral of the top cell from LA to LB, and ``make test`` runs it. A whole run of ``signoff run signoff/dist_amp.toml`` on this machine took 82 s, of which DRC took 14 s and LVS 14 s for all 17 cells side by side. The top cell alone takes 6 s of DRC and 4 s of LVS. The run gives the block's area as 644,948 um2 (809.23 um by 796.99 um), which meets the stretch row's 0.8 mm2.
+``signoff run signoff/dist_amp.toml`` checks DRC on the kit's full deck, LVS with the kit's KLayout deck for every cell that holds a spiral, and the LEF. ``wittaper continuity build/gds/dist_amp.gds`` traces every spiral of the top cell from LA to LB, and ``make test`` runs it. In the run of ``signoff run signoff/dist_amp.toml`` on the commit that added ``wittaper widespace``, DRC took 55 s and LVS 33 s for all 24 cells side by side, and the run gave the block's area as 1,626,400 um2, which misses the stretch row's 0.8 mm2 (signoff/pending).
 
-The amplifier and its unit cells hold spirals, which Magic cannot extract, so their pex and every row of the specification wait for the project's own extracted netlist of the whole amplifier.
+The amplifier and its unit cells hold spirals, which Magic cannot extract, so signoff reads the project's own extracted netlists of them, which ``wittaper pex`` writes.
+
+The kit's deck measures the rules on the space beside a wide line (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) between a metal and its own part that is wider than the rule's width, with KLayout's default shielding. Measured so in ``klayout.db``, a narrow Metal3 line 0.23 um beside a 0.8 um one is found, and two 0.8 um lines 0.23 um apart, or the two 0.8 um arms of one U around a 0.23 um notch, give nothing. Without shielding all three are found. The kit's ``run_drc.py --table=metaln``, deep and flat, passed the bias cell of commit 5f74d33, whose replica risers are 0.8 um of Metal3 0.23 um apart over 38.8 um. ``wittaper widespace`` measures the same rules with the kit's values and no shielding. ``make test`` runs it on every layout in build/gds and ``make edge`` on every layout in build/edge, and the planted fault wide_riser_space, which gives the bias cell's wide risers and straps the ordinary 0.21 um space, must fail it. Drawn with each replica of one to four 7.5 um fingers at 0.13 um and at 0.14 um, the bias cell passes it (tests/test_bias_layout.py).
 
 Two planted faults in tests/faults/ must fail LVS. drain_via_removed draws the last unit cell's drain stack without its vias, outside any marking. cs_width_halved draws the last unit cell with a copy of its gain cell whose common-source device has half its fingers.
 

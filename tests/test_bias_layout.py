@@ -160,3 +160,49 @@ def test_replica_ground_by_hand(drawn):
     counts = {via: count for _, via, count, _ in rows}
     assert counts == {"Via1": 28, "Via2": 42, "Via3": 42, "Via4": 42}
     assert resistance == pytest.approx(1.079, abs=0.002)
+
+
+# Wide lines: a replica's risers and straps keep the kit's wide-line space at every size the bias cell takes
+
+def draw_replica(path, fingers, length, finger=7.5):
+    """The design's bias cell with another replica, written to path."""
+    import dataclasses
+
+    from wittaper import description
+
+    amplifier = reader.read_amplifier(DESIGN)
+    replica = description.Device(width=fingers * finger, finger=finger, length=length)
+    layout = draw.new_layout()
+    canvas, _ = bias_layout.draw(layout, bias.subcircuit(dataclasses.replace(amplifier.bias, replica=replica)),
+                                 bias.NAME)
+    layout.write(str(path))
+    return canvas
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3, 4])
+@pytest.mark.parametrize("length", [0.13, 0.14])
+def test_replica_keeps_the_wide_line_space(tmp_path, fingers, length):
+    from wittaper import widespace
+
+    path = tmp_path / "bias_cell.gds"
+    draw_replica(path, fingers, length)
+    report = widespace.check(path)
+    print("\n".join(report.lines))
+    assert report.passed
+
+
+def test_replica_risers_by_hand(tmp_path):
+    # Two replica fingers at 0.13 um: the common-gate device has four fingers at a 0.51 um pitch, so its
+    # first source and last drain stripes are 1.53 um apart. Risers 0.8 um wide on each, 0.15 um
+    # outside them, leave 1.53 + 0.3 - 1.6 = 0.23 um between them; the source riser steps out 0.01 um.
+    import klayout.db as db
+
+    path = tmp_path / "bias_cell.gds"
+    draw_replica(path, 2, 0.13)
+    layout = db.Layout()
+    layout.read(str(path))
+    metal3 = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*kit.layer("Metal3")))).merged()
+    wide = [box for box in (polygon.bbox() for polygon in metal3.each()) if box.width() == 800]
+    wide.sort(key=lambda box: box.left)
+    gaps = [second.left - first.right for first, second in zip(wide, wide[1:]) if second.left - first.right < 1000]
+    assert gaps == [round(bias_layout.WIDE_RISER_SPACE * 1000)] == [240]

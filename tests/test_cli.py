@@ -183,7 +183,7 @@ def test_file_of_another_kind_is_named(tmp_path, capsys, command, case, message)
     assert files(tmp_path) == []
 
 
-@pytest.mark.parametrize("command", ["generate", "pex", "continuity", "headroom"])
+@pytest.mark.parametrize("command", ["generate", "pex", "continuity", "widespace", "headroom"])
 def test_help_explains_exit_codes(capsys, command):
     with pytest.raises(SystemExit) as caught:
         cli.main([command, "--help"])

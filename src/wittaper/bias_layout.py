@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from . import kit
 from .description import Capacitor, Resistor
-from .draw import Canvas, snap, snap_up
+from .draw import Canvas, snap, snap_down, snap_up
 from .gain_layout import (BAR_GAP, BAR_METAL_INSET, BAR_WIDTH, ISLAND, SPINE_OFFSET, STRAP_BAND_MAX, STRAP_OFFSET,
                           STRAP_PAD_HALF, capacitor, resistor, ring, top_plate_tap)
 
@@ -32,6 +32,8 @@ DEVICE_GAP = 1.6
 RING_WIDTH = 0.78
 RING_CLEARANCE = 1.0
 WIDE_RISER = 0.8
+# A wide riser runs far more than the wide-line rule's run beside its neighbours, so it keeps that rule's space
+WIDE_RISER_SPACE = kit.Mn_e
 WIDE_TRACK = 2.0
 ARRAY_GAP = 0.3
 FOOT_REACH = min(DEVICE_GAP, RING_CLEARANCE) - ARRAY_GAP
@@ -137,6 +139,11 @@ class Terminal:
     def wide(self):
         return self.right - self.left > RISER_WIDTH + 1e-9
 
+    @property
+    def edges(self):
+        """Left and right edges of the riser and its pads (um): a narrow riser's pads are wider than it."""
+        return (self.left, self.right) if self.wide else (self.x - PAD_HALF_WIDTH, self.x + PAD_HALF_WIDTH)
+
 
 @dataclass(frozen=True)
 class Joint:
@@ -223,10 +230,21 @@ def mos(canvas, element, x, y, ground=None):
     drains = [x + STRIPE_OFFSET + index * pitch + STRIPE_WIDTH / 2 for index in range(1, fingers + 1, 2)]
     drain_metal = (drains[0] - STRAP_PAD_HALF, drains[-1] + STRAP_PAD_HALF)
 
-    # Lead a replica's source up from its last stripe, past the drain's riser, where the device is too
-    # narrow for both risers to lie between its first source and last drain stripes
+    # A drain strap wider than the wide-line rule's width both ways, and taller than its run, keeps the
+    # wide-line space from a source pad that runs up beside it
+    wide_strap = min(drain_metal[1] - drain_metal[0], band) > kit.Mn_e_w + 1e-9 and band > kit.Mn_e_cr + 1e-9
+    strap_space = WIDE_RISER_SPACE if wide_strap else RISER_SPACE
+
+    # A replica's source riser stands on its first stripe and its drain riser on its last drain stripe,
+    # with the wide-line space between them. Where they come closer, the source riser steps out toward
+    # the gate's riser, keeping the same space from the gate's pad; where that is too far, the source
+    # leads up from its last stripe, past the drain's riser and clear of it by the same space
     source_first = x + STRIPE_OFFSET + STRIPE_WIDTH / 2
-    crowded = wide and not footed and drains[-1] - source_first + 2 * PAD_HALF_WIDTH - 2 * WIDE_RISER < RISER_SPACE - 1e-9
+    drain_right = drains[-1] + PAD_HALF_WIDTH
+    gap = drain_right - WIDE_RISER - (source_first - PAD_HALF_WIDTH + WIDE_RISER)
+    room = source_first - PAD_HALF_WIDTH - (gate_x + PAD_HALF_WIDTH) - WIDE_RISER_SPACE
+    step = max(0.0, WIDE_RISER_SPACE - gap)
+    crowded = wide and not footed and step > room + 1e-9
     if crowded and fingers % 2:
         raise BiasLayoutError(f"{element.name}: one finger is too narrow for the replica's source and drain risers")
     for parity, net, (y1, y2) in ((0, source, bands[0]), (1, drain, bands[1])):
@@ -237,7 +255,7 @@ def mos(canvas, element, x, y, ground=None):
             pad = (middle - STRAP_PAD_HALF, y1, middle + STRAP_PAD_HALF, y2)
 
             # Run a footed source's pad up the whole finger where no drain metal lies over it
-            clear = (pad[0] - drain_metal[1] >= RISER_SPACE - 1e-9 or drain_metal[0] - pad[2] >= RISER_SPACE - 1e-9)
+            clear = (pad[0] - drain_metal[1] >= strap_space - 1e-9 or drain_metal[0] - pad[2] >= strap_space - 1e-9)
             if footed and clear:
                 pad = (pad[0], y1, pad[2], top - STRAP_OFFSET)
                 canvas.rect("Metal2", *pad)
@@ -269,13 +287,15 @@ def mos(canvas, element, x, y, ground=None):
 
         # Lead a replica's strap up on a wide riser
         if wide:
-            riser = first if parity == 0 else last
             outward = parity == 0 and crowded
             if outward:
-                riser = last
-            left = riser - PAD_HALF_WIDTH if parity == 0 else riser + PAD_HALF_WIDTH - WIDE_RISER
+                left = snap_up(max(last - PAD_HALF_WIDTH, drain_right + WIDE_RISER_SPACE))
+            elif parity == 0:
+                left = snap_down(first - PAD_HALF_WIDTH - step)
+            else:
+                left = snap(drain_right - WIDE_RISER)
             low = y1 if parity == 0 else bands[0][1] + RISER_SPACE
-            pad = (snap(left), low, snap(left + WIDE_RISER), y2)
+            pad = (left, low, snap(left + WIDE_RISER), y2)
             canvas.rect("Metal3", *pad)
 
             # Keep the cuts on the strap's own Metal2, which leaves the sources' pads room beside it; an
@@ -463,7 +483,7 @@ def draw(layout, bias_text, name):
         if first.net == second.net and abs(second.x - first.x) < 1e-6:
             continue
         if first.wide or second.wide:
-            close = second.left - first.right < RISER_SPACE - 1e-9
+            close = second.edges[0] - first.edges[1] < WIDE_RISER_SPACE - 1e-9
         else:
             close = second.x - first.x < RISER_WIDTH / 2 + RISER_SPACE + PAD_HALF_WIDTH
         if close:

@@ -64,6 +64,12 @@ def continuity(arguments):
     return check.main(arguments.gds)
 
 
+def widespace(arguments):
+    from . import widespace as check
+
+    return check.main(arguments.gds)
+
+
 def headroom(arguments):
     from . import headroom as check
 
@@ -149,6 +155,13 @@ def main(argv=None):
     command = add("continuity", "trace LA to LB through every drawn spiral of GDS files", CONTINUITY_CODES)
     command.add_argument("gds", nargs="+", help="GDS files; every IND marking of every top cell is traced")
     command.set_defaults(run=continuity)
+
+    from .widespace import EXIT_CODES as WIDESPACE_CODES
+
+    command = add("widespace", "the kit's rules on the space beside a wide line, with shielding off, on GDS files",
+                  WIDESPACE_CODES)
+    command.add_argument("gds", nargs="+", help="GDS files; every top cell is checked with all it holds")
+    command.set_defaults(run=widespace)
 
     command = add("headroom", "operating-point headroom of each gain cell at every corner, to OUT/headroom",
                   EXIT_CODES.replace("  2", "  1  a device's VDS - VDSAT is below 50 mV at some corner\n  2"))

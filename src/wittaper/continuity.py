@@ -1,11 +1,9 @@
 # Spiral continuity check
 
-import argparse
 import sys
-from dataclasses import dataclass, field
-from pathlib import Path
+from dataclasses import dataclass
 
-from . import kit
+from . import gdscheck, kit
 
 METALS = ("TopMetal2", "TopMetal1")
 EXIT_CODES = """exit codes:
@@ -16,16 +14,6 @@ IND = kit.layer("IND")
 IND_PIN = kit.layer("IND", "pin")
 IND_TEXT = kit.layer("IND", "text")
 LEADS = ("LA", "LB")
-
-
-@dataclass
-class Report:
-    """Result of one GDS file: one line per spiral, or one line saying why the file could not be checked."""
-
-    path: str
-    lines: list = field(default_factory=list)
-    passed: bool = False
-    usable: bool = True
 
 
 @dataclass
@@ -58,15 +46,6 @@ class Nets:
 
 def overlaps(first, second):
     return first.bbox().overlaps(second.bbox()) and not (first & second).is_empty()
-
-
-def layer_region(layout, top, layer):
-    import klayout.db as db
-
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index))
 
 
 def layer_texts(layout, top, layer):
@@ -199,36 +178,18 @@ def check_spiral(layout, top, marking, layers, texts):
 
 def check(path):
     """Check every spiral in a GDS file."""
-    import klayout.db as db
-
-    report = Report(str(path))
-
-    def unusable(reason):
-        report.lines.append(f"{path}: {reason}")
-        report.usable = False
+    report, layout = gdscheck.read(path)
+    if layout is None:
         return report
-
-    # Read the file
-    if Path(path).is_dir():
-        return unusable("is a folder, not a GDS file")
-    if not Path(path).is_file():
-        return unusable("no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        return unusable(f"not a readable layout: {str(error).splitlines()[0]}")
-    tops = layout.top_cells()
-    if not tops:
-        return unusable("no cell")
 
     # Check every marking
     passed = []
+    tops = layout.top_cells()
     for top in tops:
-        layers = {name: layer_region(layout, top, kit.layer(name)) for name in METALS + ("TopVia2",)}
-        texts = {"pins": list(layer_region(layout, top, IND_PIN).each()),
+        layers = {name: gdscheck.layer_region(layout, top, kit.layer(name)) for name in METALS + ("TopVia2",)}
+        texts = {"pins": list(gdscheck.layer_region(layout, top, IND_PIN).each()),
                  "labels": layer_texts(layout, top, IND_TEXT)}
-        markings = sorted(layer_region(layout, top, IND).each_merged(),
+        markings = sorted(gdscheck.layer_region(layout, top, IND).each_merged(),
                           key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
         for marking in markings:
             result, line = check_spiral(layout, top, marking, layers, texts)
@@ -236,24 +197,14 @@ def check(path):
             report.lines.append(line)
     if not passed:
         names = ", ".join(top.name for top in tops)
-        return unusable(f"no IND marking {IND[0]}/{IND[1]} in {names}, so no spiral to check")
+        return report.unusable(f"no IND marking {IND[0]}/{IND[1]} in {names}, so no spiral to check")
     report.passed = all(passed)
     return report
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="wittaper continuity",
-                                     description="LA to LB continuity of every spiral in GDS files",
-                                     epilog=EXIT_CODES, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("gds", nargs="+")
-    arguments = parser.parse_args(argv)
-    reports = [check(path) for path in arguments.gds]
-    for report in reports:
-        for line in report.lines:
-            print(line)
-    if not all(report.usable for report in reports):
-        return 2
-    return 0 if all(report.passed for report in reports) else 1
+    return gdscheck.main(argv, "wittaper continuity", "LA to LB continuity of every spiral in GDS files", EXIT_CODES,
+                         check)
 
 
 if __name__ == "__main__":

@@ -73,6 +73,10 @@ These are the deck's own definitions of w, s, d and nr_r, so the schematic's `in
 
 The deck builds each inductor from the merged metal inside the marking, so it cannot see a missing TopVia2. `wittaper continuity FILE.gds` traces LA to LB through TopMetal2, TopVia2 and TopMetal1 of every drawn spiral and fails when a lead or a crossover is open. The electrical model is described in doc/spiral_model.rst.
 
+## Wide-line space
+
+The kit's KLayout deck, which `signoff` runs, measures the rules on the space beside a wide line (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) between a metal and its own part that is wider than the rule's width, with KLayout's default shielding. Measured so, a narrow line too close to a wide one is found, but two wide lines too close, or a notch between two wide arms of one shape, give nothing (Layout, section Sign-off). `wittaper widespace FILE.gds` measures the same rules with the kit's values and no shielding, and fails on every space below its rule. `make test` runs it on every layout in build/gds, and `make edge` on every layout in build/edge.
+
 Magic cannot extract an `inductor2`, so `wittaper pex` writes the extracted netlist of each spiral cell. It extracts a copy of the layout with the spiral bodies cut away, adds one `inductor2` per spiral between the lead nets, and splits the spiral's own capacitance, from Magic's extraction of the body alone (plate and fringe), half to each end.
 
 ## Headroom
@@ -117,6 +121,7 @@ Planted faults are patches in tests/faults/ that signoff applies to a copy of th
 | crossover_via_removed | the spiral continuity check |
 | turns_exponent | the test of the spiral model against the Greenhouse sum at three and four turns |
 | reflection_sign | the test of the amplifier model against ngspice |
+| wide_riser_space | the wide-line space check, the bias cell's 0.8 um replica risers 0.23 um apart on Metal3 |
 
 ## Packages
 
