@@ -239,10 +239,10 @@ def mos(canvas, element, x, y, ground=None):
     # with the wide-line space between them. Where they come closer, the source riser steps out toward
     # the gate's riser, keeping the same space from the gate's pad; where that is too far, the source
     # leads up from its last stripe, past the drain's riser and clear of it by the same space
-    source_first = x + STRIPE_OFFSET + STRIPE_WIDTH / 2
+    source_left = x + STRIPE_OFFSET + STRIPE_WIDTH / 2 - PAD_HALF_WIDTH
     drain_right = drains[-1] + PAD_HALF_WIDTH
-    gap = drain_right - WIDE_RISER - (source_first - PAD_HALF_WIDTH + WIDE_RISER)
-    room = source_first - PAD_HALF_WIDTH - (gate_x + PAD_HALF_WIDTH) - WIDE_RISER_SPACE
+    gap = drain_right - WIDE_RISER - (source_left + WIDE_RISER)
+    room = source_left - (gate_x + PAD_HALF_WIDTH) - WIDE_RISER_SPACE
     step = max(0.0, WIDE_RISER_SPACE - gap)
     crowded = wide and not footed and step > room + 1e-9
     if crowded and fingers % 2:
@@ -291,7 +291,7 @@ def mos(canvas, element, x, y, ground=None):
             if outward:
                 left = snap_up(max(last - PAD_HALF_WIDTH, drain_right + WIDE_RISER_SPACE))
             elif parity == 0:
-                left = snap_down(first - PAD_HALF_WIDTH - step)
+                left = snap_down(source_left - step)
             else:
                 left = snap(drain_right - WIDE_RISER)
             low = y1 if parity == 0 else bands[0][1] + RISER_SPACE

@@ -79,9 +79,11 @@ def check(path):
     checked, lines = 0, []
     tops = layout.top_cells()
     for top in tops:
+        metals = {name: gdscheck.layer_region(layout, top, kit.layer(name)).merged()
+                  for name in dict.fromkeys(rule.metal for rule in RULES)}
+        checked += sum(metal.count() for metal in metals.values())
         for rule in RULES:
-            metal = gdscheck.layer_region(layout, top, kit.layer(rule.metal)).merged()
-            checked += metal.count()
+            metal = metals[rule.metal]
             if rule.outside:
                 metal = metal - gdscheck.layer_region(layout, top, kit.layer(rule.outside))
             for space, run, x, y in faults(metal, rule, layout.dbu):
